@@ -1,0 +1,182 @@
+package provide bowfin_spice 1.0
+
+namespace eval spice {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable limits [file join $root signoff bowfin.limits.toml]
+    variable config [file join $root signoff bowfin.toml]
+}
+
+proc spice::read_file {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# corners of the specification, read from the locked limits
+proc spice::corners {} {
+    variable limits
+    set corners [dict create]
+    set text [read_file $limits]
+    foreach block [lrange [split [string map {"\[\[" "\x01\[\["} $text] "\x01"] 1 end] {
+        if {![string match {\[\[corner\]\]*} $block]} {
+            continue
+        }
+        set entry [dict create res typical cap typical]
+        foreach line [split $block "\n"] {
+            if {[regexp {^\s*(\w+)\s*=\s*"?([^"]*)"?\s*$} $line -> key value]} {
+                dict set entry $key $value
+            }
+        }
+        foreach key {name process vdd temp} {
+            if {![dict exists $entry $key]} {
+                error "a corner in $limits has no $key"
+            }
+        }
+        dict set corners [dict get $entry name] $entry
+    }
+    if {[dict size $corners] == 0} {
+        error "no corner found in $limits"
+    }
+    return $corners
+}
+
+proc spice::corner {name} {
+    set corners [corners]
+    if {![dict exists $corners $name]} {
+        error "unknown corner $name (known: [dict keys $corners])"
+    }
+    return [dict get $corners $name]
+}
+
+# cards of one section of the kit's model library, with whole paths
+proc spice::library_section {path section} {
+    set inside 0
+    set found 0
+    set cards {}
+    set folder [file dirname $path]
+    foreach line [split [read_file $path] "\n"] {
+        set words [regexp -all -inline {\S+} [string map {\" "" ' ""} $line]]
+        set first [lindex $words 0]
+        if {!$inside} {
+            if {$first eq ".lib" && [llength $words] == 2 && [lindex $words 1] eq $section} {
+                set inside 1
+                set found 1
+            }
+            continue
+        }
+        switch -glob -- $first {
+            .endl {
+                break
+            }
+            .lib {
+                lappend cards {*}[library_section [file join $folder [lindex $words 1]] [lindex $words 2]]
+            }
+            .include {
+                lappend cards ".include [file join $folder [lindex $words 1]]"
+            }
+            .* {
+                lappend cards $line
+            }
+        }
+    }
+    if {!$found} {
+        error "no section $section in $path"
+    }
+    return $cards
+}
+
+# models, temperature and supply of a corner; a seed draws one mismatch sample
+proc spice::header {name {seed ""}} {
+    global env
+    set corner [corner $name]
+    set section [dict get $corner process]
+    if {$seed ne ""} {
+        append section _mm
+    }
+    set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set cards [library_section $library $section]
+    # the kit pairs its passive corners with typical transistors only
+    set res [dict get $corner res]
+    set cap [dict get $corner cap]
+    if {$res ne "typical"} {
+        set cards [string map [list res_nom res_$res cap_nom cap_$cap \
+            res_typical__cap_typical res_${res}__cap_${cap}] $cards]
+    }
+    set lines $cards
+    lappend lines ".option seed=[expr {$seed eq "" ? 1 : $seed}]"
+    lappend lines ".temp [dict get $corner temp]"
+    lappend lines ".param vdd=[dict get $corner vdd]"
+    return "[join $lines \n]\n"
+}
+
+# the cells listed in the project's configuration
+proc spice::cells {} {
+    variable config
+    if {![regexp {(?n)^cells\s*=\s*\[([^\]]*)\]} [read_file $config] -> list]} {
+        error "no cell list in $config"
+    }
+    return [regexp -all -inline {[\w]+} $list]
+}
+
+# a deck that needs a cell whose file is absent fails in ngspice as an unknown subcircuit
+proc spice::netlist {} {
+    variable root
+    set text ""
+    foreach cell [cells] {
+        set path [file join $root spice $cell.spice]
+        if {[file exists $path]} {
+            append text [read_file $path] "\n"
+        }
+    }
+    return $text
+}
+
+proc spice::init {folder} {
+    variable root
+    file mkdir $folder
+    set handle [open [file join $folder .spiceinit] w]
+    puts $handle "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
+    puts $handle "setcs sourcepath = ( \$sourcepath '$root' )"
+    close $handle
+}
+
+# lines of an ngspice log that make a run worthless
+proc spice::errors {text} {
+    set found {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\M|error:|simulation\(s\) aborted|Timestep too small|no such command|Unable to open|could not find a valid modelname|Too (few|many) parameters} $line]
+            && ![regexp -nocase {^\s*(error: )?measure\s+\S+\s+failed|\.?meas\S*\s+\w+\s+\S+.*failed!} $line]} {
+            lappend found [string trim $line]
+        }
+    }
+    return $found
+}
+
+# run a whole deck in batch in its folder; returns the log text
+proc spice::run {deck log {minutes 60}} {
+    global env
+    set folder [file dirname $deck]
+    init $folder
+    set saved [array get env SPICE_USERINIT_DIR]
+    set env(SPICE_USERINIT_DIR) $folder
+    set command [list timeout [expr {$minutes * 60}] ngspice -b [file tail $deck]]
+    set here [pwd]
+    cd $folder
+    set code [catch {exec {*}$command >& [file normalize $log]} message]
+    cd $here
+    array unset env SPICE_USERINIT_DIR
+    array set env $saved
+    set text [read_file $log]
+    set problems [errors $text]
+    if {$code} {
+        lappend problems "ngspice exited with: $message"
+    }
+    if {[llength $problems]} {
+        error "ngspice failed on $deck: [lindex $problems 0] (see $log)"
+    }
+    return $text
+}
