@@ -159,6 +159,8 @@ proc spice::errors {text} {
 # run a whole deck in batch in its folder; returns the log text
 proc spice::run {deck log {minutes 60}} {
     global env
+    set deck [file normalize $deck]
+    set log [file normalize $log]
     set folder [file dirname $deck]
     init $folder
     set saved [array get env SPICE_USERINIT_DIR]
@@ -166,7 +168,7 @@ proc spice::run {deck log {minutes 60}} {
     set command [list timeout [expr {$minutes * 60}] ngspice -b [file tail $deck]]
     set here [pwd]
     cd $folder
-    set code [catch {exec {*}$command >& [file normalize $log]} message]
+    set code [catch {exec {*}$command >& $log} message]
     cd $here
     array unset env SPICE_USERINIT_DIR
     array set env $saved
