@@ -35,12 +35,14 @@ cfb fb 0 10f
 .control
 set num_threads=1
 let start = 10e-9
-let window = start + 150e-9
+let window = start + 105e-9
 let limit = 100e-9
 foreach bb 00 15
   let level = vhigh * ($bb / 15)
   alter @vband[pwl] = [ 0 0 $&start $&level ]
-  tran 20p $&window 0 20p
+  * at least 50 steps a period at vc = 0.3 V and tt
+  let step = 20e-12 + 30e-12 * ($bb / 15)
+  tran $&step $&window 0 $&step
   echo ring start-up, band $bb
 
   * Full-swing cycles of ph0 in the 100 ns after the start, by a 20%/80% schmitt

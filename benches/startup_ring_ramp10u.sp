@@ -35,14 +35,22 @@ cfb fb 0 10f
 .control
 set num_threads=1
 let start = 10e-6
-let window = start + 150e-9
+let window = start + 105e-9
+let fine = start - 200e-9
 let limit = 100e-9
 foreach bb 00 15
   let level = vhigh * ($bb / 15)
   alter @vband[pwl] = [ 0 0 $&start $&level ]
-  * The step is left to the truncation error, up to 1 ns, because the ramp is
-  * quasi-static for the ring. Where the ring runs, its edges set the step.
-  tran 20p $&window 0 1n
+  * The ramp is quasi-static for the ring, so up to 200 ns before its end the
+  * step runs at 5 ns with the truncation error check relaxed. After that the
+  * error check is restored and the ring's edges set the step again. The count
+  * below only starts at the ramp's end.
+  option trtol=1e6
+  stop when time > $&fine
+  tran 20p $&window 0 5n
+  delete all
+  option trtol=7
+  resume
   echo ring start-up, band $bb
 
   * Full-swing cycles of ph0 in the 100 ns after the start, by a 20%/80% schmitt

@@ -35,9 +35,10 @@ xclk vc ibias band0 band1 band2 band3 nsel0 nsel1 rst_b
 + clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 fb vdd 0 bowfin_clockgen
 cfb fb 0 10f
 
-* kick the ring out of its balanced operating point, gently enough that the
-* operating point still converges without gmin stepping
-.ic v(xclk.ph0)=0.75 v(xclk.ph4)=1.05
+* kick the ring out of its balanced point with a short current pulse across a
+* differential pair of phases. Holding the pair apart by .ic instead left the
+* operating point to solve a driven, latching ring, which failed at ff.
+ikick xclk.ph0 xclk.ph4 pulse(0 200u 0 20p 20p 100p 1)
 
 .options method=trap
 .control

@@ -67,33 +67,9 @@ proc need {figures name what} {
     return [dict get $figures $name]
 }
 
-# ngspice in batch in the deck's folder; a failed measure is an error unless its name is allowed
 proc run_spice {deck minutes allowed} {
-    global env
-    set place [file dirname $deck]
-    set log [file join $place run.log]
-    spice::init $place
-    set saved [array get env SPICE_USERINIT_DIR]
-    set env(SPICE_USERINIT_DIR) $place
-    set here [pwd]
-    cd $place
-    set code [catch {exec timeout [expr {$minutes * 60}] ngspice -b [file tail $deck] >& $log} message]
-    cd $here
-    array unset env SPICE_USERINIT_DIR
-    array set env $saved
-    set text [spice::read_file $log]
-    set problems {}
-    foreach line [spice::errors $text] {
-        if {[regexp -nocase {^error: measure\s+(\S+)\s} $line -> name] && $name in $allowed} {
-            continue
-        }
-        lappend problems $line
-    }
-    if {$code} {
-        lappend problems "ngspice exited with: $message"
-    }
-    if {[llength $problems]} {
-        fail "ngspice failed on $deck: [lindex $problems 0]"
+    if {[catch {spice::run $deck [file join [file dirname $deck] run.log] $minutes $allowed} text]} {
+        fail $text
     }
     return $text
 }
@@ -151,8 +127,7 @@ xclockgen vc ibias band0 band1 band2 band3 nsel0 nsel1 rst_b
         append body "vband$bit select$bit 0 0\nrband$bit select$bit band$bit 1k\n"
     }
 
-    # the ring starts at once from the kick, but its starving bias takes about 20 ns
-    # to recover from the kicked operating point
+    # the ring starts at once from the kick, and 20 ns settles its starving bias
     set start 20e-9
     set stop [expr {$start + ($cycles + 2.5) / $lowest}]
     set half [expr {$vdd / 2}]
@@ -196,11 +171,11 @@ proc ring_frequency {figures index cycles what} {
     return [expr {$cycles / ($last - $first)}]
 }
 
-# a differential pair of ring nodes is set apart at the operating point, because
-# from the balanced point the ring only starts on numerical noise.
+# from the balanced point the ring only starts on numerical noise, and an .ic that
+# holds ph0 and ph4 apart leaves an operating point that fails to converge at ff,
+# so a 100 ps current pulse pulls the pair apart at the start.
 proc ring_kick {instance} {
-    global vdd
-    return ".ic v($instance.ph0)=0 v($instance.ph4)=$vdd"
+    return "ikick $instance.ph0 $instance.ph4 pulse(0 200u 0 20p 20p 100p 1)"
 }
 
 # band nearest fout at half supply (frequency falls as the code rises), then a
@@ -534,9 +509,16 @@ if {abs($repeat) > 5e-12} {
 set command [list python3 [file join $root scripts measure.py] loop --data [file join $folder loop loop.txt] \
     --fref $fref --fout $fout --close [number $opening] --open [number [expr {3 * $period}]] \
     --kvco [number $kvco] --vdd $vdd]
-if {[catch {exec {*}$command 2>@1} output]} {
+# status 3: every figure but spe_ps was measured, and the unsettled window was refused
+set status [catch {exec {*}$command 2>@1} output options]
+set refused [expr {$status && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"
+    && [lindex [dict get $options -errorcode] 2] == 3}]
+if {$status && !$refused} {
     fail "measure.py failed: $output"
 }
 foreach {name value} [log_figures $output] {
     figure $name [number $value]
+}
+if {$refused} {
+    puts stderr "loop.tcl: [lindex [split [string trim $output] \n] end]"
 }

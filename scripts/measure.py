@@ -23,6 +23,21 @@ class MeasureError(Exception):
     pass
 
 
+class Unsettled(MeasureError):
+    def __init__(self, message, mean, drift):
+        super().__init__(message)
+        self.mean = mean
+        self.drift = drift
+
+
+class Refused(MeasureError):
+    """Some figures were measured, and one was refused."""
+
+    def __init__(self, message, figures):
+        super().__init__(message)
+        self.figures = figures
+
+
 # waveform files
 
 class Waveform:
@@ -181,10 +196,11 @@ def static_phase_error(errors, cycles=WINDOW_CYCLES, limit=SETTLE_LIMIT):
     window = last_cycles(errors, cycles)
     first, last = window[: cycles // 2].mean(), window[cycles - cycles // 2:].mean()
     if abs(first - last) > limit:
-        raise MeasureError(
+        raise Unsettled(
             f"phase error has not settled: the first {cycles // 2} cycles of the window average "
             f"{first * 1e12:.2f} ps and the last {last * 1e12:.2f} ps, "
-            f"{abs(first - last) * 1e12:.2f} ps apart (at most {limit * 1e12:g} ps)")
+            f"{abs(first - last) * 1e12:.2f} ps apart (at most {limit * 1e12:g} ps)",
+            float(abs(window.mean())), float(abs(first - last)))
     return float(abs(window.mean()))
 
 
@@ -411,14 +427,23 @@ def run_loop(args):
                                f"{window * 1e9:.0f} ns needed")
         before = fb[(fb >= args.open) & (fb < args.close)]
 
-        return {
-            "lock_error_ps": lock_error(errors) * 1e12,
-            "spe_ps": static_phase_error(errors) * 1e12,
+        figures = {"lock_error_ps": lock_error(errors) * 1e12}
+        try:
+            figures["spe_ps"] = static_phase_error(errors) * 1e12
+            refusal = None
+        except Unsettled as unsettled:
+            refusal = unsettled
+        figures |= {
             "spur_dbc": edge_spur_dbc(clk, args.fref, args.fout),
             "spur_vc_dbc": vc_spur_dbc(time, wave.column(args.vc), args.fref, args.kvco),
             "power_mw": supply_power_mw(time, vdd, wave.column(args.supply), time[-1] - window, time[-1]),
             "offset_ppm": frequency_offset_ppm(before, args.fref, f"{args.fb} before {args.close:g} s"),
         }
+    if refusal:
+        # the unsettled mean and its drift are printed under other names, so no row reads them as spe_ps
+        figures |= {"spe_unsettled_ps": refusal.mean * 1e12, "spe_drift_ps": refusal.drift * 1e12}
+        raise Refused(f"{wave.path}: spe_ps refused: {refusal}", figures)
+    return figures
 
 
 LOOP_HELP = """\
@@ -426,7 +451,9 @@ Reads a wrdata record of the closed loop, written after set wr_singlescale and s
 (for example: wrdata loop.txt v(ref) v(fb) v(xpll.vc) v(clk0) i(vsup)), and prints:
   lock_error_ps  largest |phase error| at the PFD over the last 20 reference cycles
   spe_ps         mean phase error over the same cycles, as a magnitude (refused when the
-                 means of its first and last ten cycles differ by more than 1 ps)
+                 means of its first and last ten cycles differ by more than 1 ps; the other
+                 figures are then printed with spe_unsettled_ps and spe_drift_ps in its
+                 place, and the exit status is 3)
   spur_dbc       reference spur of --clk, 20 log10(beta / 2) from its rising edges over
                  the last 20 reference cycles
   spur_vc_dbc    reference spur from the ripple V1 of --vc at fref over the last 20
@@ -492,6 +519,11 @@ def main(argv=None):
     commands = {"vco": run_vco, "kvco": run_kvco, "phases": run_phases, "loop": run_loop}
     try:
         figures = commands[args.command](args)
+    except Refused as refused:
+        for name, value in refused.figures.items():
+            print(f"{name} = {value:.6g}")
+        print(f"measure.py {args.command}: {refused}", file=sys.stderr)
+        return 3
     except MeasureError as error:
         print(f"measure.py {args.command}: {error}", file=sys.stderr)
         return 1

@@ -157,7 +157,8 @@ proc spice::errors {text} {
 }
 
 # run a whole deck in batch in its folder; returns the log text
-proc spice::run {deck log {minutes 60}} {
+# a failed measure whose name is in allowed is left to the caller
+proc spice::run {deck log {minutes 60} {allowed {}}} {
     global env
     set deck [file normalize $deck]
     set log [file normalize $log]
@@ -173,7 +174,13 @@ proc spice::run {deck log {minutes 60}} {
     array unset env SPICE_USERINIT_DIR
     array set env $saved
     set text [read_file $log]
-    set problems [errors $text]
+    set problems {}
+    foreach line [errors $text] {
+        if {[regexp -nocase {^error: measure\s+(\S+)\s} $line -> name] && [string tolower $name] in $allowed} {
+            continue
+        }
+        lappend problems $line
+    }
     if {$code} {
         lappend problems "ngspice exited with: $message"
     }

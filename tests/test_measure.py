@@ -439,12 +439,15 @@ def test_loop_command_refuses_a_missing_column(loop_file):
     assert "loop.txt: no column 'v(vc)'" in result.stderr
 
 
-def test_loop_command_refuses_an_unsettled_record(tmp_path, capsys):
+def test_loop_command_refuses_the_phase_error_of_an_unsettled_record(tmp_path, capsys):
     path = loop_record(tmp_path / "loop.txt", end=884 * NS)
-    assert measure.main(["loop", "--data", str(path)] + LOOP_ARGS) == 1
+    assert measure.main(["loop", "--data", str(path)] + LOOP_ARGS) == 3
     output = capsys.readouterr()
-    assert output.out == ""
-    assert "has not settled" in output.err
+    figures = figures_of(output.out)
+    assert "spe_ps" not in figures
+    assert list(figures)[:2] == ["lock_error_ps", "spur_dbc"]
+    assert figures["spe_drift_ps"] > 1
+    assert "spe_ps refused: phase error has not settled" in output.err
 
 
 def test_loop_command_names_the_file_of_a_short_run(tmp_path, capsys):

@@ -15,5 +15,10 @@ devices. The tuning current is split into a native branch, linear from the
 bottom of the range, and a low-threshold branch whose slope grows above 0.5 V
 and cancels the saturation. Before the later changes to the cross-coupling and
 the starving devices, the local slope stayed within 14% of the chord in bands
-0 and 15 at every corner, and within 13.4% in every band at tt. It has not
-been measured again on the final ring.
+0 and 15 at every corner, and within 13.4% in every band at tt.
+
+On the final ring (vco bench, schematic) the local slope stays within 15.0% of
+the chord in every band at tt, with band 0 at the edge (15.0%) and band 15 at
+13.6%. At ff it misses the budget in every band measured, from 17.3% (band 8)
+to 18.9% (band 0). The stronger cross-coupling and starving devices brought
+the compression back at the fast corner, and this is not yet fixed.
