@@ -21,6 +21,5 @@ The vco bench now starts from the balanced point and kicks the ring at the
 start of each run with a 200 uA, 100 ps current pulse that pulls ph0 down and
 ph4 up. At ff in band 15 the fifth rising edge of ph0 then came at 8.85 ns with
 a period of 2.18 ns, so the ring runs from the first cycle, and the measured
-window still starts after the settling time. The loop deck holds ph0 and ph4
-apart by .ic in the same way and must use the same kick to avoid this failure
-at ff.
+window still starts after the settling time. The ring runs and the loop deck of
+the loop bench use the same kick.
