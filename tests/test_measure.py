@@ -60,6 +60,21 @@ def settling_error(time):
     return 10 * PS - 211 * PS * np.exp(-time / (362 * NS))
 
 
+def slow_tail_error(time):
+    return 10 * PS - 20 * PS * np.exp(-time / (1.2e-6))
+
+
+def closed_record(error, end, start=0.0):
+    times = np.arange(start, end + 1 * NS, 10 * NS)
+    return times, error(times)
+
+
+def first_order_loop(cycles, step, drift, pole=0.9):
+    """Phase error of a first-order sampled loop after a step, with a frequency offset's drift a cycle."""
+    k = np.arange(cycles)
+    return step * pole ** k + drift * (1 - pole ** k) / (1 - pole)
+
+
 # wrdata files
 
 def test_wrdata_written_by_ngspice():
@@ -221,6 +236,152 @@ def test_static_phase_error_limit_is_one_picosecond_either_way():
         with pytest.raises(MeasureError, match="1.05 ps apart"):
             measure.static_phase_error(10 * PS + sign * 1.05 * PS * step)
         assert measure.static_phase_error(10 * PS + sign * 0.95 * PS * step) == pytest.approx((10 + sign * 0.475) * PS)
+
+
+# settling tail
+
+def test_tail_fit_reads_a_known_tail_in_either_sign():
+    for sign in (1, -1):
+        times, errors = closed_record(lambda t: -24 * PS + sign * 34 * PS * np.exp(-t / (740 * NS)), 2.3e-6)
+        tail = measure.settling_tail(times, errors)
+        assert tail.tau == pytest.approx(740 * NS, rel=1e-3)
+        assert tail.constant == pytest.approx(-24 * PS, abs=0.01 * PS)
+        assert tail.remaining == pytest.approx(sign * 34 * PS * math.exp(-2.3 / 0.74), rel=1e-3)
+
+
+def test_settled_phase_error_refuses_a_slow_tail_that_the_halves_pass():
+    times, errors = closed_record(slow_tail_error, 2.5e-6)
+    assert measure.static_phase_error(errors) == pytest.approx(abs(errors[-20:].mean()), rel=1e-9)
+    with pytest.raises(measure.Unsettled, match=r"exponential of 1200 ns .* leaves -2\.49 ps to go") as refusal:
+        measure.settled_phase_error(times, errors)
+    assert refusal.value.tail.tau == pytest.approx(1.2e-6, rel=1e-3)
+    assert refusal.value.drift < 1 * PS
+
+
+def test_settled_phase_error_keeps_the_design_review_case():
+    times, errors = closed_record(settling_error, 884 * NS)
+    with pytest.raises(measure.Unsettled, match="has not settled"):
+        measure.settled_phase_error(times, errors)
+    times, errors = closed_record(settling_error, 2.5e-6)
+    mean, tail = measure.settled_phase_error(times, errors)
+    assert mean == pytest.approx(10 * PS, abs=1 * PS)
+    assert abs(tail.remaining) < 1 * PS
+
+
+@pytest.mark.parametrize("phase", [0.0, 0.8, 1.6, 2.4, 3.2, 4.0, 4.8, 5.6])
+def test_settled_phase_error_accepts_a_small_wobble(phase):
+    times, errors = closed_record(lambda t: -30 * PS + 1.5 * PS * np.sin(2 * np.pi * 12e6 * t + phase), 2.3e-6)
+    mean, tail = measure.settled_phase_error(times, errors)
+    assert mean == pytest.approx(-30 * PS, abs=1 * PS)
+
+
+def test_tail_limit_is_one_picosecond_either_way():
+    for sign in (1, -1):
+        for left, refused in ((1.1, True), (0.9, False)):
+            amplitude = sign * left * PS * math.exp(2.5 / 0.5)
+            times, errors = closed_record(lambda t: 10 * PS + amplitude * np.exp(-t / (500 * NS)), 2.5e-6)
+            # the window's halves agree, so the tail alone decides
+            assert measure.static_phase_error(errors) > 0
+            if refused:
+                with pytest.raises(measure.Unsettled, match=f"leaves {sign * left:.2f} ps to go"):
+                    measure.settled_phase_error(times, errors)
+            else:
+                assert measure.settled_phase_error(times, errors)[0] == pytest.approx(errors[-20:].mean(), rel=1e-9)
+
+
+def test_tail_fit_needs_a_microsecond_and_finite_values():
+    times, errors = closed_record(lambda t: np.full_like(t, 10 * PS), 900 * NS)
+    with pytest.raises(measure.Unsettled, match="refused because the phase error covers 900 ns"):
+        measure.settled_phase_error(times, errors)
+    times, errors = closed_record(lambda t: np.full_like(t, 10 * PS), 2e-6)
+    errors[-30] = np.nan
+    with pytest.raises(measure.Undecided, match="not finite"):
+        measure.settling_tail(times, errors)
+
+
+def test_undecided_tail_fit_is_a_refusal(monkeypatch):
+    class Failed:
+        success = False
+        fun = 0.0
+        x = 0.0
+        message = "maximum number of iterations"
+
+    monkeypatch.setattr(measure, "minimize_scalar", lambda *args, **kwargs: Failed())
+    times, errors = closed_record(lambda t: np.full_like(t, 10 * PS), 2e-6)
+    with pytest.raises(measure.Unsettled, match="did not converge"):
+        measure.settled_phase_error(times, errors)
+
+
+# charge against the pump's bench
+
+def test_loop_charge_is_positive_when_fb_settles_early():
+    assert measure.loop_charge_fc(-25.7 * PS, 48.9e-6) == pytest.approx(1.2567, rel=1e-4)
+    assert measure.loop_charge_fc(10 * PS, 50e-6) == pytest.approx(-0.5)
+
+
+@pytest.mark.parametrize("loop, bench, share", [
+    (1.26, 1.17, 7.692), (1.17, 1.26, 7.143), (2.34, 1.17, 100), (-1.17, 1.17, 200),
+    (0.01, 0.02, 20), (0.02, 0.0, 40), (-0.03, 0.01, 80),
+])
+def test_charge_agreement_with_its_floor(loop, bench, share):
+    assert measure.charge_agreement_pct(loop, bench) == pytest.approx(share, rel=1e-3)
+
+
+# model agreement
+
+@pytest.mark.parametrize("drift, model_drift, share", [
+    (0.0, 0.0, 0.0),
+    (-10 * PS, -10 * PS, 0.0),
+    (-10 * PS, 0.0, 20.0),
+    (-10 * PS, 10 * PS, 40.0),
+    (0.0, -10 * PS, 20.0),
+])
+def test_agreement_with_and_without_a_frequency_offset(drift, model_drift, share):
+    simulated = first_order_loop(230, -500 * PS, drift)
+    modelled = first_order_loop(240, -500 * PS, model_drift)
+    found, cycle = measure.agreement_pct(simulated, modelled)
+    assert found == pytest.approx(share, abs=0.01)
+    if share:
+        assert cycle == 229
+
+
+def test_agreement_of_a_scaled_step_in_either_order():
+    simulated = first_order_loop(100, -500 * PS, 0.0)
+    assert measure.agreement_pct(simulated, 0.9 * simulated)[0] == pytest.approx(10.0)
+    assert measure.agreement_pct(0.9 * simulated, simulated)[0] == pytest.approx(100 / 9)
+
+
+def test_agreement_refuses_a_short_model_and_no_step():
+    simulated = first_order_loop(100, -500 * PS, 0.0)
+    with pytest.raises(MeasureError, match="the model has 99 cycles and the loop 100"):
+        measure.agreement_pct(simulated, simulated[:99])
+    with pytest.raises(MeasureError, match="no step"):
+        measure.agreement_pct(np.zeros(100), np.zeros(100))
+    with pytest.raises(MeasureError, match="19 closed reference cycles"):
+        measure.agreement_pct(simulated[:19], simulated)
+
+
+def test_model_step_file(tmp_path):
+    path = tmp_path / "step.txt"
+    path.write_text("# cycle error_ps\n0 -500.0\n1 -450.5\n2 -3.2e2\n")
+    assert measure.read_model_step(path) == pytest.approx(np.array([-500.0, -450.5, -320.0]) * PS)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "file is empty"),
+    ("# cycle error_ps\n", "no 'cycle error_ps' lines"),
+    ("0 -500\n1 abc\n", "line 2 is not 'cycle error_ps': 1 abc"),
+    ("0 -500\n1 -400 3\n", "line 2 is not"),
+    ("0 -500\n1.5 -400\n", "line 2 is not"),
+    ("0 -500\n1 nan\n", "line 2 is not"),
+    ("0 -500\n2 -400\n", "cycles are not numbered 0, 1, 2"),
+    ("1 -500\n2 -400\n", "cycles are not numbered 0, 1, 2"),
+])
+def test_model_step_file_refuses_garbled_text(tmp_path, text, message):
+    path = tmp_path / "step.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=f"step.txt: {message}"):
+        measure.read_model_step(path)
 
 
 # reference spur
@@ -392,10 +553,10 @@ def test_phase_spacing_includes_the_wrap_to_clk0():
 
 # command line
 
-def loop_record(path, end=2.5e-6):
+def loop_record(path, end=2.5e-6, error=settling_error):
     close = 100 * NS
     ref = np.arange(1 * NS, end - 5 * NS, 10 * NS)
-    fb = ref + np.where(ref < close, -150e-6 * (ref - 1 * NS), settling_error(ref))
+    fb = ref + np.where(ref < close, -150e-6 * (ref - 1 * NS), error(ref))
     clk = modulated_edges(int((end - 3 * NS) * FOUT), FOUT, 0.02, FREF)
     columns = {
         "v(ref)": clock(ref, 10 * NS),
@@ -422,7 +583,8 @@ def loop_file(tmp_path_factory):
 def test_loop_command(loop_file, capsys):
     assert measure.main(["loop", "--data", str(loop_file)] + LOOP_ARGS) == 0
     figures = figures_of(capsys.readouterr().out)
-    assert list(figures) == ["lock_error_ps", "spe_ps", "spur_dbc", "spur_vc_dbc", "power_mw", "offset_ppm"]
+    assert list(figures) == ["lock_error_ps", "spe_ps", "spe_tail_ps", "spe_tail_tau_ns", "spur_dbc", "spur_vc_dbc",
+                             "power_mw", "offset_ppm", "closed_cycles"]
     assert figures["lock_error_ps"] == pytest.approx(10.0, abs=1)
     assert figures["spe_ps"] == pytest.approx(10.0, abs=1)
     assert figures["spur_dbc"] == pytest.approx(-40.0, abs=0.5)
@@ -474,6 +636,65 @@ def test_loop_command_refuses_a_truncated_record(tmp_path, capsys):
     output = capsys.readouterr()
     assert output.out == ""
     assert "loop.txt: line 4 has 2 fields, header has 3" in output.err
+
+
+def test_loop_command_compares_the_charge(loop_file, capsys):
+    arguments = ["loop", "--data", str(loop_file)] + LOOP_ARGS + ["--icp-ua", "50", "--charge-fc", "-0.45"]
+    assert measure.main(arguments) == 0
+    figures = figures_of(capsys.readouterr().out)
+    # fb settles 10 ps late, so the offset cancels 0.5 fC of net DN charge a cycle
+    assert figures["spe_icp_fc"] == pytest.approx(-0.5, abs=0.05)
+    assert figures["charge_agreement_pct"] == pytest.approx(100 * abs(figures["spe_icp_fc"] + 0.45) / 0.45, rel=1e-3)
+
+
+def test_loop_command_needs_the_current_for_the_charge(loop_file, capsys):
+    assert measure.main(["loop", "--data", str(loop_file)] + LOOP_ARGS + ["--charge-fc", "1"]) == 1
+    assert "--charge-fc needs --icp-ua" in capsys.readouterr().err
+
+
+def test_loop_command_refuses_a_slow_tail(tmp_path, capsys):
+    path = loop_record(tmp_path / "loop.txt", error=slow_tail_error)
+    assert measure.main(["loop", "--data", str(path)] + LOOP_ARGS + ["--icp-ua", "50", "--charge-fc", "0.5"]) == 3
+    output = capsys.readouterr()
+    figures = figures_of(output.out)
+    assert "spe_ps" not in figures and "spe_icp_fc" not in figures and "charge_agreement_pct" not in figures
+    assert figures["spe_tail_ps"] == pytest.approx(-20 * math.exp(-2.491 / 1.2), abs=0.05)
+    assert figures["spe_tail_tau_ns"] == pytest.approx(1200, rel=1e-2)
+    assert figures["spe_drift_ps"] < 1
+    assert "spe_ps refused: phase error has not settled: a constant of 10.00 ps" in output.err
+
+
+def agreement_record(path, errors, close=100 * NS):
+    ref = close + 0.5 * NS + (np.arange(len(errors) + 2) - 2) * 10 * NS
+    fb = ref + np.concatenate(([0, 0], errors))
+    return write_wrdata(path, {"v(ref)": clock(ref, 10 * NS), "v(fb)": clock(fb, 10 * NS)},
+                        np.arange(0, ref[-1], 0.5 * NS))
+
+
+def model_file(path, errors):
+    path.write_text("".join(f"{cycle} {value / PS:.6f}\n" for cycle, value in enumerate(errors)))
+    return path
+
+
+@pytest.mark.parametrize("model_drift, share", [(-10 * PS, 0.0), (0.0, 19.96), (10 * PS, 39.92)])
+def test_agreement_command_with_and_without_an_offset(tmp_path, capsys, model_drift, share):
+    data = agreement_record(tmp_path / "loop.txt", first_order_loop(60, -500 * PS, -10 * PS))
+    step = model_file(tmp_path / "step.txt", first_order_loop(61, -500 * PS, model_drift))
+    assert measure.main(["agreement", "--data", str(data), "--model", str(step), "--close", "100e-9", "--vdd", "1.8"]) == 0
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["step_ps"] == pytest.approx(-500, abs=0.01)
+    assert figures["agreement_pct"] == pytest.approx(share, abs=0.01)
+    if share:
+        assert figures["agreement_cycle"] == 59
+
+
+def test_agreement_command_fails_without_a_model(tmp_path, capsys):
+    data = agreement_record(tmp_path / "loop.txt", first_order_loop(60, -500 * PS, 0.0))
+    assert measure.main(["agreement", "--data", str(data), "--model", str(tmp_path / "absent.txt"),
+                         "--close", "100e-9", "--vdd", "1.8"]) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert "absent.txt: file not found" in output.err
 
 
 def test_vco_command_reads_signoff_dir(tmp_path, monkeypatch, capsys):
