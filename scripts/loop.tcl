@@ -12,8 +12,13 @@ set trim 24
 set edge 50e-12
 set open_cycles 10
 set lag 0.5e-9
-set settle 2e-6
+set settle ""
 set window 20
+set settling_count 5
+set run_cap 4e-6
+# the slowest closed-loop constant quoted for the first loop (0.55 us at ss), used
+# for the run length only while no model is built
+set tau_fallback 0.55e-6
 set step [expr {1.0 / (50 * $fout)}]
 set tolerance 1e-3
 set kvco_span 0.02
@@ -24,6 +29,7 @@ proc usage {} {
     puts stderr "usage: tclsh scripts/loop.tcl --corner tt|ss|ff \[--out DIR\] \[--model BLOCKS\] \[--no-fit\] \[--settle SECONDS\]"
     puts stderr "  --model pfd,pump,filter,bias,clockgen or all: blocks taken from the behavioural deck"
     puts stderr "  --no-fit: with a behavioural clockgen, keep the deck's own ring fit and skip the ring runs"
+    puts stderr "  --settle: closed-loop length less the 20 measured cycles, in place of the one chosen from the model and the pump"
     exit 2
 }
 
@@ -376,6 +382,76 @@ proc closing_times {closing} {
     return [list [expr {$closing - 5e-9}] $reference]
 }
 
+# closed-loop length: five of the slower of the model's and the pump's settling
+# time constants, plus the measured window
+proc run_length {tau_model tau_pump} {
+    global settling_count window fref
+    return [expr {$settling_count * max($tau_model, $tau_pump) + $window / $fref}]
+}
+
+proc check_run_length {run tau_model tau_pump} {
+    global run_cap
+    if {$run > $run_cap} {
+        fail [format "the loop needs %.3f us of closed loop (model %.3f us, pump %.1f ns), more than %.0f us;\
+the split into a behavioural settling run and ten transistor cycles is not built, so this corner is not run" \
+            [expr {$run * 1e6}] [expr {$tau_model * 1e6}] [expr {$tau_pump * 1e9}] [expr {$run_cap * 1e6}]]
+    }
+}
+
+proc numeric {figures names what} {
+    foreach name $names {
+        if {![dict exists $figures $name] || ![string is double -strict [dict get $figures $name]]} {
+            fail "$what: no numeric $name"
+        }
+    }
+}
+
+# the model's figures at this corner, or none while the model is not built
+proc model_figures {} {
+    global root folder includes vdd corner
+    set script [file join $root scripts model.tcl]
+    if {![file exists $script]} {
+        return {}
+    }
+    namespace eval :: [list source $script]
+    if {[info commands ::model::run] eq ""} {
+        return {}
+    }
+    if {[catch {model::run [file join $folder model] $includes $vdd $corner} figures]} {
+        fail "model: $figures"
+    }
+    numeric $figures {tau_slow_us trim_n8} "model"
+    set trim [dict get $figures trim_n8]
+    if {$trim != round($trim) || $trim < 0 || $trim > 63} {
+        fail "model: trim_n8 = $trim is not a code from 0 to 63"
+    }
+    dict set figures trim_n8 [expr {int(round($trim))}]
+    return $figures
+}
+
+# the pump's long case at the lock point, or none while the charge bench is not built
+proc pump_long_case {vc} {
+    global root folder includes vdd trim
+    set script [file join $root scripts charge.tcl]
+    if {![file exists $script]} {
+        return {}
+    }
+    set ::charge_procedures_only 1
+    namespace eval :: [list source $script]
+    if {[info commands ::charge::long_case] eq ""} {
+        return {}
+    }
+    if {[catch {charge::long_case [file join $folder charge] $includes $vdd $vc $trim} long]} {
+        fail "charge long case: $long"
+    }
+    numeric $long {final_fc tau_ns icp_ua} "charge long case"
+    return $long
+}
+
+proc note {message} {
+    puts stderr "loop.tcl: $message"
+}
+
 # the tests source this file for its procedures alone
 if {[info exists ::loop_procedures_only]} {
     return
@@ -448,6 +524,20 @@ if {![string is double -strict $vdd]} {
 set includes ".include $header\n.include $netlist\n.include spice/bowfin_clockgen.spice\n.include spice/bowfin_pll.spice"
 cd $root
 
+# model figures and the trim at N = 8
+set model [model_figures]
+if {[dict size $model]} {
+    set trim [dict get $model trim_n8]
+    set tau_model [expr {[dict get $model tau_slow_us] * 1e-6}]
+    puts "trim_source: model at N = $ratio"
+} else {
+    set tau_model $tau_fallback
+    puts "trim_source: reset value, no model"
+    note "no model (scripts/model.tcl with model::run), so trim $trim, no agreement_pct,\
+and a run length from [number [expr {$tau_fallback * 1e6}]] us in place of the model's slowest constant"
+}
+figure trim $trim
+
 # lock point of the ring
 if {$fit} {
     lassign [find_lock_point] band vstart fring kvco
@@ -473,6 +563,36 @@ figure vc_start [number $vstart]
 figure kvco_mhz_per_v [number [expr {$kvco / 1e6}]]
 set level [pll_level $models $fring $kvco $vstart]
 
+# the pump's settling and final charge at the lock point and trim
+set long {}
+if {"pump" in $models} {
+    note "behavioural pump, so no long case of the transistor pump"
+} else {
+    set long [pump_long_case $vstart]
+    if {![dict size $long]} {
+        note "no charge bench (scripts/charge.tcl with charge::long_case), so no tau_pump_ns, spe_icp_fc or agreement_pct"
+    }
+}
+set tau_pump [expr {[dict size $long] ? [dict get $long tau_ns] * 1e-9 : 0}]
+if {[dict size $long]} {
+    figure tau_pump_ns [number [dict get $long tau_ns]]
+    figure charge_final_fc [number [dict get $long final_fc]]
+    figure charge_icp_ua [number [dict get $long icp_ua]]
+}
+
+# closed-loop length, fixed before running
+if {[dict size $model]} {
+    figure tau_model_us [number [expr {$tau_model * 1e6}]]
+}
+if {$settle eq ""} {
+    set run [run_length $tau_model $tau_pump]
+} else {
+    set run [expr {$settle + $window / $fref}]
+    note "closed-loop length set by --settle"
+}
+figure run_us [number [expr {$run * 1e6}]]
+check_run_length $run $tau_model $tau_pump
+
 # open loop: where fb's edges fall while enable is low
 set period [expr {1.0 / $fref}]
 set earliest [expr {$open_cycles * $period + 5e-9}]
@@ -484,7 +604,7 @@ set closing [need [log_figures $text] closing "open-loop run"]
 
 # closed loop: enable 5 ns ahead of that fb edge, the reference lag after it
 lassign [closing_times $closing] opening reference
-set stop [expr {$opening + $settle + $window * $period}]
+set stop [expr {$opening + $run}]
 set control "meas tran closing_fb when v(fb)=$half rise=1 td=[number $opening]
 meas tran closing_ref when v(ref)=$half rise=1 td=[number $opening]
 print closing_fb closing_ref
@@ -509,6 +629,9 @@ if {abs($repeat) > 5e-12} {
 set command [list python3 [file join $root scripts measure.py] loop --data [file join $folder loop loop.txt] \
     --fref $fref --fout $fout --close [number $opening] --open [number [expr {3 * $period}]] \
     --kvco [number $kvco] --vdd $vdd]
+if {[dict size $long]} {
+    lappend command --icp-ua [number [dict get $long icp_ua]] --charge-fc [number [dict get $long final_fc]]
+}
 # status 3: every figure but spe_ps was measured, and the unsettled window was refused
 set status [catch {exec {*}$command 2>@1} output options]
 set refused [expr {$status && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"
@@ -516,9 +639,30 @@ set refused [expr {$status && [lindex [dict get $options -errorcode] 0] eq "CHIL
 if {$status && !$refused} {
     fail "measure.py failed: $output"
 }
-foreach {name value} [log_figures $output] {
+set measured [log_figures $output]
+foreach {name value} $measured {
     figure $name [number $value]
 }
 if {$refused} {
     puts stderr "loop.tcl: [lindex [split [string trim $output] \n] end]"
+}
+
+# the model on the same start: phase and frequency offsets, band, trim and the pump's charge
+if {[dict size $model] && [dict size $long]} {
+    set steps [file join $folder loop model_step.txt]
+    set command [list python3 -m model step --params [file join $folder model model.json] --ratio $ratio \
+        --band $band --trim $trim --offset-ppm [number [need $measured offset_ppm "loop measure"]] \
+        --lag-ps [number $lag_ps] --charge-fc [number [dict get $long final_fc]] \
+        --cycles [expr {int([need $measured closed_cycles "loop measure"])}] --out $steps]
+    if {[catch {exec {*}$command 2>@1} output]} {
+        fail "python3 -m model step failed: $output"
+    }
+    set command [list python3 [file join $root scripts measure.py] agreement --data [file join $folder loop loop.txt] \
+        --model $steps --close [number $opening] --vdd $vdd]
+    if {[catch {exec {*}$command 2>@1} output]} {
+        fail "measure.py agreement failed: $output"
+    }
+    foreach {name value} [log_figures $output] {
+        figure $name [number $value]
+    }
 }

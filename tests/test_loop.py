@@ -125,3 +125,87 @@ def test_reference_crosses_half_a_nanosecond_after_fb(closing):
     crossing = reference + 25e-12
     late = crossing + math.ceil((closing - crossing) / 10e-9) * 10e-9 - closing
     assert late == pytest.approx(0.5e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("model, pump", [(0.55e-6, 0.2e-6), (0.2e-6, 0.55e-6)])
+def test_run_length_takes_the_slower_constant_in_either_order(model, pump):
+    assert values(tcl(f"puts [run_length {model} {pump}]")) == [pytest.approx(2.95e-6, abs=1e-15)]
+
+
+def test_run_length_follows_a_slow_pump():
+    assert values(tcl("puts [run_length 0.43e-6 0.74e-6]")) == [pytest.approx(3.9e-6, abs=1e-15)]
+
+
+def test_run_over_the_cap_fails_before_running():
+    assert tcl("check_run_length 3.9e-6 0.43e-6 0.74e-6").returncode == 0
+    result = tcl("check_run_length [run_length 0.43e-6 1.2e-6] 0.43e-6 1.2e-6")
+    assert result.returncode == 1
+    assert "needs 6.200 us of closed loop (model 0.430 us, pump 1200.0 ns), more than 4 us" in result.stderr
+    assert "split" in result.stderr and "not built" in result.stderr
+
+
+def fake_piece(tmp_path, name, body):
+    (tmp_path / "scripts").mkdir(exist_ok=True)
+    (tmp_path / "scripts" / name).write_text(body)
+    return f"set root {{{tmp_path}}}\nset folder {{{tmp_path}}}\nset includes {{}}\nset vdd 1.8\nset corner tt\nset trim 24\n"
+
+
+def test_model_figures_are_empty_without_the_model(tmp_path):
+    (tmp_path / "scripts").mkdir()
+    result = tcl(f"set root {{{tmp_path}}}\nputs [dict size [model_figures]]")
+    assert values(result) == [0]
+
+
+def test_model_figures_give_the_trim_and_constant(tmp_path):
+    setup = fake_piece(tmp_path, "model.tcl", "namespace eval model {}\n"
+                       "proc model::run {folder includes vdd corner} {\n"
+                       "    return [dict create tau_slow_us 0.43 trim_n8 27 folder $folder corner $corner]\n}\n")
+    result = tcl(setup + "set found [model_figures]\nputs \"[dict get $found trim_n8] [dict get $found tau_slow_us]\"")
+    assert values(result) == [27, 0.43]
+
+
+@pytest.mark.parametrize("body, message", [
+    ("return [dict create tau_slow_us 0.43 trim_n8 70]", "trim_n8 = 70 is not a code"),
+    ("return [dict create tau_slow_us 0.43 trim_n8 -1]", "trim_n8 = -1 is not a code"),
+    ("return [dict create tau_slow_us 0.43 trim_n8 2.5]", "trim_n8 = 2.5 is not a code"),
+    ("return [dict create trim_n8 27]", "model: no numeric tau_slow_us"),
+    ("error {fit did not converge}", "model: fit did not converge"),
+])
+def test_model_figures_fail_on_a_broken_model(tmp_path, body, message):
+    setup = fake_piece(tmp_path, "model.tcl", "namespace eval model {}\n"
+                       f"proc model::run {{folder includes vdd corner}} {{\n    {body}\n}}\n")
+    result = tcl(setup + "model_figures")
+    assert result.returncode == 1
+    assert message in result.stderr
+
+
+def test_long_case_is_empty_without_the_charge_bench(tmp_path):
+    (tmp_path / "scripts").mkdir()
+    result = tcl(f"set root {{{tmp_path}}}\nputs [dict size [pump_long_case 0.9]]")
+    assert values(result) == [0]
+
+
+def test_long_case_runs_at_the_loop_trim_and_vc(tmp_path):
+    setup = fake_piece(tmp_path, "charge.tcl", "namespace eval charge {}\n"
+                       "proc charge::long_case {folder includes vdd vc trim} {\n"
+                       "    return [dict create final_fc 0.12 tau_ns 150 icp_ua [expr {$trim + $vc}] settle_fc 0.01]\n}\n"
+                       "if {[info exists ::charge_procedures_only]} return\nputs stray\n")
+    result = tcl(setup + "set trim 27\nset long [pump_long_case 0.9]\nputs \"[dict get $long icp_ua] [dict get $long final_fc]\"")
+    assert values(result) == [27.9, 0.12]
+
+
+def test_long_case_failure_fails_the_loop(tmp_path):
+    setup = fake_piece(tmp_path, "charge.tcl", "namespace eval charge {}\n"
+                       "proc charge::long_case {folder includes vdd vc trim} {\n    error {needs 2000 cycles}\n}\n")
+    result = tcl(setup + "pump_long_case 0.9")
+    assert result.returncode == 1
+    assert "charge long case: needs 2000 cycles" in result.stderr
+
+
+def test_model_trim_written_as_a_float_is_a_code(tmp_path):
+    setup = fake_piece(tmp_path, "model.tcl", "namespace eval model {}\n"
+                       "proc model::run {folder includes vdd corner} {\n"
+                       "    return [dict create tau_slow_us 0.43 trim_n8 27.0]\n}\n")
+    result = tcl(setup + "puts [dict get [model_figures] trim_n8]")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == "27"
