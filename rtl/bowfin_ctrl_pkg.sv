@@ -1,0 +1,3 @@
+package bowfin_ctrl_pkg;
+  localparam int unsigned CAL_NUMERATOR = 9300;
+endpackage
