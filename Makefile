@@ -12,7 +12,12 @@ test:
 signoff:
 	signoff run signoff/bowfin.toml
 
-model rtl layout datasheet:
+# both simulators and the reset test, then the cell count on sky130_fd_sc_hd
+rtl:
+	tclsh scripts/rtl.tcl --out build/rtl/bench --strict 1
+	TMPDIR=/tmp tclsh scripts/rtl.tcl synth --out build/rtl/synth
+
+model layout datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@exit 1
 
