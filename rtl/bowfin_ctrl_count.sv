@@ -1,7 +1,7 @@
 module bowfin_ctrl_count #(
-  parameter int WIDTH         = 14,
-  parameter int SHORT_CYCLES  = 256,
-  parameter int LONG_CYCLES   = 2048,
+  parameter int WIDTH          = 14,
+  parameter int SHORT_CYCLES   = 256,
+  parameter int LONG_CYCLES    = 2048,
   parameter int TIMEOUT_CYCLES = 64
 ) (
   input  logic             clock,

@@ -4,6 +4,8 @@ namespace eval rtl {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable bands 16
     variable points {0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5}
+
+    # rtl/bowfin_sync.sv is added apart, because the testbench replaces it
     variable sources {
         rtl/bowfin_ctrl_pkg.sv
         rtl/bowfin_ctrl_fb_counter.sv
@@ -163,7 +165,6 @@ proc rtl::misses {text} {
 }
 
 proc rtl::run {log args} {
-    variable root
     set status [catch {exec {*}$args >& $log} message]
     if {$status} {
         set tail [join [lrange [split [read_file $log] \n] end-20 end] \n]
@@ -272,6 +273,46 @@ proc rtl::synthesise {out} {
     return [cell_count [read_file $report] $report]
 }
 
+# setup slack of the unplaced netlist, ideal clocks, no wires
+
+proc rtl::slacks {text where} {
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^slack (\S+) (ref|fb) (\S+)$} [string trim $line] -> corner clock value]} continue
+        number $value "$where: slack of $clock at $corner"
+        dict set found $corner $clock $value
+    }
+    foreach corner {tt ss ff} {
+        foreach clock {ref fb} {
+            if {![dict exists $found $corner $clock]} {
+                fail "$where: no slack of $clock at $corner"
+            }
+        }
+    }
+    return $found
+}
+
+proc rtl::timing {out} {
+    set liberties [file join $::env(PDK_ROOT) sky130A/libs.ref/sky130_fd_sc_hd/lib]
+    set script [file join $out slack.tcl]
+    write_file $script [string map [list @LIB@ $liberties @NETLIST@ [file join $out bowfin_ctrl.v]] {
+foreach {corner name} {tt tt_025C_1v80 ss ss_100C_1v60 ff ff_n40C_1v95} {
+    read_liberty @LIB@/sky130_fd_sc_hd__$name.lib
+    read_verilog @NETLIST@
+    link_design bowfin_ctrl
+    create_clock -name ref -period 10.0 [get_ports ref_clock]
+    create_clock -name fb -period 3.0 [get_ports fb_clock]
+    set_clock_groups -asynchronous -group ref -group fb
+    foreach clock {ref fb} {
+        set path [lindex [find_timing_paths -path_group $clock -sort_by_slack] 0]
+        puts "slack $corner $clock [format %.2f [expr {[$path slack] * 1e9}]]"
+    }
+}
+exit
+}]
+    return [slacks [run [file join $out sta.log] sta -no_splash -exit $script] [file join $out sta.log]]
+}
+
 proc rtl::main {argv} {
     variable root
     if {[lindex $argv 0] eq "synth"} {
@@ -285,6 +326,12 @@ proc rtl::main {argv} {
         set out [file normalize $out]
         file mkdir $out
         puts "cells = [synthesise $out]"
+        set slacks [timing $out]
+        foreach corner {tt ss ff} {
+            foreach clock {ref fb} {
+                puts "slack_${clock}_${corner}_ns = [dict get $slacks $corner $clock]"
+            }
+        }
         return
     }
     if {[lindex $argv 0] eq "curves"} {

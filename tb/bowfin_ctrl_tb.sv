@@ -6,7 +6,7 @@ module bowfin_ctrl_tb;
   import bowfin_capture::reseed_capture;
   import bowfin_capture::captures;
 
-  // loop values of the architecture
+  // loop values
   localparam real REF_PERIOD = 10.0;
   localparam real FILTER_R   = 20.0e3;
   localparam real FILTER_C1  = 24.0e-12;
@@ -721,10 +721,11 @@ module bowfin_ctrl_tb;
     real         expected;
     start_case("slow_fb_search", SINGLE_BAND);
     slowest = curve_mhz(15, 0.3) / 8.0;
-    ring_scale = 0.96;
+    ring_scale = 0.96 * curve_mhz(15, 0.3) / curve_mhz(15, 0.5 * vdd);
     wait_state(4, LOCK_CYCLES, waited);
     read_status(state, locked, lost, failed, timed_out);
-    $display("  slowest fb of band search %0.1f MHz, run at %0.1f MHz", slowest, 0.96 * slowest);
+    $display("  slowest fb of band search %0.1f MHz, fb in the search %0.1f MHz", slowest,
+             ring_mhz(0, 0.5 * vdd) / 8.0);
     check(state == 4 && !timed_out, "every count returns before its timeout");
     check(band <= 1, $sformatf("band %0d, one of the two top bands for a ring that is slow in every band", band));
     read_register(CAL_DIFFERENCE, value);

@@ -164,3 +164,27 @@ def test_cell_count_garbled_or_missing_fails(tmp_path):
     for report in ('{"modules": {"\\\\other": {"num_cells": 10}}}', '{"modules": ', "",
                    '{"modules": {"\\\\bowfin_ctrl": {"num_cells": 0}}}'):
         assert cell_count(tmp_path, report).returncode != 0, report
+
+
+def slacks(text):
+    return tcl(f"""
+set found [rtl::slacks {{{text}}} sta.log]
+puts "[dict get $found ss fb] [dict get $found tt ref]"
+""")
+
+
+SLACKS = "\n".join(f"slack {corner} {clock} {value}" for corner, clock, value in
+                   [("tt", "ref", "4.45"), ("tt", "fb", "1.86"), ("ss", "ref", "-0.26"),
+                    ("ss", "fb", "0.67"), ("ff", "ref", "4.66"), ("ff", "fb", "2.28")])
+
+
+def test_slacks_by_corner_and_clock():
+    result = slacks("Warning: something\n" + SLACKS + "\n")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split() == ["0.67", "4.45"]
+
+
+def test_slacks_missing_or_garbled_fail():
+    assert slacks(SLACKS.replace("slack ss fb 0.67", "")).returncode != 0
+    assert slacks(SLACKS.replace("slack ss fb 0.67", "slack ss fb INF")).returncode != 0
+    assert slacks(SLACKS.replace("slack ss fb 0.67", "slack ss fb -")).returncode != 0
