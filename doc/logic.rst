@@ -281,7 +281,11 @@ Every case also checks the sequence rules throughout: force_b is the complement 
      - 4
      - 0
    * - railed_two_percent
-     - The ring is held 2% fast from the moment the loop closes. Lock is never declared, and with restart enabled there is no loss of lock and no restart.
+     - The ring is held 2% fast from the moment the loop closes. Lock is never declared in 24 windows, and with restart enabled there is no loss of lock and no restart.
+     - 3
+     - 0
+   * - railed_half_percent_closed
+     - The ring is held 0.5% slow from the moment the loop closes. Lock is never declared in 24 windows, and with restart enabled there is no loss of lock and no restart.
      - 3
      - 0
    * - n_override

@@ -65,8 +65,8 @@ proc rtl::read_curves {path} {
         }
         number $vc "$path line $row"
         number $frequency "$path line $row"
-        set index [lsearch -exact -real $points $vc]
-        if {$index < 0} {
+        set index [expr {round(($vc - 0.3) / 0.1)}]
+        if {$index < 0 || $index >= [llength $points] || abs($vc - [lindex $points $index]) > 1e-6} {
             fail "$path line $row: vc $vc V is off the grid"
         }
         if {$frequency <= 0} {

@@ -607,14 +607,14 @@ module bowfin_ctrl_tb;
     end_case();
   endtask
 
-  task automatic case_railed_two();
+  task automatic case_railed_closed(input string name, input real factor);
     int waited;
     bit declared;
-    start_case("railed_two_percent", MODEL);
+    start_case(name, MODEL);
     write_register(CONTROL, 16'h0001);
     wait_state(4, LOCK_CYCLES, waited);
     ring_kind = PINNED;
-    pinned_mhz = (5 + nsel) * 100.0 * 1.02;
+    pinned_mhz = (5 + nsel) * 100.0 * factor;
     declared = 1'b0;
     repeat (24 * WINDOW) begin
       @(posedge ref_clock);
@@ -826,7 +826,8 @@ module bowfin_ctrl_tb;
     case_trim_clamp("trim_under", 310, 0);
     case_flat_ring();
     case_railed_half();
-    case_railed_two();
+    case_railed_closed("railed_two_percent", 1.02);
+    case_railed_closed("railed_half_percent_closed", 0.995);
     case_ratio_override();
     case_fb_stops();
     case_fb_never_starts();

@@ -64,9 +64,17 @@ def test_curves_repeated_point_fails(tmp_path):
     assert "given twice" in result.stderr
 
 
+def test_curves_accept_float_noise_in_vc(tmp_path):
+    text = curves_text(skip=(7, 0.3), extra="7 0.30000000000000004 700\n")
+    result = read_curves(tmp_path, text)
+    assert result.returncode == 0, result.stderr
+
+
 def test_curves_off_grid_and_unknown_band_fail(tmp_path):
     assert read_curves(tmp_path, curves_text(extra="3 0.55 700\n")).returncode != 0
     assert read_curves(tmp_path, curves_text(extra="16 0.5 700\n")).returncode != 0
+    assert read_curves(tmp_path, curves_text(extra="3 1.6 700\n")).returncode != 0
+    assert read_curves(tmp_path, curves_text(extra="3 0.5 700 12\n")).returncode != 0
 
 
 def test_curves_without_generator_or_supply_fail(tmp_path):
