@@ -12,12 +12,17 @@ test:
 signoff:
 	signoff run signoff/bowfin.toml
 
+# the ring curves also go to tests/cases for the logic's bench
+model:
+	tclsh scripts/loop.tcl --stage model --corner $(CORNER) --out build/model/$(CORNER)
+	cp build/model/$(CORNER)/model/ring_curves.txt tests/cases/ring_curves_$(CORNER).txt
+
 # both simulators and the reset test, then the cell count on sky130_fd_sc_hd
 rtl:
 	tclsh scripts/rtl.tcl --out build/rtl/bench --strict 1
 	TMPDIR=/tmp tclsh scripts/rtl.tcl synth --out build/rtl/synth
 
-model layout datasheet:
+layout datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@exit 1
 

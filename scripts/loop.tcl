@@ -26,10 +26,11 @@ set behavioural_deck [file join $root benches loop_behavioural.sp]
 set model_blocks {pfd pump filter bias clockgen}
 
 proc usage {} {
-    puts stderr "usage: tclsh scripts/loop.tcl --corner tt|ss|ff \[--out DIR\] \[--model BLOCKS\] \[--no-fit\] \[--settle SECONDS\]"
+    puts stderr "usage: tclsh scripts/loop.tcl --corner tt|ss|ff \[--out DIR\] \[--model BLOCKS\] \[--no-fit\] \[--settle SECONDS\] \[--stage model\]"
     puts stderr "  --model pfd,pump,filter,bias,clockgen or all: blocks taken from the behavioural deck"
     puts stderr "  --no-fit: with a behavioural clockgen, keep the deck's own ring fit and skip the ring runs"
     puts stderr "  --settle: closed-loop length less the 20 measured cycles, in place of the one chosen from the model and the pump"
+    puts stderr "  --stage model: run the model's block benches and fit, print the model's figures, and stop"
     exit 2
 }
 
@@ -462,6 +463,7 @@ set corner ""
 set out ""
 set models {}
 set fit 1
+set stage ""
 for {set index 0} {$index < [llength $argv]} {incr index} {
     set word [lindex $argv $index]
     switch -- $word {
@@ -480,10 +482,11 @@ for {set index 0} {$index < [llength $argv]} {incr index} {
         }
         --no-fit { set fit 0 }
         --settle { set settle [lindex $argv [incr index]] }
+        --stage { set stage [lindex $argv [incr index]] }
         default { usage }
     }
 }
-if {!$fit && "clockgen" ni $models} {
+if {!$fit && "clockgen" ni $models || $stage ni {"" model}} {
     usage
 }
 
@@ -523,6 +526,18 @@ if {![string is double -strict $vdd]} {
 }
 set includes ".include $header\n.include $netlist\n.include spice/bowfin_clockgen.spice\n.include spice/bowfin_pll.spice"
 cd $root
+
+# model stage: the block benches and the fit alone
+if {$stage eq "model"} {
+    namespace eval :: [list source [file join $root scripts model.tcl]]
+    if {[catch {model::run [file join $folder model] $includes $vdd $corner} figures]} {
+        fail "model: $figures"
+    }
+    dict for {name value} $figures {
+        figure $name $value
+    }
+    exit 0
+}
 
 # model figures and the trim at N = 8
 set model [model_figures]

@@ -1,0 +1,434 @@
+package require Tcl 8.6
+
+namespace eval model {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable trims {0 8 16 24 32 48 63}
+    variable ratio 8
+    variable kicks 20
+    variable kick_charge 2e-15
+    variable kick_spacing 5
+}
+
+source [file join $model::root scripts spice.tcl]
+
+proc model::write {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc model::number {value} {
+    format %.10g $value
+}
+
+# a deck without its title line and .end
+proc model::deck_body {name} {
+    variable root
+    return [deck_body_of [file join $root benches model_$name.sp]]
+}
+
+proc model::deck_body_of {path} {
+    set kept {}
+    foreach line [lrange [split [spice::read_file $path] "\n"] 1 end] {
+        if {![regexp -nocase {^\s*\.end\s*$} $line]} {
+            lappend kept $line
+        }
+    }
+    return [join $kept "\n"]
+}
+
+# one bench in its own folder through the given includes; returns the log text
+proc model::simulate {folder name includes title body {minutes 20}} {
+    set place [file join $folder $name]
+    file mkdir $place
+    set deck [file join $place run.sp]
+    write $deck "* $title\n$includes\n$body\n.end\n"
+    return [spice::run $deck [file join $place run.log] $minutes]
+}
+
+proc model::python {args} {
+    variable root
+    set here [pwd]
+    cd $root
+    set status [catch {exec python3 -m model {*}$args 2>@1} output]
+    cd $here
+    if {$status} {
+        error "python3 -m model [lindex $args 0] failed: $output"
+    }
+    return $output
+}
+
+# name = value lines of a text
+proc model::figures {text} {
+    set found [dict create]
+    foreach line [split $text "\n"] {
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            dict set found $name $value
+        }
+    }
+    return $found
+}
+
+proc model::need {figures name what} {
+    if {![dict exists $figures $name] || ![string is double -strict [dict get $figures $name]]} {
+        error "$what: no '$name = number'"
+    }
+    return [dict get $figures $name]
+}
+
+proc model::control_levels {vdd band} {
+    set lines {}
+    foreach bit {0 1 2 3} {
+        lappend lines "vband$bit band${bit}src 0 [expr {($band >> $bit) & 1 ? $vdd : 0}]"
+        lappend lines "rband$bit band${bit}src band$bit 1k"
+    }
+    return [join $lines "\n"]
+}
+
+proc model::trim_levels {vdd trim} {
+    set lines {}
+    foreach bit {0 1 2 3 4 5} {
+        lappend lines "vtrim$bit trim${bit}src 0 [expr {($trim >> $bit) & 1 ? $vdd : 0}]"
+        lappend lines "rtrim$bit trim${bit}src trim$bit 1k"
+    }
+    return [join $lines "\n"]
+}
+
+# every band's f(vc) on the vco bench's circuit, one operating point and a short
+# run a point; the step is 0.9 of a fiftieth of the period found just before,
+# because a point is at most a few percent faster than the one before it
+proc model::curves {folder includes} {
+    variable root
+    set kept {}
+    set inside 0
+    foreach line [split [deck_body_of [file join $root benches vco.sp]] "\n"] {
+        if {[regexp -nocase {^\s*\.control} $line]} {
+            set inside 1
+        }
+        if {!$inside && ![regexp -nocase {^\s*\.param\s+vdd\s*=} $line]} {
+            lappend kept $line
+        }
+        if {[regexp -nocase {^\s*\.endc} $line]} {
+            set inside 0
+        }
+    }
+    set control {.control
+set num_threads=1
+let half = vhigh / 2
+
+* band 15 at 0.3 V sets the first step
+alter vband0 dc = $&vhigh
+alter vband1 dc = $&vhigh
+alter vband2 dc = $&vhigh
+alter vband3 dc = $&vhigh
+alter vvc dc = 0.3
+tran 20p 25n 0 20p
+let first = -1
+let last = -1
+meas tran first when v(xclk.ph0)=$&half rise=1 td=10n
+meas tran last when v(xclk.ph0)=$&half rise=3 td=10n
+if first > 0 and last > first
+  let period = 1.05 * (last - first) / 2
+else
+  let period = 10e-9
+end
+set period_text = "$&period"
+destroy all
+let period = $period_text
+let band_period = period
+let half = vhigh / 2
+
+foreach bb 15 14 13 12 11 10 09 08 07 06 05 04 03 02 01 00
+  let band = $bb
+  let level0 = (band % 2) * vhigh
+  let level1 = (floor(band / 2) % 2) * vhigh
+  let level2 = (floor(band / 4) % 2) * vhigh
+  let level3 = (floor(band / 8) % 2) * vhigh
+  alter vband0 dc = $&level0
+  alter vband1 dc = $&level1
+  alter vband2 dc = $&level2
+  alter vband3 dc = $&level3
+  let period = band_period
+  foreach mv 0300 0400 0500 0600 0700 0800 0900 1000 1100 1200 1300 1400 1500
+    let vcv = $mv / 1000
+    alter vvc dc = $&vcv
+    let settle = 1e-9 + 2 * period
+    let stop = settle + 3.2 * period
+    let step = 0.9 * period / 50
+    tran $&step $&stop 0 $&step
+    let first = -1
+    let last = -1
+    meas tran first when v(xclk.ph0)=$&half rise=1 td=$&settle
+    meas tran last when v(xclk.ph0)=$&half rise=3 td=$&settle
+    let frequency = 0
+    if first > 0 and last > first
+      let period = (last - first) / 2
+      let frequency = 1e-6 / period
+    end
+    set period_text = "$&period"
+    set frequency_text = "$&frequency"
+    set band_text = "$&band_period"
+    destroy all
+    let period = $period_text
+    let band_period = $band_text
+    let half = vhigh / 2
+    if $mv = 0300
+      let band_period = period
+    end
+    echo f_b{$bb}_v{$mv} = $frequency_text
+  end
+end
+.endc}
+    simulate $folder curves $includes "bowfin_clockgen tuning curves" "[join $kept \n]\n$control" 30
+}
+
+# Icp against vc with UP and DN alone, at a few trims
+proc model::pump {folder includes} {
+    variable trims
+    set body [deck_body pump]
+    set control ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    foreach trim $trims {
+        foreach bit {0 1 2 3 4 5} {
+            append control "alter vtrim$bit dc = [expr {($trim >> $bit) & 1 ? "\$&vhigh" : 0}]\n"
+        }
+        append control "alter vupset dc = \$&vhigh\nalter vdnset dc = 0\ndc vc 0.3 1.5 0.1\n"
+        append control "let icp = i(vc)\nwrdata pump_up_t$trim.txt icp\ndestroy all\n"
+        append control "alter vupset dc = 0\nalter vdnset dc = \$&vhigh\ndc vc 0.3 1.5 0.1\n"
+        append control "let icp = -i(vc)\nwrdata pump_dn_t$trim.txt icp\ndestroy all\n"
+    }
+    append control ".endc\n"
+    simulate $folder pump $includes "bowfin_pump current against vc and trim" "$body\n[trim_levels 0 0]\n$control"
+}
+
+# the ring's own bias nodes, for holding them in the device noise run
+proc model::bias_nodes {} {
+    return {xclk.xring.vbp xclk.xring.vbn}
+}
+
+# charge kicks into ph0, each spacing periods and a fraction of a period after
+# the one before, so that together they cover the cycle
+proc model::isf {folder includes vdd lock} {
+    variable kicks
+    variable kick_charge
+    variable kick_spacing
+    set band [dict get $lock band]
+    set vc [dict get $lock vc]
+    set period [expr {1.0 / [dict get $lock frequency]}]
+    set start 40e-9
+    set width 15e-12
+    set current [expr {$kick_charge / $width}]
+    set points "0 0"
+    set times {}
+    for {set index 0} {$index < $kicks} {incr index} {
+        set time [expr {$start + $index * ($kick_spacing + 1.0 / $kicks) * $period}]
+        lappend times $time
+        foreach {offset level} [list 0 0 5e-12 $current 15e-12 $current 20e-12 0] {
+            append points " [number [expr {$time + $offset}]] [number $level]"
+        }
+    }
+    set stop [expr {[lindex $times end] + ($kick_spacing + 1) * $period}]
+    set step [expr {$period / 200}]
+    set body "[deck_body isf]
+[control_levels $vdd $band]
+vvc vcsrc 0 [number $vc]
+rvc vcsrc vc 1k
+ipulses 0 xclk.ph0 pwl($points)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran [number $step] [number $stop] 0 [number $step]
+wrdata isf.txt v(xclk.ph0) v(xclk.ph1) v(xclk.ph2) v(xclk.ph3) v(xclk.ph4) v(xclk.ph5) v(xclk.ph6) v(xclk.ph7) v(xclk.xring.vbp) v(xclk.xring.vbn) v(clk0)
+.endc"
+    simulate $folder isf $includes "bowfin_clockgen impulse sensitivity" $body 30
+    set lines [list "charge_c = [number $kick_charge]" "kicks = $kicks"]
+    set index 0
+    foreach time $times {
+        lappend lines "kick_[format %02d $index] = [number $time]"
+        incr index
+    }
+    write [file join $folder isf kicks.txt] "[join $lines \n]\n"
+}
+
+# points of the cycle as written by python3 -m model points: index, then ph0..ph7, vbp, vbn
+proc model::cycle_points {folder} {
+    set rows {}
+    foreach line [split [spice::read_file [file join $folder isf points.txt]] "\n"] {
+        if {[regexp {^\s*#} $line] || [string trim $line] eq ""} {
+            continue
+        }
+        if {[llength $line] != 12} {
+            error "[file join $folder isf points.txt]: a row without its 12 fields: $line"
+        }
+        lappend rows $line
+    }
+    if {[llength $rows] < 4} {
+        error "[file join $folder isf points.txt]: fewer than 4 points of the cycle"
+    }
+    return $rows
+}
+
+# noise current into ph0 with every ring node and the ring's bias held, at each point;
+# then the noise of the bias alone with the ring held at the first point
+proc model::ring_noise {folder includes vdd lock} {
+    set band [dict get $lock band]
+    set vc [dict get $lock vc]
+    set rows [cycle_points $folder]
+    set common "[deck_body ring_noise]
+[control_levels $vdd $band]
+vvc vc 0 [number $vc] ac 1"
+    lassign [bias_nodes] vbp vbn
+    set control ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    foreach row $rows {
+        set index [lindex $row 0]
+        foreach node {0 1 2 3 4 5 6 7} {
+            append control "alter vhold$node dc = [lindex $row [expr {$node + 2}]]\n"
+        }
+        append control "alter vholdp dc = [lindex $row 10]\nalter vholdn dc = [lindex $row 11]\n"
+        append control "noise v(xclk.ph0, held0) vvc dec 5 1k 10g\nsetplot noise1\n"
+        append control "wrdata noise_$index.txt onoise_spectrum\ndestroy all\n"
+    }
+    append control ".endc"
+    simulate $folder ring_noise $includes "bowfin_clockgen device noise into ph0" \
+        "$common\nvholdp $vbp 0 0\nvholdn $vbn 0 0\n$control"
+
+    set row [lindex $rows 0]
+    set control ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    foreach node {0 1 2 3 4 5 6 7} {
+        append control "alter vhold$node dc = [lindex $row [expr {$node + 2}]]\n"
+    }
+    foreach {name node} [list vbp $vbp vbn $vbn] {
+        append control "noise v($node) vvc dec 5 1k 10g\nsetplot noise1\n"
+        append control "wrdata bias_$name.txt onoise_spectrum inoise_spectrum\ndestroy all\n"
+    }
+    append control ".endc"
+    simulate $folder bias_noise $includes "bowfin_ring bias noise referred to vc" "$common\n$control"
+}
+
+proc model::pump_noise {folder includes vdd vc trim} {
+    set control ".control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+alter vc dc = [number $vc]
+noise v(vc, vcheld) vc dec 5 1k 10g
+setplot noise1
+wrdata pump_noise.txt onoise_spectrum
+.endc"
+    set on "vupset upset 0 [number $vdd]\nvdnset dnset 0 [number $vdd]"
+    set body [string map [list "vupset upset 0 0\n" "" "vdnset dnset 0 0\n" ""] [deck_body pump]]
+    regsub {(?n)^vc vcheld 0 .*$} $body "vc vcheld 0 [number $vc] ac 1" body
+    simulate $folder pump_noise $includes "bowfin_pump output noise, UP and DN on" \
+        "$body\n$on\n[trim_levels $vdd $trim]\n$control"
+}
+
+proc model::pfd {folder includes vdd vc trim} {
+    set control ".control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 2p 31n 0 2p
+wrdata pfd.txt v(up) v(dn)
+.endc"
+    simulate $folder pfd $includes "bowfin_pfd reset pulse" \
+        "[deck_body pfd]\nvc vc 0 [number $vc]\n[trim_levels $vdd $trim]\n$control"
+}
+
+proc model::filter {folder includes vc} {
+    set control ".control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac dec 10 1k 10g
+let yr = real(-i(vvc))
+let yi = imag(-i(vvc))
+wrdata filter.txt yr yi
+.endc"
+    simulate $folder filter $includes "bowfin_filter admittance" \
+        "[deck_body filter]\nvvc vc 0 [number $vc] ac 1\n$control"
+}
+
+# the pump's final net charge per cycle at the lock point, from the charge bench's long case
+proc model::charge {folder includes vdd vc trim} {
+    variable root
+    set script [file join $root scripts charge.tcl]
+    if {![file exists $script]} {
+        error "scripts/charge.tcl is not there, so the pump's final net charge (charge::long_case) can't be measured"
+    }
+    if {[info commands ::charge::long_case] eq ""} {
+        set ::charge_procedures_only 1
+        uplevel #0 [list source $script]
+    }
+    set place [file join $folder charge]
+    file mkdir $place
+    set result [charge::long_case $place $includes $vdd $vc $trim]
+    set lines {}
+    foreach name {final_fc tau_ns settle_fc excess_fc icp_ua} {
+        if {![dict exists $result $name] || ![string is double -strict [dict get $result $name]]} {
+            error "charge::long_case gave no number for $name"
+        }
+        lappend lines "$name = [dict get $result $name]"
+    }
+    write [file join $place charge.txt] "[join $lines \n]\n"
+}
+
+# CPU seconds of this process's finished children
+proc model::child_seconds {} {
+    if {[catch {spice::read_file /proc/self/stat} text]} {
+        return 0
+    }
+    set fields [split [string range $text [expr {[string last ")" $text] + 2}] end] " "]
+    return [expr {([lindex $fields 13] + [lindex $fields 14]) / 100.0}]
+}
+
+# the trim, band and lock point at N = 8 from the ring curves, as the logic would find them
+proc model::trim {folder includes vdd} {
+    variable ratio
+    curves $folder $includes
+    return [figures [python trim --data $folder --vdd $vdd --ratio $ratio]]
+}
+
+proc model::run {folder includes vdd corner} {
+    variable ratio
+    set folder [file normalize $folder]
+    file mkdir $folder
+    set start [child_seconds]
+
+    # ring curves and pump currents, then the lock point at N = 8
+    curves $folder $includes
+    pump $folder $includes
+    set lock [figures [python trim --data $folder --vdd $vdd --ratio $ratio]]
+    foreach name {band vc frequency trim} {
+        need $lock $name "python3 -m model trim"
+    }
+    set vc [dict get $lock vc]
+    set trim [dict get $lock trim]
+
+    # ring noise: sensitivity, then device noise at points of the cycle
+    isf $folder $includes $vdd $lock
+    python points --data $folder --vdd $vdd
+    ring_noise $folder $includes $vdd $lock
+
+    # pump, pfd and filter at the lock point
+    pump_noise $folder $includes $vdd $vc $trim
+    pfd $folder $includes $vdd $vc $trim
+    filter $folder $includes $vc
+
+    # the charge bench's long case; without it the fit runs and then fails
+    if {[catch {charge $folder $includes $vdd $vc $trim} message]} {
+        write [file join $folder charge_missing.txt] "$message\n"
+        puts stderr "model.tcl: $message"
+    }
+
+    if {[catch {python fit --data $folder --corner $corner --vdd $vdd --out [file join $folder model.json]} output]} {
+        error "fit at $corner, after [format %.0f [expr {[child_seconds] - $start}]] s of CPU: $output"
+    }
+    foreach line [split $output "\n"] {
+        if {[string match "#*" $line]} {
+            puts $line
+        }
+    }
+    set result [figures $output]
+    dict set result model_cpu_seconds [format %.1f [expr {[child_seconds] - $start}]]
+    return $result
+}

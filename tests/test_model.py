@@ -1,0 +1,274 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import benches, calibration, noise, step  # noqa: E402
+from model.loop import Loop, bandwidth, integrated_jitter, peaking_db, spur_dbc  # noqa: E402
+
+
+# second-order type-II loop: C2 negligible
+def second_order(zeta, natural_hz):
+    c1, icp, ratio = 20e-12, 50e-6, 8
+    wn = 2 * math.pi * natural_hz
+    kvco = wn ** 2 * ratio * c1 / icp
+    r = 2 * zeta / (wn * c1)
+    return Loop(icp, r, c1, c1 * 1e-7, kvco, ratio), wn
+
+
+@pytest.mark.parametrize("zeta", [0.5, 0.707, 1.2])
+def test_bandwidth_of_second_order_loop(zeta):
+    loop, wn = second_order(zeta, 1e6)
+    a = 1 + 2 * zeta ** 2
+    expected = wn * math.sqrt(a + math.sqrt(a ** 2 + 1)) / (2 * math.pi)
+    assert bandwidth(loop) == pytest.approx(expected, rel=2e-3)
+
+
+@pytest.mark.parametrize("zeta", [0.5, 0.707, 1.2])
+def test_peaking_of_second_order_loop(zeta):
+    loop, _ = second_order(zeta, 1e6)
+    a = 4 * zeta ** 2
+    x = (math.sqrt(1 + 2 * a) - 1) / a
+    peak = (1 + a * x) / ((1 - x) ** 2 + a * x)
+    assert peaking_db(loop) == pytest.approx(10 * math.log10(peak), abs=2e-3)
+
+
+def test_slowest_pole_of_overdamped_loop():
+    loop, wn = second_order(2.0, 1e6)
+    zeta = 2.0
+    slow = wn * (zeta - math.sqrt(zeta ** 2 - 1))
+    assert loop.slowest_time_constant() == pytest.approx(1 / slow, rel=1e-3)
+
+
+def test_jitter_of_flat_profile():
+    frequency = np.logspace(3, 9, 200)
+    level = -100.0
+    expected = math.sqrt(2 * 10 ** (level / 10) * (50e6 - 10e3)) / (2 * math.pi * 800e6)
+    assert integrated_jitter(frequency, np.full_like(frequency, level), 800e6, 10e3, 50e6) == pytest.approx(expected, rel=1e-3)
+    half = integrated_jitter(frequency, np.full_like(frequency, level), 800e6, 10e3, 25e6)
+    assert half == pytest.approx(expected * math.sqrt((25e6 - 10e3) / (50e6 - 10e3)), rel=1e-3)
+
+
+def test_jitter_refuses_short_profile():
+    frequency = np.logspace(5, 9, 50)
+    with pytest.raises(ValueError):
+        integrated_jitter(frequency, np.full_like(frequency, -100.0), 800e6, 10e3, 50e6)
+
+
+def test_spur_of_known_charge():
+    loop = Loop(50e-6, 20e3, 24e-12, 0.6e-12, 200e6, 8)
+    ripple = 2 * 10e-15 * 100e6 * abs(loop.impedance(2j * math.pi * 100e6))
+    expected = 20 * math.log10(200e6 * ripple / 100e6 / 2)
+    assert spur_dbc(10e-15, loop, 100e6) == pytest.approx(expected, abs=1e-9)
+    assert spur_dbc(20e-15, loop, 100e6) == pytest.approx(expected + 20 * math.log10(2), abs=1e-9)
+    assert spur_dbc(-10e-15, loop, 100e6) == pytest.approx(expected, abs=1e-9)
+
+
+# impulse sensitivity on a signal with a known answer
+
+def known_isf(phase):
+    return 4e-12 / 1e-15 * (0.2 + np.sin(2 * np.pi * phase + 0.4))
+
+
+def synthetic_ring(shift_sign=1.0):
+    frequency, charge, offset = 800e6, 1e-15, 0.3e-9
+    period = 1 / frequency
+    count = 24
+    kicks = 40e-9 + np.arange(count) * (6 + 1 / count) * period
+    time = np.arange(0, kicks[-1] + 7 * period, period / 400)
+    delay = np.zeros_like(time)
+    total = 0.0
+    expected = []
+    for kick in kicks:
+        # phase of the kick in the reference node's cycle, before this kick's own shift
+        phase = np.mod((kick - total) * frequency + offset * frequency, 1.0)
+        shift = shift_sign * known_isf(phase) * charge
+        expected.append((phase, known_isf(phase)))
+        total += shift
+        # the shift builds up over a fifth of a period, as a ring's does, so no edge is crossed twice
+        delay += shift * np.clip((time - kick) / (0.2 * period), 0.0, 1.0)
+    output = 0.9 + 0.9 * np.sin(2 * np.pi * frequency * (time - delay))
+    reference = 0.9 + 0.9 * np.sin(2 * np.pi * frequency * (time - delay + offset))
+    return time, reference, output, kicks, charge, np.array(expected)
+
+
+def test_isf_extraction():
+    time, reference, output, kicks, charge, expected = synthetic_ring()
+    phases, sensitivity, period = noise.isf(time, reference, output, kicks, charge, 0.9)
+    assert period == pytest.approx(1.25e-9, rel=1e-6)
+    assert np.allclose(phases, expected[:, 0], atol=2e-3)
+    assert np.allclose(sensitivity, expected[:, 1], atol=0.01 * np.max(np.abs(expected[:, 1])))
+
+
+def test_isf_sign_follows_the_shift():
+    time, reference, output, kicks, charge, expected = synthetic_ring(-1.0)
+    _, sensitivity, _ = noise.isf(time, reference, output, kicks, charge, 0.9)
+    assert np.allclose(sensitivity, -expected[:, 1], atol=0.01 * np.max(np.abs(expected[:, 1])))
+
+
+def test_white_and_flicker_split():
+    frequency = np.logspace(3, 10, 36)
+    density = 2e-23 + 3e-18 / frequency
+    white, flicker = noise.white_and_flicker(frequency, density)
+    assert white == pytest.approx(2e-23, rel=1e-6)
+    assert flicker == pytest.approx(3e-18, rel=1e-6)
+
+
+def test_ring_phase_noise_of_white_current():
+    # a flat ISF h and white current W: timing rate PSD nodes h^2 W
+    a, b = noise.ring_timing_density(np.full(16, 10.0), np.full(16, 1e-22), np.zeros(16), 8)
+    assert a == pytest.approx(8 * 100 * 1e-22)
+    assert b == 0
+    level = noise.ring_phase_noise(np.array([1e6]), 800e6, a, b)[0]
+    assert level == pytest.approx((2 * math.pi * 800e6) ** 2 * a / (2 * math.pi * 1e6) ** 2 / 2)
+
+
+# calibration arithmetic of the logic
+
+@pytest.mark.parametrize("difference, code, failed", [
+    (190, 33, False),   # (9300 + 95) // 190 - 16
+    (186, 34, False),   # exactly 50 - 16
+    (117, 63, False),   # 79 - 16, the top code
+    (116, 63, True),    # 80 - 16 = 64 clamps
+    (582, 0, False),    # 16 - 16
+    (620, 0, True),     # 15 - 16 = -1 clamps
+    (0, 63, True),
+    (-5, 63, True),
+])
+def test_trim_code(difference, code, failed):
+    assert calibration.trim_code(9300, difference) == (code, failed)
+
+
+def test_cal_numerator_from_package(tmp_path):
+    package = tmp_path / "pkg.sv"
+    package.write_text("package bowfin_ctrl_pkg;\n  localparam int unsigned CAL_NUMERATOR = 9123;\nendpackage\n")
+    assert calibration.cal_numerator(package) == 9123
+
+
+def test_cal_numerator_missing_or_garbled(tmp_path):
+    with pytest.raises(calibration.CalibrationError):
+        calibration.cal_numerator(tmp_path / "absent.sv")
+    package = tmp_path / "pkg.sv"
+    package.write_text("localparam int unsigned CAL_NUMERATOR = ninety;\n")
+    with pytest.raises(calibration.CalibrationError):
+        calibration.cal_numerator(package)
+    package.write_text("localparam int unsigned CAL_NUMERATOR = 9300;\nlocalparam int unsigned CAL_NUMERATOR = 9400;\n")
+    with pytest.raises(calibration.CalibrationError):
+        calibration.cal_numerator(package)
+
+
+def linear_table(top=1200e6):
+    voltages = np.round(np.arange(0.3, 1.5001, 0.1), 1)
+    return {band: (voltages, top / (1 + 0.1 * band) * (1 + 0.2 * (voltages - 0.9))) for band in range(16)}
+
+
+def test_band_search_picks_nearest_count():
+    table = linear_table()
+    for ratio in (5, 6, 7, 8):
+        band = calibration.band_search(table, ratio, 1.8)
+        counts = [abs(calibration.count(table, code, 0.9, ratio, 256) - 256) for code in range(16)]
+        assert counts[band] == min(counts)
+
+
+def test_counts_carry_ratio_once():
+    table = linear_table()
+    trims = [calibration.calibrate(table, calibration.band_search(table, ratio, 1.8), ratio, 1.8, 9300)["trim"]
+             for ratio in (5, 8)]
+    assert abs(trims[0] - trims[1]) <= 2
+
+
+# bench outputs that are missing or garbled
+
+def test_missing_curves_fail(tmp_path):
+    with pytest.raises(benches.BenchError):
+        benches.ring_curves(tmp_path)
+
+
+def test_garbled_curves_fail(tmp_path):
+    (tmp_path / "curves").mkdir()
+    lines = [f"f_b{band:02d}_v{mv:04d} = {500 + band + mv / 1000:.3f}" for band in range(16) for mv in range(300, 1501, 100)]
+    lines[5] = "f_b00_v0800 = nan"
+    (tmp_path / "curves" / "run.log").write_text("\n".join(lines) + "\n")
+    with pytest.raises(benches.MeasureError):
+        benches.ring_curves(tmp_path)
+
+
+def test_short_curves_fail(tmp_path):
+    (tmp_path / "curves").mkdir()
+    lines = [f"f_b{band:02d}_v{mv:04d} = {500 - 10 * band + mv / 10:.3f}" for band in range(16) for mv in range(300, 1501, 100)]
+    del lines[20]
+    (tmp_path / "curves" / "run.log").write_text("\n".join(lines) + "\n")
+    with pytest.raises(benches.BenchError):
+        benches.ring_curves(tmp_path)
+
+
+def test_garbled_pump_sweep_fails(tmp_path):
+    folder = tmp_path / "pump"
+    folder.mkdir()
+    for side in ("up", "dn"):
+        rows = "\n".join(f" {0.3 + 0.1 * k:.1f} 5e-05" for k in range(13))
+        (folder / f"pump_{side}_t0.txt").write_text(f" v-sweep icp\n{rows}\n")
+        (folder / f"pump_{side}_t24.txt").write_text(f" v-sweep icp\n{rows}\n")
+    assert benches.pump_currents(tmp_path, (0, 24))[24][1][0] == pytest.approx(5e-5)
+    (folder / "pump_dn_t24.txt").write_text(" v-sweep icp\n 0.3 5e-05\n 0.4 oops\n")
+    with pytest.raises(benches.MeasureError):
+        benches.pump_currents(tmp_path, (0, 24))
+    (folder / "pump_dn_t24.txt").unlink()
+    with pytest.raises(benches.BenchError):
+        benches.pump_currents(tmp_path, (0, 24))
+
+
+def test_filter_fit_recovers_values(tmp_path):
+    (tmp_path / "filter").mkdir()
+    frequency = np.logspace(3, 10, 71)
+    s = 2j * np.pi * frequency
+    r, c1, c2 = 21e3, 25e-12, 0.62e-12
+    admittance = s * c2 + s * c1 / (1 + s * r * c1)
+    rows = "\n".join(f"{f:.10e} {y.real:.10e} {y.imag:.10e}" for f, y in zip(frequency, admittance))
+    (tmp_path / "filter" / "filter.txt").write_text(f" frequency yr yi\n{rows}\n")
+    values = benches.filter_values(tmp_path)
+    assert values["r_ohm"] == pytest.approx(r, rel=1e-3)
+    assert values["c1_f"] == pytest.approx(c1, rel=1e-3)
+    assert values["c2_f"] == pytest.approx(c2, rel=1e-3)
+
+
+def test_missing_filter_fails(tmp_path):
+    with pytest.raises(benches.BenchError):
+        benches.filter_values(tmp_path)
+
+
+# event-driven loop
+
+def test_step_settles_to_charge_offset():
+    loop_filter = step.Filter(20e3, 24e-12, 0.6e-12)
+    oscillator = step.Oscillator.line(800e6, 170e6, 0.9)
+    icp, charge = 47e-6, 0.5e-15
+    errors = step.simulate(loop_filter, oscillator, icp, 8, 100e6, 0.9, 0.5e-9, charge, 600)
+    # net UP charge speeds the ring, so fb settles early by charge / Icp of a period... in time
+    assert errors[0] == pytest.approx(-0.5e-9, abs=1e-12)
+    assert np.mean(errors[-20:]) == pytest.approx(-charge / icp, rel=0.02)
+
+
+def test_step_follows_linear_loop_for_small_lag():
+    r, c1, c2, icp, kvco = 20e3, 24e-12, 0.6e-12, 47e-6, 170e6
+    errors = step.simulate(step.Filter(r, c1, c2), step.Oscillator.line(800e6, kvco, 0.9),
+                           icp, 8, 100e6, 0.9, 20e-12, 0.0, 400)
+    loop = Loop(icp, r, c1, c2, kvco, 8)
+    # the error of a reference phase step decays with the closed loop's poles; compare the tail
+    tau = loop.slowest_time_constant()
+    late = errors[150:300]
+    ratio = late[100] / late[0]
+    assert ratio == pytest.approx(math.exp(-100e-8 / tau), rel=0.1)
+
+
+def test_lock_time_refuses_unsettled_record():
+    errors = 1e-9 * np.exp(-np.arange(100) / 30.0)
+    with pytest.raises(ValueError):
+        step.lock_time(errors, 1e-8, 1e-12)
+    errors = 1e-9 * np.exp(-np.arange(1000) / 30.0)
+    assert step.lock_time(errors, 1e-8, 10e-12) == pytest.approx(1e-8 * (math.floor(30 * math.log(100)) + 1), rel=0.05)
