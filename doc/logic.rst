@@ -170,7 +170,7 @@ Every register is 16 bits wide. Bits not listed read as 0, and writes to read-on
      - NUMERATOR
      - ro
      - CAL_NUMERATOR
-     - 9300
+     - the value in rtl/bowfin_ctrl_pkg.sv
    * - 5
      - STATUS
      - ro
@@ -233,13 +233,13 @@ Timing
      - 4.45
      - 1.86
    * - ss_100C_1v60
-     - -0.26
+     - -0.58
      - 0.67
    * - ff_n40C_1v95
      - 4.66
      - 2.28
 
-The netlist has 1735 cells. The miss at ss_100C_1v60, whose 1.6 V lies below the specification's 1.71 V, is in the divider. Its compare drives 28 flip-flop inputs from one small gate, which alone takes 2.8 ns there, because the netlist has no buffers yet. The flow's buffering and sizing must close it.
+With CAL_NUMERATOR at 8500 the netlist has 1701 cells. The constant is folded into the logic, so the count moves a little with it (1735 cells at 9300). The miss at ss_100C_1v60, whose 1.6 V lies below the specification's 1.71 V, is in the divider. Its compare drives 22 flip-flop inputs from one small gate, which alone takes 2.9 ns there, because the netlist has no buffers yet. The flow's buffering and sizing must close it.
 
 Verification
 ------------
@@ -261,15 +261,15 @@ Every case also checks the sequence rules throughout: force_b is the complement 
      - 12
      - 0
    * - gain_n5_n8
-     - With a gain proportional to frequency, the trims at N = 8 and N = 5 agree within one step (24 and 24), each the code of its own difference.
+     - With a gain proportional to frequency, the trims at N = 8 and N = 5 agree within one step, each the code of its own difference.
      - 10
      - 0
    * - trim_over
-     - A count difference of 116 gives a computed trim of 64, which is clamped to 63 with cal_fail.
+     - The ring's gain is set so that the count difference is the largest that computes a trim of 64 (116 at a CAL_NUMERATOR of 9300). The trim is clamped to 63 with cal_fail.
      - 5
      - 0
    * - trim_under
-     - A count difference of 620 gives a computed trim of -1, which is clamped to 0 with cal_fail.
+     - The count difference is the largest that computes a trim of -1 (641 at 9300). The trim is clamped to 0 with cal_fail.
      - 5
      - 0
    * - flat_ring
@@ -293,8 +293,8 @@ Every case also checks the sequence rules throughout: force_b is the complement 
      - 11
      - 0
    * - fb_stops_locked
-     - fb stops in lock. Lock clears and loss of lock sets within a window and a timeout, the restart's search ends with cal_fail and the timeout flag, and the sequence reaches the closed loop.
-     - 6
+     - fb stops in lock with restart disabled. Lock clears and loss of lock sets within a window and a timeout, and the timeout flag is set with no restart. A restart request then runs a search that ends with cal_fail and the timeout flag, and the sequence reaches the closed loop.
+     - 7
      - 0
    * - fb_never_starts
      - fb never runs. The search ends with cal_fail and the timeout flag, keeps band 8, and the sequence reaches the closed loop with no lock and no loss of lock.

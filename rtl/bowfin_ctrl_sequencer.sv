@@ -141,6 +141,7 @@ module bowfin_ctrl_sequencer
       start_pulse  <= 1'b0;
       divide_start <= 1'b0;
       timer        <= timer + 1'b1;
+      if (count_timeout) timed_out <= 1'b1;
 
       case (step)
         WAIT_BIAS:

@@ -63,6 +63,7 @@ module bowfin_ctrl_tb;
   real     ring_scale = 1.0;
   real     geometric_centre [0:15];
   real     geometric_gain = 0.21;
+  real     geometric_offset = 0.0;
   real     pinned_mhz = 800.0;
   bit      fb_stopped = 1'b0;
   bit      ideal_force = 1'b0;
@@ -130,7 +131,7 @@ module bowfin_ctrl_tb;
     case (ring_kind)
       MODEL:       return ring_scale * curve_mhz(band_index, voltage);
       SINGLE_BAND: return ring_scale * curve_mhz(15, voltage);
-      GEOMETRIC:   return geometric_centre[band_index] * (1.0 + geometric_gain * (voltage - vdd / 2.0));
+      GEOMETRIC:   return geometric_centre[band_index] * (1.0 + geometric_offset + geometric_gain * (voltage - vdd / 2.0));
       default:     return pinned_mhz;
     endcase
   endfunction
@@ -370,6 +371,7 @@ module bowfin_ctrl_tb;
     reset_b = 1'b0;
     ring_kind = kind;
     ring_scale = 1.0;
+    geometric_offset = 0.0;
     ideal_force = 1'b0;
     jitter_ns = 0.0;
     edge_seed = seed_of(name);
@@ -535,7 +537,16 @@ module bowfin_ctrl_tb;
     end_case();
   endtask
 
-  task automatic case_trim_clamp(input string name, input int target, input int clamped);
+  // largest count difference whose computed trim is the code asked for
+  function automatic int difference_for(input int code);
+    for (int difference = 4000; difference > 0; difference--)
+      if (computed_trim(difference) == code) return difference;
+    return 0;
+  endfunction
+
+  // Counts of 2048 cycles at 0.35 vdd and 0.65 vdd are made whole numbers, a
+  // difference apart, so that the computed trim is known exactly.
+  task automatic case_trim_clamp(input string name, input int computed, input int clamped);
     int          waited;
     int          state;
     bit          locked;
@@ -543,16 +554,19 @@ module bowfin_ctrl_tb;
     bit          failed;
     bit          timed_out;
     logic [15:0] value;
+    int          target;
     int          difference;
     start_case(name, GEOMETRIC);
     ideal_force = 1'b1;
-    geometric_gain = target / (2048.0 * 0.15 * vdd);
+    target = difference_for(computed);
+    geometric_gain = target / 2.0 / (2048.0 * 0.15 * vdd);
+    geometric_offset = (target % 2 == 1) ? 0.5 / 2048.0 : 0.0;
     wait_state(4, LOCK_CYCLES, waited);
     read_register(CAL_DIFFERENCE, value);
     difference = $signed(value);
-    check(difference == 2 * target, $sformatf("count difference %0d against %0d", difference, 2 * target));
-    check(computed_trim(difference) == (clamped == 63 ? 64 : -1),
-          $sformatf("computed trim %0d", computed_trim(difference)));
+    check(target > 0 && difference == target, $sformatf("count difference %0d against %0d", difference, target));
+    check(computed_trim(difference) == computed, $sformatf("computed trim %0d", computed_trim(difference)));
+    $display("  count difference %0d, computed trim %0d, trim %0d", difference, computed_trim(difference), trim);
     read_status(state, locked, lost, failed, timed_out);
     check(trim == clamped && failed, $sformatf("trim %0d with cal_fail %0d", trim, failed));
     check(state == 4 && !timed_out, "the loop closes with no timeout");
@@ -663,7 +677,6 @@ module bowfin_ctrl_tb;
     bit timed_out;
     bit declared;
     start_case("fb_stops_locked", MODEL);
-    write_register(CONTROL, 16'h0001);
     wait_lock(LOCK_CYCLES, waited);
     check(lock, "lock before fb stops");
     fb_stopped = 1'b1;
@@ -674,9 +687,12 @@ module bowfin_ctrl_tb;
     end
     cycles(2);
     check(!lock && loss_of_lock, $sformatf("lock clears and loss of lock sets %0d cycles after fb stops", waited));
-    wait_state(0, 8, waited);
-    check(dut.state == 0 || restart_seen, "restart on the loss");
-    cycles(4);
+    cycles(WINDOW);
+    read_status(state, locked, lost, failed, timed_out);
+    check(state == 4 && timed_out && !restart_seen, "timeout flag set, and no restart while it is disabled");
+    write_register(CONTROL, 16'h0002);
+    cycles(2);
+    check(restart_seen, "restart request");
     declared = 1'b0;
     waited = 0;
     while (dut.state != 4 && waited < 8000) begin
@@ -822,8 +838,8 @@ module bowfin_ctrl_tb;
 
     case_startup();
     case_gain_ratio();
-    case_trim_clamp("trim_over", 58, 63);
-    case_trim_clamp("trim_under", 310, 0);
+    case_trim_clamp("trim_over", 64, 63);
+    case_trim_clamp("trim_under", -1, 0);
     case_flat_ring();
     case_railed_half();
     case_railed_closed("railed_two_percent", 1.02);

@@ -17,5 +17,5 @@ and keeps only the difference from its value at lock, which is -1, 0 or 1
 while lock holds. The calibration takes one cycle each for its difference and
 its dividend, and the band search one cycle for its distance. The same check
 then gave 0.67 ns of slack on fb and -0.26 ns on ref at ss_100C_1v60. The
-remaining miss is the divider's compare driving 28 unbuffered loads, which
-the flow's buffering is left to close.
+remaining miss is the divider's compare driving over 20 unbuffered loads,
+which the flow's buffering is left to close.
