@@ -301,8 +301,8 @@ Every case also checks the sequence rules throughout: force_b is the complement 
      - 5
      - 0
    * - slow_fb_search
-     - Every band runs at 0.96 of the lowest band at ss, so fb is 26.0 MHz during the search at N = 8. No count times out and the difference agrees with the curve.
-     - 4
+     - Every band runs at 0.96 of the lowest band at ss, so fb is 26.0 MHz during the search at N = 8. No count times out, the longest round trip is 18 cycles (under half the timeout), and the difference agrees with the curve.
+     - 5
      - 0
    * - aligned_edges
      - Ref and fb edges carry 20 ps of jitter and synchroniser captures are random. Lock comes within eight windows of closing, and the running difference holds still for 16 windows.

@@ -98,6 +98,8 @@ module bowfin_ctrl_tb;
   bit    restart_seen = 1'b0;
   bit    search_seen = 1'b0;
   bit    calibration_seen = 1'b0;
+  int    round_trip = 0;
+  int    longest_round_trip = 0;
 
   function automatic int seed_of(input string name);
     int value;
@@ -301,6 +303,10 @@ module bowfin_ctrl_tb;
       else if (previous_state == 0) last_wait = wait_cycles;
       if (dut.state != 0) wait_cycles = 0;
       previous_state = dut.state;
+
+      if (dut.counter.waiting) round_trip++;
+      else round_trip = 0;
+      if (round_trip > longest_round_trip) longest_round_trip = round_trip;
     end
 
   // bus
@@ -395,6 +401,8 @@ module bowfin_ctrl_tb;
     restart_seen = 1'b0;
     search_seen = 1'b0;
     calibration_seen = 1'b0;
+    round_trip = 0;
+    longest_round_trip = 0;
     @(negedge ref_clock);
     reset_b = 1'b1;
   endtask
@@ -740,9 +748,11 @@ module bowfin_ctrl_tb;
     ring_scale = 0.96 * curve_mhz(15, 0.3) / curve_mhz(15, 0.5 * vdd);
     wait_state(4, LOCK_CYCLES, waited);
     read_status(state, locked, lost, failed, timed_out);
-    $display("  slowest fb of band search %0.1f MHz, fb in the search %0.1f MHz", slowest,
-             ring_mhz(0, 0.5 * vdd) / 8.0);
+    $display("  slowest fb of band search %0.1f MHz, fb in the search %0.1f MHz, longest round trip %0d cycles",
+             slowest, ring_mhz(0, 0.5 * vdd) / 8.0, longest_round_trip);
     check(state == 4 && !timed_out, "every count returns before its timeout");
+    check(longest_round_trip < 32, $sformatf("longest round trip %0d cycles, under half the timeout",
+                                             longest_round_trip));
     check(band <= 1, $sformatf("band %0d, one of the two top bands for a ring that is slow in every band", band));
     read_register(CAL_DIFFERENCE, value);
     expected = expected_difference(0, 8);
