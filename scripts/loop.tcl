@@ -662,13 +662,14 @@ if {$refused} {
     puts stderr "loop.tcl: [lindex [split [string trim $output] \n] end]"
 }
 
-# the model on the same start: phase and frequency offsets, band, trim and the pump's charge
+# the model on the same start: phase and frequency offsets, band, trim and the pump's charge;
+# it is asked for two cycles more, because its last reference edge can end the run before fb's
 if {[dict size $model] && [dict size $long]} {
     set steps [file join $folder loop model_step.txt]
     set command [list python3 -m model step --params [file join $folder model model.json] --ratio $ratio \
         --band $band --trim $trim --offset-ppm [number [need $measured offset_ppm "loop measure"]] \
         --lag-ps [number $lag_ps] --charge-fc [number [dict get $long final_fc]] \
-        --cycles [expr {int([need $measured closed_cycles "loop measure"])}] --out $steps]
+        --cycles [expr {int([need $measured closed_cycles "loop measure"]) + 2}] --out $steps]
     if {[catch {exec {*}$command 2>@1} output]} {
         fail "python3 -m model step failed: $output"
     }
