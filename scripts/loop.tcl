@@ -418,8 +418,11 @@ proc model_figures {} {
     if {[info commands ::model::run] eq ""} {
         return {}
     }
+    # a model that can't be fitted here leaves the loop's own figures to be measured, and
+    # the rows that need the model then fail for want of them
     if {[catch {model::run [file join $folder model] $includes $vdd $corner} figures]} {
-        fail "model: $figures"
+        note "model: $figures"
+        return {}
     }
     numeric $figures {tau_slow_us trim_n8} "model"
     set trim [dict get $figures trim_n8]
@@ -548,7 +551,7 @@ if {[dict size $model]} {
 } else {
     set tau_model $tau_fallback
     puts "trim_source: reset value, no model"
-    note "no model (scripts/model.tcl with model::run), so trim $trim, no agreement_pct,\
+    note "no model fitted, so trim $trim, no agreement_pct,\
 and a run length from [number [expr {$tau_fallback * 1e6}]] us in place of the model's slowest constant"
 }
 figure trim $trim

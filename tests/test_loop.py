@@ -169,7 +169,6 @@ def test_model_figures_give_the_trim_and_constant(tmp_path):
     ("return [dict create tau_slow_us 0.43 trim_n8 -1]", "trim_n8 = -1 is not a code"),
     ("return [dict create tau_slow_us 0.43 trim_n8 2.5]", "trim_n8 = 2.5 is not a code"),
     ("return [dict create trim_n8 27]", "model: no numeric tau_slow_us"),
-    ("error {fit did not converge}", "model: fit did not converge"),
 ])
 def test_model_figures_fail_on_a_broken_model(tmp_path, body, message):
     setup = fake_piece(tmp_path, "model.tcl", "namespace eval model {}\n"
@@ -209,3 +208,11 @@ def test_model_trim_written_as_a_float_is_a_code(tmp_path):
     result = tcl(setup + "puts [dict get [model_figures] trim_n8]")
     assert result.returncode == 0, result.stderr
     assert result.stdout.strip() == "27"
+
+
+def test_model_that_cannot_be_fitted_leaves_the_loop_without_it(tmp_path):
+    setup = fake_piece(tmp_path, "model.tcl", "namespace eval model {}\n"
+                       "proc model::run {folder includes vdd corner} {\n    error {no charge bench}\n}\n")
+    result = tcl(setup + "puts [dict size [model_figures]]")
+    assert values(result) == [0]
+    assert "model: no charge bench" in result.stderr
