@@ -511,15 +511,19 @@ def cycle_offsets(ref_edges, fb_edges, resolution=1e-12):
 
 
 def offset_gains(charges, offsets, tolerance=0.5e-12):
-    """Charge against offset for every nonzero offset, from its last cycle and the zero-offset cycles either side."""
-    zero = np.flatnonzero(np.abs(offsets) < tolerance)
+    """Charge against offset for every nonzero offset, from the last cycle at that offset less
+    the zero-offset charge there, drawn straight between the last cycles of the zero-offset runs
+    either side."""
+    charges, offsets = np.asarray(charges, float), np.asarray(offsets, float)
+    zero = np.abs(offsets) < tolerance
+    ends = np.flatnonzero(zero & ~np.append(zero[1:], False))
     gains = {}
-    for offset in sorted(set(np.round(offsets[np.abs(offsets) >= tolerance] / tolerance) * tolerance)):
+    for offset in sorted(set(np.round(offsets[~zero] / tolerance) * tolerance)):
         cycle = np.flatnonzero(np.abs(offsets - offset) < tolerance)[-1]
-        before, after = zero[zero < cycle], zero[zero > cycle]
+        before, after = ends[ends < cycle], ends[ends > cycle]
         if len(before) == 0 or len(after) == 0:
             raise MeasureError(f"offset {offset * 1e12:g} ps in cycle {cycle} has no zero-offset cycle on both sides")
-        baseline = (charges[before[-1]] + charges[after[0]]) / 2
+        baseline = np.interp(cycle, [before[-1], after[0]], charges[[before[-1], after[0]]])
         gains[float(offset)] = float((charges[cycle] - baseline) / offset)
     return gains
 
@@ -568,9 +572,9 @@ def reset_pulses(time, up, down, level):
     return np.array(widths)
 
 
-def turn_on(time, gate, current, level, edge, fraction=0.9):
-    """From each gate crossing of level to the switch current reaching fraction of its value
-    at the pulse's end, for pulses longer than 500 ps; the latest of them."""
+def turn_on(time, gate, current, level, edge, target):
+    """From each gate crossing of level to the switch current reaching target, for pulses
+    of 500 ps or more; the latest of them."""
     starts = crossings(time, gate, level, edge)
     ends = crossings(time, gate, level, "fall" if edge == "rise" else "rise")
     magnitude = np.abs(current)
@@ -579,14 +583,13 @@ def turn_on(time, gate, current, level, edge, fraction=0.9):
         later = ends[ends > start]
         if len(later) == 0 or later[0] - start < 500e-12:
             continue
-        end = later[0]
-        final = np.interp(end, time, magnitude)
-        inside = (time > start) & (time < end)
-        reached = time[inside][magnitude[inside] >= fraction * final]
-        if final <= 0 or len(reached) == 0:
-            raise MeasureError(f"switch current never reaches {fraction:.0%} of {final:g} A in the pulse at {start:.4g} s")
-        first = int(np.flatnonzero(time == reached[0])[0])
-        crossing = np.interp(fraction * final, magnitude[first - 1:first + 1], time[first - 1:first + 1])
+        inside = np.flatnonzero((time > start) & (time < later[0]))
+        reached = inside[magnitude[inside] >= target]
+        if len(reached) == 0:
+            raise MeasureError(f"switch current stays below {target:g} A through the {(later[0] - start) * 1e12:.0f} ps "
+                               f"pulse at {start:.4g} s")
+        first = reached[0]
+        crossing = np.interp(target, magnitude[first - 1:first + 1], time[first - 1:first + 1])
         delays.append(crossing - start)
     if not delays:
         raise MeasureError("no switch pulse of 500 ps or more, so the turn-on can't be read")
@@ -814,7 +817,10 @@ def run_charge(args):
     level = vdd / 2
     columns = vars(args)
     figures, results = {}, []
-    for vc, path, capacitance in args.case:
+    for vc, path, capacitance, nominal in args.case:
+        icp = float(nominal)
+        if not icp > 0:
+            raise MeasureError(f"Icp of {nominal} A at {vc} V is not positive")
         wave, ref, charges, offsets = charge_case(path, vdd, float(capacitance), columns)
         time = wave.time
         with naming(wave.path):
@@ -822,10 +828,9 @@ def run_charge(args):
                 raise MeasureError(f"the last cycle has an offset of {offsets[-1] * 1e12:g} ps, not zero")
             gains = offset_gains(charges, offsets)
             icp_up, icp_down = pump_current(gains)
-            icp = (icp_up + icp_down) / 2
             pulses = reset_pulses(time, wave.column(args.up), wave.column(args.dn), level)
-            up_on = turn_on(time, wave.column(args.up_b), wave.column(args.up_current), level, "fall")
-            down_on = turn_on(time, wave.column(args.dn), wave.column(args.dn_current), level, "rise")
+            up_on = turn_on(time, wave.column(args.up_b), wave.column(args.up_current), level, "fall", 0.9 * icp_up)
+            down_on = turn_on(time, wave.column(args.dn), wave.column(args.dn_current), level, "rise", 0.9 * icp_down)
         tag = f"v{round(float(vc) * 1000):04d}"
         final = charges[-1]
         result = {
@@ -845,16 +850,20 @@ def run_charge(args):
             result[f"gain_{sign}{abs(offset) * 1e12:.0f}ps_ua"] = gain * 1e6
         figures |= {f"{name}_{tag}": value for name, value in result.items()}
         results.append(result)
+    return figures | charge_summary(results)
+
+
+def charge_summary(results):
+    """Worst of the short cases: the largest charge, slope error, turn-on and reset pulse, and the least margin."""
     if not results:
-        raise MeasureError("no --case given")
-    figures |= {
+        raise MeasureError("no short case to summarise")
+    return {
         "worst_fc": max(abs(result["charge_fc"]) for result in results),
         "slope_err_pct": max(result["slope_err_pct"] for result in results),
         "turn_on_ps": max(max(result["turn_on_up_ps"], result["turn_on_dn_ps"]) for result in results),
         "reset_pulse_ps": max(result["reset_pulse_ps"] for result in results),
         "reset_margin_ps": min(result["reset_margin_ps"] for result in results),
     }
-    return figures
 
 
 class Unfitted(MeasureError):
@@ -881,20 +890,22 @@ def run_charge_long(args):
             "cycles": float(settling),
         }
         span = times[-1]
-        if 5 * tau > span:
-            period = float(np.median(periods(ref)))
-            figures["cycles_needed"] = float(math.ceil(5 * tau / period) + 10)
-            raise Unfitted(f"the fitted time constant is {tau * 1e9:.4g} ns, and five of them are longer "
-                           f"than the {span * 1e9:.4g} ns of zero-offset cycles", figures)
+    if 5 * tau > span:
+        figures["cycles_needed"] = float(math.ceil(5 * tau / float(np.median(periods(ref)))) + 10)
+        raise Unfitted(f"{wave.path}: the fitted time constant is {tau * 1e9:.4g} ns, and five of them are longer "
+                       f"than the {span * 1e9:.4g} ns of zero-offset cycles", figures)
+    with naming(wave.path):
         gains = offset_gains(charges, offsets)
-        icp_up, icp_down = pump_current(gains)
+        near = {offset: gain for offset, gain in gains.items() if abs(offset) <= 50e-12}
+        if not (any(offset > 0 for offset in near) and any(offset < 0 for offset in near)):
+            raise MeasureError("no offset within 50 ps on both sides of zero, so the charge gain is unknown")
+        excess = float(np.sum(charges[:settling] - final))
         figures |= {
-            "settle_fc": charge_after(times, charges[:settling], final, args.settle),
-            "excess_fc": abs(np.sum(charges[:settling] - final)) * 1e15,
-            "excess_signed_fc": np.sum(charges[:settling] - final) * 1e15,
-            "icp_ua": (icp_up + icp_down) / 2 * 1e6,
+            "settle_fc": charge_after(times, charges[:settling], final, args.settle) * 1e15,
+            "excess_fc": abs(excess) * 1e15,
+            "excess_signed_fc": excess * 1e15,
+            "icp_ua": float(np.mean(list(near.values()))) * 1e6,
         }
-        figures["settle_fc"] *= 1e15
     return figures
 
 
@@ -912,19 +923,23 @@ Reads one wrdata record for each held vc. Each record is a train of ref cycles w
 planned offset, ending with cycles at zero offset, and has the columns named below. The charge
 of a cycle, from half a period before its ref edge to half a period before the next, is the
 integral of the held node's current plus the capacitance times the change of vc; UP charge is
-positive. Prints for every vc (suffix _vMMMM, vc in mV) the charge of the last cycle, its offset
-over Icp, the gain of every offset, Icp from the offsets of 500 ps or more, both turn-ons and the
-reset pulse, then:
+positive. The gain of an offset is the charge of the last cycle at that offset less the
+zero-offset charge there, over the offset. Prints for every vc (suffix _vMMMM, vc in mV) the
+charge of the last cycle and that charge over the nominal Icp in ps, the gain of every offset,
+the current of each path from the offsets of 500 ps or more (icp_up_ua, icp_dn_ua), both
+turn-ons and the reset pulse, then:
   worst_fc         largest |charge| of the last cycle over vc
-  slope_err_pct    largest |gain / Icp - 1| over the offsets up to 50 ps and every vc
+  slope_err_pct    largest |gain / Icp - 1| over the offsets up to 50 ps and every vc, with
+                   the nominal Icp given for that case
   turn_on_ps       slower switch, worst over vc: from its gate crossing vdd / 2 to its current
-                   reaching 90% of its value at the end of a pulse of 500 ps or more
+                   reaching 90% of its path's current, in a pulse of 500 ps or more
   reset_pulse_ps   longest time with up and dn both above vdd / 2
   reset_margin_ps  least over vc of the shortest reset pulse less the slower turn-on"""
 
 CHARGE_LONG_HELP = """\
 Reads the wrdata record of the long case: cycles at zero offset from the pump's first switching,
-then a few with fb 1 ns late and early for Icp. Fits final + A exp(-t / tau) to the charge of
+then a few with fb 20 ps late and early, whose mean gain is printed as icp_ua, the charge a
+cycle per second of phase offset near lock. Fits final + A exp(-t / tau) to the charge of
 the zero-offset cycles (t from the first ref edge) and prints final_fc (magnitude, and signed as
 final_signed_fc), tau_ns, settle_fc (|charge - final| of the cycle at --settle), excess_fc (the
 sum of charge - final, magnitude and signed) and icp_ua. When five time constants are longer
@@ -994,8 +1009,9 @@ def parser():
 
     charge = commands.add_parser("charge", help="short cases of the charge bench",
                                  description=CHARGE_HELP, formatter_class=argparse.RawDescriptionHelpFormatter)
-    charge.add_argument("--case", nargs=3, action="append", default=[], metavar=("VC", "FILE", "CAPACITANCE"),
-                        help="held vc in V, wrdata file of that case, capacitance of the vc node in F")
+    charge.add_argument("--case", nargs=4, action="append", default=[], metavar=("VC", "FILE", "CAPACITANCE", "ICP"),
+                        help="held vc in V, wrdata file of that case, capacitance of the vc node in F, "
+                             "nominal Icp in A")
     charge_columns(charge)
 
     charge_long = commands.add_parser("charge-long", help="long case of the charge bench",

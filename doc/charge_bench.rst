@@ -1,0 +1,97 @@
+Charge bench
+============
+
+The charge bench measures the net charge that the PFD and pump deliver into vc each reference cycle, as the loop sees it. The real bowfin_pfd drives bowfin_pump, whose reference comes from bowfin_bias at the preset code, into the real bowfin_filter with force low. The filter's C1 node (the internal node zero) is held at the vc of interest by a voltage source through about 2.5 ohm of kit metal 1 (sky130_fd_pr__res_generic_m1, w = 0.5, l = 10), so the pump drives the filter's own R and C2 and everything else that the loop hangs on vc. The pump sees the wire loads of bowfin_pll and the gates of the ring's two tuning devices. ref and fb come from PWL sources through 50 ohm with 50 ps edges, at 100 MHz, and enable rises through 1 kohm at 1 ns, so that the operating point has the pump off. The first ref edge is at 7 ns.
+
+``tclsh scripts/charge.tcl --corner ss`` runs the bench outside signoff, in build/charge/ss/. The charge bench of signoff/bowfin.toml runs the same script as a command bench, and ``signoff sim signoff/bowfin.toml charge --corner ss --out build/signoff-NAME -j 1`` runs one corner of it. Sourced with ``charge_procedures_only`` set, the script is a procedure library, and the loop and model benches run ``charge::long_case FOLDER INCLUDES VDD VC TRIM`` themselves.
+
+Trim and lock point
+-------------------
+
+The bench runs at the loop's trim and lock point. When scripts/model.tcl is present, ``model::trim`` measures the ring curves of the corner and ``python3 -m model trim`` gives the calibrated trim and the lock-point vc at N = 8, as the loop bench uses them. Without the model the bench runs at trim 24 and at the vc_start that the loop bench printed (0.89 V at tt, 1.09 V at ss, 1.08 V at ff). The ring curves take most of the bench's time (about 4.5 of 7.7 minutes at ss), and they are why the charge bench holds the ring, buffer and divider cells. The bench prints trim, vc_lock and the source of both.
+
+Cases
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Case
+     - Held vc
+     - fb offset, one value a reference cycle
+   * - Short
+     - 0.3, 0.6, 0.9, 1.2 and 1.5 V, one deck stepped by alter
+     - 10 cycles at zero, 2 at +1 ns, 3 at zero, 2 at -1 ns, 8 at zero, 5 each at +20, -20, +40 and -40 ps, 6 at zero (51 cycles)
+   * - Long
+     - lock point
+     - 60 cycles at zero from the pump's first switching, then 5 at +20 ps, 3 at zero, 5 at -20 ps and 3 at zero
+
+A positive offset means a late fb. Before each case an ac analysis at 1 GHz reads the capacitance of vc from the imaginary part of its admittance at the operating point, and the reference current from the drain current of the pump's reference diode.
+
+Definitions
+-----------
+
+A cycle runs from half a period before its ref edge to half a period before the next, where the pump has been off longest. The charge of a cycle is the integral of the held source's current over the cycle plus the capacitance of vc times the change of vc between its ends. Positive charge is net UP charge. The trapezoidal integral runs over the simulator's own time points. In a periodic steady state the capacitance term vanishes, and it is needed only while the charge changes from cycle to cycle.
+
+The gain of an offset is the charge of the last cycle at that offset less the zero-offset charge there, divided by the offset. The zero-offset charge is drawn straight between the last cycles of the zero-offset runs on either side, which removes a slow drift of the pump. The five cycles at each small offset let the pump's own nodes reach their new steady state, which a single cycle does not.
+
+Icp for the slope and the offset in ps is the nominal value, iref (16 + trim) / 16, with iref from the operating point. The current of each path over a 1 ns pulse (icp_up_ua and icp_dn_ua) is printed too, and sets the target of the turn-on.
+
+The turn-on of a switch runs from its gate (up_b for the UP switch, dn for the DN switch) crossing vdd/2 to the drain current of the switch to vc (xupon or xdnon) reaching 90% of its path's current over a 1 ns pulse. It is read in the cycles with a 1 ns offset, because a switch in the reset pulse alone is often turned off before it settles. The drain current is read from the device, so the definition holds on the schematic. A drawn pump renames its devices and needs the probe names changed.
+
+The reset pulse is the time with both up and dn above vdd/2, read on every cycle of the short cases.
+
+The long case fits charge = final + A exp(-t / tau) to its zero-offset cycles, with t from the first ref edge, by least squares over tau on a logarithmic grid and a golden-section refinement. When five time constants are longer than the zero-offset cycles, the case is run once more with the number of cycles that five of them need plus 10, at most 1000. A fit that is still too short fails the bench, as does a best tau at the end of the grid.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 56 20
+
+   * - Figure
+     - Meaning
+     - Project row
+   * - final_fc
+     - magnitude of the fitted final charge of the long case (signed as final_signed_fc)
+     - charge_final, at most 0.3 fC
+   * - worst_fc
+     - largest magnitude of the last cycle's charge over the short cases
+     - charge_over_vc, at most 0.3 fC
+   * - slope_err_pct
+     - largest abs(gain / Icp - 1) over +20, -20, +40 and -40 ps and every vc
+     - charge_slope, at most 10%
+   * - settle_fc
+     - abs(charge - final) of the long case's cycle whose ref edge comes 200 ns after the first
+     - charge_settling, at most 0.05 fC
+   * - excess_fc
+     - magnitude of the sum over the long case's zero-offset cycles of charge - final (signed as excess_signed_fc)
+     - charge_startup, at most 2 fC
+   * - turn_on_ps
+     - slower switch, worst over vc
+     - switch_turn_on, at most 150 ps
+   * - reset_pulse_ps
+     - longest reset pulse over vc
+     - reset_pulse_length, at most 250 ps
+   * - reset_margin_ps
+     - least over vc of the shortest reset pulse less the slower turn-on at that vc
+     - reset_pulse_margin, at least 0 ps
+   * - tau_ns, amplitude_fc
+     - fitted time constant and amplitude of the long case
+     - none
+   * - long_icp_ua
+     - mean gain of the long case at +20 and -20 ps, which converts the loop's static phase error to charge
+     - none
+   * - charge_fc_vMMMM, offset_ps_vMMMM
+     - last cycle's charge at each vc, and that charge over Icp
+     - none
+   * - gain_lateNps_ua_vMMMM, gain_earlyNps_ua_vMMMM
+     - gain of each offset at each vc
+     - none
+
+Steps
+-----
+
+Steps are trap with a largest step of 10 ps, so each edge of the PFD and pump is resolved to a few ps. At 20 ps ngspice stopped a short case with a time step too small at a ref edge. The whole bench was run at ss with trim 24 at 10 ps and at 5 ps. The charges of the short cases moved by at most 0.012 fC, the reset pulse by 0.5 ps, the turn-on by less than 0.1 ps and the slope error by 0.2%. The fitted final charge of the long case moved from 0.983 fC to 0.974 fC, the excess from 0.306 fC to 0.290 fC and tau from 55 ns to 52 ns, since the start-up transient at that corner is only 0.05 fC high and its time constant is loosely set.

@@ -1,0 +1,362 @@
+package require Tcl 8.6
+
+namespace eval charge {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable period 10e-9
+    variable edge 50e-12
+    variable opening 1e-9
+    variable first 7e-9
+    variable step 10e-12
+    variable voltages {0.3 0.6 0.9 1.2 1.5}
+    variable large 1e-9
+    variable long_cycles 60
+    variable long_limit 1000
+    variable reset_trim 24
+    # vc_start printed by the loop bench at each corner, where the loop settles
+    variable lock_points {tt 0.89 ss 1.09 ff 1.08}
+}
+
+# procedures shared with the loop bench, unless it is the one sourcing this file
+if {[info commands ::log_figures] eq ""} {
+    set ::loop_procedures_only 1
+    source [file join $charge::root scripts loop.tcl]
+    unset ::loop_procedures_only
+}
+
+# fb offsets of the short cases, one a cycle: a warm-up at zero, the large offsets for Icp,
+# a run at zero to recover, five cycles at each small offset, and zero at the end
+proc charge::short_offsets {} {
+    variable large
+    set offsets [lrepeat 10 0]
+    lappend offsets $large $large 0 0 0 -$large -$large {*}[lrepeat 8 0]
+    foreach offset {20e-12 -20e-12 40e-12 -40e-12} {
+        lappend offsets {*}[lrepeat 5 $offset]
+    }
+    lappend offsets {*}[lrepeat 6 0]
+    return $offsets
+}
+
+# the long case runs at zero offset, then reads the charge gain near lock at 20 ps each way
+proc charge::long_offsets {cycles} {
+    return [list {*}[lrepeat $cycles 0] {*}[lrepeat 5 20e-12] 0 0 0 {*}[lrepeat 5 -20e-12] 0 0 0]
+}
+
+# ref and fb from pwl sources, so that coincident edges share exactly the same breakpoints
+# (two pulse sources with equal edges stop ngspice with a time step too small)
+proc charge::sources {offsets} {
+    variable period
+    variable edge
+    variable first
+    set half [expr {$edge / 2}]
+    foreach name {ref fb} {
+        set points [list 0 0]
+        set index 0
+        foreach offset $offsets {
+            set rise [expr {$first + $index * $period + ($name eq "fb" ? $offset : 0)}]
+            set fall [expr {$rise + $period / 2}]
+            foreach {time level} [list [expr {$rise - $half}] 0 [expr {$rise + $half}] {vdd} \
+                    [expr {$fall - $half}] {vdd} [expr {$fall + $half}] 0] {
+                lappend points [number $time] $level
+            }
+            incr index
+        }
+        set rows {}
+        for {set start 0} {$start < [llength $points]} {incr start 16} {
+            lappend rows "+ [join [lrange $points $start [expr {$start + 15}]]]"
+        }
+        lappend lines "v$name ${name}source 0 pwl(" {*}$rows "+ )"
+        lappend lines "r$name ${name}source $name 50"
+    }
+    return [join $lines \n]
+}
+
+# end of the last cycle: half a period after the last ref edge, and a little more
+proc charge::stop {offsets} {
+    variable period
+    variable first
+    return [expr {$first + ([llength $offsets] - 0.5) * $period + 0.2e-9}]
+}
+
+proc charge::trim_pins {trim} {
+    foreach bit {0 1 2 3 4 5} {
+        lappend lines "rtrim$bit trim$bit [expr {($trim >> $bit) & 1 ? "vdd" : "0"}] 1k"
+    }
+    return [join $lines \n]
+}
+
+# the pfd, pump, bias and filter as the loop has them, with the filter's C1 node held
+proc charge::circuit {trim vc} {
+    variable opening
+    return "vsup vdd 0 {vdd}
+venable enablesource 0 pwl(0 0 [number $opening] 0 [number [expr {$opening + 100e-12}]] {vdd})
+renable enablesource enable 1k
+
+* bias at the preset code, ibias into a ring input device
+rvsel0 vsel0 0 1k
+rvsel1 vsel1 0 1k
+xbias vsel0 vsel1 iref vset ibias vdd 0 bowfin_bias
+xring ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+[trim_pins $trim]
+
+xpfd ref fb enable up up_b dn dn_b vdd 0 bowfin_pfd
+xpump up up_b dn dn_b iref trim0 trim1 trim2 trim3 trim4 trim5 vc nwell nwell pwell pwell vdd 0 bowfin_pump
+
+* filter with force low; its C1 node is held through about 2.5 ohm of metal 1, so
+* C1's own charge moves by far less than 0.01 fC between cycle boundaries
+rforce force 0 1k
+rforce_b force_b vdd 1k
+xfilter vc vset force force_b vdd 0 bowfin_filter
+vhold hold 0 [number $vc]
+rhold hold xfilter.zero sky130_fd_pr__res_generic_m1 w=0.5 l=10
+
+* the ring's tuning gates on vc, and the wire loads of bowfin_pll
+xtune 0 vc 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnative 0 vc 0 0 sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cup up 0 3f
+cup_b up_b 0 3f
+cdn dn 0 3f
+cdn_b dn_b 0 3f
+cvc vc 0 25f
+ciref iref 0 10f
+cvset vset 0 10f
+
+* small-signal probe of vc's capacitance, no current in the transient
+iprobe 0 vc dc 0 ac 1
+.option method=trap
+"
+}
+
+# control lines that read vc's capacitance with the pump off (enable is low at the
+# operating point) and then run one case; tag names the printed capacitance
+proc charge::case_control {vc stop step file vectors} {
+    set tag [tag $vc]
+    return "alter vhold dc = [number $vc]
+ac lin 1 1e9 1e9
+let cvc_$tag = imag(1 / v(vc)) / (2 * pi * 1e9)
+let iref_$tag = @m.xpump.xref.msky130_fd_pr__nfet_01v8\[id\]
+print cvc_$tag iref_$tag
+tran [number $step] [number $stop] 0 [number $step]
+let ihold = vhold#branch
+let iup = @m.xpump.xupon.msky130_fd_pr__pfet_01v8\[id\]
+let idn = @m.xpump.xdnon.msky130_fd_pr__nfet_01v8\[id\]
+wrdata $file $vectors
+destroy all
+"
+}
+
+proc charge::tag {vc} {
+    return [format v%04d [expr {round($vc * 1000)}]]
+}
+
+# write a deck in place and run it; returns the log
+proc charge::run {place title body {minutes 30}} {
+    file mkdir $place
+    set deck [file join $place run.sp]
+    write_file $deck "* $title\n$body\n.end\n"
+    return [spice::run $deck [file join $place run.log] $minutes]
+}
+
+proc charge::save_line {} {
+    return "save v(ref) v(fb) v(vc) v(up) v(up_b) v(dn) v(dn_b) vhold#branch @m.xpump.xupon.msky130_fd_pr__pfet_01v8\[id\] @m.xpump.xdnon.msky130_fd_pr__nfet_01v8\[id\]"
+}
+
+# short cases: every vc in one deck, stepped by alter
+proc charge::short_cases {folder includes trim} {
+    variable voltages
+    variable step
+    set offsets [short_offsets]
+    set stop [stop $offsets]
+    set control ".control\nset wr_singlescale\nset wr_vecnames\n[save_line]\n"
+    foreach vc $voltages {
+        set tag [tag $vc]
+        append control [case_control $vc $stop $step short_$tag.txt "v(ref) v(fb) v(vc) ihold v(up) v(up_b) v(dn) iup idn"]
+    }
+    append control "rusage all\nquit\n.endc\n"
+    set place [file join $folder short]
+    set text [run $place "bowfin-pll charge bench, short cases, trim $trim" \
+        "$includes\n[sources $offsets]\n[circuit $trim [lindex $voltages 0]]\n$control"]
+    set figures [log_figures $text]
+    set cases {}
+    foreach vc $voltages {
+        set tag [tag $vc]
+        set icp [expr {[need $figures iref_$tag "short cases"] * (16 + $trim) / 16.0}]
+        lappend cases $vc [file join $place short_$tag.txt] [need $figures cvc_$tag "short cases"] $icp
+    }
+    return [list $cases $text]
+}
+
+# one long case at vc; returns the figures of measure.py charge-long and the log,
+# and status 4 when the record is shorter than five fitted time constants
+proc charge::long_run {folder includes vdd vc trim cycles} {
+    variable step
+    set offsets [long_offsets $cycles]
+    set tag [tag $vc]
+    set control ".control\nset wr_singlescale\nset wr_vecnames\n[save_line]\n"
+    append control [case_control $vc [stop $offsets] $step long.txt "v(ref) v(fb) v(vc) ihold"]
+    append control "rusage all\nquit\n.endc\n"
+    set place [file join $folder long]
+    set text [run $place "bowfin-pll charge bench, long case at vc = $vc V, $cycles cycles, trim $trim" \
+        "$includes\n[sources $offsets]\n[circuit $trim $vc]\n$control"]
+    set capacitance [need [log_figures $text] cvc_$tag "long case"]
+    set command [list python3 [file join $charge::root scripts measure.py] charge-long \
+        --data [file join $place long.txt] --capacitance $capacitance --vdd $vdd]
+    set status [catch {exec {*}$command 2>@1} output options]
+    set code 0
+    if {$status} {
+        set code [expr {[lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS" ? [lindex [dict get $options -errorcode] 2] : 1}]
+        if {$code != 4} {
+            error "measure.py charge-long failed: $output"
+        }
+    }
+    return [list $code [log_figures $output] $text $capacitance]
+}
+
+# the long case as the loop runs it: lengthened once, by count, when five fitted time
+# constants do not fit in the first record; final_fc is signed, positive for net UP charge
+proc charge::long_case {folder includes vdd vc trim} {
+    variable long_cycles
+    variable long_limit
+    lassign [long_run $folder $includes $vdd $vc $trim $long_cycles] code figures text capacitance
+    set cycles $long_cycles
+    if {$code == 4} {
+        set cycles [expr {int([dict get $figures cycles_needed])}]
+        if {$cycles > $long_limit} {
+            error [format "the pump's fitted time constant of %.4g ns needs %d cycles, more than %d" \
+                [dict get $figures tau_ns] $cycles $long_limit]
+        }
+        lassign [long_run $folder $includes $vdd $vc $trim $cycles] code figures text capacitance
+        if {$code == 4} {
+            error [format "still unfitted after %d cycles: time constant %.4g ns" $cycles [dict get $figures tau_ns]]
+        }
+    }
+    set result [dict create final_fc [dict get $figures final_signed_fc] cycles $cycles cvc_f $capacitance]
+    foreach name {tau_ns settle_fc excess_fc excess_signed_fc icp_ua amplitude_fc} {
+        dict set result $name [dict get $figures $name]
+    }
+    dict set result cpu_seconds [rusage_figure $text {Total analysis time \(seconds\)} "Total analysis time"]
+    return $result
+}
+
+# the loop's trim and lock point at N = 8: the model's, from the ring curves of this corner,
+# or without the model the reset value and the loop bench's vc_start
+proc charge::lock {folder includes vdd corner} {
+    variable root
+    variable reset_trim
+    variable lock_points
+    set script [file join $root scripts model.tcl]
+    if {![file exists $script]} {
+        set vc [expr {[dict exists $lock_points $corner] ? [dict get $lock_points $corner] : 0.9}]
+        return [list $reset_trim $vc "reset value and the loop bench's vc_start, no model"]
+    }
+    if {[info commands ::model::trim] eq ""} {
+        uplevel #0 [list source $script]
+    }
+    set figures [model::trim [file join $folder model] $includes $vdd]
+    foreach name {trim vc} {
+        if {![dict exists $figures $name] || ![string is double -strict [dict get $figures $name]]} {
+            error "python3 -m model trim gave no number for $name"
+        }
+    }
+    return [list [expr {int(round([dict get $figures trim]))}] [dict get $figures vc] "model at N = 8"]
+}
+
+if {[info exists ::charge_procedures_only]} {
+    return
+}
+
+proc fail {message} {
+    puts stderr "charge.tcl: $message"
+    exit 1
+}
+
+# options
+set corner ""
+set out ""
+for {set index 0} {$index < [llength $argv]} {incr index} {
+    set word [lindex $argv $index]
+    switch -- $word {
+        --corner { set corner [lindex $argv [incr index]] }
+        --out { set out [lindex $argv [incr index]] }
+        --step { set charge::step [lindex $argv [incr index]] }
+        default {
+            puts stderr "usage: tclsh scripts/charge.tcl --corner tt|ss|ff \[--out DIR\] \[--step SECONDS\]"
+            exit 2
+        }
+    }
+}
+
+# models and cells, from signoff or made here
+if {[info exists env(SIGNOFF_DIR)]} {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD} {
+        if {![info exists env($name)]} {
+            fail "$name is not set"
+        }
+    }
+    set folder [file normalize $env(SIGNOFF_DIR)]
+    set corner $env(SIGNOFF_CORNER)
+    set vdd $env(SIGNOFF_VDD)
+    set header [file normalize $env(SIGNOFF_HEADER)]
+    set netlist [file normalize $env(SIGNOFF_NETLIST)]
+} else {
+    if {$corner eq ""} {
+        fail "no --corner given"
+    }
+    if {$out eq ""} {
+        set out [file join build charge $corner]
+    }
+    set folder [file normalize $out]
+    file mkdir $folder
+    if {[catch {
+        set vdd [dict get [spice::corner $corner] vdd]
+        set header [file join $folder header.spice]
+        write_file $header [spice::header $corner]
+        set netlist [file join $folder cells.spice]
+        write_file $netlist [spice::netlist]
+    } message]} {
+        fail $message
+    }
+}
+if {![string is double -strict $vdd]} {
+    fail "supply '$vdd' is not a number"
+}
+set includes ".include $header\n.include $netlist"
+cd $charge::root
+
+set started [clock milliseconds]
+if {[catch {charge::lock $folder $includes $vdd $corner} result]} {
+    fail $result
+}
+lassign $result trim lock source
+figure trim $trim
+figure vc_lock [number $lock]
+puts "trim_source: $source"
+figure lock_wall_seconds [number [expr {([clock milliseconds] - $started) / 1000.0}]]
+
+# short cases
+if {[catch {charge::short_cases $folder $includes $trim} result]} {
+    fail $result
+}
+lassign $result cases text
+set command [list python3 [file join $charge::root scripts measure.py] charge --vdd $vdd]
+foreach {vc path capacitance icp} $cases {
+    lappend command --case $vc $path $capacitance $icp
+}
+if {[catch {exec {*}$command 2>@1} output]} {
+    fail "measure.py charge failed: $output"
+}
+foreach {name value} [log_figures $output] {
+    figure $name [number $value]
+}
+figure short_cpu_seconds [number [rusage_figure $text {Total analysis time \(seconds\)} "Total analysis time"]]
+
+# long case at the lock point
+if {[catch {charge::long_case $folder $includes $vdd $lock $trim} long]} {
+    fail $long
+}
+figure final_fc [number [expr {abs([dict get $long final_fc])}]]
+figure final_signed_fc [number [dict get $long final_fc]]
+foreach name {tau_ns settle_fc excess_fc excess_signed_fc amplitude_fc icp_ua cycles cvc_f} {
+    figure [expr {$name in {icp_ua cycles cvc_f} ? "long_$name" : $name}] [number [dict get $long $name]]
+}
+figure long_cpu_seconds [number [dict get $long cpu_seconds]]
+figure wall_seconds [number [expr {([clock milliseconds] - $started) / 1000.0}]]

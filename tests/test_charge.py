@@ -1,0 +1,265 @@
+import importlib.util
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "scripts" / "measure.py"
+
+spec = importlib.util.spec_from_file_location("measure", SCRIPT)
+measure = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(measure)
+MeasureError = measure.MeasureError
+
+PS = 1e-12
+NS = 1e-9
+FC = 1e-15
+PERIOD = 10 * NS
+FIRST = 7 * NS
+VDD = 1.8
+
+
+# synthetic records
+
+def edges_wave(time, rises, edge=50 * PS):
+    """Square wave at VDD with 50 ps ramps, high for half a period after each rise."""
+    wave = np.zeros_like(time)
+    for rise in rises:
+        up = np.clip((time - rise) / edge + 0.5, 0, 1)
+        down = np.clip((time - rise - PERIOD / 2) / edge + 0.5, 0, 1)
+        wave += VDD * (up - down)
+    return wave
+
+
+def charge_record(charges, offsets, capacitance=0.0, step=10 * PS):
+    """ref, fb, a held-node current of triangles 1 ns after each ref edge whose areas are the
+    cycle charges, and vc that steps by a known amount each cycle so that its capacitance counts."""
+    count = len(charges)
+    time = np.arange(0, FIRST + count * PERIOD - PERIOD / 2 + 1 * NS, step)
+    rises = FIRST + np.arange(count) * PERIOD
+    current = np.zeros_like(time)
+    vc = np.full_like(time, 0.9)
+    for rise, charge in zip(rises, charges):
+        # half the charge reaches the held node, the rest stays on vc's capacitance
+        held = charge if capacitance == 0 else charge / 2
+        width = 2 * NS
+        current += np.clip(1 - np.abs(time - rise - 2 * NS) / (width / 2), 0, None) * 2 * held / width
+        if capacitance:
+            vc += (charge - held) / capacitance * (time >= rise + 3 * NS)
+    return time, rises, edges_wave(time, rises), edges_wave(time, rises + np.asarray(offsets)), current, vc
+
+
+def write_record(path, columns):
+    names = list(columns)
+    table = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.15e}" for value in row) for row in table]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run_cli(*args):
+    return subprocess.run([sys.executable, str(SCRIPT), *map(str, args)], capture_output=True, text=True)
+
+
+def figures_of(output):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in output.splitlines() if " = " in line}
+
+
+# charge per cycle
+
+def test_cycle_charges_known_answer():
+    expected = np.array([3.0, -1.5, 0.25, 0.0, 2.0]) * FC
+    time, rises, _, _, current, vc = charge_record(expected, np.zeros(5))
+    found = measure.cycle_charges(time, current, vc, measure.cycle_boundaries(rises, PERIOD), 1e-12)
+    assert found == pytest.approx(expected, abs=0.001 * FC)
+
+
+def test_cycle_charges_counts_the_capacitance():
+    expected = np.array([4.0, 4.0, -2.0, 1.0]) * FC
+    capacitance = 0.8e-12
+    time, rises, _, _, current, vc = charge_record(expected, np.zeros(4), capacitance)
+    boundaries = measure.cycle_boundaries(rises, PERIOD)
+    found = measure.cycle_charges(time, current, vc, boundaries, capacitance)
+    assert found == pytest.approx(expected, abs=0.001 * FC)
+    # the held node alone sees half
+    halved = measure.cycle_charges(time, current, vc, boundaries, 1e-30)
+    assert halved == pytest.approx(expected / 2, abs=0.001 * FC)
+
+
+def test_cycle_charges_refuses_bad_input():
+    time = np.linspace(0, 100 * NS, 1001)
+    with pytest.raises(MeasureError, match="not positive"):
+        measure.cycle_charges(time, time * 0, time * 0, np.array([10 * NS, 20 * NS]), -1e-12)
+    with pytest.raises(MeasureError, match="outside the record"):
+        measure.cycle_charges(time, time * 0, time * 0, np.array([10 * NS, 120 * NS]), 1e-12)
+    with pytest.raises(MeasureError, match="at least 2"):
+        measure.cycle_boundaries(np.array([5 * NS]), PERIOD)
+
+
+def test_cycle_offsets_late_fb_is_positive():
+    ref = FIRST + np.arange(4) * PERIOD
+    offsets = np.array([0, 20, -40, 1000]) * PS
+    assert measure.cycle_offsets(ref, ref + offsets) == pytest.approx(offsets)
+
+
+# gain against offset
+
+def test_offset_gains_take_out_a_drift():
+    icp = 40e-6
+    offsets = np.array([0, 0, 0, 20, 20, 0, 0, -40, -40, 0, 0]) * PS
+    drift = 0.05 * FC * np.arange(len(offsets))
+    charges = 0.3 * FC + drift + icp * offsets
+    gains = measure.offset_gains(charges, offsets)
+    assert gains == pytest.approx({20 * PS: icp, -40 * PS: icp}, rel=1e-9)
+
+
+def test_offset_gains_dead_zone_reads_near_zero():
+    offsets = np.array([0, 0, 20, 20, 0, 0]) * PS
+    charges = np.full(len(offsets), 0.2 * FC)
+    assert measure.offset_gains(charges, offsets)[20 * PS] == pytest.approx(0, abs=1e-12)
+
+
+def test_offset_gains_need_zero_on_both_sides():
+    with pytest.raises(MeasureError, match="both sides"):
+        measure.offset_gains(np.zeros(4), np.array([0, 0, 20, 20]) * PS)
+
+
+def test_slope_error_picks_the_worst_in_both_orders():
+    icp = 50e-6
+    one = {20 * PS: 1.08 * icp, -20 * PS: 0.85 * icp, 1000 * PS: 2 * icp}
+    other = {-20 * PS: 0.85 * icp, 20 * PS: 1.08 * icp}
+    assert measure.slope_error_pct(one, icp) == pytest.approx(15)
+    assert measure.slope_error_pct(other, icp) == pytest.approx(15)
+    with pytest.raises(MeasureError):
+        measure.slope_error_pct({1000 * PS: icp}, icp)
+
+
+def test_pump_current_needs_both_sides():
+    assert measure.pump_current({1 * NS: 30e-6, -1 * NS: 40e-6, 20 * PS: 1.0}) == (30e-6, 40e-6)
+    with pytest.raises(MeasureError, match="both sides"):
+        measure.pump_current({1 * NS: 30e-6, 20 * PS: 30e-6})
+    with pytest.raises(MeasureError, match="down"):
+        measure.pump_current({1 * NS: 30e-6, -1 * NS: -40e-6})
+
+
+# reset pulse and turn-on
+
+def test_reset_pulse_known_width():
+    time = np.arange(0, 20 * NS, 1 * PS)
+    up = edges_wave(time, [2 * NS]) * (time < 2.3 * NS)
+    dn = edges_wave(time, [2.12 * NS]) * (time < 2.3 * NS)
+    widths = measure.reset_pulses(time, up, dn, VDD / 2)
+    assert widths == pytest.approx([180 * PS], abs=1 * PS)
+
+
+def test_reset_pulse_missing_overlap_fails():
+    time = np.arange(0, 20 * NS, 1 * PS)
+    up = edges_wave(time, [2 * NS]) * (time < 2.3 * NS)
+    dn = edges_wave(time, [12 * NS]) * (time < 12.3 * NS)
+    with pytest.raises(MeasureError, match="never high together"):
+        measure.reset_pulses(time, up, dn, VDD / 2)
+
+
+def test_turn_on_known_delay():
+    time = np.arange(0, 10 * NS, 1 * PS)
+    gate = VDD - edges_wave(time, [2 * NS]) * (time < 3.5 * NS)
+    # the current ramps from the gate crossing to 50 uA over 200 ps, so 90% comes 180 ps after it
+    current = 50e-6 * np.clip((time - 2 * NS) / (200 * PS), 0, 1) * (time < 3.5 * NS)
+    assert measure.turn_on(time, gate, current, VDD / 2, "fall", 45e-6) == pytest.approx(180 * PS, abs=2 * PS)
+    with pytest.raises(MeasureError, match="stays below"):
+        measure.turn_on(time, gate, current, VDD / 2, "fall", 60e-6)
+    with pytest.raises(MeasureError, match="500 ps or more"):
+        measure.turn_on(time, gate, current, VDD / 2, "rise", 45e-6)
+
+
+# settling
+
+def test_settling_fit_known_exponential():
+    times = np.arange(60) * PERIOD
+    charges = 0.2 * FC + 5 * FC * np.exp(-times / (50 * NS))
+    final, amplitude, tau = measure.settling_fit(times, charges)
+    assert final == pytest.approx(0.2 * FC, abs=1e-4 * FC)
+    assert amplitude == pytest.approx(5 * FC, rel=1e-3)
+    assert tau == pytest.approx(50 * NS, rel=1e-3)
+    rising = measure.settling_fit(times, -charges)
+    assert rising[0] == pytest.approx(-0.2 * FC, abs=1e-4 * FC)
+
+
+def test_settling_fit_refuses_garbage():
+    times = np.arange(60) * PERIOD
+    with pytest.raises(MeasureError, match="finite"):
+        measure.settling_fit(times, np.full(60, np.nan))
+    with pytest.raises(MeasureError, match="at least 6"):
+        measure.settling_fit(times[:3], np.zeros(3))
+
+
+def test_charge_after_reads_the_right_cycle():
+    times = np.arange(30) * PERIOD
+    charges = np.arange(30) * FC
+    assert measure.charge_after(times, charges, 1 * FC, 200 * NS) == pytest.approx(19 * FC)
+    with pytest.raises(MeasureError, match="ends before"):
+        measure.charge_after(times, charges, 0, 400 * NS)
+
+
+def test_summary_in_both_orders():
+    low = {"charge_fc": -0.4, "slope_err_pct": 3, "turn_on_up_ps": 90, "turn_on_dn_ps": 120,
+           "reset_pulse_ps": 190, "reset_margin_ps": 70}
+    high = {"charge_fc": 0.25, "slope_err_pct": 12, "turn_on_up_ps": 130, "turn_on_dn_ps": 60,
+            "reset_pulse_ps": 170, "reset_margin_ps": 40}
+    expected = {"worst_fc": 0.4, "slope_err_pct": 12, "turn_on_ps": 130, "reset_pulse_ps": 190, "reset_margin_ps": 40}
+    assert measure.charge_summary([low, high]) == pytest.approx(expected)
+    assert measure.charge_summary([high, low]) == pytest.approx(expected)
+    with pytest.raises(MeasureError):
+        measure.charge_summary([])
+
+
+# long case from the command line
+
+def long_record(path, cycles, tau, final=0.2 * FC, amplitude=-4 * FC, gain=40e-6):
+    offsets = [0.0] * cycles + [20 * PS] * 5 + [0.0] * 3 + [-20 * PS] * 5 + [0.0] * 3
+    charges = []
+    for index, offset in enumerate(offsets):
+        charges.append(final + amplitude * math.exp(-index * PERIOD / tau) + gain * offset)
+    time, _, ref, fb, current, vc = charge_record(charges, offsets, capacitance=0.8e-12)
+    return write_record(path, {"time": time, "v(ref)": ref, "v(fb)": fb, "v(vc)": vc, "ihold": current})
+
+
+def test_long_case_known_answer(tmp_path):
+    path = long_record(tmp_path / "long.txt", 60, 50 * NS)
+    result = run_cli("charge-long", "--data", path, "--capacitance", 0.8e-12, "--vdd", VDD)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    assert figures["final_fc"] == pytest.approx(0.2, abs=0.002)
+    assert figures["final_signed_fc"] == pytest.approx(0.2, abs=0.002)
+    assert figures["tau_ns"] == pytest.approx(50, rel=0.01)
+    assert figures["settle_fc"] == pytest.approx(4 * math.exp(-4), rel=0.01)
+    excess = -4 * sum(math.exp(-index / 5) for index in range(60))
+    assert figures["excess_signed_fc"] == pytest.approx(excess, rel=0.01)
+    assert figures["excess_fc"] == pytest.approx(abs(excess), rel=0.01)
+    assert figures["icp_ua"] == pytest.approx(40, rel=0.01)
+
+
+def test_long_case_too_short_asks_for_cycles(tmp_path):
+    path = long_record(tmp_path / "long.txt", 30, 100 * NS)
+    result = run_cli("charge-long", "--data", path, "--capacitance", 0.8e-12, "--vdd", VDD)
+    assert result.returncode == 4
+    figures = figures_of(result.stdout)
+    assert figures["tau_ns"] == pytest.approx(100, rel=0.02)
+    assert figures["cycles_needed"] >= 50
+    assert "final_fc" in figures and "settle_fc" not in figures
+
+
+def test_long_case_missing_or_garbled_record_fails(tmp_path):
+    missing = run_cli("charge-long", "--data", tmp_path / "none.txt", "--capacitance", 1e-12, "--vdd", VDD)
+    assert missing.returncode == 1 and "not found" in missing.stderr
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(ref) v(fb) v(vc) ihold\n0 0 0 0.9 0\n1e-9 0 0 zero 0\n")
+    result = run_cli("charge-long", "--data", garbled, "--capacitance", 1e-12, "--vdd", VDD)
+    assert result.returncode == 1 and result.stdout == ""
+    path = long_record(tmp_path / "long.txt", 60, 50 * NS)
+    wrong = run_cli("charge-long", "--data", path, "--capacitance", 1e-12, "--vdd", VDD, "--current", "i(vhold)")
+    assert wrong.returncode == 1 and "no column" in wrong.stderr
