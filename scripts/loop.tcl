@@ -19,7 +19,10 @@ set run_cap 4e-6
 # the slowest closed-loop constant quoted for the first loop (0.55 us at ss), used
 # for the run length only while no model is built
 set tau_fallback 0.55e-6
-set step [expr {1.0 / (50 * $fout)}]
+# a cycle of the output gets 100 steps, because at 50 trap's step control left a wobble of
+# about 1 ps near 12 MHz in the phase error, moved its settled value by 6 ps and ran the ring
+# 0.25% slow
+set step [expr {1.0 / (100 * $fout)}]
 set tolerance 1e-3
 set kvco_span 0.02
 set behavioural_deck [file join $root benches loop_behavioural.sp]
