@@ -249,7 +249,7 @@ def test_step_settles_to_charge_offset():
     oscillator = step.Oscillator.line(800e6, 170e6, 0.9)
     icp, charge = 47e-6, 0.5e-15
     errors = step.simulate(loop_filter, oscillator, icp, 8, 100e6, 0.9, 0.5e-9, charge, 600)
-    # net UP charge speeds the ring, so fb settles early by charge / Icp of a period... in time
+    # net UP charge speeds the ring, so fb settles early by charge / Icp
     assert errors[0] == pytest.approx(-0.5e-9, abs=1e-12)
     assert np.mean(errors[-20:]) == pytest.approx(-charge / icp, rel=0.02)
 

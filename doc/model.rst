@@ -1,0 +1,258 @@
+Phase-domain model
+==================
+
+The model is a phase-domain description of bowfin-pll, written in NumPy and SciPy (model/), whose every parameter comes from short transistor benches run at the same corner (scripts/model.tcl). It gives the closed-loop bandwidth and peaking at every N after the modelled band search and gain calibration, the slowest closed-loop time constant, the lock time, the reference spur and an estimate of the integrated jitter at 800 MHz. It also simulates the closed loop on the transistor loop's own start, so that the loop bench can compare the two.
+
+``make model CORNER=ss`` runs ``tclsh scripts/loop.tcl --stage model --corner ss``, which runs the block benches in build/model/ss/model/ and then ``python3 -m model fit``. The same stage is the model bench of signoff/bowfin.toml. It also copies the ring curves to tests/cases/ring_curves_ss.txt for the logic's bench.
+
+Loop
+----
+
+The loop is a third-order type-II charge-pump loop. With the filter's resistor R in series with C1, and C2 from vc to ground,
+
+.. math::
+
+   Z(s) = \frac{1 + s R C_1}{s (C_1 + C_2)(1 + s R C_s)}, \qquad C_s = \frac{C_1 C_2}{C_1 + C_2}
+
+   G(s) = \frac{I_{cp}}{2\pi} \, Z(s) \, \frac{2\pi K_{vco}}{s} \, \frac{1}{N} = \frac{I_{cp} K_{vco} Z(s)}{N s}
+
+   H(s) = \frac{G(s)}{1 + G(s)}
+
+with Kvco in Hz/V. The loop gain constant is K = Icp R Kvco / (2 pi N). The bandwidth is the -3 dB frequency of the jitter transfer H above its peak, and the peaking is the largest value of abs(H) in dB. The closed-loop poles are the roots of N (C1 + C2) s^2 (1 + s R Cs) + Icp Kvco (1 + s R C1), and tau_slow_us is the inverse of the smallest magnitude of their real parts at N = 8.
+
+At each N from 5 to 8 the model runs the logic's band search and calibration on the measured ring curves, and then judges the loop at the local slope of the chosen band at its lock point, where f(vc) = N x 100 MHz.
+
+* Band search: vc at 0.5 vdd, successive approximation over the four band bits for the fb count over 256 reference cycles nearest to 256 (a trial code is kept while its count is at least 256, because frequency falls as the code rises), then the slower neighbour is taken when its count is nearer.
+* Calibration: fb is counted over 2048 reference cycles at 0.35 vdd and 0.65 vdd, the difference is count_high - count_low, and trim = (CAL_NUMERATOR + difference / 2) / difference - 16 in integer arithmetic, clamped to 0 to 63 with cal_fail set when it was outside (a difference of zero or less gives 63 and cal_fail). CAL_NUMERATOR is read from rtl/bowfin_ctrl_pkg.sv by regular expression, and the fit fails when that file or its one line is missing.
+* Counts are floor(cycles x f / (N x 100 MHz)), with f interpolated on the curve.
+* Icp at the calibrated trim and the lock-point vc is interpolated in (16 + trim) and vc between the measured trims.
+
+Inputs
+------
+
+Every input is measured at the corner by a bench of its own, and no bench reads another's result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Input
+     - Bench
+     - Result
+   * - Ring curves
+     - bowfin_clockgen with its loads, the circuit of benches/vco.sp. One operating point and a short transient a point, every band at vc 0.3 to 1.5 V in 0.1 V steps. The period is read over two cycles of ph0, 1 ns plus two periods after the start, at 0.9 of a fiftieth of the period found at the point before.
+     - f_bBB_vMMMM lines, read with the band table of scripts/measure.py
+   * - Pump current
+     - benches/model_pump.sp, bowfin_pump with bowfin_bias, UP alone and DN alone, dc sweep of vc 0.3 to 1.5 V at trims 0, 8, 16, 24, 32, 48 and 63
+     - Icp(trim, vc) as the mean of UP and DN, iref fitted to iref (16 + trim) / 16
+   * - Filter
+     - benches/model_filter.sp, bowfin_filter at the lock-point vc with force off, ac from 1 kHz to 10 GHz
+     - R, C1 and C2 fitted to the admittance at vc, refused when off by more than 5% anywhere
+   * - Reset pulse
+     - benches/model_pfd.sp, bowfin_pfd driving bowfin_pump at the calibrated trim with the wire loads of the pll level, ref and fb aligned through 50 ohm with 50 ps edges
+     - mean width of UP and DN in the third cycle
+   * - Final net charge
+     - charge::long_case of scripts/charge.tcl at the lock-point vc and calibrated trim
+     - final_fc, signed, positive for net UP charge
+   * - Ring sensitivity
+     - benches/model_isf.sp, 20 charge kicks of 2 fC into ph0 in one transient at 200 steps a cycle, 5 periods and a twentieth apart, from 40 ns after the start
+     - timing shift of clk0 per unit charge against the phase of ph0's cycle
+   * - Ring device noise
+     - benches/model_ring_noise.sp, .noise with every ring node held at 16 points of the cycle through 1 ohm senses that add no noise, and vbp and vbn held
+     - current noise into ph0 at each point, split into white and flicker
+   * - Ring bias noise
+     - the same circuit with vbp and vbn free, .noise at vbp and at vbn referred to vc
+     - the larger of the two densities
+   * - Pump noise
+     - the pump bench with UP and DN both on at the lock point, vc held through a 10 ohm sense that adds no noise
+     - output current noise of both paths
+   * - Filter resistor
+     - analytic, 4kTR at the corner's temperature with the fitted R
+     -
+
+Every .noise run uses ngspice's sparse solver, because KLU breaks .noise.
+
+Phase noise and jitter
+----------------------
+
+Every phase-noise and jitter figure of the model is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in a transient. The reference is taken as an ideal clock with real edges, and the output says so.
+
+The ring's timing sensitivity h(x) (s/C) is measured at each kick's phase x. The edges of clk0 between one kick, plus two periods of settling, and the next are fitted to a line with one period on either side of a kick, and the shift of the intercept over the kick's charge is h. With a current-noise density S(x, f) = W(x) + F(x) / f into a node, the one-sided density of the ring's timing rate is
+
+.. math::
+
+   S_{\dot\tau}(f) = 8 \left[ \overline{h^2 W} + \frac{\left(\overline{h \sqrt{F}}\right)^2}{f} \right]
+
+where the bar is the mean over the cycle and the factor 8 counts the ring nodes, which are taken as alike. The ring's open-loop phase noise is L(f) = (2 pi f0)^2 S(f) / (2 (2 pi f)^2) at f0 = 800 MHz. The bias noise referred to vc gives L(f) = Kvco^2 S_vc / (2 f^2).
+
+In the closed loop at N = 8 the sources are shaped as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - Source
+     - Output phase noise L(f)
+     - Basis
+   * - Ring and ring bias
+     - open-loop L(f) times abs(1 - H)^2
+     - simulated
+   * - Pump
+     - d S_i (2 pi / Icp)^2 N^2 abs(H)^2 / 2, with d the reset pulse over the reference period
+     - simulated
+   * - Filter resistor
+     - Kvco^2 4kTR abs(C1 / (C1 + C2 + s R C1 C2))^2 abs(1 - H)^2 / (2 f^2)
+     - analytic
+   * - Divider
+     - floor of 100 fs rms on every fb edge, times N^2 abs(H)^2
+     - stated estimate
+   * - Buffers
+     - floor of 50 fs rms on every output edge
+     - stated estimate
+
+The divider and buffer floors are not simulated. They are the kT/C noise of the node that sets each edge over its slew, rounded up several times. The jitter is sqrt(2 integral L(f) df) / (2 pi f0) from 10 kHz to 50 MHz. phase_noise.txt in the model's folder holds each source and the total in dBc/Hz against frequency, for a plot.
+
+Spur
+----
+
+The pump's final net charge Q per cycle is taken to land on vc as an impulse each reference period, so the 100 MHz ripple is V1 = 2 Q fref abs(Z(j 2 pi fref)) and the spur is 20 log10(Kvco V1 / (2 fref)). The charge that the loop's static phase offset returns in the same cycle is left out, so the figure is an upper estimate. Ripple on ibias is not measured by the model.
+
+Closed-loop step and lock time
+------------------------------
+
+``python3 -m model step`` simulates the loop event by event: a tristate PFD, a pump that delivers +Icp, -Icp or nothing, the filter solved exactly for a constant current, and the ring's phase integrated with the local slope between events. The pump's final net charge is added to C2 at every reset of the PFD as a charge offset at the PFD. Events are at most an eighth of a reference period apart, so a large step with cycle slips is handled. The loop closes on an fb edge with the reference 0.5 ns late, and the ring starts at the loop's measured free-running offset with the slope of the lock point. The output is the phase error, fb minus ref, at each reference edge, in ps.
+
+lock_time_us starts from the released preset: vc at 0.5 vdd in the band that the search picked, the ring on its measured curve, and the reference 0.5 ns late. It is the time of the last reference edge at which the phase error is more than 10 ps from its final value, worst over N = 5 to 8. Band search and calibration time are not included.
+
+Outputs
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Meaning
+   * - bw_min_mhz, bw_max_mhz
+     - least and greatest -3 dB bandwidth of the jitter transfer over N = 5 to 8, after the modelled calibration
+   * - peaking_db
+     - greatest peaking of the jitter transfer over N = 5 to 8
+   * - jitter_ps
+     - integrated jitter estimate, 10 kHz to 50 MHz at 800 MHz (N = 8), with jitter_ring_ps, jitter_ring_bias_ps, jitter_pump_ps, jitter_resistor_ps, jitter_divider_ps and jitter_buffers_ps by source
+   * - lock_time_us
+     - settling from the released preset, worst over N
+   * - spur_dbc
+     - reference spur estimate from the final net charge
+   * - tau_slow_us
+     - slowest closed-loop time constant at N = 8
+   * - trim_nN, band_nN
+     - calibrated trim and band at each N, with cal_fail_nN, difference_nN, vc_nN, kvco_nN_mhz_per_v, icp_nN_ua, bw_nN_mhz, peaking_nN_db and margin_nN_deg
+   * - model_cpu_seconds
+     - CPU time of the stage's simulations and fit
+
+Limitations
+-----------
+
+The ring curves are read about 1 ns plus two periods after each operating point, as the vco bench reads them, while the ring's starving bias is still settling. In the sensitivity run at ss (band 0 near 800 MHz) the ring ran 0.3% faster 14 ns after the start than 4 ns after it. The calibration's count difference and the local slope are both taken from the same curves, so the error largely cancels there, and the loop measures its own free-running offset for the step.
+
+The bias noise is referred to vc at one point of the cycle, and the larger of the vbp and vbn figures stands for both.
+
+Calibration constant
+--------------------
+
+CAL_NUMERATOR in rtl/bowfin_ctrl_pkg.sv is 8500. It puts the modelled bandwidth at N = 8 and tt at 4.19 MHz, the nearest that whole trim codes allow to the architecture's 4.24 MHz (8600 gives 4.31 MHz). It was chosen by refitting the tt model with other values of the constant, and then every corner was run again with 8500.
+
+Circuit fault
+-------------
+
+tests/faults/ring_degeneration_shorted.patch ties the source of the ring's native tuning device to vss, which shorts its 78 kohm degeneration. That branch then follows a square law from vc = 0, and at ff and N = 5 the lock point falls in band 15 at vc = 0.32 V, where the local gain is 218 MHz/V, 1.6 times the 138 MHz/V chord that the calibration measures. The model then gives bw_max_mhz = 6.29 at ff, so the fault fails bandwidth_high, which the clean design meets at every corner. Shorting the main branch's 10 kohm degeneration instead moved no row, because the calibration followed the steeper gain (bw_min_mhz 4.89 and bw_max_mhz 5.10 at ss, 4.74 and 4.95 at ff, with CAL_NUMERATOR at 9300).
+
+Figures
+-------
+
+Every figure below is from the model, fitted to schematic block benches with junction areas and estimated wire loads, with CAL_NUMERATOR = 8500. Jitter and spur are estimates. The tt and ss columns are from ``make model CORNER=tt`` and ``make model CORNER=ss``, and the ff column from ``tclsh scripts/loop.tcl --stage model --corner ff``, the command that ``make model`` runs. The pump's final net charge comes from the charge bench's long case, so the spur follows it. No trim is clamped and cal_fail is clear at every N and corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - bw_min_mhz
+     - 4.10
+     - 3.46
+     - 3.91
+   * - bw_max_mhz
+     - 4.21
+     - 4.23
+     - 4.21
+   * - peaking_db
+     - 0.74
+     - 0.68
+     - 0.95
+   * - jitter_ps (estimate)
+     - 10.8
+     - 9.1
+     - 12.7
+   * - jitter_ring_bias_ps (estimate)
+     - 10.7
+     - 8.9
+     - 12.7
+   * - jitter_ring_ps (estimate)
+     - 1.2
+     - 1.9
+     - 1.1
+   * - jitter_pump_ps (estimate)
+     - 0.44
+     - 0.46
+     - 0.39
+   * - jitter_resistor_ps (estimate)
+     - 0.43
+     - 0.40
+     - 0.43
+   * - lock_time_us
+     - 2.32
+     - 3.31
+     - 1.65
+   * - spur_dbc (estimate)
+     - -70.6
+     - -69.8
+     - -53.4
+   * - tau_slow_us
+     - 0.423
+     - 0.576
+     - 0.295
+   * - charge_final_fc (charge bench long case)
+     - -0.68
+     - 1.27
+     - -3.51
+   * - reset_pulse_ps
+     - 149
+     - 197
+     - 115
+   * - r_kohm, c1_pf, c2_pf
+     - 20.0, 24.0, 0.608
+     - 23.9, 27.0, 0.688
+     - 16.7, 21.2, 0.532
+   * - model_cpu_seconds
+     - 431
+     - 421
+     - 481
+   * - N = 5: band, trim, bw_mhz, peaking_db
+     - 8, 21, 4.10, 0.74
+     - 4, 30, 3.74, 0.65
+     - 15, 13, 4.21, 0.90
+   * - N = 6: band, trim, bw_mhz, peaking_db
+     - 5, 20, 4.21, 0.73
+     - 2, 30, 4.23, 0.59
+     - 12, 15, 3.91, 0.95
+   * - N = 7: band, trim, bw_mhz, peaking_db
+     - 3, 20, 4.14, 0.73
+     - 1, 32, 3.46, 0.68
+     - 9, 16, 3.94, 0.94
+   * - N = 8: band, trim, bw_mhz, peaking_db
+     - 2, 22, 4.19, 0.73
+     - 0, 34, 3.50, 0.68
+     - 6, 14, 4.18, 0.90
