@@ -150,12 +150,14 @@ Outputs
    * - model_cpu_seconds
      - CPU time of the stage's simulations and fit
 
-Limitations
+     - 440
 -----------
 
 The ring curves are read about 1 ns plus two periods after each operating point, as the vco bench reads them, while the ring's starving bias is still settling. In the sensitivity run at ss (band 0 near 800 MHz) the ring ran 0.3% faster 14 ns after the start than 4 ns after it. The calibration's count difference and the local slope are both taken from the same curves, so the error largely cancels there, and the loop measures its own free-running offset for the step.
 
 The bias noise is referred to vc at one point of the cycle, and the larger of the vbp and vbn figures stands for both.
+
+The stage takes 420 to 480 s of CPU a corner, above the 6 minutes aimed at. The ring curves take about 300 s of it, the sensitivity run about 60 s and the charge bench's long case about 40 s.
 
 Calibration constant
 --------------------
@@ -170,7 +172,7 @@ tests/faults/ring_degeneration_shorted.patch ties the source of the ring's nativ
 Figures
 -------
 
-Every figure below is from the model, fitted to schematic block benches with junction areas and estimated wire loads, with CAL_NUMERATOR = 8500. Jitter and spur are estimates. The tt and ss columns are from ``make model CORNER=tt`` and ``make model CORNER=ss``, and the ff column from ``tclsh scripts/loop.tcl --stage model --corner ff``, the command that ``make model`` runs. The pump's final net charge comes from the charge bench's long case, so the spur follows it. No trim is clamped and cal_fail is clear at every N and corner.
+Every figure below is from the model, fitted to schematic block benches with junction areas and estimated wire loads, with CAL_NUMERATOR = 8500. Jitter and spur are estimates. Each column is from ``make model CORNER=C`` at that corner, and model_cpu_seconds was taken with two such runs sharing the machine with other simulations. The pump's final net charge comes from the charge bench's long case, so the spur follows it. No trim is clamped and cal_fail is clear at every N and corner. The specification holds the jitter at ss alone, and the ring's bias noise, taken as the larger of its vbp and vbn figures, is most of it.
 
 .. list-table::
    :header-rows: 1
@@ -239,7 +241,7 @@ Every figure below is from the model, fitted to schematic block benches with jun
    * - model_cpu_seconds
      - 431
      - 421
-     - 481
+     - 440
    * - N = 5: band, trim, bw_mhz, peaking_db
      - 8, 21, 4.10, 0.74
      - 4, 30, 3.74, 0.65
