@@ -665,7 +665,7 @@ foreach {name value} $measured {
     figure $name [number $value]
 }
 if {$refused} {
-    puts stderr "loop.tcl: [lindex [split [string trim $output] \n] end]"
+    note [lindex [lsearch -inline -all [split $output \n] "*refused*"] end]
 }
 
 # the model on the same start: phase and frequency offsets, band, trim and the pump's charge;

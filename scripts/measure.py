@@ -749,6 +749,8 @@ def run_loop(args):
     if refusal:
         # the unsettled mean and its drift are printed under other names, so no row reads them as spe_ps
         figures |= {"spe_unsettled_ps": refusal.mean * 1e12, "spe_drift_ps": refusal.drift * 1e12}
+        if args.icp_ua is not None:
+            figures["spe_icp_unsettled_fc"] = loop_charge_fc(last_cycles(errors).mean(), args.icp_ua * 1e-6)
         raise Refused(f"{wave.path}: spe_ps refused: {refusal}", figures)
     return figures
 
@@ -774,8 +776,8 @@ Reads a wrdata record of the closed loop, written after set wr_singlescale and s
                  means of its first and last ten cycles differ by more than 1 ps, or when a
                  constant plus one exponential fitted to the last 1 us of the phase error
                  ends more than 1 ps from the constant, or when that fit is undecided; the
-                 other figures are then printed with spe_unsettled_ps and spe_drift_ps in
-                 its place, and the exit status is 3)
+                 other figures are then printed with spe_unsettled_ps, spe_drift_ps and,
+                 with --icp-ua, spe_icp_unsettled_fc in its place, and the exit status is 3)
   spe_tail_ps, spe_tail_tau_ns
                  what the fitted exponential has left at the record's end, and its time
                  constant (diagnostics)

@@ -658,6 +658,7 @@ def test_loop_command_refuses_a_slow_tail(tmp_path, capsys):
     output = capsys.readouterr()
     figures = figures_of(output.out)
     assert "spe_ps" not in figures and "spe_icp_fc" not in figures and "charge_agreement_pct" not in figures
+    assert figures["spe_icp_unsettled_fc"] == pytest.approx(-figures["spe_unsettled_ps"] * 50e-3, rel=1e-4)
     assert figures["spe_tail_ps"] == pytest.approx(-20 * math.exp(-2.491 / 1.2), abs=0.05)
     assert figures["spe_tail_tau_ns"] == pytest.approx(1200, rel=1e-2)
     assert figures["spe_drift_ps"] < 1
