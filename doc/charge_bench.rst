@@ -42,7 +42,7 @@ The turn-on of a switch runs from its gate (up_b for the UP switch, dn for the D
 
 The reset pulse is the time with both up and dn above vdd/2, read on every cycle of the short cases.
 
-The long case fits charge = final + A exp(-t / tau) to its zero-offset cycles, with t from the first ref edge, by least squares over tau on a logarithmic grid and a golden-section refinement. When five time constants are longer than the zero-offset cycles, the case is run once more with the number of cycles that five of them need plus 10, at most 1000. A fit that is still too short fails the bench, as does a best tau at the end of the grid.
+The long case fits charge = final + A exp(-t / tau) to its zero-offset cycles, with t from the first ref edge, by least squares over tau on a logarithmic grid and a golden-section refinement. When five time constants are longer than the zero-offset cycles, the case is run once more with the number of cycles that five of them need plus 10, at most 1000. A fit that is still too short fails the bench, as does a best tau at the long end of the grid. The grid starts at 0.1 ns, and a tau there means that every cycle after the first already carries the final charge, as at tt with the first pump (tau_ns = 0.103).
 
 Figures
 -------
