@@ -1,7 +1,7 @@
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: loop model rtl layout datasheet test signoff clean
+.PHONY: loop model rtl crossings layout datasheet test signoff clean
 
 loop:
 	tclsh scripts/loop.tcl --corner $(CORNER) --out build/loop/$(CORNER)
@@ -21,6 +21,10 @@ model:
 rtl:
 	tclsh scripts/rtl.tcl --out build/rtl/bench --strict 1
 	TMPDIR=/tmp tclsh scripts/rtl.tcl synth --out build/rtl/synth
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+crossings:
+	tclsh scripts/crossings.tcl --out build/crossings
 
 layout datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2

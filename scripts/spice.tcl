@@ -91,8 +91,13 @@ proc spice::library_section {path section} {
 
 # models, temperature and supply of a corner; a seed draws one mismatch sample
 proc spice::header {name {seed ""}} {
+    return [header_of [corner $name] $seed]
+}
+
+# the same for a corner given as a dict of process, vdd, temp and optionally res and cap
+proc spice::header_of {corner {seed ""}} {
     global env
-    set corner [corner $name]
+    set corner [dict merge {res typical cap typical} $corner]
     set section [dict get $corner process]
     if {$seed ne ""} {
         append section _mm
