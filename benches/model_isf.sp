@@ -20,6 +20,8 @@ rrst rstsrc rst_b 1k
 xclk vc ibias band0 band1 band2 band3 nsel0 nsel1 rst_b
 + clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 fb vdd 0 bowfin_clockgen
 cfb fb 0 10f
+
+* start-up kick, once at t = 0
 ikick xclk.ph0 xclk.ph4 pulse(0 200u 0 20p 20p 100p 1)
 .options method=trap
 .end

@@ -197,7 +197,7 @@ An override reaches the outputs one reference cycle after the edge that takes th
 Clock-domain crossings
 ----------------------
 
-The fb domain holds only a free-running 14-bit counter, a two-flop synchroniser for the count window, and a snapshot register. The counter is split into two 7-bit halves with the carry registered one count ahead, so no path is longer than a 7-bit increment. The highest fb that the logic must count is seen during band search, when the ring runs open loop at up to 1.1 times the top band at ff (1514.5 MHz at 1.5 V in the vco run) divided by N = 5. That is 333 MHz, a period of 3.0 ns.
+The fb domain holds only a free-running 14-bit counter, a two-flop synchroniser for the count window, and a snapshot register. The counter is split into two 7-bit halves with the carry registered one count ahead, so no path is longer than a 7-bit increment. The highest fb that the logic must count is seen during band search, when the ring runs open loop at up to 1.1 times the top band at ff (1514.5 MHz at 1.5 V in the vco bench's ff run, schematic) divided by N = 5. That is 333 MHz, a period of 3.0 ns.
 
 A count works as follows.
 
@@ -213,7 +213,7 @@ The snapshot bus crosses into the reference domain without a synchroniser. It is
 Timeouts
 --------
 
-A done flag must return within 64 reference cycles of its request. It takes at most four fb periods to return in the fb domain and three reference cycles to cross back, so at the slowest fb that band search can see (the lowest band at ss, 217.0 MHz at 0.3 V in the vco run, over N = 8, which is 27.1 MHz) the round trip is about 18 cycles. A count still returns for any fb above about 6.6 MHz.
+A done flag must return within 64 reference cycles of its request. It takes at most four fb periods to return in the fb domain and three reference cycles to cross back, so at the slowest fb that band search can see (the lowest band at ss, 217.0 MHz at 0.3 V in the ss ring curves of the model's schematic benches, over N = 8, which is 27.1 MHz) the round trip is about 18 cycles. A count still returns for any fb above about 6.6 MHz.
 
 When a done flag does not return in time, fb is taken to have stopped, and the timeout flag is set. During band search or calibration the step ends with cal_fail set. The band search keeps the band it was counting, and the calibration keeps the trim it had. The sequence then goes on, so it always reaches the closed loop. In lock, a timeout clears lock and sets loss_of_lock, and with restart enabled it restarts the sequence. A request that has not returned blocks new ones, which then time out at once, until its done flag arrives.
 
@@ -265,11 +265,11 @@ Every case also checks the sequence rules throughout: force_b is the complement 
      - 10
      - 0
    * - trim_over
-     - The ring's gain is set so that the count difference is the largest that computes a trim of 64 (116 at a CAL_NUMERATOR of 9300). The trim is clamped to 63 with cal_fail.
+     - The ring's gain is set so that the count difference is the largest that computes a trim of 64 (106 at a CAL_NUMERATOR of 8500). The trim is clamped to 63 with cal_fail.
      - 5
      - 0
    * - trim_under
-     - The count difference is the largest that computes a trim of -1 (641 at 9300). The trim is clamped to 0 with cal_fail.
+     - The count difference is the largest that computes a trim of -1 (586 at 8500). The trim is clamped to 0 with cal_fail.
      - 5
      - 0
    * - flat_ring
@@ -313,7 +313,7 @@ Every case also checks the sequence rules throughout: force_b is the complement 
      - 20
      - 0
 
-The results are those of ``make rtl`` on the provisional ss curves, under Icarus 13.0 and Verilator 5.046, which agree case by case. The curve file holds the vco bench's ss run until ``make model CORNER=ss`` replaces it with the model's own curves. Two copies of the logic with a deliberate change were also run through the testbench. With the window launched on the rising edge of ref, aligned_edges failed in both simulators. With a timeout of 12 cycles, slow_fb_search failed in both.
+The results are those of ``make rtl`` on the ss curves written by ``make model CORNER=ss``, under Icarus 13.0 and Verilator 5.046, which agree case by case. Two copies of the logic with a deliberate change were also run through the testbench. With the window launched on the rising edge of ref, aligned_edges failed in both simulators. With a timeout of 12 cycles, slow_fb_search failed in both.
 
 The reset test (tb/bowfin_ctrl_reset_tb.sv, Icarus only) asserts reset with fb still and checks every output bit for x or z before any clock edge, in reset, and 5 and 1000 cycles after it. It prints ``reset_unknowns = N``, which is 0.
 

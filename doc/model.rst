@@ -30,7 +30,7 @@ At each N from 5 to 8 the model runs the logic's band search and calibration on 
 Inputs
 ------
 
-Every input is measured at the corner by a bench of its own, and no bench reads another's result.
+Every input is measured at the corner by a bench of its own. The ring curves and pump currents come first, and the other benches run at the band, lock-point vc and trim that the model finds from them.
 
 .. list-table::
    :header-rows: 1
@@ -150,19 +150,19 @@ Outputs
    * - model_cpu_seconds
      - CPU time of the stage's simulations and fit
 
-     - 440
+Limitations
 -----------
 
 The ring curves are read about 1 ns plus two periods after each operating point, as the vco bench reads them, while the ring's starving bias is still settling. In the sensitivity run at ss (band 0 near 800 MHz) the ring ran 0.3% faster 14 ns after the start than 4 ns after it. The calibration's count difference and the local slope are both taken from the same curves, so the error largely cancels there, and the loop measures its own free-running offset for the step.
 
 The bias noise is referred to vc at one point of the cycle, and the larger of the vbp and vbn figures stands for both.
 
-The stage takes 420 to 480 s of CPU a corner, above the 6 minutes aimed at. The ring curves take about 300 s of it, the sensitivity run about 60 s and the charge bench's long case about 40 s.
+The stage takes 420 to 480 s of CPU a corner. The ring curves take about 300 s of it, the sensitivity run about 60 s and the charge bench's long case about 40 s.
 
 Calibration constant
 --------------------
 
-CAL_NUMERATOR in rtl/bowfin_ctrl_pkg.sv is 8500. It puts the modelled bandwidth at N = 8 and tt at 4.19 MHz, the nearest that whole trim codes allow to the architecture's 4.24 MHz (8600 gives 4.31 MHz). It was chosen by refitting the tt model with other values of the constant, and then every corner was run again with 8500.
+CAL_NUMERATOR in rtl/bowfin_ctrl_pkg.sv is 8500. It puts the modelled bandwidth at N = 8 and tt at 4.19 MHz, the nearest that whole trim codes allow to the nominal 4.24 MHz of the architecture (section Loop dynamics), where 8600 gives 4.31 MHz. It was chosen by refitting the tt model with other values of the constant, and then every corner was run again with 8500.
 
 Circuit fault
 -------------

@@ -1,5 +1,3 @@
-import math
-import re
 import sys
 from pathlib import Path
 

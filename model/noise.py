@@ -15,7 +15,10 @@ BUFFER_EDGE_JITTER = 50e-15
 
 
 def kick_times(figures):
-    count = int(figures.number("kicks"))
+    count = figures.number("kicks")
+    if count != int(count):
+        raise BenchError(f"{figures.path}: kicks = {count} is not a whole number")
+    count = int(count)
     times = np.array([figures.number(f"kick_{index:02d}") for index in range(count)])
     if count < 2 or np.any(np.diff(times) <= 0):
         raise BenchError(f"{figures.path}: kick times are missing or out of order")
@@ -108,7 +111,9 @@ def white_and_flicker(frequency, density, low=1e4, high=1e8):
     f, s = frequency[inside], density[inside]
     design = np.column_stack((np.ones_like(f), 1 / f)) / s[:, None]
     (white, flicker), *_ = np.linalg.lstsq(design, np.ones_like(f), rcond=None)
-    return max(float(white), 0.0), max(float(flicker), 0.0)
+    if white < 0 or flicker < 0:
+        raise BenchError(f"noise spectrum fits W = {white:.3g}, F = {flicker:.3g}, and a negative part is no density")
+    return float(white), float(flicker)
 
 
 def ring_timing_density(h_at_points, white, flicker, nodes):

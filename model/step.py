@@ -65,7 +65,6 @@ def simulate(loop_filter, oscillator, icp, ratio, fref, vc, lag, charge, cycles,
     phase = 0.0
     target = ratio
     up, dn = False, True
-    pending = []
     fb_time = 0.0
     ref_time = None
     next_ref = lag

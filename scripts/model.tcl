@@ -37,7 +37,7 @@ proc model::deck_body_of {path} {
     return [join $kept "\n"]
 }
 
-# one bench in its own folder through the given includes; returns the log text
+# one bench in its own folder, returning its log
 proc model::simulate {folder name includes title body {minutes 20}} {
     set place [file join $folder $name]
     file mkdir $place
@@ -63,6 +63,9 @@ proc model::figures {text} {
     set found [dict create]
     foreach line [split $text "\n"] {
         if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            if {[dict exists $found $name]} {
+                error "$name is printed twice"
+            }
             dict set found $name $value
         }
     }
@@ -76,22 +79,26 @@ proc model::need {figures name what} {
     return [dict get $figures $name]
 }
 
-proc model::control_levels {vdd band} {
+# code bits through 1k
+proc model::code_levels {name width vdd code} {
     set lines {}
-    foreach bit {0 1 2 3} {
-        lappend lines "vband$bit band${bit}src 0 [expr {($band >> $bit) & 1 ? $vdd : 0}]"
-        lappend lines "rband$bit band${bit}src band$bit 1k"
+    for {set bit 0} {$bit < $width} {incr bit} {
+        lappend lines "v$name$bit $name${bit}src 0 [expr {($code >> $bit) & 1 ? $vdd : 0}]"
+        lappend lines "r$name$bit $name${bit}src $name$bit 1k"
     }
     return [join $lines "\n"]
 }
 
-proc model::trim_levels {vdd trim} {
+proc model::control_head {} {
+    return ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+}
+
+proc model::hold_lines {row} {
     set lines {}
-    foreach bit {0 1 2 3 4 5} {
-        lappend lines "vtrim$bit trim${bit}src 0 [expr {($trim >> $bit) & 1 ? $vdd : 0}]"
-        lappend lines "rtrim$bit trim${bit}src trim$bit 1k"
+    foreach node {0 1 2 3 4 5 6 7} {
+        append lines "alter vhold$node dc = [lindex $row [expr {$node + 2}]]\n"
     }
-    return [join $lines "\n"]
+    return $lines
 }
 
 # every band's f(vc) on the vco bench's circuit, one operating point and a short
@@ -186,7 +193,7 @@ end
 proc model::pump {folder includes} {
     variable trims
     set body [deck_body pump]
-    set control ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    set control [control_head]
     foreach trim $trims {
         foreach bit {0 1 2 3 4 5} {
             append control "alter vtrim$bit dc = [expr {($trim >> $bit) & 1 ? "\$&vhigh" : 0}]\n"
@@ -197,7 +204,7 @@ proc model::pump {folder includes} {
         append control "let icp = -i(vc)\nwrdata pump_dn_t$trim.txt icp\ndestroy all\n"
     }
     append control ".endc\n"
-    simulate $folder pump $includes "bowfin_pump current against vc and trim" "$body\n[trim_levels 0 0]\n$control"
+    simulate $folder pump $includes "bowfin_pump current against vc and trim" "$body\n[code_levels trim 6 0 0]\n$control"
 }
 
 # the ring's own bias nodes, for holding them in the device noise run
@@ -229,15 +236,11 @@ proc model::isf {folder includes vdd lock} {
     set stop [expr {[lindex $times end] + ($kick_spacing + 1) * $period}]
     set step [expr {$period / 200}]
     set body "[deck_body isf]
-[control_levels $vdd $band]
+[code_levels band 4 $vdd $band]
 vvc vcsrc 0 [number $vc]
 rvc vcsrc vc 1k
 ipulses 0 xclk.ph0 pwl($points)
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran [number $step] [number $stop] 0 [number $step]
+[control_head]tran [number $step] [number $stop] 0 [number $step]
 wrdata isf.txt v(xclk.ph0) v(xclk.ph1) v(xclk.ph2) v(xclk.ph3) v(xclk.ph4) v(xclk.ph5) v(xclk.ph6) v(xclk.ph7) v(xclk.xring.vbp) v(xclk.xring.vbn) v(clk0)
 .endc"
     simulate $folder isf $includes "bowfin_clockgen impulse sensitivity" $body 30
@@ -275,15 +278,13 @@ proc model::ring_noise {folder includes vdd lock} {
     set vc [dict get $lock vc]
     set rows [cycle_points $folder]
     set common "[deck_body ring_noise]
-[control_levels $vdd $band]
+[code_levels band 4 $vdd $band]
 vvc vc 0 [number $vc] ac 1"
     lassign [bias_nodes] vbp vbn
-    set control ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    set control [control_head]
     foreach row $rows {
         set index [lindex $row 0]
-        foreach node {0 1 2 3 4 5 6 7} {
-            append control "alter vhold$node dc = [lindex $row [expr {$node + 2}]]\n"
-        }
+        append control [hold_lines $row]
         append control "alter vholdp dc = [lindex $row 10]\nalter vholdn dc = [lindex $row 11]\n"
         append control "noise v(xclk.ph0, held0) vvc dec 5 1k 10g\nsetplot noise1\n"
         append control "wrdata noise_$index.txt onoise_spectrum\ndestroy all\n"
@@ -293,10 +294,8 @@ vvc vc 0 [number $vc] ac 1"
         "$common\nvholdp $vbp 0 0\nvholdn $vbn 0 0\n$control"
 
     set row [lindex $rows 0]
-    set control ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-    foreach node {0 1 2 3 4 5 6 7} {
-        append control "alter vhold$node dc = [lindex $row [expr {$node + 2}]]\n"
-    }
+    set control [control_head]
+    append control [hold_lines $row]
     foreach {name node} [list vbp $vbp vbn $vbn] {
         append control "noise v($node) vvc dec 5 1k 10g\nsetplot noise1\n"
         append control "wrdata bias_$name.txt onoise_spectrum inoise_spectrum\ndestroy all\n"
@@ -306,11 +305,7 @@ vvc vc 0 [number $vc] ac 1"
 }
 
 proc model::pump_noise {folder includes vdd vc trim} {
-    set control ".control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-alter vc dc = [number $vc]
+    set control "[control_head]alter vc dc = [number $vc]
 noise v(vc, vcheld) vc dec 5 1k 10g
 setplot noise1
 wrdata pump_noise.txt onoise_spectrum
@@ -319,27 +314,19 @@ wrdata pump_noise.txt onoise_spectrum
     set body [string map [list "vupset upset 0 0\n" "" "vdnset dnset 0 0\n" ""] [deck_body pump]]
     regsub {(?n)^vc vcheld 0 .*$} $body "vc vcheld 0 [number $vc] ac 1" body
     simulate $folder pump_noise $includes "bowfin_pump output noise, UP and DN on" \
-        "$body\n$on\n[trim_levels $vdd $trim]\n$control"
+        "$body\n$on\n[code_levels trim 6 $vdd $trim]\n$control"
 }
 
 proc model::pfd {folder includes vdd vc trim} {
-    set control ".control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 2p 31n 0 2p
+    set control "[control_head]tran 2p 31n 0 2p
 wrdata pfd.txt v(up) v(dn)
 .endc"
     simulate $folder pfd $includes "bowfin_pfd reset pulse" \
-        "[deck_body pfd]\nvc vc 0 [number $vc]\n[trim_levels $vdd $trim]\n$control"
+        "[deck_body pfd]\nvc vc 0 [number $vc]\n[code_levels trim 6 $vdd $trim]\n$control"
 }
 
 proc model::filter {folder includes vc} {
-    set control ".control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-ac dec 10 1k 10g
+    set control "[control_head]ac dec 10 1k 10g
 let yr = real(-i(vvc))
 let yi = imag(-i(vvc))
 wrdata filter.txt yr yi
@@ -374,9 +361,7 @@ proc model::charge {folder includes vdd vc trim} {
 
 # CPU seconds of this process's finished children
 proc model::child_seconds {} {
-    if {[catch {spice::read_file /proc/self/stat} text]} {
-        return 0
-    }
+    set text [spice::read_file /proc/self/stat]
     set fields [split [string range $text [expr {[string last ")" $text] + 2}] end] " "]
     return [expr {([lindex $fields 13] + [lindex $fields 14]) / 100.0}]
 }

@@ -243,29 +243,22 @@ module bowfin_ctrl_tb;
   end
 
   // phase detector and pump
-  always @(posedge ref_clock) begin
+  function automatic void detector_edge(input bit reference_edge);
     advance();
     if (enable) begin
-      up = 1'b1;
-      if (dn) begin
+      if (reference_edge) up = 1'b1;
+      else                dn = 1'b1;
+      if (up && dn) begin
         up = 1'b0;
         dn = 1'b0;
       end
     end
     pump_current = (up ? pump_unit() : 0.0) - (dn ? pump_unit() : 0.0);
-  end
+  endfunction
 
-  always @(posedge fb_clock) begin
-    advance();
-    if (enable) begin
-      dn = 1'b1;
-      if (up) begin
-        up = 1'b0;
-        dn = 1'b0;
-      end
-    end
-    pump_current = (up ? pump_unit() : 0.0) - (dn ? pump_unit() : 0.0);
-  end
+  always @(posedge ref_clock) detector_edge(1'b1);
+
+  always @(posedge fb_clock) detector_edge(1'b0);
 
   always @(negedge enable) begin
     advance();
@@ -331,15 +324,18 @@ module bowfin_ctrl_tb;
     data = bus_read_data;
   endtask
 
-  task automatic read_status(output int state, output bit locked, output bit lost,
-                             output bit failed, output bit timed_out);
+  typedef struct packed {
+    logic       timed_out;
+    logic       failed;
+    logic       lost;
+    logic       locked;
+    logic [2:0] state;
+  } status_t;
+
+  task automatic read_status(output status_t status);
     logic [15:0] value;
     read_register(STATUS, value);
-    state = value[2:0];
-    locked = value[4];
-    lost = value[5];
-    failed = value[6];
-    timed_out = value[7];
+    status = {value[7:4], value[2:0]};
   endtask
 
   task automatic cycles(input int count);
@@ -349,6 +345,14 @@ module bowfin_ctrl_tb;
   task automatic wait_lock(input int limit, output int waited);
     waited = 0;
     while (!lock && waited < limit) begin
+      @(posedge ref_clock);
+      waited++;
+    end
+  endtask
+
+  task automatic wait_loss(input int limit, output int waited);
+    waited = 0;
+    while (!loss_of_lock && waited < limit) begin
       @(posedge ref_clock);
       waited++;
     end
@@ -492,12 +496,8 @@ module bowfin_ctrl_tb;
   // cases
 
   task automatic case_startup();
-    int waited;
-    int state;
-    bit locked;
-    bit lost;
-    bit failed;
-    bit timed_out;
+    int      waited;
+    status_t status;
     start_case("startup", MODEL);
     write_register(CONTROL, 16'h0001);
     wait_lock(LOCK_CYCLES, waited);
@@ -509,10 +509,10 @@ module bowfin_ctrl_tb;
     check_calibration(8);
     $display("  lock %0d cycles after reset, band %0d, trim %0d", waited, band, trim);
     cycles(8 * WINDOW);
-    read_status(state, locked, lost, failed, timed_out);
-    check(state == 4 && locked && lock, "still locked eight windows later");
-    check(!failed && !timed_out, "no cal_fail and no timeout");
-    check(!lost && !loss_of_lock && !loss_before_lock, "no loss of lock before or after the first lock");
+    read_status(status);
+    check(status.state == 4 && status.locked && lock, "still locked eight windows later");
+    check(!status.failed && !status.timed_out, "no cal_fail and no timeout");
+    check(!status.lost && !loss_of_lock && !loss_before_lock, "no loss of lock before or after the first lock");
     check(!restart_seen, "no restart");
     check_codes();
     end_case();
@@ -556,11 +556,7 @@ module bowfin_ctrl_tb;
   // difference apart, so that the computed trim is known exactly.
   task automatic case_trim_clamp(input string name, input int computed, input int clamped);
     int          waited;
-    int          state;
-    bit          locked;
-    bit          lost;
-    bit          failed;
-    bit          timed_out;
+    status_t     status;
     logic [15:0] value;
     int          target;
     int          difference;
@@ -575,57 +571,45 @@ module bowfin_ctrl_tb;
     check(target > 0 && difference == target, $sformatf("count difference %0d against %0d", difference, target));
     check(computed_trim(difference) == computed, $sformatf("computed trim %0d", computed_trim(difference)));
     $display("  count difference %0d, computed trim %0d, trim %0d", difference, computed_trim(difference), trim);
-    read_status(state, locked, lost, failed, timed_out);
-    check(trim == clamped && failed, $sformatf("trim %0d with cal_fail %0d", trim, failed));
-    check(state == 4 && !timed_out, "the loop closes with no timeout");
+    read_status(status);
+    check(trim == clamped && status.failed, $sformatf("trim %0d with cal_fail %0d", trim, status.failed));
+    check(status.state == 4 && !status.timed_out, "the loop closes with no timeout");
     end_case();
   endtask
 
   task automatic case_flat_ring();
     int          waited;
-    int          state;
-    bit          locked;
-    bit          lost;
-    bit          failed;
-    bit          timed_out;
+    status_t     status;
     logic [15:0] value;
     start_case("flat_ring", GEOMETRIC);
     ideal_force = 1'b1;
     geometric_gain = 0.0;
     wait_state(4, LOCK_CYCLES, waited);
     read_register(CAL_DIFFERENCE, value);
-    read_status(state, locked, lost, failed, timed_out);
+    read_status(status);
     check($signed(value) == 0, $sformatf("count difference %0d", $signed(value)));
-    check(trim == 63 && failed, $sformatf("trim %0d with cal_fail %0d", trim, failed));
+    check(trim == 63 && status.failed, $sformatf("trim %0d with cal_fail %0d", trim, status.failed));
     end_case();
   endtask
 
   task automatic case_railed_half();
-    int waited;
-    int state;
-    bit locked;
-    bit lost;
-    bit failed;
-    bit timed_out;
-    bit relocked;
+    int      waited;
+    status_t status;
+    bit      relocked;
     start_case("railed_half_percent", MODEL);
     wait_lock(LOCK_CYCLES, waited);
     check(lock, "lock before the ring rails");
     ring_kind = PINNED;
     pinned_mhz = (5 + nsel) * 100.0 * 0.995;
-    waited = 0;
-    while (!loss_of_lock && waited < 4 * WINDOW + 64) begin
-      @(posedge ref_clock);
-      waited++;
-    end
+    wait_loss(4 * WINDOW + 64, waited);
     check(loss_of_lock && !lock, $sformatf("loss of lock %0d cycles after the ring rails", waited));
     relocked = 1'b0;
     repeat (16 * WINDOW) begin
       @(posedge ref_clock);
       if (lock) relocked = 1'b1;
     end
-    read_status(state, locked, lost, failed, timed_out);
-    check(!relocked && lost && state == 4, "no lock over 16 windows, and no restart while it is disabled");
+    read_status(status);
+    check(!relocked && status.lost && status.state == 4, "no lock over 16 windows, and no restart while it is disabled");
     end_case();
   endtask
 
@@ -655,11 +639,7 @@ module bowfin_ctrl_tb;
     wait_lock(LOCK_CYCLES, waited);
     check(lock && nsel == 2'd3, "lock at N = 8");
     write_register(DIVIDER, 16'd1);
-    waited = 0;
-    while (!loss_of_lock && waited < 2 * WINDOW + 64) begin
-      @(posedge ref_clock);
-      waited++;
-    end
+    wait_loss(2 * WINDOW + 64, waited);
     check(loss_of_lock && !lock, $sformatf("loss of lock %0d cycles after N changes", waited));
     cycles(4);
     check(restart_seen, "restart on the loss");
@@ -677,13 +657,9 @@ module bowfin_ctrl_tb;
   endtask
 
   task automatic case_fb_stops();
-    int waited;
-    int state;
-    bit locked;
-    bit lost;
-    bit failed;
-    bit timed_out;
-    bit declared;
+    int      waited;
+    status_t status;
+    bit      declared;
     start_case("fb_stops_locked", MODEL);
     wait_lock(LOCK_CYCLES, waited);
     check(lock, "lock before fb stops");
@@ -696,8 +672,8 @@ module bowfin_ctrl_tb;
     cycles(2);
     check(!lock && loss_of_lock, $sformatf("lock clears and loss of lock sets %0d cycles after fb stops", waited));
     cycles(WINDOW);
-    read_status(state, locked, lost, failed, timed_out);
-    check(state == 4 && timed_out && !restart_seen, "timeout flag set, and no restart while it is disabled");
+    read_status(status);
+    check(status.state == 4 && status.timed_out && !restart_seen, "timeout flag set, and no restart while it is disabled");
     write_register(CONTROL, 16'h0002);
     cycles(2);
     check(restart_seen, "restart request");
@@ -708,25 +684,21 @@ module bowfin_ctrl_tb;
       if (lock) declared = 1'b1;
       waited++;
     end
-    read_status(state, locked, lost, failed, timed_out);
-    check(state == 4, $sformatf("the sequence ends, %0d cycles after the restart", waited));
-    check(failed && timed_out && !declared, "cal_fail and timeout, and no lock with fb stopped");
+    read_status(status);
+    check(status.state == 4, $sformatf("the sequence ends, %0d cycles after the restart", waited));
+    check(status.failed && status.timed_out && !declared, "cal_fail and timeout, and no lock with fb stopped");
     end_case();
   endtask
 
   task automatic case_fb_never_starts();
-    int waited;
-    int state;
-    bit locked;
-    bit lost;
-    bit failed;
-    bit timed_out;
+    int      waited;
+    status_t status;
     fb_stopped = 1'b1;
     start_case("fb_never_starts", MODEL);
     wait_state(4, 8000, waited);
-    read_status(state, locked, lost, failed, timed_out);
-    check(state == 4, $sformatf("the sequence ends (%0d cycles)", waited));
-    check(failed && timed_out, "band search ends with cal_fail and timeout");
+    read_status(status);
+    check(status.state == 4, $sformatf("the sequence ends (%0d cycles)", waited));
+    check(status.failed && status.timed_out, "band search ends with cal_fail and timeout");
     check(band == 8, $sformatf("band %0d is the first trial", band));
     cycles(4 * WINDOW);
     check(!lock && !loss_of_lock, "no lock and no loss of lock");
@@ -735,11 +707,7 @@ module bowfin_ctrl_tb;
 
   task automatic case_slow_fb();
     int          waited;
-    int          state;
-    bit          locked;
-    bit          lost;
-    bit          failed;
-    bit          timed_out;
+    status_t     status;
     logic [15:0] value;
     real         slowest;
     real         expected;
@@ -747,10 +715,10 @@ module bowfin_ctrl_tb;
     slowest = curve_mhz(15, 0.3) / 8.0;
     ring_scale = 0.96 * curve_mhz(15, 0.3) / curve_mhz(15, 0.5 * vdd);
     wait_state(4, LOCK_CYCLES, waited);
-    read_status(state, locked, lost, failed, timed_out);
+    read_status(status);
     $display("  slowest fb of band search %0.1f MHz, fb in the search %0.1f MHz, longest round trip %0d cycles",
              slowest, ring_mhz(0, 0.5 * vdd) / 8.0, longest_round_trip);
-    check(state == 4 && !timed_out, "every count returns before its timeout");
+    check(status.state == 4 && !status.timed_out, "every count returns before its timeout");
     check(longest_round_trip < 32, $sformatf("longest round trip %0d cycles, under half the timeout",
                                              longest_round_trip));
     check(band <= 1, $sformatf("band %0d, one of the two top bands for a ring that is slow in every band", band));
@@ -763,11 +731,7 @@ module bowfin_ctrl_tb;
 
   task automatic case_aligned_edges();
     int          waited;
-    int          state;
-    bit          locked;
-    bit          lost;
-    bit          failed;
-    bit          timed_out;
+    status_t     status;
     bit          moved;
     logic [15:0] value;
     start_case("aligned_edges", MODEL);
@@ -781,8 +745,8 @@ module bowfin_ctrl_tb;
       @(posedge ref_clock);
       if (!lock || dut.detector.difference != $signed(value)) moved = 1'b1;
     end
-    read_status(state, locked, lost, failed, timed_out);
-    check(!moved && !lost, "the running difference holds still for 16 windows");
+    read_status(status);
+    check(!moved && !status.lost, "the running difference holds still for 16 windows");
     check(captures() > 0, $sformatf("%0d synchroniser captures were randomised", captures()));
     end_case();
   endtask

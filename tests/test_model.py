@@ -119,6 +119,12 @@ def test_white_and_flicker_split():
     assert flicker == pytest.approx(3e-18, rel=1e-6)
 
 
+def test_white_and_flicker_refuses_negative_part():
+    frequency = np.logspace(4, 10, 31)
+    with pytest.raises(benches.BenchError):
+        noise.white_and_flicker(frequency, 1e-22 - 1e-19 / frequency)
+
+
 def test_ring_phase_noise_of_white_current():
     # a flat ISF h and white current W: timing rate PSD nodes h^2 W
     a, b = noise.ring_timing_density(np.full(16, 10.0), np.full(16, 1e-22), np.zeros(16), 8)
