@@ -167,7 +167,7 @@ CAL_NUMERATOR in rtl/bowfin_ctrl_pkg.sv is 8500. It puts the modelled bandwidth 
 Circuit fault
 -------------
 
-tests/faults/ring_degeneration_shorted.patch ties the source of the ring's native tuning device to vss, which shorts its 78 kohm degeneration. That branch then follows a square law from vc = 0, and at ff and N = 5 the lock point falls in band 15 at vc = 0.32 V, where the local gain is 218 MHz/V, 1.6 times the 138 MHz/V chord that the calibration measures. The model then gives bw_max_mhz = 6.29 at ff, so the fault fails bandwidth_high, which the clean design meets at every corner. Shorting the main branch's 10 kohm degeneration instead moved no row, because the calibration followed the steeper gain (bw_min_mhz 4.89 and bw_max_mhz 5.10 at ss, 4.74 and 4.95 at ff, with CAL_NUMERATOR at 9300).
+tests/faults/ring_degeneration_shorted.patch ties the source of the ring's native tuning device to vss, which shorts its 78 kohm degeneration. That branch then follows a square law from vc = 0, and at ff and N = 5 the lock point falls in band 15 at vc = 0.32 V, where the local gain is 218 MHz/V, 1.6 times the 138 MHz/V chord that the calibration measures. On a patched copy, ``make model CORNER=ff`` then gives bw_max_mhz = 6.29, so the fault fails bandwidth_high, which the clean design meets at every corner. Shorting the main branch's 10 kohm degeneration instead moved no row, because the calibration followed the steeper gain (bw_min_mhz 4.89 and bw_max_mhz 5.10 at ss, 4.74 and 4.95 at ff, with CAL_NUMERATOR at 9300).
 
 Figures
 -------
