@@ -32,31 +32,66 @@ xgaten vgn vgn vss vss sky130_fd_pr__nfet_01v8 w=160 l=2 nf=8 ad=46.4 as=46.4 pd
 xsink vcp vgn vss vss sky130_fd_pr__nfet_01v8 w=1280 l=2 nf=64 ad=371.2 as=371.2 pd=2597.12 ps=2597.12
 
 * p reference, bulk driven, the n-well driven from the bottom device's drain
-* bottom 2000/2 keeps 50 uA in weak inversion with a mismatch near 0.25%, and the 1000/1 cascode saturates in about 4 kT/q
+* bottom 2000/2 keeps 50 uA in weak inversion with a mismatch near 0.25%
+* the 256/1 cascode is a quarter of the first cut's width, because its drain is the steered node and every femtofarad there shares charge with vc
+* l = 1 is kept, since at l = 0.5 the mirrors moved by 1% over vc at ff and 30 mismatch samples reached 2.08%
 xpref nwell_drive vgp vdd nwell sky130_fd_pr__pfet_01v8 w=2000 l=2 nf=80 ad=580 as=580 pd=4046.4 ps=4046.4
-xprefc vcp vcp nwell_drive nwell sky130_fd_pr__pfet_01v8 w=1000 l=1 nf=40 ad=290 as=290 pd=2023.2 ps=2023.2
+xprefc vcp vcp nwell_drive nwell sky130_fd_pr__pfet_01v8 w=256 l=1 nf=16 ad=74.24 as=74.24 pd=521.28 ps=521.28
 
 * p copy into the n reference
 xpfeed pfeed vgp vdd nwell sky130_fd_pr__pfet_01v8 w=2000 l=2 nf=80 ad=580 as=580 pd=4046.4 ps=4046.4
-xpfeedc vcn vcp pfeed nwell sky130_fd_pr__pfet_01v8 w=1000 l=1 nf=40 ad=290 as=290 pd=2023.2 ps=2023.2
+xpfeedc vcn vcp pfeed nwell sky130_fd_pr__pfet_01v8 w=256 l=1 nf=16 ad=74.24 as=74.24 pd=521.28 ps=521.28
 
 * n reference, bulk driven in deep n-well, the p-well driven from the bottom device's drain
 * same reasons as the p side, at about three times the mobility
 xnref pwell_drive vgn vss pwell sky130_fd_pr__nfet_01v8 w=800 l=2 nf=32 ad=232 as=232 pd=1618.56 ps=1618.56
-xnrefc vcn vcn pwell_drive pwell sky130_fd_pr__nfet_01v8 w=400 l=1 nf=16 ad=116 as=116 pd=809.28 ps=809.28
+xnrefc vcn vcn pwell_drive pwell sky130_fd_pr__nfet_01v8 w=96 l=1 nf=8 ad=27.84 as=27.84 pd=196.64 ps=196.64
+
+* gate drivers of the steering switches
+* each switch is a transmission gate, and both gates of a side take their four gate signals from these local inverters
+* the n gates get a fast rise and a slow fall, the p gates a fast fall and a slow rise, so the gate that turns on conducts before the other lets go and the steered node never floats
+* the same drivers on both sides keep the up and dn edges matched, since the pfd sees equal loads
+xupgnp up_gn up_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast rise of the n gates
+xupgnn up_gn up_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow fall, about 20 ps of overlap
+xupgnbp up_gnb up vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xupgnbn up_gnb up vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xupgpp up_gp up vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slow rise of the p gates
+xupgpn up_gp up vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast fall
+xupgpbp up_gpb up_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xupgpbn up_gpb up_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdngnp dn_gn dn_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdngnn dn_gn dn_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdngnbp dn_gnb dn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdngnbn dn_gnb dn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdngpp dn_gp dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdngpn dn_gp dn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdngpbp dn_gpb dn_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdngpbn dn_gpb dn_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * up source, steered to vc or to the dummy node
-* switch widths of 10 (p) and 22 (n) balance the charge of the up and dn switches over a reset pulse at vc = vdd/2
+* transmission gates of 4 (n) and 8 (p) turn on at the same gate levels for up and dn at every vc, which single-type switches do not
+* the p part carries up near the top of the range and the n part near the bottom, at under 30 mV at the slow corner
 xup upb vgp vdd nwell sky130_fd_pr__pfet_01v8 w=2000 l=2 nf=80 ad=580 as=580 pd=4046.4 ps=4046.4
-xupc upx vcp upb nwell sky130_fd_pr__pfet_01v8 w=1000 l=1 nf=40 ad=290 as=290 pd=2023.2 ps=2023.2
-xupon vc up_b upx vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-xupoff dummy up upx vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xupc upx vcp upb nwell sky130_fd_pr__pfet_01v8 w=256 l=1 nf=16 ad=74.24 as=74.24 pd=521.28 ps=521.28
+xupon vc up_gp upx vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xuponn vc up_gn upx vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xupoff dummy up_gpb upx vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xupoffn dummy up_gnb upx vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * dn sink, steered to vc or to the dummy node
 xdn dnb vgn vss pwell sky130_fd_pr__nfet_01v8 w=800 l=2 nf=32 ad=232 as=232 pd=1618.56 ps=1618.56
-xdnc dnx vcn dnb pwell sky130_fd_pr__nfet_01v8 w=400 l=1 nf=16 ad=116 as=116 pd=809.28 ps=809.28
-xdnon vc dn dnx vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 nf=2 ad=6.38 as=6.38 pd=45.16 ps=45.16
-xdnoff dummy dn_b dnx vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 nf=2 ad=6.38 as=6.38 pd=45.16 ps=45.16
+xdnc dnx vcn dnb pwell sky130_fd_pr__nfet_01v8 w=96 l=1 nf=8 ad=27.84 as=27.84 pd=196.64 ps=196.64 $ same density as the p cascode
+xdnon vc dn_gn dnx vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdnonp vc dn_gp dnx vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdnoff dummy dn_gnb dnx vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdnoffp dummy dn_gpb dnx vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* half-size dummy switches on vc
+* driven from the pfd outputs against the switches, they take back the channel charge and gate feedthrough of each edge and halve the glitch on vc
+xupdumn vc up_b vc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xupdump vc up vc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdndumn vc dn_b vc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdndump vc dn vc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * dummy node held at vc, so the steered nodes do not share charge with vc
 * two five-transistor amplifiers with complementary low-threshold pairs and tied outputs cover vc from 0.3 to 1.5 V at the slow corner
@@ -65,18 +100,24 @@ xtailn tailn iref vss vss sky130_fd_pr__nfet_01v8 w=68 l=4 nf=68 ad=19.72 as=19.
 xbiasn vbp iref vss vss sky130_fd_pr__nfet_01v8 w=68 l=4 nf=68 ad=19.72 as=19.72 pd=175.44 ps=175.44
 xbiasp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xtailp tailp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-* input pairs large for a small offset
-xinn loadp vc tailn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-xfbn dummy dummy tailn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-xinp loadn vc tailp tailp sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
-xfbp dummy dummy tailp tailp sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
+* input pairs large for a small offset, but no larger, since their gates load vc beside the filter's 0.6 pF
+* the n pair sits in its own p-well tied to its tail, which removes its body effect at the top of the range
+* each input device has one finger more than its feedback device on purpose
+* near either end of the range one half works alone with a gain near 40, and the 1.2 ratio offsets it by about 7 mV against its own error there
+xinn loadp vc tailn tailn sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=6 ad=6.96 as=6.96 pd=51.48 ps=51.48
+xfbn dummy dummy tailn tailn sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9
+xinp loadn vc tailp tailp sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=6 ad=13.92 as=13.92 pd=99.48 ps=99.48
+xfbp dummy dummy tailp tailp sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=5 ad=11.6 as=11.6 pd=82.9 ps=82.9
 * low-threshold mirror loads in weak inversion, so their small drop leaves each input pair working up to 0.2 V from its far rail
-xloadp loadp loadp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-xloadpo dummy loadp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-xloadn loadn loadn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-xloadno dummy loadn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+* l = 2 doubles the gain of l = 1 and keeps the mirror pole near 10 ns
+xloadp loadp loadp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
+xloadpo dummy loadp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
+xloadn loadn loadn vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xloadno dummy loadn vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 * 2 pF holds the dummy node through a one-sided pulse
 xhold dummy vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* p-well of the n input pair to deep n-well
+xtailwell tailn vdd sky130_fd_pr__diode_pw2nd_05v5 area=100 perim=40 rs_int=981
 
 * p-well to deep n-well, about 95 x 95 um around the n devices
 * rs_int is given because the kit's default assumes areas in square metres, and with areas in square microns it leaves a series resistance below a picoohm that breaks the current balance of the p-well
