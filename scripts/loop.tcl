@@ -551,6 +551,9 @@ if {[dict size $model]} {
     set trim [dict get $model trim_n8]
     set tau_model [expr {[dict get $model tau_slow_us] * 1e-6}]
     puts "trim_source: model at N = $ratio"
+    if {[dict exists $model icp_n8_ua]} {
+        figure model_icp_ua [dict get $model icp_n8_ua]
+    }
 } else {
     set tau_model $tau_fallback
     puts "trim_source: reset value, no model"
