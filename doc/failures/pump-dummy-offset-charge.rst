@@ -41,23 +41,28 @@ reads only xupon and xdnon), gave at the model's trim:
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 31 23 23 23
 
    * - Figure
      - tt (trim 22)
      - ss (trim 34)
+     - ff (trim 14)
    * - charge at 0.3, 0.6, 0.9, 1.2, 1.5 V (fC)
      - -0.90, +0.49, -0.16, -1.30, -0.65
      - +0.27, +0.70, -0.35, -1.43, -1.64
+     - -1.26, +0.23, -0.56, -1.10, -0.93
    * - fitted final charge at the lock point (fC)
      - -0.16 at 0.89 V
      - -1.02 at 1.12 V
+     - -0.30 at 0.81 V
    * - slope error, worst over vc (%)
      - 43 (7 to 8 from 0.6 to 1.2 V)
      - 55
+     - 30 (7 to 10 from 0.6 to 1.2 V)
    * - slower turn-on, worst over vc (ps)
      - 134
      - 153
+     - 95
 
 The slope error is largest at the ends of the range, where a one-sided
 pulse of 1 ns already gives much less than Icp (17 uA for UP at 1.5 V at
