@@ -137,8 +137,8 @@ let iref_$tag = @m.xpump.xref.msky130_fd_pr__nfet_01v8\[id\]
 print cvc_$tag iref_$tag
 tran [number $step] [number $stop] 0 [number $step]
 let ihold = vhold#branch
-let iup = @m.xpump.xupon.msky130_fd_pr__pfet_01v8\[id\]
-let idn = @m.xpump.xdnon.msky130_fd_pr__nfet_01v8\[id\]
+let iup = @m.xpump.xupon.msky130_fd_pr__pfet_01v8\[id\] + @m.xpump.xuponn.msky130_fd_pr__nfet_01v8\[id\]
+let idn = @m.xpump.xdnon.msky130_fd_pr__nfet_01v8\[id\] + @m.xpump.xdnonp.msky130_fd_pr__pfet_01v8\[id\]
 wrdata $file $vectors
 destroy all
 "
@@ -157,7 +157,7 @@ proc charge::run {place title body {minutes 30}} {
 }
 
 proc charge::save_line {} {
-    return "save v(ref) v(fb) v(vc) v(up) v(up_b) v(dn) v(dn_b) vhold#branch @m.xpump.xupon.msky130_fd_pr__pfet_01v8\[id\] @m.xpump.xdnon.msky130_fd_pr__nfet_01v8\[id\]"
+    return "save v(ref) v(fb) v(vc) v(up) v(up_b) v(dn) v(dn_b) vhold#branch @m.xpump.xupon.msky130_fd_pr__pfet_01v8\[id\] @m.xpump.xdnon.msky130_fd_pr__nfet_01v8\[id\] @m.xpump.xuponn.msky130_fd_pr__nfet_01v8\[id\] @m.xpump.xdnonp.msky130_fd_pr__pfet_01v8\[id\]"
 }
 
 # short cases: every vc in one deck, stepped by alter
