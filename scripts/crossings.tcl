@@ -12,7 +12,7 @@ set crossings {
     slow_low_rc {process ss vdd 1.71 temp 125 res low cap low}
     fast_high_rc {process ff vdd 1.89 temp -40 res high cap high}
 }
-set benches {pump charge vco startup_bias startup_ring_latch}
+set benches {pump charge vco phases startup_bias startup_ring_latch}
 set jobs 2
 
 proc usage {} {
