@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below was shown with a concrete failing case, and the plan was fixed as the table says. A second reading of the plan against the specification added R1 to R3. The last column names the test or run that covers each finding, and says plainly where that test is not built yet.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below was shown with a concrete failing case, and the plan was fixed as the table says. A second reading of the plan against the specification added R1 to R3. After the first transistor loop, its waveforms and short runs of the PFD and pump were read (R4 to R6), and the revised plan was reviewed again with the measured figures (DR11 to DR17). The last column names the test or run that covers each finding, and says plainly where that test is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -16,17 +16,17 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The gain calibration counted N twice. The fb count already carries 1/N, so (16 + trim) proportional to N over the count difference made the loop gain grow with N, and at tt and N = 5 the bandwidth fell to about 2.5 MHz with no cal_fail.
      - serious
      - (16 + trim) is proportional to 1 / (count difference), and the model uses the logic's own arithmetic.
-     - A logic-bench case with Kvco proportional to frequency (trims at N = 5 and N = 8 within one step) and the model rows over N = 5 to 8. Neither is built yet; both are listed in signoff/pending.
+     - The logic bench's case gain_n5_n8 (trims at N = 5 and N = 8 within one step, with Kvco proportional to frequency), the logic fault calibration_counts_n_twice, which that bench catches, and the model rows bandwidth_low, bandwidth_high and peaking over N = 5 to 8 (all built).
    * - DR2
      - The band bank had no margin at the corners. A typical span of 385 to 1040 MHz moved by 30% misses 800 MHz at ss and 500 MHz at ff.
      - serious
      - A typical span of about 340 to 1200 MHz with MIM and bias spread budgeted, and a divider that counts up to 1.1 times its corner's top band.
-     - The vco bench rows range_low, range_high and band_overlap at tt, ss and ff (built). The crossing runs are not built yet.
+     - The vco bench rows range_low, range_high and band_overlap at tt, ss and ff, and the crossing runs of make crossings, recorded in the Crossings document (built).
    * - DR3
      - The bandwidth sat off the window's centre, and a square-law starving gate made the local Kvco 0.38 to 1.63 of the calibration's chord, which a model fed only the chord would hide.
      - serious
      - The calibration targets 4.24 MHz over 2048-cycle counts, and the ring's starving is degenerated so that the local slope stays within 15% of the chord. The vco bench prints every band's f(vc).
-     - The vco bench's f(vc) table (built). The model rows and a circuit fault that curves the tuning and must move bw_min_mhz are not built yet.
+     - The vco bench's f(vc) table, the model rows judged at the local slope of each lock point (built), and the circuit fault ring_degeneration_shorted. Shorting the main branch's degeneration moved no model row, because the calibration follows the steeper chord, so the fault shorts the native branch's degeneration, which curves the tuning near 0.3 V and moves bw_max_mhz at ff past 6 MHz rather than bw_min_mhz.
    * - DR4
      - The static phase error budget assumed 50 uA, but the calibration can set Icp near 33 uA at ss, which turns the charge and leakage terms into 34 to 41 ps.
      - serious
@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The loop's preset frequency error broke the model agreement. Each 0.1% of initial frequency error adds about 44 ps of phase transient that a pure phase step lacks.
      - serious
      - The loop measures its own free-running frequency for ten cycles with enable low, the model starts from the same phase and frequency offsets, and every ring bench instantiates bowfin_clockgen with the loop's loads.
-     - The loop bench prints its initial offset (built). model_agreement and the known-answer test of the agreement measure are not built yet.
+     - The loop bench prints its initial offset and agreement_pct, from the model started on the same phase and frequency offsets, and the agreement measure has known-answer tests with and without a frequency offset (built).
    * - DR6
      - The static phase error was averaged over an unsettled tail. The slowest closed-loop pole carries about a fifth of the step, so a window that starts when the error first stays within 50 ps still holds about 22 ps of transient.
      - serious
@@ -46,7 +46,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The lock detector passed a loop that slipped 0.5% and flagged the forced calibration voltages as loss of lock, so a restart repeated for ever.
      - serious
      - A running difference over 256-cycle windows, lock when it holds still for four windows, loss of lock on a move of two, armed only after the first lock.
-     - Logic-bench cases with the ring railed 0.5% and 2% off, an N override in lock and a start-up with restart enabled. Not built yet.
+     - The logic bench's cases startup, railed_half_percent, railed_two_percent, railed_half_percent_closed and n_override (built).
    * - DR8
      - The ring could latch at power-up with alternate stages high and low, when the cross-coupling is weaker than about 0.15 of the main inverter.
      - moderate
@@ -56,12 +56,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - On cal_fail the plan left trim at its reset value, the furthest choice when the computed trim overflows, and a 5-bit range left little headroom at ss.
      - moderate
      - A 6-bit trim from 20 to 99 uA, and a computed trim outside the range is clamped to 0 or 63 with cal_fail set.
-     - The 6-bit trim is in bowfin_pump (built). The logic-bench cases with computed trims of 64 and -1 are not built yet.
+     - The 6-bit trim in bowfin_pump, and the logic bench's cases trim_over and trim_under (built).
    * - DR10
      - The transistor loop could exceed 30 minutes a corner at 200 steps a cycle.
      - moderate
      - The loop runs at 50 steps a cycle, prints ngspice's CPU time and time points, and a corner over 30 minutes moves to the behavioural settling run plus ten transistor cycles.
-     - The CPU time and time points printed by every loop run (built), and the behavioural loop deck kept as the fallback.
+     - The CPU time and time points printed by every loop run (built). The split's behavioural settling run is not built, and the loop bench fails with a plain message where a corner would need it.
    * - R1
      - The spur figure was computed from the vc ripple alone. The ring is also driven by ibias from the bias that feeds the switching pump, and divider kickback on tap 0 repeats every N cycles. A -35 dBc spur at 100 MHz needs only 3.6 MHz of peak deviation, about 1 mV on a mirror gate, while the vc formula can read -45 dBc.
      - serious
@@ -71,9 +71,59 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The fb counter, its window synchroniser and its done flag are all clocked by fb. If the ring or divider stops while locked, done never arrives, lock stays shown and no restart happens, and a band search with a stopped fb waits for ever.
      - serious
      - A timeout in the ref domain: a missing done clears lock and sets loss of lock in lock, and ends search or calibration with cal_fail.
-     - The rule is in the logic's description (Control logic, Rules for the crossings), and a stopped-fb case in the logic bench. Not built yet.
+     - The ref-domain timeout of the logic and the logic bench's cases fb_stops_locked and fb_never_starts (built).
    * - R3
      - In lock, fb and ref edges coincide, so a count window launched by ref reaches the fb-domain synchroniser at a fixed offset that can fall in its setup or hold window. The running difference then alternates between D and D + 1 and lock is never declared.
      - moderate
      - The count window is launched from the falling edge of ref, half a period from the fb edge in lock.
-     - The rule is in the logic's description, and a bench case with jittered, aligned edges and randomised synchroniser capture. Not built yet.
+     - The count window launched on the falling edge of ref, and the logic bench's case aligned_edges with randomised synchroniser capture (built). A copy with the window launched on the rising edge fails that case.
+   * - DR11
+     - The charge bench did not measure what the loop sees. With vc held by a source the net charge was still creeping after 300 ns, read +0.41 fC at tt and 0.9 V while the loop settled near 1.17 fC, ignored the charge shared with the loop's small C2, and ran at a trim the loop does not use.
+     - serious
+     - The charge bench loads the pump with the filter's R and C2 with C1's node held, runs at the loop's trim, and fits the final charge of a long case at the lock point over five of the pump's time constants.
+     - The charge bench's rows charge_final, charge_over_vc and charge_settling at every corner, and the loop bench's charge_agreement row (settled static phase error times Icp against the long case's final charge, within 20%).
+   * - DR12
+     - The pump's start-up charge of 8 to 11 fC a cycle acted as a 200 to 300 ps offset at the PFD that a linear model lacks, worth 20% of the step in the model agreement at tt.
+     - serious
+     - The start-up excess charge is held to 2 fC, and the model takes the pump's final net charge as a charge offset at the PFD.
+     - The charge bench's charge_startup row and model_agreement at every corner.
+   * - DR13
+     - Lengthening the reset pulse to cover a slow switch broke the budgets. The UP switch turned on in 475 ps at 1.3 V at ss, and a 570 ps pulse pushes the static phase error to 31 ps and the pump's jitter share past its budget.
+     - serious
+     - Each switch turns on within 150 ps at every corner over vc 0.3 to 1.5 V, and the reset pulse lies between the slower turn-on and 250 ps.
+     - The charge bench's rows switch_turn_on, reset_pulse_length and reset_pulse_margin at every corner.
+   * - DR14
+     - A run length taken from the model's slowest pole missed a pump tail of 1.2 us, the halves test bounds the tail's slope and not its size, and a 6 us cap passed the CPU limit.
+     - serious
+     - The run lasts five times the larger of the model's slowest time constant and the pump's fitted one, plus 20 cycles, at most 4 us. The window is also refused when a constant plus one exponential fitted to the last microsecond leaves more than 1 ps to go.
+     - The loop bench's printed run_us, tau_model_us, tau_pump_ns, CPU time and time points, and the measurement tests (a record with a 1.2 us tail is refused).
+   * - DR15
+     - Started in lock from rest, the pump's start-up charge over ten transistor cycles outweighs a small phase offset, so the split's short transistor run could not show the sign of the correction.
+     - serious
+     - The split's ten transistor cycles start from the node voltages at the end of the behavioural run, with the pump already switching.
+     - The split is not built. No corner needs it in the runs recorded in the README, where the longest run is 3.07 us at ss, and the loop bench fails with a plain message where a corner would need it.
+   * - DR16
+     - During band search at ss the done flag's round trip takes 8 to 11 reference cycles, so a short timeout would end every ss search with cal_fail.
+     - moderate
+     - The timeout exceeds the done round trip at the slowest fb that band search can see (the lowest band at ss, N = 8) with margin.
+     - The logic bench's case slow_fb_search, with fb below the slowest search frequency (built).
+   * - DR17
+     - Some budget figures were stale (ring and taps power, the third pole's spacing, the calibrated Icp), and settling 100 pF of bias gate within 200 ns needs about 25 times the first cut's gm.
+     - moderate
+     - The budgets carry the measured figures and the pump's mirrors shrink rather than burn current.
+     - The charge bench's settling row and the pump bench's rows at every corner.
+   * - R4
+     - The pump matched its DC currents within 0.35 to 0.66% but not its switching. With the PFD driving the pump at a held vc, the net charge after 300 ns was +2.2 fC at 0.3 V at ss and +0.79 to +0.90 fC at tt, and the zero-charge offset ran from -14 to +41 ps over vc at ss.
+     - serious
+     - The pump's switching is mended against the architecture's pump switching budget, with the technique kept.
+     - The charge bench's rows charge_final, charge_over_vc and charge_slope at every corner.
+   * - R5
+     - The pump's bias settled as slowly as the loop. The charge per cycle started near +8 to +11 fC and crept with a time constant of tens of ns to about 1 us, so the loop's phase error crept for microseconds at tt and ss.
+     - serious
+     - The pump's bias nodes are made fast enough that the net charge settles within 0.05 fC of its final value 200 ns after switching starts.
+     - The charge bench's rows charge_settling and charge_startup, and the loop bench's fitted-tail refusal.
+   * - R6
+     - At ss the PFD's reset pulse (about 200 ps) was shorter than the UP switch's turn-on near the top of the range (475 ps at 1.3 V).
+     - serious
+     - Faster switches and a reset pulse between the slower turn-on and 250 ps.
+     - The charge bench's rows switch_turn_on and reset_pulse_margin at every corner.

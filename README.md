@@ -19,97 +19,149 @@ Every block is a hand-written SPICE subcircuit on the sky130A kit, simulated in 
          | fb    |                      |   +------+      |          | divider |<-- nsel[1:0]
          +-------|----------------------|-----------------|----------| N = 5..8|
                  |                      |                 |          +---------+
-             control inputs: enable, force, vsel, band, trim, nsel, rst_b (from the logic, not built yet)
+             control inputs: enable, force, vsel, band, trim, nsel from the logic (rtl/), rst_b from the chip's reset
 ```
 
 | Block | File | Function |
 |---|---|---|
 | bowfin_pfd | spice/bowfin_pfd.spice | Tristate PFD of dynamic flip-flops, reset pulse of about 150 ps at tt, enable low holds UP and DN off |
-| bowfin_pump | spice/bowfin_pump.spice | Bulk-driven cascode pump with adaptive gate bias, NMOS in deep n-well, current steered to vc or a dummy node held at vc, 6-bit trim, Icp = iref (16 + trim) / 16 |
+| bowfin_pump | spice/bowfin_pump.spice | Bulk-driven cascode pump with adaptive gate bias, NMOS in deep n-well, current steered to vc or a dummy node held at vc through transmission gates with make-before-break gate drivers, 6-bit trim, Icp = iref (16 + trim) / 16 |
 | bowfin_filter | spice/bowfin_filter.spice | res_high_po R of 20 kohm in series with 24 pF, 0.6 pF shunt, both cap_mim_m3_1, transmission gate from vset |
 | bowfin_bias | spice/bowfin_bias.spice | Beta multiplier with start-up and an amplifier that forces a share of vdd across res_high_po, iref and ibias proportional to vdd / R, vset ladder |
 | bowfin_ring | spice/bowfin_ring.spice | Four pseudo-differential starved stages with cross-coupling, degenerated tuning, 4-bit switched MIM bank |
 | bowfin_buffer | spice/bowfin_buffer.spice | Inverter chain into 60 fF, and the tap inverter that loads every ring node equally |
-| bowfin_divider | spice/bowfin_divider.spice | TSPC counter, N = 5 + nsel |
+| bowfin_divider | spice/bowfin_divider.spice | TSPC counter, N = 5 + nsel, and an fb driver whose edge matches ref's at the PFD |
 | bowfin_clockgen | spice/bowfin_clockgen.spice | Ring, taps, buffers, divider, lane loads and wire loads |
 | bowfin_pll | spice/bowfin_pll.spice | The whole loop with its wire loads |
+| bowfin_ctrl | rtl/bowfin_ctrl.sv | Start-up sequencer, band search, gain calibration, lock and loss-of-lock detection, registers (SystemVerilog, on ref) |
 
 ## Results
 
-Every figure below is from the schematic, with junction areas and estimated wire loads; no block is drawn yet, and the phase-domain model is not built. The runs were made with `signoff sim` on the circuits of this revision:
+Every figure below is from the schematic, with junction areas and estimated wire loads, or from the phase-domain model fitted to schematic block benches, as the Source column says. No block is drawn yet. The runs were made with `signoff sim` at these revisions:
 
-* pump run: `signoff sim signoff/bowfin.toml pump -j 3` (tt, ss, ff and 30 mismatch samples at tt);
-* vco runs: `signoff sim signoff/bowfin.toml vco --corner C`, one for each corner;
-* phases run: `signoff sim signoff/bowfin.toml phases -j 4` (tt, ss, ff and 20 mismatch samples at tt);
-* loop run: `signoff sim signoff/bowfin.toml loop -j 3`, the whole transistor loop at N = 8.
+* pump run: `signoff sim signoff/bowfin.toml pump --corner C` for each corner, with the 30 mismatch samples, on the transmission-gate pump of revision a06c554;
+* vco and phases runs: `signoff sim signoff/bowfin.toml vco --corner C` for each corner and `signoff sim signoff/bowfin.toml phases -j 4` (tt, ss, ff and 20 mismatch samples at tt), at revision 2509646, whose ring, buffers and bias are unchanged since (the divider has gained its fb driver);
+* charge run: `signoff sim signoff/bowfin.toml charge -j 3` at revision 122fa81;
+* model run: `signoff sim signoff/bowfin.toml model -j 3` at revision 122fa81, with CAL_NUMERATOR = 8500;
+* loop run: `signoff sim signoff/bowfin.toml loop -j 3` on a clean copy of revision ea94bbc, the whole transistor loop at N = 8;
+* rtl run: `signoff sim signoff/bowfin.toml rtl` and `make rtl`, under Icarus 13 and Verilator 5.046.
 
-| Row | Limit | tt | ss | ff | Run | Status |
-|---|---|---|---|---|---|---|
-| range_low, f_low_mhz | at most 500 MHz | 309.3 | 217.0 | 458.5 | vco runs | met |
-| range_high, f_high_mhz | at least 800 MHz | 1105.1 | 834.9 | 1514.5 | vco runs | met |
-| band_overlap, overlap_pct | at least 10% | 34.8 | 15.7 | 49.5 | vco runs | met |
-| pump_mismatch, mismatch_pct | at most 2% | 0.35 | 0.66 | 0.40 | pump run | met |
-| pump_mismatch_mc, mismatch_pct | at most 2% | 0.92 worst of 30 | | | pump run | met |
-| pump_junction, junction_ua | at most 1 uA | 0.00007 | 0.59 | 0.00001 | pump run | met |
-| phase_spacing, spacing_err_ps | at most 10 ps | 1.26 | 1.97 | 0.50 | phases run | met |
-| phase_spacing_mc, spacing_err_ps | at most 10 ps | 5.39 worst of 20 | | | phases run | met |
-| lock_typical, lock_error_ps | at most 50 ps | 27.0 | | | loop run | met |
-| lock_corners, lock_error_ps | at most 50 ps | 27.0 | 123.1 | 32.0 | loop run | pending (ss) |
-| static_phase_error, spe_ps | at most 30 ps | 26.4 | refused, unsettled (117) | refused, unsettled (30.2) | loop run | pending (ss, ff) |
-| reference_spur, spur_dbc | at most -35 dBc | -79.5 | -81.1 | -66.9 | loop run | met |
-| power, power_mw | at most 10 mW | 7.19 | | | loop run | met |
-| model_agreement, bandwidth, peaking, jitter | | | | | | pending, model not built |
-| logic and flow rows | | | | | | pending, not built |
+| Row | Limit | tt | ss | ff | Run | Source | Status |
+|---|---|---|---|---|---|---|---|
+| range_low, f_low_mhz | at most 500 MHz | 309.3 | 217.0 | 458.5 | vco runs | schematic | met |
+| range_high, f_high_mhz | at least 800 MHz | 1105.1 | 834.9 | 1514.5 | vco runs | schematic | met |
+| band_overlap, overlap_pct | at least 10% | 34.8 | 15.7 | 49.5 | vco runs | schematic | met |
+| pump_mismatch, mismatch_pct | at most 2% | 0.49 | 0.70 | 0.53 | pump run | schematic | met |
+| pump_mismatch_mc, mismatch_pct | at most 2% | 1.37 worst of 30 | | | pump run | schematic | met |
+| pump_junction, junction_ua | at most 1 uA | 0.0006 | 0.51 | 0.0009 | pump run | schematic | met |
+| phase_spacing, spacing_err_ps | at most 10 ps | 1.26 | 1.97 | 0.50 | phases run | schematic | met |
+| phase_spacing_mc, spacing_err_ps | at most 10 ps | 5.39 worst of 20 | | | phases run | schematic | met |
+| lock_typical, lock_error_ps | at most 50 ps | 11.3 | | | loop run | schematic | met |
+| lock_corners, lock_error_ps | at most 50 ps | 11.3 | 28.1 | 7.2 | loop run | schematic | met |
+| static_phase_error, spe_ps | at most 30 ps | refused, tail 3.4 ps to go | refused, tail 11.3 ps to go | 6.97 | loop run | schematic | pending (tt, ss) |
+| static_phase_error_stretch, spe_ps | at most 15 ps (stretch) | refused | refused | 6.97 | loop run | schematic | printed |
+| reference_spur, spur_dbc | at most -35 dBc | -88.3 | -83.3 | -87.8 | loop run | schematic | met |
+| reference_spur_stretch, spur_dbc | at most -40 dBc (stretch) | -88.3 | -83.3 | -87.8 | loop run | schematic | met |
+| power, power_mw | at most 10 mW | 7.20 | | | loop run | schematic | met |
+| model_agreement, agreement_pct | at most 20% | 29.3 | 50.8 | 15.6 | loop run | model against schematic | pending (tt, ss) |
+| bandwidth_low, bw_min_mhz | at least 3 MHz | 4.04 | 3.42 | 3.86 | model run | model | met |
+| bandwidth_high, bw_max_mhz | at most 6 MHz | 4.16 | 4.17 | 4.16 | model run | model | met |
+| peaking, peaking_db | at most 1.5 dB | 0.75 | 0.69 | 0.95 | model run | model | met |
+| jitter, jitter_ps (estimate) | at most 12 ps at ss | (10.9) | 9.21 | (12.8) | model run | model | met |
+| logic_bench, failures | 0 | 0 | | | rtl run | RTL | met |
+| logic_cases, cases | at least 6 | 14 | | | rtl run | RTL | met |
+| logic_reset, reset_unknowns | 0 | 0 | | | rtl run | RTL | met |
+| setup_slack, hold_slack, route_violations | | | | | | | pending, flow not built |
+
+The project's own rows hold the pump switching budget of the architecture (section Pump headroom and switching) on the charge bench, and the loop's settled charge against the bench's.
+
+| Row | Limit | tt | ss | ff | Run | Source | Status |
+|---|---|---|---|---|---|---|---|
+| charge_final, final_fc | at most 0.3 fC | 0.16 | 1.02 | 0.30 | charge run | schematic | pending (ss) |
+| charge_over_vc, worst_fc | at most 0.3 fC | 1.30 | 1.64 | 1.26 | charge run | schematic | pending |
+| charge_slope, slope_err_pct | at most 10% | 43.1 | 55.3 | 29.7 | charge run | schematic | pending |
+| charge_settling, settle_fc | at most 0.05 fC | 0.0002 | 0.0023 | 0.00002 | charge run | schematic | met |
+| charge_startup, excess_fc | at most 2 fC | 0.010 | 0.41 | 0.007 | charge run | schematic | met |
+| switch_turn_on, turn_on_ps | at most 150 ps | 133.7 | 153.5 | 95.3 | charge run | schematic | pending (ss) |
+| reset_pulse_length, reset_pulse_ps | at most 250 ps | 151.7 | 200.8 | 117.3 | charge run | schematic | met |
+| reset_pulse_margin, reset_margin_ps | at least 0 ps | 2.9 | 28.8 | 10.4 | charge run | schematic | met |
+| charge_agreement, charge_agreement_pct | at most 20% | not measured | not measured | 43.9 | loop run | schematic | pending |
 
 Other figures of the same runs:
 
-| Figure | tt | ss | ff | Run |
-|---|---|---|---|---|
-| pump current at trim 24, icp_ua | 48.9 | 39.1 | 60.9 | pump run |
-| leakage into vc with UP and DN off, leak_na | 0.0014 | 0.157 | 0.0020 | pump run |
-| lock band and starting vc (V) | 2, 0.891 | 0, 1.089 | 7, 1.082 | loop run |
-| local Kvco at lock (MHz/V) | 170.4 | 112.6 | 167.6 | loop run |
-| free-running offset before closing (ppm) | 914 | 1365 | 425 | loop run |
-| spur from vc ripple, spur_vc_dbc (diagnostic) | -68.9 | -64.0 | -70.7 | loop run |
-| ngspice CPU time of the transistor loop (s), time points | 854, 123,040 | 771, 110,460 | 986, 154,640 | loop run |
+| Figure | tt | ss | ff | Run | Source |
+|---|---|---|---|---|---|
+| pump current at trim 24, icp_ua | 48.3 | 38.6 | 60.2 | pump run | schematic |
+| leakage into vc with UP and DN off, leak_na | 0.0074 | 0.082 | 0.0080 | pump run | schematic |
+| worst mismatch of 30 samples at the corner, mismatch_pct | 1.37 | 1.32 | 1.59 | pump run | schematic |
+| trim and lock-point vc of the charge bench | 22, 0.890 V | 34, 1.120 V | 14, 0.811 V | charge run | model's band search |
+| pump's fitted time constant, tau_ns | 0.10 (every cycle after the first is final) | 117.7 | 5.3 | charge run | schematic |
+| trim at N = 5, 6, 7, 8 | 21, 20, 20, 22 | 30, 30, 32, 34 | 13, 15, 16, 14 | model run | model |
+| band at N = 5, 6, 7, 8 | 8, 5, 3, 2 | 4, 2, 1, 0 | 15, 12, 9, 6 | model run | model |
+| lock_time_us | 2.33 | 3.32 | 1.65 | model run | model |
+| spur_dbc estimate | -82.9 | -71.7 | -74.8 | model run | model |
+| slowest closed-loop time constant, tau_slow_us | 0.422 | 0.575 | 0.294 | model run | model |
+| jitter of the ring's bias, ring, pump, resistor (ps, estimate) | 10.8, 1.21, 0.44, 0.44 | 8.99, 1.91, 0.46, 0.40 | 12.8, 1.15, 0.39, 0.43 | model run | model |
+| loop trim, band and starting vc | 22, 2, 0.884 V | 34, 0, 1.080 V | 14, 7, 1.073 V | loop run | schematic |
+| free-running offset before closing (ppm) | 1086 | 1484 | 403 | loop run | schematic |
+| run length chosen before running, run_us | 2.31 | 3.07 | 1.67 | loop run | schematic |
+| fitted tail of the phase error (constant, time constant) | -6.3 ps, 562 ns | -14.8 ps, 802 ns | settled | loop run | schematic |
+| long case's final charge at the loop's vc, charge_final_fc | -0.17 | -0.82 | -0.61 | loop run | schematic |
+| ngspice CPU time of the transistor loop (s), time points | 463, 196,155 | 586, 258,301 | 392, 154,352 | loop run | schematic |
+| model stage CPU time (s) | 435 | 397 | 445 | model run | model |
+| synthesised cells on sky130_fd_sc_hd | 1701 | | | make rtl | yosys |
 
-spur_dbc is the 100 MHz component of the phase of clk0's rising edges over the last 20 reference cycles, so it includes spurs that reach the ring through ibias or divider kickback; the figure from vc's ripple is printed beside it as a diagnostic. At ss and ff the measurement refuses the static phase error, because the means of the first and last ten cycles of its window differ by more than 1 ps, and the loop bench then prints spe_unsettled_ps and spe_drift_ps in its place. The ring and its taps draw 4.4 mW at 802 MHz at tt (a development run of the clock generator in band 2 at vc = 0.9 V), over the 3 mW share of the power budget, although the loop's power row is met.
+The jitter is an estimate from the ring's impulse sensitivity function and from .noise of the devices at their bias points, with the reference taken as an ideal clock with real edges. ngspice's devices are silent in transient, so no figure here is measured random jitter. spur_dbc of the loop is the 100 MHz component of the phase of clk0's rising edges over the last 20 reference cycles. The static phase error is refused at tt and ss because a constant and one exponential fitted to the last microsecond of the phase error leave more than 1 ps to go, and the loop bench then prints spe_unsettled_ps and the fitted tail in its place. The tail is the ring's own creep after start, which the failure note "Ring frequency creeping after start" describes. The ring and its taps draw 4.4 mW at 802 MHz at tt (a development run of the clock generator in band 2 at vc = 0.9 V), over the 3 mW share of the power budget, although the loop's power row is met.
+
+The crossings of the specification's ranges were run once with `make crossings` at revision ea94bbc. The pump, vco, phases, bias start-up and ring start-up benches meet their rows at all four crossings. The charge bench's short cases miss the net charge and slope limits at every crossing, and the turn-on or the reset margin at 1.5 V at three of them, as the Crossings document records.
 
 ## Commands
 
-The test command runs the measurement tests, the loop driver's tests and the start-up benches of the ring and the bias:
+The test command runs the measurement, model, loop driver and logic driver tests, and the start-up benches of the ring and the bias:
 
     make test
 
-Sign-off of every bench at the typical, slow and fast corners, with the mismatch runs:
+Sign-off of every bench at the typical, slow and fast corners, with the mismatch runs and the faults:
 
     signoff run signoff/bowfin.toml
 
-`make loop CORNER=tt` runs the whole transistor loop in ngspice outside signoff and prints its figures. Only the last line `SIGNOFF PASS` of signoff counts as signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
+| Command | What it runs |
+|---|---|
+| `make loop CORNER=tt` | the model stage, the lock point, the pump's long case and the whole transistor loop in ngspice, outside signoff |
+| `make model CORNER=ss` | the model's block benches and the fit, and writes tests/cases/ring_curves_ss.txt for the logic's testbench |
+| `make rtl` | the logic's testbench under Icarus and Verilator, the reset test in Icarus, and synthesis on sky130_fd_sc_hd with its cell count |
+| `make crossings` | each block's shortest bench at the four crossings, outside CI (about 22 minutes on two cores) |
+
+Only the last line `SIGNOFF PASS` of signoff counts as signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
 
 ## Tools
 
 | Tool | Use |
 |---|---|
 | ngspice 45 | every simulation |
-| sky130A in $PDK_ROOT | device models (libs.tech/combined) |
+| sky130A in $PDK_ROOT | device models (libs.tech/combined) and the sky130_fd_sc_hd Liberty |
 | signoff | the project's sign-off (`signoff help`) |
-| Tcl 8.6 with tcllib | drivers (scripts/loop.tcl, scripts/run_deck.tcl) |
-| Python 3.11 with NumPy, pytest | measurements (scripts/measure.py) and tests |
+| Icarus Verilog 13, Verilator 5.046 | the logic's testbench and reset test |
+| Yosys with read_slang | synthesis of the logic |
+| Tcl 8.6 with tcllib | drivers (scripts/loop.tcl, scripts/model.tcl, scripts/charge.tcl, scripts/rtl.tcl, scripts/crossings.tcl) |
+| Python 3.11 with NumPy, SciPy, pytest | measurements (scripts/measure.py), the model (model/) and tests |
 
-.ci/run installs the Debian and PyPI packages, runs `make test`, runs `signoff run signoff/bowfin.toml` and prints signoff/pending. It fails on SIGNOFF FAIL.
+.ci/run installs the Debian and PyPI packages, runs `make test` beside `signoff run signoff/bowfin.toml`, and prints signoff/pending and the test log. It fails on SIGNOFF FAIL or a failed test.
 
 ## Pending
 
 signoff/pending lists every row that is measured and not met, and every part of the specification that is not built yet. In short:
 
-* lock_corners misses at ss (123 ps against 50 ps), and static_phase_error is refused as unsettled at ss and ff after 2.2 us of closed loop. The suspected cause at ss, not yet confirmed by a run, is the pump's UP turn-on near the top of the control range.
-* The phase-domain model (`make model`) is not built, so bandwidth_low, bandwidth_high, peaking, jitter and model_agreement have no bench.
-* The control logic (`make rtl`), its self-checking bench, its reset test and its OpenROAD flow are not built. doc/logic.rst holds the rules found for it in review.
-* The layout of the pump and its bias (`make layout`), the datasheet and plots (`make datasheet`), the crossing runs and the four faults are not built.
+* The static phase error is refused as unsettled at tt and ss, because the ring's frequency creeps for microseconds after it starts. The off bottom plates of its band bank float and are pumped by the swing. The fit of the tail heads for about 6 ps at tt and 15 ps at ss, inside the 30 ps limit, but the row is not met until the record settles.
+* model_agreement misses at tt and ss (29% and 51%). The transistor phase answers the first resets one to two reference cycles later than the model, and the ring's creep is not in the model.
+* The pump's switching misses its net charge over vc (1.3 to 1.6 fC against 0.3 fC) and its slope at the ends of the vc range, and the up switch turns on in 153.5 ps at ss. The remaining net charge follows the dummy amplifier's offset, after four recorded attempts.
+* The logic's OpenROAD flow, the layout of the pump and its bias (`make layout`), the datasheet and plots (`make datasheet`), the layout fault and the split run for a corner over 4 us are not built.
 
 ## Documents
 
 * doc/design_review.rst, the review findings and the test or run that covers each.
-* doc/logic.rst, the rules for the control logic, which is not built yet.
+* doc/logic.rst, the reference of the control logic.
+* doc/model.rst, the phase-domain model, its inputs and equations.
+* doc/charge_bench.rst, the charge bench and its definitions.
+* doc/crossings.rst, the crossing runs and their figures.
 * doc/failures/, one note for each design failure met, with its cause and fix.
