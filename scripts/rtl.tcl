@@ -198,6 +198,7 @@ proc rtl::bench {out curves} {
     set reset_sources [concat [lmap file $sources {file join $root $file}] \
         [list [file join $root rtl/bowfin_sync.sv] [file join $root tb/bowfin_ctrl_reset_tb.sv]]]
 
+    set include [file join $root tb]
     set data [read_curves $curves]
     write_file [file join $out ring_curves.svh] [curves_include $data $curves]
 
@@ -205,7 +206,7 @@ proc rtl::bench {out curves} {
     set names {cases failures}
 
     # icarus
-    run [file join $out icarus_build.log] iverilog -g2012 -I $out -s bowfin_ctrl_tb \
+    run [file join $out icarus_build.log] iverilog -g2012 -I $out -I $include -s bowfin_ctrl_tb \
         -o [file join $out bench.vvp] {*}$bench_sources
     set text [run [file join $out icarus.log] vvp -n [file join $out bench.vvp]]
     dict set results icarus [figures $text $names "Icarus bench"]
@@ -215,14 +216,14 @@ proc rtl::bench {out curves} {
     set build [file join $out verilator]
     file delete -force $build
     run [file join $out verilator_build.log] verilator --binary --timing -j 1 -Wno-fatal \
-        -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL --timescale 1ns/1ps -I$out --top-module bowfin_ctrl_tb \
+        -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL --timescale 1ns/1ps -I$out -I$include --top-module bowfin_ctrl_tb \
         --Mdir $build -o bench {*}$bench_sources
     set text [run [file join $out verilator.log] [file join $build bench]]
     dict set results verilator [figures $text $names "Verilator bench"]
     dict set results verilator_misses [misses $text]
 
     # reset test
-    run [file join $out reset_build.log] iverilog -g2012 -s bowfin_ctrl_reset_tb \
+    run [file join $out reset_build.log] iverilog -g2012 -I $include -s bowfin_ctrl_reset_tb \
         -o [file join $out reset.vvp] {*}$reset_sources
     set text [run [file join $out reset.log] vvp -n [file join $out reset.vvp]]
     dict set results reset [figures $text {reset_unknowns} "Icarus reset test"]

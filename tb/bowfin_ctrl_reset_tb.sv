@@ -2,23 +2,7 @@
 
 module bowfin_ctrl_reset_tb;
 
-  logic        ref_clock = 1'b0;
-  logic        fb_clock = 1'b0;
-  logic        reset_b;
-  logic        bus_select = 1'b0;
-  logic        bus_write = 1'b0;
-  logic [3:0]  bus_address = 4'd0;
-  logic [15:0] bus_write_data = 16'd0;
-  logic [15:0] bus_read_data;
-  logic        enable;
-  logic        force_vc;
-  logic        force_vc_b;
-  logic [1:0]  vsel;
-  logic [3:0]  band;
-  logic [5:0]  trim;
-  logic [1:0]  nsel;
-  logic        lock;
-  logic        loss_of_lock;
+  `include "bowfin_ctrl_signals.svh"
   int          unknowns = 0;
 
   bowfin_ctrl dut (.*);
