@@ -286,39 +286,13 @@ for {set index 0} {$index < [llength $argv]} {incr index} {
 }
 
 # models and cells, from signoff or made here
-if {[info exists env(SIGNOFF_DIR)]} {
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD} {
-        if {![info exists env($name)]} {
-            fail "$name is not set"
-        }
-    }
-    set folder [file normalize $env(SIGNOFF_DIR)]
-    set corner $env(SIGNOFF_CORNER)
-    set vdd $env(SIGNOFF_VDD)
-    set header [file normalize $env(SIGNOFF_HEADER)]
-    set netlist [file normalize $env(SIGNOFF_NETLIST)]
-} else {
-    if {$corner eq ""} {
-        fail "no --corner given"
-    }
-    if {$out eq ""} {
-        set out [file join build charge $corner]
-    }
-    set folder [file normalize $out]
-    file mkdir $folder
-    if {[catch {
-        set vdd [dict get [spice::corner $corner] vdd]
-        set header [file join $folder header.spice]
-        write_file $header [spice::header $corner]
-        set netlist [file join $folder cells.spice]
-        write_file $netlist [spice::netlist]
-    } message]} {
-        fail $message
-    }
+if {$out eq ""} {
+    set out [file join build charge $corner]
 }
-if {![string is double -strict $vdd]} {
-    fail "supply '$vdd' is not a number"
+if {[catch {spice::setup $corner $out} setup]} {
+    fail $setup
 }
+dict with setup {}
 set includes ".include $header\n.include $netlist"
 cd $charge::root
 

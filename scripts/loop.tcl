@@ -497,39 +497,13 @@ if {!$fit && "clockgen" ni $models || $stage ni {"" model}} {
 }
 
 # models and cells, from signoff or made here
-if {[info exists env(SIGNOFF_DIR)]} {
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD} {
-        if {![info exists env($name)]} {
-            fail "$name is not set"
-        }
-    }
-    set folder [file normalize $env(SIGNOFF_DIR)]
-    set corner $env(SIGNOFF_CORNER)
-    set vdd $env(SIGNOFF_VDD)
-    set header [file normalize $env(SIGNOFF_HEADER)]
-    set netlist [file normalize $env(SIGNOFF_NETLIST)]
-} else {
-    if {$corner eq ""} {
-        usage
-    }
-    if {$out eq ""} {
-        set out [file join build loop $corner]
-    }
-    set folder [file normalize $out]
-    file mkdir $folder
-    if {[catch {
-        set vdd [dict get [spice::corner $corner] vdd]
-        set header [file join $folder header.spice]
-        write_file $header [spice::header $corner]
-        set netlist [file join $folder cells.spice]
-        write_file $netlist [spice::netlist]
-    } message]} {
-        fail $message
-    }
+if {$out eq ""} {
+    set out [file join build loop $corner]
 }
-if {![string is double -strict $vdd]} {
-    fail "supply '$vdd' is not a number"
+if {[catch {spice::setup $corner $out} setup]} {
+    fail $setup
 }
+dict with setup {}
 set includes ".include $header\n.include $netlist\n.include spice/bowfin_clockgen.spice\n.include spice/bowfin_pll.spice"
 cd $root
 

@@ -118,6 +118,41 @@ proc spice::header_of {corner {seed ""}} {
     return "[join $lines \n]\n"
 }
 
+# models and cells of a command bench: signoff's under signoff, else written for the corner into out
+proc spice::setup {corner out} {
+    global env
+    if {[info exists env(SIGNOFF_DIR)]} {
+        foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD} {
+            if {![info exists env($name)]} {
+                error "$name is not set"
+            }
+        }
+        set setup [dict create folder [file normalize $env(SIGNOFF_DIR)] corner $env(SIGNOFF_CORNER) \
+            vdd $env(SIGNOFF_VDD) header [file normalize $env(SIGNOFF_HEADER)] \
+            netlist [file normalize $env(SIGNOFF_NETLIST)]]
+    } else {
+        if {$corner eq ""} {
+            error "no --corner given"
+        }
+        set folder [file normalize $out]
+        file mkdir $folder
+        set header [file join $folder header.spice]
+        set netlist [file join $folder cells.spice]
+        set handle [open $header w]
+        puts -nonewline $handle [header $corner]
+        close $handle
+        set handle [open $netlist w]
+        puts -nonewline $handle [netlist]
+        close $handle
+        set setup [dict create folder $folder corner $corner vdd [dict get [corner $corner] vdd] \
+            header $header netlist $netlist]
+    }
+    if {![string is double -strict [dict get $setup vdd]]} {
+        error "supply '[dict get $setup vdd]' is not a number"
+    }
+    return $setup
+}
+
 # the cells listed in the project's configuration
 proc spice::cells {} {
     variable config

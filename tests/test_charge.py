@@ -1,19 +1,12 @@
-import importlib.util
 import math
 import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-SCRIPT = ROOT / "scripts" / "measure.py"
+from measure_module import SCRIPT, MeasureError, measure
 
-spec = importlib.util.spec_from_file_location("measure", SCRIPT)
-measure = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(measure)
-MeasureError = measure.MeasureError
 
 PS = 1e-12
 NS = 1e-9

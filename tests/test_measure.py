@@ -1,20 +1,13 @@
-import importlib.util
 import math
 import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
-SCRIPT = ROOT / "scripts" / "measure.py"
+from measure_module import ROOT, SCRIPT, MeasureError, measure
 
-spec = importlib.util.spec_from_file_location("measure", SCRIPT)
-measure = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(measure)
-MeasureError = measure.MeasureError
+CASES = ROOT / "tests" / "cases"
 
 PS = 1e-12
 NS = 1e-9

@@ -1,13 +1,13 @@
-import importlib.util
 import subprocess
 from pathlib import Path
 
 import pytest
 
+from measure_module import measure
+
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "startup_bias.sp"
 RUNNER = ROOT / "scripts" / "run_deck.tcl"
-MEASURE = ROOT / "scripts" / "measure.py"
 
 IREF_UA = 20.0
 IREF_TOLERANCE = 0.25
@@ -15,9 +15,6 @@ SETTLE_LIMIT_US = 2.0
 RAMPS = ("slow", "fast")
 CORNERS = ("tt", "ss", "ff")
 
-spec = importlib.util.spec_from_file_location("measure", MEASURE)
-measure = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(measure)
 
 
 def startup_problems(figures):
