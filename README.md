@@ -111,7 +111,9 @@ Other figures of the same runs:
 | model stage CPU time (s) | 435 | 397 | 445 | model run | model |
 | synthesised cells on sky130_fd_sc_hd | 1701 | | | make rtl | yosys |
 
-The jitter is an estimate from the ring's impulse sensitivity function and from .noise of the devices at their bias points, with the reference taken as an ideal clock with real edges. ngspice's devices are silent in transient, so no figure here is measured random jitter. spur_dbc of the loop is the 100 MHz component of the phase of clk0's rising edges over the last 20 reference cycles. The static phase error is refused at tt and ss because a constant and one exponential fitted to the last microsecond of the phase error leave more than 1 ps to go, and the loop bench then prints spe_unsettled_ps and the fitted tail in its place. The tail is the ring's own creep after start, which the failure note "Ring frequency creeping after start" describes. The ring and its taps draw 4.4 mW at 802 MHz at tt (a development run of the clock generator in band 2 at vc = 0.9 V), over the 3 mW share of the power budget, although the loop's power row is met.
+The pump bench runs at trim 24, with mismatch_pct and junction_ua taken over vc 0.3 to 1.5 V and icp_ua at vdd/2. The charge bench runs at the model's trim at N = 8, at the lock-point vc that the table of other figures gives, and its short cases over vc 0.3 to 1.5 V.
+
+The jitter is an estimate from the ring's impulse sensitivity function and from .noise of the devices at their bias points, with the reference taken as an ideal clock with real edges. ngspice's devices are silent in transient, so no figure here is measured random jitter. spur_dbc of the loop is the 100 MHz component of the phase of clk0's rising edges over the last 20 reference cycles. The static phase error is refused at tt and ss because a constant and one exponential fitted to the last microsecond of the phase error leave more than 1 ps to go, and the loop bench then prints spe_unsettled_ps and the fitted tail in its place. The other loop figures at tt and ss (lock_error_ps, spur_dbc, power_mw, agreement_pct) are read from that same window, which the measurement did not accept as settled, so they describe a loop still creeping by a few picoseconds. At ff the window was accepted. The tail is the ring's own creep after start, which the failure note "Ring frequency creeping after start" describes. The ring and its taps draw 4.4 mW at 802 MHz at tt (a development run of the clock generator in band 2 at vc = 0.9 V), over the 3 mW share of the power budget, although the loop's power row is met.
 
 The crossings of the specification's ranges were run once with `make crossings` at revision ea94bbc. The pump, vco, phases, bias start-up and ring start-up benches meet their rows at all four crossings. The charge bench's short cases miss the net charge and slope limits at every crossing, and the turn-on or the reset margin at 1.5 V at three of them, as the Crossings document records.
 
