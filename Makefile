@@ -1,5 +1,7 @@
 CORNER ?= tt
 PYTHON ?= python3
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS = build/layout/bowfin_pump.gds build/layout/bowfin_bias.gds
 
 .PHONY: loop model rtl crossings layout datasheet test signoff clean
 
@@ -26,7 +28,16 @@ rtl:
 crossings:
 	tclsh scripts/crossings.tcl --out build/crossings
 
-layout datasheet:
+# pump and bias drawn by their Magic scripts, then judged by sign-off
+layout: $(LAYOUTS)
+	signoff run signoff/pump.toml --only drc,lvs,pex
+	signoff run signoff/bias.toml --only drc,lvs,pex
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null
+
+datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@exit 1
 

@@ -2,11 +2,10 @@
 .param vdd=1.8
 vsup vdd 0 {vdd}
 
-* bias, preset code, ring input device on ibias
-rvsel0 vsel0 0 1k
-rvsel1 vsel1 0 1k
-xbias vsel0 vsel1 iref vset ibias vdd 0 bowfin_bias
-xring ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* reference current from a cascoded source of about 10 Mohm
+iiref vdd iref 20u
+rirefsrc vdd iref 10meg
+ciref iref 0 10f
 
 * trim 24
 rtrim0 trim0 0 1k
