@@ -1,5 +1,6 @@
 CORNER ?= tt
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS = build/layout/bowfin_pump.gds build/layout/bowfin_bias.gds
 
@@ -32,6 +33,8 @@ crossings:
 layout: $(LAYOUTS)
 	signoff run signoff/pump.toml --only drc,lvs,pex
 	signoff run signoff/bias.toml --only drc,lvs,pex
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/bowfin_pump.gds doc/layout_pump.png
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/bowfin_bias.gds doc/layout_bias.png
 
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
