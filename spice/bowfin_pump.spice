@@ -114,13 +114,18 @@ xloadp loadp loadp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=
 xloadpo dummy loadp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
 xloadn loadn loadn vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xloadno dummy loadn vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-* 2 pF holds the dummy node through a one-sided pulse
-xhold dummy vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-* p-well of the n input pair to deep n-well
-xtailwell tailn vdd sky130_fd_pr__diode_pw2nd_05v5 area=100 perim=40 rs_int=981
+* 2 pF holds the dummy node through a one-sided pulse, drawn as four units of 16 x 16 because the kit's cell stops at 30 x 30
+xhold0 dummy vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xhold1 dummy vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xhold2 dummy vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xhold3 dummy vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* drawn n+ diode of 2 x 2 in the p-well of the n input pair, cathode on vdd
+* the junction of the p-well to the deep n-well itself comes from the extraction as capacitance
+xtailwell tailn vdd sky130_fd_pr__diode_pw2nd_05v5 area=4 perim=8 rs_int=981
 
-* p-well to deep n-well, about 95 x 95 um around the n devices
+* drawn n+ diode of 4 x 4 in the p-well of the n mirror, cathode on vdd
+* the junction of the p-well to the deep n-well itself comes from the extraction as capacitance
 * rs_int is given because the kit's default assumes areas in square metres, and with areas in square microns it leaves a series resistance below a picoohm that breaks the current balance of the p-well
-xpwell pwell vdd sky130_fd_pr__diode_pw2nd_05v5 area=9000 perim=380 rs_int=981
+xpwell pwell vdd sky130_fd_pr__diode_pw2nd_05v5 area=16 perim=16 rs_int=981
 
 .ends bowfin_pump
