@@ -100,12 +100,12 @@ xrr8 rr7 rr8 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
 xrr9 rr8 vss vss sky130_fd_pr__res_high_po w=1.41 l=20.5
 
 * output mirror
-xm1 d1 vg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ wide for headroom, l = 1 for matching
-xm1c vr vcp d1 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ short cascode, headroom to 1.2 V out
-xm2 d2 vg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
-xm2c iref vcp d2 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
-xm3 d3 vg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
-xm3c ibias vcp d3 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+xm1 d1 vg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ wide for headroom, l = 1 for matching
+xm1c vr vcp d1 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=3.48 as=2.32 pd=25.74 ps=17.16 $ short cascode, headroom to 1.2 V out
+xm2 d2 vg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xm2c iref vcp d2 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=3.48 as=2.32 pd=25.74 ps=17.16
+xm3 d3 vg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xm3c ibias vcp d3 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=3.48 as=2.32 pd=25.74 ps=17.16
 
 * ladder, 20 units of 7.5 kohm
 xl1 vss lad1 vss sky130_fd_pr__res_high_po w=1.41 l=31.4 $ 12 uA ladder, 34 kohm at the taps
