@@ -26,7 +26,7 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
-# bus columns on metal3, one a net; every row track ends on its column
+# bus columns on metal3, one a net
 set ::column [dict create]
 set ::column_width [dict create]
 set ::column_ys [dict create]
@@ -39,7 +39,7 @@ proc column {net x {width 0.6}} {
 proc track {net y width xs} {
     set lo [tcl::mathfunc::min {*}$xs]
     set hi [tcl::mathfunc::max {*}$xs]
-    # supplies have a column on either side; take the nearer
+    # supplies take the nearer of their two columns
     if {[dict exists $::column $net@right]} {
         if {[dict get $::column $net@right] - $hi < $lo - [dict get $::column $net]} {
             set net $net@right
@@ -72,10 +72,9 @@ proc tap {kind net x1 x2 y} {
 }
 
 # one row of kit transistors
-# units: {gates contacts}, one gate net a finger and one net a contact; neighbours
-# that share an end net share the diffusion, others get their own island
-# options: over 1 puts the contact tracks over the diffusion, tap names the net of a
-# tap strip under the row, whose contacts then run down to it instead of a track
+# Each unit lists a gate net for every finger and a net for every contact. Neighbours
+# whose end contacts are on one net share that diffusion, and the others get islands
+# of their own. Contacts on the net of the bottom tap strip run down to it.
 proc row {name type w l x0 ybase units ctracks gtracks args} {
     set opt [dict merge {over 0 pitch 0.7 width 0.4 tap "" tapkind p toptap "" island 0} $args]
     set over [dict get $opt over]
@@ -365,7 +364,8 @@ lappend units {{vss} {vss vss}}
 set r [row sink nfet_01v8 20 2 $x0 $y $units {vgn vcp} {vgn vss} over 1 pitch 1.5 tap vss toptap vss]
 set y [expr {[dict get $r ytop] + 4.0}]
 
-# n mirror in its p-well; dummies on the p-well
+# n mirror in its p-well
+# dummies in the driven wells sit wholly on the well net, so that LVS drops them
 set dwell_y1 $y
 set y [expr {$y + 2.5}]
 set units [list {{pwell pwell} {pwell pwell pwell}}]
@@ -410,7 +410,8 @@ deep_well [expr {$x0 - 2.0}] $dwell_y1 [expr {$nm_xmax + 2.0}] $dwell_y2
 label_on pwell m1 [expr {$x0 + 2.0}] [expr {$dwell_y1 + 2.5 + 0.55}]
 set y [expr {$y + 3.0}]
 
-# steering switches, one island a device
+# steering switches
+# one island a device, since the poly contacts of neighbouring 0.15 um fingers would collide
 set sx [expr {$casc_right + 4.0}]
 set r [row swn nfet_01v8 4 0.15 $sx $y {
     {{vss} {vss vss}} {{up_gnb} {dummy upx}} {{up_gn} {upx vc}} {{dn_gn} {vc dnx}} {{dn_gnb} {dnx dummy}} {{vss} {vss vss}}
@@ -553,7 +554,7 @@ rect m4 1.0 $vss_bar [expr {[lindex $mimx end] + 8.91}] [expr {$vss_bar + 1.0}]
 via3 2.0 [expr {$vss_bar + 0.5}]
 set top_y [expr {$bar_y + 3.0}]
 
-# columns; vdd and vss run the full height as the supply straps
+# columns, with vdd and vss full height as the supply straps
 set strap_y(vss) 0.0
 set strap_y(vdd) [expr {$top_y + 1.0}]
 set top_y [expr {$top_y + 4.0}]
