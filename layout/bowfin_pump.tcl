@@ -268,8 +268,9 @@ foreach net $left_nets {
 }
 set x0 [expr {$x + 2.0}]
 set right_bus 222.0
-set right_nets {vc dummy tailn tailp vbp loadp loadn up_gp up_gn up_gpb up_gnb dn_gp dn_gn dn_gpb dn_gnb
-    up up_b dn dn_b}
+# vc goes beside the vss strap and away from dummy, whose swing would couple into it
+set right_nets {dummy tailn tailp vbp loadp loadn up_gp up_gn up_gpb up_gnb dn_gp dn_gn dn_gpb dn_gnb
+    up up_b dn dn_b vc}
 set x $right_bus
 foreach net $right_nets {
     column $net $x
