@@ -396,8 +396,11 @@ set r [row ncasc nfet_01v8 12 1 $ncx $y $units {pwell_drive vcn dnb dnx} {vcn pw
     over 1 pitch 1.5 tap pwell toptap pwell]
 
 # p-well to deep n-well diode
+# The extracted diode carries the kit's default series resistance, which divided by
+# the area leaves a few picoohms and a solver error current in proportion to the area,
+# so the diode is the kit's smallest.
 box values [grid [expr {$x0 + 4}]]um [grid [expr {$y + 3}]]um [grid [expr {$x0 + 4}]]um [grid [expr {$y + 3}]]um
-magic::gencell sky130::sky130_fd_pr__diode_pw2nd_05v5 xpwell w 4 l 4
+magic::gencell sky130::sky130_fd_pr__diode_pw2nd_05v5 xpwell w 0.45 l 0.45
 select cell xpwell
 set b [box values]
 set dcx [expr {([lindex $b 0] + [lindex $b 2]) / 400.0}]
@@ -520,7 +523,7 @@ set r [row pairn nfet_01v8_lvt 4 1 $ax $y {
 } {loadp dummy} {vc dummy tailn} tap tailn]
 set tw_x2 [dict get $r xmax]
 box values [grid [expr {$tw_x2 + 3.0}]]um [grid [expr {$y + 1.0}]]um [grid [expr {$tw_x2 + 3.0}]]um [grid [expr {$y + 1.0}]]um
-magic::gencell sky130::sky130_fd_pr__diode_pw2nd_05v5 xtailwell w 2 l 2
+magic::gencell sky130::sky130_fd_pr__diode_pw2nd_05v5 xtailwell w 0.45 l 0.45
 select cell xtailwell
 set b [box values]
 set dcx [expr {([lindex $b 0] + [lindex $b 2]) / 400.0}]

@@ -119,13 +119,13 @@ xhold0 dummy vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xhold1 dummy vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xhold2 dummy vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xhold3 dummy vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-* drawn n+ diode of 2 x 2 in the p-well of the n input pair, cathode on vdd
+* drawn n+ diode of 0.45 x 0.45 in the p-well of the n input pair, cathode on vdd
 * the junction of the p-well to the deep n-well itself comes from the extraction as capacitance
-xtailwell tailn vdd sky130_fd_pr__diode_pw2nd_05v5 area=4 perim=8 rs_int=981
+xtailwell tailn vdd sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8 rs_int=981
 
-* drawn n+ diode of 4 x 4 in the p-well of the n mirror, cathode on vdd
+* drawn n+ diode of 0.45 x 0.45 in the p-well of the n mirror, cathode on vdd
 * the junction of the p-well to the deep n-well itself comes from the extraction as capacitance
 * rs_int is given because the kit's default assumes areas in square metres, and with areas in square microns it leaves a series resistance below a picoohm that breaks the current balance of the p-well
-xpwell pwell vdd sky130_fd_pr__diode_pw2nd_05v5 area=16 perim=16 rs_int=981
+xpwell pwell vdd sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8 rs_int=981
 
 .ends bowfin_pump

@@ -12,7 +12,13 @@ Magic extracts the p-well to deep n-well junction only as a capacitance
 between the two nets, never as a device.
 
 Each p-well now holds a kit n+ diode drawn by the kit's generator, cathode on
-vdd and anode the well: 4 x 4 um in the p-well of the n mirror and 2 x 2 um in
-the p-well of the input pair. The schematic gives those diodes the drawn area
-and perimeter and keeps rs_int=981. The junction of the whole well comes from
-the extraction as capacitance (944 fF from pwell to vdd).
+vdd and anode the well, and the schematic gives those diodes the drawn area
+and perimeter with rs_int=981. The junction of the whole well comes from the
+extraction as capacitance (944 fF from pwell to vdd).
+
+The first drawn diodes were 4 x 4 um and 2 x 2 um. The extracted diode carries
+no rs_int, so its series resistance is the kit's default divided by the area,
+a few picoohms, and the pump bench on the extraction read a steady 32 nA in
+the p-well ammeter at tt against 0.6 nA on the schematic. That current is a
+solver error in proportion to the diode's area. Both diodes are now the kit's
+smallest (0.45 x 0.45 um), and the ammeter reads 1.9 nA at tt.
