@@ -4,15 +4,15 @@
 
 * trim dac
 * one finger of w = 1, l = 4 is 0.15 uA, an eighth of a trim step; the reference is 135 fingers rather than 128 to take out the gain of the n copy below, whose drain sits 0.2 V above its diode
-xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=135 l=4 nf=135 ad=39.15 as=39.15 pd=348.3 ps=348.3
+xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=135 l=4 nf=135 ad=19.72 as=19.575 pd=175.44 ps=174.15
 * sixteen fingers always on, then binary legs of 1 to 32 fingers
-xleg leg iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28
-xleg0 leg0 iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xleg1 leg1 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xleg2 leg2 iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
-xleg3 leg3 iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64
-xleg4 leg4 iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28
-xleg5 leg5 iref vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=32 ad=9.28 as=9.28 pd=82.56 ps=82.56
+xleg leg iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=16 ad=2.32 as=2.32 pd=20.64 ps=20.64
+xleg0 leg0 iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.145 pd=2.58 ps=1.29
+xleg1 leg1 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xleg2 leg2 iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xleg3 leg3 iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=8 ad=1.16 as=1.16 pd=10.32 ps=10.32
+xleg4 leg4 iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=16 ad=2.32 as=2.465 pd=20.64 ps=21.93
+xleg5 leg5 iref vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=32 ad=4.64 as=4.64 pd=41.28 ps=41.28
 * leg switches, small against the legs
 xon vgp vdd leg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtrim0 vgp trim0 leg0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -25,27 +25,27 @@ xtrim5 vgp trim5 leg5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 * adaptive gate bias
 * the diodes carry icp/8 and are about 1.5 times wider per current than the mirrors they bias, so the bulk-driven devices settle near 3 kT/q of forward bulk bias
 * wider diodes raise the bulk drive and with it the junction current of the wells
-xgatep vgp vgp vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=2 nf=16 ad=104.4 as=104.4 pd=729.28 ps=729.28
-xcopyp vgn vgp vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=2 nf=16 ad=104.4 as=104.4 pd=729.28 ps=729.28
-xgaten vgn vgn vss vss sky130_fd_pr__nfet_01v8 w=160 l=2 nf=8 ad=46.4 as=46.4 pd=324.64 ps=324.64
+xgatep vgp vgp vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=2 nf=16 ad=52.2 as=52.2 pd=364.64 ps=364.64
+xcopyp vgn vgp vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=2 nf=16 ad=52.2 as=52.2 pd=364.64 ps=364.64
+xgaten vgn vgn vss vss sky130_fd_pr__nfet_01v8 w=160 l=2 nf=8 ad=23.2 as=23.2 pd=162.32 ps=162.32
 * eight diodes of xgaten side by side, so icp into the p reference
-xsink vcp vgn vss vss sky130_fd_pr__nfet_01v8 w=1280 l=2 nf=64 ad=371.2 as=371.2 pd=2597.12 ps=2597.12
+xsink vcp vgn vss vss sky130_fd_pr__nfet_01v8 w=1280 l=2 nf=64 ad=185.6 as=185.6 pd=1298.56 ps=1298.56
 
 * p reference, bulk driven, the n-well driven from the bottom device's drain
 * bottom 2000/2 keeps 50 uA in weak inversion with a mismatch near 0.25%
 * the 256/1 cascode is a quarter of the first cut's width, because its drain is the steered node and every femtofarad there shares charge with vc
 * l = 1 is kept, since at l = 0.5 the mirrors moved by 1% over vc at ff and 30 mismatch samples reached 2.08%
-xpref nwell_drive vgp vdd nwell sky130_fd_pr__pfet_01v8 w=2000 l=2 nf=80 ad=580 as=580 pd=4046.4 ps=4046.4
-xprefc vcp vcp nwell_drive nwell sky130_fd_pr__pfet_01v8 w=256 l=1 nf=16 ad=74.24 as=74.24 pd=521.28 ps=521.28
+xpref nwell_drive vgp vdd nwell sky130_fd_pr__pfet_01v8 w=2000 l=2 nf=80 ad=290 as=319 pd=2023.2 ps=2225.52
+xprefc vcp vcp nwell_drive nwell sky130_fd_pr__pfet_01v8 w=256 l=1 nf=16 ad=37.12 as=41.76 pd=260.64 ps=293.22
 
 * p copy into the n reference
-xpfeed pfeed vgp vdd nwell sky130_fd_pr__pfet_01v8 w=2000 l=2 nf=80 ad=580 as=580 pd=4046.4 ps=4046.4
-xpfeedc vcn vcp pfeed nwell sky130_fd_pr__pfet_01v8 w=256 l=1 nf=16 ad=74.24 as=74.24 pd=521.28 ps=521.28
+xpfeed pfeed vgp vdd nwell sky130_fd_pr__pfet_01v8 w=2000 l=2 nf=80 ad=290 as=290 pd=2023.2 ps=2023.2
+xpfeedc vcn vcp pfeed nwell sky130_fd_pr__pfet_01v8 w=256 l=1 nf=16 ad=37.12 as=41.76 pd=260.64 ps=293.22
 
 * n reference, bulk driven in deep n-well, the p-well driven from the bottom device's drain
 * same reasons as the p side, at about three times the mobility
-xnref pwell_drive vgn vss pwell sky130_fd_pr__nfet_01v8 w=800 l=2 nf=32 ad=232 as=232 pd=1618.56 ps=1618.56
-xnrefc vcn vcn pwell_drive pwell sky130_fd_pr__nfet_01v8 w=96 l=1 nf=8 ad=27.84 as=27.84 pd=196.64 ps=196.64
+xnref pwell_drive vgn vss pwell sky130_fd_pr__nfet_01v8 w=800 l=2 nf=32 ad=116 as=123.25 pd=809.28 ps=859.86
+xnrefc vcn vcn pwell_drive pwell sky130_fd_pr__nfet_01v8 w=96 l=1 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
 
 * gate drivers of the steering switches
 * each switch is a transmission gate, and both gates of a side take their four gate signals from these local inverters
@@ -71,16 +71,16 @@ xdngpbn dn_gpb dn_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 * up source, steered to vc or to the dummy node
 * transmission gates of 4 (n) and 8 (p) turn on at the same gate levels for up and dn at every vc, which single-type switches do not
 * the p part carries up near the top of the range and the n part near the bottom, at under 30 mV at the slow corner
-xup upb vgp vdd nwell sky130_fd_pr__pfet_01v8 w=2000 l=2 nf=80 ad=580 as=580 pd=4046.4 ps=4046.4
-xupc upx vcp upb nwell sky130_fd_pr__pfet_01v8 w=256 l=1 nf=16 ad=74.24 as=74.24 pd=521.28 ps=521.28
+xup upb vgp vdd nwell sky130_fd_pr__pfet_01v8 w=2000 l=2 nf=80 ad=290 as=290 pd=2023.2 ps=2023.2
+xupc upx vcp upb nwell sky130_fd_pr__pfet_01v8 w=256 l=1 nf=16 ad=37.12 as=41.76 pd=260.64 ps=293.22
 xupon vc up_gp upx vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xuponn vc up_gn upx vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xupoff dummy up_gpb upx vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xupoffn dummy up_gnb upx vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * dn sink, steered to vc or to the dummy node
-xdn dnb vgn vss pwell sky130_fd_pr__nfet_01v8 w=800 l=2 nf=32 ad=232 as=232 pd=1618.56 ps=1618.56
-xdnc dnx vcn dnb pwell sky130_fd_pr__nfet_01v8 w=96 l=1 nf=8 ad=27.84 as=27.84 pd=196.64 ps=196.64 $ same density as the p cascode
+xdn dnb vgn vss pwell sky130_fd_pr__nfet_01v8 w=800 l=2 nf=32 ad=116 as=116 pd=809.28 ps=809.28
+xdnc dnx vcn dnb pwell sky130_fd_pr__nfet_01v8 w=96 l=1 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9 $ same density as the p cascode
 xdnon vc dn_gn dnx vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdnonp vc dn_gp dnx vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdnoff dummy dn_gnb dnx vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -88,32 +88,32 @@ xdnoffp dummy dn_gpb dnx vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 
 
 * half-size dummy switches on vc
 * driven from the pfd outputs against the switches, they take back the channel charge and gate feedthrough of each edge and halve the glitch on vc
-xupdumn vc up_b vc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xupdump vc up vc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdndumn vc dn_b vc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdndump vc dn vc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xupdumn vc up_b vc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=2.61 as=2.61 pd=20.03 ps=20.03
+xupdump vc up vc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=5.22 as=5.22 pd=38.03 ps=38.03
+xdndumn vc dn_b vc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xdndump vc dn vc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.58 as=0.58 pd=4.29 ps=4.29
 
 * dummy node held at vc, so the steered nodes do not share charge with vc
 * two five-transistor amplifiers with complementary low-threshold pairs and tied outputs cover vc from 0.3 to 1.5 V at the slow corner
 * tails of 10 uA, 68 fingers of the dac reference
-xtailn tailn iref vss vss sky130_fd_pr__nfet_01v8 w=68 l=4 nf=68 ad=19.72 as=19.72 pd=175.44 ps=175.44
-xbiasn vbp iref vss vss sky130_fd_pr__nfet_01v8 w=68 l=4 nf=68 ad=19.72 as=19.72 pd=175.44 ps=175.44
-xbiasp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-xtailp tailp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xtailn tailn iref vss vss sky130_fd_pr__nfet_01v8 w=68 l=4 nf=68 ad=9.86 as=10.005 pd=87.72 ps=89.01
+xbiasn vbp iref vss vss sky130_fd_pr__nfet_01v8 w=68 l=4 nf=68 ad=9.86 as=9.86 pd=87.72 ps=87.72
+xbiasp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtailp tailp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * input pairs large for a small offset, but no larger, since their gates load vc beside the filter's 0.6 pF
 * the n pair sits in its own p-well tied to its tail, which removes its body effect at the top of the range
 * each input device has one finger more than its feedback device on purpose
 * near either end of the range one half works alone with a gain near 40, and the 1.2 ratio offsets it by about 7 mV against its own error there
-xinn loadp vc tailn tailn sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=6 ad=6.96 as=6.96 pd=51.48 ps=51.48
-xfbn dummy dummy tailn tailn sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9
-xinp loadn vc tailp tailp sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=6 ad=13.92 as=13.92 pd=99.48 ps=99.48
-xfbp dummy dummy tailp tailp sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=5 ad=11.6 as=11.6 pd=82.9 ps=82.9
+xinn loadp vc tailn tailn sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=6 ad=3.48 as=3.48 pd=25.74 ps=25.74
+xfbn dummy dummy tailn tailn sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=5 ad=3.48 as=2.9 pd=25.74 ps=21.45
+xinp loadn vc tailp tailp sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=6 ad=6.96 as=6.96 pd=49.74 ps=49.74
+xfbp dummy dummy tailp tailp sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=5 ad=6.96 as=5.8 pd=49.74 ps=41.45
 * low-threshold mirror loads in weak inversion, so their small drop leaves each input pair working up to 0.2 V from its far rail
 * l = 2 doubles the gain of l = 1 and keeps the mirror pole near 10 ns
-xloadp loadp loadp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
-xloadpo dummy loadp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
-xloadn loadn loadn vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-xloadno dummy loadn vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xloadp loadp loadp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xloadpo dummy loadp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xloadn loadn loadn vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xloadno dummy loadn vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 2 pF holds the dummy node through a one-sided pulse, drawn as four units of 16 x 16 because the kit's cell stops at 30 x 30
 xhold0 dummy vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xhold1 dummy vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
