@@ -38,7 +38,9 @@ layout: $(LAYOUTS)
 
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
+	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null
+	test -s $@
 
 datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
