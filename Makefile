@@ -33,8 +33,8 @@ crossings:
 layout: $(LAYOUTS)
 	signoff run signoff/pump.toml --only drc,lvs,pex
 	signoff run signoff/bias.toml --only drc,lvs,pex
-	$(PYTHON_EXE) scripts/layout_png.py build/layout/bowfin_pump.gds doc/layout_pump.png
-	$(PYTHON_EXE) scripts/layout_png.py build/layout/bowfin_bias.gds doc/layout_bias.png
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/bowfin_pump.gds doc/layout_pump.png --width 500
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/bowfin_bias.gds doc/layout_bias.png --width 600
 
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
