@@ -2,7 +2,7 @@
 
 bowfin-pll is an eight-phase clock generator for the receiver of a four-lane serial link on SKY130 at 1.8 V. It is an integer-N charge-pump PLL that multiplies a 100 MHz reference by N = 5 to 8, so its output runs from 500 to 800 MHz. A four-stage pseudo-differential ring gives eight phases 45 degrees apart, and eight inverter buffers carry them to the lanes' samplers. The charge pump uses bulk-driven cascode current mirrors with adaptive gate bias, held at the edge of saturation, so the UP and DN currents stay matched over the whole control range and the static phase error and reference spur stay low.
 
-Every block is a hand-written SPICE subcircuit on the sky130A kit, simulated in ngspice 45.
+Every block is a hand-written SPICE subcircuit on the sky130A kit, simulated in ngspice 45. The pump and its bias are also drawn, by Magic scripts that place the kit's own device generators (layout/).
 
 ## Block diagram
 
@@ -37,7 +37,7 @@ Every block is a hand-written SPICE subcircuit on the sky130A kit, simulated in 
 
 ## Results
 
-Every figure below is from the schematic, with junction areas and estimated wire loads, or from the phase-domain model fitted to schematic block benches, as the Source column says. No block is drawn yet. The runs were made with `signoff sim` at these revisions:
+Every figure below is from the schematic, with junction areas and estimated wire loads, or from the phase-domain model fitted to schematic block benches, as the Source column says. The figures of the drawn pump and bias on their extractions are in the section Layout. The loop, charge and model benches still simulate the schematics of the pump and the bias (see Pending). The runs were made with `signoff sim` at these revisions:
 
 * pump run: `signoff sim signoff/bowfin.toml pump --corner C` for each corner, with the 30 mismatch samples, on the transmission-gate pump of revision a06c554;
 * vco and phases runs: `signoff sim signoff/bowfin.toml vco --corner C` for each corner and `signoff sim signoff/bowfin.toml phases -j 4` (tt, ss, ff and 20 mismatch samples at tt), at revision 2509646, whose ring, buffers and bias are unchanged since (the divider has gained its fb driver);
@@ -117,6 +117,24 @@ The jitter is an estimate from the ring's impulse sensitivity function and from 
 
 The crossings of the specification's ranges were run once with `make crossings` at revision ea94bbc. The pump, vco, phases, bias start-up and ring start-up benches meet their rows at all four crossings. The charge bench's short cases miss the net charge and slope limits at every crossing, and the turn-on or the reset margin at 1.5 V at three of them, as the Crossings document records.
 
+## Layout
+
+The pump and the bias are drawn by layout/bowfin_pump.tcl and layout/bowfin_bias.tcl, and judged by signoff in their own configurations, signoff/pump.toml and signoff/bias.toml, which hold the pump alone with a 20 uA reference from the bench, and the bias into a diode equal to the pump's reference. The figures below are from `signoff run signoff/pump.toml --only drc,lvs,pex` and `signoff sim signoff/pump.toml pump --corner C` (with 30 samples at each corner) on the layout of revision 4198092, and the same for the bias on the layout of revision 3e84b87. Neither script has changed since.
+
+| Block | Area (um2) | Size (um) | DRC | LVS |
+|---|---|---|---|---|
+| bowfin_pump | 136,990 | 254.8 x 537.6 | 0 errors | match |
+| bowfin_bias | 7,136 | 106.7 x 66.9 | 0 errors | match |
+
+| Row | Limit | tt | ss | ff | Source | Status |
+|---|---|---|---|---|---|---|
+| pump_mismatch, mismatch_pct | at most 2% | 0.499 | 1.383 | 0.516 | extracted pump | met |
+| pump_mismatch_mc, mismatch_pct (worst of 30) | at most 2% | 1.024 | 1.820 | 1.170 | extracted pump | met |
+| pump_junction, junction_ua | at most 1 uA | 0.00185 | 0.116 | 0.00191 | extracted pump | met |
+| bias_current, iref_ua | 14 to 26 uA | 19.44 | 15.45 | 24.42 | extracted bias | met |
+
+The mismatch at ss is higher on the extraction (1.38% against 0.85% on the schematic of the same bench) because the schematic then carried about twice the drawn junction area on every multi-finger device. With the drawn areas, which the schematic now carries, the schematic also gives 1.37% at ss. The extracted wiring capacitance is 50 fF on the up steered node, 28 fF on the dn steered node, 280 fF on the dummy node, 132 fF on vc and 1.08 pF on the p-well (the p-well to deep n-well junction, which Magic extracts as capacitance). The p-well diodes of the schematic are the kit's smallest drawn n+ diodes, as the failure note "Pump well diodes had nothing to match in the layout" says. `make layout` draws both blocks, judges them and writes doc/layout_pump.png and doc/layout_bias.png through KLayout (scripts/layout_png.py).
+
 ## Commands
 
 The test command runs the measurement, model, loop driver and logic driver tests, and the start-up benches of the ring and the bias:
@@ -132,6 +150,7 @@ Sign-off of every bench at the typical, slow and fast corners, with the mismatch
 | `make loop CORNER=tt` | the model stage, the lock point, the pump's long case and the whole transistor loop in ngspice, outside signoff |
 | `make model CORNER=ss` | the model's block benches and the fit, and writes tests/cases/ring_curves_ss.txt for the logic's testbench |
 | `make rtl` | the logic's testbench under Icarus and Verilator, the reset test in Icarus, and synthesis on sky130_fd_sc_hd with its cell count |
+| `make layout` | draws the pump and the bias with Magic into build/layout, runs signoff's drc, lvs and pex on each, and plots both layouts |
 | `make crossings` | each block's shortest bench at the four crossings, outside CI (about 22 minutes on two cores) |
 
 Only the last line `SIGNOFF PASS` of signoff counts as signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
@@ -143,12 +162,13 @@ Only the last line `SIGNOFF PASS` of signoff counts as signed off; `SIGNOFF OPEN
 | ngspice 45 | every simulation |
 | sky130A in $PDK_ROOT | device models (libs.tech/combined) and the sky130_fd_sc_hd Liberty |
 | signoff | the project's sign-off (`signoff help`) |
+| Magic 8.3, netgen 1.5, KLayout 0.30 | drawing (sky130A's Magic set-up and device generators), LVS and extraction under signoff, and the layout plots through KLayout's Python module in $PYTHON_EXE |
 | Icarus Verilog 13, Verilator 5.046 | the logic's testbench and reset test |
 | Yosys with read_slang | synthesis of the logic |
 | Tcl 8.6 with tcllib | drivers (scripts/loop.tcl, scripts/model.tcl, scripts/charge.tcl, scripts/rtl.tcl, scripts/crossings.tcl) |
 | Python 3.11 with NumPy, SciPy, pytest | measurements (scripts/measure.py), the model (model/) and tests |
 
-.ci/run installs the Debian and PyPI packages, runs `make test` beside `signoff run signoff/bowfin.toml`, and prints signoff/pending and the test log. It fails on SIGNOFF FAIL or a failed test.
+.ci/run installs the Debian and PyPI packages, draws and judges the layouts (`make layout`), runs `make test` beside `signoff run` on every configuration in signoff/ (bowfin, pump and bias), and prints signoff/pending and the test log. It fails on SIGNOFF FAIL of any configuration or a failed test.
 
 ## Pending
 
@@ -157,7 +177,9 @@ signoff/pending lists every row that is measured and not met, and every part of 
 * The static phase error is refused as unsettled at tt and ss, because the ring's frequency creeps for microseconds after it starts. The off bottom plates of its band bank float and are pumped by the swing. The fit of the tail heads for about 6 ps at tt and 15 ps at ss, inside the 30 ps limit, but the row is not met until the record settles.
 * model_agreement misses at tt and ss (29% and 51%). The transistor phase answers the first resets one to two reference cycles later than the model, and the ring's creep is not in the model.
 * The pump's switching misses its net charge over vc (1.3 to 1.6 fC against 0.3 fC) and its slope at the ends of the vc range, and the up switch turns on in 153.5 ps at ss. The remaining net charge follows the dummy amplifier's offset, after four recorded attempts.
-* The logic's OpenROAD flow, the layout of the pump and its bias (`make layout`), the datasheet and plots (`make datasheet`), the layout fault and the split run for a corner over 4 us are not built.
+* The extractions of the pump and the bias are not yet in the loop, charge and model benches, because those benches read the pump's device currents by schematic names that the flat extraction renumbers.
+* A fix of the ring's creep (a resistor per bit to a held level on the bank's bottom plates) is on the branch ring-held-plates, with its clock-generator, vco and phases runs, and waits for its loop runs.
+* The logic's OpenROAD flow, the datasheet and the remaining plots (`make datasheet`) and the split run for a corner over 4 us are not built.
 
 ## Documents
 
