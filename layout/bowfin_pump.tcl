@@ -251,6 +251,16 @@ proc deep_well {x1 y1 x2 y2} {
     track vdd [expr {$b + 2.0}] 0.4 [list $l $r]
 }
 
+# the kit's smallest p-well diode placed at x y; returns its centre in um
+proc well_diode {name x y} {
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    magic::gencell sky130::sky130_fd_pr__diode_pw2nd_05v5 $name w 0.45 l 0.45
+    select cell $name
+    set b [box values]
+    select clear
+    return [list [expr {([lindex $b 0] + [lindex $b 2]) / 400.0}] [expr {([lindex $b 1] + [lindex $b 3]) / 400.0}]]
+}
+
 proc label_on {net layer x y} {
     box values [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
     label $net FreeSans 0.4 0 0 0 c $layer
@@ -399,14 +409,8 @@ set r [row ncasc nfet_01v8 12 1 $ncx $y $units {pwell_drive vcn dnb dnx} {vcn pw
 # The extracted diode carries the kit's default series resistance, which divided by
 # the area leaves a few picoohms and a solver error current in proportion to the area,
 # so the diode is the kit's smallest.
-box values [grid [expr {$x0 + 4}]]um [grid [expr {$y + 3}]]um [grid [expr {$x0 + 4}]]um [grid [expr {$y + 3}]]um
-magic::gencell sky130::sky130_fd_pr__diode_pw2nd_05v5 xpwell w 0.45 l 0.45
-select cell xpwell
-set b [box values]
-set dcx [expr {([lindex $b 0] + [lindex $b 2]) / 400.0}]
-set dcy [expr {([lindex $b 1] + [lindex $b 3]) / 400.0}]
+lassign [well_diode xpwell [expr {$x0 + 4}] [expr {$y + 3}]] dcx dcy
 rect m1 [expr {$x0 - 2.15}] [expr {$dcy - 0.25}] $dcx [expr {$dcy + 0.25}]
-select clear
 
 set y [expr {[dict get $r ytop] + 1.5}]
 set dwell_y2 $y
@@ -522,14 +526,8 @@ set r [row pairn nfet_01v8_lvt 4 1 $ax $y {
     {{dummy} {tailn dummy}} {{tailn} {tailn tailn}}
 } {loadp dummy} {vc dummy tailn} tap tailn]
 set tw_x2 [dict get $r xmax]
-box values [grid [expr {$tw_x2 + 3.0}]]um [grid [expr {$y + 1.0}]]um [grid [expr {$tw_x2 + 3.0}]]um [grid [expr {$y + 1.0}]]um
-magic::gencell sky130::sky130_fd_pr__diode_pw2nd_05v5 xtailwell w 0.45 l 0.45
-select cell xtailwell
-set b [box values]
-set dcx [expr {([lindex $b 0] + [lindex $b 2]) / 400.0}]
-set dcy [expr {([lindex $b 1] + [lindex $b 3]) / 400.0}]
+lassign [well_diode xtailwell [expr {$tw_x2 + 3.0}] [expr {$y + 1.0}]] dcx dcy
 rect m1 $dcx [expr {$dcy - 0.25}] [expr {$tw_x2 + 8.15}] [expr {$dcy + 0.25}]
-select clear
 set y [expr {[dict get $r ytop] + 1.5}]
 deep_well [expr {$ax - 2.0}] $tw_y1 [expr {$tw_x2 + 8.0}] $y
 set top_y [expr {$y + 3.0}]
