@@ -38,7 +38,7 @@ The gain of an offset is the charge of the last cycle at that offset less the ze
 
 Icp for the slope and the offset in ps is the nominal value, iref (16 + trim) / 16, with iref from the operating point. The current of each path over a 1 ns pulse (icp_up_ua and icp_dn_ua) is printed too, and sets the target of the turn-on.
 
-The turn-on of a switch runs from its gate (up_b for the UP switch, dn for the DN switch) crossing vdd/2 to the current of the switch to vc (the sum of both halves of its transmission gate, xupon with xuponn, or xdnon with xdnonp) reaching 90% of its path's current over a 1 ns pulse. It is read in the cycles with a 1 ns offset, because a switch in the reset pulse alone is often turned off before it settles. The drain current is read from the device, so the definition holds on the schematic. A drawn pump renames its devices and needs the probe names changed.
+The turn-on of a switch runs from its gate (up_b for the UP switch, dn for the DN switch) crossing vdd/2 to the current of the switch to vc (the sum of both halves of its transmission gate, xupon with xuponn, or xdnon with xdnonp) reaching 90% of its path's current over a 1 ns pulse. It is read in the cycles with a 1 ns offset, because a switch in the reset pulse alone is often turned off before it settles. The drain currents are read from the devices, which the bench finds by their nets in the pump's netlist (every transistor between vc and upx, between vc and dnx, or between iref and vss). The flat extraction numbers its devices, splits multi-finger devices and may turn drain and source round, and ngspice's drain current of a MOSFET is its channel current in its own direction, so the same sums hold on the schematic and on the extraction.
 
 The reset pulse is the time with both up and dn above vdd/2, read on every cycle of the short cases.
 

@@ -128,17 +128,17 @@ iprobe 0 vc dc 0 ac 1
 
 # control lines that read vc's capacitance with the pump off (enable is low at the
 # operating point) and then run one case; tag names the printed capacitance
-proc charge::case_control {vc stop step file vectors} {
+proc charge::case_control {vc stop step file vectors probes} {
     set tag [tag $vc]
     return "alter vhold dc = [number $vc]
 ac lin 1 1e9 1e9
 let cvc_$tag = imag(1 / v(vc)) / (2 * pi * 1e9)
-let iref_$tag = @m.xpump.xref.msky130_fd_pr__nfet_01v8\[id\]
+[sum_lines iref_$tag [dict get $probes iref]]
 print cvc_$tag iref_$tag
 tran [number $step] [number $stop] 0 [number $step]
 let ihold = vhold#branch
-let iup = @m.xpump.xupon.msky130_fd_pr__pfet_01v8\[id\] + @m.xpump.xuponn.msky130_fd_pr__nfet_01v8\[id\]
-let idn = @m.xpump.xdnon.msky130_fd_pr__nfet_01v8\[id\] + @m.xpump.xdnonp.msky130_fd_pr__pfet_01v8\[id\]
+[sum_lines iup [dict get $probes iup]]
+[sum_lines idn [dict get $probes idn]]
 wrdata $file $vectors
 destroy all
 "
@@ -156,8 +156,42 @@ proc charge::run {place title body {minutes 30}} {
     return [spice::run $deck [file join $place run.log] $minutes]
 }
 
-proc charge::save_line {} {
-    return "save v(ref) v(fb) v(vc) v(up) v(up_b) v(dn) v(dn_b) vhold#branch @m.xpump.xupon.msky130_fd_pr__pfet_01v8\[id\] @m.xpump.xdnon.msky130_fd_pr__nfet_01v8\[id\] @m.xpump.xuponn.msky130_fd_pr__nfet_01v8\[id\] @m.xpump.xdnonp.msky130_fd_pr__pfet_01v8\[id\]"
+# drain-current probes of the pump's transistors that join net from to net to; the flat
+# extraction numbers its devices and may turn drain and source round, so they are found by
+# their nets, and ngspice's [id] is the channel current in its own direction either way
+proc charge::path_probes {devices from to} {
+    set probes {}
+    foreach device $devices {
+        lassign $device name drain gate source body model
+        if {[lsort [list $drain $source]] eq [lsort [list $from $to]]} {
+            lappend probes "@m.xpump.$name.m$model\[id\]"
+        }
+    }
+    if {![llength $probes]} {
+        error "no transistor of bowfin_pump joins $from and $to"
+    }
+    return $probes
+}
+
+# the reference diode, and the up and dn switches into vc
+proc charge::pump_probes {includes} {
+    set devices [spice::transistors $includes bowfin_pump]
+    return [dict create iref [path_probes $devices iref vss] \
+        iup [path_probes $devices vc upx] idn [path_probes $devices vc dnx]]
+}
+
+# one let a probe, so that a long sum never makes one long control line
+proc charge::sum_lines {vector probes} {
+    set lines [list "let $vector = [lindex $probes 0]"]
+    foreach probe [lrange $probes 1 end] {
+        lappend lines "let $vector = $vector + $probe"
+    }
+    return [join $lines "\n"]
+}
+
+proc charge::save_line {probes} {
+    set saved [concat [dict get $probes iup] [dict get $probes idn]]
+    return "save v(ref) v(fb) v(vc) v(up) v(up_b) v(dn) v(dn_b) vhold#branch [join $saved]"
 }
 
 # short cases: every vc in one deck, stepped by alter
@@ -166,10 +200,11 @@ proc charge::short_cases {folder includes trim} {
     variable step
     set offsets [short_offsets]
     set stop [stop $offsets]
-    set control ".control\nset wr_singlescale\nset wr_vecnames\n[save_line]\n"
+    set probes [pump_probes $includes]
+    set control ".control\nset wr_singlescale\nset wr_vecnames\n[save_line $probes]\n"
     foreach vc $voltages {
         set tag [tag $vc]
-        append control [case_control $vc $stop $step short_$tag.txt "v(ref) v(fb) v(vc) ihold v(up) v(up_b) v(dn) iup idn"]
+        append control [case_control $vc $stop $step short_$tag.txt "v(ref) v(fb) v(vc) ihold v(up) v(up_b) v(dn) iup idn" $probes]
     }
     append control "rusage all\nquit\n.endc\n"
     set place [file join $folder short]
@@ -191,8 +226,9 @@ proc charge::long_run {folder includes vdd vc trim cycles} {
     variable step
     set offsets [long_offsets $cycles]
     set tag [tag $vc]
-    set control ".control\nset wr_singlescale\nset wr_vecnames\n[save_line]\n"
-    append control [case_control $vc [stop $offsets] $step long.txt "v(ref) v(fb) v(vc) ihold"]
+    set probes [pump_probes $includes]
+    set control ".control\nset wr_singlescale\nset wr_vecnames\n[save_line $probes]\n"
+    append control [case_control $vc [stop $offsets] $step long.txt "v(ref) v(fb) v(vc) ihold" $probes]
     append control "rusage all\nquit\n.endc\n"
     set place [file join $folder long]
     set text [run $place "bowfin-pll charge bench, long case at vc = $vc V, $cycles cycles, trim $trim" \

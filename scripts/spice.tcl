@@ -229,3 +229,50 @@ proc spice::run {deck log {minutes 60} {allowed {}}} {
     }
     return $text
 }
+
+# cards of a netlist with continuation lines joined and comments dropped, in lower case
+proc spice::cards {text} {
+    set cards {}
+    foreach line [split [string tolower $text] "\n"] {
+        regsub {\s\$.*} $line "" line
+        if {[string match {\**} [string trimleft $line]]} {
+            continue
+        }
+        if {[string match {+*} $line] && [llength $cards]} {
+            lset cards end "[lindex $cards end] [string range $line 1 end]"
+        } elseif {[string trim $line] ne ""} {
+            lappend cards $line
+        }
+    }
+    return $cards
+}
+
+# the kit transistors of one subcircuit, as {name drain gate source body model}, from the
+# first file named by an .include line of includes that defines it
+proc spice::transistors {includes cell} {
+    set cell [string tolower $cell]
+    foreach line [split $includes "\n"] {
+        if {![regexp -nocase {^\s*\.include\s+"?([^"\s]+)} $line -> path]} {
+            continue
+        }
+        set inside 0
+        set devices {}
+        foreach card [cards [read_file $path]] {
+            set words [regexp -all -inline {\S+} $card]
+            if {!$inside} {
+                set inside [expr {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq $cell}]
+                continue
+            }
+            if {[lindex $words 0] eq ".ends"} {
+                return $devices
+            }
+            if {[string match x* [lindex $words 0]] && [regexp {^sky130_fd_pr__[np]fet} [lindex $words 5]]} {
+                lappend devices [lrange $words 0 5]
+            }
+        }
+        if {$inside} {
+            error "subcircuit $cell in $path has no .ends"
+        }
+    }
+    error "no included file defines subcircuit $cell"
+}
