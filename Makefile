@@ -3,20 +3,21 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS = build/layout/bowfin_pump.gds build/layout/bowfin_bias.gds
+MERGED = build/merged/bowfin_pump.spice build/merged/bowfin_bias.spice
 
 .PHONY: loop model rtl crossings layout datasheet test signoff clean
 
-loop:
+loop: $(MERGED)
 	tclsh scripts/loop.tcl --corner $(CORNER) --out build/loop/$(CORNER)
 
-test:
+test: $(MERGED)
 	$(PYTHON) -m pytest -q tests
 
 signoff:
 	signoff run signoff/bowfin.toml
 
 # the ring curves also go to tests/cases for the logic's bench
-model:
+model: $(MERGED)
 	tclsh scripts/loop.tcl --stage model --corner $(CORNER) --out build/model/$(CORNER)
 	cp build/model/$(CORNER)/model/ring_curves.txt tests/cases/ring_curves_$(CORNER).txt
 
@@ -26,11 +27,11 @@ rtl:
 	TMPDIR=/tmp tclsh scripts/rtl.tcl synth --out build/rtl/synth
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
-crossings:
+crossings: $(MERGED)
 	tclsh scripts/crossings.tcl --out build/crossings
 
 # pump and bias drawn by their Magic scripts, then judged by sign-off
-layout: $(LAYOUTS)
+layout: $(MERGED)
 	signoff run signoff/pump.toml --only drc,lvs,pex
 	signoff run signoff/bias.toml --only drc,lvs,pex
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/bowfin_pump.gds doc/layout_pump.png --width 500
@@ -41,6 +42,11 @@ build/layout/%.gds: layout/%.tcl
 	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null
 	test -s $@
+
+# the extraction with its alike fingers merged, which every bench simulates
+build/merged/%.spice: build/layout/%.gds scripts/merge_fingers.tcl
+	signoff extract signoff/bowfin.toml -D merged= --out build/signoff/extract-$* $*
+	tclsh scripts/merge_fingers.tcl build/extracted/$*.spice $@
 
 datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2

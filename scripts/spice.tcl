@@ -162,12 +162,34 @@ proc spice::cells {} {
     return [regexp -all -inline {[\w]+} $list]
 }
 
-# a deck that needs a cell whose file is absent fails in ngspice as an unknown subcircuit
+# cells that the configuration draws, as named by its [[cell]] entries with a layout
+proc spice::drawn {} {
+    variable config
+    set drawn {}
+    foreach block [lrange [split [string map {"\[\[" "\x01\[\["} [read_file $config]] "\x01"] 1 end] {
+        if {[string match {\[\[cell\]\]*} $block] && [regexp {(?n)^name\s*=\s*"([^"]+)"} $block -> name]
+            && [regexp {(?n)^layout\s*=} $block]} {
+            lappend drawn $name
+        }
+    }
+    return $drawn
+}
+
+# schematics, and for a drawn cell the merged extraction that make layout writes; a deck
+# that needs a cell whose file is absent fails in ngspice as an unknown subcircuit
 proc spice::netlist {} {
     variable root
+    set drawn [drawn]
     set text ""
     foreach cell [cells] {
-        set path [file join $root spice $cell.spice]
+        if {$cell in $drawn} {
+            set path [file join $root build merged $cell.spice]
+            if {![file exists $path]} {
+                error "$path is missing; make layout draws and extracts $cell"
+            }
+        } else {
+            set path [file join $root spice $cell.spice]
+        }
         if {[file exists $path]} {
             append text [read_file $path] "\n"
         }
