@@ -279,38 +279,25 @@ foreach net $left_nets {
 set x0 [expr {$x + 2.0}]
 set right_bus 222.0
 # vc goes beside the vss strap and away from dummy, whose swing would couple into it
-set right_nets {dummy tailn tailp vbp loadp loadn up_gp up_gn up_gpb up_gnb dn_gp dn_gn dn_gpb dn_gnb
-    up up_b dn dn_b vc}
+set right_nets {dummy tailn tailp vbp loadp loadn vc}
 set x $right_bus
 foreach net $right_nets {
     column $net $x
     set x [expr {$x + 1.2}]
 }
+# switch gates and pfd inputs just right of the switches and their drivers, which end at
+# x = 128.3, since a run to the right bus loaded each with about 100 fF
+set x 132.0
+foreach net {up_gp up_gn up_gpb up_gnb dn_gp dn_gn dn_gpb dn_gnb up up_b dn dn_b} {
+    column $net $x
+    set x [expr {$x + 1.2}]
+}
+set x [expr {$right_bus + 1.2 * [llength $right_nets]}]
 column vss@right [expr {$x + 2.5}] 4.0
 column vdd@right [expr {$x + 7.5}] 4.0
 set right_edge [expr {$x + 10.0}]
 
-# gate drivers of the switches, beside the pfd inputs
-set dx 150.0
 set y 2.0
-set r [row drvn1 nfet_01v8 1 0.15 $dx $y {
-    {{up_b} {vss up_gn}} {{up} {vss up_gnb}} {{dn_b} {vss dn_gn}} {{dn} {vss dn_gnb}}
-} {up_gn up_gnb dn_gn dn_gnb} {up up_b dn dn_b} tap vss island 1]
-set y [dict get $r ytop]
-set r [row drvn2 nfet_01v8 2 0.15 $dx $y {
-    {{up} {vss up_gp}} {{up_b} {vss up_gpb}} {{dn} {vss dn_gp}} {{dn_b} {vss dn_gpb}}
-} {up_gp up_gpb dn_gp dn_gpb} {up up_b dn dn_b} tap vss island 1]
-set y [expr {[dict get $r ytop] + 0.6}]
-set pw1 $y
-set r [row drvp1 pfet_01v8 4 0.15 $dx $y {
-    {{up_b} {vdd up_gn}} {{up} {vdd up_gnb}} {{dn_b} {vdd dn_gn}} {{dn} {vdd dn_gnb}}
-} {up_gn up_gnb dn_gn dn_gnb} {up up_b dn dn_b} tap vdd tapkind n island 1]
-set y [dict get $r ytop]
-set r [row drvp2 pfet_01v8 2 0.15 $dx $y {
-    {{up} {vdd up_gp}} {{up_b} {vdd up_gpb}} {{dn} {vdd dn_gp}} {{dn_b} {vdd dn_gpb}}
-} {up_gp up_gpb dn_gp dn_gpb} {up up_b dn dn_b} tap vdd tapkind n island 1]
-rect nwell [expr {$dx - 1.5}] [expr {$pw1 - 0.2}] [expr {[dict get $r xmax] + 1.5}] [dict get $r ytop]
-set y [expr {[dict get $r ytop] + 1.5}]
 
 # reference, legs and tails, unit pairs of w = 1 interleaved in proportion
 set shares {iref 67 tailn 34 vbp 34 leg5 16 leg 8 leg4 8 leg3 4 leg2 2 leg1 1}
@@ -439,6 +426,27 @@ set r [row swp pfet_01v8 8 0.15 $sx $y {
 } {vc dummy upx dnx} {up_gp up_gpb dn_gp dn_gpb vdd} tap vdd tapkind n island 1]
 rect nwell [expr {$sx - 1.5}] [expr {$pw1 - 0.2}] [expr {[dict get $r xmax] + 1.5}] [expr {[dict get $r ytop] + 0.2}]
 set y [expr {[dict get $r ytop] + 2.0}]
+
+# gate drivers right above the switches, so that the gate nets and the pfd inputs stay short
+set dx $sx
+set r [row drvn1 nfet_01v8 1 0.15 $dx $y {
+    {{up_b} {vss up_gn}} {{up} {vss up_gnb}} {{dn_b} {vss dn_gn}} {{dn} {vss dn_gnb}}
+} {up_gn up_gnb dn_gn dn_gnb} {up up_b dn dn_b} tap vss island 1]
+set y [dict get $r ytop]
+set r [row drvn2 nfet_01v8 2 0.15 $dx $y {
+    {{up} {vss up_gp}} {{up_b} {vss up_gpb}} {{dn} {vss dn_gp}} {{dn_b} {vss dn_gpb}}
+} {up_gp up_gpb dn_gp dn_gpb} {up up_b dn dn_b} tap vss island 1]
+set y [expr {[dict get $r ytop] + 0.6}]
+set pw1 $y
+set r [row drvp1 pfet_01v8 4 0.15 $dx $y {
+    {{up_b} {vdd up_gn}} {{up} {vdd up_gnb}} {{dn_b} {vdd dn_gn}} {{dn} {vdd dn_gnb}}
+} {up_gn up_gnb dn_gn dn_gnb} {up up_b dn dn_b} tap vdd tapkind n island 1]
+set y [dict get $r ytop]
+set r [row drvp2 pfet_01v8 2 0.15 $dx $y {
+    {{up} {vdd up_gp}} {{up_b} {vdd up_gpb}} {{dn} {vdd dn_gp}} {{dn_b} {vdd dn_gpb}}
+} {up_gp up_gpb dn_gp dn_gpb} {up up_b dn dn_b} tap vdd tapkind n island 1]
+rect nwell [expr {$dx - 1.5}] [expr {$pw1 - 0.2}] [expr {[dict get $r xmax] + 1.5}] [dict get $r ytop]
+set y [expr {[dict get $r ytop] + 1.5}]
 
 # p cascodes and mirrors in the driven n-well
 set nw_y1 $y
@@ -576,16 +584,13 @@ foreach net [dict keys $::column] {
     set ys [dict get $::column_ys $net]
     set lo [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
     set hi [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
-    if {$net in {up up_b dn dn_b}} { set lo 0 }
     rect m3 [expr {$x - $hw}] $lo [expr {$x + $hw}] $hi
 }
 
 # port labels; nwell and pwell sit on their tap strips
 foreach net {up up_b dn dn_b iref trim0 trim1 trim2 trim3 trim4 trim5 vc nwell_drive pwell_drive vdd vss} {
     set x [dict get $::column $net]
-    if {$net in {up up_b dn dn_b}} {
-        set y 0.5
-    } elseif {$net in {vdd vss}} {
+    if {$net in {vdd vss}} {
         set y [expr {$top_y / 2.0}]
     } else {
         set y [expr {[tcl::mathfunc::min {*}[dict get $::column_ys $net]] + 0.1}]
