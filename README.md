@@ -119,21 +119,23 @@ The crossings of the specification's ranges were run once with `make crossings` 
 
 ## Layout
 
-The pump and the bias are drawn by layout/bowfin_pump.tcl and layout/bowfin_bias.tcl, and judged by signoff in their own configurations, signoff/pump.toml and signoff/bias.toml, which hold the pump alone with a 20 uA reference from the bench, and the bias into a diode equal to the pump's reference. The figures below are from `signoff run signoff/pump.toml --only drc,lvs,pex` and `signoff sim signoff/pump.toml pump --corner C` (with 30 samples at each corner) on the layout of revision 4198092, and the same for the bias on the layout of revision 3e84b87. Neither script has changed since.
+The pump and the bias are drawn by layout/bowfin_pump.tcl and layout/bowfin_bias.tcl, and judged by signoff in their own configurations, signoff/pump.toml and signoff/bias.toml, which hold the pump alone with a 20 uA reference from the bench, and the bias into a diode equal to the pump's reference. Every bench simulates the extraction with wiring capacitance (parasitics "c"), in which the alike fingers of each device are merged into one device with m and mult (scripts/merge_fingers.tcl), so that the kit's mismatch draws the spread of all its fingers. The merged netlist is what signoff's lvs matches and its spec benches simulate. A short case of the charge bench at tt took 108 s on it against about 600 s on the 967 transistors of the flat extraction, and the pump bench gives the same nominal figures on both (mismatch 1.3833% at ss).
+
+The figures below are from `signoff run signoff/pump.toml --only drc,lvs,pex`, `signoff sim signoff/pump.toml pump --corner C -j 3` (with 30 samples at each corner) and `signoff sim signoff/bias.toml bias -j 3`, at revision 9f99a19.
 
 | Block | Area (um2) | Size (um) | DRC | LVS |
 |---|---|---|---|---|
-| bowfin_pump | 136,990 | 254.8 x 537.6 | 0 errors | match |
+| bowfin_pump | 129,240 | 240.4 x 537.6 | 0 errors | match |
 | bowfin_bias | 7,136 | 106.7 x 66.9 | 0 errors | match |
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
 | pump_mismatch, mismatch_pct | at most 2% | 0.499 | 1.383 | 0.516 | extracted pump | met |
-| pump_mismatch_mc, mismatch_pct (worst of 30) | at most 2% | 1.024 | 1.820 | 1.170 | extracted pump | met |
+| pump_mismatch_mc, mismatch_pct (worst of 30) | at most 2% | 1.178 | 1.958 | 1.363 | extracted pump | met |
 | pump_junction, junction_ua | at most 1 uA | 0.00185 | 0.116 | 0.00191 | extracted pump | met |
 | bias_current, iref_ua | 14 to 26 uA | 19.44 | 15.45 | 24.42 | extracted bias | met |
 
-The mismatch at ss is higher on the extraction (1.38% against 0.85% on the schematic of the same bench) because the schematic then carried about twice the drawn junction area on every multi-finger device. With the drawn areas, which the schematic now carries, the schematic also gives 1.37% at ss. The extracted wiring capacitance is 50 fF on the up steered node, 28 fF on the dn steered node, 280 fF on the dummy node, 132 fF on vc and 1.08 pF on the p-well (the p-well to deep n-well junction, which Magic extracts as capacitance). The p-well diodes of the schematic are the kit's smallest drawn n+ diodes, as the failure note "Pump well diodes had nothing to match in the layout" says. `make layout` draws both blocks, judges them and writes doc/layout_pump.png and doc/layout_bias.png through KLayout (scripts/layout_png.py).
+The mismatch at ss is higher on the extraction (1.38% against 0.85% on the schematic of the same bench) because the schematic then carried about twice the drawn junction area on every multi-finger device. With the drawn areas, which the schematic now carries, the schematic also gives 1.37% at ss. The worst of 30 samples on the flat extraction of the first drawing (revision 4198092), with a mismatch draw for every finger, was 1.024, 1.820 and 1.170% at tt, ss and ff. A redrawn cell's extraction lists its devices in another order and gave other samples with the same nominal figures (1.117, 1.872 and 1.289% on the merged extraction of revision 5bde7b6, before the switch drivers moved). The extracted capacitance, wiring and junctions together, is 27.5 to 33.9 fF on each PFD input, 14 to 21 fF on each switch gate, 54 fF on the up steered node, 28 fF on the dn steered node, 286 fF on the dummy node, 136 fF on vc and 1.08 pF on the p-well (the p-well to deep n-well junction, which Magic extracts as capacitance). The failure note "Pump inputs and switch gates loaded by their routes" gives the first drawing's loads on the PFD inputs and gate nets, which the PFD could not drive. The p-well diodes of the schematic are the kit's smallest drawn n+ diodes, as the failure note "Pump well diodes had nothing to match in the layout" says. `make layout` draws both blocks, judges them and writes doc/layout_pump.png and doc/layout_bias.png through KLayout (scripts/layout_png.py).
 
 ## Commands
 
@@ -150,10 +152,10 @@ Sign-off of every bench at the typical, slow and fast corners, with the mismatch
 | `make loop CORNER=tt` | the model stage, the lock point, the pump's long case and the whole transistor loop in ngspice, outside signoff |
 | `make model CORNER=ss` | the model's block benches and the fit, and writes tests/cases/ring_curves_ss.txt for the logic's testbench |
 | `make rtl` | the logic's testbench under Icarus and Verilator, the reset test in Icarus, and synthesis on sky130_fd_sc_hd with its cell count |
-| `make layout` | draws the pump and the bias with Magic into build/layout, runs signoff's drc, lvs and pex on each, and plots both layouts |
+| `make layout` | draws the pump and the bias with Magic into build/layout, extracts each with `signoff extract` and merges its alike fingers into build/merged (scripts/merge_fingers.tcl), runs signoff's drc, lvs and pex on each, and plots both layouts |
 | `make crossings` | each block's shortest bench at the four crossings, outside CI (about 22 minutes on two cores) |
 
-Only the last line `SIGNOFF PASS` of signoff counts as signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
+Every deck run outside signoff (`make loop`, `make model`, `make crossings` and the start-up benches of `make test`) takes the pump and the bias from build/merged and the other cells from their schematics, so these targets draw and extract the layouts first. Only the last line `SIGNOFF PASS` of signoff counts as signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
 
 ## Tools
 
