@@ -5,6 +5,9 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS = build/layout/bowfin_pump.gds build/layout/bowfin_bias.gds
 MERGED = build/merged/bowfin_pump.spice build/merged/bowfin_bias.spice
 
+# the drawings stay for signoff after the merged netlists are made from them
+.SECONDARY: $(LAYOUTS)
+
 .PHONY: loop model rtl crossings layout datasheet test signoff clean
 
 loop: $(MERGED)
