@@ -131,4 +131,4 @@ The plan was reviewed before design work by reviewers who had only the specifica
 Findings on the drawn pump and bias
 -----------------------------------
 
-The pump and the bias are drawn, and every bench of signoff/bowfin.toml simulates their extraction with wiring capacitance, so the findings of the pump and its bias are covered on the extracted blocks: DR4 (the pump bench's leak_na and the loop's static_phase_error), DR11 to DR13, DR17 and R4 to R6 (the charge bench's rows, and the loop bench's charge_agreement). The pump rows pump_mismatch, pump_mismatch_mc and pump_junction, and the bias row bias_current, are also judged on the extractions in signoff/pump.toml and signoff/bias.toml, beside the drc, lvs and pex checks of each block. The layout fault pump_mirror_tap_on_ground (the n mirror's upper tap strip wired to vss) is caught by lvs.
+The pump and the bias are drawn. The pump rows pump_mismatch, pump_mismatch_mc and pump_junction, and the bias row bias_current, are judged on their extractions in signoff/pump.toml and signoff/bias.toml, beside the drc, lvs and pex checks of each block, and the layout fault pump_mirror_tap_on_ground (the n mirror's upper tap strip wired to vss) is caught by lvs. The findings of the pump's switching (DR11 to DR13 and R4 to R6) and DR4 are still covered on the schematic, because in a run with the extractions in the loop, charge and model benches the pump's switches turned on after the reset pulse ended, as the failure note "Extracted pump switches later than the reset pulse" records.

@@ -1,0 +1,52 @@
+Extracted pump switches later than the reset pulse
+==================================================
+
+With the merged extractions of the drawn pump and bias in every bench of the
+loop (signoff run of revision 7357a07, whose ring had the held bank plates),
+the pump no longer turned on within the PFD's reset pulse.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - reset_pulse_ps, charge bench
+     - not read
+     - 134.1
+     - 51.6
+   * - turn_on_ps, charge bench
+     - not read
+     - 1180.6
+     - 1119.4
+   * - reset_margin_ps, charge bench
+     - not read
+     - -1091.7
+     - -1117.1
+   * - charge gain near lock of the loop's long case (uA)
+     - 0.42
+     - 53.2
+     - 0.61
+
+On the schematic (charge run of revision 122fa81) the reset pulse was 151.7, 200.8 and 117.3 ps and the
+turn-on 133.7, 153.5 and 95.3 ps. At tt the charge bench stopped, because the
+up switch's current rose to 40.3 uA in about 150 ps and stayed there, under
+90% of the 45.1 uA that the charge over the 1 ns pulse gives for that path.
+In other pulses at ss the switch current rose over the whole nanosecond. At
+tt and ff a 20 ps offset moved almost no charge, so the pump had a dead zone
+at the lock point.
+
+Two causes are known from the extraction. The PFD inputs of the drawn pump
+carry 27.5 to 33.9 fF, about twice what the PFD's output inverters were
+sized for, so up and dn rise more slowly and the time with both above vdd/2
+shrinks. The driven wells carry 3.0 pF (n-well) and 1.08 pF (p-well) of
+junction and wiring, which the schematic does not have, and the dummy node
+couples 36 fF to vc. Which of these slows the switch current is not
+measured yet. The next steps are output inverters in the PFD sized for the
+extracted load, and a charge bench run that separates the gate drive from the
+recovery of the current sources.
+
+Until the pump switches in time, the loop, charge and model benches of the
+specification's configuration simulate the schematics of the pump and the
+bias, and the drawn blocks are judged in their own configurations.

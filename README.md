@@ -37,7 +37,7 @@ Every block is a hand-written SPICE subcircuit on the sky130A kit, simulated in 
 
 ## Results
 
-Every figure below is from the schematic, with junction areas and estimated wire loads, or from the phase-domain model fitted to schematic block benches, as the Source column says. The figures of the drawn pump and bias on their extractions are in the section Layout. The loop, charge and model benches still simulate the schematics of the pump and the bias (see Pending). The runs were made with `signoff sim` at these revisions:
+Every figure below is from the schematic, with junction areas and estimated wire loads, or from the phase-domain model fitted to schematic block benches, as the Source column says. The figures of the drawn pump and bias on their extractions are in the section Layout. The loop, charge and model benches still simulate the schematics of the pump and the bias, because the extracted pump switches too late (see Pending). The runs were made with `signoff sim` at these revisions:
 
 * pump run: `signoff sim signoff/bowfin.toml pump --corner C` for each corner, with the 30 mismatch samples, on the transmission-gate pump of revision a06c554;
 * vco and phases runs: `signoff sim signoff/bowfin.toml vco --corner C` for each corner and `signoff sim signoff/bowfin.toml phases -j 4` (tt, ss, ff and 20 mismatch samples at tt), at revision 2509646, whose ring, buffers and bias are unchanged since (the divider has gained its fb driver);
@@ -119,7 +119,7 @@ The crossings of the specification's ranges were run once with `make crossings` 
 
 ## Layout
 
-The pump and the bias are drawn by layout/bowfin_pump.tcl and layout/bowfin_bias.tcl, and judged by signoff in their own configurations, signoff/pump.toml and signoff/bias.toml, which hold the pump alone with a 20 uA reference from the bench, and the bias into a diode equal to the pump's reference. Every bench simulates the extraction with wiring capacitance (parasitics "c"), in which the alike fingers of each device are merged into one device with m and mult (scripts/merge_fingers.tcl), so that the kit's mismatch draws the spread of all its fingers. The merged netlist is what signoff's lvs matches and its spec benches simulate. A short case of the charge bench at tt took 108 s on it against about 600 s on the 967 transistors of the flat extraction, and the pump bench gives the same nominal figures on both (mismatch 1.3833% at ss).
+The pump and the bias are drawn by layout/bowfin_pump.tcl and layout/bowfin_bias.tcl, and judged by signoff in their own configurations, signoff/pump.toml and signoff/bias.toml, which hold the pump alone with a 20 uA reference from the bench, and the bias into a diode equal to the pump's reference. The benches of those configurations simulate the extraction with wiring capacitance (parasitics "c"), in which the alike fingers of each device are merged into one device with m and mult (scripts/merge_fingers.tcl), so that the kit's mismatch draws the spread of all its fingers. The merged netlist is what signoff's lvs matches and its spec benches simulate. A short case of the charge bench at tt took 108 s on it against about 600 s on the 967 transistors of the flat extraction, and the pump bench gives the same nominal figures on both (mismatch 1.3833% at ss).
 
 The figures below are from `signoff run signoff/pump.toml --only drc,lvs,pex`, `signoff sim signoff/pump.toml pump --corner C -j 3` (with 30 samples at each corner) and `signoff sim signoff/bias.toml bias -j 3`, at revision 9f99a19.
 
@@ -155,7 +155,7 @@ Sign-off of every bench at the typical, slow and fast corners, with the mismatch
 | `make layout` | draws the pump and the bias with Magic into build/layout, extracts each with `signoff extract` and merges its alike fingers into build/merged (scripts/merge_fingers.tcl), runs signoff's drc, lvs and pex on each, and plots both layouts |
 | `make crossings` | each block's shortest bench at the four crossings, outside CI (about 22 minutes on two cores) |
 
-Every deck run outside signoff (`make loop`, `make model`, `make crossings` and the start-up benches of `make test`) takes the pump and the bias from build/merged and the other cells from their schematics, so these targets draw and extract the layouts first. Only the last line `SIGNOFF PASS` of signoff counts as signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
+A deck run outside signoff (`make loop`, `make model`, `make crossings` and the start-up benches of `make test`) takes each cell as signoff/bowfin.toml does, the merged extraction in build/merged for a cell listed there with a layout and the schematic otherwise. No cell is listed with a layout there now, so these targets simulate schematics, although they draw and extract the layouts first. Only the last line `SIGNOFF PASS` of signoff counts as signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
 
 ## Tools
 
@@ -179,8 +179,8 @@ signoff/pending lists every row that is measured and not met, and every part of 
 * The static phase error is refused as unsettled at tt and ss, because the ring's frequency creeps for microseconds after it starts. The off bottom plates of its band bank float and are pumped by the swing. The fit of the tail heads for about 6 ps at tt and 15 ps at ss, inside the 30 ps limit, but the row is not met until the record settles.
 * model_agreement misses at tt and ss (29% and 51%). The transistor phase answers the first resets one to two reference cycles later than the model, and the ring's creep is not in the model.
 * The pump's switching misses its net charge over vc (1.3 to 1.6 fC against 0.3 fC) and its slope at the ends of the vc range, and the up switch turns on in 153.5 ps at ss. The remaining net charge follows the dummy amplifier's offset, after four recorded attempts.
-* The extractions of the pump and the bias are not yet in the loop, charge and model benches, because those benches read the pump's device currents by schematic names that the flat extraction renumbers.
-* A fix of the ring's creep (a resistor per bit to a held level on the bank's bottom plates) is on the branch ring-held-plates, with its clock-generator, vco and phases runs, and waits for its loop runs.
+* The extractions of the pump and the bias are not yet in the loop, charge and model benches. The benches now read them (the pump's currents are found by their nets, and alike fingers are merged), but in a run with them at revision 7357a07 the switches turned on after the PFD's reset pulse ended, so the pump had a dead zone at the lock point, as the failure note "Extracted pump switches later than the reset pulse" records. The transistor loop also ran for over 25 minutes of CPU at every corner in that run.
+* A fix of the ring's creep (a resistor per bit to a held level on the bank's bottom plates, commit 4fcfd74 with e103403 and 48d1b44) met the vco and phases rows at every corner, also in that run, and waits for a loop run with a pump that switches in time.
 * The logic's OpenROAD flow, the datasheet and the remaining plots (`make datasheet`) and the split run for a corner over 4 us are not built.
 
 ## Documents
