@@ -48,7 +48,7 @@ build/layout/%.gds: layout/%.tcl
 
 # the extraction with its alike fingers merged, which every bench simulates
 build/merged/%.spice: build/layout/%.gds scripts/merge_fingers.tcl
-	signoff extract signoff/bowfin.toml -D merged= --out build/signoff/extract-$* $*
+	signoff extract signoff/$(patsubst bowfin_%,%,$*).toml -D merged= --out build/signoff/extract-$* $*
 	tclsh scripts/merge_fingers.tcl build/extracted/$*.spice $@
 
 datasheet:
