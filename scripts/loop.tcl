@@ -628,7 +628,8 @@ set command [list python3 [file join $root scripts measure.py] loop --data [file
     --fref $fref --fout $fout --close [number $opening] --open [number [expr {3 * $period}]] \
     --kvco [number $kvco] --vdd $vdd]
 if {[dict size $long]} {
-    lappend command --icp-ua [number [dict get $long icp_ua]] --charge-fc [number [dict get $long final_fc]]
+    # joined by =, since argparse takes a negative number in e notation for an option
+    lappend command --icp-ua=[number [dict get $long icp_ua]] --charge-fc=[number [dict get $long final_fc]]
 }
 # status 3: every figure but spe_ps was measured, and the unsettled window was refused
 set status [catch {exec {*}$command 2>@1} output options]
@@ -650,8 +651,8 @@ if {$refused} {
 if {[dict size $model] && [dict size $long]} {
     set steps [file join $folder loop model_step.txt]
     set command [list python3 -m model step --params [file join $folder model model.json] --ratio $ratio \
-        --band $band --trim $trim --offset-ppm [number [need $measured offset_ppm "loop measure"]] \
-        --lag-ps [number $lag_ps] --charge-fc [number [dict get $long final_fc]] \
+        --band $band --trim $trim --offset-ppm=[number [need $measured offset_ppm "loop measure"]] \
+        --lag-ps=[number $lag_ps] --charge-fc=[number [dict get $long final_fc]] \
         --cycles [expr {int([need $measured closed_cycles "loop measure"]) + 2}] --out $steps]
     if {[catch {exec {*}$command 2>@1} output]} {
         fail "python3 -m model step failed: $output"

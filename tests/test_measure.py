@@ -725,3 +725,12 @@ def test_kvco_command(tmp_path, capsys):
     figures = figures_of(capsys.readouterr().out)
     assert figures["kvco_mhz_per_v"] == pytest.approx(170)
     assert figures["slope_dev_pct"] == pytest.approx(0, abs=1e-6)
+
+
+def test_loop_takes_a_small_negative_charge_joined_by_equals():
+    # the loop driver joins these options by =, since argparse reads -1.47635e-05 as an option
+    arguments = ["loop", "--data", "loop.txt", "--fref", "100e6", "--fout", "800e6", "--close", "1e-9",
+                 "--kvco", "1.7e8", "--icp-ua=45.2", "--charge-fc=-1.47635e-05"]
+    args = measure.parser().parse_args(arguments)
+    assert args.charge_fc == pytest.approx(-1.47635e-05)
+    assert args.icp_ua == pytest.approx(45.2)

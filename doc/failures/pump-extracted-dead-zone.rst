@@ -43,9 +43,43 @@ sized for, so up and dn rise more slowly and the time with both above vdd/2
 shrinks. The driven wells carry 3.0 pF (n-well) and 1.08 pF (p-well) of
 junction and wiring, which the schematic does not have, and the dummy node
 couples 36 fF to vc. Which of these slows the switch current is not
-measured yet. The next steps are output inverters in the PFD sized for the
-extracted load, and a charge bench run that separates the gate drive from the
-recovery of the current sources.
+measured yet. Two attempts on the PFD's output inverters (xout and xoutb of
+bowfin_pfd_driver) were run in the charge bench's short case at tt and
+vc = 1.2 V with trim 22, on the extracted pump of revision 9f99a19.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output inverters
+     - reset_pulse_ps
+     - turn_on_up_ps
+     - turn_on_dn_ps
+     - reset_margin_ps
+     - charge_fc
+   * - wn=2 wp=4 (as designed)
+     - not read
+     - not read, the current stays under 90%
+     -
+     -
+     -
+   * - wn=4 wp=8
+     - 125.1
+     - 245.7
+     - 118.7
+     - -136.3
+     - -3.05
+   * - wn=6 wp=12
+     - 118.4
+     - 921.1
+     - 162.5
+     - -823.1
+     - -2.91
+
+Doubling the inverters let the up switch's current reach its path's current,
+but the up turn-on stays well over 150 ps, and tripling them made it slower,
+so the gate drive is not the whole cause. Neither size is in the design. The
+next step is a charge bench run that separates the gate drive from the
+recovery of the up current source through upx and the driven n-well.
 
 Until the pump switches in time, the loop, charge and model benches of the
 specification's configuration simulate the schematics of the pump and the
