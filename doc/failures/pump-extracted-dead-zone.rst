@@ -37,6 +37,11 @@ In other pulses at ss the switch current rose over the whole nanosecond. At
 tt and ff a 20 ps offset moved almost no charge, so the pump had a dead zone
 at the lock point.
 
+In the same run the transistor loop settled to a static phase error of
+46.5 ps at ss, against 30 ps, and was refused as unsettled at tt (19.7 ps,
+its first and last ten cycles 1.58 ps apart). Its ngspice CPU time was 1634,
+1930 and 1282 s at tt, ss and ff.
+
 Two causes are known from the extraction. The PFD inputs of the drawn pump
 carry 27.5 to 33.9 fF, about twice what the PFD's output inverters were
 sized for, so up and dn rise more slowly and the time with both above vdd/2

@@ -111,6 +111,8 @@ Other figures of the same runs:
 | model stage CPU time (s) | 435 | 397 | 445 | model run | model |
 | synthesised cells on sky130_fd_sc_hd | 1701 | | | make rtl | yosys |
 
+The .ci/run of revision f411121, on the same schematics but with the pump's drawn junction areas and well diodes, gave these figures where they moved from the tables: lock_error_ps 10.8, 27.8 and 6.7 ps, spur_dbc -82.8, -84.3 and -87.0 dBc, power 7.20 mW at tt, static phase error 6.53 ps at ff and refused at tt and ss, agreement 28.5, 48.4 and 15.3%, charge_final 0.227, 0.995 and 0.328 fC, charge_over_vc 1.17, 1.87 and 1.23 fC, charge_slope 39.5, 58.7 and 23.9%, switch_turn_on 122.0, 157.6 and 90.2 ps, reset_pulse_margin 14.6, 23.6 and 15.5 ps, and charge_agreement 44.1% at ff (tt, ss and ff). signoff/pending quotes that run.
+
 The pump bench runs at trim 24, with mismatch_pct and junction_ua taken over vc 0.3 to 1.5 V and icp_ua at vdd/2. The charge bench runs at the model's trim at N = 8, at the lock-point vc that the table of other figures gives, and its short cases over vc 0.3 to 1.5 V.
 
 The jitter is an estimate from the ring's impulse sensitivity function and from .noise of the devices at their bias points, with the reference taken as an ideal clock with real edges. ngspice's devices are silent in transient, so no figure here is measured random jitter. spur_dbc of the loop is the 100 MHz component of the phase of clk0's rising edges over the last 20 reference cycles. The static phase error is refused at tt and ss because a constant and one exponential fitted to the last microsecond of the phase error leave more than 1 ps to go, and the loop bench then prints spe_unsettled_ps and the fitted tail in its place. The other loop figures at tt and ss (lock_error_ps, spur_dbc, power_mw, agreement_pct) are read from that same window, which the measurement did not accept as settled, so they describe a loop still creeping by a few picoseconds. At ff the window was accepted. The tail is the ring's own creep after start, which the failure note "Ring frequency creeping after start" describes. The ring and its taps draw 4.4 mW at 802 MHz at tt (a development run of the clock generator in band 2 at vc = 0.9 V), over the 3 mW share of the power budget, although the loop's power row is met.
@@ -179,7 +181,7 @@ signoff/pending lists every row that is measured and not met, and every part of 
 * The static phase error is refused as unsettled at tt and ss, because the ring's frequency creeps for microseconds after it starts. The off bottom plates of its band bank float and are pumped by the swing. The fit of the tail heads for about 6 ps at tt and 15 ps at ss, inside the 30 ps limit, but the row is not met until the record settles.
 * model_agreement misses at tt and ss (29% and 51%). The transistor phase answers the first resets one to two reference cycles later than the model, and the ring's creep is not in the model.
 * The pump's switching misses its net charge over vc (1.3 to 1.6 fC against 0.3 fC) and its slope at the ends of the vc range, and the up switch turns on in 153.5 ps at ss. The remaining net charge follows the dummy amplifier's offset, after four recorded attempts.
-* The extractions of the pump and the bias are not yet in the loop, charge and model benches. The benches now read them (the pump's currents are found by their nets, and alike fingers are merged), but in a run with them at revision 7357a07 the switches turned on after the PFD's reset pulse ended, so the pump had a dead zone at the lock point, as the failure note "Extracted pump switches later than the reset pulse" records. The transistor loop also ran for over 25 minutes of CPU at every corner in that run.
+* The extractions of the pump and the bias are not yet in the loop, charge and model benches. The benches now read them (the pump's currents are found by their nets, and alike fingers are merged), but in a run with them at revision 7357a07 the switches turned on after the PFD's reset pulse ended, so the pump had a dead zone at the lock point, as the failure note "Extracted pump switches later than the reset pulse" records. In that run the transistor loop took 1634, 1930 and 1282 s of ngspice CPU at tt, ss and ff, against 463, 586 and 392 s on the schematic pump and the ring with floating plates, and its static phase error was 46.5 ps at ss (against 30 ps) and refused as unsettled at tt (19.7 ps); at ff its figures were lost to the measurement's reading of a small negative charge, which is mended (failure note "Loop figures lost to a small negative charge").
 * A fix of the ring's creep (a resistor per bit to a held level on the bank's bottom plates, commit 4fcfd74 with e103403 and 48d1b44) met the vco and phases rows at every corner, also in that run, and waits for a loop run with a pump that switches in time.
 * The logic's OpenROAD flow, the datasheet and the remaining plots (`make datasheet`) and the split run for a corner over 4 us are not built.
 
