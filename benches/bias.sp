@@ -21,5 +21,6 @@ op
 let iref_ua = i(vmeter) * 1e6
 
 print iref_ua
+rusage all
 .endc
 .end

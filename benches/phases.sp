@@ -163,5 +163,6 @@ echo "frequency_mhz = $&frequency_mhz"
 set wr_singlescale
 set wr_vecnames
 wrdata phases.txt v(clk0) v(clk1) v(clk2) v(clk3) v(clk4) v(clk5) v(clk6) v(clk7)
+rusage all
 .endc
 .end

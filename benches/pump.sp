@@ -89,5 +89,6 @@ if points = 75 and low > 1e-6
 else
   echo "pump bench: a sweep came back short or the pump gave no current, so no figure is printed"
 end
+rusage all
 .endc
 .end

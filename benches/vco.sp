@@ -1,4 +1,4 @@
-bowfin_clockgen tuning curves, every band over vc 0.3 to 1.5 V
+bowfin_clockgen tuning range, every band at vc 0.3 and 1.5 V
 .param vdd=1.8
 .csparam vhigh={vdd}
 .include spice/bowfin_clockgen.spice
@@ -61,7 +61,7 @@ foreach bb 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   alter vband2 dc = $&level2
   alter vband3 dc = $&level3
   let period = 1.15 * low_period
-  foreach mv 0300 0400 0500 0600 0700 0800 0900 1000 1100 1200 1300 1400 1500
+  foreach mv 0300 1500
     let vcv = $mv / 1000
     alter vvc dc = $&vcv
     let guess = 1.25 * period
@@ -115,5 +115,6 @@ foreach bb 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
     echo f_b{$bb}_v{$mv} = $&frequency
   end
 end
+rusage all
 .endc
 .end

@@ -8,7 +8,7 @@ The charge bench measures the net charge that the PFD and pump deliver into vc e
 Trim and lock point
 -------------------
 
-The bench runs at the loop's trim and lock point. When scripts/model.tcl is present, ``model::trim`` measures the ring curves of the corner and ``python3 -m model trim`` gives the calibrated trim and the lock-point vc at N = 8, as the loop bench uses them. Without the model the bench runs at trim 24 and at the vc_start that the loop bench printed (0.89 V at tt, 1.09 V at ss, 1.08 V at ff). The ring curves take most of the bench's time (about 4.5 of 7.7 minutes at ss), and they are why the charge bench holds the ring, buffer and divider cells. The bench prints trim, vc_lock and the source of both.
+The bench runs at the band, trim and lock point that the loop bench finds, by the same procedure (``find_lock_point`` of scripts/loop.tcl). Short runs of the clock generator with its bias, each a forced vc, follow the logic's band search at half supply, one band at a time as ``python3 -m model band`` asks for it. Two more runs at 0.35 vdd and 0.65 vdd give the calibration counts, and ``python3 -m model calibrate`` turns them into the trim with the logic's integer arithmetic. A secant on vc then finds 800 MHz within 0.1% in that band. The runs and their frequencies are listed in lock/points.txt. The bench prints band, trim, cal_fail, vc_lock and lock_cpu_seconds, the CPU time of these runs. They are why the charge bench holds the ring, buffer and divider cells.
 
 Cases
 -----

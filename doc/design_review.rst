@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below was shown with a concrete failing case, and the plan was fixed as the table says. A second reading of the plan against the specification added R1 to R3. After the first transistor loop, its waveforms and short runs of the PFD and pump were read (R4 to R6), and the revised plan was reviewed again with the measured figures (DR11 to DR17). The last column names the test or run that covers each finding, and says plainly where that test is not built yet.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below was shown with a concrete failing case, and the plan was fixed as the table says. A second reading of the plan against the specification added R1 to R3. After the first transistor loop, its waveforms and short runs of the PFD and pump were read (R4 to R6), and the revised plan was reviewed again with the measured figures (DR11 to DR17). A run of CI on a slower machine added R7. The last column names the test or run that covers each finding, and says plainly where that test is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +25,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - DR3
      - The bandwidth sat off the window's centre, and a square-law starving gate made the local Kvco 0.38 to 1.63 of the calibration's chord, which a model fed only the chord would hide.
      - serious
-     - The calibration targets 4.24 MHz over 2048-cycle counts, and the ring's starving is degenerated so that the local slope stays within 15% of the chord. The vco bench prints every band's f(vc).
-     - The vco bench's f(vc) table, the model rows judged at the local slope of each lock point (built), and the circuit fault ring_degeneration_shorted. Shorting the main branch's degeneration moved no model row, because the calibration follows the steeper chord, so the fault shorts the native branch's degeneration, which curves the tuning near 0.3 V and moves bw_max_mhz at ff past 6 MHz rather than bw_min_mhz.
+     - The calibration targets 4.24 MHz over 2048-cycle counts, and the ring's starving is degenerated so that the local slope stays within 15% of the chord. The model bench measures every band's f(vc) in 0.1 V steps.
+     - The model bench's ring curves, the model rows judged at the local slope of each lock point (built), and the circuit fault ring_degeneration_shorted. Shorting the main branch's degeneration moved no model row, because the calibration follows the steeper chord, so the fault shorts the native branch's degeneration, which curves the tuning near 0.3 V and moves bw_max_mhz at ff past 6 MHz rather than bw_min_mhz.
    * - DR4
      - The static phase error budget assumed 50 uA, but the calibration can set Icp near 33 uA at ss, which turns the charge and leakage terms into 34 to 41 ps.
      - serious
@@ -127,6 +127,11 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - serious
      - Faster switches and a reset pulse between the slower turn-on and 250 ps.
      - The charge bench's rows switch_turn_on and reset_pulse_margin at every corner.
+   * - R7
+     - On a machine of the same kind about 3.4 times slower, CI ended with SIGNOFF FAIL after 5148 s. The project's own limits (420 s on a start-up deck, 1800 s on each ngspice run) stopped runs that were only slow, the loop bench then went on at the reset trim with a run length of its own guess, and the charge and loop benches repeated the model's 208-point ring curves at every corner.
+     - serious
+     - No run of the project is bounded by a clock, and signoff's bench minutes are four times the CPU measured for each run. A failed stage stops its bench with the stage and its log named. The charge and loop benches find their band, trim and lock point with short ring runs that follow the logic, and the vco bench runs only the ends of each band. The loop's configuration gets the cores that the other CI stages leave.
+     - The tests of the loop bench on a failed stage (test_loop.py), and the CPU table that .ci/run prints with its estimate at 3.5 times the CPU, recorded in the README.
 
 Findings on the drawn pump and bias
 -----------------------------------

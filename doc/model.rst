@@ -120,9 +120,16 @@ The pump's final net charge Q per cycle is taken to land on vc as an impulse eac
 Closed-loop step and lock time
 ------------------------------
 
-``python3 -m model step`` simulates the loop event by event: a tristate PFD, a pump that delivers +Icp, -Icp or nothing, the filter solved exactly for a constant current, and the ring's phase integrated with the local slope between events. The pump's final net charge is added to C2 at every reset of the PFD as a charge offset at the PFD. Events are at most an eighth of a reference period apart, so a large step with cycle slips is handled. The loop closes on an fb edge with the reference 0.5 ns late, and the ring starts at the loop's measured free-running offset with the slope of the lock point. The output is the phase error, fb minus ref, at each reference edge, in ps.
+``python3 -m model step`` simulates the loop event by event: a tristate PFD, a pump that delivers +Icp, -Icp or nothing, the filter solved exactly for a constant current, and the ring's phase integrated with the local slope between events. The pump's final net charge is added to C2 at every reset of the PFD as a charge offset at the PFD. Events are at most an eighth of a reference period apart, so a large step with cycle slips is handled. The loop closes on an fb edge with the reference 0.5 ns late, and the ring starts at the loop's measured free-running offset with the slope that the loop bench measured at its lock point. The output is the phase error, fb minus ref, at each reference edge, in ps.
 
 lock_time_us starts from the released preset: vc at 0.5 vdd in the band that the search picked, the ring on its measured curve, and the reference 0.5 ns late. It is the time of the last reference edge at which the phase error is more than 10 ps from its final value, worst over N = 5 to 8. Band search and calibration time are not included.
+
+The model at the loop's lock point
+----------------------------------
+
+The loop bench needs the model only at N = 8 and at its own lock point, so it runs neither the ring curves nor the noise benches. ``find_lock_point`` of scripts/loop.tcl follows the logic with short runs of the clock generator at a forced vc. ``python3 -m model band`` runs the band search on the runs made so far and names the band to run next at half supply, until it can name the band. Two runs at 0.35 vdd and 0.65 vdd of that band give the counts of ``python3 -m model calibrate``, which prints the trim by the integer arithmetic above. A secant on vc then finds 800 MHz within 0.1%, and two runs 20 mV either side give the local slope. ``model::at_lock`` then runs the pump and filter benches of the table above, and ``python3 -m model loop`` prints icp_ua, tau_slow_us, bw_mhz, peaking_db and margin_deg of the loop at that band, trim, vc and slope, and writes the model.json that ``python3 -m model step`` reads. The step refuses a band or trim other than the one fitted.
+
+The counts come from runs at exactly 0.35 vdd and 0.65 vdd rather than from the curves interpolated on their 0.1 V grid, so the trim can differ from the model bench's trim_n8 by a code.
 
 Outputs
 -------
@@ -157,7 +164,7 @@ The ring curves are read about 1 ns plus two periods after each operating point,
 
 The bias noise is referred to vc at one point of the cycle, and the larger of the vbp and vbn figures stands for both.
 
-The stage takes 420 to 480 s of CPU a corner. The ring curves take about 300 s of it, the sensitivity run about 60 s and the charge bench's long case about 40 s.
+The model bench takes 420 to 480 s of CPU a corner. The ring curves take about 300 s of it, the sensitivity run about 60 s and the charge bench's long case about 40 s. The bench prints model_cpu_seconds for the stage and bench_cpu_seconds for the whole command.
 
 Calibration constant
 --------------------

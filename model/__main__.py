@@ -46,6 +46,87 @@ def lock_points(table, vdd, numerator):
     return result
 
 
+def points_table(path):
+    """{band: (vc, f in Hz)} from "band vc frequency" rows of short ring runs."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: file not found")
+    rows = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        try:
+            band, vc, frequency = int(words[0]), float(words[1]), float(words[2])
+        except (ValueError, IndexError):
+            raise ModelError(f"{path}:{number}: not a 'band vc frequency' row: {line!r}") from None
+        if len(words) != 3 or not 0 <= band < benches.BANDS or not (math.isfinite(vc) and math.isfinite(frequency)) \
+                or frequency < 0:
+            raise ModelError(f"{path}:{number}: not a 'band vc frequency' row: {line!r}")
+        rows.setdefault(band, {})[vc] = frequency
+    return {band: (np.array(sorted(points)), np.array([points[vc] for vc in sorted(points)]))
+            for band, points in rows.items()}
+
+
+def need_points(table, band, voltages, path):
+    known = table.get(band, ([], []))[0]
+    missing = [vc for vc in voltages if not any(abs(vc - have) < 1e-6 for have in known)]
+    if missing:
+        raise ModelError(f"{path}: band {band} has no run at {', '.join(f'{vc:.4g}' for vc in missing)} V")
+
+
+def command_band(args):
+    """the band, or the next band that the search needs a run of at half supply"""
+    middle = 0.5 * args.vdd
+    table = {}
+    for band, (voltages, frequencies) in points_table(args.points).items():
+        kept = np.abs(voltages - middle) < 1e-6
+        if np.any(kept):
+            table[band] = (voltages[kept], frequencies[kept])
+    try:
+        band = calibration.band_search(table, args.ratio, args.vdd)
+    except calibration.MissingBand as missing:
+        say("next", missing.band)
+        return 0
+    say("band", band)
+    return 0
+
+
+def command_calibrate(args):
+    table = points_table(args.points)
+    need_points(table, args.band, [0.35 * args.vdd, 0.65 * args.vdd], args.points)
+    entry = calibration.calibrate(table, args.band, args.ratio, args.vdd, calibration.cal_numerator(args.package))
+    for name in ("trim", "cal_fail", "difference", "count_low", "count_high"):
+        say(name, int(entry[name]))
+    return 0
+
+
+def command_loop(args):
+    """the loop at its own band, trim and lock point, from the pump and filter benches"""
+    folder = Path(args.data)
+    pump = benches.Pump(benches.pump_currents(folder, TRIMS))
+    parts = benches.filter_values(folder)
+    r, c1, c2 = parts["r_ohm"], parts["c1_f"], parts["c2_f"]
+    icp = pump.icp(args.trim, args.vc)
+    loop = Loop(icp, r, c1, c2, args.kvco, args.ratio)
+    print("# model at the loop bench's lock point")
+    say("r_kohm", r / 1e3)
+    say("c1_pf", c1 * 1e12)
+    say("c2_pf", c2 * 1e12)
+    say("icp_ua", icp * 1e6)
+    say("bw_mhz", bandwidth(loop) / 1e6)
+    say("peaking_db", peaking_db(loop))
+    say("margin_deg", loop.phase_margin_deg())
+    say("tau_slow_us", loop.slowest_time_constant() * 1e6)
+    parameters = {
+        "corner": args.corner, "vdd": args.vdd, "r": r, "c1": c1, "c2": c2, "fref": FREF,
+        "pump": {str(trim): [list(map(float, column)) for column in pump.currents[trim]] for trim in pump.currents},
+        "lock": {"ratio": args.ratio, "band": args.band, "trim": args.trim, "vc": args.vc, "kvco": args.kvco},
+    }
+    Path(args.out).write_text(json.dumps(parameters, indent=1))
+    return 0
+
+
 def command_trim(args):
     table = benches.ring_curves(args.data)
     entry = lock_points(table, args.vdd, calibration.cal_numerator(args.package))[args.ratio]
@@ -240,17 +321,17 @@ def command_fit(args):
 
 def command_step(args):
     parameters = json.loads(Path(args.params).read_text())
-    curves = parameters["curves"]
-    if str(args.band) not in curves:
-        raise ModelError(f"{args.params}: no curve for band {args.band}")
-    voltages, frequencies = (np.array(values) for values in curves[str(args.band)])
-    table = {args.band: (voltages, frequencies)}
-    target = args.ratio * parameters["fref"]
-    vc = calibration.lock_vc(table, args.band, target)
-    kvco = benches.measure.local_kvco(table, args.band, vc)
+    lock = parameters.get("lock")
+    if not lock:
+        raise ModelError(f"{args.params}: no lock point, so the step has no vc or slope (python3 -m model loop writes one)")
+    for name in ("ratio", "band", "trim"):
+        if lock[name] != getattr(args, name):
+            raise ModelError(f"{args.params}: fitted at {name} {lock[name]}, asked for {getattr(args, name)}")
+    vc, kvco = lock["vc"], lock["kvco"]
     pump = benches.Pump({int(trim): tuple(np.array(column) for column in columns)
                          for trim, columns in parameters["pump"].items()})
     icp = pump.icp(args.trim, vc)
+    target = args.ratio * parameters["fref"]
     start = target * (1 + args.offset_ppm * 1e-6)
     errors = step.simulate(step.Filter(parameters["r"], parameters["c1"], parameters["c2"]),
                            step.Oscillator.line(start, kvco, vc), icp, args.ratio, parameters["fref"],
@@ -279,6 +360,30 @@ def parser():
     trim.add_argument("--ratio", type=int, default=DESIGN_RATIO, choices=RATIOS)
     trim.add_argument("--package", default=str(calibration.PACKAGE), help="file holding CAL_NUMERATOR")
 
+    band = commands.add_parser("band", help="the logic's band search on short ring runs at half supply, "
+                                            "or the band that it needs run next")
+    band.add_argument("--points", required=True, help="rows of band, vc and frequency in Hz")
+    band.add_argument("--vdd", type=float, required=True)
+    band.add_argument("--ratio", type=int, default=DESIGN_RATIO, choices=RATIOS)
+
+    calibrate = commands.add_parser("calibrate", help="the logic's trim from short ring runs at 0.35 and 0.65 of vdd")
+    calibrate.add_argument("--points", required=True, help="rows of band, vc and frequency in Hz")
+    calibrate.add_argument("--vdd", type=float, required=True)
+    calibrate.add_argument("--ratio", type=int, default=DESIGN_RATIO, choices=RATIOS)
+    calibrate.add_argument("--band", type=int, required=True, choices=range(benches.BANDS))
+    calibrate.add_argument("--package", default=str(calibration.PACKAGE), help="file holding CAL_NUMERATOR")
+
+    lock = commands.add_parser("loop", help="the loop at a given band, trim and lock point, from the pump and filter benches")
+    lock.add_argument("--data", required=True)
+    lock.add_argument("--corner", required=True, choices=sorted(CORNER_TEMPERATURE))
+    lock.add_argument("--vdd", type=float, required=True)
+    lock.add_argument("--ratio", type=int, default=DESIGN_RATIO, choices=RATIOS)
+    lock.add_argument("--band", type=int, required=True, choices=range(benches.BANDS))
+    lock.add_argument("--trim", type=int, required=True, choices=range(calibration.CODE_MAX + 1))
+    lock.add_argument("--vc", type=float, required=True)
+    lock.add_argument("--kvco", type=float, required=True, help="local slope at vc, Hz/V")
+    lock.add_argument("--out", required=True)
+
     points = commands.add_parser("points", help="node voltages at points of the ring's cycle")
     points.add_argument("--data", required=True)
     points.add_argument("--vdd", type=float, required=True)
@@ -299,7 +404,8 @@ def parser():
 
 def main(argv=None):
     args = parser().parse_args(argv)
-    commands = {"fit": command_fit, "trim": command_trim, "points": command_points, "step": command_step}
+    commands = {"fit": command_fit, "trim": command_trim, "band": command_band, "calibrate": command_calibrate,
+                "loop": command_loop, "points": command_points, "step": command_step}
     try:
         return commands[args.command](args)
     except (BenchError, CalibrationError, ModelError, benches.MeasureError, ValueError) as problem:

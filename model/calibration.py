@@ -18,6 +18,14 @@ class CalibrationError(Exception):
     pass
 
 
+class MissingBand(CalibrationError):
+    """The search reached a band that has not been run."""
+
+    def __init__(self, band):
+        super().__init__(f"band {band} has not been run")
+        self.band = band
+
+
 def cal_numerator(path=PACKAGE):
     path = Path(path)
     if not path.is_file():
@@ -29,6 +37,8 @@ def cal_numerator(path=PACKAGE):
 
 
 def frequency(table, band, vc):
+    if band not in table:
+        raise MissingBand(band)
     voltages, frequencies = table[band]
     return float(np.interp(vc, voltages, frequencies))
 

@@ -11,9 +11,6 @@ namespace eval charge {
     variable large 1e-9
     variable long_cycles 60
     variable long_limit 1000
-    variable reset_trim 24
-    # vc_start printed by the loop bench at each corner, where the loop settles
-    variable lock_points {tt 0.89 ss 1.09 ff 1.08}
 }
 
 # procedures shared with the loop bench, unless it is the one sourcing this file
@@ -149,11 +146,11 @@ proc charge::tag {vc} {
 }
 
 # write a deck in place and run it; returns the log
-proc charge::run {place title body {minutes 30}} {
+proc charge::run {place title body} {
     file mkdir $place
     set deck [file join $place run.sp]
     write_file $deck "* $title\n$body\n.end\n"
-    return [spice::run $deck [file join $place run.log] $minutes]
+    return [spice::run $deck [file join $place run.log]]
 }
 
 # drain-current probes of the pump's transistors that join net from to net to; the flat
@@ -273,29 +270,6 @@ proc charge::long_case {folder includes vdd vc trim} {
     return $result
 }
 
-# the loop's trim and lock point at N = 8: the model's, from the ring curves of this corner,
-# or without the model the reset value and the loop bench's vc_start
-proc charge::lock {folder includes vdd corner} {
-    variable root
-    variable reset_trim
-    variable lock_points
-    set script [file join $root scripts model.tcl]
-    if {![file exists $script]} {
-        set vc [expr {[dict exists $lock_points $corner] ? [dict get $lock_points $corner] : 0.9}]
-        return [list $reset_trim $vc "reset value and the loop bench's vc_start, no model"]
-    }
-    if {[info commands ::model::trim] eq ""} {
-        uplevel #0 [list source $script]
-    }
-    set figures [model::trim [file join $folder model] $includes $vdd]
-    foreach name {trim vc} {
-        if {![dict exists $figures $name] || ![string is double -strict [dict get $figures $name]]} {
-            error "python3 -m model trim gave no number for $name"
-        }
-    }
-    return [list [expr {int(round([dict get $figures trim]))}] [dict get $figures vc] "model at N = 8"]
-}
-
 if {[info exists ::charge_procedures_only]} {
     return
 }
@@ -329,18 +303,19 @@ if {[catch {spice::setup $corner $out} setup]} {
     fail $setup
 }
 dict with setup {}
-set includes ".include $header\n.include $netlist"
+set includes ".include $header\n.include $netlist\n.include spice/bowfin_clockgen.spice"
 cd $charge::root
+set cpu_start [spice::child_seconds]
 
-set started [clock milliseconds]
-if {[catch {charge::lock $folder $includes $vdd $corner} result]} {
-    fail $result
-}
-lassign $result trim lock source
+# the loop's band, trim and lock point at N = 8, found as the loop bench finds them
+set found [find_lock_point [file join $folder lock]]
+set trim [dict get $found trim]
+set lock [dict get $found vc]
+figure band [dict get $found band]
 figure trim $trim
+figure cal_fail [dict get $found cal_fail]
 figure vc_lock [number $lock]
-puts "trim_source: $source"
-figure lock_wall_seconds [number [expr {([clock milliseconds] - $started) / 1000.0}]]
+figure lock_cpu_seconds [format %.1f [expr {[spice::child_seconds] - $cpu_start}]]
 
 # short cases
 if {[catch {charge::short_cases $folder $includes $trim} result]} {
@@ -369,4 +344,4 @@ foreach name {tau_ns settle_fc excess_fc excess_signed_fc amplitude_fc icp_ua cy
     figure [expr {$name in {icp_ua cycles cvc_f} ? "long_$name" : $name}] [number [dict get $long $name]]
 }
 figure long_cpu_seconds [number [dict get $long cpu_seconds]]
-figure wall_seconds [number [expr {([clock milliseconds] - $started) / 1000.0}]]
+figure bench_cpu_seconds [format %.1f [expr {[spice::child_seconds] - $cpu_start}]]

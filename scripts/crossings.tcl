@@ -14,6 +14,8 @@ set crossings {
 }
 set benches {pump charge vco phases startup_bias startup_ring_latch}
 set jobs 2
+# the charge cases run at the trim register's reset value, since no lock point is searched here
+set reset_trim 24
 
 proc usage {} {
     puts stderr "usage: tclsh scripts/crossings.tcl \[--out DIR\] \[--crossing NAME\] \[--bench NAME\]..."
@@ -34,7 +36,7 @@ proc run_deck {folder header name vdd} {
     set deck [file join $place run.sp]
     # the last .param wins, so the crossing's supply follows the deck's own default
     write_file $deck "* $name at a crossing\n$header[spice::netlist]\n[join $kept \n]\n.param vdd=$vdd\n.end\n"
-    return [list $place [spice::run $deck [file join $place run.log] 60]]
+    return [list $place [spice::run $deck [file join $place run.log]]]
 }
 
 proc measure {args} {
@@ -47,6 +49,7 @@ proc measure {args} {
 
 # figures of one bench at one crossing
 proc bench_figures {bench folder header includes vdd} {
+    global reset_trim
     switch -- $bench {
         pump - startup_bias - startup_ring_latch {
             lassign [run_deck $folder $header $bench $vdd] place text
@@ -61,7 +64,7 @@ proc bench_figures {bench folder header includes vdd} {
             return [measure phases --data [file join $place phases.txt] --vdd $vdd]
         }
         charge {
-            lassign [charge::short_cases [file join $folder charge] $includes $charge::reset_trim] cases text
+            lassign [charge::short_cases [file join $folder charge] $includes $reset_trim] cases text
             set command [list charge --vdd $vdd]
             foreach {vc path capacitance icp} $cases {
                 lappend command --case $vc $path $capacitance $icp
@@ -86,7 +89,7 @@ proc run_crossing {name corner out benches} {
     set lines {}
     set failed 0
     foreach bench $benches {
-        set started [clock milliseconds]
+        set started [spice::child_seconds]
         if {[catch {bench_figures $bench $folder $header $includes [dict get $corner vdd]} figures]} {
             lappend lines "$bench: failed: [lindex [split $figures \n] 0]"
             set failed 1
@@ -95,7 +98,7 @@ proc run_crossing {name corner out benches} {
                 lappend lines "$bench.$figure = $value"
             }
         }
-        lappend lines "$bench.wall_seconds = [expr {([clock milliseconds] - $started) / 1000.0}]"
+        lappend lines "$bench.cpu_seconds = [format %.1f [expr {[spice::child_seconds] - $started}]]"
         write_file [file join $folder figures.txt] "[join $lines \n]\n"
     }
     return $failed

@@ -2,23 +2,20 @@ package require Tcl 8.6
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts spice.tcl]
+source [file join $root scripts model.tcl]
 
 # loop conditions
 set fref 100e6
 set ratio 8
 set fout [expr {$ratio * $fref}]
 set nsel {1 1}
-set trim 24
+set trim ""
 set edge 50e-12
 set open_cycles 10
 set lag 0.5e-9
-set settle ""
 set window 20
 set settling_count 5
 set run_cap 4e-6
-# the slowest closed-loop constant quoted for the first loop (0.55 us at ss), used
-# for the run length only while no model is built
-set tau_fallback 0.55e-6
 # a cycle of the output gets 100 steps, because at 50 trap's step control left a wobble of
 # about 1 ps near 12 MHz in the phase error, moved its settled value by 6 ps and ran the ring
 # 0.25% slow
@@ -29,10 +26,8 @@ set behavioural_deck [file join $root benches loop_behavioural.sp]
 set model_blocks {pfd pump filter bias clockgen}
 
 proc usage {} {
-    puts stderr "usage: tclsh scripts/loop.tcl --corner tt|ss|ff \[--out DIR\] \[--model BLOCKS\] \[--no-fit\] \[--settle SECONDS\] \[--stage model\]"
-    puts stderr "  --model pfd,pump,filter,bias,clockgen or all: blocks taken from the behavioural deck"
-    puts stderr "  --no-fit: with a behavioural clockgen, keep the deck's own ring fit and skip the ring runs"
-    puts stderr "  --settle: closed-loop length less the 20 measured cycles, in place of the one chosen from the model and the pump"
+    puts stderr "usage: tclsh scripts/loop.tcl --corner tt|ss|ff \[--out DIR\] \[--model BLOCKS\] \[--stage model\]"
+    puts stderr "  --model pfd,pump,filter,bias,clockgen or all: blocks taken from the behavioural deck, its ring fitted to this corner"
     puts stderr "  --stage model: run the model's block benches and fit, print the model's figures, and stop"
     exit 2
 }
@@ -77,21 +72,21 @@ proc need {figures name what} {
     return [dict get $figures $name]
 }
 
-proc run_spice {deck minutes allowed} {
-    if {[catch {spice::run $deck [file join [file dirname $deck] run.log] $minutes $allowed} text]} {
+proc run_spice {deck allowed} {
+    if {[catch {spice::run $deck [file join [file dirname $deck] run.log] $allowed} text]} {
         fail $text
     }
     return $text
 }
 
 # a deck of the includes plus a body, run in its own folder
-proc simulate {name title body {minutes 60} {allowed {}}} {
+proc simulate {name title body {allowed {}}} {
     global folder includes
     set place [file join $folder $name]
     file mkdir $place
     set deck [file join $place run.sp]
     write_file $deck "* $title\n$includes\n$body\n.end\n"
-    return [run_spice $deck $minutes $allowed]
+    return [run_spice $deck $allowed]
 }
 
 proc control_pins {band} {
@@ -161,7 +156,7 @@ xclockgen vc ibias band0 band1 band2 band3 nsel0 nsel1 rst_b
         incr index
     }
     append control ".endc\n"
-    set figures [log_figures [simulate $name "bowfin-pll ring frequency at forced vc" "$body$control" 20 $allowed]]
+    set figures [log_figures [simulate $name "bowfin-pll ring frequency at forced vc" "$body$control" $allowed]]
     set result [dict create]
     set index 0
     foreach point $points {
@@ -188,68 +183,85 @@ proc ring_kick {instance} {
     return "ikick $instance.ph0 $instance.ph4 pulse(0 200u 0 20p 20p 100p 1)"
 }
 
-# band nearest fout at half supply (frequency falls as the code rises), then a
-# secant on vc, then the local slope; measure is called as ring_points is
-proc find_lock_point {{measure ring_points}} {
-    global vdd fout tolerance kvco_span
+# python3 -m model with its figures
+proc model_command {args} {
+    if {[catch {model::python {*}$args} output]} {
+        fail $output
+    }
+    return [log_figures $output]
+}
+
+# the logic's band search at half supply and its calibration counts at 0.35 and 0.65 of
+# vdd, from short ring runs, then vc for fout by secant and the local slope; measure is
+# called as ring_points is, and the runs are listed in place/points.txt
+proc find_lock_point {place {measure ring_points}} {
+    global vdd fout ratio tolerance kvco_span
+    file mkdir $place
+    set table [file join $place points.txt]
     set middle [expr {$vdd / 2}]
     set survey [dict create]
-    set low 0
-    set high 16
-    set run 0
-    while {$low < $high} {
-        set band [expr {($low + $high) / 2}]
-        set result [{*}$measure band[incr run] [list [list f_band $band $middle]] 300e6 4]
-        dict set survey $band [dict get $result f_band]
-        if {[dict get $survey $band] < $fout} {
-            set high $band
-        } else {
-            set low [expr {$band + 1}]
+    set rows {}
+    for {set run 1} {1} {incr run} {
+        write_file $table "[join $rows \n]\n"
+        set decision [model_command band --points $table --vdd $vdd --ratio $ratio]
+        if {[dict exists $decision band]} {
+            set band [dict get $decision band]
+            break
         }
+        set next [need $decision next "band search"]
+        if {[dict exists $survey $next] || $run > 16} {
+            fail "band search asked for band $next again after $run runs"
+        }
+        set result [{*}$measure [file join $place band$next] [list [list f $next $middle]] 300e6 4]
+        dict set survey $next [dict get $result f]
+        lappend rows "$next [number $middle] [number [dict get $survey $next]]"
     }
-    set candidates {}
-    foreach band [list [expr {$low - 1}] $low] {
-        if {$band < 0 || $band > 15} {
-            continue
-        }
-        if {![dict exists $survey $band]} {
-            set result [{*}$measure band[incr run] [list [list f_band $band $middle]] 300e6 4]
-            dict set survey $band [dict get $result f_band]
-        }
-        if {[dict get $survey $band] > 0} {
-            lappend candidates $band
-        }
-    }
-    if {[llength $candidates] == 0} {
+    if {![dict exists $survey $band] || [dict get $survey $band] == 0} {
         fail [format "no band oscillates above 300 MHz at vc = %.3f V" $middle]
     }
-    set best [lindex $candidates 0]
-    foreach band $candidates {
-        if {abs([dict get $survey $band] - $fout) < abs([dict get $survey $best] - $fout)} {
-            set best $band
-        }
-    }
-    set voltages [list $middle]
-    set frequencies [list [dict get $survey $best]]
 
-    # first step from a gain proportional to frequency, 170 MHz/V at fout
-    set guess [expr {170e6 * [lindex $frequencies 0] / $fout}]
-    set move [expr {($fout - [lindex $frequencies 0]) / $guess}]
-    set move [expr {max(-0.3, min(0.3, $move))}]
-    if {abs($move) < 0.005} {
-        set move [expr {$move < 0 ? -0.005 : 0.005}]
+    # calibration counts, 2048 reference cycles at each end of the chord
+    set low [expr {0.35 * $vdd}]
+    set high [expr {0.65 * $vdd}]
+    set chord [{*}$measure [file join $place chord] [list [list f_low $band $low] [list f_high $band $high]] [expr {0.5 * $fout}] 8]
+    foreach label {f_low f_high} vc [list $low $high] {
+        if {[dict get $chord $label] == 0} {
+            fail [format "band %d runs below %.0f MHz at vc = %.3f V" $band [expr {0.5 * $fout / 1e6}] $vc]
+        }
+        lappend rows "$band [number $vc] [number [dict get $chord $label]]"
     }
-    lappend voltages [expr {$middle + $move}]
+    write_file $table "[join $rows \n]\n"
+    set calibration [model_command calibrate --points $table --vdd $vdd --ratio $ratio --band $band]
+    foreach name {trim cal_fail difference} {
+        need $calibration $name "calibration"
+    }
+
+    # secant from the two runs that bracket fout, or the pair nearer to it
+    set voltages [list $low $middle $high]
+    set frequencies [list [dict get $chord f_low] [dict get $survey $band] [dict get $chord f_high]]
+    if {$fout < [lindex $frequencies 1]} {
+        set voltages [lrange $voltages 0 1]
+        set frequencies [lrange $frequencies 0 1]
+    } else {
+        set voltages [lrange $voltages 1 2]
+        set frequencies [lrange $frequencies 1 2]
+    }
     set lowest [expr {0.7 * $fout}]
     for {set iteration 1} {1} {incr iteration} {
-        set vc [lindex $voltages end]
+        lassign [lrange $voltages end-1 end] v0 v1
+        lassign [lrange $frequencies end-1 end] f0 f1
+        if {$f1 == $f0} {
+            fail "secant on vc: equal frequencies at $v0 V and $v1 V"
+        }
+        set vc [expr {$v1 + ($fout - $f1) * ($v1 - $v0) / ($f1 - $f0)}]
         if {$vc < 0.3 || $vc > 1.5} {
-            fail [format "band %d needs vc = %.3f V for %.0f MHz, outside 0.3 to 1.5 V" $best $vc [expr {$fout / 1e6}]]
+            fail [format "band %d needs vc = %.3f V for %.0f MHz, outside 0.3 to 1.5 V" $band $vc [expr {$fout / 1e6}]]
         }
-        set result [{*}$measure secant$iteration [list [list f_vc $best $vc]] $lowest 8]
+        set result [{*}$measure [file join $place secant$iteration] [list [list f_vc $band $vc]] $lowest 8]
         if {[dict get $result f_vc] == 0} {
-            fail [format "band %d runs below %.0f MHz at vc = %.3f V" $best [expr {$lowest / 1e6}] $vc]
+            fail [format "band %d runs below %.0f MHz at vc = %.3f V" $band [expr {$lowest / 1e6}] $vc]
         }
+        lappend voltages $vc
         lappend frequencies [dict get $result f_vc]
         if {abs([lindex $frequencies end] / $fout - 1) < $tolerance} {
             break
@@ -258,26 +270,21 @@ proc find_lock_point {{measure ring_points}} {
             fail [format "secant on vc did not come within %.2g of %.0f MHz in 8 runs (last %.4f V, %.4f MHz)" \
                 $tolerance [expr {$fout / 1e6}] $vc [expr {[lindex $frequencies end] / 1e6}]]
         }
-        lassign [lrange $voltages end-1 end] v0 v1
-        lassign [lrange $frequencies end-1 end] f0 f1
-        if {$f1 == $f0} {
-            fail "secant on vc: equal frequencies at $v0 V and $v1 V"
-        }
-        lappend voltages [expr {$v1 + ($fout - $f1) * ($v1 - $v0) / ($f1 - $f0)}]
     }
-    set vc [lindex $voltages end]
-    set slope [{*}$measure kvco [list [list f_below $best [expr {$vc - $kvco_span}]] \
-        [list f_above $best [expr {$vc + $kvco_span}]]] $lowest 8]
+    set slope [{*}$measure [file join $place kvco] [list [list f_below $band [expr {$vc - $kvco_span}]] \
+        [list f_above $band [expr {$vc + $kvco_span}]]] $lowest 8]
     foreach label {f_below f_above} {
         if {[dict get $slope $label] == 0} {
-            fail "ring stops beside vc = $vc V in band $best"
+            fail "ring stops beside vc = $vc V in band $band"
         }
     }
     set kvco [expr {([dict get $slope f_above] - [dict get $slope f_below]) / (2 * $kvco_span)}]
     if {$kvco <= 0} {
-        fail "ring frequency does not rise with vc around $vc V in band $best"
+        fail "ring frequency does not rise with vc around $vc V in band $band"
     }
-    return [list $best $vc [lindex $frequencies end] $kvco]
+    return [dict create band $band vc $vc frequency [lindex $frequencies end] kvco $kvco \
+        trim [dict get $calibration trim] cal_fail [dict get $calibration cal_fail] \
+        difference [dict get $calibration difference]]
 }
 
 # the pll level, from transistors or with some blocks from the behavioural deck
@@ -410,46 +417,21 @@ proc numeric {figures names what} {
     }
 }
 
-# the model's figures at this corner, or none while the model is not built
-proc model_figures {} {
-    global root folder includes vdd corner
-    set script [file join $root scripts model.tcl]
-    if {![file exists $script]} {
-        return {}
+# the model at the loop's band, trim and lock point, from the pump and filter benches
+proc model_figures {lock} {
+    global folder includes vdd corner ratio
+    if {[catch {model::at_lock [file join $folder model] $includes $vdd $corner $ratio $lock} figures]} {
+        fail "model stage: $figures (logs in [file join $folder model])"
     }
-    namespace eval :: [list source $script]
-    if {[info commands ::model::run] eq ""} {
-        return {}
-    }
-    # a model that can't be fitted here leaves the loop's own figures to be measured, and
-    # the rows that need the model then fail for want of them
-    if {[catch {model::run [file join $folder model] $includes $vdd $corner} figures]} {
-        note "model: $figures"
-        return {}
-    }
-    numeric $figures {tau_slow_us trim_n8} "model"
-    set trim [dict get $figures trim_n8]
-    if {$trim != round($trim) || $trim < 0 || $trim > 63} {
-        fail "model: trim_n8 = $trim is not a code from 0 to 63"
-    }
-    dict set figures trim_n8 [expr {int(round($trim))}]
+    numeric $figures {tau_slow_us icp_ua} "model stage"
     return $figures
 }
 
-# the pump's long case at the lock point, or none while the charge bench is not built
-proc pump_long_case {vc} {
-    global root folder includes vdd trim
-    set script [file join $root scripts charge.tcl]
-    if {![file exists $script]} {
-        return {}
-    }
-    set ::charge_procedures_only 1
-    namespace eval :: [list source $script]
-    if {[info commands ::charge::long_case] eq ""} {
-        return {}
-    }
+# the pump's long case at the lock point and trim
+proc pump_long_case {vc trim} {
+    global folder includes vdd
     if {[catch {charge::long_case [file join $folder charge] $includes $vdd $vc $trim} long]} {
-        fail "charge long case: $long"
+        fail "charge long case: $long (logs in [file join $folder charge long])"
     }
     numeric $long {final_fc tau_ns icp_ua} "charge long case"
     return $long
@@ -468,7 +450,6 @@ if {[info exists ::loop_procedures_only]} {
 set corner ""
 set out ""
 set models {}
-set fit 1
 set stage ""
 for {set index 0} {$index < [llength $argv]} {incr index} {
     set word [lindex $argv $index]
@@ -486,13 +467,11 @@ for {set index 0} {$index < [llength $argv]} {incr index} {
                 }
             }
         }
-        --no-fit { set fit 0 }
-        --settle { set settle [lindex $argv [incr index]] }
         --stage { set stage [lindex $argv [incr index]] }
         default { usage }
     }
 }
-if {!$fit && "clockgen" ni $models || $stage ni {"" model}} {
+if {$stage ni {"" model}} {
     usage
 }
 
@@ -506,88 +485,58 @@ if {[catch {spice::setup $corner $out} setup]} {
 dict with setup {}
 set includes ".include $header\n.include $netlist\n.include spice/bowfin_clockgen.spice\n.include spice/bowfin_pll.spice"
 cd $root
+set ::charge_procedures_only 1
+source [file join $root scripts charge.tcl]
+unset ::charge_procedures_only
+set cpu_start [spice::child_seconds]
 
 # model stage: the block benches and the fit alone
 if {$stage eq "model"} {
-    namespace eval :: [list source [file join $root scripts model.tcl]]
     if {[catch {model::run [file join $folder model] $includes $vdd $corner} figures]} {
-        fail "model: $figures"
+        fail "model stage: $figures (logs in [file join $folder model])"
     }
     dict for {name value} $figures {
         figure $name $value
     }
+    figure bench_cpu_seconds [format %.1f [expr {[spice::child_seconds] - $cpu_start}]]
     exit 0
 }
 
-# model figures and the trim at N = 8
-set model [model_figures]
-if {[dict size $model]} {
-    set trim [dict get $model trim_n8]
-    set tau_model [expr {[dict get $model tau_slow_us] * 1e-6}]
-    puts "trim_source: model at N = $ratio"
-    if {[dict exists $model icp_n8_ua]} {
-        figure model_icp_ua [dict get $model icp_n8_ua]
-    }
-} else {
-    set tau_model $tau_fallback
-    puts "trim_source: reset value, no model"
-    note "no model fitted, so trim $trim, no agreement_pct,\
-and a run length from [number [expr {$tau_fallback * 1e6}]] us in place of the model's slowest constant"
-}
-figure trim $trim
-
-# lock point of the ring
-if {$fit} {
-    lassign [find_lock_point] band vstart fring kvco
-} else {
-    set parameters [dict create]
-    foreach line [split [spice::read_file $behavioural_deck] "\n"] {
-        if {[regexp -nocase {^\s*\.param\s+(\w+)\s*=\s*(\S+)} $line -> name value]} {
-            dict set parameters [string tolower $name] $value
-        }
-    }
-    foreach name {fring kvco vstart} {
-        if {![dict exists $parameters $name] || ![string is double -strict [dict get $parameters $name]]} {
-            fail "$behavioural_deck: no numeric .param $name"
-        }
-    }
-    set band 0
-    set vstart [dict get $parameters vstart]
-    set fring [dict get $parameters fring]
-    set kvco [dict get $parameters kvco]
+# band, trim and lock point as the logic would find them, from short ring runs
+set lock [find_lock_point [file join $folder lock]]
+dict with lock {
+    set vstart $vc
+    set fring $frequency
 }
 figure band $band
+figure trim $trim
+figure cal_fail $cal_fail
+figure calibration_difference $difference
 figure vc_start [number $vstart]
 figure kvco_mhz_per_v [number [expr {$kvco / 1e6}]]
 set level [pll_level $models $fring $kvco $vstart]
 
+# the model at that point, for the run length and the step
+set model [model_figures $lock]
+set tau_model [expr {[dict get $model tau_slow_us] * 1e-6}]
+figure model_icp_ua [number [dict get $model icp_ua]]
+figure tau_model_us [number [dict get $model tau_slow_us]]
+
 # the pump's settling and final charge at the lock point and trim
 set long {}
 if {"pump" in $models} {
-    note "behavioural pump, so no long case of the transistor pump"
+    note "behavioural pump, so no long case of the transistor pump, no spe_icp_fc and no agreement_pct"
+    set tau_pump 0
 } else {
-    set long [pump_long_case $vstart]
-    if {![dict size $long]} {
-        note "no charge bench (scripts/charge.tcl with charge::long_case), so no tau_pump_ns, spe_icp_fc or agreement_pct"
-    }
-}
-set tau_pump [expr {[dict size $long] ? [dict get $long tau_ns] * 1e-9 : 0}]
-if {[dict size $long]} {
+    set long [pump_long_case $vstart $trim]
+    set tau_pump [expr {[dict get $long tau_ns] * 1e-9}]
     figure tau_pump_ns [number [dict get $long tau_ns]]
     figure charge_final_fc [number [dict get $long final_fc]]
     figure charge_icp_ua [number [dict get $long icp_ua]]
 }
 
 # closed-loop length, fixed before running
-if {[dict size $model]} {
-    figure tau_model_us [number [expr {$tau_model * 1e6}]]
-}
-if {$settle eq ""} {
-    set run [run_length $tau_model $tau_pump]
-} else {
-    set run [expr {$settle + $window / $fref}]
-    note "closed-loop length set by --settle"
-}
+set run [run_length $tau_model $tau_pump]
 figure run_us [number [expr {$run * 1e6}]]
 check_run_length $run $tau_model $tau_pump
 
@@ -648,7 +597,7 @@ if {$refused} {
 
 # the model on the same start: phase and frequency offsets, band, trim and the pump's charge;
 # it is asked for two cycles more, because its last reference edge can end the run before fb's
-if {[dict size $model] && [dict size $long]} {
+if {[dict size $long]} {
     set steps [file join $folder loop model_step.txt]
     set command [list python3 -m model step --params [file join $folder model model.json] --ratio $ratio \
         --band $band --trim $trim --offset-ppm=[number [need $measured offset_ppm "loop measure"]] \
@@ -666,3 +615,4 @@ if {[dict size $model] && [dict size $long]} {
         figure $name [number $value]
     }
 }
+figure bench_cpu_seconds [format %.1f [expr {[spice::child_seconds] - $cpu_start}]]

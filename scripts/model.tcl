@@ -38,12 +38,12 @@ proc model::deck_body_of {path} {
 }
 
 # one bench in its own folder, returning its log
-proc model::simulate {folder name includes title body {minutes 20}} {
+proc model::simulate {folder name includes title body} {
     set place [file join $folder $name]
     file mkdir $place
     set deck [file join $place run.sp]
     write $deck "* $title\n$includes\n$body\n.end\n"
-    return [spice::run $deck [file join $place run.log] $minutes]
+    return [spice::run $deck [file join $place run.log]]
 }
 
 proc model::python {args} {
@@ -186,7 +186,7 @@ foreach bb 15 14 13 12 11 10 09 08 07 06 05 04 03 02 01 00
   end
 end
 .endc}
-    simulate $folder curves $includes "bowfin_clockgen tuning curves" "[join $kept \n]\n$control" 30
+    simulate $folder curves $includes "bowfin_clockgen tuning curves" "[join $kept \n]\n$control"
 }
 
 # Icp against vc with UP and DN alone, at a few trims
@@ -243,7 +243,7 @@ ipulses 0 xclk.ph0 pwl($points)
 [control_head]tran [number $step] [number $stop] 0 [number $step]
 wrdata isf.txt v(xclk.ph0) v(xclk.ph1) v(xclk.ph2) v(xclk.ph3) v(xclk.ph4) v(xclk.ph5) v(xclk.ph6) v(xclk.ph7) v(xclk.xring.vbp) v(xclk.xring.vbn) v(clk0)
 .endc"
-    simulate $folder isf $includes "bowfin_clockgen impulse sensitivity" $body 30
+    simulate $folder isf $includes "bowfin_clockgen impulse sensitivity" $body
     set lines [list "charge_c = [number $kick_charge]" "kicks = $kicks"]
     set index 0
     foreach time $times {
@@ -338,13 +338,10 @@ wrdata filter.txt yr yi
 # the pump's final net charge per cycle at the lock point, from the charge bench's long case
 proc model::charge {folder includes vdd vc trim} {
     variable root
-    set script [file join $root scripts charge.tcl]
-    if {![file exists $script]} {
-        error "scripts/charge.tcl is not there, so the pump's final net charge (charge::long_case) can't be measured"
-    }
     if {[info commands ::charge::long_case] eq ""} {
         set ::charge_procedures_only 1
-        uplevel #0 [list source $script]
+        uplevel #0 [list source [file join $root scripts charge.tcl]]
+        unset ::charge_procedures_only
     }
     set place [file join $folder charge]
     file mkdir $place
@@ -359,25 +356,25 @@ proc model::charge {folder includes vdd vc trim} {
     write [file join $place charge.txt] "[join $lines \n]\n"
 }
 
-# CPU seconds of this process's finished children
-proc model::child_seconds {} {
-    set text [spice::read_file /proc/self/stat]
-    set fields [split [string range $text [expr {[string last ")" $text] + 2}] end] " "]
-    return [expr {([lindex $fields 13] + [lindex $fields 14]) / 100.0}]
-}
-
-# the trim, band and lock point at N = 8 from the ring curves, as the logic would find them
-proc model::trim {folder includes vdd} {
-    variable ratio
-    curves $folder $includes
-    return [figures [python trim --data $folder --vdd $vdd --ratio $ratio]]
+# the loop at the loop bench's own band, trim and lock point: the pump's currents and the
+# filter, with no ring curves
+proc model::at_lock {folder includes vdd corner ratio lock} {
+    set folder [file normalize $folder]
+    file mkdir $folder
+    pump $folder $includes
+    filter $folder $includes [dict get $lock vc]
+    set arguments [list --data $folder --corner $corner --vdd $vdd --ratio $ratio --out [file join $folder model.json]]
+    foreach name {band trim vc kvco} {
+        lappend arguments --$name [dict get $lock $name]
+    }
+    return [figures [python loop {*}$arguments]]
 }
 
 proc model::run {folder includes vdd corner} {
     variable ratio
     set folder [file normalize $folder]
     file mkdir $folder
-    set start [child_seconds]
+    set start [spice::child_seconds]
 
     # ring curves and pump currents, then the lock point at N = 8
     curves $folder $includes
@@ -399,14 +396,13 @@ proc model::run {folder includes vdd corner} {
     pfd $folder $includes $vdd $vc $trim
     filter $folder $includes $vc
 
-    # the charge bench's long case; without it the fit runs and then fails
+    # the charge bench's long case
     if {[catch {charge $folder $includes $vdd $vc $trim} message]} {
-        write [file join $folder charge_missing.txt] "$message\n"
-        puts stderr "model.tcl: $message"
+        error "charge long case at vc = $vc V, trim $trim: $message"
     }
 
     if {[catch {python fit --data $folder --corner $corner --vdd $vdd --out [file join $folder model.json]} output]} {
-        error "fit at $corner, after [format %.0f [expr {[child_seconds] - $start}]] s of CPU: $output"
+        error "fit at $corner, after [format %.0f [expr {[spice::child_seconds] - $start}]] s of CPU: $output"
     }
     foreach line [split $output "\n"] {
         if {[string match "#*" $line]} {
@@ -414,6 +410,6 @@ proc model::run {folder includes vdd corner} {
         }
     }
     set result [figures $output]
-    dict set result model_cpu_seconds [format %.1f [expr {[child_seconds] - $start}]]
+    dict set result model_cpu_seconds [format %.1f [expr {[spice::child_seconds] - $start}]]
     return $result
 }

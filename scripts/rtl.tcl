@@ -376,12 +376,15 @@ proc rtl::main {argv} {
     puts "cases = $cases"
     set unknowns [dict get $results reset reset_unknowns]
     puts "reset_unknowns = $unknowns"
+    puts "bench_cpu_seconds = [format %.1f [spice::child_seconds]]"
     if {$strict && ($failures > 0 || $unknowns > 0)} {
         fail "the logic bench has failures"
     }
 }
 
 if {[info exists ::rtl_procedures_only]} return
+
+source [file join $rtl::root scripts spice.tcl]
 
 if {[catch {rtl::main $argv} message]} {
     puts stderr "rtl: $message"

@@ -220,7 +220,7 @@ proc spice::errors {text} {
 
 # run a whole deck in batch in its folder; returns the log text
 # a failed measure whose name is in allowed is left to the caller
-proc spice::run {deck log {minutes 60} {allowed {}}} {
+proc spice::run {deck log {allowed {}}} {
     global env
     set deck [file normalize $deck]
     set log [file normalize $log]
@@ -228,7 +228,7 @@ proc spice::run {deck log {minutes 60} {allowed {}}} {
     init $folder
     set saved [array get env SPICE_USERINIT_DIR]
     set env(SPICE_USERINIT_DIR) $folder
-    set command [list timeout [expr {$minutes * 60}] ngspice -b [file tail $deck]]
+    set command [list ngspice -b [file tail $deck]]
     set here [pwd]
     cd $folder
     set code [catch {exec {*}$command >& $log} message]
@@ -250,6 +250,13 @@ proc spice::run {deck log {minutes 60} {allowed {}}} {
         error "ngspice failed on $deck: [lindex $problems 0] (see $log)"
     }
     return $text
+}
+
+# CPU seconds of this process's finished children, ngspice and python among them
+proc spice::child_seconds {} {
+    set text [read_file /proc/self/stat]
+    set fields [split [string range $text [expr {[string last ")" $text] + 2}] end] " "]
+    return [expr {([lindex $fields 13] + [lindex $fields 14]) / 100.0}]
 }
 
 # cards of a netlist with continuation lines joined and comments dropped, in lower case

@@ -36,7 +36,7 @@ def tcl(body):
     # tclsh reading its standard input goes on after an error, so every error exits 1 here
     script = (f"set charge_procedures_only 1\nsource {{{SCRIPT}}}\n"
               f"if {{[catch {{\n{body}\n}} message]}} {{\n    puts stderr $message\n    exit 1\n}}\n")
-    return subprocess.run(["tclsh"], input=script, capture_output=True, text=True, timeout=120)
+    return subprocess.run(["tclsh"], input=script, capture_output=True, text=True)
 
 
 def probes(tmp_path, text):
@@ -109,7 +109,7 @@ def test_extracted_reference_current_in_ngspice(tmp_path):
             ".control\\nop\\n[charge::sum_lines iref [dict get $probes iref]]\\n"
             "print iref\\nquit\\n.endc\\n.end\"\n"
             "close $deck\n"
-            f"puts [spice::run {{{tmp_path / 'run.sp'}}} {{{tmp_path / 'run.log'}}} 5]\n")
+            f"puts [spice::run {{{tmp_path / 'run.sp'}}} {{{tmp_path / 'run.log'}}}]\n")
     result = tcl(body)
     assert result.returncode == 0, result.stderr
     match = re.search(r"^iref\s*=\s*(\S+)", result.stdout, re.MULTILINE)

@@ -1,4 +1,5 @@
 import math
+import os
 import subprocess
 from pathlib import Path
 
@@ -28,7 +29,7 @@ proc fake_ring {name points lowest cycles} {
 
 def tcl(body):
     script = f"set loop_procedures_only 1\nsource {{{SCRIPT}}}\n{body}\n"
-    return subprocess.run(["tclsh"], input=script, capture_output=True, text=True, timeout=60)
+    return subprocess.run(["tclsh"], input=script, capture_output=True, text=True)
 
 
 def values(result):
@@ -76,41 +77,59 @@ def test_missing_rusage_line_fails():
     assert "no 'Total analysis time'" in result.stderr
 
 
-@pytest.mark.parametrize("fout, band", [(800e6, 4), (760e6, 5), (640e6, 7), (1200e6, 0)])
-def test_lock_point_picks_nearest_band_and_solves_vc(fout, band):
-    result = tcl(FAKE_RING + f"""
-set fout {fout}
-lassign [find_lock_point fake_ring] band vc frequency kvco
-puts "$band $vc $frequency $kvco [fake_frequency $band 0.9]"
-""")
-    found, vc, frequency, kvco, centre = values(result)
-    assert found == band
-    assert abs(frequency / fout - 1) < 1e-3
-    assert vc == pytest.approx(0.9 + (fout / centre - 1) / 0.2, abs=0.01)
-    assert kvco == pytest.approx(0.2 * centre, rel=1e-6)
+def lock_point(tmp_path, ratio, ring="fake_ring"):
+    result = tcl(FAKE_RING + f"set ratio {ratio}\nset fout [expr {{{ratio} * 100e6}}]\n"
+                 f"puts [find_lock_point {{{tmp_path / 'lock'}}} {ring}]")
+    assert result.returncode == 0, result.stderr
+    return {name: float(value) for name, value in zip(*[iter(result.stdout.split())] * 2)}
 
 
-def test_lock_point_nearest_from_both_sides():
-    # band 3 runs at 882 MHz and band 4 at 811 MHz at 0.9 V
-    below = tcl(FAKE_RING + "set fout 830e6\nputs [lindex [find_lock_point fake_ring] 0]")
-    above = tcl(FAKE_RING + "set fout 860e6\nputs [lindex [find_lock_point fake_ring] 0]")
-    assert values(below) == [4]
-    assert values(above) == [3]
+# band 4 runs at 810.8 MHz at 0.9 V; the chord from 767.0 to 854.6 MHz counts 1963 and
+# 2187 in 2048 cycles, so the trim is (8500 + 112) // 224 - 16
+def test_lock_point_follows_the_logic_at_n8(tmp_path):
+    found = lock_point(tmp_path, 8)
+    assert found["band"] == 4
+    assert found["difference"] == 224
+    assert found["trim"] == 22
+    assert found["cal_fail"] == 0
+    assert abs(found["frequency"] / 800e6 - 1) < 1e-3
+    assert found["vc"] == pytest.approx(0.9 + (800 / 810.8108 - 1) / 0.2, abs=0.005)
+    assert found["kvco"] == pytest.approx(0.2 * 810.8108e6, rel=1e-6)
+    rows = (tmp_path / "lock" / "points.txt").read_text().split("\n")
+    # the search ran bands 8, 4, 6 and 5, and the chord two more
+    assert len([row for row in rows if row]) == 6
 
 
-def test_lock_point_out_of_range_fails():
-    result = tcl(FAKE_RING + "set fout 1400e6\nfind_lock_point fake_ring")
+# at N = 5 the count keeps band 11 (517.2 MHz) and then takes band 12 (491.8 MHz), whose
+# 256-cycle count of 251 is nearer 256 than band 11's 264
+def test_lock_point_takes_the_nearer_neighbour_at_n5(tmp_path):
+    found = lock_point(tmp_path, 5)
+    assert found["band"] == 12
+    assert abs(found["frequency"] / 500e6 - 1) < 1e-3
+    assert found["vc"] > 0.9
+
+
+def test_lock_point_out_of_range_fails(tmp_path):
+    # a ring that hardly tunes: band 4 would need vc = -0.43 V
+    result = tcl(FAKE_RING + "proc flat_ring {name points lowest cycles} {\n"
+                 "    set result [dict create]\n"
+                 "    foreach point $points {\n"
+                 "        lassign $point label band vc\n"
+                 "        dict set result $label [expr {1200e6 / (1 + 0.12 * $band) * (1 + 0.01 * ($vc - 0.9))}]\n"
+                 "    }\n"
+                 "    return $result\n"
+                 f"}}\nset fout 800e6\nfind_lock_point {{{tmp_path / 'lock'}}} flat_ring")
     assert result.returncode == 1
     assert "outside 0.3 to 1.5 V" in result.stderr
 
 
-def test_lock_point_without_oscillation_fails():
+def test_lock_point_without_oscillation_fails(tmp_path):
     result = tcl("set vdd 1.8\nset fout 800e6\n"
                  "proc dead {name points lowest cycles} {\n"
                  "    set result {}\n"
                  "    foreach point $points { dict set result [lindex $point 0] 0 }\n"
                  "    return $result\n"
-                 "}\nfind_lock_point dead")
+                 f"}}\nfind_lock_point {{{tmp_path / 'lock'}}} dead")
     assert result.returncode == 1
     assert "no band oscillates" in result.stderr
 
@@ -144,75 +163,75 @@ def test_run_over_the_cap_fails_before_running():
     assert "split" in result.stderr and "not built" in result.stderr
 
 
-def fake_piece(tmp_path, name, body):
-    (tmp_path / "scripts").mkdir(exist_ok=True)
-    (tmp_path / "scripts" / name).write_text(body)
-    return f"set root {{{tmp_path}}}\nset folder {{{tmp_path}}}\nset includes {{}}\nset vdd 1.8\nset corner tt\nset trim 24\n"
-
-
-def test_model_figures_are_empty_without_the_model(tmp_path):
-    (tmp_path / "scripts").mkdir()
-    result = tcl(f"set root {{{tmp_path}}}\nputs [dict size [model_figures]]")
-    assert values(result) == [0]
-
-
-def test_model_figures_give_the_trim_and_constant(tmp_path):
-    setup = fake_piece(tmp_path, "model.tcl", "namespace eval model {}\n"
-                       "proc model::run {folder includes vdd corner} {\n"
-                       "    return [dict create tau_slow_us 0.43 trim_n8 27 folder $folder corner $corner]\n}\n")
-    result = tcl(setup + "set found [model_figures]\nputs \"[dict get $found trim_n8] [dict get $found tau_slow_us]\"")
-    assert values(result) == [27, 0.43]
+def test_model_figures_give_the_constant_and_current(tmp_path):
+    result = tcl(f"set folder {{{tmp_path}}}\nset includes {{}}\nset corner tt\nset vdd 1.8\n"
+                 "namespace eval model {}\n"
+                 "proc model::at_lock {folder includes vdd corner ratio lock} {\n"
+                 "    return [dict create tau_slow_us 0.43 icp_ua [expr {2 * [dict get $lock trim]}]]\n}\n"
+                 "set found [model_figures {trim 24 vc 0.9}]\n"
+                 "puts \"[dict get $found tau_slow_us] [dict get $found icp_ua]\"")
+    assert values(result) == [0.43, 48]
 
 
 @pytest.mark.parametrize("body, message", [
-    ("return [dict create tau_slow_us 0.43 trim_n8 70]", "trim_n8 = 70 is not a code"),
-    ("return [dict create tau_slow_us 0.43 trim_n8 -1]", "trim_n8 = -1 is not a code"),
-    ("return [dict create tau_slow_us 0.43 trim_n8 2.5]", "trim_n8 = 2.5 is not a code"),
-    ("return [dict create trim_n8 27]", "model: no numeric tau_slow_us"),
+    ("error {ngspice failed on filter/run.sp}", "model stage: ngspice failed on filter/run.sp"),
+    ("return [dict create icp_ua 48]", "model stage: no numeric tau_slow_us"),
 ])
-def test_model_figures_fail_on_a_broken_model(tmp_path, body, message):
-    setup = fake_piece(tmp_path, "model.tcl", "namespace eval model {}\n"
-                       f"proc model::run {{folder includes vdd corner}} {{\n    {body}\n}}\n")
-    result = tcl(setup + "model_figures")
+def test_failed_model_stage_fails_the_loop(tmp_path, body, message):
+    result = tcl(f"set folder {{{tmp_path}}}\nset includes {{}}\nset corner tt\nset vdd 1.8\n"
+                 "namespace eval model {}\n"
+                 f"proc model::at_lock {{folder includes vdd corner ratio lock}} {{\n    {body}\n}}\n"
+                 "model_figures {trim 24 vc 0.9}\nputs carried_on")
     assert result.returncode == 1
+    assert "carried_on" not in result.stdout
     assert message in result.stderr
 
 
-def test_long_case_is_empty_without_the_charge_bench(tmp_path):
-    (tmp_path / "scripts").mkdir()
-    result = tcl(f"set root {{{tmp_path}}}\nputs [dict size [pump_long_case 0.9]]")
-    assert values(result) == [0]
+def test_failed_model_stage_names_its_logs(tmp_path):
+    result = tcl(f"set folder {{{tmp_path}}}\nset includes {{}}\nset corner tt\nset vdd 1.8\n"
+                 "proc model::at_lock {folder includes vdd corner ratio lock} {\n    error {no filter}\n}\n"
+                 "model_figures {trim 24 vc 0.9}")
+    assert result.returncode == 1
+    assert f"logs in {tmp_path / 'model'}" in result.stderr
 
 
 def test_long_case_runs_at_the_loop_trim_and_vc(tmp_path):
-    setup = fake_piece(tmp_path, "charge.tcl", "namespace eval charge {}\n"
-                       "proc charge::long_case {folder includes vdd vc trim} {\n"
-                       "    return [dict create final_fc 0.12 tau_ns 150 icp_ua [expr {$trim + $vc}] settle_fc 0.01]\n}\n"
-                       "if {[info exists ::charge_procedures_only]} return\nputs stray\n")
-    result = tcl(setup + "set trim 27\nset long [pump_long_case 0.9]\nputs \"[dict get $long icp_ua] [dict get $long final_fc]\"")
+    result = tcl(f"set folder {{{tmp_path}}}\nset includes {{}}\nset vdd 1.8\n"
+                 "namespace eval charge {}\n"
+                 "proc charge::long_case {folder includes vdd vc trim} {\n"
+                 "    return [dict create final_fc 0.12 tau_ns 150 icp_ua [expr {$trim + $vc}] settle_fc 0.01]\n}\n"
+                 "set long [pump_long_case 0.9 27]\nputs \"[dict get $long icp_ua] [dict get $long final_fc]\"")
     assert values(result) == [27.9, 0.12]
 
 
 def test_long_case_failure_fails_the_loop(tmp_path):
-    setup = fake_piece(tmp_path, "charge.tcl", "namespace eval charge {}\n"
-                       "proc charge::long_case {folder includes vdd vc trim} {\n    error {needs 2000 cycles}\n}\n")
-    result = tcl(setup + "pump_long_case 0.9")
+    result = tcl(f"set folder {{{tmp_path}}}\nset includes {{}}\nset vdd 1.8\n"
+                 "namespace eval charge {}\n"
+                 "proc charge::long_case {folder includes vdd vc trim} {\n    error {needs 2000 cycles}\n}\n"
+                 "pump_long_case 0.9 24")
     assert result.returncode == 1
     assert "charge long case: needs 2000 cycles" in result.stderr
 
 
-def test_model_trim_written_as_a_float_is_a_code(tmp_path):
-    setup = fake_piece(tmp_path, "model.tcl", "namespace eval model {}\n"
-                       "proc model::run {folder includes vdd corner} {\n"
-                       "    return [dict create tau_slow_us 0.43 trim_n8 27.0]\n}\n")
-    result = tcl(setup + "puts [dict get [model_figures] trim_n8]")
-    assert result.returncode == 0, result.stderr
-    assert result.stdout.strip() == "27"
+# the whole bench on an empty netlist: the first stage that simulates stops it, and names its log
+
+def bench_environment(tmp_path):
+    (tmp_path / "header.spice").write_text("* no models\n.param vdd=1.8\n")
+    (tmp_path / "cells.spice").write_text("* no cells\n")
+    return {"PATH": os.environ["PATH"], "HOME": str(tmp_path), "SIGNOFF_DIR": str(tmp_path / "run"),
+            "SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+            "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8"}
 
 
-def test_model_that_cannot_be_fitted_leaves_the_loop_without_it(tmp_path):
-    setup = fake_piece(tmp_path, "model.tcl", "namespace eval model {}\n"
-                       "proc model::run {folder includes vdd corner} {\n    error {no charge bench}\n}\n")
-    result = tcl(setup + "puts [dict size [model_figures]]")
-    assert values(result) == [0]
-    assert "model: no charge bench" in result.stderr
+@pytest.mark.parametrize("arguments, stage, log", [
+    ([], "ngspice failed on", "lock/band8/run.log"),
+    (["--stage", "model"], "model stage: ngspice failed on", "model/curves/run.log"),
+])
+def test_bench_stops_at_a_failed_stage(tmp_path, arguments, stage, log):
+    (tmp_path / "run").mkdir()
+    result = subprocess.run(["tclsh", str(SCRIPT), *arguments], cwd=ROOT, capture_output=True, text=True,
+                            env=bench_environment(tmp_path))
+    assert result.returncode == 1
+    assert stage in result.stderr
+    assert str(tmp_path / "run" / log) in result.stderr
+    assert "agreement_pct" not in result.stdout

@@ -26,7 +26,7 @@ def merge(tmp_path, text):
     source.write_text(text)
     target = tmp_path / "merged" / "cell.spice"
     result = subprocess.run(["tclsh", str(SCRIPT), str(source), str(target)],
-                            capture_output=True, text=True, timeout=60)
+                            capture_output=True, text=True)
     return result, target
 
 
@@ -64,7 +64,7 @@ def test_a_garbled_parameter_fails(tmp_path):
 
 def test_a_missing_file_fails(tmp_path):
     result = subprocess.run(["tclsh", str(SCRIPT), str(tmp_path / "absent.spice"), str(tmp_path / "out.spice")],
-                            capture_output=True, text=True, timeout=60)
+                            capture_output=True, text=True)
     assert result.returncode == 1
     assert "cannot read" in result.stderr
 
@@ -81,12 +81,12 @@ puts $deck "* merged against flat\\n[spice::header tt].include {flat}\\n.include
 xflat a 0 flat_pump\\nxmerged b 0 bowfin_pump\\nva a 0 0.8\\nvb b 0 0.8
 .control\\nop\\nprint i(va) i(vb)\\nquit\\n.endc\\n.end"
 close $deck
-if {{[catch {{puts [spice::run {{{tmp_path / 'run.sp'}}} {{{tmp_path / 'run.log'}}} 5]}} message]}} {{
+if {{[catch {{puts [spice::run {{{tmp_path / 'run.sp'}}} {{{tmp_path / 'run.log'}}}]}} message]}} {{
     puts stderr $message
     exit 1
 }}
 """
-    run = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, timeout=300)
+    run = subprocess.run(["tclsh"], input=script, capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     currents = {}
     for line in run.stdout.splitlines():

@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import benches, calibration, noise, step  # noqa: E402
+from model.__main__ import main as model_main  # noqa: E402
 from model.loop import Loop, bandwidth, integrated_jitter, peaking_db, spur_dbc  # noqa: E402
 
 
@@ -278,3 +279,135 @@ def test_lock_time_refuses_unsettled_record():
         step.lock_time(errors, 1e-8, 1e-12)
     errors = 1e-9 * np.exp(-np.arange(1000) / 30.0)
     assert step.lock_time(errors, 1e-8, 10e-12) == pytest.approx(1e-8 * (math.floor(30 * math.log(100)) + 1), rel=0.05)
+
+
+# short ring runs: the logic's band search and calibration
+
+def write_points(path, rows):
+    path.write_text("".join(f"{band} {vc:.10g} {frequency:.10g}\n" for band, vc, frequency in rows))
+    return path
+
+
+def survey_rows(table, vdd):
+    return [(band, 0.5 * vdd, calibration.frequency(table, band, 0.5 * vdd)) for band in range(16)]
+
+
+def figures_of(text):
+    return {name.strip(): float(value) for name, value in
+            (line.split("=") for line in text.splitlines() if "=" in line and not line.startswith("#"))}
+
+
+def test_band_from_runs_matches_the_curves(tmp_path, capsys):
+    table = linear_table()
+    path = write_points(tmp_path / "points.txt", survey_rows(table, 1.8))
+    for ratio in (5, 8):
+        assert model_main(["band", "--points", str(path), "--vdd", "1.8", "--ratio", str(ratio)]) == 0
+        assert figures_of(capsys.readouterr().out)["band"] == calibration.band_search(table, ratio, 1.8)
+
+
+# band 3 of the linear table: 923.08 MHz at 0.9 V, 873.23 at 0.63 V and 972.92 at 1.17 V count
+# 2235 and 2490 in 2048 cycles at N = 8, so the trim is (8500 + 127) // 255 - 16 = 17
+def test_calibration_from_runs_known_answer(tmp_path, capsys):
+    table = linear_table()
+    rows = survey_rows(table, 1.8) + [(3, 0.63, calibration.frequency(table, 3, 0.63)),
+                                      (3, 1.17, calibration.frequency(table, 3, 1.17))]
+    path = write_points(tmp_path / "points.txt", rows)
+    assert model_main(["calibrate", "--points", str(path), "--vdd", "1.8", "--band", "3"]) == 0
+    found = figures_of(capsys.readouterr().out)
+    assert (found["count_low"], found["count_high"]) == (2235, 2490)
+    assert found["difference"] == 255
+    assert found["trim"] == 17
+    assert found["cal_fail"] == 0
+
+
+def test_calibration_needs_both_ends_of_the_chord(tmp_path, capsys):
+    table = linear_table()
+    path = write_points(tmp_path / "points.txt", survey_rows(table, 1.8) + [(3, 0.63, 873.2e6)])
+    assert model_main(["calibrate", "--points", str(path), "--vdd", "1.8", "--band", "3"]) == 1
+    assert "band 3 has no run at 1.17 V" in capsys.readouterr().err
+
+
+# at N = 8 the search runs band 8 (667 MHz), then 4 (857 MHz), 6 (750 MHz) and 5 (800 MHz)
+def test_band_search_asks_for_the_next_run(tmp_path, capsys):
+    rows = survey_rows(linear_table(), 1.8)
+    path = tmp_path / "points.txt"
+    asked = []
+    for known in ([], [8], [8, 4], [8, 4, 6], [8, 4, 6, 5]):
+        write_points(path, [rows[band] for band in known])
+        assert model_main(["band", "--points", str(path), "--vdd", "1.8"]) == 0
+        asked.append(figures_of(capsys.readouterr().out))
+    assert asked == [{"next": 8}, {"next": 4}, {"next": 6}, {"next": 5}, {"band": 5}]
+
+
+def test_band_search_reads_half_supply_runs_only(tmp_path, capsys):
+    table = linear_table()
+    rows = [row for row in survey_rows(table, 1.8) if row[0] != 6] + [(6, 0.63, calibration.frequency(table, 6, 0.63))]
+    write_points(tmp_path / "points.txt", rows)
+    assert model_main(["band", "--points", str(tmp_path / "points.txt"), "--vdd", "1.8"]) == 0
+    assert figures_of(capsys.readouterr().out) == {"next": 6}
+
+
+@pytest.mark.parametrize("text", ["3 0.9\n", "3 0.9 8e8 1\n", "16 0.9 8e8\n", "3 0.9 -8e8\n", "3 0.9 nan\n", "x 0.9 8e8\n"])
+def test_garbled_points_fail(tmp_path, capsys, text):
+    path = tmp_path / "points.txt"
+    path.write_text(text)
+    assert model_main(["band", "--points", str(path), "--vdd", "1.8"]) == 1
+    assert "not a 'band vc frequency' row" in capsys.readouterr().err
+
+
+def test_missing_points_fail(tmp_path, capsys):
+    assert model_main(["band", "--points", str(tmp_path / "absent.txt"), "--vdd", "1.8"]) == 1
+    assert "file not found" in capsys.readouterr().err
+
+
+# the loop at its own lock point, and the step from it
+
+def bench_folder(tmp_path, r=21e3, c1=25e-12, c2=0.62e-12):
+    (tmp_path / "pump").mkdir()
+    for trim in (0, 8, 16, 24, 32, 48, 63):
+        current = 20e-6 * (16 + trim) / 16
+        for side in ("up", "dn"):
+            rows = "\n".join(f" {0.3 + 0.1 * k:.1f} {current:.6e}" for k in range(13))
+            (tmp_path / "pump" / f"pump_{side}_t{trim}.txt").write_text(f" v-sweep icp\n{rows}\n")
+    (tmp_path / "filter").mkdir()
+    frequency = np.logspace(3, 10, 71)
+    s = 2j * np.pi * frequency
+    admittance = s * c2 + s * c1 / (1 + s * r * c1)
+    rows = "\n".join(f"{f:.10e} {y.real:.10e} {y.imag:.10e}" for f, y in zip(frequency, admittance))
+    (tmp_path / "filter" / "filter.txt").write_text(f" frequency yr yi\n{rows}\n")
+
+
+def loop_arguments(tmp_path, trim=24):
+    return ["loop", "--data", str(tmp_path), "--corner", "tt", "--vdd", "1.8", "--band", "2", "--trim", str(trim),
+            "--vc", "0.88", "--kvco", "170e6", "--out", str(tmp_path / "model.json")]
+
+
+def test_loop_model_at_the_lock_point(tmp_path, capsys):
+    bench_folder(tmp_path)
+    assert model_main(loop_arguments(tmp_path)) == 0
+    found = figures_of(capsys.readouterr().out)
+    # 20 uA (16 + 24) / 16
+    assert found["icp_ua"] == pytest.approx(50.0, rel=1e-6)
+    expected = Loop(50e-6, 21e3, 25e-12, 0.62e-12, 170e6, 8).slowest_time_constant()
+    assert found["tau_slow_us"] == pytest.approx(expected * 1e6, rel=1e-2)
+    assert found["r_kohm"] == pytest.approx(21.0, rel=1e-3)
+
+
+def test_step_runs_at_the_fitted_lock_point_only(tmp_path, capsys):
+    bench_folder(tmp_path)
+    assert model_main(loop_arguments(tmp_path)) == 0
+    step_arguments = ["step", "--params", str(tmp_path / "model.json"), "--band", "2", "--offset-ppm", "100",
+                      "--charge-fc", "0.2", "--cycles", "50", "--out", str(tmp_path / "step.txt")]
+    assert model_main([*step_arguments, "--trim", "24"]) == 0
+    errors = np.loadtxt(tmp_path / "step.txt")[:, 1]
+    # fb closes the loop half a nanosecond ahead of ref, and the error shrinks from there
+    assert 45 <= len(errors) <= 50
+    assert errors[0] == pytest.approx(-500.0, abs=1)
+    assert abs(errors[10]) < 100
+    assert model_main([*step_arguments, "--trim", "25"]) == 1
+    assert "fitted at trim 24, asked for 25" in capsys.readouterr().err
+
+
+def test_loop_model_without_its_benches_fails(tmp_path, capsys):
+    assert model_main(loop_arguments(tmp_path)) == 1
+    assert "file not found" in capsys.readouterr().err

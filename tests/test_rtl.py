@@ -13,7 +13,7 @@ def tcl(body):
     with tempfile.NamedTemporaryFile("w", suffix=".tcl") as file:
         file.write(script)
         file.flush()
-        return subprocess.run(["tclsh", file.name], capture_output=True, text=True, timeout=60)
+        return subprocess.run(["tclsh", file.name], capture_output=True, text=True)
 
 
 def curves_text(skip=None, extra=""):

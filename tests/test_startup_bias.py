@@ -37,7 +37,7 @@ def run_startup(corner):
     # an absolute folder, because the runner resolves a relative one from inside the run folder
     out = ROOT / "build" / "test" / f"startup_bias_{corner}"
     command = ["tclsh", str(RUNNER), "--corner", corner, "--out", str(out), str(DECK)]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=900)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         pytest.fail(f"run_deck failed at {corner}: {result.stderr.strip() or result.stdout[-2000:]}")
     return measure.read_figures(out / "run.log")

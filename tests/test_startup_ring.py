@@ -1,6 +1,4 @@
-import os
 import re
-import signal
 import subprocess
 from pathlib import Path
 
@@ -10,7 +8,6 @@ ROOT = Path(__file__).resolve().parents[1]
 DECKS = ["startup_ring_latch", "startup_ring_ramp10n", "startup_ring_ramp10u"]
 BANDS = ["00", "15"]
 LIMIT_NS = 100.0
-RUN_SECONDS = 420
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
@@ -29,24 +26,6 @@ def read_figures(text, names):
     missing = [name for name in names if name not in found]
     if missing:
         raise ValueError(f"figures missing: {', '.join(missing)}")
-    return found
-
-
-def descendants(root):
-    parents = {}
-    for entry in Path("/proc").iterdir():
-        if entry.name.isdigit():
-            try:
-                fields = (entry / "stat").read_text().rsplit(")", 1)[1].split()
-            except OSError:
-                continue
-            parents.setdefault(int(fields[1]), []).append(int(entry.name))
-    found = []
-    pending = [root]
-    while pending:
-        children = parents.get(pending.pop(), [])
-        found.extend(children)
-        pending.extend(children)
     return found
 
 
@@ -87,19 +66,8 @@ def test_ring_oscillates_within_100_ns(name):
     assert deck.is_file(), f"{deck} is missing"
     out = ROOT / "build" / "test" / name
     command = ["tclsh", "scripts/run_deck.tcl", "--corner", "tt", "--out", str(out), str(deck)]
-    run = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-    try:
-        stdout, stderr = run.communicate(timeout=RUN_SECONDS)
-    except subprocess.TimeoutExpired:
-        # timeout(1) puts ngspice in a process group of its own, so every
-        # descendant is ended by its id
-        for pid in [run.pid] + descendants(run.pid):
-            try:
-                os.kill(pid, signal.SIGKILL)
-            except ProcessLookupError:
-                pass
-        run.communicate()
-        pytest.fail(f"{name} did not finish in {RUN_SECONDS} s")
+    run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    stdout, stderr = run.stdout, run.stderr
     assert run.returncode == 0, f"{name} failed to run: {stderr.strip()[-2000:]}"
 
     figures = read_figures(stdout, figure_names())

@@ -151,7 +151,7 @@ Sign-off of every bench at the typical, slow and fast corners, with the mismatch
 
 | Command | What it runs |
 |---|---|
-| `make loop CORNER=tt` | the model stage, the lock point, the pump's long case and the whole transistor loop in ngspice, outside signoff |
+| `make loop CORNER=tt` | the band, trim and lock point from short ring runs, the model at that point, the pump's long case and the whole transistor loop in ngspice, outside signoff |
 | `make model CORNER=ss` | the model's block benches and the fit, and writes tests/cases/ring_curves_ss.txt for the logic's testbench |
 | `make rtl` | the logic's testbench under Icarus and Verilator, the reset test in Icarus, and synthesis on sky130_fd_sc_hd with its cell count |
 | `make layout` | draws the pump and the bias with Magic into build/layout, extracts each with `signoff extract` and merges its alike fingers into build/merged (scripts/merge_fingers.tcl), runs signoff's drc, lvs and pex on each, and plots both layouts |
@@ -172,7 +172,7 @@ A deck run outside signoff (`make loop`, `make model`, `make crossings` and the 
 | Tcl 8.6 with tcllib | drivers (scripts/loop.tcl, scripts/model.tcl, scripts/charge.tcl, scripts/rtl.tcl, scripts/crossings.tcl) |
 | Python 3.11 with NumPy, SciPy, pytest | measurements (scripts/measure.py), the model (model/) and tests |
 
-.ci/run installs the Debian and PyPI packages, draws and judges the layouts (`make layout`), runs `make test` beside `signoff run` on every configuration in signoff/ (bowfin, pump and bias), and prints signoff/pending and the test log. It fails on SIGNOFF FAIL of any configuration or a failed test.
+.ci/run installs the Debian and PyPI packages and draws and judges the layouts (`make layout`). It then runs `make test` and `signoff run` on the drawn blocks' configurations (pump and bias) one after another on one core, beside `signoff run signoff/bowfin.toml` on the other cores, so that no more simulations run at once than there are cores. It prints signoff/pending, the CPU table of the run (scripts/cpu_table.py) and the test log, and fails on SIGNOFF FAIL of any configuration, a failed test or a CPU table that cannot be made.
 
 ## Pending
 
