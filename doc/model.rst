@@ -164,7 +164,7 @@ The ring curves are read about 1 ns plus two periods after each operating point,
 
 The bias noise is referred to vc at one point of the cycle, and the larger of the vbp and vbn figures stands for both.
 
-The model bench takes 420 to 480 s of CPU a corner. The ring curves take about 300 s of it, the sensitivity run about 60 s and the charge bench's long case about 40 s. The bench prints model_cpu_seconds for the stage and bench_cpu_seconds for the whole command.
+The model bench took 744, 730 and 866 s of CPU at tt, ss and ff in the CI run of revision 6cf8d89. In a development run at ss on the same machine the ring curves took 503 s of it, the sensitivity run 77 s and the charge bench's long case 80 s. The bench prints model_cpu_seconds for the stage and bench_cpu_seconds for the whole command.
 
 Calibration constant
 --------------------

@@ -118,6 +118,9 @@ def find_runs(folder):
     runs = []
     for top, folders, files in os.walk(folder):
         folders.sort()
+        # a command bench's own simulations are in its bench CPU
+        if "command.log" in files:
+            folders.clear()
         for name in sorted(files):
             log = Path(top) / name
             if name not in SOURCES or wraps_signoff(log):
@@ -171,8 +174,20 @@ def groups_of(runs):
 
 # the estimate
 
+def cores_of(configuration, group, groups):
+    """Sign-off plants its faults side by side and gives each an equal share of the cores."""
+    if not group.name.startswith("faults:"):
+        return configuration.cores
+    faults = [other for other in groups if other.name.startswith("faults:") and not other.name.startswith("faults:clean-")]
+    return max(1, configuration.cores // max(1, len(faults)))
+
+
 def configuration_seconds(configuration):
-    return sum(group.bound(configuration.cores) for group in groups_of(configuration.runs))
+    """Each group after the one before, but the faults side by side."""
+    groups = groups_of(configuration.runs)
+    alone = [group.bound(cores_of(configuration, group, groups)) for group in groups if not group.name.startswith("faults:")]
+    beside = [group.bound(cores_of(configuration, group, groups)) for group in groups if group.name.startswith("faults:")]
+    return sum(alone) + max(beside, default=0.0)
 
 
 def critical_path(configurations, stages, side=("test",)):
@@ -241,10 +256,14 @@ def report(configurations, stages, scale, budget, side=("test",)):
     lines += table(["stage", "wall", "user+sys"], [[stage.name, f"{stage.wall:.1f}", f"{stage.cpu:.1f}"] for stage in stages.values()])
 
     lines += ["", "estimate on this machine"]
-    rows = [[configuration.name, group.name, configuration.cores, seconds(group.bound(configuration.cores) if group.timed else None)]
-            for configuration in configurations for group in groups_of(configuration.runs)]
+    rows = []
+    for configuration in configurations:
+        groups = groups_of(configuration.runs)
+        for group in groups:
+            cores = cores_of(configuration, group, groups)
+            rows.append([configuration.name, group.name, cores, seconds(group.bound(cores) if group.timed else None)])
     lines += table(["configuration", "group", "cores", "seconds/cores+longest"], rows)
-    lines.append("the bound covers the timed runs only, not the rest of a sign-off stage's wall time")
+    lines.append("the bound covers the timed runs only, not the rest of a sign-off stage's wall time, and the faults run side by side")
 
     paths, critical, total = critical_path(configurations, stages, side)
     timed = {", ".join(side)} | {configuration.name for configuration in configurations if any(run.seconds is not None for run in configuration.runs)}

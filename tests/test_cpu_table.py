@@ -110,6 +110,15 @@ def test_runs_are_grouped_by_check_and_by_fault(bowfin):
     assert groups["faults:counts_twice"] == {"faults/counts_twice": 12}
 
 
+def test_a_command_bench_counts_its_own_simulations(tmp_path):
+    bench_cpu(tmp_path / "spec/loop/ss", 1500)
+    elapsed(tmp_path / "spec/loop/ss/lock/band8", 14)
+    (tmp_path / "spec/loop/ss/loop").mkdir(parents=True)
+    (tmp_path / "spec/loop/ss/loop/run.log").write_text("no time line\n")
+    runs = cpu_table.find_runs(tmp_path)
+    assert [(run.path, run.seconds) for run in runs] == [("spec/loop/ss", 1500)]
+
+
 def test_labels_name_the_source(bowfin):
     labels = {run.path: run.label for run in cpu_table.find_runs(bowfin)}
     assert labels["spec/vco/ss"] == "ngspice elapsed"
@@ -149,13 +158,14 @@ def test_samples_sort_by_number(tmp_path):
 def test_estimate_known_answer(bowfin, pump, stages, capsys):
     status, out, _ = run(arguments(bowfin, pump, stages), capsys)
     assert status == 0
-    bowfin_seconds = (960.5 / 4 + 500.5) + (10 / 4 + 10) + (30 / 4 + 30) + (12 / 4 + 12) + (140 / 4 + 80)
-    assert bowfin_seconds == 920.625
+    # two faults share the four cores, and the slowest of the faults' groups sets their time
+    bowfin_seconds = (960.5 / 4 + 500.5) + (10 / 4 + 10) + max(30 / 2 + 30, 12 / 2 + 12, 140 / 2 + 80)
+    assert bowfin_seconds == 903.125
     total = 100.0 + bowfin_seconds
     lines = out.splitlines()
     assert lines[-1] == f"estimate: {total * 3.5:.1f} s at 3.5 times the CPU, budget 7200 s, within"
-    assert lines[-1] == "estimate: 3572.2 s at 3.5 times the CPU, budget 7200 s, within"
-    assert "critical path: layout 100.0 s + bowfin 920.6 s = 1020.6 s" in lines
+    assert lines[-1] == "estimate: 3510.9 s at 3.5 times the CPU, budget 7200 s, within"
+    assert "critical path: layout 100.0 s + bowfin 903.1 s = 1003.1 s" in lines
     assert "the bound covers the timed runs only" in out
 
 
@@ -164,9 +174,9 @@ def test_paths_and_critical(bowfin, pump, stages):
                       cpu_table.Configuration("pump", pump, 1, cpu_table.find_runs(pump))]
     read = {name: cpu_table.read_stage(name, stages / name) for name in ("layout", "test")}
     paths, critical, total = cpu_table.critical_path(configurations, read)
-    assert paths == {"test": 375.5, "bowfin": 920.625, "pump": 800.0}
+    assert paths == {"test": 375.5, "bowfin": 903.125, "pump": 800.0}
     assert critical == "bowfin"
-    assert total == 1020.625
+    assert total == 1003.125
 
     (stages / "test").write_text("2000.0 900.0 100.0\n")
     read["test"] = cpu_table.read_stage("test", stages / "test")
@@ -179,7 +189,7 @@ def test_side_stages_add_up_on_their_core(bowfin, pump, stages):
     (stages / "pump").write_text("700.0 640.0 20.0\n")
     read = {name: cpu_table.read_stage(name, stages / name) for name in ("layout", "test", "pump", "bowfin")}
     paths, critical, total = cpu_table.critical_path(configurations, read, ("test", "pump"))
-    assert paths == {"test, pump": 375.5 + 660.0, "bowfin": 920.625}
+    assert paths == {"test, pump": 375.5 + 660.0, "bowfin": 903.125}
     assert (critical, total) == ("test, pump", 100.0 + 1035.5)
     # walls: test 400 and pump 700 one after the other, bowfin 1500 beside them
     assert cpu_table.measured_path(read, ("test", "pump")) == 100.0 + 1500.0
@@ -196,7 +206,7 @@ def test_side_stage_without_its_file_fails(bowfin, pump, stages, capsys):
 def test_over_budget_still_exits_zero(bowfin, pump, stages, capsys):
     status, out, _ = run(arguments(bowfin, pump, stages, "--scale", "2", "--budget", "2000"), capsys)
     assert status == 0
-    assert out.splitlines()[-1] == "estimate: 2041.2 s at 2 times the CPU, budget 2000 s, over"
+    assert out.splitlines()[-1] == "estimate: 2006.2 s at 2 times the CPU, budget 2000 s, over"
 
 
 def test_not_timed_is_listed_never_zero(bowfin, pump, stages, capsys):
@@ -254,3 +264,13 @@ def test_exit_status_from_the_command_line(tmp_path, pump, stages):
     done = subprocess.run([sys.executable, SCRIPT, *arguments(missing, pump, stages)], capture_output=True, text=True)
     assert done.returncode == 1
     assert str(missing) in done.stderr
+
+
+@pytest.mark.parametrize("first, second", [(300.0, 100.0), (100.0, 300.0)])
+def test_faults_run_side_by_side_on_their_share(tmp_path, first, second):
+    bench_cpu(tmp_path / "spec/model/tt", 50)
+    bench_cpu(tmp_path / "faults/a/run/spec/model/tt", first)
+    bench_cpu(tmp_path / "faults/b/run/spec/model/tt", second)
+    configuration = cpu_table.Configuration("bowfin", tmp_path, 5, cpu_table.find_runs(tmp_path))
+    # five cores over two faults leave two each
+    assert cpu_table.configuration_seconds(configuration) == (50 / 5 + 50) + (300 / 2 + 300)

@@ -23,9 +23,10 @@ what its deck simulates, and signoff's bench minutes, set at four times the CPU
 measured for each run, are the only wall clock. The loop and charge benches
 stop with the stage and its log named when a stage fails, and have no trim or
 run length of their own. They find the band, trim and lock point with short
-ring runs that follow the logic's band search and calibration (at tt band 2,
-trim 22 and 0.884 V, as the model bench's curves gave), and the loop bench's
-model is the pump and filter benches at that point. .ci/run gives the loop's
+ring runs that follow the logic's band search and calibration (band 2, trim 22
+and 0.884 V at tt in the CI run of revision 6cf8d89, the band and trim that the
+model bench's curves give there), and the loop bench's model is the pump and
+filter benches at that point. .ci/run gives the loop's
 configuration the cores that make test and the drawn blocks' configurations
 leave, and prints the CPU of every run with the estimate of the whole run on a
 machine 3.5 times slower.

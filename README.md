@@ -37,83 +37,71 @@ Every block is a hand-written SPICE subcircuit on the sky130A kit, simulated in 
 
 ## Results
 
-Every figure below is from the schematic, with junction areas and estimated wire loads, or from the phase-domain model fitted to schematic block benches, as the Source column says. The figures of the drawn pump and bias on their extractions are in the section Layout. The loop, charge and model benches still simulate the schematics of the pump and the bias, because the extracted pump switches too late (see Pending). The runs were made with `signoff sim` at these revisions:
-
-* pump run: `signoff sim signoff/bowfin.toml pump --corner C` for each corner, with the 30 mismatch samples, on the transmission-gate pump of revision a06c554;
-* vco and phases runs: `signoff sim signoff/bowfin.toml vco --corner C` for each corner and `signoff sim signoff/bowfin.toml phases -j 4` (tt, ss, ff and 20 mismatch samples at tt), at revision 2509646, whose ring, buffers and bias are unchanged since (the divider has gained its fb driver);
-* charge run: `signoff sim signoff/bowfin.toml charge -j 3` at revision 122fa81;
-* model run: `signoff sim signoff/bowfin.toml model -j 3` at revision 122fa81, with CAL_NUMERATOR = 8500;
-* loop run: `signoff sim signoff/bowfin.toml loop -j 3` on a clean copy of revision ea94bbc, the whole transistor loop at N = 8;
-* rtl run: `signoff sim signoff/bowfin.toml rtl` and `make rtl`, under Icarus 13 and Verilator 5.046.
+Every figure below is from the schematic, with junction areas and estimated wire loads, or from the phase-domain model fitted to schematic block benches, as the Source column says. The figures of the drawn pump and bias on their extractions are in the section Layout. The loop, charge and model benches still simulate the schematics of the pump and the bias, because the extracted pump switches too late (see Pending). Unless the Run column says otherwise, every figure is from the CI run: one `bash .ci/run` on a fresh clone of revision 6cf8d89 with an empty HOME and CI=true, on a machine with 8 cores, which ran `signoff run signoff/bowfin.toml -j 7`. The rtl figures are also from `make rtl` under Icarus 13 and Verilator 5.046.
 
 | Row | Limit | tt | ss | ff | Run | Source | Status |
 |---|---|---|---|---|---|---|---|
-| range_low, f_low_mhz | at most 500 MHz | 309.3 | 217.0 | 458.5 | vco runs | schematic | met |
-| range_high, f_high_mhz | at least 800 MHz | 1105.1 | 834.9 | 1514.5 | vco runs | schematic | met |
-| band_overlap, overlap_pct | at least 10% | 34.8 | 15.7 | 49.5 | vco runs | schematic | met |
-| pump_mismatch, mismatch_pct | at most 2% | 0.49 | 0.70 | 0.53 | pump run | schematic | met |
-| pump_mismatch_mc, mismatch_pct | at most 2% | 1.37 worst of 30 | | | pump run | schematic | met |
-| pump_junction, junction_ua | at most 1 uA | 0.0006 | 0.51 | 0.0009 | pump run | schematic | met |
-| phase_spacing, spacing_err_ps | at most 10 ps | 1.26 | 1.97 | 0.50 | phases run | schematic | met |
-| phase_spacing_mc, spacing_err_ps | at most 10 ps | 5.39 worst of 20 | | | phases run | schematic | met |
-| lock_typical, lock_error_ps | at most 50 ps | 11.3 | | | loop run | schematic | met |
-| lock_corners, lock_error_ps | at most 50 ps | 11.3 | 28.1 | 7.2 | loop run | schematic | met |
-| static_phase_error, spe_ps | at most 30 ps | refused, tail 3.4 ps to go | refused, tail 11.3 ps to go | 6.97 | loop run | schematic | pending (tt, ss) |
-| static_phase_error_stretch, spe_ps | at most 15 ps (stretch) | refused | refused | 6.97 | loop run | schematic | printed |
-| reference_spur, spur_dbc | at most -35 dBc | -88.3 | -83.3 | -87.8 | loop run | schematic | met |
-| reference_spur_stretch, spur_dbc | at most -40 dBc (stretch) | -88.3 | -83.3 | -87.8 | loop run | schematic | met |
-| power, power_mw | at most 10 mW | 7.20 | | | loop run | schematic | met |
-| model_agreement, agreement_pct | at most 20% | 29.3 | 50.8 | 15.6 | loop run | model against schematic | pending (tt, ss) |
-| bandwidth_low, bw_min_mhz | at least 3 MHz | 4.04 | 3.42 | 3.86 | model run | model | met |
-| bandwidth_high, bw_max_mhz | at most 6 MHz | 4.16 | 4.17 | 4.16 | model run | model | met |
-| peaking, peaking_db | at most 1.5 dB | 0.75 | 0.69 | 0.95 | model run | model | met |
-| jitter, jitter_ps (estimate) | at most 12 ps at ss | (10.9) | 9.21 | (12.8) | model run | model | met |
-| logic_bench, failures | 0 | 0 | | | rtl run | RTL | met |
-| logic_cases, cases | at least 6 | 14 | | | rtl run | RTL | met |
-| logic_reset, reset_unknowns | 0 | 0 | | | rtl run | RTL | met |
+| range_low, f_low_mhz | at most 500 MHz | 309.3 | 217.0 | 458.5 | CI run | schematic | met |
+| range_high, f_high_mhz | at least 800 MHz | 1104.9 | 834.9 | 1514.7 | CI run | schematic | met |
+| band_overlap, overlap_pct | at least 10% | 34.9 | 15.8 | 49.5 | CI run | schematic | met |
+| pump_mismatch, mismatch_pct | at most 2% | 0.50 | 1.37 | 0.52 | CI run | schematic | met |
+| pump_mismatch_mc, mismatch_pct | at most 2% | 1.28 worst of 30 | | | CI run | schematic | met |
+| pump_junction, junction_ua | at most 1 uA | 0.0006 | 0.12 | 0.0008 | CI run | schematic | met |
+| phase_spacing, spacing_err_ps | at most 10 ps | 1.27 | 1.97 | 0.50 | CI run | schematic | met |
+| phase_spacing_mc, spacing_err_ps | at most 10 ps | 5.39 worst of 20 | | | CI run | schematic | met |
+| lock_typical, lock_error_ps | at most 50 ps | 10.7 | | | CI run | schematic | met |
+| lock_corners, lock_error_ps | at most 50 ps | 10.7 | 27.9 | 6.4 | CI run | schematic | met |
+| static_phase_error, spe_ps | at most 30 ps | refused, tail 3.6 ps to go | refused, tail 10.7 ps to go | 6.31 | CI run | schematic | pending (tt, ss) |
+| static_phase_error_stretch, spe_ps | at most 15 ps (stretch) | refused | refused | 6.31 | CI run | schematic | printed |
+| reference_spur, spur_dbc | at most -35 dBc | -82.1 | -85.0 | -87.4 | CI run | schematic | met |
+| reference_spur_stretch, spur_dbc | at most -40 dBc (stretch) | -82.1 | -85.0 | -87.4 | CI run | schematic | met |
+| power, power_mw | at most 10 mW | 7.20 | | | CI run | schematic | met |
+| model_agreement, agreement_pct | at most 20% | 28.7 | 54.0 | 16.0 | CI run | model against schematic | pending (tt, ss) |
+| bandwidth_low, bw_min_mhz | at least 3 MHz | 4.04 | 3.46 | 3.86 | CI run | model | met |
+| bandwidth_high, bw_max_mhz | at most 6 MHz | 4.16 | 4.22 | 4.16 | CI run | model | met |
+| peaking, peaking_db | at most 1.5 dB | 0.75 | 0.68 | 0.95 | CI run | model | met |
+| jitter, jitter_ps (estimate) | at most 12 ps at ss | (10.9) | 9.16 | (12.9) | CI run | model | met |
+| logic_bench, failures | 0 | 0 | | | CI run | RTL | met |
+| logic_cases, cases | at least 6 | 14 | | | CI run | RTL | met |
+| logic_reset, reset_unknowns | 0 | 0 | | | CI run | RTL | met |
 | setup_slack, hold_slack, route_violations | | | | | | | pending, flow not built |
 
 The project's own rows hold the pump switching budget of the architecture (section Pump headroom and switching) on the charge bench, and the loop's settled charge against the bench's.
 
 | Row | Limit | tt | ss | ff | Run | Source | Status |
 |---|---|---|---|---|---|---|---|
-| charge_final, final_fc | at most 0.3 fC | 0.16 | 1.02 | 0.30 | charge run | schematic | pending (ss) |
-| charge_over_vc, worst_fc | at most 0.3 fC | 1.30 | 1.64 | 1.26 | charge run | schematic | pending |
-| charge_slope, slope_err_pct | at most 10% | 43.1 | 55.3 | 29.7 | charge run | schematic | pending |
-| charge_settling, settle_fc | at most 0.05 fC | 0.0002 | 0.0023 | 0.00002 | charge run | schematic | met |
-| charge_startup, excess_fc | at most 2 fC | 0.010 | 0.41 | 0.007 | charge run | schematic | met |
-| switch_turn_on, turn_on_ps | at most 150 ps | 133.7 | 153.5 | 95.3 | charge run | schematic | pending (ss) |
-| reset_pulse_length, reset_pulse_ps | at most 250 ps | 151.7 | 200.8 | 117.3 | charge run | schematic | met |
-| reset_pulse_margin, reset_margin_ps | at least 0 ps | 2.9 | 28.8 | 10.4 | charge run | schematic | met |
-| charge_agreement, charge_agreement_pct | at most 20% | not measured | not measured | 43.9 | loop run | schematic | pending |
+| charge_final, final_fc | at most 0.3 fC | 0.236 | 0.843 | 0.575 | CI run | schematic | pending (ss, ff) |
+| charge_over_vc, worst_fc | at most 0.3 fC | 1.17 | 1.87 | 1.22 | CI run | schematic | pending |
+| charge_slope, slope_err_pct | at most 10% | 39.5 | 58.7 | 24.5 | CI run | schematic | pending |
+| charge_settling, settle_fc | at most 0.05 fC | 0.0002 | 0.0013 | 0.0001 | CI run | schematic | met |
+| charge_startup, excess_fc | at most 2 fC | 0.009 | 0.27 | 0.060 | CI run | schematic | met |
+| switch_turn_on, turn_on_ps | at most 150 ps | 122.0 | 157.6 | 90.1 | CI run | schematic | pending (ss) |
+| reset_pulse_length, reset_pulse_ps | at most 250 ps | 151.7 | 200.8 | 117.3 | CI run | schematic | met |
+| reset_pulse_margin, reset_margin_ps | at least 0 ps | 14.6 | 23.6 | 15.6 | CI run | schematic | met |
+| charge_agreement, charge_agreement_pct | at most 20% | not measured | not measured | 42.8 | CI run | schematic | pending |
 
-Other figures of the same runs:
+Other figures of the same run:
 
 | Figure | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|
-| pump current at trim 24, icp_ua | 48.3 | 38.6 | 60.2 | pump run | schematic |
-| leakage into vc with UP and DN off, leak_na | 0.0074 | 0.082 | 0.0080 | pump run | schematic |
-| worst mismatch of 30 samples at the corner, mismatch_pct | 1.37 | 1.32 | 1.59 | pump run | schematic |
-| trim and lock-point vc of the charge bench | 22, 0.890 V | 34, 1.120 V | 14, 0.811 V | charge run | model's band search |
-| pump's fitted time constant, tau_ns | 0.10 (every cycle after the first is final) | 117.7 | 5.3 | charge run | schematic |
-| trim at N = 5, 6, 7, 8 | 21, 20, 20, 22 | 30, 30, 32, 34 | 13, 15, 16, 14 | model run | model |
-| band at N = 5, 6, 7, 8 | 8, 5, 3, 2 | 4, 2, 1, 0 | 15, 12, 9, 6 | model run | model |
-| lock_time_us | 2.33 | 3.32 | 1.65 | model run | model |
-| spur_dbc estimate | -82.9 | -71.7 | -74.8 | model run | model |
-| slowest closed-loop time constant, tau_slow_us | 0.422 | 0.575 | 0.294 | model run | model |
-| jitter of the ring's bias, ring, pump, resistor (ps, estimate) | 10.8, 1.21, 0.44, 0.44 | 8.99, 1.91, 0.46, 0.40 | 12.8, 1.15, 0.39, 0.43 | model run | model |
-| loop trim, band and starting vc | 22, 2, 0.884 V | 34, 0, 1.080 V | 14, 7, 1.073 V | loop run | schematic |
-| free-running offset before closing (ppm) | 1086 | 1484 | 403 | loop run | schematic |
-| run length chosen before running, run_us | 2.31 | 3.07 | 1.67 | loop run | schematic |
-| fitted tail of the phase error (constant, time constant) | -6.3 ps, 562 ns | -14.8 ps, 802 ns | settled | loop run | schematic |
-| long case's final charge at the loop's vc, charge_final_fc | -0.17 | -0.82 | -0.61 | loop run | schematic |
-| ngspice CPU time of the transistor loop (s), time points | 463, 196,155 | 586, 258,301 | 392, 154,352 | loop run | schematic |
-| model stage CPU time (s) | 435 | 397 | 445 | model run | model |
+| pump current at trim 24, icp_ua | 49.9 | 50.4 | 49.9 | CI run | schematic |
+| leakage into vc with UP and DN off, leak_na | 0.0074 | 0.26 | 0.0080 | CI run | schematic |
+| band, trim and lock-point vc of the loop and charge benches | 2, 22, 0.884 V | 0, 34, 1.088 V | 7, 16, 1.072 V | CI run | the logic's search on short ring runs |
+| pump's fitted time constant, tau_ns | 0.10 (every cycle after the first is final) | 99.2 | 32.9 | CI run | schematic |
+| trim at N = 5, 6, 7, 8 | 21, 20, 20, 22 | 30, 30, 32, 34 | 13, 15, 16, 14 | CI run | model |
+| band at N = 5, 6, 7, 8 | 8, 5, 3, 2 | 4, 2, 1, 0 | 15, 12, 9, 6 | CI run | model |
+| lock_time_us | 2.33 | 3.31 | 1.65 | CI run | model |
+| spur_dbc estimate | -80.1 | -71.9 | -74.0 | CI run | model |
+| slowest closed-loop time constant, tau_slow_us | 0.422 | 0.576 | 0.294 | CI run | model |
+| jitter of the ring's bias, ring, pump, resistor (ps, estimate) | 10.8, 1.22, 0.46, 0.44 | 8.93, 1.90, 0.48, 0.40 | 12.8, 1.15, 0.40, 0.43 | CI run | model |
+| free-running offset before closing (ppm) | 1034 | 2511 | 174 | CI run | schematic |
+| run length chosen before running, run_us | 2.31 | 3.09 | 1.62 | CI run | schematic |
+| fitted tail of the phase error (left to go, time constant) | -3.6 ps, 569 ns | -10.7 ps, 770 ns | settled | CI run | schematic |
+| long case's final charge at the loop's vc, charge_final_fc | -0.236 | -0.843 | -0.575 | CI run | schematic |
+| ngspice CPU time of the transistor loop (s), time points | 1047, 196,294 | 1253, 259,636 | 862, 149,734 | CI run | schematic |
 | synthesised cells on sky130_fd_sc_hd | 1701 | | | make rtl | yosys |
 
-The .ci/run of revision f411121, on the same schematics but with the pump's drawn junction areas and well diodes, gave these figures where they moved from the tables: lock_error_ps 10.8, 27.8 and 6.7 ps, spur_dbc -82.8, -84.3 and -87.0 dBc, power 7.20 mW at tt, static phase error 6.53 ps at ff and refused at tt and ss, agreement 28.5, 48.4 and 15.3%, charge_final 0.227, 0.995 and 0.328 fC, charge_over_vc 1.17, 1.87 and 1.23 fC, charge_slope 39.5, 58.7 and 23.9%, switch_turn_on 122.0, 157.6 and 90.2 ps, reset_pulse_margin 14.6, 23.6 and 15.5 ps, and charge_agreement 44.1% at ff (tt, ss and ff). signoff/pending quotes that run.
-
-The pump bench runs at trim 24, with mismatch_pct and junction_ua taken over vc 0.3 to 1.5 V and icp_ua at vdd/2. The charge bench runs at the model's trim at N = 8, at the lock-point vc that the table of other figures gives, and its short cases over vc 0.3 to 1.5 V.
+The pump bench runs at trim 24, with mismatch_pct and junction_ua taken over vc 0.3 to 1.5 V and icp_ua at vdd/2, and its 30 mismatch samples at tt. The charge bench runs at the band, trim and lock point that the loop bench finds, and its short cases over vc 0.3 to 1.5 V. At ff the logic's search on the short ring runs picks band 7 with trim 16, where the model's interpolated curves pick band 6 with trim 14. There bands 6 and 7 run at 829 and 777 MHz at half supply, 9 and 8 counts of 256 from the target, so the small difference between the two kinds of ring run decides the neighbour.
 
 The jitter is an estimate from the ring's impulse sensitivity function and from .noise of the devices at their bias points, with the reference taken as an ideal clock with real edges. ngspice's devices are silent in transient, so no figure here is measured random jitter. spur_dbc of the loop is the 100 MHz component of the phase of clk0's rising edges over the last 20 reference cycles. The static phase error is refused at tt and ss because a constant and one exponential fitted to the last microsecond of the phase error leave more than 1 ps to go, and the loop bench then prints spe_unsettled_ps and the fitted tail in its place. The other loop figures at tt and ss (lock_error_ps, spur_dbc, power_mw, agreement_pct) are read from that same window, which the measurement did not accept as settled, so they describe a loop still creeping by a few picoseconds. At ff the window was accepted. The tail is the ring's own creep after start, which the failure note "Ring frequency creeping after start" describes. The ring and its taps draw 4.4 mW at 802 MHz at tt (a development run of the clock generator in band 2 at vc = 0.9 V), over the 3 mW share of the power budget, although the loop's power row is met.
 
@@ -138,6 +126,37 @@ The figures below are from `signoff run signoff/pump.toml --only drc,lvs,pex`, `
 | bias_current, iref_ua | 14 to 26 uA | 19.44 | 15.45 | 24.42 | extracted bias | met |
 
 The mismatch at ss is higher on the extraction (1.38% against 0.85% on the schematic of the same bench) because the schematic then carried about twice the drawn junction area on every multi-finger device. With the drawn areas, which the schematic now carries, the schematic also gives 1.37% at ss. The worst of 30 samples on the flat extraction of the first drawing (revision 4198092), with a mismatch draw for every finger, was 1.024, 1.820 and 1.170% at tt, ss and ff. A redrawn cell's extraction lists its devices in another order and gave other samples with the same nominal figures (1.117, 1.872 and 1.289% on the merged extraction of revision 5bde7b6, before the switch drivers moved). The extracted capacitance, wiring and junctions together, is 27.5 to 33.9 fF on each PFD input, 14 to 21 fF on each switch gate, 54 fF on the up steered node, 28 fF on the dn steered node, 286 fF on the dummy node, 136 fF on vc and 1.08 pF on the p-well (the p-well to deep n-well junction, which Magic extracts as capacitance). The failure note "Pump inputs and switch gates loaded by their routes" gives the first drawing's loads on the PFD inputs and gate nets, which the PFD could not drive. The p-well diodes of the schematic are the kit's smallest drawn n+ diodes, as the failure note "Pump well diodes had nothing to match in the layout" says. `make layout` draws both blocks, judges them and writes doc/layout_pump.png and doc/layout_bias.png through KLayout (scripts/layout_png.py).
+
+## Verification time
+
+Every run of the project is bounded by what it simulates, and signoff's bench minutes, four times the most CPU that a run of the bench took in the CI run, are the only wall clock. .ci/run prints scripts/cpu_table.py's table of every run's time, each bench's from its own bench_cpu_seconds or from ngspice's elapsed time of a deck, with the stages' CPU and an estimate of the whole run on a slower machine.
+
+The CI run of revision 6cf8d89 took 3426 s of wall time on 8 cores. The table below gives its seconds of CPU a run.
+
+| Bench | tt | ss | ff | Samples at tt | Source |
+|---|---|---|---|---|---|
+| pump | 1.1 | 1.2 | 3.5 | 30, 38 in all | ngspice elapsed |
+| vco | 191 | 190 | 201 | | ngspice elapsed |
+| phases | 105 | 90 | 96 | 20, 1425 in all, at most 83 | ngspice elapsed |
+| charge | 570 | 543 | 637 | | bench CPU |
+| loop | 1324 | 1523 | 1189 | | bench CPU |
+| model | 744 | 730 | 866 | | bench CPU |
+| rtl | 30 | | | | bench CPU |
+| fault ring_degeneration_shorted (model) | 728 | 703 | 798 | | bench CPU |
+| fault clockgen_tap_dropped (phases) | 67 | 63 | 92 | | ngspice elapsed |
+| fault calibration_counts_n_twice (rtl) | 35 | | | | bench CPU |
+| pump.toml, pump on the merged extraction | 1.7 | 1.3 | 4.4 | 30, 58 in all | ngspice elapsed |
+| bias.toml, bias | 0.3 | 0.3 | 0.4 | | ngspice elapsed |
+
+| Stage | Wall (s) | CPU (s) |
+|---|---|---|
+| make layout | 66 | 108 |
+| make test, then signoff on bias.toml and pump.toml, on one core | 561 | 581 |
+| signoff run signoff/bowfin.toml -j 7 | 3357 | 13589 |
+| of which spec | 1850 | |
+| of which faults | 1506 | |
+
+The critical path is make layout and then signoff/bowfin.toml. Its spec stage ends with the loop at ss, the longest run (1523 s of CPU), which starts after about 300 s of vco, pump and phases runs, since signoff starts runs in the order of the rows. Its faults stage waits for the ring fault's three model runs, which run two at a time because signoff gives each of the three faults 7 // 3 = 2 cores. At 3.5 times the CPU the run would take about 11,980 s (200 minutes) from its measured wall time, and 17,500 s from the table's list-scheduling bound, against CI's 7200 s, so it does not fit a machine 3.5 times slower than this one (see Pending). This machine ran the tt loop deck at 5.3 ms of CPU a time point in that run (1047 s for 196,294 points), against 2.36 ms on the machine of the earlier loop runs, so it is itself about twice as slow as that one.
 
 ## Commands
 
@@ -178,11 +197,12 @@ A deck run outside signoff (`make loop`, `make model`, `make crossings` and the 
 
 signoff/pending lists every row that is measured and not met, and every part of the specification that is not built yet. In short:
 
-* The static phase error is refused as unsettled at tt and ss, because the ring's frequency creeps for microseconds after it starts. The off bottom plates of its band bank float and are pumped by the swing. The fit of the tail heads for about 6 ps at tt and 15 ps at ss, inside the 30 ps limit, but the row is not met until the record settles.
-* model_agreement misses at tt and ss (29% and 51%). The transistor phase answers the first resets one to two reference cycles later than the model, and the ring's creep is not in the model.
-* The pump's switching misses its net charge over vc (1.3 to 1.6 fC against 0.3 fC) and its slope at the ends of the vc range, and the up switch turns on in 153.5 ps at ss. The remaining net charge follows the dummy amplifier's offset, after four recorded attempts.
+* The static phase error is refused as unsettled at tt and ss, because the ring's frequency creeps for microseconds after it starts. The off bottom plates of its band bank float and are pumped by the swing. In the CI run the fit of the tail heads for about 5 ps at tt and 17 ps at ss, inside the 30 ps limit, but the row is not met until the record settles.
+* model_agreement misses at tt and ss (28.7% and 54.0% in the CI run). The transistor phase answers the first resets one to two reference cycles later than the model, and the ring's creep is not in the model.
+* The pump's switching misses its net charge over vc (1.2 to 1.9 fC against 0.3 fC in the CI run) and its slope at the ends of the vc range, and the up switch turns on in 157.6 ps at ss. The remaining net charge follows the dummy amplifier's offset, after four recorded attempts.
 * The extractions of the pump and the bias are not yet in the loop, charge and model benches. The benches now read them (the pump's currents are found by their nets, and alike fingers are merged), but in a run with them at revision 7357a07 the switches turned on after the PFD's reset pulse ended, so the pump had a dead zone at the lock point, as the failure note "Extracted pump switches later than the reset pulse" records. In that run the transistor loop took 1634, 1930 and 1282 s of ngspice CPU at tt, ss and ff, against 463, 586 and 392 s on the schematic pump and the ring with floating plates, and its static phase error was 46.5 ps at ss (against 30 ps) and refused as unsettled at tt (19.7 ps); at ff its figures were lost to the measurement's reading of a small negative charge, which is mended (failure note "Loop figures lost to a small negative charge").
 * A fix of the ring's creep (a resistor per bit to a held level on the bank's bottom plates, commit 4fcfd74 with e103403 and 48d1b44) met the vco and phases rows at every corner, also in that run, and waits for a loop run with a pump that switches in time.
+* The CI run of revision 6cf8d89 would take about 200 minutes on a machine 3.5 times slower than the one it ran on, against CI's 120 (section Verification time). The loop at ss and the ring fault's model runs, two at a time, set its length.
 * The logic's OpenROAD flow, the datasheet and the remaining plots (`make datasheet`) and the split run for a corner over 4 us are not built.
 
 ## Documents
