@@ -235,3 +235,12 @@ def test_bench_stops_at_a_failed_stage(tmp_path, arguments, stage, log):
     assert stage in result.stderr
     assert str(tmp_path / "run" / log) in result.stderr
     assert "agreement_pct" not in result.stdout
+
+
+# CPU of finished children: a child that spins until its own CPU time reaches 0.6 s
+def test_child_seconds_counts_a_finished_child():
+    spin = "import os\nwhile sum(os.times()[:2]) < 0.6: pass"
+    result = tcl(f"set before [spice::child_seconds]\nexec python3 -c {{{spin}}}\n"
+                 "puts [expr {[spice::child_seconds] - $before}]")
+    spent, = values(result)
+    assert 0.55 <= spent <= 0.9

@@ -37,7 +37,7 @@ Every block is a hand-written SPICE subcircuit on the sky130A kit, simulated in 
 
 ## Results
 
-Every figure below is from the schematic, with junction areas and estimated wire loads, or from the phase-domain model fitted to schematic block benches, as the Source column says. The figures of the drawn pump and bias on their extractions are in the section Layout. The loop, charge and model benches still simulate the schematics of the pump and the bias, because the extracted pump switches too late (see Pending). Unless the Run column says otherwise, every figure is from the CI run: one `bash .ci/run` on a fresh clone of revision 6cf8d89 with an empty HOME and CI=true, on a machine with 8 cores, which ran `signoff run signoff/bowfin.toml -j 7`. The rtl figures are also from `make rtl` under Icarus 13 and Verilator 5.046.
+Every figure below is from the schematic, with junction areas and estimated wire loads, or from the phase-domain model fitted to schematic block benches, as the Source column says. The figures of the drawn pump and bias on their extractions are in the section Layout. The loop, charge and model benches still simulate the schematics of the pump and the bias, because the extracted pump switches too late (see Pending). Unless the Run column says otherwise, every figure is from the CI run: one `bash .ci/run` on a fresh clone of revision 6cf8d89 with an empty HOME and CI=true, on a machine with 8 cores, which ran `signoff run signoff/bowfin.toml -j 7`. The CI run of revision 8463ce1 gave the same figures. The rtl figures are also from `make rtl` under Icarus 13 and Verilator 5.046.
 
 | Row | Limit | tt | ss | ff | Run | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -131,32 +131,32 @@ The mismatch at ss is higher on the extraction (1.38% against 0.85% on the schem
 
 Every run of the project is bounded by what it simulates, and signoff's bench minutes, four times the most CPU that a run of the bench took in the CI run, are the only wall clock. .ci/run prints scripts/cpu_table.py's table of every run's time, each bench's from its own bench_cpu_seconds or from ngspice's elapsed time of a deck, with the stages' CPU and an estimate of the whole run on a slower machine.
 
-The CI run of revision 6cf8d89 took 3426 s of wall time on 8 cores. The table below gives its seconds of CPU a run.
+The CI run of revision 8463ce1, one `bash .ci/run` on a fresh clone with an empty HOME and CI=true on the same 8-core machine, took 3133 s of wall time and gave every figure of the tables above as the run of 6cf8d89 did. The table below gives its seconds of CPU a run.
 
 | Bench | tt | ss | ff | Samples at tt | Source |
 |---|---|---|---|---|---|
-| pump | 1.1 | 1.2 | 3.5 | 30, 38 in all | ngspice elapsed |
-| vco | 191 | 190 | 201 | | ngspice elapsed |
-| phases | 105 | 90 | 96 | 20, 1425 in all, at most 83 | ngspice elapsed |
-| charge | 570 | 543 | 637 | | bench CPU |
-| loop | 1324 | 1523 | 1189 | | bench CPU |
-| model | 744 | 730 | 866 | | bench CPU |
-| rtl | 30 | | | | bench CPU |
-| fault ring_degeneration_shorted (model) | 728 | 703 | 798 | | bench CPU |
-| fault clockgen_tap_dropped (phases) | 67 | 63 | 92 | | ngspice elapsed |
-| fault calibration_counts_n_twice (rtl) | 35 | | | | bench CPU |
-| pump.toml, pump on the merged extraction | 1.7 | 1.3 | 4.4 | 30, 58 in all | ngspice elapsed |
+| pump | 1.1 | 1.1 | 3.8 | 30, 35 in all | ngspice elapsed |
+| vco | 173 | 163 | 183 | | ngspice elapsed |
+| phases | 72 | 75 | 82 | 20, 1393 in all, at most 75 | ngspice elapsed |
+| charge | 527 | 472 | 582 | | bench CPU |
+| loop | 1183 | 1374 | 1044 | | bench CPU |
+| model | 664 | 659 | 790 | | bench CPU |
+| rtl | 27 | | | | bench CPU |
+| fault ring_degeneration_shorted (model) | 687 | 656 | 743 | | bench CPU |
+| fault clockgen_tap_dropped (phases) | 59 | 56 | 83 | | ngspice elapsed |
+| fault calibration_counts_n_twice (rtl) | 27 | | | | bench CPU |
+| pump.toml, pump on the merged extraction | 1.7 | 1.3 | 4.9 | 30, 51 in all | ngspice elapsed |
 | bias.toml, bias | 0.3 | 0.3 | 0.4 | | ngspice elapsed |
 
 | Stage | Wall (s) | CPU (s) |
 |---|---|---|
-| make layout | 66 | 108 |
-| make test, then signoff on bias.toml and pump.toml, on one core | 561 | 581 |
-| signoff run signoff/bowfin.toml -j 7 | 3357 | 13589 |
-| of which spec | 1850 | |
-| of which faults | 1506 | |
+| make layout | 51 | 85 |
+| make test, then signoff on bias.toml and pump.toml, on one core | 517 | 537 |
+| signoff run signoff/bowfin.toml -j 7 | 3079 | 12371 |
+| of which spec | 1676 | |
+| of which faults | 1402 | |
 
-The critical path is make layout and then signoff/bowfin.toml. Its spec stage ends with the loop at ss, the longest run (1523 s of CPU), which starts after about 300 s of vco, pump and phases runs, since signoff starts runs in the order of the rows. Its faults stage waits for the ring fault's three model runs, which run two at a time because signoff gives each of the three faults 7 // 3 = 2 cores. At 3.5 times the CPU the run would take about 11,980 s (200 minutes) from its measured wall time, and 17,500 s from the table's list-scheduling bound, against CI's 7200 s, so it does not fit a machine 3.5 times slower than this one (see Pending). This machine ran the tt loop deck at 5.3 ms of CPU a time point in that run (1047 s for 196,294 points), against 2.36 ms on the machine of the earlier loop runs, so it is itself about twice as slow as that one.
+The critical path is make layout and then signoff/bowfin.toml. Its spec stage ends with the loop at ss, the longest run (1374 s of CPU), which starts after about 300 s of vco, pump and phases runs, since signoff starts runs in the order of the rows. Its faults stage waits for the ring fault's three model runs, which run two at a time because signoff gives each of the three faults 7 // 3 = 2 cores. At 3.5 times the CPU the run would take about 10,950 s (183 minutes) from its measured wall time, and 15,990 s from the table's list-scheduling bound, against CI's 7200 s, so it does not fit a machine 3.5 times slower than this one (see Pending). The bench minutes are four times the larger CPU of the run of 6cf8d89 (3426 s of wall time). This machine ran the tt loop deck at 4.7 ms of CPU a time point in the run of 8463ce1 (915 s for 196,294 points), against 2.36 ms on the machine of the earlier loop runs, so it is itself about twice as slow as that one.
 
 ## Commands
 
@@ -202,7 +202,7 @@ signoff/pending lists every row that is measured and not met, and every part of 
 * The pump's switching misses its net charge over vc (1.2 to 1.9 fC against 0.3 fC in the CI run) and its slope at the ends of the vc range, and the up switch turns on in 157.6 ps at ss. The remaining net charge follows the dummy amplifier's offset, after four recorded attempts.
 * The extractions of the pump and the bias are not yet in the loop, charge and model benches. The benches now read them (the pump's currents are found by their nets, and alike fingers are merged), but in a run with them at revision 7357a07 the switches turned on after the PFD's reset pulse ended, so the pump had a dead zone at the lock point, as the failure note "Extracted pump switches later than the reset pulse" records. In that run the transistor loop took 1634, 1930 and 1282 s of ngspice CPU at tt, ss and ff, against 463, 586 and 392 s on the schematic pump and the ring with floating plates, and its static phase error was 46.5 ps at ss (against 30 ps) and refused as unsettled at tt (19.7 ps); at ff its figures were lost to the measurement's reading of a small negative charge, which is mended (failure note "Loop figures lost to a small negative charge").
 * A fix of the ring's creep (a resistor per bit to a held level on the bank's bottom plates, commit 4fcfd74 with e103403 and 48d1b44) met the vco and phases rows at every corner, also in that run, and waits for a loop run with a pump that switches in time.
-* The CI run of revision 6cf8d89 would take about 200 minutes on a machine 3.5 times slower than the one it ran on, against CI's 120 (section Verification time). The loop at ss and the ring fault's model runs, two at a time, set its length.
+* The CI run of revision 8463ce1 would take about 183 minutes on a machine 3.5 times slower than the one it ran on, against CI's 120 (section Verification time). The loop at ss and the ring fault's model runs, two at a time, set its length.
 * The logic's OpenROAD flow, the datasheet and the remaining plots (`make datasheet`) and the split run for a corner over 4 us are not built.
 
 ## Documents
