@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below was shown with a concrete failing case, and the plan was fixed as the table says. A second reading of the plan against the specification added R1 to R3. After the first transistor loop, its waveforms and short runs of the PFD and pump were read (R4 to R6), and the revised plan was reviewed again with the measured figures (DR11 to DR17). A run of CI on a slower machine added R7. The last column names the test or run that covers each finding, and says plainly where that test is not built yet.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below was shown with a concrete failing case, and the plan was fixed as the table says. A second reading of the plan against the specification added R1 to R3. After the first transistor loop, its waveforms and short runs of the PFD and pump were read (R4 to R6), and the revised plan was reviewed again with the measured figures (DR11 to DR17). A review of the drawn pump and the CI runs added DR18 to DR22, and a run of CI on a slower machine added R7. The last column names the test or run that covers each finding, and says plainly where that test is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -112,6 +112,31 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - moderate
      - The budgets carry the measured figures and the pump's mirrors shrink rather than burn current.
      - The charge bench's settling row and the pump bench's rows at every corner.
+   * - DR18
+     - The follower budget counted one steered node and left out the pump's own mismatch. Both steered nodes draw charge from vc with the same sign each locked cycle, so with the drawn pump's 1.38% at ss a 150 uS follower stands 4.5 mV off on the current difference alone, about 35 ps of static phase error with the first drawing's 382 fF.
+     - serious
+     - The relation uses both nodes and the current difference, and the follower gets an output transconductance near 1.7 mS at ss.
+     - charge_final and charge_over_vc on the extraction at every corner. Not built: the charge bench still simulates the schematic pump (pending layout_in_loop), and both rows are pending.
+   * - DR19
+     - The slope relation gave about half the error and missed the hold capacitor's droop: with fb 20 ps late the later side switches after the dummy node has moved by Icp x 20 ps / Cd, and the error is about -26% at G = 150 uS.
+     - serious
+     - The whole relation is stated and Cd is sized with G.
+     - charge_slope on the extraction at every corner. Not built: the row runs on the schematic pump and is pending.
+   * - DR20
+     - The drawn UP path turned on in 245.7 ps at tt and 1.2 V with doubled PFD output inverters, and in 921 ps with tripled ones, in the 1 ns offset cycles where the reset pulse plays no part.
+     - serious
+     - The UP switch's gate drive is separated from the recovery of its source through upx and the n-well, and each switch turns on within 150 ps on the extraction before the PFD is sized.
+     - switch_turn_on on the extraction at every corner. Not built: the row runs on the schematic pump (pending layout_in_loop, and switch_turn_on at ss).
+   * - DR21
+     - A reset pulse set by gate delays is 1.71 times longer at ss than at ff while the turn-on follows Icp, so at fast_high_rc the turn-on was 129 ps against a 117 ps pulse.
+     - moderate
+     - The reset delay is biased from iref or otherwise follows Icp, and the charge bench's short cases at the four crossings are part of the PFD's proof.
+     - make crossings on the extraction. Not built: the PFD has no reset delay of its own (pending pfd_reset_delay), and the crossing misses are pending as crossing_charge.
+   * - DR22
+     - The plan sent a loop over 1.5 times the schematic's CPU to the split, although the specification allows the split only past 30 minutes a corner.
+     - moderate
+     - 1.5 times is a reported target in CPU per simulated microsecond, and only a corner that would pass 30 minutes or 4 us takes the split, decided before running.
+     - The loop bench's printed CPU time, time points and run length at every corner (built). The bench refuses a run over 4 us before running; the split itself and the 30-minute choice from machine-independent figures are not built (pending loop_split).
    * - R4
      - The pump matched its DC currents within 0.35 to 0.66% but not its switching. With the PFD driving the pump at a held vc, the net charge after 300 ns was +2.2 fC at 0.3 V at ss and +0.79 to +0.90 fC at tt, and the zero-charge offset ran from -14 to +41 ps over vc at ss.
      - serious
