@@ -27,7 +27,7 @@ Cases
      - lock point
      - 60 cycles at zero from the pump's first switching, then 5 at +20 ps, 3 at zero, 5 at -20 ps and 3 at zero
 
-A positive offset means a late fb. Before each case an ac analysis at 1 GHz reads the capacitance of vc from the imaginary part of its admittance at the operating point, and the reference current from the drain current of the pump's reference diode.
+A positive offset means a late fb. Before each case an ac analysis at 1 GHz reads the capacitance of vc from the imaginary part of its admittance at the operating point, and the reference current from the drain current of the pump's reference diode. The same operating point gives the DC current of each path. enable is low there, so the PFD holds UP and DN off and both sources are steered into the dummy node, and the current of each path is read from the switches between the dummy node and upx or dnx. It differs from the pump bench's current at that vc only by the dummy node's standing error across the source's output resistance.
 
 Definitions
 -----------
@@ -36,11 +36,11 @@ A cycle runs from half a period before its ref edge to half a period before the 
 
 The gain of an offset is the charge of the last cycle at that offset less the zero-offset charge there, divided by the offset. The zero-offset charge is drawn straight between the last cycles of the zero-offset runs on either side, which removes a slow drift of the pump. The five cycles at each small offset let the pump's own nodes reach their new steady state, which a single cycle does not.
 
-Icp for the slope and the offset in ps is the nominal value, iref (16 + trim) / 16, with iref from the operating point. The current of each path over a 1 ns pulse (icp_up_ua and icp_dn_ua) is printed too, and sets the target of the turn-on.
+Icp for the slope and the offset in ps is the nominal value, iref (16 + trim) / 16, with iref from the operating point. The current of each path over a 1 ns pulse (icp_up_ua and icp_dn_ua) and its DC current (dc_up_ua and dc_dn_ua) are printed too.
 
-The turn-on of a switch runs from its gate (up_b for the UP switch, dn for the DN switch) crossing vdd/2 to the current of the switch to vc (the sum of both halves of its transmission gate, xupon with xuponn, or xdnon with xdnonp) reaching 90% of its path's current over a 1 ns pulse. It is read in the cycles with a 1 ns offset, because a switch in the reset pulse alone is often turned off before it settles. The drain currents are read from the devices, which the bench finds by their nets in the pump's netlist (every transistor between vc and upx, between vc and dnx, or between iref and vss). The flat extraction numbers its devices, splits multi-finger devices and may turn drain and source round, and ngspice's drain current of a MOSFET is its channel current in its own direction, so the same sums hold on the schematic and on the extraction.
+The turn-on of a switch runs from its gate (up_b for the UP switch, dn for the DN switch) crossing vdd/2 to the current of the switch to vc (the sum of both halves of its transmission gate) reaching 90% of its path's DC current. It is read in the cycles with a 1 ns offset, because a switch in the reset pulse alone is often turned off before it settles. The target is the DC current and not the mean current over the pulse, because a current that droops or recovers slowly through the pulse would otherwise move its own target and pass. A pulse whose current never reaches the target counts as its whole length, a lower bound that fails the row, and turn_on_unreached counts such switches over the cases. The drain currents are read from the devices, which the bench finds by their nets in the pump's netlist (every transistor between vc and upx, between vc and dnx, between the dummy node and upx or dnx, or between iref and vss). The flat extraction numbers its devices, splits multi-finger devices and may turn drain and source round, and ngspice's drain current of a MOSFET is its channel current in its own direction, so the same sums hold on the schematic and on the extraction.
 
-The reset pulse is the time with both up and dn above vdd/2, read on every cycle of the short cases.
+The reset pulse is the time with both up and dn above vdd/2, read on every cycle of the short cases. Its swing is the lower of the peaks of up and dn at the pump's pins, over the zero-offset cycles that end each short case, as a share of vdd. A pulse that the pump's input load cuts to a runt has a length at vdd/2 but may not switch the pump, so the swing is a row of its own.
 
 The long case fits charge = final + A exp(-t / tau) to its zero-offset cycles, with t from the first ref edge, by least squares over tau on a logarithmic grid and a golden-section refinement. When five time constants are longer than the zero-offset cycles, the case is run once more with the number of cycles that five of them need plus 10, at most 1000. A fit that is still too short fails the bench, as does a best tau at the long end of the grid. The grid starts at 0.1 ns, and a tau there means that every cycle after the first already carries the final charge, as at tt with the first pump (tau_ns = 0.103).
 
@@ -77,7 +77,13 @@ Figures
      - reset_pulse_length, at most 250 ps
    * - reset_margin_ps
      - least over vc of the shortest reset pulse less the slower turn-on at that vc
-     - reset_pulse_margin, at least 0 ps
+     - reset_pulse_margin, at least 20 ps
+   * - reset_swing_pct
+     - least over vc of the lower of the up and dn peaks in the closing zero-offset cycles, % of vdd
+     - reset_pulse_swing, at least 90%
+   * - turn_on_unreached
+     - switches and vc whose current never reached 90% of its DC current
+     - none
    * - tau_ns, amplitude_fc
      - fitted time constant and amplitude of the long case
      - none

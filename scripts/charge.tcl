@@ -131,7 +131,9 @@ proc charge::case_control {vc stop step file vectors probes} {
 ac lin 1 1e9 1e9
 let cvc_$tag = imag(1 / v(vc)) / (2 * pi * 1e9)
 [sum_lines iref_$tag [dict get $probes iref]]
-print cvc_$tag iref_$tag
+[sum_lines dcup_$tag [dict get $probes dcup]]
+[sum_lines dcdn_$tag [dict get $probes dcdn]]
+print cvc_$tag iref_$tag dcup_$tag dcdn_$tag
 tran [number $step] [number $stop] 0 [number $step]
 let ihold = vhold#branch
 [sum_lines iup [dict get $probes iup]]
@@ -170,11 +172,13 @@ proc charge::path_probes {devices from to} {
     return $probes
 }
 
-# the reference diode, and the up and dn switches into vc
+# the reference diode, the up and dn switches into vc, and those into the dummy node, which
+# carry each path's DC current while the pfd is held off
 proc charge::pump_probes {includes} {
     set devices [spice::transistors $includes bowfin_pump]
     return [dict create iref [path_probes $devices iref vss] \
-        iup [path_probes $devices vc upx] idn [path_probes $devices vc dnx]]
+        iup [path_probes $devices vc upx] idn [path_probes $devices vc dnx] \
+        dcup [path_probes $devices dummy upx] dcdn [path_probes $devices dummy dnx]]
 }
 
 # one let a probe, so that a long sum never makes one long control line
@@ -212,7 +216,8 @@ proc charge::short_cases {folder includes trim} {
     foreach vc $voltages {
         set tag [tag $vc]
         set icp [expr {[need $figures iref_$tag "short cases"] * (16 + $trim) / 16.0}]
-        lappend cases $vc [file join $place short_$tag.txt] [need $figures cvc_$tag "short cases"] $icp
+        lappend cases $vc [file join $place short_$tag.txt] [need $figures cvc_$tag "short cases"] $icp \
+            [need $figures dcup_$tag "short cases"] [need $figures dcdn_$tag "short cases"]
     }
     return [list $cases $text]
 }
@@ -323,8 +328,8 @@ if {[catch {charge::short_cases $folder $includes $trim} result]} {
 }
 lassign $result cases text
 set command [list python3 [file join $charge::root scripts measure.py] charge --vdd $vdd]
-foreach {vc path capacitance icp} $cases {
-    lappend command --case $vc $path $capacitance $icp
+foreach {vc path capacitance icp dc_up dc_dn} $cases {
+    lappend command --case $vc $path $capacitance $icp $dc_up $dc_dn
 }
 if {[catch {exec {*}$command 2>@1} output]} {
     fail "measure.py charge failed: $output"

@@ -66,8 +66,8 @@ proc bench_figures {bench folder header includes vdd} {
         charge {
             lassign [charge::short_cases [file join $folder charge] $includes $reset_trim] cases text
             set command [list charge --vdd $vdd]
-            foreach {vc path capacitance icp} $cases {
-                lappend command --case $vc $path $capacitance $icp
+            foreach {vc path capacitance icp dc_up dc_dn} $cases {
+                lappend command --case $vc $path $capacitance $icp $dc_up $dc_dn
             }
             set figures [measure {*}$command]
             dict set figures short_cpu_seconds [rusage_figure $text {Total analysis time \(seconds\)} "Total analysis time"]

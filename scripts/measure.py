@@ -574,11 +574,12 @@ def reset_pulses(time, up, down, level):
 
 def turn_on(time, gate, current, level, edge, target):
     """From each gate crossing of level to the switch current reaching target, for pulses
-    of 500 ps or more; the latest of them."""
+    of 500 ps or more; the latest of them, and whether every pulse reached target. A pulse
+    whose current never reaches target counts as its whole length, a lower bound."""
     starts = crossings(time, gate, level, edge)
     ends = crossings(time, gate, level, "fall" if edge == "rise" else "rise")
     magnitude = np.abs(current)
-    delays = []
+    delays, reached_all = [], True
     for start in starts:
         later = ends[ends > start]
         if len(later) == 0 or later[0] - start < 500e-12:
@@ -586,14 +587,31 @@ def turn_on(time, gate, current, level, edge, target):
         inside = np.flatnonzero((time > start) & (time < later[0]))
         reached = inside[magnitude[inside] >= target]
         if len(reached) == 0:
-            raise MeasureError(f"switch current stays below {target:g} A through the {(later[0] - start) * 1e12:.0f} ps "
-                               f"pulse at {start:.4g} s")
+            delays.append(later[0] - start)
+            reached_all = False
+            continue
         first = reached[0]
         crossing = np.interp(target, magnitude[first - 1:first + 1], time[first - 1:first + 1])
         delays.append(crossing - start)
     if not delays:
         raise MeasureError("no switch pulse of 500 ps or more, so the turn-on can't be read")
-    return float(max(delays))
+    return float(max(delays)), reached_all
+
+
+def pulse_swing(time, up, down, ref_edges, offsets, period, tolerance=0.5e-12):
+    """Lower of the up and dn peaks over the closing run of zero-offset cycles, each cycle
+    from half a period before its ref edge to half a period after."""
+    zero = np.abs(np.asarray(offsets)) <= tolerance
+    if not zero[-1]:
+        raise MeasureError("the record does not end at zero offset, so the reset pulse's swing can't be read")
+    first = len(zero) - np.argmin(zero[::-1]) if not zero.all() else 0
+    peaks = []
+    for edge in ref_edges[first:]:
+        inside = (time >= edge - period / 2) & (time < edge + period / 2)
+        if not inside.any():
+            raise MeasureError(f"no samples in the cycle at {edge:.4g} s")
+        peaks.append(min(float(up[inside].max()), float(down[inside].max())))
+    return min(peaks)
 
 
 # settling under switching
@@ -819,10 +837,16 @@ def run_charge(args):
     level = vdd / 2
     columns = vars(args)
     figures, results = {}, []
-    for vc, path, capacitance, nominal in args.case:
+    for vc, path, capacitance, nominal, direct_up, direct_down in args.case:
+        given = (vc, capacitance, nominal, direct_up, direct_down)
+        if not all(is_number(value) for value in given):
+            raise MeasureError(f"case {' '.join(given)}: every value but the file must be a number")
         icp = float(nominal)
         if not icp > 0:
             raise MeasureError(f"Icp of {nominal} A at {vc} V is not positive")
+        dc_up, dc_down = abs(float(direct_up)), abs(float(direct_down))
+        if not (dc_up > 0 and dc_down > 0):
+            raise MeasureError(f"DC current of {direct_up} A up and {direct_down} A down at {vc} V")
         wave, ref, charges, offsets = charge_case(path, vdd, float(capacitance), columns)
         time = wave.time
         with naming(wave.path):
@@ -830,9 +854,13 @@ def run_charge(args):
                 raise MeasureError(f"the last cycle has an offset of {offsets[-1] * 1e12:g} ps, not zero")
             gains = offset_gains(charges, offsets)
             icp_up, icp_down = pump_current(gains)
-            pulses = reset_pulses(time, wave.column(args.up), wave.column(args.dn), level)
-            up_on = turn_on(time, wave.column(args.up_b), wave.column(args.up_current), level, "fall", 0.9 * icp_up)
-            down_on = turn_on(time, wave.column(args.dn), wave.column(args.dn_current), level, "rise", 0.9 * icp_down)
+            up, down = wave.column(args.up), wave.column(args.dn)
+            pulses = reset_pulses(time, up, down, level)
+            swing = pulse_swing(time, up, down, ref, offsets, float(np.median(periods(ref))))
+            up_on, up_reached = turn_on(time, wave.column(args.up_b), wave.column(args.up_current), level, "fall",
+                                        0.9 * dc_up)
+            down_on, down_reached = turn_on(time, wave.column(args.dn), wave.column(args.dn_current), level, "rise",
+                                            0.9 * dc_down)
         tag = f"v{round(float(vc) * 1000):04d}"
         final = charges[-1]
         result = {
@@ -842,10 +870,14 @@ def run_charge(args):
             "icp_ua": icp * 1e6,
             "icp_up_ua": icp_up * 1e6,
             "icp_dn_ua": icp_down * 1e6,
+            "dc_up_ua": dc_up * 1e6,
+            "dc_dn_ua": dc_down * 1e6,
             "turn_on_up_ps": up_on * 1e12,
             "turn_on_dn_ps": down_on * 1e12,
+            "turn_on_unreached": float(2 - up_reached - down_reached),
             "reset_pulse_ps": pulses.max() * 1e12,
             "reset_margin_ps": (pulses.min() - max(up_on, down_on)) * 1e12,
+            "reset_swing_pct": swing / vdd * 100,
         }
         for offset, gain in sorted(gains.items()):
             sign = "late" if offset > 0 else "early"
@@ -865,6 +897,8 @@ def charge_summary(results):
         "turn_on_ps": max(max(result["turn_on_up_ps"], result["turn_on_dn_ps"]) for result in results),
         "reset_pulse_ps": max(result["reset_pulse_ps"] for result in results),
         "reset_margin_ps": min(result["reset_margin_ps"] for result in results),
+        "reset_swing_pct": min(result["reset_swing_pct"] for result in results),
+        "turn_on_unreached": sum(result["turn_on_unreached"] for result in results),
     }
 
 
@@ -928,14 +962,20 @@ integral of the held node's current plus the capacitance times the change of vc;
 positive. The gain of an offset is the charge of the last cycle at that offset less the
 zero-offset charge there, over the offset. Prints for every vc (suffix _vMMMM, vc in mV) the
 charge of the last cycle and that charge over the nominal Icp in ps, the gain of every offset,
-the current of each path from the offsets of 500 ps or more (icp_up_ua, icp_dn_ua), both
-turn-ons and the reset pulse, then:
+the current of each path from the offsets of 500 ps or more (icp_up_ua, icp_dn_ua), the DC
+current of each path given with the case (dc_up_ua, dc_dn_ua), both turn-ons, the reset pulse
+and its swing, then:
   worst_fc         largest |charge| of the last cycle over vc
   slope_err_pct    largest |gain / Icp - 1| over the offsets up to 50 ps and every vc, with
                    the nominal Icp given for that case
   turn_on_ps       slower switch, worst over vc: from its gate crossing vdd / 2 to its current
-                   reaching 90% of its path's current, in a pulse of 500 ps or more
+                   reaching 90% of its path's DC current, in a pulse of 500 ps or more; a pulse
+                   that never reaches it counts as its whole length, a lower bound
+  turn_on_unreached
+                   number of switches and vc whose current never reached 90% of DC
   reset_pulse_ps   longest time with up and dn both above vdd / 2
+  reset_swing_pct  lowest over vc of the lower of the up and dn peaks, in % of vdd, over the
+                   zero-offset cycles that end the record
   reset_margin_ps  least over vc of the shortest reset pulse less the slower turn-on"""
 
 CHARGE_LONG_HELP = """\
@@ -1011,9 +1051,10 @@ def parser():
 
     charge = commands.add_parser("charge", help="short cases of the charge bench",
                                  description=CHARGE_HELP, formatter_class=argparse.RawDescriptionHelpFormatter)
-    charge.add_argument("--case", nargs=4, action="append", default=[], metavar=("VC", "FILE", "CAPACITANCE", "ICP"),
+    charge.add_argument("--case", nargs=6, action="append", default=[],
+                        metavar=("VC", "FILE", "CAPACITANCE", "ICP", "DC_UP", "DC_DN"),
                         help="held vc in V, wrdata file of that case, capacitance of the vc node in F, "
-                             "nominal Icp in A")
+                             "nominal Icp in A, and the DC current of the up and dn paths at that vc in A")
     charge_columns(charge)
 
     charge_long = commands.add_parser("charge-long", help="long case of the charge bench",

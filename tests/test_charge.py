@@ -162,11 +162,73 @@ def test_turn_on_known_delay():
     gate = VDD - edges_wave(time, [2 * NS]) * (time < 3.5 * NS)
     # the current ramps from the gate crossing to 50 uA over 200 ps, so 90% comes 180 ps after it
     current = 50e-6 * np.clip((time - 2 * NS) / (200 * PS), 0, 1) * (time < 3.5 * NS)
-    assert measure.turn_on(time, gate, current, VDD / 2, "fall", 45e-6) == pytest.approx(180 * PS, abs=2 * PS)
-    with pytest.raises(MeasureError, match="stays below"):
-        measure.turn_on(time, gate, current, VDD / 2, "fall", 60e-6)
+    delay, reached = measure.turn_on(time, gate, current, VDD / 2, "fall", 45e-6)
+    assert delay == pytest.approx(180 * PS, abs=2 * PS) and reached
     with pytest.raises(MeasureError, match="500 ps or more"):
         measure.turn_on(time, gate, current, VDD / 2, "rise", 45e-6)
+
+
+def test_turn_on_never_reached_reads_the_pulse_length():
+    time = np.arange(0, 10 * NS, 1 * PS)
+    gate = VDD - edges_wave(time, [2 * NS]) * (time < 3.5 * NS)
+    current = 50e-6 * np.clip((time - 2 * NS) / (200 * PS), 0, 1) * (time < 3.5 * NS)
+    delay, reached = measure.turn_on(time, gate, current, VDD / 2, "fall", 60e-6)
+    assert delay == pytest.approx(1.5 * NS, abs=2 * PS) and not reached
+
+
+def test_turn_on_against_dc_fails_a_drooping_current():
+    # a current that steps to 75% of the path's 50 uA and creeps back with 300 ps reaches 90% of it
+    # after 300 ps x ln 2.5, which its own mean over the pulse would have hidden
+    time = np.arange(0, 10 * NS, 1 * PS)
+    gate = VDD - edges_wave(time, [2 * NS]) * (time < 3.5 * NS)
+    on = (time >= 2 * NS) & (time < 3.5 * NS)
+    current = 50e-6 * (1 - 0.25 * np.exp(-np.clip(time - 2 * NS, 0, None) / (300 * PS))) * on
+    delay, reached = measure.turn_on(time, gate, current, VDD / 2, "fall", 0.9 * 50e-6)
+    assert delay == pytest.approx(300 * PS * math.log(2.5), abs=3 * PS) and reached
+    assert delay > 150 * PS
+    flat = 0.75 * 50e-6 * on
+    assert measure.turn_on(time, gate, flat, VDD / 2, "fall", 0.9 * np.mean(flat[on]))[0] < 10 * PS
+    assert measure.turn_on(time, gate, flat, VDD / 2, "fall", 0.9 * 50e-6) == (pytest.approx(1.5 * NS, abs=2 * PS),
+                                                                              False)
+
+
+def reset_waves(time, rises, up_peak, down_peak, width=200 * PS):
+    """up and dn pulses of width at each rise, ramping over 50 ps to their peaks."""
+    up, down = np.zeros_like(time), np.zeros_like(time)
+    for rise in rises:
+        shape = np.clip(np.minimum(time - rise, rise + width - time) / (50 * PS), 0, 1)
+        up = np.maximum(up, up_peak * shape)
+        down = np.maximum(down, down_peak * shape)
+    return up, down
+
+
+def test_pulse_swing_takes_the_lower_peak_in_both_orders():
+    time = np.arange(0, 60 * NS, 1 * PS)
+    rises = FIRST + np.arange(5) * PERIOD
+    offsets = np.zeros(5)
+    for up_peak, down_peak in ((1.75, 1.25), (1.25, 1.75)):
+        up, down = reset_waves(time, rises, up_peak, down_peak)
+        assert measure.pulse_swing(time, up, down, rises, offsets, PERIOD) == pytest.approx(1.25, abs=1e-6)
+
+
+def test_pulse_swing_reads_only_the_closing_zero_offset_cycles():
+    time = np.arange(0, 60 * NS, 1 * PS)
+    rises = FIRST + np.arange(5) * PERIOD
+    up, down = reset_waves(time, rises, 1.75, 1.75)
+    # a runt in an offset cycle before the closing run does not count, one inside it does
+    up[(time > rises[1] - 1 * NS) & (time < rises[1] + 1 * NS)] *= 0.5
+    offsets = np.array([0, 20, 0, 0, 0]) * PS
+    assert measure.pulse_swing(time, up, down, rises, offsets, PERIOD) == pytest.approx(1.75, abs=1e-6)
+    up[(time > rises[3] - 1 * NS) & (time < rises[3] + 1 * NS)] *= 0.7
+    assert measure.pulse_swing(time, up, down, rises, offsets, PERIOD) == pytest.approx(1.225, abs=1e-6)
+
+
+def test_pulse_swing_needs_a_closing_zero_offset():
+    time = np.arange(0, 60 * NS, 1 * PS)
+    rises = FIRST + np.arange(5) * PERIOD
+    up, down = reset_waves(time, rises, 1.75, 1.75)
+    with pytest.raises(MeasureError, match="zero offset"):
+        measure.pulse_swing(time, up, down, rises, np.array([0, 0, 0, 0, 20]) * PS, PERIOD)
 
 
 # settling
@@ -200,10 +262,11 @@ def test_charge_after_reads_the_right_cycle():
 
 def test_summary_in_both_orders():
     low = {"charge_fc": -0.4, "slope_err_pct": 3, "turn_on_up_ps": 90, "turn_on_dn_ps": 120,
-           "reset_pulse_ps": 190, "reset_margin_ps": 70}
+           "reset_pulse_ps": 190, "reset_margin_ps": 70, "reset_swing_pct": 97, "turn_on_unreached": 0}
     high = {"charge_fc": 0.25, "slope_err_pct": 12, "turn_on_up_ps": 130, "turn_on_dn_ps": 60,
-            "reset_pulse_ps": 170, "reset_margin_ps": 40}
-    expected = {"worst_fc": 0.4, "slope_err_pct": 12, "turn_on_ps": 130, "reset_pulse_ps": 190, "reset_margin_ps": 40}
+            "reset_pulse_ps": 170, "reset_margin_ps": 40, "reset_swing_pct": 88, "turn_on_unreached": 1}
+    expected = {"worst_fc": 0.4, "slope_err_pct": 12, "turn_on_ps": 130, "reset_pulse_ps": 190, "reset_margin_ps": 40,
+                "reset_swing_pct": 88, "turn_on_unreached": 1}
     assert measure.charge_summary([low, high]) == pytest.approx(expected)
     assert measure.charge_summary([high, low]) == pytest.approx(expected)
     with pytest.raises(MeasureError):
@@ -256,3 +319,61 @@ def test_long_case_missing_or_garbled_record_fails(tmp_path):
     path = long_record(tmp_path / "long.txt", 60, 50 * NS)
     wrong = run_cli("charge-long", "--data", path, "--capacitance", 1e-12, "--vdd", VDD, "--current", "i(vhold)")
     assert wrong.returncode == 1 and "no column" in wrong.stderr
+
+
+# short cases from the command line
+
+def short_record(path, dc_up=50e-6, dc_down=48e-6, swing=1.75):
+    """Offsets as the bench plans them, cycle charges of Icp times the offset, switch currents
+    that reach their DC current 100 ps after the gate edge, and reset pulses of 200 ps."""
+    icp = 40e-6
+    offsets = np.array([0, 0, 0, 1000, 1000, 0, 0, 0, -1000, -1000, 0, 0, 0, 20, 20, 0, 0, -20, -20, 0, 0, 0]) * PS
+    charges = 0.1 * FC + icp * offsets
+    time, rises, ref, fb, current, vc = charge_record(charges, offsets, step=5 * PS)
+    up, down = reset_waves(time, rises + np.maximum(offsets, 0), swing, swing)
+    up_gate, up_current = np.zeros_like(time), np.zeros_like(time)
+    down_gate, down_current = np.zeros_like(time), np.zeros_like(time)
+    for rise, offset in zip(rises, offsets):
+        lead = np.clip(np.minimum(time - rise, rise + abs(offset) - time) / (25 * PS) + 0.5, 0, 1)
+        ramp = np.clip((time - rise) / (100 * PS), 0, 1) * (time < rise + abs(offset))
+        if offset > 0:
+            up_gate, up_current = np.maximum(up_gate, VDD * lead), up_current + dc_up * ramp
+        elif offset < 0:
+            down_gate, down_current = np.maximum(down_gate, VDD * lead), down_current + dc_down * ramp
+    return write_record(path, {"time": time, "v(ref)": ref, "v(fb)": fb, "v(vc)": vc, "ihold": current,
+                               "v(up)": np.maximum(up, up_gate), "v(up_b)": VDD - np.maximum(up, up_gate),
+                               "v(dn)": np.maximum(down, down_gate), "iup": up_current, "idn": down_current})
+
+
+def test_short_case_known_answer(tmp_path):
+    path = short_record(tmp_path / "short.txt")
+    result = run_cli("charge", "--vdd", VDD, "--case", 0.9, path, 1e-12, 40e-6, 50e-6, 48e-6)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    assert figures["turn_on_ps"] == pytest.approx(90, abs=3)
+    assert figures["turn_on_unreached"] == 0
+    assert figures["dc_up_ua_v0900"] == pytest.approx(50) and figures["dc_dn_ua_v0900"] == pytest.approx(48)
+    assert figures["reset_swing_pct"] == pytest.approx(1.75 / VDD * 100, abs=0.1)
+    assert figures["worst_fc"] == pytest.approx(0.1, abs=0.005)
+    # against a DC current a third higher the same switches never reach 90%
+    high = run_cli("charge", "--vdd", VDD, "--case", 0.9, path, 1e-12, 40e-6, 75e-6, 64e-6)
+    assert high.returncode == 0, high.stderr
+    assert figures_of(high.stdout)["turn_on_unreached"] == 2
+    assert figures_of(high.stdout)["turn_on_ps"] >= 900
+
+
+def test_short_case_runt_pulse_reads_its_swing(tmp_path):
+    path = short_record(tmp_path / "short.txt", swing=1.2)
+    result = run_cli("charge", "--vdd", VDD, "--case", 0.9, path, 1e-12, 40e-6, 50e-6, 48e-6)
+    assert result.returncode == 0, result.stderr
+    assert figures_of(result.stdout)["reset_swing_pct"] == pytest.approx(1.2 / VDD * 100, abs=0.1)
+
+
+def test_short_case_garbled_or_missing_input_fails(tmp_path):
+    path = short_record(tmp_path / "short.txt")
+    for values in ((0.9, path, 1e-12, 40e-6, "none", 48e-6), (0.9, path, 1e-12, 40e-6, 0, 48e-6),
+                   (0.9, tmp_path / "absent.txt", 1e-12, 40e-6, 50e-6, 48e-6)):
+        result = run_cli("charge", "--vdd", VDD, "--case", *values)
+        assert result.returncode == 1 and result.stdout == "", result.stdout
+    short = run_cli("charge", "--vdd", VDD, "--case", 0.9, path, 1e-12, 40e-6, 50e-6)
+    assert short.returncode != 0

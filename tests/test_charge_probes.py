@@ -14,6 +14,8 @@ SCHEMATIC = """\
 xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 $ reference diode
 xupon vc up_gp upx vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
 xdnon vc dn_gn dnx vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
+xupoff dummy up_gp upx vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
+xdnoff dummy dn_gn dnx vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
 xtail tail iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
 .ends bowfin_pump
 """
@@ -27,6 +29,8 @@ X1 vss iref iref vss
 X2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
 X3 dnx dn_gn vc vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
 X4 vc up_gp upx vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
+X5 upx up_gp dummy vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
+X6 dummy dn_gn dnx vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
 C0 vc vss 1f
 .ends bowfin_pump
 """
@@ -56,6 +60,8 @@ def test_schematic_paths_keep_their_names(tmp_path):
         "iref @m.xpump.xref.msky130_fd_pr__nfet_01v8[id]",
         "iup @m.xpump.xupon.msky130_fd_pr__pfet_01v8[id]",
         "idn @m.xpump.xdnon.msky130_fd_pr__nfet_01v8[id]",
+        "dcup @m.xpump.xupoff.msky130_fd_pr__pfet_01v8[id]",
+        "dcdn @m.xpump.xdnoff.msky130_fd_pr__nfet_01v8[id]",
     ]
 
 
@@ -65,6 +71,8 @@ def test_extracted_fingers_are_found_either_way_round(tmp_path):
         "iref @m.xpump.x1.msky130_fd_pr__nfet_01v8[id]",
         "iup @m.xpump.x4.msky130_fd_pr__pfet_01v8[id]",
         "idn @m.xpump.x3.msky130_fd_pr__nfet_01v8[id]",
+        "dcup @m.xpump.x5.msky130_fd_pr__pfet_01v8[id]",
+        "dcdn @m.xpump.x6.msky130_fd_pr__nfet_01v8[id]",
     ]
 
 
