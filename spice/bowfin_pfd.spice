@@ -10,8 +10,15 @@ xna y a mid vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} 
 xnb mid b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends bowfin_pfd_nand
 
+.subckt bowfin_pfd_nor a b y vdd vss wn=1 wp=2
+xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpb y b mid vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends bowfin_pfd_nor
+
 * y falls on a rising clk and is pulled high again by rst
-* the weak keeper holds y while clk is low, so a stalled fb or a dc operating point leaves no floating node
+* weak keepers hold y, and x while clk is high, so a stalled fb or a dc operating point leaves no floating node
 .subckt bowfin_pfd_flop clk rst y q vdd vss
 xpr pre rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge of x, series pair
 xpc x clk pre vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge of x, series pair
@@ -20,18 +27,25 @@ xpx y x vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.
 xnx y x stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets y on the clock edge
 xnc stack clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets y on the clock edge
 xkeep q y vdd vss bowfin_pfd_inv wn=0.42 wp=0.42 l=1 $ weak, loses to xpx and xnx
+* the low half of the x keeper is gated by clk, since an ungated one held x low against
+* the precharge at ss and -40 C and the flop never set
+xsense x xk vdd vss bowfin_pfd_inv wn=0.42 wp=0.42 $ minimum, senses x for its keeper
+xholdp x xk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, loses to xnr
+xholdn x xk low vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, loses to the precharge
+xholdc low clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, gates the hold
 .ends bowfin_pfd_flop
 
-* complementary outputs
-* the pass gate in the out_b path matches the extra inverter of the out path within 6 ps at tt, ss
-* and ff, and the weak cross-coupled pair pulls the two crossings together
-.subckt bowfin_pfd_driver y q out out_b vdd vss
-xq y q vdd vss bowfin_pfd_inv wn=2 wp=4 $ drives the reset nand and both output paths
-xa q a vdd vss bowfin_pfd_inv wn=1 wp=2 $ matches the pass gate delay
-xpn q vdd b vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ sized to match xa within 6 ps
-xpp q vss b vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ sized to match xa within 6 ps
-xout a out vdd vss bowfin_pfd_inv wn=2 wp=4 $ about 15 fF of switch gates and wire
-xoutb b out_b vdd vss bowfin_pfd_inv wn=2 wp=4 $ about 15 fF of switch gates and wire
+* complementary outputs, set by y and reset by d (falling) and e (rising)
+* the pass gate in the q_b path matches the inverter of the q path, and the weak
+* cross-coupled pair pulls the up/up_b crossings together
+.subckt bowfin_pfd_driver y d e q out out_b vdd vss wn_out=4 wp_out=12 wn_outb=4 wp_outb=6
+xq y q vdd vss bowfin_pfd_inv wn=1 wp=2 $ drives the set input of xa
+xpn y vdd q_b vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ sized to match xq
+xpp y vss q_b vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ sized to match xq
+xa q d a vdd vss bowfin_pfd_nand wn=4 wp=8 $ wide pfet on d, the reset edge of out
+xb q_b e b vdd vss bowfin_pfd_nor wn=4 wp=12 $ nfet on e for the reset edge of out_b, wide stacked pfets for the set edge
+xout a out vdd vss bowfin_pfd_inv wn={wn_out} wp={wp_out}
+xoutb b out_b vdd vss bowfin_pfd_inv wn={wn_outb} wp={wp_outb}
 xkeep out out_b vdd vss bowfin_pfd_inv wn=0.42 wp=0.42 $ weak, aligns the crossings
 xkeepb out_b out vdd vss bowfin_pfd_inv wn=0.42 wp=0.42 $ weak, aligns the crossings
 .ends bowfin_pfd_driver
@@ -47,13 +61,24 @@ xfb2 fb_b fb_clk vdd vss bowfin_pfd_inv wn=1 wp=2 $ same as the ref path
 * flip-flops
 xflopup ref_clk rst y_up q_up vdd vss bowfin_pfd_flop
 xflopdn fb_clk rst y_dn q_dn vdd vss bowfin_pfd_flop
-xdrvup y_up q_up up up_b vdd vss bowfin_pfd_driver
-xdrvdn y_dn q_dn dn dn_b vdd vss bowfin_pfd_driver
 
-* reset
-* the loop of two nands, the flop and its output inverter is itself the reset delay, about 150 ps at tt
-* (110 ps at ff, 200 ps at ss), so no delay stages are added
-xboth q_up q_dn both_b vdd vss bowfin_pfd_nand wn=2 wp=1 $ wide stacked nfets for the falling edge
-xrst both_b enable rst vdd vss bowfin_pfd_nand wn=2 wp=4 $ wide pfets, drives both flops
+* output drivers
+* the pump's pins couple to each other by about 11 fF (up to up_b, dn to dn_b, dn to up_b),
+* so with aligned edges dn and up_b see about 55 fF and up and dn_b about 40 fF
+xdrvup y_up d e q_up up up_b vdd vss bowfin_pfd_driver wn_out=4.6 wp_out=13.8 wn_outb=7.5 wp_outb=10.5
+xdrvdn y_dn d e q_dn dn dn_b vdd vss bowfin_pfd_driver wn_out=5.2 wp_out=18.7 wn_outb=5.6 wp_outb=7.8
+
+* reset, sensed at the pins
+* up and dn set d and up_b and dn_b set e, each through its own resistor, so that up and up_b
+* are reset by paths of equal depth
+xboth up dn both_b vdd vss bowfin_pfd_nand wn=6 wp=2 $ its stacked nfets stay well under the delay resistor
+xboth_b up_b dn_b both vdd vss bowfin_pfd_nor wn=2 wp=16 $ wide stacked pfets, keeps e in step with d
+
+* delay
+* res_high_po, the bias's resistor, into the gates of xa, xb and xrst, which move by about 2% over
+* the corners where a mim cap moves by 13%, so the delay follows r as 1 / icp does
+xdelay both_b d vss sky130_fd_pr__res_high_po w=1.41 l=6 $ about 45 ps of the pulse at tt
+xdelay_b both e vss sky130_fd_pr__res_high_po w=1.41 l=6 $ same as xdelay
+xrst d enable rst vdd vss bowfin_pfd_nand wn=2 wp=2 $ resets both flops, and holds them while enable is low
 
 .ends bowfin_pfd
