@@ -10,3 +10,8 @@ for one edge.
 The delay inverters are gone, the reset nand has wider devices, and the flop's
 reset and output devices were widened. The overlap at zero phase error is now
 151 ps at tt, 200 ps at ss and 117 ps at ff.
+
+That pulse was the loop's own gate delay, sensed before the output drivers, and
+the drawn pump's load later cut it to runts at ff. The reset is now sensed at
+the pins through a delay of its own, as told in PFD reset loop too deep for a
+delay of its own.
