@@ -39,6 +39,7 @@ the gates alone gave 145.4, 189.4 and 103.9 ps at tt, ss and ff.
 The loop now holds three gates: the pin sense, one gate that joins the flop's
 state with the delayed node, and the output inverter. up and dn set one
 delayed node and up_b and dn_b set the other, each through its own
-res_high_po of l = 6 um, so the reset reaches up and up_b through paths of
-equal depth. The pulse is about 190, 239 and 144 ps at tt, ss and ff, of which
-the resistors give about a quarter.
+res_high_po of l = 5 um, so the reset reaches up and up_b through paths of
+equal depth. The pulse is 189.7, 236.0 and 139.9 ps at tt, ss and ff, of which
+the resistors give 42.6, 46.1 and 36.4 ps, as told in PFD reset pulse follows
+its gates more than R.
