@@ -70,15 +70,15 @@ xdrvup y_up d e q_up up up_b vdd vss bowfin_pfd_driver wn_out=4.6 wp_out=13.8 wn
 xdrvdn y_dn d e q_dn dn dn_b vdd vss bowfin_pfd_driver wn_out=6.2 wp_out=18.7 wn_outb=5.6 wp_outb=7.8 scale=1.4
 
 * reset, sensed at the pins
-* up and dn set d and up_b and dn_b set e, each through its own resistor, so that up and up_b
-* are reset by paths of equal depth
-xboth up dn both_b vdd vss bowfin_pfd_nand wn=6 wp=2 $ its stacked nfets stay well under the delay resistor
+* up and dn pull d low and up_b and dn_b pull e high, each through its own resistor, so that
+* up and up_b are reset by paths of equal depth
+xboth up dn both_b vdd vss bowfin_pfd_nand wn=6 wp=2 $ wide stacked nfets, so the resistor sets the delay
 xboth_b up_b dn_b both vdd vss bowfin_pfd_nor wn=2 wp=16 $ wide stacked pfets, keeps e in step with d
 
 * delay
 * res_high_po, the bias's resistor, into the gates of xa, xb and xrst, which move by about 2% over
-* the corners where a mim cap moves by 13%, so the delay follows r as 1 / icp does
-xdelay both_b d vss sky130_fd_pr__res_high_po w=1.41 l=5 $ about 45 ps of the pulse at tt, 235 ps in all at ss
+* the corners where a mim cap moves by 13%, so this share of the pulse follows r as 1 / icp does
+xdelay both_b d vss sky130_fd_pr__res_high_po w=1.41 l=5 $ about 43 ps of the 190 ps pulse at tt
 xdelay_b both e vss sky130_fd_pr__res_high_po w=1.41 l=5 $ same as xdelay
 xrst d enable rst vdd vss bowfin_pfd_nand wn=2 wp=2 $ resets both flops, and holds them while enable is low
 
