@@ -70,8 +70,13 @@ fast ones), but a larger resistor share would push ss and slow_cold past
 250 ps, because the gates alone already give 190 ps at ss.
 
 Against the present drawing's switches, whose UP path turns on slowly, the
-margin of at least 20 ps is missed where that switch is slow: in the
-development deck at ff and 0.9 V (UP turn-on 133.9 ps, margin 6.0 ps), and in
-the crossings' charge cases at 1.5 V, where the UP turn-on is 254.3 ps at
-slow_cold and 201.5 ps at fast_hot_low_supply. The pump's turn-on row of
-150 ps covers those points.
+margin of at least 20 ps is missed where that switch is slow. In the
+development deck at ff and 0.9 V the UP turn-on is 133.9 ps and the margin
+6.0 ps. In the crossings' charge cases (trim 24) the reset pulse is 240.0,
+187.0, 222.9 and 160.4 ps at slow_cold, fast_hot_low_supply, slow_low_rc and
+fast_high_rc, and the margin is -20.9 ps at slow_cold and -19.6 ps at
+fast_hot_low_supply (UP turn-on 254.3 and 201.5 ps at 1.5 V) and -9.6 ps at
+fast_high_rc (UP turn-on 165.7 ps at 0.9 V). Every point that misses has a
+turn-on over the pump's own row of 150 ps. At fast_high_rc a switch that just
+meets that row would leave 10 ps, so the pulse there relies on the turn-on of
+about 80 ps that the pump aims at for fast transistors.
