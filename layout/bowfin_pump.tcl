@@ -279,14 +279,14 @@ foreach net $left_nets {
 set x0 [expr {$x + 2.0}]
 set right_bus 222.0
 # vc goes beside the vss strap and away from dummy, whose swing would couple into it
-set right_nets {dummy tailn tailp vbp loadp loadn vc}
+set right_nets {dummy tailn tailp vbp vbn vcasp vcasn top1 top2 bot1 bot2 fold1 fold2 vc}
 set x $right_bus
 foreach net $right_nets {
     column $net $x
     set x [expr {$x + 1.2}]
 }
 # switch gates and pfd inputs just right of the switches and their drivers, which end at
-# x = 128.3, since a run to the right bus loaded each with about 100 fF
+# x = 130.5, since a run to the right bus loaded each with about 100 fF
 set x 132.0
 foreach net {up_gp up_gn up_gpb up_gnb dn_gp dn_gn dn_gpb dn_gnb up up_b dn dn_b} {
     column $net $x
@@ -299,8 +299,8 @@ set right_edge [expr {$x + 10.0}]
 
 set y 2.0
 
-# reference, legs and tails, unit pairs of w = 1 interleaved in proportion
-set shares {iref 67 tailn 34 vbp 34 leg5 16 leg 8 leg4 8 leg3 4 leg2 2 leg1 1}
+# reference, legs and the follower's bias, unit pairs of w = 1 interleaved in proportion
+set shares {iref 67 vbp 34 leg5 16 leg 8 leg4 8 leg3 4 leg2 2 leg1 1}
 set total 0
 dict for {net count} $shares { incr total $count }
 set placed [dict create]
@@ -318,7 +318,7 @@ for {set s 0} {$s < $total} {incr s} {
 }
 set per_row 18
 set rows [expr {($total + $per_row - 1) / $per_row}]
-set drain_order {iref leg leg0 leg1 leg2 leg3 leg4 leg5 tailn vbp}
+set drain_order {iref leg leg0 leg1 leg2 leg3 leg4 leg5 vbp}
 for {set k 0} {$k < $rows} {incr k} {
     set slice [lrange $order [expr {$k * $per_row}] [expr {($k + 1) * $per_row - 1}]]
     set units [list {{vss} {vss vss}}]
@@ -383,10 +383,10 @@ set y [dict get $r ytop]
 # n cascodes, xdnc at the right end beside the switches
 set casc_right 118.0
 set units [list {{pwell pwell} {pwell pwell pwell}}]
-set units [concat $units [repeat 4 {{vcn vcn} {pwell_drive vcn pwell_drive}}]]
-set units [concat $units [repeat 4 {{vcn vcn} {dnb dnx dnb}}]]
+set units [concat $units [repeat 3 {{vcn vcn} {pwell_drive vcn pwell_drive}}]]
+set units [concat $units [repeat 3 {{vcn vcn} {dnb dnx dnb}}]]
 lappend units {{pwell pwell} {pwell pwell pwell}}
-set ncx [expr {$casc_right - 28.3}]
+set ncx [expr {$casc_right - 23.14}]
 column dnx [expr {$casc_right + 1.0}]
 column upx [expr {$casc_right + 2.2}]
 set r [row ncasc nfet_01v8 12 1 $ncx $y $units {pwell_drive vcn dnb dnx} {vcn pwell} \
@@ -422,27 +422,28 @@ set r [row swdp pfet_01v8 4 0.15 $sx $y {
 } {vc} {up dn} tap vdd tapkind n island 1]
 set y [dict get $r ytop]
 set r [row swp pfet_01v8 8 0.15 $sx $y {
-    {{vdd} {vdd vdd}} {{up_gpb} {dummy upx}} {{up_gp} {upx vc}} {{dn_gp} {vc dnx}} {{dn_gpb} {dnx dummy}} {{vdd} {vdd vdd}}
+    {{vdd} {vdd vdd}} {{up_gpb} {dummy upx}} {{up_gpb} {upx dummy}} {{up_gp} {upx vc}} {{up_gp} {vc upx}}
+    {{dn_gp} {vc dnx}} {{dn_gpb} {dnx dummy}} {{vdd} {vdd vdd}}
 } {vc dummy upx dnx} {up_gp up_gpb dn_gp dn_gpb vdd} tap vdd tapkind n island 1]
 rect nwell [expr {$sx - 1.5}] [expr {$pw1 - 0.2}] [expr {[dict get $r xmax] + 1.5}] [expr {[dict get $r ytop] + 0.2}]
 set y [expr {[dict get $r ytop] + 2.0}]
 
 # gate drivers right above the switches, so that the gate nets and the pfd inputs stay short
 set dx $sx
-set r [row drvn1 nfet_01v8 1 0.15 $dx $y {
+set r [row drvn1 nfet_01v8 2 0.15 $dx $y {
     {{up_b} {vss up_gn}} {{up} {vss up_gnb}} {{dn_b} {vss dn_gn}} {{dn} {vss dn_gnb}}
 } {up_gn up_gnb dn_gn dn_gnb} {up up_b dn dn_b} tap vss island 1]
 set y [dict get $r ytop]
-set r [row drvn2 nfet_01v8 2 0.15 $dx $y {
+set r [row drvn2 nfet_01v8 4 0.15 $dx $y {
     {{up} {vss up_gp}} {{up_b} {vss up_gpb}} {{dn} {vss dn_gp}} {{dn_b} {vss dn_gpb}}
 } {up_gp up_gpb dn_gp dn_gpb} {up up_b dn dn_b} tap vss island 1]
 set y [expr {[dict get $r ytop] + 0.6}]
 set pw1 $y
-set r [row drvp1 pfet_01v8 4 0.15 $dx $y {
+set r [row drvp1 pfet_01v8 8 0.15 $dx $y {
     {{up_b} {vdd up_gn}} {{up} {vdd up_gnb}} {{dn_b} {vdd dn_gn}} {{dn} {vdd dn_gnb}}
 } {up_gn up_gnb dn_gn dn_gnb} {up up_b dn dn_b} tap vdd tapkind n island 1]
 set y [dict get $r ytop]
-set r [row drvp2 pfet_01v8 2 0.15 $dx $y {
+set r [row drvp2 pfet_01v8 4 0.15 $dx $y {
     {{up} {vdd up_gp}} {{up_b} {vdd up_gpb}} {{dn} {vdd dn_gp}} {{dn_b} {vdd dn_gpb}}
 } {up_gp up_gpb dn_gp dn_gpb} {up up_b dn dn_b} tap vdd tapkind n island 1]
 rect nwell [expr {$dx - 1.5}] [expr {$pw1 - 0.2}] [expr {[dict get $r xmax] + 1.5}] [dict get $r ytop]
@@ -496,43 +497,67 @@ set r [row gatep pfet_01v8 22.5 2 $x0 $y $units {vgp vgn} {vgp vdd} over 1 pitch
 set gp_xmax [dict get $r xmax]
 set y [dict get $r ytop]
 
-# dummy amplifier: p bias and loads beside the gate diodes, on vdd
+# dummy follower beside the gate diodes: p bias, cascodes and output on vdd
 set ax [expr {$gp_xmax + 6.0}]
-set r [row biasp pfet_01v8 10 2 $ax $pw1 {
-    {{vdd} {vdd vdd}} {{vbp vbp} {vdd vbp vdd}} {{vbp vbp} {vdd tailp vdd}} {{vdd} {vdd vdd}}
-} {vbp tailp} {vbp vdd} over 1 pitch 1.5 tap vdd tapkind n]
-set r [row loadp pfet_01v8_lvt 10 2 $ax [dict get $r ytop] {
-    {{vdd} {vdd vdd}} {{loadp loadp} {vdd loadp vdd}} {{loadp loadp} {vdd dummy vdd}}
-    {{loadp loadp} {vdd dummy vdd}} {{loadp loadp} {vdd loadp vdd}} {{vdd} {vdd vdd}}
-} {loadp dummy} {loadp vdd} over 1 pitch 1.5 tap vdd tapkind n]
+set r [row fbias pfet_01v8 10 2 $ax $pw1 {
+    {{vdd} {vdd vdd}} {{vbp vbp} {vdd vbp vdd}} {{vbp vbp} {vdd tailp vdd}} {{vbp vbp} {vdd top1 vdd}}
+    {{vbp vbp} {vdd top2 vdd}} {{vbp vbp} {vdd vbn vdd}} {{vbp} {vdd vcasn}} {{vdd} {vdd vdd}}
+} {vbp tailp top1 top2 vbn vcasn} {vbp vdd} over 1 pitch 1.5 tap vdd tapkind n]
+set fx2 [dict get $r xmax]
+set r [row fcascp pfet_01v8 10 1 $ax [dict get $r ytop] {
+    {{vcasp vcasp} {top1 fold1 top1}} {{vcasp vcasp} {top2 fold2 top2}}
+} {top1 fold1 top2 fold2} {vcasp} over 1 pitch 1.5 tap vdd tapkind n]
+set r [row fdiodep pfet_01v8 4 1 $ax [dict get $r ytop] {
+    {{vcasp} {vdd vcasp}}
+} {vcasp} {vcasp} over 1 tap vdd tapkind n]
+set r [row fdrive pfet_01v8 10 0.35 $ax [dict get $r ytop] {
+    {{vdd} {vdd vdd}} {{fold2 fold2} {vdd dummy vdd}} {{fold2 fold2} {vdd dummy vdd}}
+    {{fold2 fold2} {vdd dummy vdd}} {{fold2 fold2} {vdd dummy vdd}} {{fold2 fold2} {vdd dummy vdd}}
+    {{fold2 fold2} {vdd dummy vdd}} {{fold2 fold2} {vdd dummy vdd}} {{fold2 fold2} {vdd dummy vdd}}
+    {{vdd} {vdd vdd}}
+} {dummy} {fold2 vdd} over 1 pitch 1.5 tap vdd tapkind n]
+set fx2 [expr {max($fx2, [dict get $r xmax])}]
 set y [expr {max($y, [dict get $r ytop])}]
-rect nwell [expr {$x0 - 1.5}] [expr {$pw1 - 0.2}] [expr {[dict get $r xmax] + 1.5}] [expr {$y + 0.2}]
+rect nwell [expr {$x0 - 1.5}] [expr {$pw1 - 0.2}] [expr {$fx2 + 1.5}] [expr {$y + 0.2}]
 set y [expr {$y + 2.0}]
 
 # p input pair on its tail
 set pw1 $y
 set r [row pairp pfet_01v8_lvt 8 1 $ax $y {
-    {{tailp} {tailp tailp}} {{vc vc} {tailp loadn tailp}} {{dummy dummy} {tailp dummy tailp}}
-    {{vc vc} {tailp loadn tailp}} {{dummy dummy} {tailp dummy tailp}} {{vc vc} {tailp loadn tailp}}
-    {{dummy} {tailp dummy}} {{tailp} {tailp tailp}}
-} {loadn dummy} {vc dummy tailp} over 1 pitch 1.5 tap tailp tapkind n]
+    {{tailp} {tailp tailp}} {{vc vc} {tailp bot2 tailp}} {{dummy dummy} {tailp bot1 tailp}}
+    {{vc vc} {tailp bot2 tailp}} {{dummy dummy} {tailp bot1 tailp}} {{vc vc} {tailp bot2 tailp}}
+    {{dummy dummy} {tailp bot1 tailp}} {{tailp} {tailp tailp}}
+} {bot2 bot1} {vc dummy tailp} over 1 pitch 1.5 tap tailp tapkind n]
 rect nwell [expr {$ax - 1.5}] [expr {$pw1 - 0.2}] [expr {[dict get $r xmax] + 1.5}] [expr {[dict get $r ytop] + 0.2}]
 set y [expr {[dict get $r ytop] + 1.0}]
 
-# n loads
-set r [row loadn nfet_01v8_lvt 10 2 $ax $y {
-    {{vss} {vss vss}} {{loadn loadn} {vss loadn vss}} {{loadn loadn} {vss dummy vss}} {{vss} {vss vss}}
-} {loadn dummy} {loadn vss} over 1 pitch 1.5 tap vss]
+# n bias, cascodes and output sink
+set r [row fbiasn nfet_01v8 5 2 $ax $y {
+    {{vss} {vss vss}} {{vbn vbn} {vss vbn vss}} {{vbn vbn} {vss tailn vss}} {{vbn} {vss vcasp}}
+    {{vcasn vcasn} {bot1 fold1 bot1}} {{vcasn vcasn} {bot2 fold2 bot2}} {{vss} {vss vss}}
+} {vbn tailn vcasp bot1 fold1 bot2 fold2} {vbn vcasn vss} tap vss]
+set y [dict get $r ytop]
+set units [list {{vss} {vss vss}}]
+set units [concat $units [repeat 16 {{vbn vbn} {vss dummy vss}}]]
+lappend units {{vss} {vss vss}}
+set r [row fsink nfet_01v8 5 2 $ax $y $units {dummy} {vbn vss} over 1 pitch 1.5 tap vss]
+set y [dict get $r ytop]
+set r [row fdioden nfet_01v8 1 2 $ax $y {
+    {{vcasn} {vss vcasn}}
+} {vcasn} {vcasn} over 1 tap vss]
+set r [row fmirror nfet_01v8 5 4 $ax [dict get $r ytop] {
+    {{fold1 fold1} {bot1 vss bot2}}
+} {bot1 bot2} {fold1} over 1 pitch 1.5 tap vss]
 set y [expr {[dict get $r ytop] + 5.0}]
 
 # n input pair in its own p-well on its tail
 set tw_y1 $y
 set y [expr {$y + 2.5}]
 set r [row pairn nfet_01v8_lvt 4 1 $ax $y {
-    {{tailn} {tailn tailn}} {{vc vc} {tailn loadp tailn}} {{dummy dummy} {tailn dummy tailn}}
-    {{vc vc} {tailn loadp tailn}} {{dummy dummy} {tailn dummy tailn}} {{vc vc} {tailn loadp tailn}}
-    {{dummy} {tailn dummy}} {{tailn} {tailn tailn}}
-} {loadp dummy} {vc dummy tailn} tap tailn]
+    {{tailn} {tailn tailn}} {{vc vc} {tailn top2 tailn}} {{dummy dummy} {tailn top1 tailn}}
+    {{vc vc} {tailn top2 tailn}} {{dummy dummy} {tailn top1 tailn}} {{vc vc} {tailn top2 tailn}}
+    {{dummy dummy} {tailn top1 tailn}} {{tailn} {tailn tailn}}
+} {top2 top1} {vc dummy tailn} tap tailn]
 set tw_x2 [dict get $r xmax]
 lassign [well_diode xtailwell [expr {$tw_x2 + 3.0}] [expr {$y + 1.0}]] dcx dcy
 rect m1 $dcx [expr {$dcy - 0.25}] [expr {$tw_x2 + 8.15}] [expr {$dcy + 0.25}]
@@ -540,29 +565,44 @@ set y [expr {[dict get $r ytop] + 1.5}]
 deep_well [expr {$ax - 2.0}] $tw_y1 [expr {$tw_x2 + 8.0}] $y
 set top_y [expr {$y + 3.0}]
 
-# hold capacitor, four kit units of 16 x 16 in parallel
+# miller and hold capacitors in one row
+# The miller unit sits at the left end. Its bottom plate strip runs up to the dummy bar
+# and its top plate up past the bar's end to a fold2 bar above it.
+proc mim {name w llx lly} {
+    box values [grid $llx]um [grid $lly]um [grid $llx]um [grid $lly]um
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $w
+    set hx [expr {$w / 2.0 + 0.93}]
+    set hy [expr {$w / 2.0 + 0.2}]
+    return [list [expr {$llx + $hx}] [expr {$lly + $hy}] $hx $hy]
+}
 set my [expr {$top_y + 2.0}]
-set mimx {}
+set hold_w 25.0
+set bar_y [expr {$my + $hold_w + 0.4 + 1.8}]
+set vss_bar [expr {$my - 2.8}]
+lassign [mim xmiller0 22.0 $x0 [expr {$my + 1.5}]] mx my_c mhx mhy
+rect m4 [expr {$mx - 5.0}] [expr {$my_c + $mhy - 1.7}] [expr {$mx - 3.0}] [expr {$bar_y + 3.5}]
+rect m4 [expr {$mx + $mhx - 0.5}] [expr {$my_c + $mhy - 1.2}] [expr {$mx + $mhx - 0.02}] [expr {$bar_y + 1.0}]
+set dummy_from [expr {$mx + $mhx - 0.5}]
+set llx [expr {$x0 + 2.0 * $mhx + 3.0}]
 for {set i 0} {$i < 4} {incr i} {
-    set llx [expr {$x0 + $i * 20.0}]
-    box values [grid $llx]um [grid $my]um [grid $llx]um [grid $my]um
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xhold$i w 16 l 16
-    set cx [expr {$llx + 8.93}]
-    set cy [expr {$my + 8.2}]
-    lappend mimx $cx
+    lassign [mim xhold$i $hold_w $llx $my] cx cy hx hy
     # top plate up to the dummy bar, bottom plate strip down to the vss bar
-    rect m4 [expr {$cx - 5.0}] [expr {$cy + 6.5}] [expr {$cx - 3.0}] [expr {$cy + 11.0}]
-    rect m4 [expr {$cx + 8.43}] [expr {$cy - 11.0}] [expr {$cx + 8.91}] [expr {$cy - 7.0}]
+    rect m4 [expr {$cx - 5.0}] [expr {$cy + $hy - 1.7}] [expr {$cx - 3.0}] [expr {$bar_y + 1.0}]
+    rect m4 [expr {$cx + $hx - 0.5}] $vss_bar [expr {$cx + $hx - 0.02}] [expr {$cy - $hy + 1.2}]
+    set last_x [expr {$cx + $hx - 0.02}]
+    set llx [expr {$llx + 2.0 * $hx + 3.0}]
 }
 set dummy_x [dict get $::column dummy]
-set bar_y [expr {$my + 8.2 + 10.0}]
-rect m4 [expr {[lindex $mimx 0] - 5.0}] $bar_y [expr {$dummy_x + 0.3}] [expr {$bar_y + 1.0}]
+rect m4 $dummy_from $bar_y [expr {$dummy_x + 0.3}] [expr {$bar_y + 1.0}]
 via3 $dummy_x [expr {$bar_y + 0.5}]
 dict lappend ::column_ys dummy [expr {$bar_y + 0.5}]
-set vss_bar [expr {$my + 8.2 - 11.0}]
-rect m4 1.0 $vss_bar [expr {[lindex $mimx end] + 8.91}] [expr {$vss_bar + 1.0}]
+set fold_x [dict get $::column fold2]
+rect m4 [expr {$mx - 5.0}] [expr {$bar_y + 2.5}] [expr {$fold_x + 0.3}] [expr {$bar_y + 3.5}]
+via3 $fold_x [expr {$bar_y + 3.0}]
+dict lappend ::column_ys fold2 [expr {$bar_y + 3.0}]
+rect m4 1.0 $vss_bar $last_x [expr {$vss_bar + 1.0}]
 via3 2.0 [expr {$vss_bar + 0.5}]
-set top_y [expr {$bar_y + 3.0}]
+set top_y [expr {$bar_y + 6.0}]
 
 # columns, with vdd and vss full height as the supply straps
 set strap_y(vss) 0.0

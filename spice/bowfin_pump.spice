@@ -45,7 +45,7 @@ xpfeedc vcn vcp pfeed nwell sky130_fd_pr__pfet_01v8 w=256 l=1 nf=16 ad=37.12 as=
 * n reference, bulk driven in deep n-well, the p-well driven from the bottom device's drain
 * same reasons as the p side, at about three times the mobility
 xnref pwell_drive vgn vss pwell sky130_fd_pr__nfet_01v8 w=800 l=2 nf=32 ad=116 as=123.25 pd=809.28 ps=859.86
-xnrefc vcn vcn pwell_drive pwell sky130_fd_pr__nfet_01v8 w=96 l=1 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
+xnrefc vcn vcn pwell_drive pwell sky130_fd_pr__nfet_01v8 w=72 l=1 nf=6 ad=10.44 as=13.92 pd=73.74 ps=98.32
 
 * gate drivers of the steering switches
 * each switch is a transmission gate, and both gates of a side take their four gate signals from these local inverters
@@ -82,7 +82,7 @@ xupoffn dummy up_gnb upx vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 
 
 * dn sink, steered to vc or to the dummy node
 xdn dnb vgn vss pwell sky130_fd_pr__nfet_01v8 w=800 l=2 nf=32 ad=116 as=116 pd=809.28 ps=809.28
-xdnc dnx vcn dnb pwell sky130_fd_pr__nfet_01v8 w=96 l=1 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9 $ same density as the p cascode
+xdnc dnx vcn dnb pwell sky130_fd_pr__nfet_01v8 w=72 l=1 nf=6 ad=10.44 as=13.92 pd=73.74 ps=98.32 $ 72/1 takes 7 fF off dnx, and dn has headroom to spare at 0.3 V
 xdnon vc dn_gn dnx vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdnonp vc dn_gp dnx vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdnoff dummy dn_gnb dnx vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

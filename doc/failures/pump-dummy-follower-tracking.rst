@@ -48,8 +48,9 @@ slows the leading switch, when the next pulse began.
 The committed follower has 10 uA tails and a Miller capacitor of 1 pF, which
 slew the output gate at 10 mV/ns. The dummy node now trails vc's decay, on the
 side that speeds the leading switch, and every switch turns on within 150 ps.
-Development run s4 on the schematic with the estimated wire loads (trims 22,
-34 and 14 at tt, ss and ff):
+Development runs s5 (schematic with the estimated wire loads) and e2 (the
+merged extraction of the drawn pump and bias), trims 22, 34 and 14 at tt, ss
+and ff:
 
 .. list-table::
    :header-rows: 1
@@ -59,30 +60,38 @@ Development run s4 on the schematic with the estimated wire loads (trims 22,
      - tt
      - ss
      - ff
-   * - UP turn-on at 0.3, 0.9, 1.5 V (ps)
+   * - UP turn-on at 0.3, 0.9, 1.5 V (ps), s5
      - 52, 67, 47
      - 62, 67, 67
      - 42, 67, 37
-   * - DN turn-on at 0.3, 0.9, 1.5 V (ps)
+   * - DN turn-on at 0.3, 0.9, 1.5 V (ps), s5
      - 47, 72, 42
-     - 62, 82, 57
+     - 62, 77, 57
      - 37, 57, 37
-   * - dummy node less vc before the UP pulse (mV)
-     - +17.3, +19.8, +15.7
-     - +7.8, +23.9, +2.0
-     - +21.2, +23.3, +20.6
-   * - standing error with both switches off, 0.3 to 1.5 V (mV)
+   * - UP turn-on at 0.3, 0.9, 1.5 V (ps), e2
+     - 62, 72, 47
+     - 82, 72, 82
+     - 47, 82, 42
+   * - DN turn-on at 0.3, 0.9, 1.5 V (ps), e2
+     - 57, 87, 47
+     - 97, 97, 67
+     - 47, 67, 37
+   * - dummy node less vc before the UP pulse (mV), e2
+     - +13.7, +18.0, +13.8
+     - +0.9, +22.5, -0.4
+     - +18.2, +20.8, +17.0
+   * - standing error with both switches off, 0.3 to 1.5 V (mV), e2
      - -0.160 to +0.046
-     - -0.016 to +0.115
-     - -0.131 to +0.028
-   * - DC output transconductance G (mS)
-     - 713 to 3915
-     - 573 to 2557
-     - 932 to 5451
-   * - 46 uA pull for 1 ns: what remains 9 ns later
-     - 2 to 12%
+     - -0.018 to +0.115
+     - -0.129 to +0.028
+   * - DC output transconductance G (mS), e2
+     - 713 to 3911
+     - 568 to 2543
+     - 942 to 5462
+   * - 46 uA pull for 1 ns: what remains 9 ns later, e2
      - 1 to 6%
-     - 9 to 22%
+     - 5 to 10%
+     - 6 to 16%
 
 In lock the pulses are short and vc moves by a few millivolts, so the dummy
 node stays within the standing error above and the net charge of the steered
