@@ -12,7 +12,8 @@ passed drc and lvs. The pump's own response to 46 uA pulled from the dummy node
 for 1 ns (both switches off, vc held) got worse, though: at tt and 0.9 V the
 node fell by 8.0 mV instead of 7.0 mV, and 9 ns later it stood 2.6 mV past its
 start (32% of the fall) instead of 0.9 mV (12%), in development runs sch6 and
-sch4 on the schematic. The other corners and levels moved the same way.
+sch7 on the schematic. At ss and 0.9 V what remained grew from 1% to 25%, and
+at ff from 22% to 32%.
 
 The Miller capacitor is what ties the output gate to the dummy node and makes
 the output stage a 2 mS diode to it within a nanosecond. The resistor loosens
