@@ -18,16 +18,17 @@ capacitor. Three versions missed before the committed one.
    * - Output stage of 80 uA (about 1 mS), Miller capacitor of 0.8 pF, with
        and without a nulling resistor of 4 to 12 kOhm
      - Development runs t4k to t12k and at10 to at22 of the follower alone
-       on the schematic at ss, 50 uA pulled from the dummy node for 1 ns: loop crossover 14 to 22 MHz with 14 to 36 degrees
-       of margin, overshoot 2.8 to 7.4 mV after an 8.3 mV pull, and still up to
-       6 mV off 10 ns later. Feeding the capacitor into the cascode's source
+       on the schematic at ss, 50 uA pulled from the dummy node for 1 ns:
+       loop crossover 14 to 22 MHz with 14 to 36 degrees of margin,
+       overshoot 2.8 to 7.4 mV after an 8.3 mV pull, and still up to 6 mV off
+       10 ns later. Feeding the capacitor into the cascode's source
        instead gave 8.7 to 64 mV of overshoot.
    * - Output stage of 160 uA at l = 0.35 (about 2 mS), Miller capacitor of
        1.9 pF, 5 uA tails
      - Run f2b of the follower alone recovered a 7 mV pull to within 0.25 mV
        in 10 ns. In the pin harness (run s1, schematic with the drawing's
-       estimated wire loads),
-       the dummy node stood 2 to 35 mV from vc at the next switch-on, and six
+       estimated wire loads) the dummy node stood 2 to 35 mV from vc at the
+       next switch-on, and six
        of eighteen switch-ons missed 150 ps: DN at tt and 0.3 V (peak 85.4% of
        DC), UP at tt and 1.5 V (83.2%), UP at ss and 0.3 V (987 ps), DN at ss
        and 0.3 V (75.6%), UP at ss and 1.5 V (57.8%), DN at ss and 1.5 V
@@ -39,7 +40,7 @@ capacitor. Three versions missed before the committed one.
 
 The output pole, the output stage's transconductance over the 5 pF, sits near
 30 MHz at 1 mS, so a loop crossing at 14 to 22 MHz had little margin. With
-2 mS the loop is steady, but in the pin harness vc itself moves: it rises by
+2 mS a pull settles within about 10 ns, but in the pin harness vc itself moves: it rises by
 about 45 mV on C2 during the 1 ns pulse and falls back through R with a time
 constant of 12 ns. Through 1.9 pF the 5 uA tails slewed the output gate at
 about 2.6 mV/ns, so the dummy node was still catching up, on the side that
