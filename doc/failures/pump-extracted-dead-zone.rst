@@ -82,10 +82,39 @@ vc = 1.2 V with trim 22, on the extracted pump of revision 9f99a19.
 
 Doubling the inverters let the up switch's current reach its path's current,
 but the up turn-on stays well over 150 ps, and tripling them made it slower,
-so the gate drive is not the whole cause. Neither size is in the design. The
-next step is a charge bench run that separates the gate drive from the
-recovery of the up current source through upx and the driven n-well.
+so the gate drive is not the whole cause. Neither size is in the design.
 
-Until the pump switches in time, the loop, charge and model benches of the
-specification's configuration simulate the schematics of the pump and the
-bias, and the drawn blocks are judged in their own configurations.
+Cause
+-----
+
+Two faults add up, one in the PFD and one in the pump.
+
+The PFD's pulse was its own loop delay, sensed before its output drivers,
+and the drawn pump's input load cut it to a runt. In the charge bench on the
+extraction at tt (trim 22, development run of revision 01e954b) the lower of
+the up and dn peaks at the pump's pins was 57.5% of vdd at 1.5 V, the pulse at
+vdd/2 was 78 to 83 ps, and the charge gain near lock of the long case was
+1.67 uA against 46 uA, a dead zone.
+
+The slow UP path is the dummy node's standing error. Development runs on the
+same extraction drove the pump's pins from 50 ohm sources with 50 ps edges in
+place of the PFD, in the bench's 1 ns offset cycles. Before each pulse the
+dummy node stood 17 mV from vc at tt and 1.2 V, 28 mV below it at ss and
+1.5 V and 47 mV below it at ss and 0.3 V, so at each turn-on the UP source
+had to move upx (about 200 fF) by that error from its own current, with its
+cascode at the edge of saturation. Against the path's DC current the UP
+switch reached 90% in 982 ps at ss and 0.3 V, peaked at 89% at tt and 1.2 V
+and at 55% at ss and 1.5 V. With the dummy node tied to vc by an ideal source
+in the same runs, the UP current reached 90% of its DC current in 82 ps at tt
+and ff and 122 ps at ss and 0.3 V. What remains is the steered node following
+vc while vc ramps on C2 through the 1 ns pulse, which takes Cs_up times dvc/dt
+from the switch current, and at ss and 1.5 V the ramp of vc above 1.5 V,
+which leaves the UP source without headroom.
+
+Fix
+---
+
+The PFD gets a reset delay of its own, sensed after output drivers sized for
+the drawn pump's input load, and the pump's dummy follower gets loop gain, as
+the architecture's "Pump headroom and switching" sets out. The figures of the
+redesign are in the charge bench's rows of the README.
