@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below was shown with a concrete failing case, and the plan was fixed as the table says. A second reading of the plan against the specification added R1 to R3. After the first transistor loop, its waveforms and short runs of the PFD and pump were read (R4 to R6), and the revised plan was reviewed again with the measured figures (DR11 to DR17). A review of the drawn pump and the CI runs added DR18 to DR22, and a run of CI on a slower machine added R7. The last column names the test or run that covers each finding, and says plainly where that test is not built yet.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below was shown with a concrete failing case, and the plan was fixed as the table says. A second reading of the plan against the specification added R1 to R3. After the first transistor loop, its waveforms and short runs of the PFD and pump were read (R4 to R6), and the revised plan was reviewed again with the measured figures (DR11 to DR17). A review of the drawn pump and the CI runs added DR18 to DR22, a run of CI on a slower machine added R7, and runs of the drawn pump driven by the PFD added R8 and R9. The last column names the test or run that covers each finding, and says plainly where that test is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -116,22 +116,22 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The follower budget counted one steered node and left out the pump's own mismatch. Both steered nodes draw charge from vc with the same sign each locked cycle, so with the drawn pump's 1.38% at ss a 150 uS follower stands 4.5 mV off on the current difference alone, about 35 ps of static phase error with the first drawing's 382 fF.
      - serious
      - The relation uses both nodes and the current difference, and the follower gets an output transconductance near 1.7 mS at ss.
-     - charge_final and charge_over_vc on the extraction at every corner. Not built: the charge bench still simulates the schematic pump (pending layout_in_loop), and both rows are pending.
+     - charge_final and charge_over_vc on the extraction at every corner (built). The follower now has loop gain (a folded cascode into a class A output, 5 pF of hold capacitance), and both rows are pending with their figures.
    * - DR19
      - The slope relation gave about half the error and missed the hold capacitor's droop: with fb 20 ps late the later side switches after the dummy node has moved by Icp x 20 ps / Cd, and the error is about -26% at G = 150 uS.
      - serious
      - The whole relation is stated and Cd is sized with G.
-     - charge_slope on the extraction at every corner. Not built: the row runs on the schematic pump and is pending.
+     - charge_slope on the extraction at every corner (built, pending). The relation still misses vc's own step on C2 during the offset, which takes (Cs_up + Cs_dn) over about 1 pF of the charge (failure note "Pump charge gain short by the steered nodes' share of vc's step").
    * - DR20
      - The drawn UP path turned on in 245.7 ps at tt and 1.2 V with doubled PFD output inverters, and in 921 ps with tripled ones, in the 1 ns offset cycles where the reset pulse plays no part.
      - serious
      - The UP switch's gate drive is separated from the recovery of its source through upx and the n-well, and each switch turns on within 150 ps on the extraction before the PFD is sized.
-     - switch_turn_on on the extraction at every corner. Not built: the row runs on the schematic pump (pending layout_in_loop, and switch_turn_on at ss).
+     - switch_turn_on on the extraction at every corner, read against each path's DC current (built, pending). The cause was the dummy node's standing error (failure note "Extracted pump switches later than the reset pulse").
    * - DR21
      - A reset pulse set by gate delays is 1.71 times longer at ss than at ff while the turn-on follows Icp, so at fast_high_rc the turn-on was 129 ps against a 117 ps pulse.
      - moderate
      - The reset delay is biased from iref or otherwise follows Icp, and the charge bench's short cases at the four crossings are part of the PFD's proof.
-     - make crossings on the extraction. Not built: the PFD has no reset delay of its own (pending pfd_reset_delay), and the crossing misses are pending as crossing_charge.
+     - make crossings on the extraction, recorded in the Crossings document. The PFD's reset now runs through res_high_po delays sensed at the pump's pins, about a quarter of the pulse (failure note "PFD reset pulse follows its gates more than R"), and the crossing misses are pending as crossing_charge.
    * - DR22
      - The plan sent a loop over 1.5 times the schematic's CPU to the split, although the specification allows the split only past 30 minutes a corner.
      - moderate
@@ -152,6 +152,16 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - serious
      - Faster switches and a reset pulse between the slower turn-on and 250 ps.
      - The charge bench's rows switch_turn_on and reset_pulse_margin at every corner.
+   * - R8
+     - The turn-on was read against each path's mean current over the 1 ns pulse, so a current that droops or recovers slowly through the pulse moved its own target and passed. At ss and 0.9 V the UP current rose from 40 to 46.5 uA through the pulse with a time constant near 300 ps.
+     - serious
+     - The turn-on is read against the path's DC current at that vc and trim, and a pulse that never reaches 90% of it counts as its whole length.
+     - The charge bench's switch_turn_on, and the measurement tests of a current that steps to 75% of DC and creeps back, and of one that stays there (built).
+   * - R9
+     - The PFD had no reset delay of its own. Its pulse was its own loop delay, sensed before output drivers sized for about 15 fF, and the drawn pump's 27.5 to 33.9 fF a pin cut it at ff and 1.07 V to runts that peaked at 1.33 V on up and 1.06 V on dn (vdd 1.89 V), which halved the charge gain of a 20 ps offset.
+     - serious
+     - A reset delay of res_high_po resistors sensed at the pump's pins, after output drivers sized for the measured pin loads, and a row for the swing.
+     - The project row reset_pulse_swing (the lower of the up and dn peaks at the pins at zero offset, at least 90% of vdd) at every corner, and its measurement test with a runt pulse (built).
    * - R7
      - On a machine of the same kind about 3.4 times slower, CI ended with SIGNOFF FAIL after 5148 s. The project's own limits (420 s on a start-up deck, 1800 s on each ngspice run) stopped runs that were only slow, the loop bench then went on at the reset trim with a run length of its own guess, and the charge and loop benches repeated the model's 208-point ring curves at every corner.
      - serious
@@ -161,4 +171,4 @@ The plan was reviewed before design work by reviewers who had only the specifica
 Findings on the drawn pump and bias
 -----------------------------------
 
-The pump and the bias are drawn. The pump rows pump_mismatch, pump_mismatch_mc and pump_junction, and the bias row bias_current, are judged on their extractions in signoff/pump.toml and signoff/bias.toml, beside the drc, lvs and pex checks of each block, and the layout fault pump_mirror_tap_on_ground (the n mirror's upper tap strip wired to vss) is caught by lvs. The findings of the pump's switching (DR11 to DR13 and R4 to R6) and DR4 are still covered on the schematic, because in a run with the extractions in the loop, charge and model benches the pump's switches turned on after the reset pulse ended, as the failure note "Extracted pump switches later than the reset pulse" records.
+The pump and the bias are drawn. The pump rows pump_mismatch, pump_mismatch_mc and pump_junction, and the bias row bias_current, are judged on their extractions in signoff/pump.toml and signoff/bias.toml, beside the drc, lvs and pex checks of each block, and the layout fault pump_mirror_tap_on_ground (the n mirror's upper tap strip wired to vss) is caught by lvs. Every bench of signoff/bowfin.toml simulates the merged extractions of both blocks, so the findings of the pump's switching (DR11 to DR13, DR18 to DR21 and R4 to R6, R8 and R9) and DR4 are judged on the drawn pump.
