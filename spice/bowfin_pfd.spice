@@ -37,12 +37,12 @@ xholdc low clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 
 * complementary outputs, set by y and reset by d (falling) and e (rising)
 * the pass gate in the q_b path matches the inverter of the q path, and the weak
-* cross-coupled pair pulls the up/up_b crossings together; scale widens the set path
+* cross-coupled pair pulls the up/up_b crossings together; scale widens the q path for out's load
 .subckt bowfin_pfd_driver y d e q out out_b vdd vss wn_out=4 wp_out=12 wn_outb=4 wp_outb=6 scale=1
 xq y q vdd vss bowfin_pfd_inv wn={scale} wp={2*scale} $ drives the set input of xa
-xpn y vdd q_b vss sky130_fd_pr__nfet_01v8 w={0.8*scale} l=0.15 ad={0.232*scale} as={0.232*scale} pd={2*(0.8*scale+0.29)} ps={2*(0.8*scale+0.29)} $ sized to match xq
-xpp y vss q_b vdd sky130_fd_pr__pfet_01v8 w={1.6*scale} l=0.15 ad={0.464*scale} as={0.464*scale} pd={2*(1.6*scale+0.29)} ps={2*(1.6*scale+0.29)} $ sized to match xq
-xa q d a vdd vss bowfin_pfd_nand wn={4*scale} wp=8 $ stacked nfets for the set edge of out, wide pfet on d for its reset edge
+xpn y vdd q_b vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ sized to match xq at scale 1
+xpp y vss q_b vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ sized to match xq at scale 1
+xa q d a vdd vss bowfin_pfd_nand wn={4*scale} wp={8*scale} $ stacked nfets for the set edge of out, wide pfet on d for its reset edge
 xb q_b e b vdd vss bowfin_pfd_nor wn=4 wp=12 $ nfet on e for the reset edge of out_b, wide stacked pfets for the set edge
 xout a out vdd vss bowfin_pfd_inv wn={wn_out} wp={wp_out}
 xoutb b out_b vdd vss bowfin_pfd_inv wn={wn_outb} wp={wp_outb}
@@ -65,9 +65,11 @@ xflopdn fb_clk rst y_dn q_dn vdd vss bowfin_pfd_flop
 * output drivers
 * the pump's pins couple to each other by about 11 fF (up to up_b, dn to dn_b, dn to up_b),
 * so with aligned edges dn and up_b see about 55 fF and up and dn_b about 40 fF; each
-* inverter is sized for its pin, and dn's heavier set edge gets a set path 1.4 times wider
-xdrvup y_up d e q_up up up_b vdd vss bowfin_pfd_driver wn_out=4.6 wp_out=13.8 wn_outb=7.5 wp_outb=13
-xdrvdn y_dn d e q_dn dn dn_b vdd vss bowfin_pfd_driver wn_out=6.2 wp_out=18.7 wn_outb=5.6 wp_outb=7.8 scale=1.4
+* inverter is sized for its pin, and the q path and its nand for that inverter's gate
+* dn's q path and nand are 1.2 times up's, both edges of that nand, so that dn's rise and
+* fall stay within 2 ps of up's at every corner; the q_b paths of the two sides are equal
+xdrvup y_up d e q_up up up_b vdd vss bowfin_pfd_driver wn_out=4.6 wp_out=13.8 wn_outb=7.5 wp_outb=13 $ up about 40 fF, up_b about 55 fF
+xdrvdn y_dn d e q_dn dn dn_b vdd vss bowfin_pfd_driver wn_out=5.8 wp_out=16.05 wn_outb=5.6 wp_outb=9.4 scale=1.205 $ dn about 55 fF, dn_b about 40 fF
 
 * reset, sensed at the pins
 * up and dn pull d low and up_b and dn_b pull e high, each through its own resistor, so that
