@@ -44,9 +44,9 @@ the first driver's dn skew reached +30/+16 and +28/+18.
 
 dn's set edge carries the heaviest load, so the dn side's set path (the
 inverter and pass gate after the flop and the nfets of its merge nand) was made
-1.4 times wider, dn's nfet 6.2 um and up_b's pfet 13 um. The skews are
+1.4 times wider, dn's nfet 6.2 um and up_b's pfet 13 um. The skews were
 within 20 ps at every corner and crossing, at vc = 0.3, 0.9 and 1.5 V. The
-largest, -16 to -20 ps on up at ss and slow_low_rc, come from the pump's pins
+largest, -16 to -20 ps on up at ss and slow_low_rc, came from the pump's pins
 at 125 C, where up_b falls and rises later than up.
 
 That set dn about 15 ps before up and reset it about 16 to 20 ps after, which
