@@ -83,3 +83,11 @@ edge away from up's at ss, through the dn to up_b coupling:
    * - 4.8 um
      - -14/-26
      - +17/+10
+
+In the charge bench's short cases at tt (trim 22) up and dn now cross within
+0.3 ps of each other on both edges at every vc, but the net charge per cycle at
+zero offset, cycle 49, is still -1.18, +0.49, +1.44, -2.22 and -1.60 fC at
+vc = 0.3, 0.6, 0.9, 1.2 and 1.5 V, against -0.88, -1.40, -2.52, -1.13 and
++0.52 fC with the previous driver, and the bench's charge_fc is -1.17, +0.56,
++1.62, -2.17 and -1.59 fC. What is left changes sign over vc with matched
+edges, so it comes from the pump's switches and is past the 0.3 fC limit.
