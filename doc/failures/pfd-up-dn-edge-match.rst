@@ -91,3 +91,8 @@ vc = 0.3, 0.6, 0.9, 1.2 and 1.5 V, against -0.88, -1.40, -2.52, -1.13 and
 +0.52 fC with the previous driver, and the bench's charge_fc is -1.17, +0.56,
 +1.62, -2.17 and -1.59 fC. What is left changes sign over vc with matched
 edges, so it comes from the pump's switches and is past the 0.3 fC limit.
+
+At ss (trim 34) the bench's skews are +0.6/+1.3 ps and charge_fc is +0.77,
++1.45, +0.41, -1.54 and -1.81 fC; at ff (trim 16) they are +1.8/-1.4 ps and
+charge_fc is -2.58, -0.55, +0.59, -1.74 and -2.97 fC, at the same five vc.
+The reset pulse is 242 to 243 ps at ss and 143 to 145 ps at ff.
