@@ -80,8 +80,8 @@ xboth_b up_b dn_b both vdd vss bowfin_pfd_nor wn=2 wp=16 $ wide stacked pfets, k
 * delay
 * res_high_po, the bias's resistor, into the gates of xa, xb and xrst, which move by about 2% over
 * the corners where a mim cap moves by 13%, so this share of the pulse follows r as 1 / icp does
-xdelay both_b d vss sky130_fd_pr__res_high_po w=1.41 l=5 $ about 43 ps of the 190 ps pulse at tt
-xdelay_b both e vss sky130_fd_pr__res_high_po w=1.41 l=5 $ same as xdelay
+xdelay both_b d vss sky130_fd_pr__res_high_po w=1.41 l=4 $ about 35 ps of the pulse, short enough to keep ss under 250 ps
+xdelay_b both e vss sky130_fd_pr__res_high_po w=1.41 l=4 $ same as xdelay
 xrst d enable rst vdd vss bowfin_pfd_nand wn=2 wp=2 $ resets both flops, and holds them while enable is low
 
 .ends bowfin_pfd

@@ -80,3 +80,10 @@ fast_high_rc (UP turn-on 165.7 ps at 0.9 V). Every point that misses has a
 turn-on over the pump's own row of 150 ps. At fast_high_rc a switch that just
 meets that row would leave 10 ps, so the pulse there relies on the turn-on of
 about 80 ps that the pump aims at for fast transistors.
+
+With the redrawn pump the charge bench at ss (revision ba1933d, trim 34) read
+a longest pulse of 250.6 to 251.5 ps over vc, past the 250 ps limit, since the
+bench takes the longest pulse of every cycle and its offset cycles run a few
+picoseconds longer than the aligned ones of the development deck. The delay
+resistors were shortened from l = 5 to l = 4, which takes about a fifth of the
+resistor's share off every pulse.
