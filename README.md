@@ -24,7 +24,7 @@ Every block is a hand-written SPICE subcircuit on the sky130A kit, simulated in 
 
 | Block | File | Function |
 |---|---|---|
-| bowfin_pfd | spice/bowfin_pfd.spice | Tristate PFD of dynamic flip-flops, reset pulse of about 150 ps at tt, enable low holds UP and DN off |
+| bowfin_pfd | spice/bowfin_pfd.spice | Tristate PFD of dynamic flip-flops whose reset is sensed at the pump's pins and delayed through res_high_po resistors, output drivers sized for the drawn pump's pins, reset pulse of about 193 ps at tt, enable low holds UP and DN off |
 | bowfin_pump | spice/bowfin_pump.spice | Bulk-driven cascode pump with adaptive gate bias, NMOS in deep n-well, current steered to vc or a dummy node held at vc through transmission gates with make-before-break gate drivers, 6-bit trim, Icp = iref (16 + trim) / 16 |
 | bowfin_filter | spice/bowfin_filter.spice | res_high_po R of 20 kohm in series with 24 pF, 0.6 pF shunt, both cap_mim_m3_1, transmission gate from vset |
 | bowfin_bias | spice/bowfin_bias.spice | Beta multiplier with start-up and an amplifier that forces a share of vdd across res_high_po, iref and ibias proportional to vdd / R, vset ladder |
@@ -37,7 +37,7 @@ Every block is a hand-written SPICE subcircuit on the sky130A kit, simulated in 
 
 ## Results
 
-Every figure below is from the schematic, with junction areas and estimated wire loads, or from the phase-domain model fitted to schematic block benches, as the Source column says. The figures of the drawn pump and bias on their extractions are in the section Layout. The loop, charge and model benches still simulate the schematics of the pump and the bias, because the extracted pump switches too late (see Pending). Unless the Run column says otherwise, every figure is from the CI run: one `bash .ci/run` on a fresh clone of revision 6cf8d89 with an empty HOME and CI=true, on a machine with 8 cores, which ran `signoff run signoff/bowfin.toml -j 7`. The CI run of revision 8463ce1 gave the same figures. The rtl figures are also from `make rtl` under Icarus 13 and Verilator 5.046.
+Every bench of signoff/bowfin.toml simulates the merged extractions of the drawn pump and bias beside the schematics of the other blocks, which carry junction areas and estimated wire loads. The first table below is from the CI run of revision 6cf8d89, one `bash .ci/run` on a fresh clone with an empty HOME and CI=true, on a machine with 8 cores, which ran `signoff run signoff/bowfin.toml -j 7` while the pump and bias were still simulated as schematics, as its Source column says; the pump and the PFD have been redesigned since, and the CI run of this revision prints every row on the extraction. The CI run of revision 8463ce1 gave the same figures. The rtl figures are also from `make rtl` under Icarus 13 and Verilator 5.046. The charge bench's rows, in the second table, are from runs of the charge bench on the extractions at revision bea0920 (`tclsh scripts/charge.tcl --corner C`), and the loop on the extractions was run at ss at revision e4ec8f1, before the PFD's up and dn edges were matched at the pump's pins.
 
 | Row | Limit | tt | ss | ff | Run | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -66,21 +66,38 @@ Every figure below is from the schematic, with junction areas and estimated wire
 | logic_reset, reset_unknowns | 0 | 0 | | | CI run | RTL | met |
 | setup_slack, hold_slack, route_violations | | | | | | | pending, flow not built |
 
-The project's own rows hold the pump switching budget of the architecture (section Pump headroom and switching) on the charge bench, and the loop's settled charge against the bench's.
+The project's own rows hold the pump switching budget of the architecture (section Pump headroom and switching) on the charge bench, and the loop's settled charge against the bench's. The charge figures are from the charge runs of revision bea0920 on the extracted pump and bias.
 
 | Row | Limit | tt | ss | ff | Run | Source | Status |
 |---|---|---|---|---|---|---|---|
-| charge_final, final_fc | at most 0.3 fC | 0.236 | 0.843 | 0.575 | CI run | schematic | pending (ss, ff) |
-| charge_over_vc, worst_fc | at most 0.3 fC | 1.17 | 1.87 | 1.22 | CI run | schematic | pending |
-| charge_slope, slope_err_pct | at most 10% | 39.5 | 58.7 | 24.5 | CI run | schematic | pending |
-| charge_settling, settle_fc | at most 0.05 fC | 0.0002 | 0.0013 | 0.0001 | CI run | schematic | met |
-| charge_startup, excess_fc | at most 2 fC | 0.009 | 0.27 | 0.060 | CI run | schematic | met |
-| switch_turn_on, turn_on_ps | at most 150 ps | 122.0 | 157.6 | 90.1 | CI run | schematic | pending (ss) |
-| reset_pulse_length, reset_pulse_ps | at most 250 ps | 151.7 | 200.8 | 117.3 | CI run | schematic | met |
-| reset_pulse_margin, reset_margin_ps | at least 0 ps | 14.6 | 23.6 | 15.6 | CI run | schematic | met |
+| charge_final, final_fc | at most 0.3 fC | 0.513 | 0.974 | 0.837 | charge run | extracted pump and bias | pending |
+| charge_over_vc, worst_fc | at most 0.3 fC | 1.01 | 3.67 | 2.29 | charge run | extracted pump and bias | pending |
+| charge_slope, slope_err_pct | at most 10% | 109 | 304 | 69.9 | charge run | extracted pump and bias | pending |
+| charge_settling, settle_fc | at most 0.05 fC | 0.0014 | 0.0020 | 0.0032 | charge run | extracted pump and bias | met |
+| charge_startup, excess_fc | at most 2 fC | 0.117 | 0.332 | 0.509 | charge run | extracted pump and bias | met |
+| switch_turn_on, turn_on_ps | at most 150 ps | 1076 | 1156 | 1054 | charge run | extracted pump and bias | pending |
+| reset_pulse_length, reset_pulse_ps | at most 250 ps | 193.0 | 240.8 | 142.0 | charge run | extracted pump and bias | met |
+| reset_pulse_margin, reset_margin_ps | at least 20 ps | -893 | -929 | -919 | charge run | extracted pump and bias | pending |
+| reset_pulse_swing, reset_swing_pct | at least 90% | 100.4 | 100.4 | 100.1 | charge run | extracted pump and bias | met |
 | charge_agreement, charge_agreement_pct | at most 20% | not measured | not measured | 42.8 | CI run | schematic | pending |
 
-Other figures of the same run:
+The turn-on is read against each path's DC current. In the bench's 1 ns offset cycles the leading steered node follows vc's ramp on C2 and takes Cs_up / (1.0 pF + Cs_up) of the current, so the up current levels off at 82 to 86% of its DC current and crosses 90% only near the pulse's end, as the failure note "Pump charge gain short by the steered nodes' share of vc's step" explains. With the pump's pins driven through 50 ohm, each switch reached 90% of its DC current within 37 to 97 ps at its first pulse (failure note "Pump dummy follower trailed vc after a long pulse"). Before the redesign, on the same extraction at tt, the PFD's pulse was a runt whose lower peak reached 57.5% of vdd at the pump's pins, and the long case's charge gain near lock was 1.67 uA against 46 uA.
+
+The loop on the extracted pump and bias at ss (loop run of revision e4ec8f1):
+
+| Figure | ss | Source |
+|---|---|---|
+| lock_error_ps | 8.87 | extracted pump and bias |
+| spe_ps | refused, first and last ten cycles 1.36 ps apart (about 8.0 ps), fitted tail -16.1 ps to go with 957 ns | extracted pump and bias |
+| spur_dbc | -85.6 | extracted pump and bias |
+| power_mw (at ss) | 6.54 | extracted pump and bias |
+| agreement_pct | 56.5 | model against extracted pump and bias |
+| run length, run_us | 3.09 | |
+| ngspice CPU of the transistor loop (s), time points | 1876, 259,683 | |
+
+The model bench at ff on the extractions (model run of revision bea0920) gave bw_min_mhz 3.85, bw_max_mhz 4.15, peaking_db 0.96 and a spur estimate of -59.4 dBc.
+
+Other figures of the CI run of revision 6cf8d89:
 
 | Figure | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|
@@ -98,6 +115,7 @@ Other figures of the same run:
 | run length chosen before running, run_us | 2.31 | 3.09 | 1.62 | CI run | schematic |
 | fitted tail of the phase error (left to go, time constant) | -3.6 ps, 569 ns | -10.7 ps, 770 ns | settled | CI run | schematic |
 | long case's final charge at the loop's vc, charge_final_fc | -0.236 | -0.843 | -0.575 | CI run | schematic |
+| long case's charge gain near lock, long_icp_ua | 72.4 | 56.0 | 74.7 | charge run of bea0920 | extracted pump and bias |
 | ngspice CPU time of the transistor loop (s), time points | 1047, 196,294 | 1253, 259,636 | 862, 149,734 | CI run | schematic |
 | synthesised cells on sky130_fd_sc_hd | 1701 | | | make rtl | yosys |
 
@@ -105,27 +123,26 @@ The pump bench runs at trim 24, with mismatch_pct and junction_ua taken over vc 
 
 The jitter is an estimate from the ring's impulse sensitivity function and from .noise of the devices at their bias points, with the reference taken as an ideal clock with real edges. ngspice's devices are silent in transient, so no figure here is measured random jitter. spur_dbc of the loop is the 100 MHz component of the phase of clk0's rising edges over the last 20 reference cycles. The static phase error is refused at tt and ss because a constant and one exponential fitted to the last microsecond of the phase error leave more than 1 ps to go, and the loop bench then prints spe_unsettled_ps and the fitted tail in its place. The other loop figures at tt and ss (lock_error_ps, spur_dbc, power_mw, agreement_pct) are read from that same window, which the measurement did not accept as settled, so they describe a loop still creeping by a few picoseconds. At ff the window was accepted. The tail is the ring's own creep after start, which the failure note "Ring frequency creeping after start" describes. The ring and its taps draw 4.4 mW at 802 MHz at tt (a development run of the clock generator in band 2 at vc = 0.9 V), over the 3 mW share of the power budget, although the loop's power row is met.
 
-The crossings of the specification's ranges were run once with `make crossings` at revision ea94bbc. The pump, vco, phases, bias start-up and ring start-up benches meet their rows at all four crossings. The charge bench's short cases miss the net charge and slope limits at every crossing, and the turn-on or the reset margin at 1.5 V at three of them, as the Crossings document records.
-
+The crossings of the specification's ranges were run once with `make crossings` at revision bea0920, on the extractions of the pump and bias. The pump, vco, phases, bias start-up and ring start-up benches meet their rows at all four crossings. The charge bench's short cases miss the net charge, slope, turn-on and reset margin at every crossing, as at the corners, and the reset pulse is full swing and at most 250 ps at all four, as the Crossings document records.
 ## Layout
 
 The pump and the bias are drawn by layout/bowfin_pump.tcl and layout/bowfin_bias.tcl, and judged by signoff in their own configurations, signoff/pump.toml and signoff/bias.toml, which hold the pump alone with a 20 uA reference from the bench, and the bias into a diode equal to the pump's reference. The benches of those configurations simulate the extraction with wiring capacitance (parasitics "c"), in which the alike fingers of each device are merged into one device with m and mult (scripts/merge_fingers.tcl), so that the kit's mismatch draws the spread of all its fingers. The merged netlist is what signoff's lvs matches and its spec benches simulate. A short case of the charge bench at tt took 108 s on it against about 600 s on the 967 transistors of the flat extraction, and the pump bench gives the same nominal figures on both (mismatch 1.3833% at ss).
 
-The figures below are from `signoff run signoff/pump.toml --only drc,lvs,pex`, `signoff sim signoff/pump.toml pump --corner C -j 3` (with 30 samples at each corner) and `signoff sim signoff/bias.toml bias -j 3`, at revision 9f99a19.
+The pump's figures below are from `make layout` (signoff's drc, lvs and pex) and `signoff sim signoff/pump.toml pump --corner C -j 1` (with 30 samples at each corner) at revision bea0920, whose drawing is that of the two-stage follower (d8ad8d8), and the bias's from `signoff sim signoff/bias.toml bias -j 3` at revision 9f99a19, whose drawing is unchanged.
 
 | Block | Area (um2) | Size (um) | DRC | LVS |
 |---|---|---|---|---|
-| bowfin_pump | 129,240 | 240.4 x 537.6 | 0 errors | match |
+| bowfin_pump | 144,200 | 248.8 x 579.6 | 0 errors | match |
 | bowfin_bias | 7,136 | 106.7 x 66.9 | 0 errors | match |
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| pump_mismatch, mismatch_pct | at most 2% | 0.499 | 1.383 | 0.516 | extracted pump | met |
-| pump_mismatch_mc, mismatch_pct (worst of 30) | at most 2% | 1.178 | 1.958 | 1.363 | extracted pump | met |
-| pump_junction, junction_ua | at most 1 uA | 0.00185 | 0.116 | 0.00191 | extracted pump | met |
+| pump_mismatch, mismatch_pct | at most 2% | 0.467 | 0.972 | 0.492 | extracted pump | met |
+| pump_mismatch_mc, mismatch_pct (worst of 30) | at most 2% | 1.065 | 1.400 | 1.280 | extracted pump | met |
+| pump_junction, junction_ua | at most 1 uA | 0.00082 | 0.080 | 0.00070 | extracted pump | met |
 | bias_current, iref_ua | 14 to 26 uA | 19.44 | 15.45 | 24.42 | extracted bias | met |
 
-The mismatch at ss is higher on the extraction (1.38% against 0.85% on the schematic of the same bench) because the schematic then carried about twice the drawn junction area on every multi-finger device. With the drawn areas, which the schematic now carries, the schematic also gives 1.37% at ss. The worst of 30 samples on the flat extraction of the first drawing (revision 4198092), with a mismatch draw for every finger, was 1.024, 1.820 and 1.170% at tt, ss and ff. A redrawn cell's extraction lists its devices in another order and gave other samples with the same nominal figures (1.117, 1.872 and 1.289% on the merged extraction of revision 5bde7b6, before the switch drivers moved). The extracted capacitance, wiring and junctions together, is 27.5 to 33.9 fF on each PFD input, 14 to 21 fF on each switch gate, 54 fF on the up steered node, 28 fF on the dn steered node, 286 fF on the dummy node, 136 fF on vc and 1.08 pF on the p-well (the p-well to deep n-well junction, which Magic extracts as capacitance). The failure note "Pump inputs and switch gates loaded by their routes" gives the first drawing's loads on the PFD inputs and gate nets, which the PFD could not drive. The p-well diodes of the schematic are the kit's smallest drawn n+ diodes, as the failure note "Pump well diodes had nothing to match in the layout" says. `make layout` draws both blocks, judges them and writes doc/layout_pump.png and doc/layout_bias.png through KLayout (scripts/layout_png.py).
+The pump's dummy follower is a folded cascode with complementary low-threshold input pairs, which drives a class A output stage with a 1 pF Miller capacitor into 5 pF of hold capacitance, and its up switches' p halves are twice as wide as before. The mismatch at ss fell from 1.383% (worst of 30, 1.958%) on the first drawing to 0.972% (1.400%), because the wider switches leave the up cascode more headroom at 1.5 V, so the margin of pump_mismatch_mc at ss is 0.60 points. No mirror area was added. The pump draws 370 to 389 uA from vdd, against about 185 uA before, and the PFD 259 to 302 uW at 100 MHz (development runs of its deck on the extracted pump). On the redrawn pump the extracted capacitance of the up steered node is 144 to 217 fF over vc and the corners (472 fF at ss and 1.5 V, where the up cascode leaves saturation) and that of the dn node 71 to 134 fF, both read as the node's capacitance at 1 GHz in development runs of the pin harness, and each PFD input carries 29.0 to 35.5 fF. The failure notes "Pump inputs and switch gates loaded by their routes" and "Pump well diodes had nothing to match in the layout" describe the first drawing. `make layout` draws both blocks, judges them and writes doc/layout_pump.png and doc/layout_bias.png through KLayout (scripts/layout_png.py).
 
 ## Verification time
 
@@ -156,7 +173,9 @@ The CI run of revision 8463ce1, one `bash .ci/run` on a fresh clone with an empt
 | of which spec | 1676 | |
 | of which faults | 1402 | |
 
-The critical path is make layout and then signoff/bowfin.toml. Its spec stage ends with the loop at ss, the longest run (1374 s of CPU), which starts after about 300 s of vco, pump and phases runs, since signoff starts runs in the order of the rows. Its faults stage waits for the ring fault's three model runs, which run two at a time because signoff gives each of the three faults 7 // 3 = 2 cores. At 3.5 times the CPU the run would take about 10,950 s (183 minutes) from its measured wall time, and 15,990 s from the table's list-scheduling bound, against CI's 7200 s, so it does not fit a machine 3.5 times slower than this one (see Pending). The bench minutes are four times the larger CPU of the run of 6cf8d89 (3426 s of wall time). This machine ran the tt loop deck at 4.7 ms of CPU a time point in the run of 8463ce1 (915 s for 196,294 points), against 2.36 ms on the machine of the earlier loop runs, so it is itself about twice as slow as that one.
+The critical path is make layout and then signoff/bowfin.toml. Its spec stage ends with the loop at ss, the longest run (1374 s of CPU), which starts after about 300 s of vco, pump and phases runs, since signoff starts runs in the order of the rows. Its faults stage waits for the ring fault's three model runs, which run two at a time because signoff gives each of the three faults 7 // 3 = 2 cores. At 3.5 times the CPU the run would take about 10,950 s (183 minutes) from its measured wall time, and 15,990 s from the table's list-scheduling bound, against CI's 7200 s, so it does not fit a machine 3.5 times slower than this one (see Pending). The other bench minutes are four times the larger CPU of the run of 6cf8d89 (3426 s of wall time). This machine ran the tt loop deck at 4.7 ms of CPU a time point in the run of 8463ce1 (915 s for 196,294 points), against 2.36 ms on the machine of the earlier loop runs, so it is itself about twice as slow as that one.
+
+With the extractions of the pump and bias in every bench, development runs gave these seconds of CPU a run: the charge bench 1061, 934 and 1099 s at tt, ss and ff (charge runs of revision bea0920), the loop bench 2382 s at ss (loop run of revision e4ec8f1), of which the transistor loop took 1876 s for 259,683 time points against 1253 s for 259,636 points on the schematic pump, 1.50 times the CPU a simulated microsecond, the model bench 1358 s at ff against 790 s (model run of revision bea0920), and the pump bench 24.7 s a run at tt against 1.1 s. The bench minutes of those benches are four times these figures, and the CI run of this revision prints the whole table.
 
 ## Commands
 
@@ -174,9 +193,9 @@ Sign-off of every bench at the typical, slow and fast corners, with the mismatch
 | `make model CORNER=ss` | the model's block benches and the fit, and writes tests/cases/ring_curves_ss.txt for the logic's testbench |
 | `make rtl` | the logic's testbench under Icarus and Verilator, the reset test in Icarus, and synthesis on sky130_fd_sc_hd with its cell count |
 | `make layout` | draws the pump and the bias with Magic into build/layout, extracts each with `signoff extract` and merges its alike fingers into build/merged (scripts/merge_fingers.tcl), runs signoff's drc, lvs and pex on each, and plots both layouts |
-| `make crossings` | each block's shortest bench at the four crossings, outside CI (about 22 minutes on two cores) |
+| `make crossings` | each block's shortest bench at the four crossings, outside CI (36 minutes on two cores at revision bea0920) |
 
-A deck run outside signoff (`make loop`, `make model`, `make crossings` and the start-up benches of `make test`) takes each cell as signoff/bowfin.toml does, the merged extraction in build/merged for a cell listed there with a layout and the schematic otherwise. No cell is listed with a layout there now, so these targets simulate schematics, although they draw and extract the layouts first. Only the last line `SIGNOFF PASS` of signoff counts as signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
+A deck run outside signoff (`make loop`, `make model`, `make crossings` and the start-up benches of `make test`) takes each cell as signoff/bowfin.toml does, the merged extraction in build/merged for a cell listed there with a layout and the schematic otherwise. The pump and the bias are listed with their layouts there, so these targets simulate their merged extractions. Only the last line `SIGNOFF PASS` of signoff counts as signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
 
 ## Tools
 
@@ -197,12 +216,10 @@ A deck run outside signoff (`make loop`, `make model`, `make crossings` and the 
 
 signoff/pending lists every row that is measured and not met, and every part of the specification that is not built yet. In short:
 
-* The static phase error is refused as unsettled at tt and ss, because the ring's frequency creeps for microseconds after it starts. The off bottom plates of its band bank float and are pumped by the swing. In the CI run the fit of the tail heads for about 5 ps at tt and 17 ps at ss, inside the 30 ps limit, but the row is not met until the record settles.
-* model_agreement misses at tt and ss (28.7% and 54.0% in the CI run). The transistor phase answers the first resets one to two reference cycles later than the model, and the ring's creep is not in the model.
-* The pump's switching misses its net charge over vc (1.2 to 1.9 fC against 0.3 fC in the CI run) and its slope at the ends of the vc range, and the up switch turns on in 157.6 ps at ss. The remaining net charge follows the dummy amplifier's offset, after four recorded attempts.
-* The extractions of the pump and the bias are not yet in the loop, charge and model benches. The benches now read them (the pump's currents are found by their nets, and alike fingers are merged), but in a run with them at revision 7357a07 the switches turned on after the PFD's reset pulse ended, so the pump had a dead zone at the lock point, as the failure note "Extracted pump switches later than the reset pulse" records. In that run the transistor loop took 1634, 1930 and 1282 s of ngspice CPU at tt, ss and ff, against 463, 586 and 392 s on the schematic pump and the ring with floating plates, and its static phase error was 46.5 ps at ss (against 30 ps) and refused as unsettled at tt (19.7 ps); at ff its figures were lost to the measurement's reading of a small negative charge, which is mended (failure note "Loop figures lost to a small negative charge").
-* A fix of the ring's creep (a resistor per bit to a held level on the bank's bottom plates, commit 4fcfd74 with e103403 and 48d1b44) met the vco and phases rows at every corner, also in that run, and waits for a loop run with a pump that switches in time.
-* The CI run of revision 8463ce1 would take about 183 minutes on a machine 3.5 times slower than the one it ran on, against CI's 120 (section Verification time). The loop at ss and the ring fault's model runs, two at a time, set its length.
+* The static phase error is refused as unsettled at tt and ss, because the ring's frequency creeps for microseconds after it starts. The off bottom plates of its band bank float and are pumped by the swing. A fix (a resistor per bit to a held level on the bank's bottom plates, commit 4fcfd74 with e103403 and 48d1b44) met the vco and phases rows at every corner and is not on main yet.
+* model_agreement misses at tt and ss (28.7% and 54.0% in the CI run of 6cf8d89, 56.5% at ss on the extraction). The transistor phase answers the first resets one to two reference cycles later than the model, and the ring's creep is not in the model.
+* On the redrawn pump the net charge at zero offset (0.51 to 0.97 fC at the lock point, up to 3.7 fC over vc), the slope and the turn-on miss their rows, and with them the reset pulse's margin over the turn-on. The slope and the turn-on are held back by the charge that the steered nodes take from vc's step on C2, which the follower cannot undo. The reset pulse's length and swing are met.
+* The CI run of revision 8463ce1 would take about 183 minutes on a machine 3.5 times slower than the one it ran on, against CI's 120 (section Verification time), and the loop on the extraction takes more. The loop at ss and the ring fault's model runs, two at a time, set its length.
 * The logic's OpenROAD flow, the datasheet and the remaining plots (`make datasheet`) and the split run for a corner over 4 us are not built.
 
 ## Documents
