@@ -197,7 +197,7 @@ An override reaches the outputs one reference cycle after the edge that takes th
 Clock-domain crossings
 ----------------------
 
-The fb domain holds only a free-running 14-bit counter, a two-flop synchroniser for the count window, and a snapshot register. The counter is split into two 7-bit halves with the carry registered one count ahead, so no path is longer than a 7-bit increment. The highest fb that the logic must count is seen during band search, when the ring runs open loop at up to 1.1 times the top band at ff (1514.5 MHz at 1.5 V in the vco bench's ff run, schematic) divided by N = 5. That is 333 MHz, a period of 3.0 ns.
+The fb domain holds only a free-running 14-bit counter, a two-flop synchroniser for the count window, and a snapshot register. The counter is split into two 7-bit halves with the carry registered one count ahead, so no path is longer than a 7-bit increment. The highest fb that the logic must count is seen during band search, when the ring runs open loop at up to 1.1 times the top band at ff (1533.5 MHz at 1.5 V in the vco bench's ff run on the schematic at revision 4fcfd74) divided by N = 5. That is 337 MHz, a period of 2.96 ns.
 
 A count works as follows.
 

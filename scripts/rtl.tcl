@@ -303,7 +303,7 @@ foreach {corner name} {tt tt_025C_1v80 ss ss_100C_1v60 ff ff_n40C_1v95} {
     read_verilog @NETLIST@
     link_design bowfin_ctrl
     create_clock -name ref -period 10.0 [get_ports ref_clock]
-    create_clock -name fb -period 3.0 [get_ports fb_clock]
+    create_clock -name fb -period 2.96 [get_ports fb_clock]
     set_clock_groups -asynchronous -group ref -group fb
     foreach clock {ref fb} {
         set path [lindex [find_timing_paths -path_group $clock -sort_by_slack] 0]
