@@ -16,6 +16,10 @@ set lag 0.5e-9
 set window 20
 set settling_count 5
 set run_cap 4e-6
+# ngspice CPU a time point of each corner's transistor loop on the extracted pump and bias, in the
+# loop runs of revision aba6fc3 on the machine of the README's runs; the point budget is 30 minutes at it
+set recorded_ms_per_point {tt 7.12 ss 6.63 ff 7.67}
+set cpu_budget 1800
 # a cycle of the output gets 100 steps, because at 50 trap's step control left a wobble of
 # about 1 ps near 12 MHz in the phase error, moved its settled value by 6 ps and ran the ring
 # 0.25% slow
@@ -409,6 +413,38 @@ the split into a behavioural settling run and ten transistor cycles is not built
     }
 }
 
+proc point_budget {corner} {
+    global recorded_ms_per_point cpu_budget
+    if {![dict exists $recorded_ms_per_point $corner]} {
+        fail "no recorded CPU a time point for corner $corner, so its point budget is unknown"
+    }
+    return [expr {int($cpu_budget / ([dict get $recorded_ms_per_point $corner] * 1e-3))}]
+}
+
+# time points of the whole run, at the open-loop run's points a simulated second
+proc expected_points {points simulated stop} {
+    if {$points <= 0 || $simulated <= 0} {
+        fail "open-loop run: no time points to scale"
+    }
+    return [expr {int(ceil($points / $simulated * $stop))}]
+}
+
+proc check_point_budget {expected budget} {
+    if {$expected > $budget} {
+        fail [format "the loop would take %d time points, more than the %d that stand for 30 minutes of CPU;\
+the split into a behavioural settling run and ten transistor cycles is not built, so this corner is not run" \
+            $expected $budget]
+    }
+}
+
+# the offset that would cancel the pump's final charge at Icp, signed as spe_icp_fc
+proc charge_offset_ps {charge_fc icp_ua} {
+    if {$icp_ua <= 0} {
+        fail "long case: pump current $icp_ua uA is not positive"
+    }
+    return [expr {1e3 * $charge_fc / $icp_ua}]
+}
+
 proc numeric {figures names what} {
     foreach name $names {
         if {![dict exists $figures $name] || ![string is double -strict [dict get $figures $name]]} {
@@ -533,6 +569,7 @@ if {"pump" in $models} {
     figure tau_pump_ns [number [dict get $long tau_ns]]
     figure charge_final_fc [number [dict get $long final_fc]]
     figure charge_icp_ua [number [dict get $long icp_ua]]
+    figure charge_offset_ps [number [charge_offset_ps [dict get $long final_fc] [dict get $long icp_ua]]]
 }
 
 # closed-loop length, fixed before running
@@ -544,14 +581,23 @@ check_run_length $run $tau_model $tau_pump
 set period [expr {1.0 / $fref}]
 set earliest [expr {$open_cycles * $period + 5e-9}]
 set half [expr {$vdd / 2}]
-set control "meas tran closing when v(fb)=$half rise=1 td=[number $earliest]\nprint closing"
+set open_stop [expr {$earliest + $period + 5e-9}]
+set control "meas tran closing when v(fb)=$half rise=1 td=[number $earliest]\nprint closing\nrusage all"
 set text [simulate open "bowfin-pll loop with enable held low" \
-    [loop_bench $level $band $vstart 0 "" [expr {$earliest + $period + 5e-9}] $control]]
+    [loop_bench $level $band $vstart 0 "" $open_stop $control]]
 set closing [need [log_figures $text] closing "open-loop run"]
 
-# closed loop: enable 5 ns ahead of that fb edge, the reference lag after it
+# the whole run's time points from the open run's, against the point budget, before running
 lassign [closing_times $closing] opening reference
 set stop [expr {$opening + $run}]
+set open_points [rusage_figure $text {Transient timepoints} "Transient timepoints"]
+set expected [expected_points $open_points $open_stop $stop]
+figure open_points_per_us [number [expr {$open_points / ($open_stop * 1e6)}]]
+figure expected_points $expected
+figure point_budget [point_budget $corner]
+check_point_budget $expected [point_budget $corner]
+
+# closed loop: enable 5 ns ahead of that fb edge, the reference lag after it
 set control "meas tran closing_fb when v(fb)=$half rise=1 td=[number $opening]
 meas tran closing_ref when v(ref)=$half rise=1 td=[number $opening]
 print closing_fb closing_ref

@@ -163,6 +163,51 @@ def test_run_over_the_cap_fails_before_running():
     assert "split" in result.stderr and "not built" in result.stderr
 
 
+def test_point_budget_is_30_minutes_at_the_recorded_speed():
+    # 1800 s at 6.63 ms a point at ss, 7.67 ms at ff
+    assert values(tcl("puts [point_budget ss]")) == [271493]
+    assert values(tcl("puts [point_budget ff]")) == [234680]
+
+
+def test_point_budget_of_an_unknown_corner_fails():
+    result = tcl("point_budget hot")
+    assert result.returncode == 1
+    assert "no recorded CPU a time point for corner hot" in result.stderr
+
+
+def test_expected_points_scale_with_the_run():
+    # 9,000 points in 112.5 ns of open loop, a run to 3.2 us
+    assert values(tcl("puts [expected_points 9000 112.5e-9 3.2e-6]")) == [256000]
+    assert values(tcl("puts [expected_points 9000 225e-9 3.2e-6]")) == [128000]
+
+
+@pytest.mark.parametrize("points, simulated", [(0, 112.5e-9), (9000, 0)])
+def test_expected_points_without_an_open_run_fail(points, simulated):
+    result = tcl(f"expected_points {points} {simulated} 3.2e-6")
+    assert result.returncode == 1
+    assert "no time points" in result.stderr
+
+
+@pytest.mark.parametrize("expected, budget, fails", [(256000, 271493, False), (271493, 256000, True)])
+def test_point_budget_decides_before_running(expected, budget, fails):
+    result = tcl(f"check_point_budget {expected} {budget}")
+    assert result.returncode == (1 if fails else 0)
+    if fails:
+        assert f"would take {expected} time points, more than the {budget}" in result.stderr
+        assert "split" in result.stderr and "not built" in result.stderr
+
+
+@pytest.mark.parametrize("charge, icp, offset", [(0.653, 61.2, 10.67), (-0.653, 61.2, -10.67), (0.653, 30.6, 21.34)])
+def test_charge_offset_is_charge_over_icp(charge, icp, offset):
+    assert values(tcl(f"puts [charge_offset_ps {charge} {icp}]")) == [pytest.approx(offset, abs=0.01)]
+
+
+def test_charge_offset_without_current_fails():
+    result = tcl("charge_offset_ps 0.653 0")
+    assert result.returncode == 1
+    assert "not positive" in result.stderr
+
+
 def test_model_figures_give_the_constant_and_current(tmp_path):
     result = tcl(f"set folder {{{tmp_path}}}\nset includes {{}}\nset corner tt\nset vdd 1.8\n"
                  "namespace eval model {}\n"
