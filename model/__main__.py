@@ -6,6 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
+from measure.ring import local_kvco
+from measure.waves import read_wrdata
+
 from . import benches, calibration, noise, step
 from .benches import BenchError
 from .calibration import CalibrationError
@@ -41,7 +44,7 @@ def lock_points(table, vdd, numerator):
         target = ratio * FREF
         entry = {"band": band, "vc": calibration.lock_vc(table, band, target), "frequency": target}
         entry |= calibration.calibrate(table, band, ratio, vdd, numerator)
-        entry["kvco"] = benches.measure.local_kvco(table, band, entry["vc"])
+        entry["kvco"] = local_kvco(table, band, entry["vc"])
         result[ratio] = entry
     return result
 
@@ -138,7 +141,7 @@ def command_trim(args):
 
 def command_points(args):
     folder = Path(args.data) / "isf"
-    wave = benches.measure.read_wrdata(benches.need_file(folder, "isf.txt"))
+    wave = read_wrdata(benches.need_file(folder, "isf.txt"))
     _, kicks = noise.kick_times(benches.figures_file(benches.need_file(folder, "kicks.txt")))
     names = [f"v(xclk.ph{k})" for k in range(8)] + ["v(xclk.xring.vbp)", "v(xclk.xring.vbn)"]
     columns = [wave.column(name) for name in names]
@@ -152,7 +155,7 @@ def command_points(args):
 def ring_noise(folder, vdd):
     """open-loop ring phase noise parts: device noise through the ISF, and bias noise referred to vc"""
     folder = Path(folder)
-    wave = benches.measure.read_wrdata(benches.need_file(folder / "isf", "isf.txt"))
+    wave = read_wrdata(benches.need_file(folder / "isf", "isf.txt"))
     charge, kicks = noise.kick_times(benches.figures_file(benches.need_file(folder / "isf", "kicks.txt")))
     phases, sensitivity, period = noise.isf(wave.time, wave.column("v(xclk.ph0)"), wave.column("v(clk0)"),
                                             kicks, charge, vdd / 2)

@@ -1,14 +1,11 @@
-import sys
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
-import measure  # noqa: E402
+from measure import MeasureError, naming
+from measure.ring import BANDS, band_table
+from measure.waves import crossings, read_figures, read_wrdata
 
-from measure import MeasureError  # noqa: E402,F401
-
-BANDS = measure.BANDS
 LEVELS = np.round(np.arange(0.3, 1.5001, 0.1), 1)
 BOLTZMANN = 1.380649e-23
 
@@ -28,9 +25,9 @@ def need_file(folder, name):
 
 def ring_curves(folder):
     """Band table {band: (vc, f in Hz)} from the curves log."""
-    figures = measure.read_figures(need_file(Path(folder) / "curves", "run.log"))
-    with measure.naming(figures.path):
-        table = measure.band_table(figures)
+    figures = read_figures(need_file(Path(folder) / "curves", "run.log"))
+    with naming(figures.path):
+        table = band_table(figures)
     missing = [f"{band}" for band in range(BANDS) if len(table.get(band, ([],))[0]) != len(LEVELS)]
     if missing:
         raise BenchError(f"{figures.path}: bands {', '.join(missing)} lack some of the 13 levels")
@@ -53,7 +50,7 @@ def pump_currents(folder, trims):
     for trim in trims:
         columns = []
         for side in ("up", "dn"):
-            wave = measure.read_wrdata(need_file(Path(folder) / "pump", f"pump_{side}_t{trim}.txt"))
+            wave = read_wrdata(need_file(Path(folder) / "pump", f"pump_{side}_t{trim}.txt"))
             columns.append((wave.time, wave.data[:, -1]))
         (vc, up), (vc_dn, dn) = columns
         if len(vc) != len(vc_dn) or np.any(np.abs(vc - vc_dn) > 1e-9):
@@ -99,7 +96,7 @@ def filter_values(folder):
     """R, C1 and C2 fitted to the admittance of bowfin_filter at vc."""
     from scipy.optimize import least_squares
 
-    wave = measure.read_wrdata(need_file(Path(folder) / "filter", "filter.txt"))
+    wave = read_wrdata(need_file(Path(folder) / "filter", "filter.txt"))
     frequency = wave.time
     admittance = wave.column("yr") + 1j * wave.column("yi")
     omega = 2 * np.pi * frequency
@@ -129,12 +126,12 @@ def filter_values(folder):
 # pfd reset pulse
 
 def reset_pulse(folder, vdd, period):
-    wave = measure.read_wrdata(need_file(Path(folder) / "pfd", "pfd.txt"))
+    wave = read_wrdata(need_file(Path(folder) / "pfd", "pfd.txt"))
     level = vdd / 2
     widths = []
     for name in ("v(up)", "v(dn)"):
-        rises = measure.crossings(wave.time, wave.column(name), level, "rise")
-        falls = measure.crossings(wave.time, wave.column(name), level, "fall")
+        rises = crossings(wave.time, wave.column(name), level, "rise")
+        falls = crossings(wave.time, wave.column(name), level, "fall")
         rises = rises[rises > wave.time[-1] - 1.5 * period]
         if len(rises) < 1:
             raise BenchError(f"pfd record: {name} has no rising edge in its last cycle")
@@ -150,7 +147,7 @@ def reset_pulse(folder, vdd, period):
 # noise spectra
 
 def spectrum(path, column):
-    wave = measure.read_wrdata(path)
+    wave = read_wrdata(path)
     values = wave.column(column)
     if np.any(values < 0):
         raise BenchError(f"{path}: negative noise density in {column}")
@@ -158,7 +155,7 @@ def spectrum(path, column):
 
 
 def figures_file(path):
-    return measure.read_figures(path)
+    return read_figures(path)
 
 
 def thermal_noise(resistance, temperature_c):

@@ -2,7 +2,8 @@ import math
 
 import numpy as np
 
-from . import benches
+from measure.waves import crossings
+
 from .benches import BenchError
 
 SENSE_RING = 1.0
@@ -66,9 +67,9 @@ def isf(time, reference_node, output, kicks, charge, level, start=START_UP):
     phase is the kick's time after the reference node's rising crossing, in
     cycles, with the crossing placed from the output's fitted edges and the
     delay between the two nodes measured before the first kick."""
-    edges = benches.measure.crossings(time, output, level, "rise")
+    edges = crossings(time, output, level, "rise")
     edges = edges[edges > time[0] + start]
-    node_edges = benches.measure.crossings(time, reference_node, level, "rise")
+    node_edges = crossings(time, reference_node, level, "rise")
     before = node_edges[(node_edges > time[0] + start) & (node_edges < kicks[0])]
     if len(before) < 3:
         raise BenchError("fewer than three reference-node edges before the first kick")
@@ -90,7 +91,7 @@ def periodic_interp(x, points, values):
 
 def cycle_points(time, reference_node, columns, kicks, count, level):
     """node voltages at count equal phases of the last clean cycle before the first kick"""
-    edges = benches.measure.crossings(time, reference_node, level, "rise")
+    edges = crossings(time, reference_node, level, "rise")
     edges = edges[(edges > time[0] + START_UP) & (edges < kicks[0])]
     if len(edges) < 2:
         raise BenchError("no whole cycle of the reference node before the first kick")

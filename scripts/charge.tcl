@@ -222,7 +222,7 @@ proc charge::short_cases {folder includes trim} {
     return [list $cases $text]
 }
 
-# one long case at vc; returns the figures of measure.py charge-long and the log,
+# one long case at vc; returns the figures of python3 -m measure charge-long and the log,
 # and status 4 when the record is shorter than five fitted time constants
 proc charge::long_run {folder includes vdd vc trim cycles} {
     variable step
@@ -236,14 +236,14 @@ proc charge::long_run {folder includes vdd vc trim cycles} {
     set text [run $place "bowfin-pll charge bench, long case at vc = $vc V, $cycles cycles, trim $trim" \
         "$includes\n[sources $offsets]\n[circuit $trim $vc]\n$control"]
     set capacitance [need [log_figures $text] cvc_$tag "long case"]
-    set command [list python3 [file join $charge::root scripts measure.py] charge-long \
+    set command [list python3 -m measure charge-long \
         --data [file join $place long.txt] --capacitance $capacitance --vdd $vdd]
     set status [catch {exec {*}$command 2>@1} output options]
     set code 0
     if {$status} {
         set code [expr {[lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS" ? [lindex [dict get $options -errorcode] 2] : 1}]
         if {$code != 4} {
-            error "measure.py charge-long failed: $output"
+            error "python3 -m measure charge-long failed: $output"
         }
     }
     return [list $code [log_figures $output] $text $capacitance]
@@ -327,12 +327,12 @@ if {[catch {charge::short_cases $folder $includes $trim} result]} {
     fail $result
 }
 lassign $result cases text
-set command [list python3 [file join $charge::root scripts measure.py] charge --vdd $vdd]
+set command [list python3 -m measure charge --vdd $vdd]
 foreach {vc path capacitance icp dc_up dc_dn} $cases {
     lappend command --case $vc $path $capacitance $icp $dc_up $dc_dn
 }
 if {[catch {exec {*}$command 2>@1} output]} {
-    fail "measure.py charge failed: $output"
+    fail "python3 -m measure charge failed: $output"
 }
 foreach {name value} [log_figures $output] {
     figure $name [number $value]

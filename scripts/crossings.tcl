@@ -40,9 +40,8 @@ proc run_deck {folder header name vdd} {
 }
 
 proc measure {args} {
-    global root
-    if {[catch {exec python3 [file join $root scripts measure.py] {*}$args 2>@1} output]} {
-        error "measure.py [lindex $args 0] failed: $output"
+    if {[catch {exec python3 -m measure {*}$args 2>@1} output]} {
+        error "python3 -m measure [lindex $args 0] failed: $output"
     }
     return [log_figures $output]
 }
@@ -125,6 +124,9 @@ foreach name $only {
     }
 }
 
+# python3 -m measure finds its package from the project's root
+cd $root
+
 # a single crossing runs here; otherwise each crossing runs in a child, two at a time
 if {[llength $only] == 1} {
     exit [run_crossing $only [dict get $crossings $only] $out $benches]
@@ -148,7 +150,7 @@ proc finished {channel name} {
 while {[llength $waiting] || $running} {
     while {$running < $jobs && [llength $waiting]} {
         set waiting [lassign $waiting name]
-        set command [list tclsh [file normalize [info script]] --out $out --crossing $name]
+        set command [list tclsh [file join $root scripts crossings.tcl] --out $out --crossing $name]
         foreach bench $benches {
             lappend command --bench $bench
         }

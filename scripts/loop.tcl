@@ -573,7 +573,7 @@ if {abs($repeat) > 5e-12} {
 }
 
 # figures of the locked window
-set command [list python3 [file join $root scripts measure.py] loop --data [file join $folder loop loop.txt] \
+set command [list python3 -m measure loop --data [file join $folder loop loop.txt] \
     --fref $fref --fout $fout --close [number $opening] --open [number [expr {3 * $period}]] \
     --kvco [number $kvco] --vdd $vdd]
 if {[dict size $long]} {
@@ -585,7 +585,7 @@ set status [catch {exec {*}$command 2>@1} output options]
 set refused [expr {$status && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"
     && [lindex [dict get $options -errorcode] 2] == 3}]
 if {$status && !$refused} {
-    fail "measure.py failed: $output"
+    fail "python3 -m measure loop failed: $output"
 }
 set measured [log_figures $output]
 foreach {name value} $measured {
@@ -606,10 +606,10 @@ if {[dict size $long]} {
     if {[catch {exec {*}$command 2>@1} output]} {
         fail "python3 -m model step failed: $output"
     }
-    set command [list python3 [file join $root scripts measure.py] agreement --data [file join $folder loop loop.txt] \
+    set command [list python3 -m measure agreement --data [file join $folder loop loop.txt] \
         --model $steps --close [number $opening] --vdd $vdd]
     if {[catch {exec {*}$command 2>@1} output]} {
-        fail "measure.py agreement failed: $output"
+        fail "python3 -m measure agreement failed: $output"
     }
     foreach {name value} [log_figures $output] {
         figure $name [number $value]

@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from measure_module import measure
+from measure import MeasureError
+from measure.waves import read_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "startup_bias.sp"
@@ -40,7 +41,7 @@ def run_startup(corner):
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         pytest.fail(f"run_deck failed at {corner}: {result.stderr.strip() or result.stdout[-2000:]}")
-    return measure.read_figures(out / "run.log")
+    return read_figures(out / "run.log")
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -66,7 +67,7 @@ def figures_from(tmp_path, drop=(), **changes):
     lines = [f"{name} = {value}" for name, value in values.items() if name not in drop]
     path = tmp_path / "run.log"
     path.write_text("\n".join(lines) + "\n")
-    return measure.read_figures(path)
+    return read_figures(path)
 
 
 def test_good_log_passes(tmp_path):
@@ -95,15 +96,15 @@ def test_negative_settling_fails(tmp_path):
 
 
 def test_missing_figure_fails(tmp_path):
-    with pytest.raises(measure.MeasureError, match="settle_fast_us"):
+    with pytest.raises(MeasureError, match="settle_fast_us"):
         startup_problems(figures_from(tmp_path, drop=("settle_fast_us",)))
 
 
 def test_garbled_figure_fails(tmp_path):
-    with pytest.raises(measure.MeasureError, match="not a number"):
+    with pytest.raises(MeasureError, match="not a number"):
         startup_problems(figures_from(tmp_path, iref_slow_ua="19.4.3"))
 
 
 def test_missing_log_fails(tmp_path):
-    with pytest.raises(measure.MeasureError, match="not found"):
-        measure.read_figures(tmp_path / "run.log")
+    with pytest.raises(MeasureError, match="not found"):
+        read_figures(tmp_path / "run.log")

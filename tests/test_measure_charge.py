@@ -1,11 +1,10 @@
 import math
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
-from measure_module import SCRIPT, MeasureError, measure
+from measure import MeasureError, charge
+from signals import run_module
 
 
 PS = 1e-12
@@ -36,13 +35,13 @@ def charge_record(charges, offsets, capacitance=0.0, step=10 * PS):
     rises = FIRST + np.arange(count) * PERIOD
     current = np.zeros_like(time)
     vc = np.full_like(time, 0.9)
-    for rise, charge in zip(rises, charges):
+    for rise, total in zip(rises, charges):
         # half the charge reaches the held node, the rest stays on vc's capacitance
-        held = charge if capacitance == 0 else charge / 2
+        held = total if capacitance == 0 else total / 2
         width = 2 * NS
         current += np.clip(1 - np.abs(time - rise - 2 * NS) / (width / 2), 0, None) * 2 * held / width
         if capacitance:
-            vc += (charge - held) / capacitance * (time >= rise + 3 * NS)
+            vc += (total - held) / capacitance * (time >= rise + 3 * NS)
     return time, rises, edges_wave(time, rises), edges_wave(time, rises + np.asarray(offsets)), current, vc
 
 
@@ -54,10 +53,6 @@ def write_record(path, columns):
     return path
 
 
-def run_cli(*args):
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, args)], capture_output=True, text=True)
-
-
 def figures_of(output):
     return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in output.splitlines() if " = " in line}
 
@@ -67,7 +62,7 @@ def figures_of(output):
 def test_cycle_charges_known_answer():
     expected = np.array([3.0, -1.5, 0.25, 0.0, 2.0]) * FC
     time, rises, _, _, current, vc = charge_record(expected, np.zeros(5))
-    found = measure.cycle_charges(time, current, vc, measure.cycle_boundaries(rises, PERIOD), 1e-12)
+    found = charge.cycle_charges(time, current, vc, charge.cycle_boundaries(rises, PERIOD), 1e-12)
     assert found == pytest.approx(expected, abs=0.001 * FC)
 
 
@@ -75,28 +70,28 @@ def test_cycle_charges_counts_the_capacitance():
     expected = np.array([4.0, 4.0, -2.0, 1.0]) * FC
     capacitance = 0.8e-12
     time, rises, _, _, current, vc = charge_record(expected, np.zeros(4), capacitance)
-    boundaries = measure.cycle_boundaries(rises, PERIOD)
-    found = measure.cycle_charges(time, current, vc, boundaries, capacitance)
+    boundaries = charge.cycle_boundaries(rises, PERIOD)
+    found = charge.cycle_charges(time, current, vc, boundaries, capacitance)
     assert found == pytest.approx(expected, abs=0.001 * FC)
     # the held node alone sees half
-    halved = measure.cycle_charges(time, current, vc, boundaries, 1e-30)
+    halved = charge.cycle_charges(time, current, vc, boundaries, 1e-30)
     assert halved == pytest.approx(expected / 2, abs=0.001 * FC)
 
 
 def test_cycle_charges_refuses_bad_input():
     time = np.linspace(0, 100 * NS, 1001)
     with pytest.raises(MeasureError, match="not positive"):
-        measure.cycle_charges(time, time * 0, time * 0, np.array([10 * NS, 20 * NS]), -1e-12)
+        charge.cycle_charges(time, time * 0, time * 0, np.array([10 * NS, 20 * NS]), -1e-12)
     with pytest.raises(MeasureError, match="outside the record"):
-        measure.cycle_charges(time, time * 0, time * 0, np.array([10 * NS, 120 * NS]), 1e-12)
+        charge.cycle_charges(time, time * 0, time * 0, np.array([10 * NS, 120 * NS]), 1e-12)
     with pytest.raises(MeasureError, match="at least 2"):
-        measure.cycle_boundaries(np.array([5 * NS]), PERIOD)
+        charge.cycle_boundaries(np.array([5 * NS]), PERIOD)
 
 
 def test_cycle_offsets_late_fb_is_positive():
     ref = FIRST + np.arange(4) * PERIOD
     offsets = np.array([0, 20, -40, 1000]) * PS
-    assert measure.cycle_offsets(ref, ref + offsets) == pytest.approx(offsets)
+    assert charge.cycle_offsets(ref, ref + offsets) == pytest.approx(offsets)
 
 
 # gain against offset
@@ -106,37 +101,37 @@ def test_offset_gains_take_out_a_drift():
     offsets = np.array([0, 0, 0, 20, 20, 0, 0, -40, -40, 0, 0]) * PS
     drift = 0.05 * FC * np.arange(len(offsets))
     charges = 0.3 * FC + drift + icp * offsets
-    gains = measure.offset_gains(charges, offsets)
+    gains = charge.offset_gains(charges, offsets)
     assert gains == pytest.approx({20 * PS: icp, -40 * PS: icp}, rel=1e-9)
 
 
 def test_offset_gains_dead_zone_reads_near_zero():
     offsets = np.array([0, 0, 20, 20, 0, 0]) * PS
     charges = np.full(len(offsets), 0.2 * FC)
-    assert measure.offset_gains(charges, offsets)[20 * PS] == pytest.approx(0, abs=1e-12)
+    assert charge.offset_gains(charges, offsets)[20 * PS] == pytest.approx(0, abs=1e-12)
 
 
 def test_offset_gains_need_zero_on_both_sides():
     with pytest.raises(MeasureError, match="both sides"):
-        measure.offset_gains(np.zeros(4), np.array([0, 0, 20, 20]) * PS)
+        charge.offset_gains(np.zeros(4), np.array([0, 0, 20, 20]) * PS)
 
 
 def test_slope_error_picks_the_worst_in_both_orders():
     icp = 50e-6
     one = {20 * PS: 1.08 * icp, -20 * PS: 0.85 * icp, 1000 * PS: 2 * icp}
     other = {-20 * PS: 0.85 * icp, 20 * PS: 1.08 * icp}
-    assert measure.slope_error_pct(one, icp) == pytest.approx(15)
-    assert measure.slope_error_pct(other, icp) == pytest.approx(15)
+    assert charge.slope_error_pct(one, icp) == pytest.approx(15)
+    assert charge.slope_error_pct(other, icp) == pytest.approx(15)
     with pytest.raises(MeasureError):
-        measure.slope_error_pct({1000 * PS: icp}, icp)
+        charge.slope_error_pct({1000 * PS: icp}, icp)
 
 
 def test_pump_current_needs_both_sides():
-    assert measure.pump_current({1 * NS: 30e-6, -1 * NS: 40e-6, 20 * PS: 1.0}) == (30e-6, 40e-6)
+    assert charge.pump_current({1 * NS: 30e-6, -1 * NS: 40e-6, 20 * PS: 1.0}) == (30e-6, 40e-6)
     with pytest.raises(MeasureError, match="both sides"):
-        measure.pump_current({1 * NS: 30e-6, 20 * PS: 30e-6})
+        charge.pump_current({1 * NS: 30e-6, 20 * PS: 30e-6})
     with pytest.raises(MeasureError, match="down"):
-        measure.pump_current({1 * NS: 30e-6, -1 * NS: -40e-6})
+        charge.pump_current({1 * NS: 30e-6, -1 * NS: -40e-6})
 
 
 # reset pulse and turn-on
@@ -145,7 +140,7 @@ def test_reset_pulse_known_width():
     time = np.arange(0, 20 * NS, 1 * PS)
     up = edges_wave(time, [2 * NS]) * (time < 2.3 * NS)
     dn = edges_wave(time, [2.12 * NS]) * (time < 2.3 * NS)
-    widths = measure.reset_pulses(time, up, dn, VDD / 2)
+    widths = charge.reset_pulses(time, up, dn, VDD / 2)
     assert widths == pytest.approx([180 * PS], abs=1 * PS)
 
 
@@ -154,7 +149,7 @@ def test_reset_pulse_missing_overlap_fails():
     up = edges_wave(time, [2 * NS]) * (time < 2.3 * NS)
     dn = edges_wave(time, [12 * NS]) * (time < 12.3 * NS)
     with pytest.raises(MeasureError, match="never high together"):
-        measure.reset_pulses(time, up, dn, VDD / 2)
+        charge.reset_pulses(time, up, dn, VDD / 2)
 
 
 def test_turn_on_known_delay():
@@ -162,17 +157,17 @@ def test_turn_on_known_delay():
     gate = VDD - edges_wave(time, [2 * NS]) * (time < 3.5 * NS)
     # the current ramps from the gate crossing to 50 uA over 200 ps, so 90% comes 180 ps after it
     current = 50e-6 * np.clip((time - 2 * NS) / (200 * PS), 0, 1) * (time < 3.5 * NS)
-    delay, reached = measure.turn_on(time, gate, current, VDD / 2, "fall", 45e-6)
+    delay, reached = charge.turn_on(time, gate, current, VDD / 2, "fall", 45e-6)
     assert delay == pytest.approx(180 * PS, abs=2 * PS) and reached
     with pytest.raises(MeasureError, match="500 ps or more"):
-        measure.turn_on(time, gate, current, VDD / 2, "rise", 45e-6)
+        charge.turn_on(time, gate, current, VDD / 2, "rise", 45e-6)
 
 
 def test_turn_on_never_reached_reads_the_pulse_length():
     time = np.arange(0, 10 * NS, 1 * PS)
     gate = VDD - edges_wave(time, [2 * NS]) * (time < 3.5 * NS)
     current = 50e-6 * np.clip((time - 2 * NS) / (200 * PS), 0, 1) * (time < 3.5 * NS)
-    delay, reached = measure.turn_on(time, gate, current, VDD / 2, "fall", 60e-6)
+    delay, reached = charge.turn_on(time, gate, current, VDD / 2, "fall", 60e-6)
     assert delay == pytest.approx(1.5 * NS, abs=2 * PS) and not reached
 
 
@@ -183,12 +178,12 @@ def test_turn_on_against_dc_fails_a_drooping_current():
     gate = VDD - edges_wave(time, [2 * NS]) * (time < 3.5 * NS)
     on = (time >= 2 * NS) & (time < 3.5 * NS)
     current = 50e-6 * (1 - 0.25 * np.exp(-np.clip(time - 2 * NS, 0, None) / (300 * PS))) * on
-    delay, reached = measure.turn_on(time, gate, current, VDD / 2, "fall", 0.9 * 50e-6)
+    delay, reached = charge.turn_on(time, gate, current, VDD / 2, "fall", 0.9 * 50e-6)
     assert delay == pytest.approx(300 * PS * math.log(2.5), abs=3 * PS) and reached
     assert delay > 150 * PS
     flat = 0.75 * 50e-6 * on
-    assert measure.turn_on(time, gate, flat, VDD / 2, "fall", 0.9 * np.mean(flat[on]))[0] < 10 * PS
-    assert measure.turn_on(time, gate, flat, VDD / 2, "fall", 0.9 * 50e-6) == (pytest.approx(1.5 * NS, abs=2 * PS),
+    assert charge.turn_on(time, gate, flat, VDD / 2, "fall", 0.9 * np.mean(flat[on]))[0] < 10 * PS
+    assert charge.turn_on(time, gate, flat, VDD / 2, "fall", 0.9 * 50e-6) == (pytest.approx(1.5 * NS, abs=2 * PS),
                                                                               False)
 
 
@@ -208,7 +203,7 @@ def test_pulse_swing_takes_the_lower_peak_in_both_orders():
     offsets = np.zeros(5)
     for up_peak, down_peak in ((1.75, 1.25), (1.25, 1.75)):
         up, down = reset_waves(time, rises, up_peak, down_peak)
-        assert measure.pulse_swing(time, up, down, rises, offsets, PERIOD) == pytest.approx(1.25, abs=1e-6)
+        assert charge.pulse_swing(time, up, down, rises, offsets, PERIOD) == pytest.approx(1.25, abs=1e-6)
 
 
 def test_pulse_swing_reads_only_the_closing_zero_offset_cycles():
@@ -218,9 +213,9 @@ def test_pulse_swing_reads_only_the_closing_zero_offset_cycles():
     # a runt in an offset cycle before the closing run does not count, one inside it does
     up[(time > rises[1] - 1 * NS) & (time < rises[1] + 1 * NS)] *= 0.5
     offsets = np.array([0, 20, 0, 0, 0]) * PS
-    assert measure.pulse_swing(time, up, down, rises, offsets, PERIOD) == pytest.approx(1.75, abs=1e-6)
+    assert charge.pulse_swing(time, up, down, rises, offsets, PERIOD) == pytest.approx(1.75, abs=1e-6)
     up[(time > rises[3] - 1 * NS) & (time < rises[3] + 1 * NS)] *= 0.7
-    assert measure.pulse_swing(time, up, down, rises, offsets, PERIOD) == pytest.approx(1.225, abs=1e-6)
+    assert charge.pulse_swing(time, up, down, rises, offsets, PERIOD) == pytest.approx(1.225, abs=1e-6)
 
 
 def test_pulse_swing_needs_a_closing_zero_offset():
@@ -228,7 +223,7 @@ def test_pulse_swing_needs_a_closing_zero_offset():
     rises = FIRST + np.arange(5) * PERIOD
     up, down = reset_waves(time, rises, 1.75, 1.75)
     with pytest.raises(MeasureError, match="zero offset"):
-        measure.pulse_swing(time, up, down, rises, np.array([0, 0, 0, 0, 20]) * PS, PERIOD)
+        charge.pulse_swing(time, up, down, rises, np.array([0, 0, 0, 0, 20]) * PS, PERIOD)
 
 
 # settling
@@ -236,28 +231,28 @@ def test_pulse_swing_needs_a_closing_zero_offset():
 def test_settling_fit_known_exponential():
     times = np.arange(60) * PERIOD
     charges = 0.2 * FC + 5 * FC * np.exp(-times / (50 * NS))
-    final, amplitude, tau = measure.settling_fit(times, charges)
+    final, amplitude, tau = charge.settling_fit(times, charges)
     assert final == pytest.approx(0.2 * FC, abs=1e-4 * FC)
     assert amplitude == pytest.approx(5 * FC, rel=1e-3)
     assert tau == pytest.approx(50 * NS, rel=1e-3)
-    rising = measure.settling_fit(times, -charges)
+    rising = charge.settling_fit(times, -charges)
     assert rising[0] == pytest.approx(-0.2 * FC, abs=1e-4 * FC)
 
 
 def test_settling_fit_refuses_garbage():
     times = np.arange(60) * PERIOD
     with pytest.raises(MeasureError, match="finite"):
-        measure.settling_fit(times, np.full(60, np.nan))
+        charge.settling_fit(times, np.full(60, np.nan))
     with pytest.raises(MeasureError, match="at least 6"):
-        measure.settling_fit(times[:3], np.zeros(3))
+        charge.settling_fit(times[:3], np.zeros(3))
 
 
 def test_charge_after_reads_the_right_cycle():
     times = np.arange(30) * PERIOD
     charges = np.arange(30) * FC
-    assert measure.charge_after(times, charges, 1 * FC, 200 * NS) == pytest.approx(19 * FC)
+    assert charge.charge_after(times, charges, 1 * FC, 200 * NS) == pytest.approx(19 * FC)
     with pytest.raises(MeasureError, match="ends before"):
-        measure.charge_after(times, charges, 0, 400 * NS)
+        charge.charge_after(times, charges, 0, 400 * NS)
 
 
 def test_summary_in_both_orders():
@@ -267,10 +262,10 @@ def test_summary_in_both_orders():
             "reset_pulse_ps": 170, "reset_margin_ps": 40, "reset_swing_pct": 88, "turn_on_unreached": 1}
     expected = {"worst_fc": 0.4, "slope_err_pct": 12, "turn_on_ps": 130, "reset_pulse_ps": 190, "reset_margin_ps": 40,
                 "reset_swing_pct": 88, "turn_on_unreached": 1}
-    assert measure.charge_summary([low, high]) == pytest.approx(expected)
-    assert measure.charge_summary([high, low]) == pytest.approx(expected)
+    assert charge.charge_summary([low, high]) == pytest.approx(expected)
+    assert charge.charge_summary([high, low]) == pytest.approx(expected)
     with pytest.raises(MeasureError):
-        measure.charge_summary([])
+        charge.charge_summary([])
 
 
 # long case from the command line
@@ -286,7 +281,7 @@ def long_record(path, cycles, tau, final=0.2 * FC, amplitude=-4 * FC, gain=40e-6
 
 def test_long_case_known_answer(tmp_path):
     path = long_record(tmp_path / "long.txt", 60, 50 * NS)
-    result = run_cli("charge-long", "--data", path, "--capacitance", 0.8e-12, "--vdd", VDD)
+    result = run_module("charge-long", "--data", path, "--capacitance", 0.8e-12, "--vdd", VDD)
     assert result.returncode == 0, result.stderr
     figures = figures_of(result.stdout)
     assert figures["final_fc"] == pytest.approx(0.2, abs=0.002)
@@ -301,7 +296,7 @@ def test_long_case_known_answer(tmp_path):
 
 def test_long_case_too_short_asks_for_cycles(tmp_path):
     path = long_record(tmp_path / "long.txt", 30, 100 * NS)
-    result = run_cli("charge-long", "--data", path, "--capacitance", 0.8e-12, "--vdd", VDD)
+    result = run_module("charge-long", "--data", path, "--capacitance", 0.8e-12, "--vdd", VDD)
     assert result.returncode == 4
     figures = figures_of(result.stdout)
     assert figures["tau_ns"] == pytest.approx(100, rel=0.02)
@@ -310,14 +305,14 @@ def test_long_case_too_short_asks_for_cycles(tmp_path):
 
 
 def test_long_case_missing_or_garbled_record_fails(tmp_path):
-    missing = run_cli("charge-long", "--data", tmp_path / "none.txt", "--capacitance", 1e-12, "--vdd", VDD)
+    missing = run_module("charge-long", "--data", tmp_path / "none.txt", "--capacitance", 1e-12, "--vdd", VDD)
     assert missing.returncode == 1 and "not found" in missing.stderr
     garbled = tmp_path / "garbled.txt"
     garbled.write_text("time v(ref) v(fb) v(vc) ihold\n0 0 0 0.9 0\n1e-9 0 0 zero 0\n")
-    result = run_cli("charge-long", "--data", garbled, "--capacitance", 1e-12, "--vdd", VDD)
+    result = run_module("charge-long", "--data", garbled, "--capacitance", 1e-12, "--vdd", VDD)
     assert result.returncode == 1 and result.stdout == ""
     path = long_record(tmp_path / "long.txt", 60, 50 * NS)
-    wrong = run_cli("charge-long", "--data", path, "--capacitance", 1e-12, "--vdd", VDD, "--current", "i(vhold)")
+    wrong = run_module("charge-long", "--data", path, "--capacitance", 1e-12, "--vdd", VDD, "--current", "i(vhold)")
     assert wrong.returncode == 1 and "no column" in wrong.stderr
 
 
@@ -347,7 +342,7 @@ def short_record(path, dc_up=50e-6, dc_down=48e-6, swing=1.75):
 
 def test_short_case_known_answer(tmp_path):
     path = short_record(tmp_path / "short.txt")
-    result = run_cli("charge", "--vdd", VDD, "--case", 0.9, path, 1e-12, 40e-6, 50e-6, 48e-6)
+    result = run_module("charge", "--vdd", VDD, "--case", 0.9, path, 1e-12, 40e-6, 50e-6, 48e-6)
     assert result.returncode == 0, result.stderr
     figures = figures_of(result.stdout)
     assert figures["turn_on_ps"] == pytest.approx(90, abs=3)
@@ -356,7 +351,7 @@ def test_short_case_known_answer(tmp_path):
     assert figures["reset_swing_pct"] == pytest.approx(1.75 / VDD * 100, abs=0.1)
     assert figures["worst_fc"] == pytest.approx(0.1, abs=0.005)
     # against a DC current a third higher the same switches never reach 90%
-    high = run_cli("charge", "--vdd", VDD, "--case", 0.9, path, 1e-12, 40e-6, 75e-6, 64e-6)
+    high = run_module("charge", "--vdd", VDD, "--case", 0.9, path, 1e-12, 40e-6, 75e-6, 64e-6)
     assert high.returncode == 0, high.stderr
     assert figures_of(high.stdout)["turn_on_unreached"] == 2
     assert figures_of(high.stdout)["turn_on_ps"] >= 900
@@ -364,7 +359,7 @@ def test_short_case_known_answer(tmp_path):
 
 def test_short_case_runt_pulse_reads_its_swing(tmp_path):
     path = short_record(tmp_path / "short.txt", swing=1.2)
-    result = run_cli("charge", "--vdd", VDD, "--case", 0.9, path, 1e-12, 40e-6, 50e-6, 48e-6)
+    result = run_module("charge", "--vdd", VDD, "--case", 0.9, path, 1e-12, 40e-6, 50e-6, 48e-6)
     assert result.returncode == 0, result.stderr
     assert figures_of(result.stdout)["reset_swing_pct"] == pytest.approx(1.2 / VDD * 100, abs=0.1)
 
@@ -373,7 +368,7 @@ def test_short_case_garbled_or_missing_input_fails(tmp_path):
     path = short_record(tmp_path / "short.txt")
     for values in ((0.9, path, 1e-12, 40e-6, "none", 48e-6), (0.9, path, 1e-12, 40e-6, 0, 48e-6),
                    (0.9, tmp_path / "absent.txt", 1e-12, 40e-6, 50e-6, 48e-6)):
-        result = run_cli("charge", "--vdd", VDD, "--case", *values)
+        result = run_module("charge", "--vdd", VDD, "--case", *values)
         assert result.returncode == 1 and result.stdout == "", result.stdout
-    short = run_cli("charge", "--vdd", VDD, "--case", 0.9, path, 1e-12, 40e-6, 50e-6)
+    short = run_module("charge", "--vdd", VDD, "--case", 0.9, path, 1e-12, 40e-6, 50e-6)
     assert short.returncode != 0
