@@ -43,7 +43,7 @@ The sign-off corners pair slow transistors with high R and C, low supply and hea
 Benches
 -------
 
-The pump bench (benches/pump.sp), the vco bench (benches/vco.sp with ``measure.py vco``), the phases bench (benches/phases.sp with ``measure.py phases``), the bias start-up (benches/startup_bias.sp) and the ring's start-up from the latched pattern (benches/startup_ring_latch.sp) run as they do at the corners. The charge bench runs its short cases alone, at trim 24, the trim register's reset value, because the crossing runs no search for the band, trim and lock point that its long case would need. The phases bench took under a minute a crossing, so it is included. The charge cases take about 10 minutes a crossing on the extraction.
+The pump bench (benches/pump.sp), the vco bench (benches/vco.sp with ``python3 -m measure vco``), the phases bench (benches/phases.sp with ``python3 -m measure phases``), the bias start-up (benches/startup_bias.sp) and the ring's start-up from the latched pattern (benches/startup_ring_latch.sp) run as they do at the corners. The charge bench runs its short cases alone, at trim 24, the trim register's reset value, because the crossing runs no search for the band, trim and lock point that its long case would need. The phases bench took under a minute a crossing, so it is included. The charge cases take about 10 minutes a crossing on the extraction.
 
 Figures
 -------

@@ -41,7 +41,7 @@ Every input is measured at the corner by a bench of its own. The ring curves and
      - Result
    * - Ring curves
      - bowfin_clockgen with its loads, the circuit of benches/vco.sp. One operating point and a short transient a point, every band at vc 0.3 to 1.5 V in 0.1 V steps. The period is read over two cycles of ph0, 1 ns plus two periods after the start, at 0.9 of a fiftieth of the period found at the point before.
-     - f_bBB_vMMMM lines, read with the band table of scripts/measure.py
+     - f_bBB_vMMMM lines, read with the band table of measure/ring.py
    * - Pump current
      - benches/model_pump.sp, bowfin_pump with bowfin_bias, UP alone and DN alone, dc sweep of vc 0.3 to 1.5 V at trims 0, 8, 16, 24, 32, 48 and 63
      - Icp(trim, vc) as the mean of UP and DN, iref fitted to iref (16 + trim) / 16

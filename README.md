@@ -195,6 +195,17 @@ Sign-off of every bench at the typical, slow and fast corners, with the mismatch
 | `make layout` | draws the pump and the bias with Magic into build/layout, extracts each with `signoff extract` and merges its alike fingers into build/merged (scripts/merge_fingers.tcl), runs signoff's drc, lvs and pex on each, and plots both layouts |
 | `make crossings` | each block's shortest bench at the four crossings, outside CI (36 minutes on two cores at revision bea0920) |
 
+The drivers and signoff read every bench's figures with `python3 -m measure COMMAND` from the project's root. Its commands are vco, kvco, phases, loop, agreement, charge and charge-long, and --help after each says what it reads and prints. The measures are kept in modules by what they measure:
+
+| Module | Measures |
+|---|---|
+| `measure/waves.py` | wrdata records and log figures, crossings, periods and frequency |
+| `measure/loop.py` | phase error at the PFD, lock error, static phase error and its settling tail, charge and model agreement |
+| `measure/spur.py` | reference spur from clk0's edges and from vc's ripple, supply power |
+| `measure/ring.py` | band table, band overlap, kvco and slope deviation, phase spacing |
+| `measure/charge.py` | cycle charges and offsets, charge gains, slope error, pump current, reset pulses, turn-on, pulse swing, settling fit |
+| `measure/__main__.py` | the command line |
+
 A deck run outside signoff (`make loop`, `make model`, `make crossings` and the start-up benches of `make test`) takes each cell as signoff/bowfin.toml does, the merged extraction in build/merged for a cell listed there with a layout and the schematic otherwise. The pump and the bias are listed with their layouts there, so these targets simulate their merged extractions. Only the last line `SIGNOFF PASS` of signoff counts as signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
 
 ## Tools
@@ -208,7 +219,7 @@ A deck run outside signoff (`make loop`, `make model`, `make crossings` and the 
 | Icarus Verilog 13, Verilator 5.046 | the logic's testbench and reset test |
 | Yosys with read_slang | synthesis of the logic |
 | Tcl 8.6 with tcllib | drivers (scripts/loop.tcl, scripts/model.tcl, scripts/charge.tcl, scripts/rtl.tcl, scripts/crossings.tcl) |
-| Python 3.11 with NumPy, SciPy, pytest | measurements (scripts/measure.py), the model (model/) and tests |
+| Python 3.11 with NumPy, SciPy, pytest | measurements (measure/), the model (model/) and tests |
 
 .ci/run installs the Debian and PyPI packages and draws and judges the layouts (`make layout`). It then runs `make test` and `signoff run` on the drawn blocks' configurations (pump and bias) one after another on one core, beside `signoff run signoff/bowfin.toml` on the other cores, so that no more simulations run at once than there are cores. It prints signoff/pending, the CPU table of the run (scripts/cpu_table.py) and the test log, and fails on SIGNOFF FAIL of any configuration, a failed test or a CPU table that cannot be made.
 
