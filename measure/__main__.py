@@ -328,7 +328,7 @@ def parser():
                                description="Prints kvco_mhz_per_v at --band and --vc, and slope_dev_pct, the largest "
                                            "deviation of the local slope from the 0.35 vdd to 0.65 vdd chord.")
     kvco.add_argument("--log", help="ngspice log (default: $SIGNOFF_DIR/run.log)")
-    kvco.add_argument("--band", type=int, required=True)
+    kvco.add_argument("--band", type=int, required=True, choices=range(BANDS), metavar="0-15")
     kvco.add_argument("--vc", type=float, help="control voltage in V (default: vdd / 2)")
     kvco.add_argument("--vdd", type=float, help="supply in V (default: $SIGNOFF_VDD)")
 

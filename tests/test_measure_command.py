@@ -213,6 +213,14 @@ def test_kvco_command(tmp_path, capsys):
     assert figures["slope_dev_pct"] == pytest.approx(0, abs=1e-6)
 
 
+def test_kvco_command_refuses_a_band_outside_the_bank(tmp_path, capsys):
+    band_log(tmp_path / "run.log", lambda band, vc: 600 + 170 * vc)
+    with pytest.raises(SystemExit) as stop:
+        main(["kvco", "--log", str(tmp_path / "run.log"), "--band", "16", "--vdd", "1.8"])
+    assert stop.value.code == 2
+    assert "--band" in capsys.readouterr().err
+
+
 def test_loop_takes_a_small_negative_charge_joined_by_equals():
     # the loop driver joins these options by =, since argparse reads -1.47635e-05 as an option
     arguments = ["loop", "--data", "loop.txt", "--fref", "100e6", "--fout", "800e6", "--close", "1e-9",
