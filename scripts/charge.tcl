@@ -11,6 +11,7 @@ namespace eval charge {
     variable large 1e-9
     variable long_cycles 60
     variable long_limit 1000
+    variable fb_delays {}
 }
 
 # procedures shared with the loop bench, unless it is the one sourcing this file
@@ -40,7 +41,9 @@ proc charge::long_offsets {cycles} {
 
 # ref and fb from pwl sources, so that coincident edges share exactly the same breakpoints
 # (two pulse sources with equal edges stop ngspice with a time step too small)
-proc charge::sources {offsets} {
+# fb comes through the divider's own output stage and wire, as in the loop, its source
+# leading by that stage's delay, so that offsets hold at the pfd's pins
+proc charge::sources {offsets {lead 0}} {
     variable period
     variable edge
     variable first
@@ -49,7 +52,7 @@ proc charge::sources {offsets} {
         set points [list 0 0]
         set index 0
         foreach offset $offsets {
-            set rise [expr {$first + $index * $period + ($name eq "fb" ? $offset : 0)}]
+            set rise [expr {$first + $index * $period + ($name eq "fb" ? $offset - $lead : 0)}]
             set fall [expr {$rise + $period / 2}]
             foreach {time level} [list [expr {$rise - $half}] 0 [expr {$rise + $half}] {vdd} \
                     [expr {$fall - $half}] {vdd} [expr {$fall + $half}] 0] {
@@ -62,9 +65,43 @@ proc charge::sources {offsets} {
             lappend rows "+ [join [lrange $points $start [expr {$start + 15}]]]"
         }
         lappend lines "v$name ${name}source 0 pwl(" {*}$rows "+ )"
-        lappend lines "r$name ${name}source $name 50"
     }
+    lappend lines "rref refsource ref 50" "rfb fbsource fbin 50" "xfbdriver fbin fb vdd 0 bowfin_fb_driver"
     return [join $lines \n]
+}
+
+# fb's delay through its output stage, from a short run at zero offset: the second
+# rising crossings of ref and fb at the pfd's pins
+proc charge::fb_lead {text} {
+    set figures [log_figures $text]
+    return [expr {[need $figures fb_pin "fb delay run"] - [need $figures ref_pin "fb delay run"]}]
+}
+
+# once a bench folder, since a process may run several corners
+proc charge::calibrate {folder includes vdd trim vc} {
+    variable fb_delays
+    variable step
+    if {[dict exists $fb_delays $folder]} {
+        return [dict get $fb_delays $folder]
+    }
+    set offsets {0 0 0}
+    set half [number [expr {$vdd / 2}]]
+    set control ".control
+tran [number $step] [number [stop $offsets]] 0 [number $step]
+meas tran ref_pin when v(ref)=$half rise=2
+meas tran fb_pin when v(fb)=$half rise=2
+print ref_pin fb_pin
+quit
+.endc
+"
+    set text [run [file join $folder delay] "bowfin-pll charge bench, fb's delay at trim $trim" \
+        "$includes\n[sources $offsets]\n[circuit $trim $vc]\n$control"]
+    set delay [fb_lead $text]
+    if {$delay <= 0 || $delay >= 1e-9} {
+        error [format "fb's output stage delays fb by %.1f ps, outside 0 to 1000 ps" [expr {$delay * 1e12}]]
+    }
+    dict set fb_delays $folder $delay
+    return $delay
 }
 
 # end of the last cycle: half a period after the last ref edge, and a little more
@@ -109,6 +146,7 @@ rhold hold xfilter.zero sky130_fd_pr__res_generic_m1 w=0.5 l=10
 * the ring's tuning gates on vc, and the wire loads of bowfin_pll
 xtune 0 vc 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnative 0 vc 0 0 sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cfb fb 0 15f
 cup up 0 3f
 cup_b up_b 0 3f
 cdn dn 0 3f
@@ -196,9 +234,10 @@ proc charge::save_line {probes} {
 }
 
 # short cases: every vc in one deck, stepped by alter
-proc charge::short_cases {folder includes trim} {
+proc charge::short_cases {folder includes vdd trim} {
     variable voltages
     variable step
+    set lead [calibrate $folder $includes $vdd $trim [lindex $voltages 0]]
     set offsets [short_offsets]
     set stop [stop $offsets]
     set probes [pump_probes $includes]
@@ -210,7 +249,7 @@ proc charge::short_cases {folder includes trim} {
     append control "rusage all\nquit\n.endc\n"
     set place [file join $folder short]
     set text [run $place "bowfin-pll charge bench, short cases, trim $trim" \
-        "$includes\n[sources $offsets]\n[circuit $trim [lindex $voltages 0]]\n$control"]
+        "$includes\n[sources $offsets $lead]\n[circuit $trim [lindex $voltages 0]]\n$control"]
     set figures [log_figures $text]
     set cases {}
     foreach vc $voltages {
@@ -226,6 +265,7 @@ proc charge::short_cases {folder includes trim} {
 # and status 4 when the record is shorter than five fitted time constants
 proc charge::long_run {folder includes vdd vc trim cycles} {
     variable step
+    set lead [calibrate $folder $includes $vdd $trim $vc]
     set offsets [long_offsets $cycles]
     set tag [tag $vc]
     set probes [pump_probes $includes]
@@ -234,7 +274,7 @@ proc charge::long_run {folder includes vdd vc trim cycles} {
     append control "rusage all\nquit\n.endc\n"
     set place [file join $folder long]
     set text [run $place "bowfin-pll charge bench, long case at vc = $vc V, $cycles cycles, trim $trim" \
-        "$includes\n[sources $offsets]\n[circuit $trim $vc]\n$control"]
+        "$includes\n[sources $offsets $lead]\n[circuit $trim $vc]\n$control"]
     set capacitance [need [log_figures $text] cvc_$tag "long case"]
     set command [list python3 -m measure charge-long \
         --data [file join $place long.txt] --capacitance $capacitance --vdd $vdd]
@@ -323,7 +363,7 @@ figure vc_lock [number $lock]
 figure lock_cpu_seconds [format %.1f [expr {[spice::child_seconds] - $cpu_start}]]
 
 # short cases
-if {[catch {charge::short_cases $folder $includes $trim} result]} {
+if {[catch {charge::short_cases $folder $includes $vdd $trim} result]} {
     fail $result
 }
 lassign $result cases text
@@ -349,4 +389,5 @@ foreach name {tau_ns settle_fc excess_fc excess_signed_fc amplitude_fc icp_ua cy
     figure [expr {$name in {icp_ua cycles cvc_f} ? "long_$name" : $name}] [number [dict get $long $name]]
 }
 figure long_cpu_seconds [number [dict get $long cpu_seconds]]
+figure fb_delay_ps [number [expr {[dict get $charge::fb_delays $folder] * 1e12}]]
 figure bench_cpu_seconds [format %.1f [expr {[spice::child_seconds] - $cpu_start}]]

@@ -63,7 +63,7 @@ proc bench_figures {bench folder header includes vdd} {
             return [measure phases --data [file join $place phases.txt] --vdd $vdd]
         }
         charge {
-            lassign [charge::short_cases [file join $folder charge] $includes $reset_trim] cases text
+            lassign [charge::short_cases [file join $folder charge] $includes $vdd $reset_trim] cases text
             set command [list charge --vdd $vdd]
             foreach {vc path capacitance icp dc_up dc_dn} $cases {
                 lappend command --case $vc $path $capacitance $icp $dc_up $dc_dn

@@ -54,12 +54,17 @@ xnfb2 gated q1_b vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1 ad=0.2175 as
 
 * fb driver
 * the pfd's input delay grows with its input's edge time, so fb must rise as fast as ref (about 40 ps) to keep the two paths matched
+xdriver gated fb vdd vss bowfin_fb_driver
+
+.ends bowfin_divider
+
+* fb's output stage, which the charge bench also drives fb through
+.subckt bowfin_fb_driver gated fb vdd vss
 xpfbb fb_b gated vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ light load on the nor
 xnfbb fb_b gated vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pmos
 xpfbo fb fb_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 15 fF of wire and the pfd input
 xnfbo fb fb_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the pmos
-
-.ends bowfin_divider
+.ends bowfin_fb_driver
 
 * true single-phase clock flop, q_b samples not d on the rising clock edge
 .subckt bowfin_divider_flop d q_b clk vdd vss
