@@ -8,10 +8,16 @@ MERGED = build/merged/bowfin_pump.spice build/merged/bowfin_bias.spice
 # the drawings stay for signoff after the merged netlists are made from them
 .SECONDARY: $(LAYOUTS)
 
-.PHONY: loop model rtl crossings layout datasheet test signoff clean
+.PHONY: loop model rtl crossings layout datasheet test signoff clean step_plot
 
 loop: $(MERGED)
 	tclsh scripts/loop.tcl --corner $(CORNER) --out build/loop/$(CORNER)
+
+# the loop's phase step beside the model's, from the records that make loop left
+step_plot:
+	$(PYTHON) scripts/loop_step_png.py build/loop/$(CORNER)/loop doc/loop_step_$(CORNER).png \
+		--model model build/loop/$(CORNER)/loop/model_step.txt \
+		--title "$(CORNER): make loop at $$(git rev-parse --short HEAD), extracted pump and bias, and its model"
 
 test: $(MERGED)
 	$(PYTHON) -m pytest -q tests

@@ -120,7 +120,7 @@ The pump's final net charge Q per cycle is taken to land on vc as an impulse eac
 Closed-loop step and lock time
 ------------------------------
 
-``python3 -m model step`` simulates the loop event by event: a tristate PFD, a pump that delivers +Icp, -Icp or nothing, the filter solved exactly for a constant current, and the ring's phase integrated with the local slope between events. The pump's final net charge is added to C2 at every reset of the PFD as a charge offset at the PFD. Events are at most an eighth of a reference period apart, so a large step with cycle slips is handled. The loop closes on an fb edge with the reference 0.5 ns late, and the ring starts at the loop's measured free-running offset with the slope that the loop bench measured at its lock point. The output is the phase error, fb minus ref, at each reference edge, in ps.
+``python3 -m model step`` simulates the loop event by event: a tristate PFD, a pump that delivers +Icp, -Icp or nothing, the filter solved exactly for a constant current, and the ring's phase integrated with the local slope between events. The ring's frequency follows vc through a first-order lag (``--ring-tau-ns``), which stands for the starving bias nodes vbp and vbn, each with 0.8 pF of decoupling and the gates of the starving devices. Both the lag and the filter are solved in closed form between events. The capacitance at vc is the whole node's (``--vc-capacitance-pf``), the filter's C2 with the pump's output and the wiring, rather than C2 alone. The pump's final net charge is added to that node at every reset of the PFD as a charge offset at the PFD. Events are at most an eighth of a reference period apart, so a large step with cycle slips is handled. The loop closes on an fb edge with the reference 0.5 ns late, and the ring starts at the loop's measured free-running offset with the slope that the loop bench measured at its lock point. The output is the phase error, fb minus ref, at each reference edge, in ps.
 
 lock_time_us starts from the released preset: vc at 0.5 vdd in the band that the search picked, the ring on its measured curve, and the reference 0.5 ns late. It is the time of the last reference edge at which the phase error is more than 10 ps from its final value, worst over N = 5 to 8. Band search and calibration time are not included.
 
@@ -128,6 +128,46 @@ The model at the loop's lock point
 ----------------------------------
 
 The loop bench needs the model only at N = 8 and at its own lock point, so it runs neither the ring curves nor the noise benches. ``find_lock_point`` of scripts/loop.tcl follows the logic with short runs of the clock generator at a forced vc. ``python3 -m model band`` runs the band search on the runs made so far and names the band to run next at half supply, until it can name the band. Two runs at 0.35 vdd and 0.65 vdd of that band give the counts of ``python3 -m model calibrate``, which prints the trim by the integer arithmetic above. A secant on vc then finds 800 MHz within 0.1%, and two runs 20 mV either side give the local slope. ``model::at_lock`` then runs the pump and filter benches of the table above, and ``python3 -m model loop`` prints icp_ua, tau_slow_us, bw_mhz, peaking_db and margin_deg of the loop at that band, trim, vc and slope, and writes the model.json that ``python3 -m model step`` reads. The step refuses a band or trim other than the one fitted.
+
+Two more figures of the lock point go to the step. ``ring_lag`` of scripts/loop.tcl runs the clock generator at the loop's band for 150 ns, with vc 20 mV below the lock point until 50 ns and 20 mV above it from 50 ps later, and ``python3 -m model lag`` fits a constant, a ramp and one exponential to the phase of clk0's rising edges after the step. It prints ring_tau_ns, the frequencies before, at and after the step, and the rms misfit of the edges. The fit is refused when the lag reaches the ends of its search range or when the 100 ns after the step hold fewer than five of it. The capacitance at vc is the cvc that the charge bench's long case measures at the lock point, printed by the loop as vc_capacitance_pf.
+
+.. list-table:: Ring lag and capacitance at vc at the loop's lock point (revision aba6fc3, extracted pump and bias)
+   :header-rows: 1
+
+   * - Corner
+     - Band
+     - vc (V)
+     - ring_tau_ns
+     - Step slope (MHz/V)
+     - Misfit (ps)
+     - vc_capacitance_pf
+     - Filter C2 (pF)
+   * - tt
+     - 2
+     - 0.830
+     - 9.65
+     - 168.5
+     - 0.13
+     - 1.007
+     - 0.608
+   * - ss
+     - 0
+     - 1.033
+     - 12.69
+     - 118.1
+     - 0.16
+     - 1.098
+     - 0.688
+   * - ff
+     - 7
+     - 1.029
+     - 6.93
+     - 176.8
+     - 0.11
+     - 0.931
+     - 0.533
+
+The lag runs are ``ring_lag`` on the headers and cells of the loop runs of revision aba6fc3, and the capacitance is the charge bench's long case of the same runs.
 
 The counts come from runs at exactly 0.35 vdd and 0.65 vdd rather than from the curves interpolated on their 0.1 V grid, so the trim can differ from the model bench's trim_n8 by a code.
 
@@ -161,6 +201,8 @@ Limitations
 -----------
 
 The ring curves are read about 1 ns plus two periods after each operating point, as the vco bench reads them, while the ring's starving bias is still settling. In the sensitivity run at ss (band 0 near 800 MHz) the ring ran 0.3% faster 14 ns after the start than 4 ns after it. The calibration's count difference and the local slope are both taken from the same curves, so the error largely cancels there, and the loop measures its own free-running offset for the step.
+
+The frequency-domain figures (bw, peaking, margin and tau_slow_us, at the lock point and over N) still use the filter's C2 alone and a ring without lag, because the model stage measures neither the ring's lag nor the capacitance at vc. At the loop's lock points of revision aba6fc3 the two together take the phase margin at N = 8 from 71.1 to 54.8 degrees at tt, 69.7 to 51.8 at ss and 72.2 to 59.6 at ff, and the peaking from 0.73 to 1.08 dB, 0.64 to 1.28 dB and 0.96 to 1.20 dB. tau_slow_us moves by less than 0.1%.
 
 The bias noise is referred to vc at one point of the cycle, and the larger of the vbp and vbn figures stands for both.
 

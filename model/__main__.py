@@ -333,13 +333,36 @@ def command_step(args):
     icp = pump.icp(args.trim, vc)
     target = args.ratio * parameters["fref"]
     start = target * (1 + args.offset_ppm * 1e-6)
-    errors = step.simulate(step.Filter(parameters["r"], parameters["c1"], parameters["c2"]),
+    # the pump's output and the wiring load vc beside the filter's own C2
+    c2 = parameters["c2"] if args.vc_capacitance_pf is None else args.vc_capacitance_pf * 1e-12
+    if not c2 > 0:
+        raise ModelError(f"the capacitance at vc must be positive, not {c2:g} F")
+    if args.ring_tau_ns < 0:
+        raise ModelError(f"the ring's lag must not be negative, not {args.ring_tau_ns:g} ns")
+    errors = step.simulate(step.Filter(parameters["r"], parameters["c1"], c2),
                            step.Oscillator.line(start, kvco, vc), icp, args.ratio, parameters["fref"],
-                           vc, args.lag_ps * 1e-12, args.charge_fc * 1e-15, args.cycles)
+                           vc, args.lag_ps * 1e-12, args.charge_fc * 1e-15, args.cycles, ring_tau=args.ring_tau_ns * 1e-9)
     lines = [f"# model phase error (ps), fb minus ref at each reference edge; band {args.band}, trim {args.trim}, "
-             f"Icp {icp * 1e6:.2f} uA, Kvco {kvco / 1e6:.1f} MHz/V"]
+             f"Icp {icp * 1e6:.2f} uA, Kvco {kvco / 1e6:.1f} MHz/V, C at vc {c2 * 1e12:.3f} pF, "
+             f"ring lag {args.ring_tau_ns:.2f} ns"]
     lines += [f"{index} {value * 1e12:.4f}" for index, value in enumerate(errors)]
     Path(args.out).write_text("\n".join(lines) + "\n")
+    return 0
+
+
+def command_lag(args):
+    wave = benches.measure.read_wrdata(args.data)
+    with benches.measure.naming(wave.path):
+        edges = benches.measure.rising_edges(wave, args.clk, args.vdd / 2)
+    try:
+        found = step.ring_lag(edges, args.step)
+    except ValueError as problem:
+        raise ModelError(f"{wave.path}: {problem}") from None
+    say("ring_tau_ns", found["tau"] * 1e9)
+    say("ring_f_before_mhz", found["f_before"] / 1e6)
+    say("ring_f_start_mhz", found["f_start"] / 1e6)
+    say("ring_f_after_mhz", found["f_after"] / 1e6)
+    say("ring_lag_misfit_ps", found["misfit"] * 1e12)
     return 0
 
 
@@ -398,14 +421,25 @@ def parser():
     run.add_argument("--lag-ps", type=float, default=500.0)
     run.add_argument("--charge-fc", type=float, required=True)
     run.add_argument("--cycles", type=int, required=True)
+    run.add_argument("--ring-tau-ns", type=float, default=0.0,
+                     help="time constant of the ring's frequency after a step of vc (python3 -m model lag)")
+    run.add_argument("--vc-capacitance-pf", type=float,
+                     help="whole capacitance at vc, in place of the filter's C2 (the charge bench's cvc)")
     run.add_argument("--out", required=True)
+
+    lag = commands.add_parser("lag", help="time constant of the ring's frequency after a step of vc")
+    lag.add_argument("--data", required=True, help="wrdata record of the ring through the step")
+    lag.add_argument("--step", type=float, required=True, help="time of the step, s")
+    lag.add_argument("--vdd", type=float, required=True)
+    lag.add_argument("--clk", default="v(clk0)")
     return top
 
 
 def main(argv=None):
     args = parser().parse_args(argv)
     commands = {"fit": command_fit, "trim": command_trim, "band": command_band, "calibrate": command_calibrate,
-                "loop": command_loop, "points": command_points, "step": command_step}
+                "loop": command_loop, "points": command_points, "step": command_step,
+                "lag": command_lag}
     try:
         return commands[args.command](args)
     except (BenchError, CalibrationError, ModelError, benches.MeasureError, ValueError) as problem:

@@ -17,12 +17,16 @@ class Filter:
         difference = settled + (vc - v1 - settled) * math.exp(-duration / self.tau)
         return (charge + self.c1 * difference) / self.total, (charge - self.c2 * difference) / self.total
 
+    def terms(self, vc, v1, current):
+        """a, b, c of vc(t) = a + b t + c exp(-t / tau) under a constant current"""
+        settled = current * self.r * self.c1 / self.total
+        a = (self.c2 * vc + self.c1 * v1 + self.c1 * settled) / self.total
+        return a, current / self.total, self.c1 * (vc - v1 - settled) / self.total
+
     def vc_integral(self, vc, v1, current, duration):
         """integral of vc over the interval"""
-        charge = self.c2 * vc + self.c1 * v1
-        settled = current * self.r * self.c1 / self.total
-        decay = (vc - v1 - settled) * self.tau * (1 - math.exp(-duration / self.tau))
-        return (charge * duration + current * duration ** 2 / 2 + self.c1 * (settled * duration + decay)) / self.total
+        a, b, c = self.terms(vc, v1, current)
+        return a * duration + b * duration ** 2 / 2 + c * self.tau * (1 - math.exp(-duration / self.tau))
 
 
 class Oscillator:
@@ -50,17 +54,53 @@ class Oscillator:
         return float(np.interp(vc, self.voltages, self.slopes))
 
 
-def simulate(loop_filter, oscillator, icp, ratio, fref, vc, lag, charge, cycles, tick_fraction=0.125):
+def lagged_exponential(t, tau, lag):
+    """response to exp(-t / tau) through a first-order lag from rest, and its integral from 0 to t"""
+    if lag == 0:
+        return math.exp(-t / tau), tau * (1 - math.exp(-t / tau))
+    if abs(tau - lag) > 1e-6 * tau:
+        response = tau * (math.exp(-t / tau) - math.exp(-t / lag)) / (tau - lag)
+        integral = tau * (tau * (1 - math.exp(-t / tau)) - lag * (1 - math.exp(-t / lag))) / (tau - lag)
+        return response, integral
+    # equal time constants, the limit of the two above
+    x = t / tau
+    return x * math.exp(-x), tau * (1 - math.exp(-x) - x * math.exp(-x))
+
+
+def ring_frequency(loop_filter, vc, v1, current, f0, k0, ring, ring_tau, span):
+    """the ring's frequency after span and its phase gained over it (cycles)
+
+    The ring follows f0 + k0 (vc(t) - vc) through a first-order lag of ring_tau
+    from the frequency ring at the start of the span.
+    """
+    a, b, c = loop_filter.terms(vc, v1, current)
+    target = f0 + k0 * (a - vc)
+    response, integral = lagged_exponential(span, loop_filter.tau, ring_tau)
+    frequency = target + k0 * b * (span - ring_tau) + k0 * c * response
+    phase = target * span + k0 * b * (span ** 2 / 2 - ring_tau * span) + k0 * c * integral
+    if ring_tau > 0:
+        start = ring - target + k0 * b * ring_tau
+        frequency += start * math.exp(-span / ring_tau)
+        phase += start * ring_tau * (1 - math.exp(-span / ring_tau))
+    return frequency, phase
+
+
+def simulate(loop_filter, oscillator, icp, ratio, fref, vc, lag, charge, cycles, tick_fraction=0.125, ring_tau=0.0):
     """Event-driven tristate PFD and pump.
 
     The loop closes on an fb edge at t = 0 with the reference lag seconds
     later. Each reset of the PFD adds charge (C) to vc. The ring is taken as
     linear in vc across each interval, and intervals are at most a tick long.
+    Its frequency follows vc through a first-order lag of ring_tau (s), the
+    starving bias's settling, and starts settled at vc.
     Returns the phase error fb minus ref (s) paired at each PFD reset.
     """
+    if ring_tau < 0:
+        raise ValueError(f"the ring's lag must not be negative, not {ring_tau:g} s")
     period = 1 / fref
     tick = tick_fraction * period
     v1 = vc
+    ring = oscillator.frequency(vc)
     time = 0.0
     phase = 0.0
     target = ratio
@@ -77,14 +117,14 @@ def simulate(loop_filter, oscillator, icp, ratio, fref, vc, lag, charge, cycles,
         f0 = oscillator.frequency(vc)
         k0 = oscillator.slope(vc)
 
-        def phase_at(span):
-            return phase + (f0 - k0 * vc) * span + k0 * loop_filter.vc_integral(vc, v1, current, span)
+        def advance(span):
+            return ring_frequency(loop_filter, vc, v1, current, f0, k0, ring, ring_tau, span)
 
-        if phase_at(duration) >= target:
+        if phase + advance(duration)[1] >= target:
             low, high = 0.0, duration
             for _ in range(60):
                 middle = (low + high) / 2
-                if phase_at(middle) >= target:
+                if phase + advance(middle)[1] >= target:
                     high = middle
                 else:
                     low = middle
@@ -93,9 +133,9 @@ def simulate(loop_filter, oscillator, icp, ratio, fref, vc, lag, charge, cycles,
         else:
             span = duration
             event = "ref" if horizon == next_ref else "tick"
-        new_phase = phase_at(span)
+        ring, gained = advance(span)
         vc, v1 = loop_filter.advance(vc, v1, current, span)
-        phase = new_phase
+        phase += gained
         time += span
 
         if event == "fb":
@@ -123,3 +163,45 @@ def lock_time(errors, period, tolerance):
     if off[-1] >= len(errors) - 20:
         raise ValueError("the phase error has not settled by the end of the run")
     return float((off[-1] + 1) * period)
+
+
+def ring_lag(edges, start, shortest=10e-12, longest=1e-6):
+    """First-order lag of the ring's frequency after a step of vc at start, from its rising edges.
+
+    After the step the frequency is taken as f_after + (f_start - f_after) exp(-t / tau),
+    which also holds for a bias still settling from before the step, since it settles
+    with the same time constant. Returns tau, the frequencies before the step, at the
+    step and after it (Hz), and the rms misfit of the edges (s).
+    """
+    from scipy.optimize import minimize_scalar
+
+    edges = np.asarray(edges, dtype=float)
+    before = edges[(edges <= start) & (edges > start - 20e-9)]
+    if len(before) < 2:
+        raise ValueError(f"{len(before)} ring edges in the 20 ns before the step, 2 needed")
+    # the first edge may still carry the step's own edge, so the fit starts at the second
+    after = edges[edges > start][1:]
+    if len(after) < 8:
+        raise ValueError(f"{len(after)} ring edges after the step, 8 needed")
+    elapsed = after - start
+    count = np.arange(len(after), dtype=float)
+
+    def solve(log_tau):
+        tau = math.exp(log_tau)
+        basis = np.column_stack([np.ones_like(elapsed), elapsed, tau * (1 - np.exp(-elapsed / tau))])
+        coefficients, *_ = np.linalg.lstsq(basis, count, rcond=None)
+        return coefficients, count - basis @ coefficients
+
+    result = minimize_scalar(lambda x: float(np.sum(solve(x)[1] ** 2)),
+                             bounds=(math.log(shortest), math.log(longest)), method="bounded",
+                             options={"xatol": 1e-6})
+    tau = math.exp(result.x)
+    if tau < 1.01 * shortest or tau > longest / 1.01:
+        raise ValueError(f"the ring's lag has no minimum between {shortest:g} and {longest:g} s")
+    if 5 * tau > elapsed[-1]:
+        raise ValueError(f"the ring's lag of {tau * 1e9:.4g} ns needs five of itself after the step, "
+                         f"and the record holds {elapsed[-1] * 1e9:.4g} ns")
+    (_, f_after, amplitude), misfit = solve(result.x)
+    return {"tau": tau, "f_before": float((len(before) - 1) / (before[-1] - before[0])),
+            "f_start": float(f_after + amplitude), "f_after": float(f_after),
+            "misfit": float(np.sqrt(np.mean(misfit ** 2)) / f_after)}

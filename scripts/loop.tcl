@@ -22,6 +22,9 @@ set run_cap 4e-6
 set step [expr {1.0 / (100 * $fout)}]
 set tolerance 1e-3
 set kvco_span 0.02
+# the bias's lag behind vc is near 10 ns, so 50 ns before the step and 100 ns after it
+set lag_settle 50e-9
+set lag_window 100e-9
 set behavioural_deck [file join $root benches loop_behavioural.sp]
 set model_blocks {pfd pump filter bias clockgen}
 
@@ -107,13 +110,11 @@ proc control_pins {band} {
     return [join $lines "\n"]
 }
 
-# ring frequency at forced control voltages; points are {name band vc}, and a ring
-# slower than lowest (Hz) gives 0
-proc ring_points {name points lowest cycles} {
-    global vdd step
-    set body "vsup vdd 0 {vdd}
+# the ring, its bias and the pump's reference diode, with vc driven by control
+proc ring_circuit {control} {
+    return "vsup vdd 0 {vdd}
 vhigh high 0 {vdd}
-vcontrol vc 0 0
+$control
 rvsel0 vsel0 0 1k
 rvsel1 vsel1 0 1k
 rnsel0 nsel0 high 1k
@@ -128,6 +129,13 @@ xclockgen vc ibias band0 band1 band2 band3 nsel0 nsel1 rst_b
 .save v(clk0)
 .option method=trap
 "
+}
+
+# ring frequency at forced control voltages; points are {name band vc}, and a ring
+# slower than lowest (Hz) gives 0
+proc ring_points {name points lowest cycles} {
+    global vdd step
+    set body [ring_circuit "vcontrol vc 0 0"]
     foreach bit {0 1 2 3} {
         append body "vband$bit select$bit 0 0\nrband$bit select$bit band$bit 1k\n"
     }
@@ -174,6 +182,30 @@ proc ring_frequency {figures index cycles what} {
         return 0
     }
     return [expr {$cycles / ($last - $first)}]
+}
+
+# the ring at the loop's band while vc steps from kvco_span below vc to kvco_span above it;
+# the model fits the time constant with which the ring's frequency follows from clk0's edges
+proc ring_lag {name band vc} {
+    global folder vdd step kvco_span lag_settle lag_window
+    set low [number [expr {$vc - $kvco_span}]]
+    set high [number [expr {$vc + $kvco_span}]]
+    set body [ring_circuit "vcontrol vc 0 pwl(0 $low [number $lag_settle] $low [number [expr {$lag_settle + 50e-12}]] $high)"]
+    foreach bit {0 1 2 3} {
+        append body "rband$bit band$bit [expr {($band >> $bit) & 1 ? "high" : "0"}] 1k\n"
+    }
+    append body ".tran [number $step] [number [expr {$lag_settle + $lag_window}]] 0 [number $step]
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata step.txt v(clk0)
+quit
+.endc
+"
+    simulate $name "bowfin-pll ring after a step of vc, band $band" $body
+    set found [model_command lag --data [file join $folder $name step.txt] --step [number $lag_settle] --vdd $vdd]
+    return [need $found ring_tau_ns "ring lag"]
 }
 
 # from the balanced point the ring only starts on numerical noise, and an .ic that
@@ -433,7 +465,7 @@ proc pump_long_case {vc trim} {
     if {[catch {charge::long_case [file join $folder charge] $includes $vdd $vc $trim} long]} {
         fail "charge long case: $long (logs in [file join $folder charge long])"
     }
-    numeric $long {final_fc tau_ns icp_ua} "charge long case"
+    numeric $long {final_fc tau_ns icp_ua cvc_f} "charge long case"
     return $long
 }
 
@@ -533,6 +565,14 @@ if {"pump" in $models} {
     figure tau_pump_ns [number [dict get $long tau_ns]]
     figure charge_final_fc [number [dict get $long final_fc]]
     figure charge_icp_ua [number [dict get $long icp_ua]]
+    figure vc_capacitance_pf [number [expr {[dict get $long cvc_f] * 1e12}]]
+}
+
+# the ring's lag behind vc, for the model's step; the behavioural ring has none
+set ring_tau_ns 0
+if {[dict size $long] && "clockgen" ni $models} {
+    set ring_tau_ns [ring_lag [file join lock lag] $band $vstart]
+    figure ring_tau_ns [number $ring_tau_ns]
 }
 
 # closed-loop length, fixed before running
@@ -602,6 +642,7 @@ if {[dict size $long]} {
     set command [list python3 -m model step --params [file join $folder model model.json] --ratio $ratio \
         --band $band --trim $trim --offset-ppm=[number [need $measured offset_ppm "loop measure"]] \
         --lag-ps=[number $lag_ps] --charge-fc=[number [dict get $long final_fc]] \
+        --ring-tau-ns=[number $ring_tau_ns] --vc-capacitance-pf=[number [expr {[dict get $long cvc_f] * 1e12}]] \
         --cycles [expr {int([need $measured closed_cycles "loop measure"]) + 2}] --out $steps]
     if {[catch {exec {*}$command 2>@1} output]} {
         fail "python3 -m model step failed: $output"

@@ -199,9 +199,74 @@ def test_long_case_runs_at_the_loop_trim_and_vc(tmp_path):
     result = tcl(f"set folder {{{tmp_path}}}\nset includes {{}}\nset vdd 1.8\n"
                  "namespace eval charge {}\n"
                  "proc charge::long_case {folder includes vdd vc trim} {\n"
-                 "    return [dict create final_fc 0.12 tau_ns 150 icp_ua [expr {$trim + $vc}] settle_fc 0.01]\n}\n"
+                 "    return [dict create final_fc 0.12 tau_ns 150 icp_ua [expr {$trim + $vc}] settle_fc 0.01 cvc_f 1e-12]\n}\n"
                  "set long [pump_long_case 0.9 27]\nputs \"[dict get $long icp_ua] [dict get $long final_fc]\"")
     assert values(result) == [27.9, 0.12]
+
+
+def test_long_case_without_the_capacitance_at_vc_fails(tmp_path):
+    result = tcl(f"set folder {{{tmp_path}}}\nset includes {{}}\nset vdd 1.8\n"
+                 "namespace eval charge {}\n"
+                 "proc charge::long_case {folder includes vdd vc trim} {\n"
+                 "    return [dict create final_fc 0.12 tau_ns 150 icp_ua 50 settle_fc 0.01]\n}\n"
+                 "pump_long_case 0.9 27")
+    assert result.returncode == 1
+    assert "charge long case: no numeric cvc_f" in result.stderr
+
+
+# the ring's lag: the deck and the fit's figure, with ngspice and the model stubbed
+LAG_STUBS = """
+set vdd 1.8
+proc simulate {name title body {allowed {}}} {
+    global folder
+    file mkdir [file join $folder $name]
+    set handle [open [file join $folder $name run.sp] w]
+    puts -nonewline $handle $body
+    close $handle
+    return ""
+}
+"""
+
+
+def test_ring_lag_steps_vc_across_the_lock_point(tmp_path):
+    result = tcl(f"set folder {{{tmp_path}}}\n" + LAG_STUBS +
+                 "proc model_command {args} {\n"
+                 "    global seen\n    set seen $args\n    return [dict create ring_tau_ns 9.5]\n}\n"
+                 "puts [ring_lag lag 6 0.9]\nputs $seen")
+    assert result.returncode == 0, result.stderr
+    tau, arguments = result.stdout.splitlines()
+    assert float(tau) == 9.5
+    assert arguments.split() == ["lag", "--data", str(tmp_path / "lag" / "step.txt"), "--step", "5e-08", "--vdd", "1.8"]
+    deck = (tmp_path / "lag" / "run.sp").read_text()
+    # 20 mV below vc until 50 ns, 20 mV above it from 50 ps later
+    assert "vcontrol vc 0 pwl(0 0.88 5e-08 0.88 5.005e-08 0.92)" in deck
+    # band 6: bits 1 and 2 high
+    assert "rband0 band0 0 1k" in deck and "rband1 band1 high 1k" in deck
+    assert "rband2 band2 high 1k" in deck and "rband3 band3 0 1k" in deck
+    assert ".tran 1.25e-11 1.5e-07 0 1.25e-11" in deck
+    assert "wrdata step.txt v(clk0)" in deck
+
+
+def test_ring_lag_without_a_fit_fails(tmp_path):
+    result = tcl(f"set folder {{{tmp_path}}}\n" + LAG_STUBS +
+                 "namespace eval model {}\n"
+                 "proc model::python {args} {\n    error {python3 -m model lag failed: 3 ring edges after the step}\n}\n"
+                 "ring_lag lag 6 0.9\nputs carried_on")
+    assert result.returncode == 1
+    assert "carried_on" not in result.stdout
+    assert "3 ring edges after the step" in result.stderr
+
+
+def test_ring_deck_keeps_the_forced_points(tmp_path):
+    # the frequency runs hold vc with a dc source that alter moves
+    result = tcl(f"set folder {{{tmp_path}}}\n" + LAG_STUBS +
+                 "proc log_figures {text} {\n    return [dict create first0 1e-8 last0 2e-8]\n}\n"
+                 "puts [ring_points scan {{f 3 0.9}} 300e6 8]")
+    assert result.returncode == 0, result.stderr
+    deck = (tmp_path / "scan" / "run.sp").read_text()
+    assert "vcontrol vc 0 0\n" in deck
+    assert "alter vcontrol dc = 0.9" in deck
+    assert "ikick xclockgen.ph0 xclockgen.ph4" in deck
 
 
 def test_long_case_failure_fails_the_loop(tmp_path):

@@ -273,6 +273,162 @@ def test_step_follows_linear_loop_for_small_lag():
     assert ratio == pytest.approx(math.exp(-100e-8 / tau), rel=0.1)
 
 
+# the ring's lag behind vc
+
+def integrated_ring(r, c1, c2, current, vc, v1, f0, k0, ring, ring_tau, span):
+    from scipy.integrate import solve_ivp
+
+    def slope(_, state):
+        node, zero, frequency, _ = state
+        return [(current - (node - zero) / r) / c2, (node - zero) / (r * c1),
+                (f0 + k0 * (node - vc) - frequency) / ring_tau, frequency]
+
+    solved = solve_ivp(slope, (0, span), [vc, v1, ring, 0.0], method="Radau", rtol=1e-11, atol=[1e-12, 1e-12, 1e-3, 1e-9])
+    return solved.y[2, -1], solved.y[3, -1]
+
+
+@pytest.mark.parametrize("current, ring_tau", [(47e-6, 10e-9), (-47e-6, 10e-9), (47e-6, 3e-9), (0.0, 25e-9),
+                                               (47e-6, 20e3 * 24e-12 * 0.6e-12 / 24.6e-12)])
+def test_ring_follows_vc_through_its_lag(current, ring_tau):
+    loop_filter = step.Filter(20e3, 24e-12, 0.6e-12)
+    vc, v1, ring = 0.90, 0.88, 801e6
+    for span in (0.3e-9, 1.25e-9, 6e-9):
+        frequency, phase = step.ring_frequency(loop_filter, vc, v1, current, 800e6, 170e6, ring, ring_tau, span)
+        expected_frequency, expected_phase = integrated_ring(20e3, 24e-12, 0.6e-12, current, vc, v1, 800e6, 170e6,
+                                                             ring, ring_tau, span)
+        assert frequency == pytest.approx(expected_frequency, abs=200.0)
+        assert phase == pytest.approx(expected_phase, abs=2e-7)
+
+
+def test_ring_without_lag_follows_vc_at_once():
+    loop_filter = step.Filter(20e3, 24e-12, 0.6e-12)
+    frequency, phase = step.ring_frequency(loop_filter, 0.9, 0.88, 47e-6, 800e6, 170e6, 1e9, 0.0, 2e-9)
+    vc, _ = loop_filter.advance(0.9, 0.88, 47e-6, 2e-9)
+    assert frequency == pytest.approx(800e6 + 170e6 * (vc - 0.9), abs=1.0)
+    assert phase == pytest.approx(800e6 * 2e-9 + 170e6 * (loop_filter.vc_integral(0.9, 0.88, 47e-6, 2e-9) - 0.9 * 2e-9),
+                                  abs=1e-9)
+
+
+def stepped_loop(r, c1, c2, icp, kvco, fout, vc, lag, ring_tau, cycles, dt=0.25e-12):
+    """the same loop in fixed small steps, with the ring's lag integrated by Euler"""
+    loop_filter = step.Filter(r, c1, c2)
+    v1, ring, phase, target = vc, fout, 0.0, 8
+    up, dn, fb_time, ref_time, next_ref = False, True, 0.0, None, lag
+    errors, time = [], 0.0
+    while len(errors) < cycles:
+        current = icp * (up - dn)
+        control = fout + kvco * (vc - 0.9)
+        vc, v1 = loop_filter.advance(vc, v1, current, dt)
+        ring += dt * (control - ring) / ring_tau
+        previous, phase = phase, phase + ring * dt
+        time += dt
+        if phase >= target:
+            fb_time = time - dt * (phase - target) / (phase - previous)
+            target += 8
+            dn = True
+        if time >= next_ref:
+            ref_time = next_ref
+            next_ref += 10e-9
+            up = True
+        if up and dn:
+            up = dn = False
+            errors.append(fb_time - ref_time)
+    return np.array(errors)
+
+
+def test_step_with_a_lagging_ring_matches_small_steps():
+    r, c1, c2, icp, kvco = 20e3, 24e-12, 1.0e-12, 46e-6, 170e6
+    errors = step.simulate(step.Filter(r, c1, c2), step.Oscillator.line(800e6, kvco, 0.9), icp, 8, 100e6, 0.9,
+                           0.5e-9, 0.0, 8, ring_tau=10e-9)
+    expected = stepped_loop(r, c1, c2, icp, kvco, 800e6, 0.9, 0.5e-9, 10e-9, 8)
+    assert np.max(np.abs(errors - expected)) < 0.5e-12
+    # without the lag the first corrections come far sooner
+    prompt = step.simulate(step.Filter(r, c1, c2), step.Oscillator.line(800e6, kvco, 0.9), icp, 8, 100e6, 0.9,
+                           0.5e-9, 0.0, 8)
+    assert prompt[3] - errors[3] > 40e-12
+
+
+def test_negative_lag_is_refused():
+    with pytest.raises(ValueError, match="must not be negative"):
+        step.simulate(step.Filter(20e3, 24e-12, 0.6e-12), step.Oscillator.line(800e6, 170e6, 0.9), 46e-6, 8, 100e6,
+                      0.9, 0.5e-9, 0.0, 4, ring_tau=-1e-9)
+
+
+# the lag's fit from a ring's edges through a step of vc
+
+def lagged_edges(tau, before=800e6, after=806.8e6, start=50e-9, stop=150e-9, settling=0.0):
+    """rising edges of a ring whose frequency steps at start through a lag of tau; settling adds a
+    start-up that decays with the same tau from t = 0"""
+    time = np.linspace(0, stop, 3000001)
+    frequency = np.where(time < start, before, after + (before - after) * np.exp(-(time - start) / tau))
+    frequency += settling * np.exp(-time / tau)
+    phase = np.concatenate([[0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * np.diff(time))]) + 0.37
+    return np.interp(np.arange(1, int(phase[-1])), phase, time)
+
+
+@pytest.mark.parametrize("tau", [4e-9, 10e-9, 18e-9])
+def test_lag_of_a_known_ring(tau):
+    found = step.ring_lag(lagged_edges(tau), 50e-9)
+    assert found["tau"] == pytest.approx(tau, rel=3e-3)
+    assert found["f_before"] == pytest.approx(800e6, rel=1e-6)
+    assert found["f_after"] == pytest.approx(806.8e6, rel=1e-6)
+    assert found["f_start"] == pytest.approx(800e6, rel=2e-5)
+    assert found["misfit"] < 0.05e-12
+
+
+def test_lag_of_a_falling_step_with_its_bias_still_settling():
+    found = step.ring_lag(lagged_edges(10e-9, before=806e6, after=799e6, settling=3e6), 50e-9)
+    assert found["tau"] == pytest.approx(10e-9, rel=3e-3)
+    assert found["f_after"] == pytest.approx(799e6, rel=1e-6)
+    # what was left of the start-up at the step is read at the step, not taken as the lag
+    assert found["f_start"] == pytest.approx(806e6 + 3e6 * math.exp(-5), rel=2e-5)
+
+
+@pytest.mark.parametrize("edges, start, message", [
+    (lagged_edges(25e-9), 50e-9, "needs five of itself"),
+    (lagged_edges(10e-9)[39:], 50e-9, "1 ring edges in the 20 ns before the step"),
+    (lagged_edges(10e-9), 148e-9, "ring edges after the step"),
+])
+def test_lag_that_cannot_be_read_fails(edges, start, message):
+    with pytest.raises(ValueError, match=message):
+        step.ring_lag(edges, start)
+
+
+def write_ring_record(path, edges, stop, vdd=1.8, points=4):
+    """a clk0 record with 50 ps ramps at the given rising edges, half a cycle high"""
+    period = float(np.median(np.diff(edges)))
+    times, values = [0.0], [0.0]
+    for edge in edges:
+        for time, value in ((edge - 25e-12, 0.0), (edge + 25e-12, vdd), (edge + period / 2 - 25e-12, vdd),
+                            (edge + period / 2 + 25e-12, 0.0)):
+            times.append(time)
+            values.append(value)
+    grid = np.linspace(0, stop, int(stop / 12.5e-12) + 1)
+    wave = np.interp(grid, times, values)
+    rows = "\n".join(f" {t:.10e}  {v:.10e}" for t, v in zip(grid, wave))
+    path.write_text(f" time              v(clk0)\n{rows}\n")
+
+
+def test_lag_command_reads_a_ring_record(tmp_path, capsys):
+    edges = lagged_edges(10e-9)
+    write_ring_record(tmp_path / "step.txt", edges, 150e-9)
+    assert model_main(["lag", "--data", str(tmp_path / "step.txt"), "--step", "50e-9", "--vdd", "1.8"]) == 0
+    found = figures_of(capsys.readouterr().out)
+    assert found["ring_tau_ns"] == pytest.approx(10.0, rel=5e-3)
+    assert found["ring_f_after_mhz"] == pytest.approx(806.8, rel=1e-5)
+
+
+def test_lag_command_without_its_record_fails(tmp_path, capsys):
+    assert model_main(["lag", "--data", str(tmp_path / "step.txt"), "--step", "50e-9", "--vdd", "1.8"]) == 1
+    assert "step.txt" in capsys.readouterr().err
+
+
+def test_lag_command_on_a_garbled_record_fails(tmp_path, capsys):
+    (tmp_path / "step.txt").write_text(" time v(clk0)\n 0 0\n 1e-9 oops\n")
+    assert model_main(["lag", "--data", str(tmp_path / "step.txt"), "--step", "50e-9", "--vdd", "1.8"]) == 1
+    assert "step.txt" in capsys.readouterr().err
+
+
 def test_lock_time_refuses_unsettled_record():
     errors = 1e-9 * np.exp(-np.arange(100) / 30.0)
     with pytest.raises(ValueError):
@@ -406,6 +562,29 @@ def test_step_runs_at_the_fitted_lock_point_only(tmp_path, capsys):
     assert abs(errors[10]) < 100
     assert model_main([*step_arguments, "--trim", "25"]) == 1
     assert "fitted at trim 24, asked for 25" in capsys.readouterr().err
+
+
+def test_step_takes_the_ring_lag_and_the_capacitance_at_vc(tmp_path, capsys):
+    bench_folder(tmp_path)
+    assert model_main(loop_arguments(tmp_path)) == 0
+    arguments = ["step", "--params", str(tmp_path / "model.json"), "--band", "2", "--trim", "24", "--offset-ppm", "0",
+                 "--charge-fc", "0", "--cycles", "12"]
+
+    def run(name, *extra):
+        assert model_main([*arguments, "--out", str(tmp_path / name), *extra]) == 0
+        return np.loadtxt(tmp_path / name)[:, 1] * 1e-12
+
+    plain = run("plain.txt")
+    assert np.array_equal(run("same.txt", "--vc-capacitance-pf", "0.62"), plain)
+    lagged = run("lagged.txt", "--ring-tau-ns", "10", "--vc-capacitance-pf", "1.0")
+    expected = step.simulate(step.Filter(21e3, 25e-12, 1.0e-12), step.Oscillator.line(800e6, 170e6, 0.88), 50e-6, 8,
+                             100e6, 0.88, 0.5e-9, 0.0, 12, ring_tau=10e-9)
+    assert lagged == pytest.approx(expected, abs=0.2e-12)
+    assert "C at vc 1.000 pF, ring lag 10.00 ns" in (tmp_path / "lagged.txt").read_text().splitlines()[0]
+    assert model_main([*arguments, "--out", str(tmp_path / "bad.txt"), "--ring-tau-ns", "-1"]) == 1
+    assert "must not be negative" in capsys.readouterr().err
+    assert model_main([*arguments, "--out", str(tmp_path / "bad.txt"), "--vc-capacitance-pf", "0"]) == 1
+    assert "must be positive" in capsys.readouterr().err
 
 
 def test_loop_model_without_its_benches_fails(tmp_path, capsys):
