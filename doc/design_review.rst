@@ -101,7 +101,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Started in lock from rest, the pump's start-up charge over ten transistor cycles outweighs a small phase offset, so the split's short transistor run could not show the sign of the correction.
      - serious
      - The split's ten transistor cycles start from the node voltages at the end of the behavioural run, with the pump already switching.
-     - The split is not built. No corner needs it in the runs recorded in the README, where the longest run is 3.07 us at ss, and the loop bench fails with a plain message where a corner would need it.
+     - The split is not built. No corner needs it in the loop runs of revision 1f028ad, where the longest run is 3.11 us at ss, and the loop bench fails with a plain message where a corner would need it.
    * - DR16
      - During band search at ss the done flag's round trip takes 8 to 11 reference cycles, so a short timeout would end every ss search with cal_fail.
      - moderate
@@ -136,7 +136,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The plan sent a loop over 1.5 times the schematic's CPU to the split, although the specification allows the split only past 30 minutes a corner.
      - moderate
      - 1.5 times is a reported target in CPU per simulated microsecond, and only a corner that would pass 30 minutes or 4 us takes the split, decided before running.
-     - The loop bench's printed CPU time, time points and run length at every corner (built). The bench refuses a run over 4 us before running; the split itself and the 30-minute choice from machine-independent figures are not built (pending loop_split).
+     - The loop bench's printed CPU time, time points and run length at every corner, and the choice before running from the open run's time points a simulated microsecond against a budget of 30 minutes at the README's recorded CPU a point, with unit tests (built). The split itself is not built (pending loop_split).
    * - R4
      - The pump matched its DC currents within 0.35 to 0.66% but not its switching. With the PFD driving the pump at a held vc, the net charge after 300 ns was +2.2 fC at 0.3 V at ss and +0.79 to +0.90 fC at tt, and the zero-charge offset ran from -14 to +41 ps over vc at ss.
      - serious

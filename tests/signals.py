@@ -73,3 +73,14 @@ def geometric_bands(band, vc):
 
 def phase_edges(offsets, cycles=6, period=1.25 * NS):
     return [np.arange(cycles) * period + 1 * NS + offset for offset in offsets]
+
+
+def ramp_wave(grid, edges, period, vdd):
+    """a clock with 50 ps ramps at the given rising edges, half a period high, sampled on grid"""
+    times, values = [0.0], [0.0]
+    for edge in edges:
+        for time, value in ((edge - 25e-12, 0.0), (edge + 25e-12, vdd), (edge + period / 2 - 25e-12, vdd),
+                            (edge + period / 2 + 25e-12, 0.0)):
+            times.append(time)
+            values.append(value)
+    return np.interp(grid, times, values)

@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import loop_step_png  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from signals import ramp_wave  # noqa: E402
 
 PS = 1e-12
 CLOSE = 96.1e-9
@@ -18,14 +19,6 @@ CLOSE = 96.1e-9
 ERRORS = [-500 * PS, -400 * PS, -250 * PS, -80 * PS, 60 * PS] + [-20 * PS] * 5
 
 
-def ramp_wave(grid, edges, period, vdd):
-    times, values = [0.0], [0.0]
-    for edge in edges:
-        for time, value in ((edge - 25e-12, 0.0), (edge + 25e-12, vdd), (edge + period / 2 - 25e-12, vdd),
-                            (edge + period / 2 + 25e-12, 0.0)):
-            times.append(time)
-            values.append(value)
-    return np.interp(grid, times, values)
 
 
 def loop_folder(tmp_path, vdd=1.71, errors=ERRORS):

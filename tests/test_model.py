@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 from model import benches, calibration, noise, step  # noqa: E402
 from model.__main__ import main as model_main  # noqa: E402
 from model.loop import Loop, bandwidth, integrated_jitter, peaking_db, spur_dbc  # noqa: E402
+from signals import ramp_wave  # noqa: E402
 
 
 # second-order type-II loop: C2 negligible
@@ -397,14 +398,8 @@ def test_lag_that_cannot_be_read_fails(edges, start, message):
 def write_ring_record(path, edges, stop, vdd=1.8, points=4):
     """a clk0 record with 50 ps ramps at the given rising edges, half a cycle high"""
     period = float(np.median(np.diff(edges)))
-    times, values = [0.0], [0.0]
-    for edge in edges:
-        for time, value in ((edge - 25e-12, 0.0), (edge + 25e-12, vdd), (edge + period / 2 - 25e-12, vdd),
-                            (edge + period / 2 + 25e-12, 0.0)):
-            times.append(time)
-            values.append(value)
     grid = np.linspace(0, stop, int(stop / 12.5e-12) + 1)
-    wave = np.interp(grid, times, values)
+    wave = ramp_wave(grid, edges, period, vdd)
     rows = "\n".join(f" {t:.10e}  {v:.10e}" for t, v in zip(grid, wave))
     path.write_text(f" time              v(clk0)\n{rows}\n")
 

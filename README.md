@@ -37,7 +37,7 @@ Every block is a hand-written SPICE subcircuit on the sky130A kit, simulated in 
 
 ## Results
 
-Every bench of signoff/bowfin.toml simulates the merged extractions of the drawn pump and bias beside the schematics of the other blocks, which carry junction areas and estimated wire loads. The first table below is from the CI run of revision 6cf8d89, one `bash .ci/run` on a fresh clone with an empty HOME and CI=true, on a machine with 8 cores, which ran `signoff run signoff/bowfin.toml -j 7` while the pump and bias were still simulated as schematics, as its Source column says; the pump and the PFD have been redesigned since, and the CI run of this revision prints every row on the extraction. The CI run of revision 8463ce1 gave the same figures. The rtl figures are also from `make rtl` under Icarus 13 and Verilator 5.046. The charge bench's rows, in the second table, are from runs of the charge bench on the extractions at revision bea0920 (`tclsh scripts/charge.tcl --corner C`), and the loop on the extractions was run at ss at revision e4ec8f1, before the PFD's up and dn edges were matched at the pump's pins.
+Every bench of signoff/bowfin.toml simulates the merged extractions of the drawn pump and bias beside the schematics of the ring, divider, PFD, filter and buffers, which carry junction areas and estimated wire loads. The loop and model rows of the first table are from the loop and model runs of revision 1f028ad on this machine (`tclsh scripts/loop.tcl --corner C` and `tclsh scripts/loop.tcl --stage model --corner C`), with the ring's bank plates held. The vco, phases and pump rows are still those of the CI run of revision 6cf8d89, before the ring's bank plates were held and the pump redrawn, as their Source column says; the CI run of each revision prints every row again. The rtl figures are also from `make rtl` under Icarus 13 and Verilator 5.046. The charge bench's rows, in the second table, are from the charge runs of revision b16257a on the extractions (`tclsh scripts/charge.tcl --corner C`), whose bench code is that of 1f028ad.
 
 | Row | Limit | tt | ss | ff | Run | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -49,53 +49,56 @@ Every bench of signoff/bowfin.toml simulates the merged extractions of the drawn
 | pump_junction, junction_ua | at most 1 uA | 0.0006 | 0.12 | 0.0008 | CI run | schematic | met |
 | phase_spacing, spacing_err_ps | at most 10 ps | 1.27 | 1.97 | 0.50 | CI run | schematic | met |
 | phase_spacing_mc, spacing_err_ps | at most 10 ps | 5.39 worst of 20 | | | CI run | schematic | met |
-| lock_typical, lock_error_ps | at most 50 ps | 10.7 | | | CI run | schematic | met |
-| lock_corners, lock_error_ps | at most 50 ps | 10.7 | 27.9 | 6.4 | CI run | schematic | met |
-| static_phase_error, spe_ps | at most 30 ps | refused, tail 3.6 ps to go | refused, tail 10.7 ps to go | 6.31 | CI run | schematic | pending (tt, ss) |
-| static_phase_error_stretch, spe_ps | at most 15 ps (stretch) | refused | refused | 6.31 | CI run | schematic | printed |
-| reference_spur, spur_dbc | at most -35 dBc | -82.1 | -85.0 | -87.4 | CI run | schematic | met |
-| reference_spur_stretch, spur_dbc | at most -40 dBc (stretch) | -82.1 | -85.0 | -87.4 | CI run | schematic | met |
-| power, power_mw | at most 10 mW | 7.20 | | | CI run | schematic | met |
-| model_agreement, agreement_pct | at most 20% | 28.7 | 54.0 | 16.0 | CI run | model against schematic | pending (tt, ss) |
-| bandwidth_low, bw_min_mhz | at least 3 MHz | 4.04 | 3.46 | 3.86 | CI run | model | met |
-| bandwidth_high, bw_max_mhz | at most 6 MHz | 4.16 | 4.22 | 4.16 | CI run | model | met |
-| peaking, peaking_db | at most 1.5 dB | 0.75 | 0.68 | 0.95 | CI run | model | met |
-| jitter, jitter_ps (estimate) | at most 12 ps at ss | (10.9) | 9.16 | (12.9) | CI run | model | met |
+| lock_typical, lock_error_ps | at most 50 ps | 13.5 | | | loop run of 1f028ad | extracted pump and bias | met |
+| lock_corners, lock_error_ps | at most 50 ps | 13.5 | 18.5 | 6.85 | loop run of 1f028ad | extracted pump and bias | met |
+| static_phase_error, spe_ps | at most 30 ps | 13.47 | 18.48 | 6.74 | loop run of 1f028ad | extracted pump and bias | met |
+| static_phase_error_stretch, spe_ps | at most 15 ps (stretch) | 13.47 | 18.48 | 6.74 | loop run of 1f028ad | extracted pump and bias | printed, missed at ss |
+| reference_spur, spur_dbc | at most -35 dBc | -88.3 | -88.4 | -96.5 | loop run of 1f028ad | extracted pump and bias | met |
+| reference_spur_stretch, spur_dbc | at most -40 dBc (stretch) | -88.3 | -88.4 | -96.5 | loop run of 1f028ad | extracted pump and bias | met |
+| power, power_mw | at most 10 mW | 7.91 | | | loop run of 1f028ad | extracted pump and bias | met |
+| model_agreement, agreement_pct | at most 20% | 5.14 | 7.00 | 6.32 | loop run of 1f028ad | model against extracted pump and bias | met |
+| bandwidth_low, bw_min_mhz | at least 3 MHz | 3.51 | 3.81 | 3.80 | model run of 1f028ad | model | met |
+| bandwidth_high, bw_max_mhz | at most 6 MHz | 4.16 | 4.31 | 4.14 | model run of 1f028ad | model | met |
+| peaking, peaking_db | at most 1.5 dB | 0.82 | 0.64 | 0.97 | model run of 1f028ad | model | met |
+| jitter, jitter_ps (estimate) | at most 12 ps at ss | (11.4) | 8.99 | (10.5) | model run of 1f028ad | model | met |
 | logic_bench, failures | 0 | 0 | | | CI run | RTL | met |
 | logic_cases, cases | at least 6 | 14 | | | CI run | RTL | met |
 | logic_reset, reset_unknowns | 0 | 0 | | | CI run | RTL | met |
 | setup_slack, hold_slack, route_violations | | | | | | | pending, flow not built |
 
-The project's own rows hold the pump switching budget of the architecture (section Pump headroom and switching) on the charge bench, and the loop's settled charge against the bench's. The charge figures are from the charge runs of revision bea0920 on the extracted pump and bias.
+The project's own rows hold the pump switching budget of the architecture (section Pump headroom and switching) on the charge bench, and the loop's settled charge against the bench's. The charge figures are from the charge runs of revision b16257a on the extracted pump and bias, in which fb comes through the divider's own output stage and wire load as in the loop (failure note "Charge bench fb sharper than the loop's").
 
 | Row | Limit | tt | ss | ff | Run | Source | Status |
 |---|---|---|---|---|---|---|---|
-| charge_final, final_fc | at most 0.3 fC | 0.513 | 0.974 | 0.837 | charge run | extracted pump and bias | pending |
-| charge_over_vc, worst_fc | at most 0.3 fC | 1.01 | 3.67 | 2.29 | charge run | extracted pump and bias | pending |
-| charge_slope, slope_err_pct | at most 10% | 109 | 304 | 69.9 | charge run | extracted pump and bias | pending |
-| charge_settling, settle_fc | at most 0.05 fC | 0.0014 | 0.0020 | 0.0032 | charge run | extracted pump and bias | met |
-| charge_startup, excess_fc | at most 2 fC | 0.117 | 0.332 | 0.509 | charge run | extracted pump and bias | met |
-| switch_turn_on, turn_on_ps | at most 150 ps | 1076 | 1156 | 1054 | charge run | extracted pump and bias | pending |
-| reset_pulse_length, reset_pulse_ps | at most 250 ps | 193.0 | 240.8 | 142.0 | charge run | extracted pump and bias | met |
-| reset_pulse_margin, reset_margin_ps | at least 20 ps | -893 | -929 | -919 | charge run | extracted pump and bias | pending |
-| reset_pulse_swing, reset_swing_pct | at least 90% | 100.4 | 100.4 | 100.1 | charge run | extracted pump and bias | met |
-| charge_agreement, charge_agreement_pct | at most 20% | not measured | not measured | 42.8 | CI run | schematic | pending |
+| charge_final, final_fc | at most 0.3 fC | 0.698 | 1.128 | 0.537 | charge run of b16257a | extracted pump and bias | pending |
+| charge_over_vc, worst_fc | at most 0.3 fC | 1.10 | 4.07 | 2.30 | charge run of b16257a | extracted pump and bias | pending |
+| charge_slope, slope_err_pct | at most 10% | 106 | 298 | 68.2 | charge run of b16257a | extracted pump and bias | pending |
+| charge_settling, settle_fc | at most 0.05 fC | 0.0020 | 0.0028 | 0.0022 | charge run of b16257a | extracted pump and bias | met |
+| charge_startup, excess_fc | at most 2 fC | 0.331 | 0.531 | 0.605 | charge run of b16257a | extracted pump and bias | met |
+| switch_turn_on, turn_on_ps | at most 150 ps | 1079 | 1176 | 1054 | charge run of b16257a | extracted pump and bias | pending |
+| reset_pulse_length, reset_pulse_ps | at most 250 ps | 191.8 | 237.7 | 142.2 | charge run of b16257a | extracted pump and bias | met |
+| reset_pulse_margin, reset_margin_ps | at least 20 ps | -896 | -948 | -919 | charge run of b16257a | extracted pump and bias | pending |
+| reset_pulse_swing, reset_swing_pct | at least 90% | 100.6 | 100.3 | 100.1 | charge run of b16257a | extracted pump and bias | met |
+| charge_agreement, charge_agreement_pct | at most 20% | 15.0 | 3.72 | 1.57 | loop run of 1f028ad | extracted pump and bias | met |
 
 The turn-on is read against each path's DC current. In the bench's 1 ns offset cycles the leading steered node follows vc's ramp on C2 and takes Cs_up / (1.0 pF + Cs_up) of the current, so the up current levels off at 82 to 86% of its DC current and crosses 90% only near the pulse's end, as the failure note "Pump charge gain short by the steered nodes' share of vc's step" explains. With the pump's pins driven through 50 ohm, each switch reached 90% of its DC current within 37 to 97 ps at its first pulse (failure note "Pump dummy follower trailed vc after a long pulse"). Before the redesign, on the same extraction at tt, the PFD's pulse was a runt whose lower peak reached 57.5% of vdd at the pump's pins, and the long case's charge gain near lock was 1.67 uA against 46 uA.
 
-The loop on the extracted pump and bias at ss (loop run of revision e4ec8f1):
+The loop on the extracted pump and bias, with the schematic ring, divider, PFD, filter and buffers (loop runs of revision 1f028ad, `tclsh scripts/loop.tcl --corner C`). No corner took the split. Every window was accepted as settled.
 
-| Figure | ss | Source |
-|---|---|---|
-| lock_error_ps | 8.87 | extracted pump and bias |
-| spe_ps | refused, first and last ten cycles 1.36 ps apart (about 8.0 ps), fitted tail -16.1 ps to go with 957 ns | extracted pump and bias |
-| spur_dbc | -85.6 | extracted pump and bias |
-| power_mw (at ss) | 6.54 | extracted pump and bias |
-| agreement_pct | 56.5 | model against extracted pump and bias |
-| run length, run_us | 3.09 | |
-| ngspice CPU of the transistor loop (s), time points | 1876, 259,683 | |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, trim, vc at the start | 2, 22, 0.830 V | 0, 35, 1.033 V | 7, 17, 1.029 V |
+| long case's final charge over Icp, charge_offset_ps (beside spe_ps) | -11.7 | 17.8 | 6.64 |
+| settled phase error times Icp, spe_icp_fc | -0.802 | 1.169 | 0.545 |
+| the ring's lag behind vc, ring_tau_ns | 9.65 | 12.69 | 6.93 |
+| capacitance at vc, vc_capacitance_pf | 1.007 | 1.098 | 0.931 |
+| free-running offset before closing (ppm) | -344 | 716 | -135 |
+| run length chosen before running, run_us | 2.31 | 3.11 | 1.64 |
+| time points expected from the open run, and the budget | 196,758 of 252,808 | 261,633 of 271,493 | 152,216 of 234,680 |
+| ngspice CPU of the transistor loop (s), time points | 1628, 196,428 | 2081, 261,178 | 1370, 151,739 |
+| loop bench CPU (s) | 2275 | 2731 | 2141 |
 
-The model bench at ff on the extractions (model run of revision bea0920) gave bw_min_mhz 3.85, bw_max_mhz 4.15, peaking_db 0.96 and a spur estimate of -59.4 dBc.
+The model's phase step now carries the ring's lag behind vc and the whole capacitance at vc, both measured by the loop bench, and doc/loop_step_tt.png, doc/loop_step_ss.png and doc/loop_step_ff.png draw both steps (scripts/loop_step_png.py, from the loop runs of revision aba6fc3, whose transistor records are those of 1f028ad). The failure note "Model's phase step ahead of the transistor loop" gives the cause.
 
 Other figures of the CI run of revision 6cf8d89:
 
@@ -111,17 +114,11 @@ Other figures of the CI run of revision 6cf8d89:
 | spur_dbc estimate | -80.1 | -71.9 | -74.0 | CI run | model |
 | slowest closed-loop time constant, tau_slow_us | 0.422 | 0.576 | 0.294 | CI run | model |
 | jitter of the ring's bias, ring, pump, resistor (ps, estimate) | 10.8, 1.22, 0.46, 0.44 | 8.93, 1.90, 0.48, 0.40 | 12.8, 1.15, 0.40, 0.43 | CI run | model |
-| free-running offset before closing (ppm) | 1034 | 2511 | 174 | CI run | schematic |
-| run length chosen before running, run_us | 2.31 | 3.09 | 1.62 | CI run | schematic |
-| fitted tail of the phase error (left to go, time constant) | -3.6 ps, 569 ns | -10.7 ps, 770 ns | settled | CI run | schematic |
-| long case's final charge at the loop's vc, charge_final_fc | -0.236 | -0.843 | -0.575 | CI run | schematic |
-| long case's charge gain near lock, long_icp_ua | 72.4 | 56.0 | 74.7 | charge run of bea0920 | extracted pump and bias |
-| ngspice CPU time of the transistor loop (s), time points | 1047, 196,294 | 1253, 259,636 | 862, 149,734 | CI run | schematic |
 | synthesised cells on sky130_fd_sc_hd | 1701 | | | make rtl | yosys |
 
 The pump bench runs at trim 24, with mismatch_pct and junction_ua taken over vc 0.3 to 1.5 V and icp_ua at vdd/2, and its 30 mismatch samples at tt. The charge bench runs at the band, trim and lock point that the loop bench finds, and its short cases over vc 0.3 to 1.5 V. At ff the logic's search on the short ring runs picks band 7 with trim 16, where the model's interpolated curves pick band 6 with trim 14. There bands 6 and 7 run at 829 and 777 MHz at half supply, 9 and 8 counts of 256 from the target, so the small difference between the two kinds of ring run decides the neighbour.
 
-The jitter is an estimate from the ring's impulse sensitivity function and from .noise of the devices at their bias points, with the reference taken as an ideal clock with real edges. ngspice's devices are silent in transient, so no figure here is measured random jitter. spur_dbc of the loop is the 100 MHz component of the phase of clk0's rising edges over the last 20 reference cycles. The static phase error is refused at tt and ss because a constant and one exponential fitted to the last microsecond of the phase error leave more than 1 ps to go, and the loop bench then prints spe_unsettled_ps and the fitted tail in its place. The other loop figures at tt and ss (lock_error_ps, spur_dbc, power_mw, agreement_pct) are read from that same window, which the measurement did not accept as settled, so they describe a loop still creeping by a few picoseconds. At ff the window was accepted. The tail is the ring's own creep after start, which the failure note "Ring frequency creeping after start" describes. The ring and its taps draw 4.4 mW at 802 MHz at tt (a development run of the clock generator in band 2 at vc = 0.9 V), over the 3 mW share of the power budget, although the loop's power row is met.
+The jitter is an estimate from the ring's impulse sensitivity function and from .noise of the devices at their bias points, with the reference taken as an ideal clock with real edges. ngspice's devices are silent in transient, so no figure here is measured random jitter. spur_dbc of the loop is the 100 MHz component of the phase of clk0's rising edges over the last 20 reference cycles. The ring's off bank plates are held through a resistor per bit, so the ring no longer creeps after start (failure note "Ring frequency creeping after start"), and the loop's windows are accepted as settled at every corner. The ring and its taps draw 4.4 mW at 802 MHz at tt (a development run of the clock generator in band 2 at vc = 0.9 V), over the 3 mW share of the power budget, although the loop's power row is met.
 
 The crossings of the specification's ranges were run once with `make crossings` at revision bea0920, on the extractions of the pump and bias. The pump, vco, phases, bias start-up and ring start-up benches meet their rows at all four crossings. The charge bench's short cases miss the net charge, slope, turn-on and reset margin at every crossing, as at the corners, and the reset pulse is full swing and at most 250 ps at all four, as the Crossings document records.
 ## Layout
@@ -175,7 +172,11 @@ The CI run of revision 8463ce1, one `bash .ci/run` on a fresh clone with an empt
 
 The critical path is make layout and then signoff/bowfin.toml. Its spec stage ends with the loop at ss, the longest run (1374 s of CPU), which starts after about 300 s of vco, pump and phases runs, since signoff starts runs in the order of the rows. Its faults stage waits for the ring fault's three model runs, which run two at a time because signoff gives each of the three faults 7 // 3 = 2 cores. At 3.5 times the CPU the run would take about 10,950 s (183 minutes) from its measured wall time, and 15,990 s from the table's list-scheduling bound, against CI's 7200 s, so it does not fit a machine 3.5 times slower than this one (see Pending). The other bench minutes are four times the larger CPU of the run of 6cf8d89 (3426 s of wall time). This machine ran the tt loop deck at 4.7 ms of CPU a time point in the run of 8463ce1 (915 s for 196,294 points), against 2.36 ms on the machine of the earlier loop runs, so it is itself about twice as slow as that one.
 
-With the extractions of the pump and bias in every bench, development runs gave these seconds of CPU a run: the charge bench 1061, 934 and 1099 s at tt, ss and ff (charge runs of revision bea0920), the loop bench 2382 s at ss (loop run of revision e4ec8f1), of which the transistor loop took 1876 s for 259,683 time points against 1253 s for 259,636 points on the schematic pump, 1.50 times the CPU a simulated microsecond, the model bench 1358 s at ff against 790 s (model run of revision bea0920), and the pump bench 24.7 s a run at tt against 1.1 s. The bench minutes of those benches are four times these figures, and the CI run of this revision prints the whole table.
+With the extractions of the pump and bias in every bench, the runs of revision 1f028ad gave these seconds of CPU a run, with the loop and model runs six at a time on this machine: the charge bench 940 to 1120 s (charge runs of b16257a), the loop bench 2275, 2731 and 2141 s at tt, ss and ff, and the model bench 1305, 1285 and 1527 s. The bench minutes are four times the largest of these. The pump bench took 24.7 s a run at tt (revision bea0920).
+
+The extraction costs the loop nothing in time points and almost nothing in CPU. At tt, revision aba6fc3, the transistor loop took 1399 s for 196,428 time points on the extracted pump and bias, and 1405 s for 196,431 points with the same deck on their schematics, 1.00 times the CPU a simulated microsecond against the target of 1.5. In both, 97.5% of the steps are at the largest step of 12.5 ps (100 a cycle of the output), the smallest is 0.125 ps, and the shorter steps fall at the reference source's two breakpoints, 1.5 and 6.5 ns into each period.
+
+The loop bench decides the split before running. Its open run with enable low (120 ns) gives the time points a simulated microsecond, 81,350 at tt and ss and 87,058 at ff, which times the run length gives the expected points. The budget is 30 minutes at the CPU a time point of the loop runs of revision aba6fc3 on this machine, 7.12, 6.63 and 7.67 ms at tt, ss and ff, or 252,808, 271,493 and 234,680 points. A corner over its budget or over 4 us fails with a plain message, because the split is not built.
 
 ## Commands
 
@@ -227,9 +228,8 @@ A deck run outside signoff (`make loop`, `make model`, `make crossings` and the 
 
 signoff/pending lists every row that is measured and not met, and every part of the specification that is not built yet. In short:
 
-* The static phase error is refused as unsettled at tt and ss, because the ring's frequency creeps for microseconds after it starts. The off bottom plates of its band bank float and are pumped by the swing. A fix (a resistor per bit to a held level on the bank's bottom plates, commit 4fcfd74 with e103403 and 48d1b44) met the vco and phases rows at every corner and is not on main yet.
-* model_agreement misses at tt and ss (28.7% and 54.0% in the CI run of 6cf8d89, 56.5% at ss on the extraction). The transistor phase answers the first resets one to two reference cycles later than the model, and the ring's creep is not in the model.
-* On the redrawn pump the net charge at zero offset (0.51 to 0.97 fC at the lock point, up to 3.7 fC over vc), the slope and the turn-on miss their rows, and with them the reset pulse's margin over the turn-on. The slope and the turn-on are held back by the charge that the steered nodes take from vc's step on C2, which the follower cannot undo. The reset pulse's length and swing are met.
+* The model stage's bandwidth, peaking and tau_slow leave out the ring's lag behind vc and vc's whole capacitance, which the model's phase step now has (model_ring_lag).
+* On the redrawn pump the net charge at zero offset (0.54 to 1.13 fC at the lock point, up to 4.1 fC over vc), the slope and the turn-on miss their rows, and with them the reset pulse's margin over the turn-on. The slope and the turn-on are held back by the charge that the steered nodes take from vc's step on C2, which the follower cannot undo. The reset pulse's length and swing are met.
 * The CI run of revision 8463ce1 would take about 183 minutes on a machine 3.5 times slower than the one it ran on, against CI's 120 (section Verification time), and the loop on the extraction takes more. The loop at ss and the ring fault's model runs, two at a time, set its length.
 * The logic's OpenROAD flow, the datasheet and the remaining plots (`make datasheet`) and the split run for a corner over 4 us are not built.
 
