@@ -96,12 +96,17 @@ proc simulate {name title body {allowed {}}} {
     return [run_spice $deck $allowed]
 }
 
-proc control_pins {band} {
-    global nsel trim
+proc band_pins {band} {
     set lines {}
     foreach bit {0 1 2 3} {
         lappend lines "rband$bit band$bit [expr {($band >> $bit) & 1 ? "high" : "0"}] 1k"
     }
+    return [join $lines "\n"]
+}
+
+proc control_pins {band} {
+    global nsel trim
+    set lines [list [band_pins $band]]
     foreach bit {0 1 2 3 4 5} {
         lappend lines "rtrim$bit trim$bit [expr {($trim >> $bit) & 1 ? "high" : "0"}] 1k"
     }
@@ -195,9 +200,7 @@ proc ring_lag {name band vc} {
     set low [number [expr {$vc - $kvco_span}]]
     set high [number [expr {$vc + $kvco_span}]]
     set body [ring_circuit "vcontrol vc 0 pwl(0 $low [number $lag_settle] $low [number [expr {$lag_settle + 50e-12}]] $high)"]
-    foreach bit {0 1 2 3} {
-        append body "rband$bit band$bit [expr {($band >> $bit) & 1 ? "high" : "0"}] 1k\n"
-    }
+    append body "[band_pins $band]\n"
     append body ".tran [number $step] [number [expr {$lag_settle + $lag_window}]] 0 [number $step]
 .control
 run
@@ -602,7 +605,8 @@ if {"pump" in $models} {
     figure charge_final_fc [number [dict get $long final_fc]]
     figure charge_icp_ua [number [dict get $long icp_ua]]
     figure charge_offset_ps [number [charge_offset_ps [dict get $long final_fc] [dict get $long icp_ua]]]
-    figure vc_capacitance_pf [number [expr {[dict get $long cvc_f] * 1e12}]]
+    set vc_capacitance_pf [expr {[dict get $long cvc_f] * 1e12}]
+    figure vc_capacitance_pf [number $vc_capacitance_pf]
 }
 
 # the ring's lag behind vc, for the model's step; the behavioural ring has none
@@ -633,9 +637,10 @@ set stop [expr {$opening + $run}]
 set open_points [rusage_figure $text {Transient timepoints} "Transient timepoints"]
 set expected [expected_points $open_points $open_stop $stop]
 figure open_points_per_us [number [expr {$open_points / ($open_stop * 1e6)}]]
+set budget [point_budget $corner]
 figure expected_points $expected
-figure point_budget [point_budget $corner]
-check_point_budget $expected [point_budget $corner]
+figure point_budget $budget
+check_point_budget $expected $budget
 
 # closed loop: enable 5 ns ahead of that fb edge, the reference lag after it
 set control "meas tran closing_fb when v(fb)=$half rise=1 td=[number $opening]
@@ -688,7 +693,7 @@ if {[dict size $long]} {
     set command [list python3 -m model step --params [file join $folder model model.json] --ratio $ratio \
         --band $band --trim $trim --offset-ppm=[number [need $measured offset_ppm "loop measure"]] \
         --lag-ps=[number $lag_ps] --charge-fc=[number [dict get $long final_fc]] \
-        --ring-tau-ns=[number $ring_tau_ns] --vc-capacitance-pf=[number [expr {[dict get $long cvc_f] * 1e12}]] \
+        --ring-tau-ns=[number $ring_tau_ns] --vc-capacitance-pf=[number $vc_capacitance_pf] \
         --cycles [expr {int([need $measured closed_cycles "loop measure"]) + 2}] --out $steps]
     if {[catch {exec {*}$command 2>@1} output]} {
         fail "python3 -m model step failed: $output"
