@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below was shown with a concrete failing case, and the plan was fixed as the table says. A second reading of the plan against the specification added R1 to R3. After the first transistor loop, its waveforms and short runs of the PFD and pump were read (R4 to R6), and the revised plan was reviewed again with the measured figures (DR11 to DR17). A review of the drawn pump and the CI runs added DR18 to DR22, a run of CI on a slower machine added R7, and runs of the drawn pump driven by the PFD added R8 and R9. The last column names the test or run that covers each finding, and says plainly where that test is not built yet.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below was shown with a concrete failing case, and the plan was fixed as the table says. A second reading of the plan against the specification added R1 to R3. After the first transistor loop, its waveforms and short runs of the PFD and pump were read (R4 to R6), and the revised plan was reviewed again with the measured figures (DR11 to DR17). A review of the drawn pump and the CI runs added DR18 to DR22, a run of CI on a slower machine added R7, and runs of the drawn pump driven by the PFD added R8 and R9. A review of the loop on the drawn pump, of the pump at a held vc and of CI's time added DR23 to DR31. The last column names the test or run that covers each finding, and says plainly where that test is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -167,6 +167,51 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - serious
      - No run of the project is bounded by a clock, and signoff's bench minutes are four times the CPU measured for each run. A failed stage stops its bench with the stage and its log named. The charge and loop benches find their band, trim and lock point with short ring runs that follow the logic, and the vco bench runs only the ends of each band. The loop's configuration gets the cores that the other CI stages leave.
      - The tests of the loop bench on a failed stage (test_loop.py), and the CPU table that .ci/run prints with its estimate at 3.5 times the CPU, recorded in the README.
+   * - DR23
+     - The charge per ps of offset near lock was 1.3 to 1.6 times Icp. At a held vc at ss and 0.9 V the slope was 48.2 uA from -1000 to -100 ps and 49.0 to 49.5 uA beyond +40 ps (Icp 48.6 uA), but 61 to 72 uA from -100 to +40 ps, and the long case's gains at plus and minus 20 ps were 59.6, 63.3 and 80.9 uA against Icp of 45.9, 49.6 and 49.7 uA at tt, ss and ff.
+     - serious
+     - The PFD's width difference follows the offset within 2 ps from -100 to +100 ps, and the pump's UP and DN paths are alike, with dummies sized and timed to their switches and complements made locally.
+     - The charge bench's held case (charge_slope over every 20 ps interval from -100 to +100 ps) at every vc and corner. Not built yet (pending review_held_case). charge_slope is judged on the short cases on the filter today (pending).
+   * - DR24
+     - The model's bandwidth and peaking left out the loop as built. With the ring's measured lag (9.6, 12.7 and 6.9 ns) and the capacitance at vc (1.01, 1.10 and 0.93 pF) the model's loop gain in closed form gives peaking of 1.08, 1.28 and 1.20 dB at N = 8 against rows reading 0.82, 0.64 and 0.97 dB, and 1.56, 2.10 and 1.26 dB with DR23's gain.
+     - serious
+     - The model bench measures the lag, the capacitance at vc and the gain near lock at each corner and each N's lock point, and the rows are judged on them.
+     - The model's rows and a unit case against a hand-worked closed form with a lag pole. Not built yet (pending model_ring_lag). The model's phase step already carries the lag and the capacitance, taken from the loop bench.
+   * - DR25
+     - The turn-on was read where the steered node keeps part of the current. In the filter's 1 ns cycles the UP current levelled at 82 to 86% of its DC value and the turn-on read 1054 to 1176 ps, while with the pins driven through 50 ohm each switch reached 90% of DC within 37 to 97 ps.
+     - moderate
+     - switch_turn_on and reset_pulse_margin are read in the held case, against the path's DC current.
+     - Those rows on the held case at every corner. Not built yet (pending review_held_case). Both rows are read on the filter today (pending).
+   * - DR26
+     - The net charge at zero offset changed sign over vc. At a held vc at ss it was +2.09 fC at 0.3 V, -1.04 fC at 0.9 V and +1.04 fC at 1.5 V, and on the filter up to 1.10, 4.07 and 2.30 fC over vc at tt, ss and ff.
+     - serious
+     - Alike UP and DN paths, dummies sized and driven at their switches' depth, complements made locally from one pin.
+     - charge_final and charge_over_vc at every corner (built, pending) and the crossings (pending crossing_charge).
+   * - DR27
+     - CI did not fit its 120 minutes. A fresh clone of revision 7ed1064 took 7191 s on a slower machine, with the loop bench at ss at 3467 s of CPU and the faults stage rerunning the whole model bench, about 60% of it every band's tuning curves, at three corners on two cores.
+     - serious
+     - The model's gain rows come from short ring runs at the points that the model reads, the noise part runs where a row reads it, the transistor loop runs as long as its settling needs, and the CPU table estimates the run at 2.2 times its CPU from signoff's own schedule.
+     - The CPU table of .ci/run and its estimate at 2.2 times against 7200 s (see Verification time in the README).
+   * - DR28
+     - The ring's bias set both its lag and most of the jitter. The starving devices mirror the bias diodes fifteen to one in all eight stages, so 3 to 5 pF sits on each diode's gate (the 7 to 13 ns lag), and the diodes' noise gives 11.3, 8.8 and 10.4 ps of the 11.4, 9.0 and 10.5 ps estimate at tt, ss and ff.
+     - moderate
+     - The fixed starving current through a mirror filtered far below the loop's bandwidth and the tuning current through a fast path, for a lag of at most 3 ns and a jitter estimate at ss of at most 4 ps.
+     - The loop bench's lag run and the model bench's jitter by source. Not built yet (pending review_ring_bias).
+   * - DR29
+     - The bandwidth budget did not fit the loop as built. With the lag and capacitance alone the loop sits at 4.47 to 5.04 MHz at N = 8, and the budget left out the pump's gain near lock and the spread over corners of the lag, the capacitance and the steered nodes' share, which bring the worst-case sum to 37% against the window's 41%.
+     - serious
+     - The budget holds both terms, and the calibration's constant centres the loop as built on 4.24 MHz at tt.
+     - The model's rows over N = 5 to 8 at every corner with the budget printed against the model's spread. Not built yet (pending review_bandwidth_budget).
+   * - DR30
+     - The gain near lock was read at zero offset and at N = 8 alone, although the loop settles where the net charge is zero (6.7 to 18.5 ps from zero) and the lock points of N = 5 to 7 lie at other bands and vc.
+     - moderate
+     - The gain near lock is the slope over plus and minus 20 ps around the zero-charge offset, on the filter, at each N's lock point.
+     - The model bench's printed gains at every N and corner. Not built yet (pending model_ring_lag).
+   * - DR31
+     - The slope row on the filter failed a perfect switch. The steered node keeps Cs / (C_vc + Cs) of every one-sided pulse, 14 to 18% with the drawn pump, and the share differs between UP and DN (Cs_up 144 to 217 fF, Cs_dn 71 to 134 fF).
+     - serious
+     - The switching slope is judged at a held vc, the filter's share is carried once by the model and the calibration, and the UP and DN gains on the filter are held within 5% of each other.
+     - charge_slope on the held case and a project row for the balance of the filter's gains. Not built yet (pending review_held_case).
 
 Findings on the drawn pump and bias
 -----------------------------------
