@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 import argparse
+import heapq
 import math
 import os
 import re
 import sys
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -11,7 +13,6 @@ ELAPSED = re.compile(r"^\s*Total elapsed time \(seconds\) = (.*?)\s*$", re.M)
 BENCH_CPU = re.compile(r"^\s*bench_cpu_seconds\s*=\s*(.*?)\s*$", re.M)
 SOURCES = {"run.log": (ELAPSED, "ngspice elapsed"), "command.log": (BENCH_CPU, "bench CPU")}
 NESTED_SIGNOFF = re.compile(r"&&\s*'?(?:[^\s']*/)?signoff'?\s+run\b")
-NOT_TIMED = "not timed"
 
 
 class InputError(Exception):
@@ -22,8 +23,15 @@ class InputError(Exception):
 class Run:
     group: str
     path: str
-    seconds: float | None
+    seconds: float
     label: str
+
+
+@dataclass
+class Plan:
+    """The runs that sign-off starts, as (bench, point), in its order."""
+    spec: list
+    faults: dict
 
 
 @dataclass
@@ -32,6 +40,7 @@ class Configuration:
     folder: Path
     cores: int
     runs: list = field(default_factory=list)
+    plan: Plan | None = None
 
 
 @dataclass
@@ -40,25 +49,12 @@ class Group:
     runs: list
 
     @property
-    def timed(self):
-        return [run for run in self.runs if run.seconds is not None]
-
-    @property
-    def untimed(self):
-        return [run for run in self.runs if run.seconds is None]
-
-    @property
     def total(self):
-        return sum(run.seconds for run in self.timed)
+        return sum(run.seconds for run in self.runs)
 
     @property
     def longest(self):
-        return max(self.timed, key=lambda run: run.seconds, default=None)
-
-    def bound(self, cores):
-        """Greedy list scheduling on this many cores ends no later than this."""
-        longest = self.longest
-        return self.total / cores + longest.seconds if longest else 0.0
+        return max(self.runs, key=lambda run: run.seconds)
 
 
 @dataclass
@@ -73,7 +69,18 @@ class Stage:
         return self.user + self.system
 
 
-# reading the inputs
+@dataclass
+class Step:
+    """One stage of a configuration's schedule."""
+    name: str
+    workers: int
+    runs: list
+    start: float
+    end: float
+    last: Run | None
+
+
+# reading the runs
 
 def seconds_from(text, where):
     try:
@@ -88,7 +95,9 @@ def seconds_from(text, where):
 def read_seconds(log):
     pattern, _ = SOURCES[log.name]
     found = pattern.findall(log.read_text(errors="replace"))
-    return seconds_from(found[-1], log) if found else None
+    if not found:
+        raise InputError(f"{log}: has no line with the run's seconds")
+    return seconds_from(found[-1], log)
 
 
 def wraps_signoff(log):
@@ -128,13 +137,187 @@ def find_runs(folder):
             relative = log.parent.relative_to(folder)
             if not relative.parts:
                 continue
-            seconds = read_seconds(log)
-            label = SOURCES[name][1] if seconds is not None else NOT_TIMED
-            runs.append(Run(group_of(relative), relative.as_posix(), seconds, label))
+            runs.append(Run(group_of(relative), relative.as_posix(), read_seconds(log), SOURCES[name][1]))
     if not runs:
         raise InputError(f"{folder}: holds no run.log or command.log")
     return runs
 
+
+def groups_of(runs):
+    # spec runs first and faults last, as sign-off runs them
+    names = sorted({run.group for run in runs}, key=lambda name: (name != "spec", name.split(":")[0] == "faults", name))
+    return [Group(name, sorted((run for run in runs if run.group == name), key=lambda run: natural(run.path)))
+            for name in names]
+
+
+# sign-off's order of runs
+
+def read_toml(path, root, seen=()):
+    """The configuration's tables, each included file ahead of the file that includes it."""
+    if path in seen:
+        raise InputError(f"{path}: includes itself")
+    try:
+        with open(path, "rb") as file:
+            data = tomllib.load(file)
+    except OSError as error:
+        raise InputError(f"{path}: cannot be read ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise InputError(f"{path}: {error}") from None
+    includes = data.get("include", [])
+    if isinstance(includes, str):
+        includes = [includes]
+    tables = []
+    for include in includes:
+        tables += read_toml(root / include, root, (*seen, path))
+    return [*tables, data]
+
+
+def point_name(corner, sample=None):
+    return corner if sample is None else re.sub(r"\W", "_", f"{corner}_sample_{sample}")
+
+
+def plan_of(path, root):
+    try:
+        return read_plan(path, root)
+    except (KeyError, TypeError, AttributeError, ValueError) as error:
+        raise InputError(f"{path}: a corner, row or fault that cannot be read ({error!r})") from None
+
+
+def read_plan(path, root):
+    tables = read_toml(path, root)
+    corners = [corner["name"] for table in tables for corner in table.get("corner", [])]
+    benches = {bench["name"] for table in tables for bench in table.get("bench", [])}
+    rows = [row for table in tables for row in table.get("spec", [])]
+    faults = [fault for table in tables for fault in table.get("fault", []) if not fault.get("release")]
+    if not corners:
+        raise InputError(f"{path}: names no corner")
+    typical = next((corner["name"] for table in tables for corner in table.get("corner", [])
+                    if corner.get("process") == "tt"), corners[0])
+
+    def runs_of(row, samples=True):
+        bench = row["figure"].split(".")[0]
+        # a cell's area, or a row whose bench is not listed yet, starts no run
+        if bench not in benches:
+            return []
+        if "at" in row:
+            raise InputError(f"{path}: row {row['name']} has at =, whose runs the table cannot name")
+        if samples and row.get("samples"):
+            return [(bench, point_name(typical, sample)) for sample in range(1, row["samples"] + 1)]
+        return [(bench, corner) for corner in row.get("corners", corners)]
+
+    spec = []
+    for row in rows:
+        spec += [run for run in runs_of(row) if run not in spec]
+
+    by_name = {row["name"]: row for row in rows}
+    planted = {}
+    for fault in faults:
+        if "name" not in fault:
+            raise InputError(f"{path}: a fault has no name, so its folder is not known")
+        check, _, item = fault.get("fails", "").partition(":")
+        if check != "spec":
+            planted[fault["name"]] = []
+            continue
+        if item not in by_name:
+            raise InputError(f"{path}: fault {fault['name']} fails {fault['fails']}, which is no row")
+        planted[fault["name"]] = runs_of(by_name[item], samples=False)
+    return Plan(spec, planted)
+
+
+def key_of(run):
+    """(fault or None, bench, point) of a run's folder, or None where it is no simulation that the order names."""
+    parts = run.path.split("/")
+    if len(parts) == 3 and parts[0] == "spec":
+        return None, parts[1], parts[2]
+    if len(parts) >= 5 and parts[0] == "faults" and parts[-3] == "spec":
+        return parts[1], parts[-2], parts[-1]
+    return None
+
+
+def match(configuration):
+    """Each run of the plan with its folder's run, in the plan's order."""
+    plan = configuration.plan
+    found = {}
+    for run in configuration.runs:
+        key = key_of(run)
+        known = key is not None and (key[1:] in plan.spec if key[0] is None else key[1:] in plan.faults.get(key[0], []))
+        if not known:
+            raise InputError(f"{configuration.folder / run.path}: a run that sign-off's order of "
+                             f"{configuration.name} does not name")
+        if key in found:
+            raise InputError(f"{configuration.folder / run.path}: a second folder for {found[key].path}")
+        found[key] = run
+
+    def matched(fault, runs):
+        missing = [f"{bench}/{point}" for bench, point in runs if (fault, bench, point) not in found]
+        if missing:
+            where = "spec" if fault is None else f"fault {fault}"
+            raise InputError(f"{configuration.folder}: {where} has no folder for {', '.join(missing)}")
+        return [found[(fault, bench, point)] for bench, point in runs]
+
+    return matched(None, plan.spec), {fault: matched(fault, runs) for fault, runs in plan.faults.items()}
+
+
+# the schedule
+
+def spec_workers(cores):
+    # at -j 1 sign-off prepares two decks at a time, but its simulations still run one at a time
+    return cores
+
+
+def fault_workers(cores, faults):
+    return max(1, cores // max(1, faults))
+
+
+def list_schedule(runs, workers, start, scale):
+    """First come first served, each run on the first worker to fall free; gives the end and the run that ends last."""
+    free = [start] * workers
+    end, last = start, None
+    for run in runs:
+        begin = heapq.heappop(free)
+        finish = begin + run.seconds * scale
+        heapq.heappush(free, finish)
+        if finish > end or last is None:
+            end, last = finish, run
+    return end, last
+
+
+def schedule(configuration, scale):
+    """The spec stage on the configuration's workers, then the faults side by side on their share of them."""
+    spec, faults = match(configuration)
+    workers = spec_workers(configuration.cores)
+    steps = [Step("spec", workers, spec, 0.0, *list_schedule(spec, workers, 0.0, scale))]
+    start = steps[0].end
+    workers = fault_workers(configuration.cores, len(faults))
+    for fault, runs in faults.items():
+        steps.append(Step(f"faults:{fault}", workers, runs, start, *list_schedule(runs, workers, start, scale)))
+    return steps
+
+
+def last_step(steps):
+    return max(steps, key=lambda step: (step.end, step.name == "spec"))
+
+
+def critical_path(configurations, stages, scale, side=("test",)):
+    """Layout runs alone, then the side stages one after another on one core beside each other sign-off run.
+
+    Returns every path's end, the critical one, and the whole run, all at the scale.
+    """
+    paths = {", ".join(side): sum(stages[name].cpu for name in side) * scale}
+    paths |= {configuration.name: last_step(schedule(configuration, scale)).end
+              for configuration in configurations if configuration.name not in side}
+    critical = max(paths, key=paths.get)
+    return paths, critical, stages["layout"].wall * scale + paths[critical]
+
+
+def measured_path(stages, side=("test",)):
+    """The same paths from the stages' own wall times."""
+    walls = [sum(stages[name].wall for name in side)]
+    walls += [stage.wall for name, stage in stages.items() if name != "layout" and name not in side]
+    return stages["layout"].wall + max(walls)
+
+
+# the command line
 
 def parse_signoff(text):
     name, _, rest = text.partition("=")
@@ -165,65 +348,16 @@ def read_stage(name, path):
     return Stage(name, *(seconds_from(word, path) for word in words))
 
 
-def groups_of(runs):
-    # spec runs first and faults last, as sign-off runs them
-    names = sorted({run.group for run in runs}, key=lambda name: (name != "spec", name.split(":")[0] == "faults", name))
-    return [Group(name, sorted((run for run in runs if run.group == name), key=lambda run: natural(run.path)))
-            for name in names]
-
-
-# the estimate
-
-def cores_of(configuration, group, groups):
-    """Sign-off plants its faults side by side and gives each an equal share of the cores."""
-    if not group.name.startswith("faults:"):
-        return configuration.cores
-    faults = [other for other in groups if other.name.startswith("faults:") and not other.name.startswith("faults:clean-")]
-    return max(1, configuration.cores // max(1, len(faults)))
-
-
-def configuration_seconds(configuration):
-    """Each group after the one before, but the faults side by side."""
-    groups = groups_of(configuration.runs)
-    alone = [group.bound(cores_of(configuration, group, groups)) for group in groups if not group.name.startswith("faults:")]
-    beside = [group.bound(cores_of(configuration, group, groups)) for group in groups if group.name.startswith("faults:")]
-    return sum(alone) + max(beside, default=0.0)
-
-
-def critical_path(configurations, stages, side=("test",)):
-    """Layout runs alone, then the side stages one after another on one core beside each other sign-off run.
-
-    Returns the paths and the critical one.
-    """
-    paths = {", ".join(side): sum(stages[name].cpu for name in side)}
-    paths |= {configuration.name: configuration_seconds(configuration)
-              for configuration in configurations if configuration.name not in side}
-    critical = max(paths, key=paths.get)
-    return paths, critical, stages["layout"].wall + paths[critical]
-
-
-def measured_path(stages, side=("test",)):
-    """The same paths from the stages' own wall times."""
-    walls = [sum(stages[name].wall for name in side)]
-    walls += [stage.wall for name, stage in stages.items() if name != "layout" and name not in side]
-    return stages["layout"].wall + max(walls)
-
-
 # printing
 
 def number(value):
     return f"{value:.10g}"
 
 
-def seconds(value):
-    return "-" if value is None else f"{value:.1f}"
-
-
 def table(headers, rows):
     rows = [[str(cell) for cell in row] for row in rows]
     widths = [max(len(row[column]) for row in [headers, *rows]) for column in range(len(headers))]
-    numeric = [all(re.fullmatch(r"[\d.]+|-", row[column]) for row in rows) and any(row[column] != "-" for row in rows)
-               for column in range(len(headers))]
+    numeric = [bool(rows) and all(re.fullmatch(r"[\d.]+|-", row[column]) for row in rows) for column in range(len(headers))]
 
     def line(row):
         cells = [cell.rjust(width) if right else cell.ljust(width) for cell, width, right in zip(row, widths, numeric)]
@@ -233,51 +367,48 @@ def table(headers, rows):
 
 
 def report(configurations, stages, scale, budget, side=("test",)):
-    lines = ["runs"]
-    rows = [[configuration.name, group.name, run.path, seconds(run.seconds), run.label]
-            for configuration in configurations for group in groups_of(configuration.runs) for run in group.runs]
-    lines += table(["configuration", "group", "run", "seconds", "label"], rows)
-
-    lines += ["", "groups"]
+    times = f"at {number(scale)} times"
+    lines = ["runs, in sign-off's order"]
     rows = []
     for configuration in configurations:
-        for group in groups_of(configuration.runs):
-            longest = group.longest
-            rows.append([configuration.name, group.name, len(group.runs), seconds(group.total if longest else None),
-                         seconds(longest.seconds if longest else None), longest.path if longest else "-", len(group.untimed)])
-    lines += table(["configuration", "group", "runs", "seconds", "longest", "longest run", NOT_TIMED], rows)
-    untimed = [[configuration.name, group.name, run.path] for configuration in configurations
-               for group in groups_of(configuration.runs) for run in group.untimed]
-    if untimed:
-        lines += ["", "runs not timed"]
-        lines += table(["configuration", "group", "run"], untimed)
+        spec, faults = match(configuration)
+        rows += [[configuration.name, run.group, run.path, f"{run.seconds:.1f}", run.label]
+                 for run in [*spec, *(run for runs in faults.values() for run in runs)]]
+    lines += table(["configuration", "group", "run", "seconds", "source"], rows)
+
+    lines += ["", "groups"]
+    rows = [[configuration.name, group.name, len(group.runs), f"{group.total:.1f}", f"{group.longest.seconds:.1f}", group.longest.path]
+            for configuration in configurations for group in groups_of(configuration.runs)]
+    lines += table(["configuration", "group", "runs", "seconds", "longest", "longest run"], rows)
 
     lines += ["", "stages"]
     lines += table(["stage", "wall", "user+sys"], [[stage.name, f"{stage.wall:.1f}", f"{stage.cpu:.1f}"] for stage in stages.values()])
 
-    lines += ["", "estimate on this machine"]
+    lines += ["", f"schedule {times}, from the start of each sign-off run"]
     rows = []
     for configuration in configurations:
-        groups = groups_of(configuration.runs)
-        for group in groups:
-            cores = cores_of(configuration, group, groups)
-            rows.append([configuration.name, group.name, cores, seconds(group.bound(cores) if group.timed else None)])
-    lines += table(["configuration", "group", "cores", "seconds/cores+longest"], rows)
-    lines.append("the bound covers the timed runs only, not the rest of a sign-off stage's wall time, and the faults run side by side")
+        for step in schedule(configuration, scale):
+            rows.append([configuration.name, step.name, step.workers, len(step.runs), f"{step.start:.1f}", f"{step.end:.1f}",
+                         step.last.path if step.last else "-"])
+    lines += table(["configuration", "stage", "workers", "runs", "start", "end", "last run"], rows)
+    lines.append("the schedule holds the simulations alone, not sign-off's drc, lvs and pex nor a fault's patch and build")
 
-    paths, critical, total = critical_path(configurations, stages, side)
-    timed = {", ".join(side)} | {configuration.name for configuration in configurations if any(run.seconds is not None for run in configuration.runs)}
-    lines.append("")
-    rows = [[name, seconds(value if name in timed else None), "critical" if name == critical else "" if name in timed else NOT_TIMED]
-            for name, value in paths.items()]
-    lines += table(["path", "seconds", ""], rows)
-    lines.append(f"critical path: layout {stages['layout'].wall:.1f} s + {critical} {paths[critical]:.1f} s = {total:.1f} s")
+    paths, critical, total = critical_path(configurations, stages, scale, side)
+    lines += [""]
+    lines += table(["path", times], [[name, f"{value:.1f}"] for name, value in paths.items()])
+    layout = stages["layout"].wall * scale
+    if critical == ", ".join(side):
+        ending = f"the side path {critical} {paths[critical]:.1f} s on one core"
+    else:
+        configuration, = [configuration for configuration in configurations if configuration.name == critical]
+        step = last_step(schedule(configuration, scale))
+        ending = (f"{critical} {paths[critical]:.1f} s, whose {step.name} stage ends last"
+                  f" with {step.last.path if step.last else 'no run'}")
+    lines.append(f"critical path: layout {layout:.1f} s, then {ending}, {total:.1f} s in all")
     walls = measured_path(stages, side)
-    lines.append(f"measured: layout and the longest path beside it took {walls:.1f} s of wall time, "
-                 f"{walls * scale:.1f} s at {number(scale)} times")
-    estimate = total * scale
-    verdict = "within" if estimate <= budget else "over"
-    lines.append(f"estimate: {estimate:.1f} s at {number(scale)} times the CPU, budget {number(budget)} s, {verdict}")
+    lines.append(f"measured: layout and the longest path beside it took {walls:.1f} s of wall time, {walls * scale:.1f} s {times}")
+    verdict = "within" if total <= budget else "over"
+    lines.append(f"estimate: {total:.1f} s {times} the CPU, budget {number(budget)} s, {verdict}")
     return lines
 
 
@@ -285,12 +416,13 @@ def parser():
     parser = argparse.ArgumentParser(prog="cpu_table.py",
                                      description="CPU time of one continuous integration run, and whether a slower machine fits it in a budget.")
     parser.add_argument("--signoff", action="append", default=[], metavar="NAME=DIR=CORES",
-                        help="a sign-off output folder and the -j it ran with")
+                        help="a sign-off output folder and the -j it ran with; the configuration is signoff/NAME.toml")
     parser.add_argument("--stage", action="append", default=[], metavar="NAME=FILE",
-                        help="'WALL USER SYS' of a whole stage; layout and test are needed")
+                        help="'WALL USER SYS' of a whole stage; layout and the side stages are needed")
     parser.add_argument("--side", action="append", metavar="NAME",
                         help="a stage that runs one after another with the other side stages on one core (default: test)")
-    parser.add_argument("--scale", type=float, default=3.5, help="how many times slower the other machine is")
+    parser.add_argument("--root", type=Path, default=Path("."), help="the project's root, where signoff/ lies")
+    parser.add_argument("--scale", type=float, default=2.2, help="how many times slower the other machine is")
     parser.add_argument("--budget", type=float, default=7200, help="seconds the other machine may take")
     return parser
 
@@ -316,11 +448,14 @@ def main(argv=None):
             if name not in stages:
                 raise InputError(f"no --stage {name}=FILE, which the estimate needs")
         for configuration in configurations:
+            configuration.plan = plan_of(args.root / "signoff" / f"{configuration.name}.toml", args.root)
             configuration.runs = find_runs(configuration.folder)
+            match(configuration)
+        lines = report(configurations, stages, args.scale, args.budget, side)
     except InputError as error:
         print(f"cpu_table.py: {error}", file=sys.stderr)
         return 1
-    print("\n".join(report(configurations, stages, args.scale, args.budget, side)))
+    print("\n".join(lines))
     return 0
 
 

@@ -143,7 +143,9 @@ The pump's dummy follower is a folded cascode with complementary low-threshold i
 
 ## Verification time
 
-Every run of the project is bounded by what it simulates, and signoff's bench minutes, four times the most CPU that a run of the bench took in the CI run, are the only wall clock. .ci/run prints scripts/cpu_table.py's table of every run's time, each bench's from its own bench_cpu_seconds or from ngspice's elapsed time of a deck, with the stages' CPU and an estimate of the whole run on a slower machine.
+Every run of the project is bounded by what it simulates, and signoff's bench minutes, four times the most CPU that a run of the bench took in the CI run, are the only wall clock. .ci/run prints scripts/cpu_table.py's tables of every run's time, each bench's from its own bench_cpu_seconds or from ngspice's elapsed time of a deck, of each group of runs and of the stages' wall and CPU time.
+
+The estimate replays signoff's schedule with every run 2.2 times as long as it took here, the slowest that review machines have run the same decks, against CI's 7200 s. The spec stage's runs start in signoff's order on the configuration's -j workers, each on the first worker to fall free. Signoff starts the runs in the order of the rows, which the locked limits file sets ahead of the project's own rows, so the order of the [[bench]] entries does not change the schedule. The faults stage starts when the last spec run ends, and each fault reruns its row's bench at that row's corners on its own share of the workers, -j divided by the number of faults. The whole run is the layout stage's wall time and then the longer of that schedule and the side path, which is the CPU time of make test and the drawn blocks' configurations on their one core, all scaled by 2.2. The table names the stage and the run that end last. It fails when a run folder is not in signoff's order, when a run of the order has no folder or when a log has no readable time. The schedule leaves out signoff's drc, lvs and pex and a fault's patch and build, so the measured wall time at 2.2 times is printed beside the estimate.
 
 The CI run of revision 8463ce1, one `bash .ci/run` on a fresh clone with an empty HOME and CI=true on the same 8-core machine, took 3133 s of wall time and gave every figure of the tables above as the run of 6cf8d89 did. The table below gives its seconds of CPU a run.
 
