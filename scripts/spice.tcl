@@ -17,8 +17,10 @@ proc spice::read_file {path} {
 }
 
 # corners of the specification, read from the locked limits
-proc spice::corners {} {
-    variable limits
+proc spice::corners {{limits ""}} {
+    if {$limits eq ""} {
+        set limits $spice::limits
+    }
     set corners [dict create]
     set text [read_file $limits]
     foreach block [lrange [split [string map {"\[\[" "\x01\[\["} $text] "\x01"] 1 end] {
@@ -42,6 +44,36 @@ proc spice::corners {} {
         error "no corner found in $limits"
     }
     return $corners
+}
+
+# corners at which the binding rows of a figure (bench.name) are judged: each row's corners
+# list, else every corner of the limits
+proc spice::row_corners {figure {limits ""}} {
+    if {$limits eq ""} {
+        set limits $spice::limits
+    }
+    set found {}
+    foreach block [lrange [split [string map {"\[\[" "\x01\[\["} [read_file $limits]] "\x01"] 1 end] {
+        if {![string match {\[\[spec\]\]*} $block]
+                || ![regexp {(?n)^\s*figure\s*=\s*"([^"]*)"\s*$} $block -> named] || $named ne $figure
+                || [regexp {(?n)^\s*stretch\s*=\s*true\s*$} $block]} {
+            continue
+        }
+        if {[regexp {(?n)^\s*corners\s*=\s*\[([^\]]*)\]\s*$} $block -> list]} {
+            set names [regexp -all -inline {\w+} $list]
+        } else {
+            set names [dict keys [corners $limits]]
+        }
+        foreach name $names {
+            if {$name ni $found} {
+                lappend found $name
+            }
+        }
+    }
+    if {[llength $found] == 0} {
+        error "no binding row in $limits judges $figure"
+    }
+    return $found
 }
 
 proc spice::corner {name} {
