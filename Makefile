@@ -25,10 +25,11 @@ test: $(MERGED)
 signoff:
 	signoff run signoff/bowfin.toml
 
-# the ring curves also go to tests/cases for the logic's bench
+# the model bench, then every band's tuning curve for the logic's bench, which signoff never runs
 model: $(MERGED)
 	tclsh scripts/loop.tcl --stage model --corner $(CORNER) --out build/model/$(CORNER)
-	cp build/model/$(CORNER)/model/ring_curves.txt tests/cases/ring_curves_$(CORNER).txt
+	tclsh scripts/loop.tcl --stage curves --corner $(CORNER) --out build/model/$(CORNER)
+	cp build/model/$(CORNER)/ring_curves.txt tests/cases/ring_curves_$(CORNER).txt
 
 # both simulators and the reset test, then the cell count on sky130_fd_sc_hd
 rtl:

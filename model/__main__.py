@@ -7,7 +7,6 @@ from pathlib import Path
 import numpy as np
 
 from measure import naming
-from measure.ring import local_kvco
 from measure.waves import read_wrdata, rising_edges
 
 from . import benches, calibration, noise, step
@@ -37,29 +36,21 @@ def say(name, value, digits=6):
     sys.stdout.flush()
 
 
-def lock_points(table, vdd, numerator):
-    """band search, calibration and lock point at each N"""
-    result = {}
-    for ratio in RATIOS:
-        band = calibration.band_search(table, ratio, vdd)
-        target = ratio * FREF
-        entry = {"band": band, "vc": calibration.lock_vc(table, band, target), "frequency": target}
-        entry |= calibration.calibrate(table, band, ratio, vdd, numerator)
-        entry["kvco"] = local_kvco(table, band, entry["vc"])
-        result[ratio] = entry
-    return result
+def table_rows(path):
+    """line number, line and words of each row of a text table, without comments and blank lines"""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: file not found")
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split("#", 1)[0].split()
+        if words:
+            yield number, line, words
 
 
 def points_table(path):
     """{band: (vc, f in Hz)} from "band vc frequency" rows of short ring runs."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path}: file not found")
     rows = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split("#", 1)[0].split()
-        if not words:
-            continue
+    for number, line, words in table_rows(path):
         try:
             band, vc, frequency = int(words[0]), float(words[1]), float(words[2])
         except (ValueError, IndexError):
@@ -77,6 +68,49 @@ def need_points(table, band, voltages, path):
     missing = [vc for vc in voltages if not any(abs(vc - have) < 1e-6 for have in known)]
     if missing:
         raise ModelError(f"{path}: band {band} has no run at {', '.join(f'{vc:.4g}' for vc in missing)} V")
+
+
+LOCK_COLUMNS = ("ratio", "band", "trim", "cal_fail", "difference", "vc", "frequency", "kvco")
+
+
+def lock_table(path, ratios):
+    """{N: lock point} from "ratio band trim cal_fail difference vc frequency kvco" rows, with every N of ratios."""
+    locks = {}
+    for number, line, words in table_rows(path):
+        problem = ModelError(f"{path}:{number}: not a '{' '.join(LOCK_COLUMNS)}' row: {line!r}")
+        if len(words) != len(LOCK_COLUMNS):
+            raise problem
+        try:
+            entry = {name: int(word) for name, word in zip(LOCK_COLUMNS[:5], words[:5])}
+            entry |= {name: float(word) for name, word in zip(LOCK_COLUMNS[5:], words[5:])}
+        except ValueError:
+            raise problem from None
+        if entry["ratio"] not in RATIOS or not 0 <= entry["band"] < benches.BANDS \
+                or not 0 <= entry["trim"] <= calibration.CODE_MAX or entry["cal_fail"] not in (0, 1) \
+                or not all(math.isfinite(entry[name]) for name in LOCK_COLUMNS[5:]) \
+                or entry["frequency"] <= 0 or entry["kvco"] <= 0:
+            raise problem
+        if entry["ratio"] in locks:
+            raise ModelError(f"{path}:{number}: N = {entry['ratio']} has a second row")
+        locks[entry["ratio"]] = entry
+    missing = [str(ratio) for ratio in ratios if ratio not in locks]
+    if missing:
+        raise ModelError(f"{path}: no lock point at N = {', '.join(missing)}")
+    return locks
+
+
+def lock_curve(runs, lock, spacing=0.01):
+    """the runs of a lock point's band, nearest the lock point first, none closer than spacing (V) to another"""
+    voltages, frequencies = runs.get(lock["band"], ([], []))
+    kept = {lock["vc"]: lock["frequency"]}
+    for vc, frequency in sorted(zip(voltages, frequencies), key=lambda run: abs(run[0] - lock["vc"])):
+        if all(abs(vc - other) >= spacing for other in kept):
+            kept[vc] = frequency
+    if len(kept) < 3:
+        raise ModelError(f"band {lock['band']} has {len(kept)} runs at least {spacing * 1e3:.0f} mV apart, "
+                         "3 needed for its curve")
+    order = sorted(kept)
+    return np.array(order), np.array([kept[vc] for vc in order])
 
 
 def command_band(args):
@@ -131,15 +165,6 @@ def command_loop(args):
     return 0
 
 
-def command_trim(args):
-    table = benches.ring_curves(args.data)
-    entry = lock_points(table, args.vdd, calibration.cal_numerator(args.package))[args.ratio]
-    for name in ("band", "vc", "frequency", "trim", "cal_fail", "difference", "kvco"):
-        value = entry[name]
-        say(name, int(value) if isinstance(value, (bool, np.bool_)) else value)
-    return 0
-
-
 def command_points(args):
     folder = Path(args.data) / "isf"
     wave = read_wrdata(benches.need_file(folder, "isf.txt"))
@@ -187,42 +212,46 @@ def ring_noise(folder, vdd):
             "a": a, "b": b, "bias_frequency": frequency, "bias_vc_density": np.maximum(*bias)}
 
 
-def command_fit(args):
-    folder = Path(args.data)
-    vdd = args.vdd
-    missing = []
-    figures = {}
+def loop_parts(folder, locks):
+    """Icp at each lock point, and the filter"""
+    currents = benches.pump_points(folder, locks)
+    parts = benches.filter_values(folder)
+    return currents, parts["r_ohm"], parts["c1_f"], parts["c2_f"]
 
+
+def shower(figures):
     def show(name, value, digits=6):
         figures[name] = value
         say(name, value, digits)
+    return show
 
+
+def command_gain(args):
+    folder = Path(args.data)
+    vdd = args.vdd
+    figures = {}
+    show = shower(figures)
     numerator = calibration.cal_numerator(args.package)
-    table = benches.ring_curves(folder)
-    header = [f"# generated by make model CORNER={args.corner} (scripts/model.tcl, model/benches.py), do not edit",
-              f"# vdd {vdd:g}"]
-    (folder / "ring_curves.txt").write_text(benches.curves_text(table, header))
-    pump = benches.Pump(benches.pump_currents(folder, TRIMS))
-    parts = benches.filter_values(folder)
-    r, c1, c2 = parts["r_ohm"], parts["c1_f"], parts["c2_f"]
-    points = lock_points(table, vdd, numerator)
+    locks = lock_table(folder / "locks.txt", RATIOS)
+    runs = points_table(folder / "lock" / "points.txt")
+    currents, r, c1, c2 = loop_parts(folder, locks)
 
     # loop per N after the modelled calibration
-    print("# model, fitted to the block benches at this corner")
+    print("# model gain, from short ring runs, the pump and the filter at this corner")
     show("cal_numerator", numerator)
     show("r_kohm", r / 1e3)
     show("c1_pf", c1 * 1e12)
     show("c2_pf", c2 * 1e12)
-    show("iref_ua", pump.iref(0.5 * vdd) * 1e6)
     loops = {}
-    for ratio, entry in points.items():
-        icp = pump.icp(entry["trim"], entry["vc"])
+    for ratio in RATIOS:
+        entry = locks[ratio]
+        icp = currents[ratio]
         loop = Loop(icp, r, c1, c2, entry["kvco"], ratio)
         loops[ratio] = loop
         entry |= {"icp": icp, "bandwidth": bandwidth(loop), "peaking": peaking_db(loop)}
         show(f"band_n{ratio}", entry["band"])
         show(f"trim_n{ratio}", entry["trim"])
-        show(f"cal_fail_n{ratio}", int(entry["cal_fail"]))
+        show(f"cal_fail_n{ratio}", entry["cal_fail"])
         show(f"difference_n{ratio}", entry["difference"])
         show(f"vc_n{ratio}", entry["vc"])
         show(f"kvco_n{ratio}_mhz_per_v", entry["kvco"] / 1e6)
@@ -230,39 +259,52 @@ def command_fit(args):
         show(f"bw_n{ratio}_mhz", entry["bandwidth"] / 1e6)
         show(f"peaking_n{ratio}_db", entry["peaking"])
         show(f"margin_n{ratio}_deg", loop.phase_margin_deg())
-    show("bw_min_mhz", min(entry["bandwidth"] for entry in points.values()) / 1e6)
-    show("bw_max_mhz", max(entry["bandwidth"] for entry in points.values()) / 1e6)
-    show("peaking_db", max(entry["peaking"] for entry in points.values()))
-    design = loops[DESIGN_RATIO]
-    entry = points[DESIGN_RATIO]
-    show("tau_slow_us", design.slowest_time_constant() * 1e6)
-    if any(item["cal_fail"] for item in points.values()):
+    show("bw_min_mhz", min(entry["bandwidth"] for entry in locks.values()) / 1e6)
+    show("bw_max_mhz", max(entry["bandwidth"] for entry in locks.values()) / 1e6)
+    show("peaking_db", max(entry["peaking"] for entry in locks.values()))
+    show("tau_slow_us", loops[DESIGN_RATIO].slowest_time_constant() * 1e6)
+    if any(entry["cal_fail"] for entry in locks.values()):
         print("# cal_fail is set at some N: the trim there is clamped", file=sys.stderr)
+
+    # lock time from the released preset, worst over N
+    print("# lock_time_us leaves out the pump's net charge per cycle, "
+          "which only shifts the final phase error that it is measured against")
+    worst = 0.0
+    for ratio, entry in locks.items():
+        voltages, frequencies = lock_curve(runs, entry)
+        errors = step.simulate(step.Filter(r, c1, c2), step.Oscillator(voltages, frequencies),
+                               entry["icp"], ratio, FREF, 0.5 * vdd, LAG, 0.0, LOCK_CYCLES)
+        time = step.lock_time(errors, 1 / FREF, LOCK_TOLERANCE)
+        show(f"lock_time_n{ratio}_us", time * 1e6)
+        worst = max(worst, time)
+    show("lock_time_us", worst * 1e6)
+
+    parameters = {
+        "corner": args.corner, "vdd": vdd, "r": r, "c1": c1, "c2": c2, "fref": FREF,
+        "locks": {str(ratio): {key: (value.item() if hasattr(value, "item") else value)
+                               for key, value in entry.items()} for ratio, entry in locks.items()},
+        "figures": figures,
+    }
+    Path(args.out).write_text(json.dumps(parameters, indent=1))
+    return 0
+
+
+def command_noise(args):
+    folder = Path(args.data)
+    vdd = args.vdd
+    figures = {}
+    show = shower(figures)
+    lock = lock_table(folder / "locks.txt", (DESIGN_RATIO,))[DESIGN_RATIO]
+    currents, r, c1, c2 = loop_parts(folder, {DESIGN_RATIO: lock})
+    icp = currents[DESIGN_RATIO]
+    design = Loop(icp, r, c1, c2, lock["kvco"], DESIGN_RATIO)
 
     # reset pulse and the pump's final charge
     pulse = benches.reset_pulse(folder, vdd, 1 / FREF)
     show("reset_pulse_ps", pulse * 1e12)
-    charge_path = folder / "charge" / "charge.txt"
-    charge = None
-    if charge_path.is_file():
-        charge = benches.figures_file(charge_path).number("final_fc") * 1e-15
-        show("charge_final_fc", charge * 1e15)
-        show("spur_dbc", spur_dbc(charge, design, FREF))
-    else:
-        missing.append(f"{charge_path} is missing, so the pump's final net charge (charge::long_case) is unknown "
-                       "and neither spur_dbc nor lock_time_us is given")
-
-    # lock time from the released preset, worst over N
-    if charge is not None:
-        worst = 0.0
-        for ratio, item in points.items():
-            voltages, frequencies = table[item["band"]]
-            errors = step.simulate(step.Filter(r, c1, c2), step.Oscillator(voltages, frequencies),
-                                   item["icp"], ratio, FREF, 0.5 * vdd, LAG, charge, LOCK_CYCLES)
-            time = step.lock_time(errors, 1 / FREF, LOCK_TOLERANCE)
-            show(f"lock_time_n{ratio}_us", time * 1e6)
-            worst = max(worst, time)
-        show("lock_time_us", worst * 1e6)
+    charge = benches.figures_file(benches.need_file(folder / "charge", "charge.txt")).number("final_fc") * 1e-15
+    show("charge_final_fc", charge * 1e15)
+    show("spur_dbc", spur_dbc(charge, design, FREF))
 
     # phase noise at 800 MHz, every figure an estimate
     print("# estimate: phase noise and jitter from the impulse sensitivity and .noise at bias points; "
@@ -272,7 +314,7 @@ def command_fit(args):
     frequency = np.logspace(3, 9, 601)
     transfer = np.abs(design.transfer(frequency)) ** 2
     error = np.abs(design.error_transfer(frequency)) ** 2
-    kvco = entry["kvco"]
+    kvco = lock["kvco"]
     temperature = CORNER_TEMPERATURE[args.corner]
     s = 2j * math.pi * frequency
     resistor_share = np.abs(c1 / (c1 + c2 + s * r * c1 * c2)) ** 2
@@ -284,7 +326,7 @@ def command_fit(args):
     sources = {
         "ring": noise.ring_phase_noise(frequency, carrier, ring["a"], ring["b"]) * error,
         "ring_bias": kvco ** 2 * bias_vc / frequency ** 2 / 2 * error,
-        "pump": duty * pump_current * (2 * math.pi / entry["icp"]) ** 2 * DESIGN_RATIO ** 2 * transfer / 2,
+        "pump": noise.pump_phase_noise(design, frequency, pump_current, duty),
         "resistor": kvco ** 2 * benches.thermal_noise(r, temperature) * resistor_share / frequency ** 2 / 2 * error,
         "divider": noise.edge_floor(noise.DIVIDER_EDGE_JITTER, FREF) * DESIGN_RATIO ** 2 * transfer,
         "buffers": noise.edge_floor(noise.BUFFER_EDGE_JITTER, carrier) * np.ones_like(frequency),
@@ -307,19 +349,18 @@ def command_fit(args):
     print("# jitter_ps is an estimate, 10 kHz to 50 MHz at 800 MHz; reference ideal")
 
     parameters = {
-        "corner": args.corner, "vdd": vdd, "r": r, "c1": c1, "c2": c2, "fref": FREF,
-        "charge": charge, "reset_pulse": pulse,
-        "curves": {str(band): [list(map(float, table[band][0])), list(map(float, table[band][1]))] for band in table},
-        "pump": {str(trim): [list(map(float, column)) for column in pump.currents[trim]] for trim in pump.currents},
-        "points": {str(ratio): {key: (value.item() if hasattr(value, "item") else value)
-                                for key, value in item.items()} for ratio, item in points.items()},
-        "figures": figures,
+        "corner": args.corner, "vdd": vdd, "r": r, "c1": c1, "c2": c2, "fref": FREF, "icp": icp,
+        "charge": charge, "reset_pulse": pulse, "lock": lock, "figures": figures,
     }
     Path(args.out).write_text(json.dumps(parameters, indent=1))
-    if missing:
-        for line in missing:
-            print(f"model fit: {line}", file=sys.stderr)
-        return 1
+    return 0
+
+
+def command_curves(args):
+    table = benches.ring_curves(args.data)
+    header = [f"# generated by make model CORNER={args.corner} (scripts/model.tcl, model/benches.py), do not edit",
+              f"# vdd {args.vdd:g}"]
+    Path(args.out).write_text(benches.curves_text(table, header))
     return 0
 
 
@@ -374,18 +415,24 @@ def parser():
     top = argparse.ArgumentParser(prog="python3 -m model", description="Phase-domain model of bowfin-pll.")
     commands = top.add_subparsers(dest="command", required=True)
 
-    fit = commands.add_parser("fit", help="fit the model to the block benches and print its figures")
-    fit.add_argument("--data", required=True)
-    fit.add_argument("--corner", required=True, choices=sorted(CORNER_TEMPERATURE))
-    fit.add_argument("--vdd", type=float, required=True)
-    fit.add_argument("--out", required=True)
-    fit.add_argument("--package", default=str(calibration.PACKAGE), help="file holding CAL_NUMERATOR")
+    gain = commands.add_parser("gain", help="the loop at every N's lock point, from short ring runs, pump and filter")
+    gain.add_argument("--data", required=True, help="folder with locks.txt, lock/points.txt, pump/ and filter/")
+    gain.add_argument("--corner", required=True, choices=sorted(CORNER_TEMPERATURE))
+    gain.add_argument("--vdd", type=float, required=True)
+    gain.add_argument("--out", required=True)
+    gain.add_argument("--package", default=str(calibration.PACKAGE), help="file holding CAL_NUMERATOR")
 
-    trim = commands.add_parser("trim", help="band, lock point and calibrated trim from the ring curves")
-    trim.add_argument("--data", required=True)
-    trim.add_argument("--vdd", type=float, required=True)
-    trim.add_argument("--ratio", type=int, default=DESIGN_RATIO, choices=RATIOS)
-    trim.add_argument("--package", default=str(calibration.PACKAGE), help="file holding CAL_NUMERATOR")
+    jitter = commands.add_parser("noise", help="jitter and spur estimates at the lock point of N = 8")
+    jitter.add_argument("--data", required=True)
+    jitter.add_argument("--corner", required=True, choices=sorted(CORNER_TEMPERATURE))
+    jitter.add_argument("--vdd", type=float, required=True)
+    jitter.add_argument("--out", required=True)
+
+    curves = commands.add_parser("curves", help="every band's tuning curve as rows of band, vc and MHz")
+    curves.add_argument("--data", required=True)
+    curves.add_argument("--corner", required=True, choices=sorted(CORNER_TEMPERATURE))
+    curves.add_argument("--vdd", type=float, required=True)
+    curves.add_argument("--out", required=True)
 
     band = commands.add_parser("band", help="the logic's band search on short ring runs at half supply, "
                                             "or the band that it needs run next")
@@ -441,9 +488,9 @@ def parser():
 
 def main(argv=None):
     args = parser().parse_args(argv)
-    commands = {"fit": command_fit, "trim": command_trim, "band": command_band, "calibrate": command_calibrate,
-                "loop": command_loop, "points": command_points, "step": command_step,
-                "lag": command_lag}
+    commands = {"gain": command_gain, "noise": command_noise, "curves": command_curves, "band": command_band,
+                "calibrate": command_calibrate, "loop": command_loop, "points": command_points,
+                "step": command_step, "lag": command_lag}
     try:
         return commands[args.command](args)
     except (BenchError, CalibrationError, ModelError, benches.MeasureError, ValueError) as problem:

@@ -63,6 +63,21 @@ def pump_currents(folder, trims):
     return result
 
 
+def pump_points(folder, locks):
+    """{N: Icp} as the mean of UP and DN, each alone at its lock point's trim and vc."""
+    figures = read_figures(need_file(Path(folder) / "pump", "run.log"))
+    result = {}
+    for ratio, lock in locks.items():
+        if abs(figures.number(f"vc_n{ratio}") - lock["vc"]) > 1e-6:
+            raise BenchError(f"{figures.path}: the pump ran at vc = {figures.number(f'vc_n{ratio}'):.6g} V for N = {ratio}, "
+                             f"not at its lock point's {lock['vc']:.6g} V")
+        currents = [figures.number(f"{side}_n{ratio}") for side in ("up", "dn")]
+        if min(currents) <= 0:
+            raise BenchError(f"{figures.path}: the pump gives no current at N = {ratio}'s trim {lock['trim']}")
+        result[ratio] = sum(currents) / 2
+    return result
+
+
 class Pump:
     def __init__(self, currents):
         self.currents = currents

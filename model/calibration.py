@@ -83,13 +83,3 @@ def calibrate(table, band, ratio, vdd, numerator):
     difference = high - low
     code, failed = trim_code(numerator, difference)
     return {"count_low": low, "count_high": high, "difference": difference, "trim": code, "cal_fail": failed}
-
-
-def lock_vc(table, band, target):
-    voltages, frequencies = table[band]
-    if not frequencies[0] <= target <= frequencies[-1]:
-        raise CalibrationError(f"band {band} spans {frequencies[0] / 1e6:.1f} to {frequencies[-1] / 1e6:.1f} MHz "
-                               f"and can't reach {target / 1e6:.1f} MHz")
-    if np.any(np.diff(frequencies) <= 0):
-        raise CalibrationError(f"band {band} does not rise steadily with vc, so its lock point is ambiguous")
-    return float(np.interp(target, frequencies, voltages))

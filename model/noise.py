@@ -132,6 +132,23 @@ def ring_phase_noise(frequency, carrier, a, b):
     return (2 * math.pi * carrier) ** 2 * timing / 2
 
 
+def pump_phase_noise(loop, frequency, current_density, duty):
+    """single-sideband phase noise (linear, 1/Hz) at the output from the pump's output current noise
+
+    Both switches are on only for the reset pulse, so the noise (A^2/Hz) is weighted by the
+    pulse's share of the reference period, referred to the PFD's input through Icp and carried
+    to the output by N H(f)."""
+    if not 0 < duty < 1:
+        raise ValueError(f"the reset pulse's duty must lie between 0 and 1, not {duty:g}")
+    if not loop.icp > 0:
+        raise ValueError(f"the pump current must be positive, not {loop.icp:g} A")
+    density = np.asarray(current_density, dtype=float)
+    if np.any(density < 0) or not np.all(np.isfinite(density)):
+        raise ValueError("the pump's current noise density must be finite and not negative")
+    transfer = np.abs(loop.transfer(frequency)) ** 2
+    return duty * density * (2 * math.pi / loop.icp) ** 2 * loop.ratio ** 2 * transfer / 2
+
+
 def edge_floor(jitter, rate):
     """single-sideband floor of white jitter sampled once a cycle at rate"""
     phase = 2 * math.pi * rate * jitter

@@ -30,7 +30,7 @@ class Filter:
 
 
 class Oscillator:
-    """Ring frequency against vc, from a curve or a straight line."""
+    """Ring frequency against vc, from a curve or a straight line, carried on at the end slopes."""
 
     def __init__(self, voltages, frequencies):
         self.voltages = np.asarray(voltages, dtype=float)
@@ -45,6 +45,10 @@ class Oscillator:
         if len(self.voltages) == 2:
             (v0, v1), (f0, f1) = self.voltages, self.frequencies
             return f0 + (f1 - f0) * (vc - v0) / (v1 - v0)
+        if vc < self.voltages[0]:
+            return float(self.frequencies[0] + self.slopes[0] * (vc - self.voltages[0]))
+        if vc > self.voltages[-1]:
+            return float(self.frequencies[-1] + self.slopes[-1] * (vc - self.voltages[-1]))
         return float(np.interp(vc, self.voltages, self.frequencies))
 
     def slope(self, vc):

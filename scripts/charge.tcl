@@ -353,7 +353,7 @@ cd $charge::root
 set cpu_start [spice::child_seconds]
 
 # the loop's band, trim and lock point at N = 8, found as the loop bench finds them
-set found [find_lock_point [file join $folder lock]]
+set found [dict get [find_lock_points [file join $folder lock] $ratio] $ratio]
 set trim [dict get $found trim]
 set lock [dict get $found vc]
 figure band [dict get $found band]

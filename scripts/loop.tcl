@@ -26,6 +26,10 @@ set cpu_budget 1800
 set step [expr {1.0 / (100 * $fout)}]
 set tolerance 1e-3
 set kvco_span 0.02
+# the ring starts at once from the kick, and 20 ns settles its starving bias; the chord,
+# secant and slope runs time eight cycles, one whole count of the divider
+set ring_settle 20e-9
+set ring_cycles 8
 # the bias's lag behind vc is near 10 ns, so 50 ns before the step and 100 ns after it
 set lag_settle 50e-9
 set lag_window 100e-9
@@ -33,9 +37,12 @@ set behavioural_deck [file join $root benches loop_behavioural.sp]
 set model_blocks {pfd pump filter bias clockgen}
 
 proc usage {} {
-    puts stderr "usage: tclsh scripts/loop.tcl --corner tt|ss|ff \[--out DIR\] \[--model BLOCKS\] \[--stage model\]"
+    puts stderr "usage: tclsh scripts/loop.tcl --corner tt|ss|ff \[--out DIR\] \[--model BLOCKS\] \[--stage gain|noise|model|curves\]"
     puts stderr "  --model pfd,pump,filter,bias,clockgen or all: blocks taken from the behavioural deck, its ring fitted to this corner"
-    puts stderr "  --stage model: run the model's block benches and fit, print the model's figures, and stop"
+    puts stderr "  --stage gain: the model's loop over N = 5 to 8 from its own short ring runs, pump and filter, and stop"
+    puts stderr "  --stage noise: the model's jitter estimate at its own lock point of N = 8, and stop"
+    puts stderr "  --stage model: the gain stage, then the noise stage at the gain stage's lock point of N = 8"
+    puts stderr "  --stage curves: every band's tuning curve, written to DIR/ring_curves.txt for the logic's testbench"
     exit 2
 }
 
@@ -140,24 +147,25 @@ xclockgen vc ibias band0 band1 band2 band3 nsel0 nsel1 rst_b
 "
 }
 
-# ring frequency at forced control voltages; points are {name band vc}, and a ring
-# slower than lowest (Hz) gives 0
+# ring frequency at forced control voltages; points are {name band vc ?lowest?}, and a ring
+# slower than its point's lowest (Hz), or the deck's, gives 0
 proc ring_points {name points lowest cycles} {
-    global vdd step
+    global vdd step ring_settle
     set body [ring_circuit "vcontrol vc 0 0"]
     foreach bit {0 1 2 3} {
         append body "vband$bit select$bit 0 0\nrband$bit select$bit band$bit 1k\n"
     }
 
-    # the ring starts at once from the kick, and 20 ns settles its starving bias
-    set start 20e-9
-    set stop [expr {$start + ($cycles + 2.5) / $lowest}]
     set half [expr {$vdd / 2}]
     set control ".control\n"
     set allowed {}
     set index 0
     foreach point $points {
-        lassign $point label band vc
+        lassign $point label band vc floor
+        if {$floor eq ""} {
+            set floor $lowest
+        }
+        set stop [expr {$ring_settle + ($cycles + 2.5) / $floor}]
         foreach bit {0 1 2 3} {
             append control "alter vband$bit dc = [expr {($band >> $bit) & 1 ? $vdd : 0}]\n"
         }
@@ -165,8 +173,8 @@ proc ring_points {name points lowest cycles} {
         append control "tran [number $step] [number $stop] 0 [number $step]\n"
         # a failed measure keeps the value set here
         append control "let first$index = -1\nlet last$index = -1\n"
-        append control "meas tran first$index when v(clk0)=$half rise=2 td=[number $start]\n"
-        append control "meas tran last$index when v(clk0)=$half rise=[expr {$cycles + 2}] td=[number $start]\n"
+        append control "meas tran first$index when v(clk0)=$half rise=2 td=[number $ring_settle]\n"
+        append control "meas tran last$index when v(clk0)=$half rise=[expr {$cycles + 2}] td=[number $ring_settle]\n"
         append control "print first$index last$index\n"
         append control "destroy all\n"
         lappend allowed first$index last$index
@@ -231,99 +239,187 @@ proc model_command {args} {
 }
 
 # the logic's band search at half supply and its calibration counts at 0.35 and 0.65 of
-# vdd, from short ring runs, then vc for fout by secant and the local slope; measure is
-# called as ring_points is, and the runs are listed in place/points.txt
-proc find_lock_point {place {measure ring_points}} {
-    global vdd fout ratio tolerance kvco_span
+# vdd for each N of ratios, from short ring runs, then vc for N x fref by secant and the
+# local slope; a run that several N need is made once, and the runs of one step for every
+# N share a deck. measure is called as ring_points is, and every run is listed in
+# place/points.txt. Returns band, vc, frequency, kvco, trim, cal_fail and difference by N.
+proc find_lock_points {place ratios {measure ring_points}} {
+    global vdd fref tolerance kvco_span ring_cycles
     file mkdir $place
     set table [file join $place points.txt]
     set middle [expr {$vdd / 2}]
     set survey [dict create]
+    set bands [dict create]
     set rows {}
-    for {set run 1} {1} {incr run} {
+
+    # band search, one deck a round with the bands that the open searches ask for next
+    for {set round 1} {[dict size $bands] < [llength $ratios]} {incr round} {
         write_file $table "[join $rows \n]\n"
-        set decision [model_command band --points $table --vdd $vdd --ratio $ratio]
-        if {[dict exists $decision band]} {
-            set band [dict get $decision band]
-            break
+        set wanted {}
+        foreach ratio $ratios {
+            if {[dict exists $bands $ratio]} {
+                continue
+            }
+            set decision [model_command band --points $table --vdd $vdd --ratio $ratio]
+            if {[dict exists $decision band]} {
+                dict set bands $ratio [dict get $decision band]
+                continue
+            }
+            set next [need $decision next "band search"]
+            if {[dict exists $survey $next] || $round > 16} {
+                fail "band search at N = $ratio asked for band $next again after $round rounds"
+            }
+            if {$next ni $wanted} {
+                lappend wanted $next
+            }
         }
-        set next [need $decision next "band search"]
-        if {[dict exists $survey $next] || $run > 16} {
-            fail "band search asked for band $next again after $run runs"
+        if {[llength $wanted] == 0} {
+            continue
         }
-        set result [{*}$measure [file join $place band$next] [list [list f $next $middle]] 300e6 4]
-        dict set survey $next [dict get $result f]
-        lappend rows "$next [number $middle] [number [dict get $survey $next]]"
+        # frequency falls as the code rises, so a band runs no slower than the nearest
+        # slower band already run, and at 0.95 of that it is out of order
+        set points {}
+        foreach band $wanted {
+            set slower [lsort -integer [lmap known [dict keys $survey] {expr {$known > $band ? $known : [continue]}}]]
+            set point [list f$band $band $middle]
+            if {[llength $slower] && [dict get $survey [lindex $slower 0]] > 300e6} {
+                lappend point [expr {0.95 * [dict get $survey [lindex $slower 0]]}] [lindex $slower 0]
+            }
+            lappend points $point
+        }
+        set result [{*}$measure [file join $place band[join $wanted _]] $points 300e6 4]
+        foreach point $points {
+            lassign $point label band vc floor slower
+            set frequency [dict get $result $label]
+            if {$frequency == 0 && $slower ne ""} {
+                fail [format "band %d runs below %.0f MHz at vc = %.3f V, slower than 0.95 of band %d" \
+                    $band [expr {$floor / 1e6}] $vc $slower]
+            }
+            dict set survey $band $frequency
+            lappend rows "$band [number $middle] [number $frequency]"
+        }
     }
-    if {![dict exists $survey $band] || [dict get $survey $band] == 0} {
-        fail [format "no band oscillates above 300 MHz at vc = %.3f V" $middle]
+    foreach ratio $ratios {
+        if {![dict exists $survey [dict get $bands $ratio]] || [dict get $survey [dict get $bands $ratio]] == 0} {
+            fail [format "no band oscillates above 300 MHz at vc = %.3f V" $middle]
+        }
     }
 
-    # calibration counts, 2048 reference cycles at each end of the chord
+    # calibration counts, 2048 reference cycles at each end of the chord; in the ring curves
+    # of every corner no band falls by more than 12% from half supply to 0.3 V, so the runs
+    # are sized for 0.8 of its frequency there
     set low [expr {0.35 * $vdd}]
     set high [expr {0.65 * $vdd}]
-    set chord [{*}$measure [file join $place chord] [list [list f_low $band $low] [list f_high $band $high]] [expr {0.5 * $fout}] 8]
-    foreach label {f_low f_high} vc [list $low $high] {
+    set points {}
+    foreach band [lsort -integer -unique [dict values $bands]] {
+        set floor [expr {0.8 * [dict get $survey $band]}]
+        lappend points [list low$band $band $low $floor] [list high$band $band $high $floor]
+    }
+    set chord [{*}$measure [file join $place chord] $points [lowest_floor $points] $ring_cycles]
+    foreach point $points {
+        lassign $point label band vc floor
         if {[dict get $chord $label] == 0} {
-            fail [format "band %d runs below %.0f MHz at vc = %.3f V" $band [expr {0.5 * $fout / 1e6}] $vc]
+            fail [format "band %d runs below %.0f MHz at vc = %.3f V" $band [expr {$floor / 1e6}] $vc]
         }
         lappend rows "$band [number $vc] [number [dict get $chord $label]]"
     }
     write_file $table "[join $rows \n]\n"
-    set calibration [model_command calibrate --points $table --vdd $vdd --ratio $ratio --band $band]
-    foreach name {trim cal_fail difference} {
-        need $calibration $name "calibration"
+    set found [dict create]
+    set voltages [dict create]
+    set frequencies [dict create]
+    foreach ratio $ratios {
+        set band [dict get $bands $ratio]
+        set calibration [model_command calibrate --points $table --vdd $vdd --ratio $ratio --band $band]
+        dict set found $ratio band $band
+        foreach name {trim cal_fail difference} {
+            dict set found $ratio $name [need $calibration $name "calibration at N = $ratio"]
+        }
+
+        # the secant starts from the two runs that bracket the target, or the pair nearer to it
+        set known [list $low [dict get $chord low$band] $middle [dict get $survey $band] $high [dict get $chord high$band]]
+        set pair [expr {$ratio * $fref < [dict get $survey $band] ? [lrange $known 0 3] : [lrange $known 2 5]}]
+        foreach {vc frequency} $pair {
+            dict lappend voltages $ratio $vc
+            dict lappend frequencies $ratio $frequency
+        }
     }
 
-    # secant from the two runs that bracket fout, or the pair nearer to it
-    set voltages [list $low $middle $high]
-    set frequencies [list [dict get $chord f_low] [dict get $survey $band] [dict get $chord f_high]]
-    if {$fout < [lindex $frequencies 1]} {
-        set voltages [lrange $voltages 0 1]
-        set frequencies [lrange $frequencies 0 1]
-    } else {
-        set voltages [lrange $voltages 1 2]
-        set frequencies [lrange $frequencies 1 2]
-    }
-    set lowest [expr {0.7 * $fout}]
-    for {set iteration 1} {1} {incr iteration} {
-        lassign [lrange $voltages end-1 end] v0 v1
-        lassign [lrange $frequencies end-1 end] f0 f1
-        if {$f1 == $f0} {
-            fail "secant on vc: equal frequencies at $v0 V and $v1 V"
-        }
-        set vc [expr {$v1 + ($fout - $f1) * ($v1 - $v0) / ($f1 - $f0)}]
-        if {$vc < 0.3 || $vc > 1.5} {
-            fail [format "band %d needs vc = %.3f V for %.0f MHz, outside 0.3 to 1.5 V" $band $vc [expr {$fout / 1e6}]]
-        }
-        set result [{*}$measure [file join $place secant$iteration] [list [list f_vc $band $vc]] $lowest 8]
-        if {[dict get $result f_vc] == 0} {
-            fail [format "band %d runs below %.0f MHz at vc = %.3f V" $band [expr {$lowest / 1e6}] $vc]
-        }
-        lappend voltages $vc
-        lappend frequencies [dict get $result f_vc]
-        if {abs([lindex $frequencies end] / $fout - 1) < $tolerance} {
-            break
-        }
-        if {$iteration == 8} {
+    # secant on vc, one deck an iteration with every N not yet within tolerance
+    set open $ratios
+    for {set iteration 1} {[llength $open]} {incr iteration} {
+        if {$iteration > 8} {
+            set ratio [lindex $open 0]
             fail [format "secant on vc did not come within %.2g of %.0f MHz in 8 runs (last %.4f V, %.4f MHz)" \
-                $tolerance [expr {$fout / 1e6}] $vc [expr {[lindex $frequencies end] / 1e6}]]
+                $tolerance [expr {$ratio * $fref / 1e6}] [lindex [dict get $voltages $ratio] end] \
+                [expr {[lindex [dict get $frequencies $ratio] end] / 1e6}]]
+        }
+        set points {}
+        foreach ratio $open {
+            set target [expr {$ratio * $fref}]
+            set band [dict get $found $ratio band]
+            lassign [lrange [dict get $voltages $ratio] end-1 end] v0 v1
+            lassign [lrange [dict get $frequencies $ratio] end-1 end] f0 f1
+            if {$f1 == $f0} {
+                fail "secant on vc: equal frequencies at $v0 V and $v1 V"
+            }
+            set vc [expr {$v1 + ($target - $f1) * ($v1 - $v0) / ($f1 - $f0)}]
+            if {$vc < 0.3 || $vc > 1.5} {
+                fail [format "band %d needs vc = %.3f V for %.0f MHz, outside 0.3 to 1.5 V" $band $vc [expr {$target / 1e6}]]
+            }
+            lappend points [list n$ratio $band $vc [expr {0.8 * $target}]]
+        }
+        set result [{*}$measure [file join $place secant$iteration] $points [lowest_floor $points] $ring_cycles]
+        set open {}
+        foreach point $points {
+            lassign $point label band vc floor
+            set ratio [string range $label 1 end]
+            set frequency [dict get $result $label]
+            if {$frequency == 0} {
+                fail [format "band %d runs below %.0f MHz at vc = %.3f V" $band [expr {$floor / 1e6}] $vc]
+            }
+            dict lappend voltages $ratio $vc
+            dict lappend frequencies $ratio $frequency
+            lappend rows "$band [number $vc] [number $frequency]"
+            if {abs($frequency / ($ratio * $fref) - 1) >= $tolerance} {
+                lappend open $ratio
+            }
         }
     }
-    set slope [{*}$measure [file join $place kvco] [list [list f_below $band [expr {$vc - $kvco_span}]] \
-        [list f_above $band [expr {$vc + $kvco_span}]]] $lowest 8]
-    foreach label {f_below f_above} {
+
+    # the local slope from a run either side of each lock point
+    set points {}
+    foreach ratio $ratios {
+        set band [dict get $found $ratio band]
+        set vc [lindex [dict get $voltages $ratio] end]
+        set floor [expr {0.8 * $ratio * $fref}]
+        lappend points [list below$ratio $band [expr {$vc - $kvco_span}] $floor] \
+            [list above$ratio $band [expr {$vc + $kvco_span}] $floor]
+    }
+    set slope [{*}$measure [file join $place kvco] $points [lowest_floor $points] $ring_cycles]
+    foreach point $points {
+        lassign $point label band vc
         if {[dict get $slope $label] == 0} {
-            fail "ring stops beside vc = $vc V in band $band"
+            fail "ring stops at vc = [number $vc] V, beside the lock point of band $band"
         }
+        lappend rows "$band [number $vc] [number [dict get $slope $label]]"
     }
-    set kvco [expr {([dict get $slope f_above] - [dict get $slope f_below]) / (2 * $kvco_span)}]
-    if {$kvco <= 0} {
-        fail "ring frequency does not rise with vc around $vc V in band $band"
+    write_file $table "[join $rows \n]\n"
+    foreach ratio $ratios {
+        set vc [lindex [dict get $voltages $ratio] end]
+        set kvco [expr {([dict get $slope above$ratio] - [dict get $slope below$ratio]) / (2 * $kvco_span)}]
+        if {$kvco <= 0} {
+            fail "ring frequency does not rise with vc around $vc V in band [dict get $found $ratio band]"
+        }
+        dict set found $ratio vc $vc
+        dict set found $ratio frequency [lindex [dict get $frequencies $ratio] end]
+        dict set found $ratio kvco $kvco
     }
-    return [dict create band $band vc $vc frequency [lindex $frequencies end] kvco $kvco \
-        trim [dict get $calibration trim] cal_fail [dict get $calibration cal_fail] \
-        difference [dict get $calibration difference]]
+    return $found
+}
+
+# the lowest floor of points given as {label band vc floor}
+proc lowest_floor {points} {
+    return [tcl::mathfunc::min {*}[lmap point $points {lindex $point 3}]]
 }
 
 # the pll level, from transistors or with some blocks from the behavioural deck
@@ -508,6 +604,26 @@ proc pump_long_case {vc trim} {
     return $long
 }
 
+# comment lines and figures of a model part; a figure printed by two parts fails
+proc model_report {text} {
+    global reported
+    foreach line [split $text "\n"] {
+        if {[string match "#*" $line]} {
+            puts $line
+        }
+    }
+    if {[catch {model::figures $text} figures]} {
+        fail "model stage: $figures"
+    }
+    dict for {name value} $figures {
+        if {[info exists reported] && [dict exists $reported $name]} {
+            fail "model stage: $name is printed by both parts"
+        }
+        dict set reported $name $value
+        figure $name $value
+    }
+}
+
 proc note {message} {
     puts stderr "loop.tcl: $message"
 }
@@ -542,7 +658,7 @@ for {set index 0} {$index < [llength $argv]} {incr index} {
         default { usage }
     }
 }
-if {$stage ni {"" model}} {
+if {$stage ni {"" gain noise model curves}} {
     usage
 }
 
@@ -561,20 +677,57 @@ source [file join $root scripts charge.tcl]
 unset ::charge_procedures_only
 set cpu_start [spice::child_seconds]
 
-# model stage: the block benches and the fit alone
-if {$stage eq "model"} {
-    if {[catch {model::run [file join $folder model] $includes $vdd $corner} figures]} {
-        fail "model stage: $figures (logs in [file join $folder model])"
+# every band's tuning curve, for the logic's testbench and outside signoff
+if {$stage eq "curves"} {
+    if {[catch {
+        model::curves $folder $includes
+        model::python curves --data $folder --corner $corner --vdd $vdd --out [file join $folder ring_curves.txt]
+    } message]} {
+        fail "curves stage: $message (logs in [file join $folder curves])"
     }
-    dict for {name value} $figures {
-        figure $name $value
+    figure bench_cpu_seconds [format %.1f [expr {[spice::child_seconds] - $cpu_start}]]
+    exit 0
+}
+
+# model stages: the lock points from the model's own short ring runs, then the loop over
+# N = 5 to 8 (gain), the jitter estimate at N = 8 (noise), or both on the same lock points
+if {$stage ne ""} {
+    set place [file join $folder $stage]
+    set ring_settle $model::ring_settle
+    set ring_cycles $model::ring_cycles
+    set locks [find_lock_points [file join $place lock] [expr {$stage eq "noise" ? $ratio : $model::ratios}]]
+    if {[catch {model::write_locks $place $locks; model::loop_parts $place $includes $locks} message]} {
+        fail "model stage: $message (logs in $place)"
+    }
+    if {$stage eq "noise"} {
+        set lock [dict get $locks $ratio]
+        foreach name {band trim cal_fail difference} {
+            figure ${name}_n$ratio [dict get $lock $name]
+        }
+        figure vc_n$ratio [number [dict get $lock vc]]
+        figure kvco_n${ratio}_mhz_per_v [number [expr {[dict get $lock kvco] / 1e6}]]
+    } else {
+        if {[catch {model::gain $place $vdd $corner} output]} {
+            fail "gain stage at $corner: $output"
+        }
+        model_report $output
+        set gain_end [spice::child_seconds]
+        figure gain_cpu_seconds [format %.1f [expr {$gain_end - $cpu_start}]]
+    }
+    if {$stage ne "gain"} {
+        set noise_start [expr {$stage eq "noise" ? $cpu_start : $gain_end}]
+        if {[catch {model::noise $place $includes $vdd $corner $locks} output]} {
+            fail "noise stage at $corner: $output (logs in $place)"
+        }
+        model_report $output
+        figure noise_cpu_seconds [format %.1f [expr {[spice::child_seconds] - $noise_start}]]
     }
     figure bench_cpu_seconds [format %.1f [expr {[spice::child_seconds] - $cpu_start}]]
     exit 0
 }
 
 # band, trim and lock point as the logic would find them, from short ring runs
-set lock [find_lock_point [file join $folder lock]]
+set lock [dict get [find_lock_points [file join $folder lock] $ratio] $ratio]
 dict with lock {
     set vstart $vc
     set fring $frequency

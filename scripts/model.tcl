@@ -4,6 +4,13 @@ namespace eval model {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable trims {0 8 16 24 32 48 63}
     variable ratio 8
+    variable ratios {5 6 7 8}
+    # from its operating point the ring runs within 0.07% of its settled frequency 2 ns after
+    # the kick (ss band 0 and ff band 8 at half supply), which moves a lock point by 5 mV at
+    # most, so the model's short ring runs settle for 2 ns and time four cycles where the
+    # loop bench's take 20 ns and eight, and a chord run at ff takes 7 s of CPU, not 32 s
+    variable ring_settle 2e-9
+    variable ring_cycles 4
     variable kicks 20
     variable kick_charge 2e-15
     variable kick_spacing 5
@@ -189,15 +196,21 @@ end
     simulate $folder curves $includes "bowfin_clockgen tuning curves" "[join $kept \n]\n$control"
 }
 
+proc model::trim_lines {trim} {
+    set lines ""
+    foreach bit {0 1 2 3 4 5} {
+        append lines "alter vtrim$bit dc = [expr {($trim >> $bit) & 1 ? "\$&vhigh" : 0}]\n"
+    }
+    return $lines
+}
+
 # Icp against vc with UP and DN alone, at a few trims
 proc model::pump {folder includes} {
     variable trims
     set body [deck_body pump]
     set control [control_head]
     foreach trim $trims {
-        foreach bit {0 1 2 3 4 5} {
-            append control "alter vtrim$bit dc = [expr {($trim >> $bit) & 1 ? "\$&vhigh" : 0}]\n"
-        }
+        append control [trim_lines $trim]
         append control "alter vupset dc = \$&vhigh\nalter vdnset dc = 0\ndc vc 0.3 1.5 0.1\n"
         append control "let icp = i(vc)\nwrdata pump_up_t$trim.txt icp\ndestroy all\n"
         append control "alter vupset dc = 0\nalter vdnset dc = \$&vhigh\ndc vc 0.3 1.5 0.1\n"
@@ -370,19 +383,54 @@ proc model::at_lock {folder includes vdd corner ratio lock} {
     return [figures [python loop {*}$arguments]]
 }
 
-proc model::run {folder includes vdd corner} {
-    variable ratio
-    set folder [file normalize $folder]
-    file mkdir $folder
-    set start [spice::child_seconds]
-
-    # ring curves and pump currents, then the lock point at N = 8
-    curves $folder $includes
-    pump $folder $includes
-    set lock [figures [python trim --data $folder --vdd $vdd --ratio $ratio]]
-    foreach name {band vc frequency trim} {
-        need $lock $name "python3 -m model trim"
+# lock points by N as rows for python3 -m model gain and noise
+proc model::write_locks {folder locks} {
+    set lines [list "# ratio band trim cal_fail difference vc frequency_hz kvco_hz_per_v"]
+    dict for {ratio lock} $locks {
+        set row [list $ratio]
+        foreach name {band trim cal_fail difference} {
+            lappend row [dict get $lock $name]
+        }
+        foreach name {vc frequency kvco} {
+            lappend row [number [dict get $lock $name]]
+        }
+        lappend lines [join $row " "]
     }
+    write [file join $folder locks.txt] "[join $lines \n]\n"
+}
+
+# UP and DN alone at each lock point's trim and vc
+proc model::pump_points {folder includes locks} {
+    set control [control_head]
+    dict for {ratio lock} $locks {
+        set vc [number [dict get $lock vc]]
+        append control [trim_lines [dict get $lock trim]]
+        append control "alter vc dc = $vc\necho vc_n$ratio = $vc\n"
+        append control "alter vupset dc = \$&vhigh\nalter vdnset dc = 0\nop\nlet up_n$ratio = i(vc)\nprint up_n$ratio\ndestroy all\n"
+        append control "alter vupset dc = 0\nalter vdnset dc = \$&vhigh\nop\nlet dn_n$ratio = -i(vc)\nprint dn_n$ratio\ndestroy all\n"
+    }
+    append control ".endc\n"
+    simulate $folder pump $includes "bowfin_pump current at each lock point, UP and DN alone" \
+        "[deck_body pump]\n[code_levels trim 6 0 0]\n$control"
+}
+
+# the pump's currents at the lock points, and the filter at the lock point of N = 8
+proc model::loop_parts {folder includes locks} {
+    variable ratio
+    pump_points $folder $includes $locks
+    filter $folder $includes [dict get $locks $ratio vc]
+}
+
+# the gain part: the loop at every N's band, trim and lock point
+proc model::gain {folder vdd corner} {
+    return [python gain --data $folder --corner $corner --vdd $vdd --out [file join $folder gain.json]]
+}
+
+# the noise part at the lock point of N = 8: the ring's sensitivity and device noise at
+# points of its cycle, the pump's noise, the pfd's reset pulse and the charge bench's long case
+proc model::noise {folder includes vdd corner locks} {
+    variable ratio
+    set lock [dict get $locks $ratio]
     set vc [dict get $lock vc]
     set trim [dict get $lock trim]
 
@@ -391,25 +439,11 @@ proc model::run {folder includes vdd corner} {
     python points --data $folder --vdd $vdd
     ring_noise $folder $includes $vdd $lock
 
-    # pump, pfd and filter at the lock point
+    # pump and pfd at the lock point, and the charge bench's long case
     pump_noise $folder $includes $vdd $vc $trim
     pfd $folder $includes $vdd $vc $trim
-    filter $folder $includes $vc
-
-    # the charge bench's long case
     if {[catch {charge $folder $includes $vdd $vc $trim} message]} {
         error "charge long case at vc = $vc V, trim $trim: $message"
     }
-
-    if {[catch {python fit --data $folder --corner $corner --vdd $vdd --out [file join $folder model.json]} output]} {
-        error "fit at $corner, after [format %.0f [expr {[spice::child_seconds] - $start}]] s of CPU: $output"
-    }
-    foreach line [split $output "\n"] {
-        if {[string match "#*" $line]} {
-            puts $line
-        }
-    }
-    set result [figures $output]
-    dict set result model_cpu_seconds [format %.1f [expr {[spice::child_seconds] - $start}]]
-    return $result
+    return [python noise --data $folder --corner $corner --vdd $vdd --out [file join $folder noise.json]]
 }

@@ -16,11 +16,16 @@ proc fake_frequency {band vc} {
     return [expr {$centre * (1 + 0.2 * ($vc - 0.9))}]
 }
 proc fake_ring {name points lowest cycles} {
+    global decks
+    lappend decks [file tail $name] [llength $points]
     set result [dict create]
     foreach point $points {
-        lassign $point label band vc
+        lassign $point label band vc floor
+        if {$floor eq ""} {
+            set floor $lowest
+        }
         set frequency [fake_frequency $band $vc]
-        dict set result $label [expr {$frequency < $lowest ? 0 : $frequency}]
+        dict set result $label [expr {$frequency < $floor ? 0 : $frequency}]
     }
     return $result
 }
@@ -77,17 +82,28 @@ def test_missing_rusage_line_fails():
     assert "no 'Total analysis time'" in result.stderr
 
 
-def lock_point(tmp_path, ratio, ring="fake_ring"):
-    result = tcl(FAKE_RING + f"set ratio {ratio}\nset fout [expr {{{ratio} * 100e6}}]\n"
-                 f"puts [find_lock_point {{{tmp_path / 'lock'}}} {ring}]")
+def lock_points(tmp_path, ratios, ring="fake_ring", folder="lock"):
+    result = tcl(FAKE_RING + f"set found [find_lock_points {{{tmp_path / folder}}} {{{' '.join(map(str, ratios))}}} {ring}]\n"
+                 "dict for {ratio lock} $found {\n    puts \"$ratio $lock\"\n}\nputs \"decks $decks\"")
     assert result.returncode == 0, result.stderr
-    return {name: float(value) for name, value in zip(*[iter(result.stdout.split())] * 2)}
+    found = {}
+    for line in result.stdout.splitlines():
+        words = line.split()
+        if words[0] == "decks":
+            found["decks"] = dict(zip(words[1::2], map(int, words[2::2])))
+        else:
+            found[int(words[0])] = {name: float(value) for name, value in zip(words[1::2], words[2::2])}
+    return found
+
+
+def point_rows(path):
+    return [tuple(float(word) for word in row.split()) for row in path.read_text().splitlines() if row]
 
 
 # band 4 runs at 810.8 MHz at 0.9 V; the chord from 767.0 to 854.6 MHz counts 1963 and
 # 2187 in 2048 cycles, so the trim is (8500 + 112) // 224 - 16
 def test_lock_point_follows_the_logic_at_n8(tmp_path):
-    found = lock_point(tmp_path, 8)
+    found = lock_points(tmp_path, [8])[8]
     assert found["band"] == 4
     assert found["difference"] == 224
     assert found["trim"] == 22
@@ -95,18 +111,58 @@ def test_lock_point_follows_the_logic_at_n8(tmp_path):
     assert abs(found["frequency"] / 800e6 - 1) < 1e-3
     assert found["vc"] == pytest.approx(0.9 + (800 / 810.8108 - 1) / 0.2, abs=0.005)
     assert found["kvco"] == pytest.approx(0.2 * 810.8108e6, rel=1e-6)
-    rows = (tmp_path / "lock" / "points.txt").read_text().split("\n")
-    # the search ran bands 8, 4, 6 and 5, and the chord two more
-    assert len([row for row in rows if row]) == 6
+    rows = point_rows(tmp_path / "lock" / "points.txt")
+    # the search ran bands 8, 4, 6 and 5, the chord two more, the secant one on the straight
+    # fake ring and the slope two
+    assert [row[0] for row in rows] == [8, 4, 6, 5, 4, 4, 4, 4, 4]
+    assert rows[4][1:] == pytest.approx((0.63, 1200e6 / 1.48 * (1 - 0.2 * 0.27)))
+    assert rows[7][1] == pytest.approx(found["vc"] - 0.02)
+    assert rows[8][1] == pytest.approx(found["vc"] + 0.02)
 
 
 # at N = 5 the count keeps band 11 (517.2 MHz) and then takes band 12 (491.8 MHz), whose
 # 256-cycle count of 251 is nearer 256 than band 11's 264
 def test_lock_point_takes_the_nearer_neighbour_at_n5(tmp_path):
-    found = lock_point(tmp_path, 5)
+    found = lock_points(tmp_path, [5])[5]
     assert found["band"] == 12
     assert abs(found["frequency"] / 500e6 - 1) < 1e-3
     assert found["vc"] > 0.9
+
+
+def test_lock_points_of_every_n_share_their_runs(tmp_path):
+    together = lock_points(tmp_path, [5, 6, 7, 8], folder="all")
+    for ratio in (5, 6, 7, 8):
+        alone = lock_points(tmp_path, [ratio], folder=f"n{ratio}")[ratio]
+        assert together[ratio] == pytest.approx(alone, rel=1e-9)
+    rows = point_rows(tmp_path / "all" / "points.txt")
+    survey = [row[0] for row in rows if row[1] == 0.9]
+    # every band at half supply is run once, and band 8 opens every search in one deck
+    assert len(survey) == len(set(survey))
+    decks = together["decks"]
+    assert decks["band8"] == 1
+    assert sum(count for name, count in decks.items() if name.startswith("band")) == len(survey)
+    bands = {together[ratio]["band"] for ratio in (5, 6, 7, 8)}
+    assert decks["chord"] == 2 * len(bands)
+    assert decks["secant1"] == 4
+    assert decks["kvco"] == 8
+
+
+def test_band_out_of_order_fails(tmp_path):
+    # band 4 below band 8 (612.2 MHz at 0.9 V) is out of order, and its run waits for 0.95 of band 8 alone
+    result = tcl(FAKE_RING + "proc fake_frequency {band vc} {\n"
+                 "    return [expr {$band == 4 ? 500e6 : 1200e6 / (1 + 0.12 * $band) * (1 + 0.2 * ($vc - 0.9))}]\n"
+                 f"}}\nfind_lock_points {{{tmp_path / 'lock'}}} 8 fake_ring")
+    assert result.returncode == 1
+    assert "band 4 runs below 582 MHz at vc = 0.900 V, slower than 0.95 of band 8" in result.stderr
+
+
+def test_short_chord_run_fails(tmp_path):
+    # a ring whose frequency falls by 30% from half supply to 0.35 vdd stops the chord run
+    result = tcl(FAKE_RING + "proc fake_frequency {band vc} {\n"
+                 "    return [expr {1200e6 / (1 + 0.12 * $band) * (1 + ($vc < 0.7 ? -0.3 : 0.2 * ($vc - 0.9)))}]\n"
+                 f"}}\nfind_lock_points {{{tmp_path / 'lock'}}} 8 fake_ring")
+    assert result.returncode == 1
+    assert "band 4 runs below 649 MHz at vc = 0.630 V" in result.stderr
 
 
 def test_lock_point_out_of_range_fails(tmp_path):
@@ -118,18 +174,18 @@ def test_lock_point_out_of_range_fails(tmp_path):
                  "        dict set result $label [expr {1200e6 / (1 + 0.12 * $band) * (1 + 0.01 * ($vc - 0.9))}]\n"
                  "    }\n"
                  "    return $result\n"
-                 f"}}\nset fout 800e6\nfind_lock_point {{{tmp_path / 'lock'}}} flat_ring")
+                 f"}}\nfind_lock_points {{{tmp_path / 'lock'}}} 8 flat_ring")
     assert result.returncode == 1
     assert "outside 0.3 to 1.5 V" in result.stderr
 
 
 def test_lock_point_without_oscillation_fails(tmp_path):
-    result = tcl("set vdd 1.8\nset fout 800e6\n"
+    result = tcl("set vdd 1.8\n"
                  "proc dead {name points lowest cycles} {\n"
                  "    set result {}\n"
                  "    foreach point $points { dict set result [lindex $point 0] 0 }\n"
                  "    return $result\n"
-                 f"}}\nfind_lock_point {{{tmp_path / 'lock'}}} dead")
+                 f"}}\nfind_lock_points {{{tmp_path / 'lock'}}} 8 dead")
     assert result.returncode == 1
     assert "no band oscillates" in result.stderr
 
@@ -303,15 +359,63 @@ def test_ring_lag_without_a_fit_fails(tmp_path):
 
 
 def test_ring_deck_keeps_the_forced_points(tmp_path):
-    # the frequency runs hold vc with a dc source that alter moves
+    # the frequency runs hold vc with a dc source that alter moves, and each point runs for its own floor
     result = tcl(f"set folder {{{tmp_path}}}\n" + LAG_STUBS +
-                 "proc log_figures {text} {\n    return [dict create first0 1e-8 last0 2e-8]\n}\n"
-                 "puts [ring_points scan {{f 3 0.9}} 300e6 8]")
+                 "proc log_figures {text} {\n    return [dict create first0 1e-8 last0 2e-8 first1 1e-8 last1 2e-8]\n}\n"
+                 "set ring_settle 5e-9\nputs [ring_points scan {{f 3 0.9 400e6} {g 12 0.63}} 300e6 8]")
     assert result.returncode == 0, result.stderr
     deck = (tmp_path / "scan" / "run.sp").read_text()
     assert "vcontrol vc 0 0\n" in deck
     assert "alter vcontrol dc = 0.9" in deck
     assert "ikick xclockgen.ph0 xclockgen.ph4" in deck
+    # 5 ns of settling, then ten and a half cycles at 400 MHz, and at the deck's 300 MHz
+    assert "tran 1.25e-11 3.125e-08 0 1.25e-11" in deck
+    assert "tran 1.25e-11 4e-08 0 1.25e-11" in deck
+    assert "meas tran first1 when v(clk0)=0.9 rise=2 td=5e-09" in deck
+    assert "meas tran last1 when v(clk0)=0.9 rise=10 td=5e-09" in deck
+
+
+# the model stages' lock table and pump trims, with the benches stubbed
+
+MODEL_LOCKS = "5 {band 15 vc 0.81 frequency 5.0e8 kvco 1.4e8 trim 13 cal_fail 0 difference 210} " \
+              "8 {band 7 vc 1.031 frequency 8.001e8 kvco 1.8e8 trim 17 cal_fail 1 difference 190} " \
+              "6 {band 12 vc 1.01 frequency 6.0e8 kvco 1.5e8 trim 13 cal_fail 0 difference 205}"
+
+
+def test_lock_table_rows(tmp_path):
+    result = tcl(f"model::write_locks {{{tmp_path}}} {{{MODEL_LOCKS}}}")
+    assert result.returncode == 0, result.stderr
+    rows = (tmp_path / "locks.txt").read_text().splitlines()
+    assert rows[0].startswith("# ratio band trim cal_fail difference vc")
+    assert rows[1:] == ["5 15 13 0 210 0.81 500000000 140000000", "8 7 17 1 190 1.031 800100000 180000000",
+                        "6 12 13 0 205 1.01 600000000 150000000"]
+
+
+def test_pump_runs_at_every_lock_point_and_the_filter_at_n8(tmp_path):
+    result = tcl("proc model::simulate {folder name includes title body} {\n"
+                 "    file mkdir [file join $folder $name]\n"
+                 "    model::write [file join $folder $name run.sp] $body\n}\n"
+                 "proc model::filter {folder includes vc} {\n    puts \"filter $vc\"\n}\n"
+                 f"model::loop_parts {{{tmp_path}}} {{}} {{{MODEL_LOCKS}}}")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == ["filter 1.031"]
+    deck = (tmp_path / "pump" / "run.sp").read_text()
+    # N = 5 at trim 13, 001101 in binary, and vc 0.81 V, with UP alone and then DN alone
+    block = deck[deck.index("alter vtrim0"):deck.index("print dn_n5")]
+    assert [line for line in block.splitlines() if line.startswith("alter vtrim")] == [
+        "alter vtrim0 dc = $&vhigh", "alter vtrim1 dc = 0", "alter vtrim2 dc = $&vhigh", "alter vtrim3 dc = $&vhigh",
+        "alter vtrim4 dc = 0", "alter vtrim5 dc = 0"]
+    assert "alter vc dc = 0.81\necho vc_n5 = 0.81\n" in block
+    assert "alter vupset dc = $&vhigh\nalter vdnset dc = 0\nop\nlet up_n5 = i(vc)\n" in block
+    assert "alter vupset dc = 0\nalter vdnset dc = $&vhigh\nop\nlet dn_n5 = -i(vc)\n" in block
+    assert "echo vc_n8 = 1.031" in deck and "echo vc_n6 = 1.01" in deck
+
+
+def test_model_report_passes_comments_and_refuses_a_figure_twice():
+    result = tcl("model_report \"# a note\\nbw_min_mhz = 3.9\"\nmodel_report \"jitter_ps = 10.5\\nbw_min_mhz = 4\"\nputs carried_on")
+    assert result.returncode == 1
+    assert result.stdout.splitlines() == ["# a note", "bw_min_mhz = 3.9", "jitter_ps = 10.5"]
+    assert "bw_min_mhz is printed by both parts" in result.stderr
 
 
 def test_long_case_failure_fails_the_loop(tmp_path):
@@ -335,7 +439,10 @@ def bench_environment(tmp_path):
 
 @pytest.mark.parametrize("arguments, stage, log", [
     ([], "ngspice failed on", "lock/band8/run.log"),
-    (["--stage", "model"], "model stage: ngspice failed on", "model/curves/run.log"),
+    (["--stage", "gain"], "ngspice failed on", "gain/lock/band8/run.log"),
+    (["--stage", "noise"], "ngspice failed on", "noise/lock/band8/run.log"),
+    (["--stage", "model"], "ngspice failed on", "model/lock/band8/run.log"),
+    (["--stage", "curves"], "curves stage: ngspice failed on", "curves/run.log"),
 ])
 def test_bench_stops_at_a_failed_stage(tmp_path, arguments, stage, log):
     (tmp_path / "run").mkdir()

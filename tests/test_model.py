@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import benches, calibration, noise, step  # noqa: E402
-from model.__main__ import main as model_main  # noqa: E402
+from model.__main__ import ModelError, lock_curve, main as model_main  # noqa: E402
 from model.loop import Loop, bandwidth, integrated_jitter, peaking_db, spur_dbc  # noqa: E402
 from signals import ramp_wave  # noqa: E402
 
@@ -134,6 +134,37 @@ def test_ring_phase_noise_of_white_current():
     assert b == 0
     level = noise.ring_phase_noise(np.array([1e6]), 800e6, a, b)[0]
     assert level == pytest.approx((2 * math.pi * 800e6) ** 2 * a / (2 * math.pi * 1e6) ** 2 / 2)
+
+
+# the pump's share: 0.02 duty, 1e-22 A^2/Hz, Icp 50 uA and N = 8 far inside the loop's band, by hand:
+# (2 pi / 50 uA)^2 = 1.5791e10 /A^2, times 1e-22 A^2/Hz and 0.02 is 3.1583e-14 /Hz, times 8^2 / 2
+# is 1.0107e-12 /Hz, or -119.95 dBc/Hz
+def test_pump_phase_noise_known_answer():
+    loop = Loop(50e-6, 20e3, 24e-12, 0.6e-12, 170e6, 8)
+    level = noise.pump_phase_noise(loop, np.array([1e3]), np.array([1e-22]), 0.02)[0]
+    assert level == pytest.approx(1.0107e-12, rel=1e-4)
+    assert 10 * math.log10(level) == pytest.approx(-119.95, abs=0.01)
+
+
+def test_pump_phase_noise_scales_with_duty_current_and_transfer():
+    loop = Loop(50e-6, 20e3, 24e-12, 0.6e-12, 170e6, 8)
+    frequency = np.array([1e3, 20e6])
+    base = noise.pump_phase_noise(loop, frequency, np.full(2, 1e-22), 0.02)
+    assert noise.pump_phase_noise(loop, frequency, np.full(2, 1e-22), 0.04) == pytest.approx(2 * base)
+    # twice the current: a quarter of the noise referred to the input, with the same transfer at 1 kHz
+    doubled = Loop(100e-6, 20e3, 24e-12, 0.6e-12, 170e6, 8)
+    assert noise.pump_phase_noise(doubled, frequency[:1], np.full(1, 1e-22), 0.02)[0] == pytest.approx(base[0] / 4, rel=1e-4)
+    # above the loop's bandwidth the closed loop takes it down by abs(H)^2
+    assert base[1] / base[0] == pytest.approx(abs(loop.transfer(20e6)) ** 2, rel=1e-4)
+    assert base[1] < 0.1 * base[0]
+
+
+@pytest.mark.parametrize("icp, density, duty", [(50e-6, 1e-22, 0.0), (50e-6, 1e-22, 1.2), (0.0, 1e-22, 0.02),
+                                                (50e-6, -1e-22, 0.02), (50e-6, float("nan"), 0.02)])
+def test_pump_phase_noise_refuses_bad_input(icp, density, duty):
+    loop = Loop(icp, 20e3, 24e-12, 0.6e-12, 170e6, 8)
+    with pytest.raises(ValueError):
+        noise.pump_phase_noise(loop, np.array([1e3]), np.array([density]), duty)
 
 
 # calibration arithmetic of the logic
@@ -272,6 +303,15 @@ def test_step_follows_linear_loop_for_small_lag():
     late = errors[150:300]
     ratio = late[100] / late[0]
     assert ratio == pytest.approx(math.exp(-100e-8 / tau), rel=0.1)
+
+
+def test_curve_carries_on_at_its_end_slopes():
+    oscillator = step.Oscillator([0.6, 0.8, 0.9, 1.2], [700e6, 740e6, 755e6, 790e6])
+    assert oscillator.frequency(0.85) == pytest.approx(747.5e6)
+    # np.gradient's one-sided slopes at the ends: 200 and 116.7 MHz/V
+    assert oscillator.frequency(0.5) == pytest.approx(700e6 - 0.1 * 200e6)
+    assert oscillator.frequency(1.3) == pytest.approx(790e6 + 0.1 * 35e6 / 0.3)
+    assert oscillator.slope(1.3) == pytest.approx(35e6 / 0.3)
 
 
 # the ring's lag behind vc
@@ -520,6 +560,10 @@ def bench_folder(tmp_path, r=21e3, c1=25e-12, c2=0.62e-12):
         for side in ("up", "dn"):
             rows = "\n".join(f" {0.3 + 0.1 * k:.1f} {current:.6e}" for k in range(13))
             (tmp_path / "pump" / f"pump_{side}_t{trim}.txt").write_text(f" v-sweep icp\n{rows}\n")
+    filter_folder(tmp_path, r, c1, c2)
+
+
+def filter_folder(tmp_path, r=21e3, c1=25e-12, c2=0.62e-12):
     (tmp_path / "filter").mkdir()
     frequency = np.logspace(3, 10, 71)
     s = 2j * np.pi * frequency
@@ -585,3 +629,195 @@ def test_step_takes_the_ring_lag_and_the_capacitance_at_vc(tmp_path, capsys):
 def test_loop_model_without_its_benches_fails(tmp_path, capsys):
     assert model_main(loop_arguments(tmp_path)) == 1
     assert "file not found" in capsys.readouterr().err
+
+
+# the gain part: the loop at every N's lock point from the lock table, runs, pump and filter
+
+# band, trim, vc, f and slope at each N on the straight ring of linear_table(1230e6), whose band b
+# runs at 1230 MHz / (1 + 0.1 b) (1 + 0.2 (vc - 0.9)); the trims are made unequal
+GAIN_TOP = 1230e6
+GAIN_LOCKS = {5: (15, 20, 0.9813, 499.99992e6, 98.4e6), 6: (10, 24, 0.778, 599.994e6, 123.0e6),
+              7: (8, 28, 1.022, 700.0066667e6, 136.6666667e6), 8: (5, 22, 0.778, 799.992e6, 164.0e6)}
+
+
+def pump_log(tmp_path, locks):
+    # UP 2% above and DN 2% below 20 uA (16 + trim) / 16
+    lines = []
+    for ratio, (band, trim, vc, frequency, kvco) in locks.items():
+        current = 20e-6 * (16 + trim) / 16
+        lines += [f"vc_n{ratio} = {vc}", f"up_n{ratio} = {1.02 * current:.10e}", f"dn_n{ratio} = {0.98 * current:.10e}"]
+    (tmp_path / "pump").mkdir()
+    (tmp_path / "pump" / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def gain_folder(tmp_path, locks=GAIN_LOCKS):
+    filter_folder(tmp_path)
+    pump_log(tmp_path, locks)
+    rows = ["# ratio band trim cal_fail difference vc frequency_hz kvco_hz_per_v"]
+    rows += [f"{ratio} {band} {trim} 0 200 {vc} {frequency} {kvco}" for ratio, (band, trim, vc, frequency, kvco) in locks.items()]
+    (tmp_path / "locks.txt").write_text("\n".join(rows) + "\n")
+    table = linear_table(GAIN_TOP)
+    runs = []
+    for band, trim, vc, frequency, kvco in locks.values():
+        runs += [(band, v, calibration.frequency(table, band, v)) for v in (0.63, 0.9, 1.17, vc - 0.02, vc + 0.02)]
+    (tmp_path / "lock").mkdir()
+    write_points(tmp_path / "lock" / "points.txt", runs)
+
+
+def gain_arguments(tmp_path):
+    return ["gain", "--data", str(tmp_path), "--corner", "tt", "--vdd", "1.8", "--out", str(tmp_path / "gain.json")]
+
+
+def test_gain_gives_the_loop_at_every_lock_point(tmp_path, capsys):
+    gain_folder(tmp_path)
+    assert model_main(gain_arguments(tmp_path)) == 0
+    out = capsys.readouterr().out
+    found = figures_of(out)
+    bandwidths = {}
+    for ratio, (band, trim, vc, frequency, kvco) in GAIN_LOCKS.items():
+        # 20 uA (16 + trim) / 16 from the pump bench at the calibrated trim alone
+        icp = 20e-6 * (16 + trim) / 16
+        loop = Loop(icp, 21e3, 25e-12, 0.62e-12, kvco, ratio)
+        bandwidths[ratio] = bandwidth(loop) / 1e6
+        assert found[f"band_n{ratio}"] == band and found[f"trim_n{ratio}"] == trim
+        assert found[f"icp_n{ratio}_ua"] == pytest.approx(icp * 1e6, rel=1e-5)
+        assert found[f"kvco_n{ratio}_mhz_per_v"] == pytest.approx(kvco / 1e6, rel=1e-5)
+        assert found[f"bw_n{ratio}_mhz"] == pytest.approx(bandwidths[ratio], rel=2e-3)
+        assert found[f"peaking_n{ratio}_db"] == pytest.approx(peaking_db(loop), abs=2e-3)
+        assert found[f"margin_n{ratio}_deg"] == pytest.approx(loop.phase_margin_deg(), abs=0.05)
+        assert 0 < found[f"lock_time_n{ratio}_us"] <= found["lock_time_us"]
+    # unequal bandwidths, so a swapped min and max shows
+    assert found["bw_min_mhz"] == pytest.approx(min(bandwidths.values()), rel=2e-3)
+    assert found["bw_max_mhz"] == pytest.approx(max(bandwidths.values()), rel=2e-3)
+    assert found["bw_max_mhz"] > 1.05 * found["bw_min_mhz"]
+    expected = Loop(20e-6 * 38 / 16, 21e3, 25e-12, 0.62e-12, 164.0e6, 8).slowest_time_constant()
+    assert found["tau_slow_us"] == pytest.approx(expected * 1e6, rel=1e-3)
+    assert "leaves out the pump's net charge" in out
+
+
+def test_gain_lock_time_follows_the_band_runs(tmp_path, capsys):
+    # N = 8 from half supply to its lock point in band 5, against the loop on the band's
+    # whole straight curve
+    gain_folder(tmp_path)
+    assert model_main(gain_arguments(tmp_path)) == 0
+    found = figures_of(capsys.readouterr().out)
+    voltages, frequencies = linear_table(GAIN_TOP)[5]
+    errors = step.simulate(step.Filter(21e3, 25e-12, 0.62e-12), step.Oscillator(voltages, frequencies),
+                           20e-6 * 38 / 16, 8, 100e6, 0.9, 0.5e-9, 0.0, 4000)
+    assert found["lock_time_n8_us"] == pytest.approx(step.lock_time(errors, 1e-8, 10e-12) * 1e6, abs=0.011)
+
+
+@pytest.mark.parametrize("row, message", [
+    ("8 5 22 0 200 0.778 799.992e6", "not a 'ratio band trim"),
+    ("8 5 22 0 200 0.778 799.992e6 oops", "not a 'ratio band trim"),
+    ("9 5 22 0 200 0.778 799.992e6 164e6", "not a 'ratio band trim"),
+    ("8 5 64 0 200 0.778 799.992e6 164e6", "not a 'ratio band trim"),
+    ("8 5 22 2 200 0.778 799.992e6 164e6", "not a 'ratio band trim"),
+    ("8 5 22 0 200 0.778 799.992e6 -164e6", "not a 'ratio band trim"),
+    ("8 5 22 0 200 nan 799.992e6 164e6", "not a 'ratio band trim"),
+    ("7 8 28 0 200 1.022 700.0e6 136.7e6", "N = 7 has a second row"),
+])
+def test_garbled_lock_table_fails(tmp_path, capsys, row, message):
+    gain_folder(tmp_path)
+    lines = (tmp_path / "locks.txt").read_text().splitlines()
+    (tmp_path / "locks.txt").write_text("\n".join(lines[:-1] + [row]) + "\n")
+    assert model_main(gain_arguments(tmp_path)) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_gain_without_every_n_fails(tmp_path, capsys):
+    gain_folder(tmp_path, {ratio: lock for ratio, lock in GAIN_LOCKS.items() if ratio != 6})
+    assert model_main(gain_arguments(tmp_path)) == 1
+    assert "no lock point at N = 6" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("missing", ["locks.txt", "lock/points.txt", "pump/run.log", "filter/filter.txt"])
+def test_gain_without_an_input_fails(tmp_path, capsys, missing):
+    gain_folder(tmp_path)
+    (tmp_path / missing).unlink()
+    assert model_main(gain_arguments(tmp_path)) == 1
+    assert missing.split("/")[-1] in capsys.readouterr().err
+
+
+def test_lock_curve_keeps_the_lock_point_and_its_neighbours():
+    runs = {5: (np.array([0.63, 0.77, 0.775, 0.778, 0.798, 0.9, 1.17]),
+                np.array([760e6, 795e6, 796e6, 797e6, 803e6, 820e6, 860e6]))}
+    lock = {"band": 5, "vc": 0.7781, "frequency": 799.9e6}
+    voltages, frequencies = lock_curve(runs, lock)
+    # the secant's runs within 10 mV of the lock point go, the lock point's own run stays
+    assert list(voltages) == pytest.approx([0.63, 0.7781, 0.798, 0.9, 1.17])
+    assert frequencies[1] == 799.9e6
+
+
+def test_lock_curve_of_a_band_without_runs_fails():
+    with pytest.raises(ModelError, match="3 needed"):
+        lock_curve({5: (np.array([0.9]), np.array([820e6]))}, {"band": 5, "vc": 0.78, "frequency": 800e6})
+    with pytest.raises(ModelError, match="3 needed"):
+        lock_curve({}, {"band": 5, "vc": 0.78, "frequency": 800e6})
+
+
+# the noise part: its inputs must be there
+
+def test_noise_without_its_benches_fails(tmp_path, capsys):
+    gain_folder(tmp_path)
+    arguments = ["noise", "--data", str(tmp_path), "--corner", "tt", "--vdd", "1.8", "--out", str(tmp_path / "noise.json")]
+    assert model_main(arguments) == 1
+    assert "pfd.txt: file not found" in capsys.readouterr().err
+    (tmp_path / "pump" / "run.log").unlink()
+    assert model_main(arguments) == 1
+    assert "run.log: file not found" in capsys.readouterr().err
+    (tmp_path / "locks.txt").write_text("5 15 20 0 200 0.9813 499.99992e6 98.4e6\n")
+    assert model_main(arguments) == 1
+    assert "no lock point at N = 8" in capsys.readouterr().err
+
+
+# the tuning curves for the logic's testbench
+
+def test_curves_are_written_with_their_generator(tmp_path):
+    (tmp_path / "curves").mkdir()
+    lines = [f"f_b{band:02d}_v{mv:04d} = {1200 / (1 + 0.1 * band) * (1 + 0.2 * (mv / 1000 - 0.9)):.4f}"
+             for band in range(16) for mv in range(300, 1501, 100)]
+    (tmp_path / "curves" / "run.log").write_text("\n".join(lines) + "\n")
+    out = tmp_path / "ring_curves.txt"
+    assert model_main(["curves", "--data", str(tmp_path), "--corner", "ss", "--vdd", "1.71", "--out", str(out)]) == 0
+    text = out.read_text().splitlines()
+    assert text[0] == "# generated by make model CORNER=ss (scripts/model.tcl, model/benches.py), do not edit"
+    assert text[1] == "# vdd 1.71"
+    assert text[2] == "0 0.3 1056.000"
+    assert len(text) == 2 + 16 * 13
+
+
+def test_curves_with_a_band_missing_fail(tmp_path, capsys):
+    (tmp_path / "curves").mkdir()
+    lines = [f"f_b{band:02d}_v{mv:04d} = 900" for band in range(15) for mv in range(300, 1501, 100)]
+    (tmp_path / "curves" / "run.log").write_text("\n".join(lines) + "\n")
+    assert model_main(["curves", "--data", str(tmp_path), "--corner", "ss", "--vdd", "1.71",
+                       "--out", str(tmp_path / "ring_curves.txt")]) == 1
+    assert not (tmp_path / "ring_curves.txt").exists()
+
+
+@pytest.mark.parametrize("line, message", [
+    ("vc_n7 = 1.03", "ran at vc = 1.03 V for N = 7"),
+    ("up_n6 = 0", "no current at N = 6's trim 24"),
+    ("dn_n6 = -4e-05", "no current at N = 6's trim 24"),
+    ("dn_n8 = oops", "dn_n8 = oops is not a number"),
+])
+def test_pump_at_the_lock_points_refuses_a_wrong_run(tmp_path, line, message):
+    pump_log(tmp_path, GAIN_LOCKS)
+    path = tmp_path / "pump" / "run.log"
+    name = line.split()[0]
+    path.write_text("".join(f"{line}\n" if row.startswith(name + " ") else f"{row}\n" for row in path.read_text().splitlines()))
+    locks = {ratio: {"trim": trim, "vc": vc} for ratio, (band, trim, vc, frequency, kvco) in GAIN_LOCKS.items()}
+    with pytest.raises(benches.MeasureError, match=message):
+        benches.pump_points(tmp_path, locks)
+
+
+def test_pump_at_the_lock_points_is_the_mean_of_up_and_dn(tmp_path):
+    pump_log(tmp_path, GAIN_LOCKS)
+    locks = {ratio: {"trim": trim, "vc": vc} for ratio, (band, trim, vc, frequency, kvco) in GAIN_LOCKS.items()}
+    found = benches.pump_points(tmp_path, locks)
+    assert found == pytest.approx({5: 45e-6, 6: 50e-6, 7: 55e-6, 8: 47.5e-6}, rel=1e-9)
+    path = tmp_path / "pump" / "run.log"
+    path.write_text("".join(f"{row}\n" for row in path.read_text().splitlines() if not row.split()[0].endswith("_n5")))
+    with pytest.raises(benches.MeasureError, match="no line 'vc_n5 = ...'"):
+        benches.pump_points(tmp_path, locks)
