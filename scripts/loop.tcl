@@ -363,8 +363,14 @@ proc find_lock_points {place ratios {measure ring_points}} {
                 fail "secant on vc: equal frequencies at $v0 V and $v1 V"
             }
             set vc [expr {$v1 + ($target - $f1) * ($v1 - $v0) / ($f1 - $f0)}]
+            # a secant across the bend near 0.3 V can overshoot the range, so it is run at the
+            # range's end once before the band is refused
             if {$vc < 0.3 || $vc > 1.5} {
-                fail [format "band %d needs vc = %.3f V for %.0f MHz, outside 0.3 to 1.5 V" $band $vc [expr {$target / 1e6}]]
+                set end [expr {$vc < 0.3 ? 0.3 : 1.5}]
+                if {$v1 == $end} {
+                    fail [format "band %d needs vc = %.3f V for %.0f MHz, outside 0.3 to 1.5 V" $band $vc [expr {$target / 1e6}]]
+                }
+                set vc $end
             }
             lappend points [list n$ratio $band $vc [expr {0.8 * $target}]]
         }

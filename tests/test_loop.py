@@ -165,6 +165,24 @@ def test_short_chord_run_fails(tmp_path):
     assert "band 4 runs below 649 MHz at vc = 0.630 V" in result.stderr
 
 
+def test_secant_past_the_range_runs_at_its_end(tmp_path):
+    # below 0.9 V band 4 falls as 810.8 MHz (1 - 0.06 (0.9 - vc)^2): the line through 0.63 and 0.9 V
+    # reaches 800 MHz at 0.08 V, below the range, while 800 MHz lies at 0.43 V
+    result = tcl(FAKE_RING + "proc fake_frequency {band vc} {\n"
+                 "    set top [expr {1200e6 / (1 + 0.12 * $band)}]\n"
+                 "    if {$vc > 0.9} {\n        return [expr {$top * (1 + 0.2 * ($vc - 0.9))}]\n    }\n"
+                 "    return [expr {$top * (1 - 0.06 * (0.9 - $vc) ** 2)}]\n"
+                 f"}}\nputs [dict get [find_lock_points {{{tmp_path / 'lock'}}} 8 fake_ring] 8]")
+    assert result.returncode == 0, result.stderr
+    words = result.stdout.split()
+    lock = dict(zip(words[::2], map(float, words[1::2])))
+    assert lock["band"] == 4
+    # within 0.1% of 800 MHz on a slope of 46 MHz/V there
+    assert lock["vc"] == pytest.approx(0.9 - math.sqrt((1 - 800 / 810.8108) / 0.06), abs=0.018)
+    assert abs(lock["frequency"] / 800e6 - 1) < 1e-3
+    assert (4, 0.3) in [row[:2] for row in point_rows(tmp_path / "lock" / "points.txt")]
+
+
 def test_lock_point_out_of_range_fails(tmp_path):
     # a ring that hardly tunes: band 4 would need vc = -0.43 V
     result = tcl(FAKE_RING + "proc flat_ring {name points lowest cycles} {\n"
