@@ -30,6 +30,10 @@ set kvco_span 0.02
 # secant and slope runs time eight cycles, one whole count of the divider
 set ring_settle 20e-9
 set ring_cycles 8
+# the ends of the calibration's chord settle unlike, and their count difference keeps the
+# error, so the chord's runs keep these in the model's stages too
+set chord_settle $ring_settle
+set chord_cycles $ring_cycles
 # the bias's lag behind vc is near 10 ns, so 50 ns before the step and 100 ns after it
 set lag_settle 50e-9
 set lag_window 100e-9
@@ -147,10 +151,14 @@ xclockgen vc ibias band0 band1 band2 band3 nsel0 nsel1 rst_b
 "
 }
 
-# ring frequency at forced control voltages; points are {name band vc ?lowest?}, and a ring
-# slower than its point's lowest (Hz), or the deck's, gives 0
-proc ring_points {name points lowest cycles} {
+# ring frequency at forced control voltages, timed from settle after the kick (ring_settle
+# when empty); points are {name band vc ?lowest?}, and a ring slower than its point's lowest
+# (Hz), or the deck's, gives 0
+proc ring_points {name points lowest cycles {settle ""}} {
     global vdd step ring_settle
+    if {$settle eq ""} {
+        set settle $ring_settle
+    }
     set body [ring_circuit "vcontrol vc 0 0"]
     foreach bit {0 1 2 3} {
         append body "vband$bit select$bit 0 0\nrband$bit select$bit band$bit 1k\n"
@@ -165,7 +173,7 @@ proc ring_points {name points lowest cycles} {
         if {$floor eq ""} {
             set floor $lowest
         }
-        set stop [expr {$ring_settle + ($cycles + 2.5) / $floor}]
+        set stop [expr {$settle + ($cycles + 2.5) / $floor}]
         foreach bit {0 1 2 3} {
             append control "alter vband$bit dc = [expr {($band >> $bit) & 1 ? $vdd : 0}]\n"
         }
@@ -173,8 +181,8 @@ proc ring_points {name points lowest cycles} {
         append control "tran [number $step] [number $stop] 0 [number $step]\n"
         # a failed measure keeps the value set here
         append control "let first$index = -1\nlet last$index = -1\n"
-        append control "meas tran first$index when v(clk0)=$half rise=2 td=[number $ring_settle]\n"
-        append control "meas tran last$index when v(clk0)=$half rise=[expr {$cycles + 2}] td=[number $ring_settle]\n"
+        append control "meas tran first$index when v(clk0)=$half rise=2 td=[number $settle]\n"
+        append control "meas tran last$index when v(clk0)=$half rise=[expr {$cycles + 2}] td=[number $settle]\n"
         append control "print first$index last$index\n"
         append control "destroy all\n"
         lappend allowed first$index last$index
@@ -244,7 +252,7 @@ proc model_command {args} {
 # N share a deck. measure is called as ring_points is, and every run is listed in
 # place/points.txt. Returns band, vc, frequency, kvco, trim, cal_fail and difference by N.
 proc find_lock_points {place ratios {measure ring_points}} {
-    global vdd fref tolerance kvco_span ring_cycles
+    global vdd fref tolerance kvco_span ring_cycles chord_settle chord_cycles
     file mkdir $place
     set table [file join $place points.txt]
     set middle [expr {$vdd / 2}]
@@ -315,7 +323,7 @@ proc find_lock_points {place ratios {measure ring_points}} {
         set floor [expr {0.8 * [dict get $survey $band]}]
         lappend points [list low$band $band $low $floor] [list high$band $band $high $floor]
     }
-    set chord [{*}$measure [file join $place chord] $points [lowest_floor $points] $ring_cycles]
+    set chord [{*}$measure [file join $place chord] $points [lowest_floor $points] $chord_cycles $chord_settle]
     foreach point $points {
         lassign $point label band vc floor
         if {[dict get $chord $label] == 0} {

@@ -6,9 +6,9 @@ namespace eval model {
     variable ratio 8
     variable ratios {5 6 7 8}
     # from its operating point the ring runs within 0.07% of its settled frequency 2 ns after
-    # the kick (ss band 0 and ff band 8 at half supply), which moves a lock point by 5 mV at
-    # most, so the model's short ring runs settle for 2 ns and time four cycles where the
-    # loop bench's take 20 ns and eight, and a chord run at ff takes 7 s of CPU, not 32 s
+    # the kick at half supply (ss band 0, ff band 8), which moves a lock point by 5 mV at most
+    # and leaves the slope from two runs 40 mV apart, so the model's survey, secant and slope
+    # runs settle for 2 ns and time four cycles where the loop bench's take 20 ns and eight
     variable ring_settle 2e-9
     variable ring_cycles 4
     variable kicks 20

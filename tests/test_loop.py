@@ -15,9 +15,10 @@ proc fake_frequency {band vc} {
     set centre [expr {1200e6 / (1 + 0.12 * $band)}]
     return [expr {$centre * (1 + 0.2 * ($vc - 0.9))}]
 }
-proc fake_ring {name points lowest cycles} {
-    global decks
+proc fake_ring {name points lowest cycles {settle {}}} {
+    global decks timing
     lappend decks [file tail $name] [llength $points]
+    lappend timing [file tail $name]:$cycles:$settle
     set result [dict create]
     foreach point $points {
         lassign $point label band vc floor
@@ -156,6 +157,16 @@ def test_band_out_of_order_fails(tmp_path):
     assert "band 4 runs below 582 MHz at vc = 0.900 V, slower than 0.95 of band 8" in result.stderr
 
 
+def test_chord_keeps_the_settled_runs_when_the_others_are_short(tmp_path):
+    result = tcl(FAKE_RING + "set ring_settle 2e-9\nset ring_cycles 4\n"
+                 f"find_lock_points {{{tmp_path / 'lock'}}} 8 fake_ring\nputs $timing")
+    assert result.returncode == 0, result.stderr
+    runs = dict(word.split(":", 1) for word in result.stdout.split())
+    # the chord at the loop bench's 20 ns and eight cycles, the rest at the deck's defaults and four
+    assert runs["chord"] == "8:20e-9"
+    assert runs["band8"] == "4:" and runs["secant1"] == "4:" and runs["kvco"] == "4:"
+
+
 def test_short_chord_run_fails(tmp_path):
     # a ring whose frequency falls by 30% from half supply to 0.35 vdd stops the chord run
     result = tcl(FAKE_RING + "proc fake_frequency {band vc} {\n"
@@ -185,7 +196,7 @@ def test_secant_past_the_range_runs_at_its_end(tmp_path):
 
 def test_lock_point_out_of_range_fails(tmp_path):
     # a ring that hardly tunes: band 4 would need vc = -0.43 V
-    result = tcl(FAKE_RING + "proc flat_ring {name points lowest cycles} {\n"
+    result = tcl(FAKE_RING + "proc flat_ring {name points lowest cycles {settle {}}} {\n"
                  "    set result [dict create]\n"
                  "    foreach point $points {\n"
                  "        lassign $point label band vc\n"
@@ -199,7 +210,7 @@ def test_lock_point_out_of_range_fails(tmp_path):
 
 def test_lock_point_without_oscillation_fails(tmp_path):
     result = tcl("set vdd 1.8\n"
-                 "proc dead {name points lowest cycles} {\n"
+                 "proc dead {name points lowest cycles {settle {}}} {\n"
                  "    set result {}\n"
                  "    foreach point $points { dict set result [lindex $point 0] 0 }\n"
                  "    return $result\n"
