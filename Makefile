@@ -8,7 +8,7 @@ MERGED = build/merged/bowfin_pump.spice build/merged/bowfin_bias.spice
 # the drawings stay for signoff after the merged netlists are made from them
 .SECONDARY: $(LAYOUTS)
 
-.PHONY: loop model rtl crossings layout datasheet test signoff clean step_plot
+.PHONY: loop model noise rtl crossings layout datasheet test signoff clean step_plot
 
 loop: $(MERGED)
 	tclsh scripts/loop.tcl --corner $(CORNER) --out build/loop/$(CORNER)
@@ -30,6 +30,10 @@ model: $(MERGED)
 	tclsh scripts/loop.tcl --stage model --corner $(CORNER) --out build/model/$(CORNER)
 	tclsh scripts/loop.tcl --stage curves --corner $(CORNER) --out build/model/$(CORNER)
 	cp build/model/$(CORNER)/ring_curves.txt tests/cases/ring_curves_$(CORNER).txt
+
+# the jitter estimate by source at any corner, which the model bench gives only where a row reads it
+noise: $(MERGED)
+	tclsh scripts/loop.tcl --stage noise --corner $(CORNER) --out build/noise/$(CORNER)
 
 # both simulators and the reset test, then the cell count on sky130_fd_sc_hd
 rtl:

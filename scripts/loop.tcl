@@ -728,7 +728,11 @@ if {$stage ne ""} {
         set gain_end [spice::child_seconds]
         figure gain_cpu_seconds [format %.1f [expr {$gain_end - $cpu_start}]]
     }
-    if {$stage ne "gain"} {
+    # the model bench runs its noise part only where a binding row reads the jitter, because
+    # signoff reruns the whole bench at every corner for a fault in the gain rows
+    if {$stage eq "model" && $corner ni [spice::row_corners model.jitter_ps]} {
+        puts "# noise part not run at $corner: the jitter row is judged at [join [spice::row_corners model.jitter_ps] {, }] only"
+    } elseif {$stage ne "gain"} {
         set noise_start [expr {$stage eq "noise" ? $cpu_start : $gain_end}]
         if {[catch {model::noise $place $includes $vdd $corner $locks} output]} {
             fail "noise stage at $corner: $output (logs in $place)"
