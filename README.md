@@ -232,7 +232,7 @@ signoff/pending lists every row that is measured and not met, and every part of 
 
 * The model stage's bandwidth, peaking and tau_slow leave out the ring's lag behind vc and vc's whole capacitance, which the model's phase step now has (model_ring_lag).
 * On the redrawn pump the net charge at zero offset (0.54 to 1.13 fC at the lock point, up to 4.1 fC over vc), the slope and the turn-on miss their rows, and with them the reset pulse's margin over the turn-on. The slope and the turn-on are held back by the charge that the steered nodes take from vc's step on C2, which the follower cannot undo. The reset pulse's length and swing are met.
-* The CI run of revision 8463ce1 would take about 183 minutes on a machine 3.5 times slower than the one it ran on, against CI's 120 (section Verification time), and the loop on the extraction takes more. The loop at ss and the ring fault's model runs, two at a time, set its length.
+* CI is not yet shown to fit its 120 minutes on a machine 2.2 times slower than the one of these runs (section Verification time). The loop bench at ss is the longest run, the transistor loop at tt drifts late in a longer run so its run length cannot follow the model's settling (failure note "Loop run length from the model's settling refused at tt"), and the ring fault reruns the model bench at every corner, with its noise part at ss because the locked jitter row reads the model bench.
 * The logic's OpenROAD flow, the datasheet and the remaining plots (`make datasheet`) and the split run for a corner over 4 us are not built.
 
 ## Documents
