@@ -3,7 +3,9 @@ Phase-domain model
 
 The model is a phase-domain description of bowfin-pll, written in NumPy and SciPy (model/), whose every parameter comes from short transistor benches run at the same corner (scripts/model.tcl). It gives the closed-loop bandwidth and peaking at every N after the modelled band search and gain calibration, the slowest closed-loop time constant, the lock time, the reference spur and an estimate of the integrated jitter at 800 MHz. It also simulates the closed loop on the transistor loop's own start, so that the loop bench can compare the two.
 
-``make model CORNER=ss`` runs ``tclsh scripts/loop.tcl --stage model --corner ss``, which runs the block benches in build/model/ss/model/ and then ``python3 -m model fit``. The same stage is the model bench of signoff/bowfin.toml. It also copies the ring curves to tests/cases/ring_curves_ss.txt for the logic's bench.
+The model bench of signoff/bowfin.toml is ``tclsh scripts/loop.tcl --stage model``, which runs in two parts. The gain part finds the lock point of every N from its own short ring runs and prints the loop's bandwidth, peaking, phase margin, slowest time constant and lock time (``python3 -m model gain``). The noise part then prints the jitter estimate and the spur at the gain part's lock point of N = 8 (``python3 -m model noise``). ``--stage gain`` runs the gain part alone, and ``--stage noise`` runs the noise part alone from a lock point of N = 8 that it finds itself. No part reads another bench's results.
+
+``make model CORNER=ss`` runs the model stage in build/model/ss/model/ and then ``--stage curves``, which runs every band's tuning curve and writes build/model/ss/ring_curves.txt, and copies that file to tests/cases/ring_curves_ss.txt for the logic's testbench. The model itself reads no tuning curve, and signoff never runs the curves.
 
 Loop
 ----
@@ -20,17 +22,17 @@ The loop is a third-order type-II charge-pump loop. With the filter's resistor R
 
 with Kvco in Hz/V. The loop gain constant is K = Icp R Kvco / (2 pi N). The bandwidth is the -3 dB frequency of the jitter transfer H above its peak, and the peaking is the largest value of abs(H) in dB. The closed-loop poles are the roots of N (C1 + C2) s^2 (1 + s R Cs) + Icp Kvco (1 + s R C1), and tau_slow_us is the inverse of the smallest magnitude of their real parts at N = 8.
 
-At each N from 5 to 8 the model runs the logic's band search and calibration on the measured ring curves, and then judges the loop at the local slope of the chosen band at its lock point, where f(vc) = N x 100 MHz.
+At each N from 5 to 8 the model runs the logic's band search and calibration on short ring runs, and then judges the loop at the local slope of the chosen band at its lock point, where f(vc) = N x 100 MHz.
 
 * Band search: vc at 0.5 vdd, successive approximation over the four band bits for the fb count over 256 reference cycles nearest to 256 (a trial code is kept while its count is at least 256, because frequency falls as the code rises), then the slower neighbour is taken when its count is nearer.
 * Calibration: fb is counted over 2048 reference cycles at 0.35 vdd and 0.65 vdd, the difference is count_high - count_low, and trim = (CAL_NUMERATOR + difference / 2) / difference - 16 in integer arithmetic, clamped to 0 to 63 with cal_fail set when it was outside (a difference of zero or less gives 63 and cal_fail). CAL_NUMERATOR is read from rtl/bowfin_ctrl_pkg.sv by regular expression, and the fit fails when that file or its one line is missing.
-* Counts are floor(cycles x f / (N x 100 MHz)), with f interpolated on the curve.
-* Icp at the calibrated trim and the lock-point vc is interpolated in (16 + trim) and vc between the measured trims.
+* Counts are floor(cycles x f / (N x 100 MHz)), with f from a run at exactly that vc.
+* Icp is the mean of UP and DN, each run alone at the calibrated trim and the lock-point vc.
 
 Inputs
 ------
 
-Every input is measured at the corner by a bench of its own. The ring curves and pump currents come first, and the other benches run at the band, lock-point vc and trim that the model finds from them.
+Every input is measured at the corner by a bench of its own. The short ring runs come first, and the other benches run at the bands, lock-point vc and trims found from them, the noise part's at N = 8.
 
 .. list-table::
    :header-rows: 1
@@ -39,14 +41,14 @@ Every input is measured at the corner by a bench of its own. The ring curves and
    * - Input
      - Bench
      - Result
-   * - Ring curves
-     - bowfin_clockgen with its loads, the circuit of benches/vco.sp. One operating point and a short transient a point, every band at vc 0.3 to 1.5 V in 0.1 V steps. The period is read over two cycles of ph0, 1 ns plus two periods after the start, at 0.9 of a fiftieth of the period found at the point before.
-     - f_bBB_vMMMM lines, read with the band table of measure/ring.py
+   * - Ring frequency
+     - ``find_lock_points`` of scripts/loop.tcl: bowfin_clockgen with its loads, its bias and a diode for the pump's reference at a forced vc, one operating point and a short transient a run at 12.5 ps steps, four rising edges of clk0 timed from 2 ns after a current kick (eight from 20 ns in the chord's runs). Runs at half supply in the bands that the search asks for, at 0.35 and 0.65 vdd in each chosen band, on vc by secant until within 0.1% of N x 100 MHz, and 20 mV either side of the lock point
+     - the band, counts, trim, lock-point vc and local slope at each N, and every run in lock/points.txt
    * - Pump current
-     - benches/model_pump.sp, bowfin_pump with bowfin_bias, UP alone and DN alone, dc sweep of vc 0.3 to 1.5 V at trims 0, 8, 16, 24, 32, 48 and 63
-     - Icp(trim, vc) as the mean of UP and DN, iref fitted to iref (16 + trim) / 16
+     - benches/model_pump.sp, bowfin_pump with bowfin_bias, UP alone and DN alone, an operating point at each N's calibrated trim and lock-point vc
+     - Icp at each N as the mean of UP and DN
    * - Filter
-     - benches/model_filter.sp, bowfin_filter at the lock-point vc with force off, ac from 1 kHz to 10 GHz
+     - benches/model_filter.sp, bowfin_filter at the lock-point vc of N = 8 with force off, ac from 1 kHz to 10 GHz
      - R, C1 and C2 fitted to the admittance at vc, refused when off by more than 5% anywhere
    * - Reset pulse
      - benches/model_pfd.sp, bowfin_pfd driving bowfin_pump at the calibrated trim with the wire loads of the pll level, ref and fb aligned through 50 ohm with 50 ps edges
@@ -122,12 +124,19 @@ Closed-loop step and lock time
 
 ``python3 -m model step`` simulates the loop event by event: a tristate PFD, a pump that delivers +Icp, -Icp or nothing, the filter solved exactly for a constant current, and the ring's phase integrated with the local slope between events. The ring's frequency follows vc through a first-order lag (``--ring-tau-ns``), which stands for the starving bias nodes vbp and vbn, each with 0.8 pF of decoupling and the gates of the starving devices. Both the lag and the filter are solved in closed form between events. The capacitance at vc is the whole node's (``--vc-capacitance-pf``), the filter's C2 with the pump's output and the wiring, rather than C2 alone. The pump's final net charge is added to that node at every reset of the PFD as a charge offset at the PFD. Events are at most an eighth of a reference period apart, so a large step with cycle slips is handled. The loop closes on an fb edge with the reference 0.5 ns late, and the ring starts at the loop's measured free-running offset with the slope that the loop bench measured at its lock point. The output is the phase error, fb minus ref, at each reference edge, in ps.
 
-lock_time_us starts from the released preset: vc at 0.5 vdd in the band that the search picked, the ring on its measured curve, and the reference 0.5 ns late. It is the time of the last reference edge at which the phase error is more than 10 ps from its final value, worst over N = 5 to 8. Band search and calibration time are not included.
+lock_time_us starts from the released preset: vc at 0.5 vdd in the band that the search picked, the ring on that band's runs, and the reference 0.5 ns late. The band's runs are the lock point and those nearest to it that lie at least 10 mV from every run already taken, so the secant's last runs give way to the slope's two, and the curve carries on at its end slopes. The lock time is the time of the last reference edge at which the phase error is more than 10 ps from its final value, worst over N = 5 to 8. The pump's net charge per cycle is left out, because it only shifts the final value that the error is measured against, and the output says so. Band search and calibration time are not included.
+
+Lock points
+-----------
+
+``find_lock_points`` of scripts/loop.tcl follows the logic with short runs of the clock generator at a forced vc, for every N of a list. ``python3 -m model band`` runs the band search of each N on the runs made so far and names the band that it needs next at half supply, until it can name the band, and the bands that the open searches ask for in one round run in one deck, each once. Two runs at 0.35 vdd and 0.65 vdd of each chosen band give the counts of ``python3 -m model calibrate``, which prints the trim by the integer arithmetic above. A secant on vc then finds N x 100 MHz within 0.1%, with the runs of every N that is not yet there in one deck an iteration, and two runs 20 mV either side give the local slope. A secant step past 0.3 or 1.5 V is run at that end of the range, and the band is refused only when the next step leaves the range again from there. Each run is sized for the slowest frequency it can have: at half supply 300 MHz, or 0.95 of the nearest slower band already run, because frequency falls as the code rises (a band below that is out of order and fails the bench), 0.8 of the band's frequency at half supply at the ends of the chord (no band falls by more than 12% from half supply to 0.3 V in the tuning curves of any corner), and 0.8 of N x 100 MHz near the lock point. A run slower than that reads as stopped and fails the bench.
+
+The loop and charge benches find N = 8 alone, with runs that settle for 20 ns and time eight cycles, one whole count of the divider. The model's survey, secant and slope runs settle for 2 ns and time four cycles, and take about a quarter of the CPU. From its operating point the ring runs within 0.07% of its settled frequency 2 ns after the kick at half supply (ss band 0, ff band 8), which moves a lock point by 5 mV at most, and the slope from two runs 40 mV apart keeps little of it. The two ends of the chord settle unlike, though: at ff band 7 read 0.13% fast at 0.65 vdd and 0.01% at 0.35 vdd after 2 ns, which raised the count difference at N = 8 from 261 to 264 and the trim by a code. The chord's runs therefore settle for 20 ns and time eight cycles in every stage, so the model's trims are those of the loop bench's runs, while its vc_n8 can differ from the loop bench's by a few mV.
 
 The model at the loop's lock point
 ----------------------------------
 
-The loop bench needs the model only at N = 8 and at its own lock point, so it runs neither the ring curves nor the noise benches. ``find_lock_point`` of scripts/loop.tcl follows the logic with short runs of the clock generator at a forced vc. ``python3 -m model band`` runs the band search on the runs made so far and names the band to run next at half supply, until it can name the band. Two runs at 0.35 vdd and 0.65 vdd of that band give the counts of ``python3 -m model calibrate``, which prints the trim by the integer arithmetic above. A secant on vc then finds 800 MHz within 0.1%, and two runs 20 mV either side give the local slope. ``model::at_lock`` then runs the pump and filter benches of the table above, and ``python3 -m model loop`` prints icp_ua, tau_slow_us, bw_mhz, peaking_db and margin_deg of the loop at that band, trim, vc and slope, and writes the model.json that ``python3 -m model step`` reads. The step refuses a band or trim other than the one fitted.
+The loop bench needs the model only at N = 8 and at its own lock point, so it runs none of the model's ring runs or noise benches. ``model::at_lock`` runs the pump bench of the table above as a dc sweep of vc from 0.3 to 1.5 V at trims 0, 8, 16, 24, 32, 48 and 63, with Icp interpolated in (16 + trim) and vc, and the filter bench, and ``python3 -m model loop`` prints icp_ua, tau_slow_us, bw_mhz, peaking_db and margin_deg of the loop at that band, trim, vc and slope, and writes the model.json that ``python3 -m model step`` reads. The step refuses a band or trim other than the one fitted.
 
 Two more figures of the lock point go to the step. ``ring_lag`` of scripts/loop.tcl runs the clock generator at the loop's band for 150 ns, with vc 20 mV below the lock point until 50 ns and 20 mV above it from 50 ps later, and ``python3 -m model lag`` fits a constant, a ramp and one exponential to the phase of clk0's rising edges after the step. It prints ring_tau_ns, the frequencies before, at and after the step, and the rms misfit of the edges. The fit is refused when the lag reaches the ends of its search range or when the 100 ns after the step hold fewer than five of it. The capacitance at vc is the cvc that the charge bench's long case measures at the lock point, printed by the loop as vc_capacitance_pf.
 
@@ -187,26 +196,73 @@ Outputs
    * - jitter_ps
      - integrated jitter estimate, 10 kHz to 50 MHz at 800 MHz (N = 8), with jitter_ring_ps, jitter_ring_bias_ps, jitter_pump_ps, jitter_resistor_ps, jitter_divider_ps and jitter_buffers_ps by source
    * - lock_time_us
-     - settling from the released preset, worst over N
+     - settling from the released preset, worst over N, with lock_time_nN_us at each N
    * - spur_dbc
      - reference spur estimate from the final net charge
    * - tau_slow_us
      - slowest closed-loop time constant at N = 8
    * - trim_nN, band_nN
-     - calibrated trim and band at each N, with cal_fail_nN, difference_nN, vc_nN, kvco_nN_mhz_per_v, icp_nN_ua, bw_nN_mhz, peaking_nN_db and margin_nN_deg
-   * - model_cpu_seconds
-     - CPU time of the stage's simulations and fit
+     - calibrated trim and band at each N, with cal_fail_nN, difference_nN, vc_nN, kvco_nN_mhz_per_v, icp_nN_ua, bw_nN_mhz, peaking_nN_db and margin_nN_deg (the noise stage prints the band, trim, cal_fail, difference, vc and slope of N = 8 alone)
+   * - reset_pulse_ps, charge_final_fc, pump_noise_duty
+     - the PFD's reset pulse, the long case's final net charge and the share of the reference period that weights the pump's noise
+   * - gain_cpu_seconds, noise_cpu_seconds
+     - CPU time of each part's simulations and Python, the noise stage's own lock point included in its part, beside bench_cpu_seconds for the whole command
 
 Limitations
 -----------
 
-The ring curves are read about 1 ns plus two periods after each operating point, as the vco bench reads them, while the ring's starving bias is still settling. In the sensitivity run at ss (band 0 near 800 MHz) the ring ran 0.3% faster 14 ns after the start than 4 ns after it. The calibration's count difference and the local slope are both taken from the same curves, so the error largely cancels there, and the loop measures its own free-running offset for the step.
+The model's survey, secant and slope runs are timed 2 ns after the operating point, while the ring's starving bias is still settling, and read up to 0.07% fast at half supply (section Lock points). The local slope comes from two runs of the same length, so the error largely cancels there, and the loop measures its own free-running offset for the step.
 
-The frequency-domain figures (bw, peaking, margin and tau_slow_us, at the lock point and over N) still use the filter's C2 alone and a ring without lag, because the model stage measures neither the ring's lag nor the capacitance at vc. At the loop's lock points of revision aba6fc3 the two together take the phase margin at N = 8 from 71.1 to 54.8 degrees at tt, 69.7 to 51.8 at ss and 72.2 to 59.6 at ff, and the peaking from 0.73 to 1.08 dB, 0.64 to 1.28 dB and 0.96 to 1.20 dB. tau_slow_us moves by less than 0.1%.
+The frequency-domain figures (bw, peaking, margin and tau_slow_us, at the lock point and over N) still use the filter's C2 alone and a ring without lag, because the gain part measures neither the ring's lag nor the capacitance at vc. At the loop's lock points of revision aba6fc3 the two together take the phase margin at N = 8 from 71.1 to 54.8 degrees at tt, 69.7 to 51.8 at ss and 72.2 to 59.6 at ff, and the peaking from 0.73 to 1.08 dB, 0.64 to 1.28 dB and 0.96 to 1.20 dB. tau_slow_us moves by less than 0.1%.
 
 The bias noise is referred to vc at one point of the cycle, and the larger of the vbp and vbn figures stands for both.
 
-The model bench took 744, 730 and 866 s of CPU at tt, ss and ff in the CI run of revision 6cf8d89. In a development run at ss on the same machine the ring curves took 503 s of it, the sensitivity run 77 s and the charge bench's long case 80 s. The bench prints model_cpu_seconds for the stage and bench_cpu_seconds for the whole command.
+The bench prints gain_cpu_seconds and noise_cpu_seconds for its two parts and bench_cpu_seconds for the whole command. Its CPU is given in section Split of the bench.
+
+Split of the bench
+------------------
+
+Before the split the bench ran every band's tuning curve (16 bands at 13 values of vc) and the pump at seven trims, and read the lock points from the curves interpolated on their 0.1 V grid. The table holds the figures and CPU of the bench before and after the split at ff, on the extracted pump and bias, one run at a time on the same machine (``tclsh scripts/loop.tcl --stage model --corner ff`` at revisions 7ed1064 and 3ef363b).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - 7ed1064
+     - 3ef363b
+   * - band at N = 5, 6, 7, 8
+     - 15, 12, 9, 7
+     - 15, 12, 9, 7
+   * - count difference at N = 5, 6, 7, 8
+     - 290, 271, 267, 261
+     - 287, 270, 267, 261
+   * - trim at N = 5, 6, 7, 8
+     - 13, 15, 16, 17
+     - 14, 15, 16, 17
+   * - vc_n8, kvco_n8_mhz_per_v
+     - 1.032, 177.9
+     - 1.023, 179.3
+   * - bw_n5_mhz, peaking_n5_db
+     - 4.137, 0.907
+     - 4.333, 0.878
+   * - bw_min_mhz, bw_max_mhz, peaking_db
+     - 3.801, 4.137, 0.965
+     - 3.818, 4.333, 0.962
+   * - tau_slow_us, lock_time_us
+     - 0.289, 1.65
+     - 0.290, 1.65
+   * - charge_final_fc, spur_dbc (estimate)
+     - 0.577, -70.4
+     - 0.456, -72.4
+   * - jitter_ps, jitter_ring_bias_ps, jitter_ring_ps (estimate)
+     - 10.47, 10.39, 1.09
+     - 10.51, 10.44, 1.12
+   * - CPU (s): gain part, noise part, bench
+     - 1810 for the bench
+     - 510, 508, 1018
+
+The counts now come from runs at exactly 0.35 vdd and 0.65 vdd. The curve of band 15, interpolated linearly across its bend between 0.6 and 0.7 V, read 0.09% slow at 0.35 vdd, so the count difference at N = 5 was 290 against 287 from the run. The trim changes between differences 288 and 289, so trim_n5 rose by a code, Icp at N = 5 by 3.4% and bw_n5_mhz, which is bw_max_mhz, by 4.7%. lock_time_n7_us fell from 1.34 to 1.30 us with the band's runs in place of its interpolated curve, while the pump's charge, now left out, moves no lock time of this run by a reference cycle at 0.46 or 0.58 fC. The long case and the sensitivity run moved with the lock point of N = 8, 8 mV lower: the final net charge by 21%, which takes the spur estimate 2 dB lower, and the ring's rms sensitivity by 8%. In the run after, the short ring runs took 491 s of wall time with the search's Python (the chord's eight settled runs 213 s of it), the pump at the four lock points and the filter 4 s, the sensitivity run 140 s and the long case 190 s. The tuning curves took 1177 s in the run before and the pump's seven trims 110 s. Runs of the noise part at the same lock point took 478 to 609 s of CPU with other simulations on the machine.
 
 Calibration constant
 --------------------
@@ -216,7 +272,7 @@ CAL_NUMERATOR in rtl/bowfin_ctrl_pkg.sv is 8500. It puts the modelled bandwidth 
 Circuit fault
 -------------
 
-tests/faults/ring_degeneration_shorted.patch ties the source of the ring's native tuning device to vss, which shorts its 78 kohm degeneration. That branch then follows a square law from vc = 0, and at ff and N = 5 the lock point falls in band 15 at vc = 0.32 V, where the local gain is 218 MHz/V, 1.6 times the 138 MHz/V chord that the calibration measures. On a patched copy, ``make model CORNER=ff`` then gives bw_max_mhz = 6.29, so the fault fails bandwidth_high, which the clean design meets at every corner. Shorting the main branch's 10 kohm degeneration instead moved no row, because the calibration followed the steeper gain (bw_min_mhz 4.89 and bw_max_mhz 5.10 at ss, 4.74 and 4.95 at ff, with CAL_NUMERATOR at 9300).
+tests/faults/ring_degeneration_shorted.patch ties the source of the ring's native tuning device to vss, which shorts its 78 kohm degeneration. That branch then follows a square law from vc = 0, and at ff and N = 5 the lock point falls in band 15 at vc = 0.32 V, where the local gain is 218 MHz/V, 1.6 times the 138 MHz/V chord that the calibration measures. On a patched copy of revision 3ef363b, ``tclsh scripts/loop.tcl --stage gain --corner ff`` gives bw_max_mhz = 6.25 at N = 5 (band 15, trim 10, vc = 0.321 V, 220 MHz/V from the runs 20 mV either side, 400 s of CPU), so the fault fails bandwidth_high, which the clean design meets at every corner. There the secant's first step from the chord lands at 0.22 V, below the range, and the run at 0.3 V brackets the target. Shorting the main branch's 10 kohm degeneration instead moved no row, because the calibration followed the steeper gain (bw_min_mhz 4.89 and bw_max_mhz 5.10 at ss, 4.74 and 4.95 at ff, with CAL_NUMERATOR at 9300).
 
 Figures
 -------

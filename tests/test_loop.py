@@ -148,11 +148,15 @@ def test_lock_points_of_every_n_share_their_runs(tmp_path):
     assert decks["kvco"] == 8
 
 
+def search_on(tmp_path, frequency):
+    """the search at N = 8 on the fake ring with another body of fake_frequency"""
+    return tcl(FAKE_RING + f"proc fake_frequency {{band vc}} {{\n{frequency}\n}}\n"
+               f"puts [dict get [find_lock_points {{{tmp_path / 'lock'}}} 8 fake_ring] 8]")
+
+
 def test_band_out_of_order_fails(tmp_path):
     # band 4 below band 8 (612.2 MHz at 0.9 V) is out of order, and its run waits for 0.95 of band 8 alone
-    result = tcl(FAKE_RING + "proc fake_frequency {band vc} {\n"
-                 "    return [expr {$band == 4 ? 500e6 : 1200e6 / (1 + 0.12 * $band) * (1 + 0.2 * ($vc - 0.9))}]\n"
-                 f"}}\nfind_lock_points {{{tmp_path / 'lock'}}} 8 fake_ring")
+    result = search_on(tmp_path, "return [expr {$band == 4 ? 500e6 : 1200e6 / (1 + 0.12 * $band) * (1 + 0.2 * ($vc - 0.9))}]")
     assert result.returncode == 1
     assert "band 4 runs below 582 MHz at vc = 0.900 V, slower than 0.95 of band 8" in result.stderr
 
@@ -169,9 +173,7 @@ def test_chord_keeps_the_settled_runs_when_the_others_are_short(tmp_path):
 
 def test_short_chord_run_fails(tmp_path):
     # a ring whose frequency falls by 30% from half supply to 0.35 vdd stops the chord run
-    result = tcl(FAKE_RING + "proc fake_frequency {band vc} {\n"
-                 "    return [expr {1200e6 / (1 + 0.12 * $band) * (1 + ($vc < 0.7 ? -0.3 : 0.2 * ($vc - 0.9)))}]\n"
-                 f"}}\nfind_lock_points {{{tmp_path / 'lock'}}} 8 fake_ring")
+    result = search_on(tmp_path, "return [expr {1200e6 / (1 + 0.12 * $band) * (1 + ($vc < 0.7 ? -0.3 : 0.2 * ($vc - 0.9)))}]")
     assert result.returncode == 1
     assert "band 4 runs below 649 MHz at vc = 0.630 V" in result.stderr
 
@@ -179,11 +181,8 @@ def test_short_chord_run_fails(tmp_path):
 def test_secant_past_the_range_runs_at_its_end(tmp_path):
     # below 0.9 V band 4 falls as 810.8 MHz (1 - 0.06 (0.9 - vc)^2): the line through 0.63 and 0.9 V
     # reaches 800 MHz at 0.08 V, below the range, while 800 MHz lies at 0.43 V
-    result = tcl(FAKE_RING + "proc fake_frequency {band vc} {\n"
-                 "    set top [expr {1200e6 / (1 + 0.12 * $band)}]\n"
-                 "    if {$vc > 0.9} {\n        return [expr {$top * (1 + 0.2 * ($vc - 0.9))}]\n    }\n"
-                 "    return [expr {$top * (1 - 0.06 * (0.9 - $vc) ** 2)}]\n"
-                 f"}}\nputs [dict get [find_lock_points {{{tmp_path / 'lock'}}} 8 fake_ring] 8]")
+    result = search_on(tmp_path, "set top [expr {1200e6 / (1 + 0.12 * $band)}]\n"
+                                 "return [expr {$top * ($vc > 0.9 ? 1 + 0.2 * ($vc - 0.9) : 1 - 0.06 * (0.9 - $vc) ** 2)}]")
     assert result.returncode == 0, result.stderr
     words = result.stdout.split()
     lock = dict(zip(words[::2], map(float, words[1::2])))

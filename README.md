@@ -174,6 +174,8 @@ The critical path is make layout and then signoff/bowfin.toml. Its spec stage en
 
 With the extractions of the pump and bias in every bench, the runs of revision 1f028ad gave these seconds of CPU a run, with the loop and model runs six at a time on this machine: the charge bench 940 to 1120 s (charge runs of b16257a), the loop bench 2275, 2731 and 2141 s at tt, ss and ff, and the model bench 1305, 1285 and 1527 s. The bench minutes are four times the largest of these. The pump bench took 24.7 s a run at tt (revision bea0920).
 
+The model bench runs in two parts, a gain part that simulates only the points the model reads and a noise part at N = 8, and every band's tuning curve is run by `make model` alone. At ff, one run at a time on this machine (`tclsh scripts/loop.tcl --stage model --corner ff` on the extracted pump and bias), the bench took 1810 s of CPU at revision 7ed1064 and 1018 s at revision 3ef363b, 510 s in the gain part and 508 s in the noise part. The Phase-domain model document (section Split of the bench) compares their figures.
+
 The extraction costs the loop nothing in time points and almost nothing in CPU. At tt, revision aba6fc3, the transistor loop took 1399 s for 196,428 time points on the extracted pump and bias, and 1405 s for 196,431 points with the same deck on their schematics, 1.00 times the CPU a simulated microsecond against the target of 1.5. In both, 97.5% of the steps are at the largest step of 12.5 ps (100 a cycle of the output), the smallest is 0.125 ps, and the shorter steps fall at the reference source's two breakpoints, 1.5 and 6.5 ns into each period.
 
 The loop bench decides the split before running. Its open run with enable low (120 ns) gives the time points a simulated microsecond, 81,350 at tt and ss and 87,058 at ff, which times the run length gives the expected points. The budget is 30 minutes at the CPU a time point of the loop runs of revision aba6fc3 on this machine, 7.12, 6.63 and 7.67 ms at tt, ss and ff, or 252,808, 271,493 and 234,680 points. A corner over its budget or over 4 us fails with a plain message, because the split is not built.
@@ -191,7 +193,7 @@ Sign-off of every bench at the typical, slow and fast corners, with the mismatch
 | Command | What it runs |
 |---|---|
 | `make loop CORNER=tt` | the band, trim and lock point from short ring runs, the model at that point, the pump's long case and the whole transistor loop in ngspice, outside signoff |
-| `make model CORNER=ss` | the model's block benches and the fit, and writes tests/cases/ring_curves_ss.txt for the logic's testbench |
+| `make model CORNER=ss` | the model's gain part over N = 5 to 8 and its noise part at N = 8 (`tclsh scripts/loop.tcl --stage model`, signoff's model bench; `--stage gain` and `--stage noise` run one part), then every band's tuning curve (`--stage curves`), written to tests/cases/ring_curves_ss.txt for the logic's testbench |
 | `make rtl` | the logic's testbench under Icarus and Verilator, the reset test in Icarus, and synthesis on sky130_fd_sc_hd with its cell count |
 | `make layout` | draws the pump and the bias with Magic into build/layout, extracts each with `signoff extract` and merges its alike fingers into build/merged (scripts/merge_fingers.tcl), runs signoff's drc, lvs and pex on each, and plots both layouts |
 | `make crossings` | each block's shortest bench at the four crossings, outside CI (36 minutes on two cores at revision bea0920) |
