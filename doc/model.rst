@@ -3,7 +3,7 @@ Phase-domain model
 
 The model is a phase-domain description of bowfin-pll, written in NumPy and SciPy (model/), whose every parameter comes from short transistor benches run at the same corner (scripts/model.tcl). It gives the closed-loop bandwidth and peaking at every N after the modelled band search and gain calibration, the slowest closed-loop time constant, the lock time, the reference spur and an estimate of the integrated jitter at 800 MHz. It also simulates the closed loop on the transistor loop's own start, so that the loop bench can compare the two.
 
-The model bench of signoff/bowfin.toml is ``tclsh scripts/loop.tcl --stage model``, which runs in two parts. The gain part finds the lock point of every N from its own short ring runs and prints the loop's bandwidth, peaking, phase margin, slowest time constant and lock time (``python3 -m model gain``). The noise part then prints the jitter estimate and the spur at the gain part's lock point of N = 8 (``python3 -m model noise``). ``--stage gain`` runs the gain part alone, and ``--stage noise`` runs the noise part alone from a lock point of N = 8 that it finds itself. No part reads another bench's results.
+The model bench of signoff/bowfin.toml is ``tclsh scripts/loop.tcl --stage model``, which runs in two parts. The gain part finds the lock point of every N from its own short ring runs and prints the loop's bandwidth, peaking, phase margin, slowest time constant and lock time (``python3 -m model gain``). The noise part then prints the jitter estimate and the spur at the gain part's lock point of N = 8 (``python3 -m model noise``). ``--stage gain`` runs the gain part alone, and ``--stage noise`` runs the noise part alone from a lock point of N = 8 that it finds itself. No part reads another bench's results. The model stage runs its noise part only at the corners where the locked jitter row is judged (ss), read from the limits by ``spice::row_corners``, because signoff runs the bench at every corner of the gain rows and reruns it there for the ring fault. ``make noise CORNER=C`` gives the jitter estimate at any other corner.
 
 ``make model CORNER=ss`` runs the model stage in build/model/ss/model/ and then ``--stage curves``, which runs every band's tuning curve and writes build/model/ss/ring_curves.txt, and copies that file to tests/cases/ring_curves_ss.txt for the logic's testbench. The model itself reads no tuning curve, and signoff never runs the curves.
 
