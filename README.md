@@ -37,53 +37,53 @@ Every block is a hand-written SPICE subcircuit on the sky130A kit, simulated in 
 
 ## Results
 
-Every bench of signoff/bowfin.toml simulates the merged extractions of the drawn pump and bias beside the schematics of the ring, divider, PFD, filter and buffers, which carry junction areas and estimated wire loads. The loop and model rows of the first table are from the loop and model runs of revision 1f028ad on this machine (`tclsh scripts/loop.tcl --corner C` and `tclsh scripts/loop.tcl --stage model --corner C`), with the ring's bank plates held. The vco, phases and pump rows are still those of the CI run of revision 6cf8d89, before the ring's bank plates were held and the pump redrawn, as their Source column says; the CI run of each revision prints every row again. The rtl figures are also from `make rtl` under Icarus 13 and Verilator 5.046. The charge bench's rows, in the second table, are from the charge runs of revision b16257a on the extractions (`tclsh scripts/charge.tcl --corner C`), whose bench code is that of 1f028ad.
+Every bench of signoff/bowfin.toml simulates the merged extractions of the drawn pump and bias beside the schematics of the ring, divider, PFD, filter and buffers, which carry junction areas and estimated wire loads. Every row of the first two tables is from the CI run of revision 906f48f, one `bash .ci/run` on a fresh clone with an empty HOME and CI=true on this 8-core machine, in which signoff ran each bench at its corners (the loop bench is `tclsh scripts/loop.tcl --corner C`, the model bench `tclsh scripts/loop.tcl --stage model --corner C`). The rtl figures are from the same run, under Icarus 13 and Verilator 5.046.
 
 | Row | Limit | tt | ss | ff | Run | Source | Status |
 |---|---|---|---|---|---|---|---|
-| range_low, f_low_mhz | at most 500 MHz | 309.3 | 217.0 | 458.5 | CI run | schematic | met |
-| range_high, f_high_mhz | at least 800 MHz | 1104.9 | 834.9 | 1514.7 | CI run | schematic | met |
-| band_overlap, overlap_pct | at least 10% | 34.9 | 15.8 | 49.5 | CI run | schematic | met |
-| pump_mismatch, mismatch_pct | at most 2% | 0.50 | 1.37 | 0.52 | CI run | schematic | met |
-| pump_mismatch_mc, mismatch_pct | at most 2% | 1.28 worst of 30 | | | CI run | schematic | met |
-| pump_junction, junction_ua | at most 1 uA | 0.0006 | 0.12 | 0.0008 | CI run | schematic | met |
-| phase_spacing, spacing_err_ps | at most 10 ps | 1.27 | 1.97 | 0.50 | CI run | schematic | met |
-| phase_spacing_mc, spacing_err_ps | at most 10 ps | 5.39 worst of 20 | | | CI run | schematic | met |
-| lock_typical, lock_error_ps | at most 50 ps | 13.5 | | | loop run of 1f028ad | extracted pump and bias | met |
-| lock_corners, lock_error_ps | at most 50 ps | 13.5 | 18.5 | 6.85 | loop run of 1f028ad | extracted pump and bias | met |
-| static_phase_error, spe_ps | at most 30 ps | 13.47 | 18.48 | 6.74 | loop run of 1f028ad | extracted pump and bias | met |
-| static_phase_error_stretch, spe_ps | at most 15 ps (stretch) | 13.47 | 18.48 | 6.74 | loop run of 1f028ad | extracted pump and bias | printed, missed at ss |
-| reference_spur, spur_dbc | at most -35 dBc | -88.3 | -88.4 | -96.5 | loop run of 1f028ad | extracted pump and bias | met |
-| reference_spur_stretch, spur_dbc | at most -40 dBc (stretch) | -88.3 | -88.4 | -96.5 | loop run of 1f028ad | extracted pump and bias | met |
-| power, power_mw | at most 10 mW | 7.91 | | | loop run of 1f028ad | extracted pump and bias | met |
-| model_agreement, agreement_pct | at most 20% | 5.14 | 7.00 | 6.32 | loop run of 1f028ad | model against extracted pump and bias | met |
-| bandwidth_low, bw_min_mhz | at least 3 MHz | 3.51 | 3.81 | 3.80 | model run of 1f028ad | model | met |
-| bandwidth_high, bw_max_mhz | at most 6 MHz | 4.16 | 4.31 | 4.14 | model run of 1f028ad | model | met |
-| peaking, peaking_db | at most 1.5 dB | 0.82 | 0.64 | 0.97 | model run of 1f028ad | model | met |
-| jitter, jitter_ps (estimate) | at most 12 ps at ss | (11.4) | 8.99 | (10.5) | model run of 1f028ad | model | met |
+| range_low, f_low_mhz | at most 500 MHz | 309.4 | 217.0 | 458.5 | CI run of 906f48f | schematic ring | met |
+| range_high, f_high_mhz | at least 800 MHz | 1118.5 | 844.0 | 1533.8 | CI run of 906f48f | schematic ring | met |
+| band_overlap, overlap_pct | at least 10% | 36.7 | 18.1 | 50.3 | CI run of 906f48f | schematic ring | met |
+| pump_mismatch, mismatch_pct | at most 2% | 0.467 | 0.972 | 0.492 | CI run of 906f48f | extracted pump | met |
+| pump_mismatch_mc, mismatch_pct | at most 2% | 1.065 worst of 30 | | | CI run of 906f48f | extracted pump | met |
+| pump_junction, junction_ua | at most 1 uA | 0.00082 | 0.080 | 0.00070 | CI run of 906f48f | extracted pump | met |
+| phase_spacing, spacing_err_ps | at most 10 ps | 1.34 | 2.31 | 0.47 | CI run of 906f48f | schematic ring and buffers | met |
+| phase_spacing_mc, spacing_err_ps | at most 10 ps | 7.76 worst of 20 | | | CI run of 906f48f | schematic ring and buffers | met |
+| lock_typical, lock_error_ps | at most 50 ps | 13.5 | | | CI run of 906f48f | extracted pump and bias | met |
+| lock_corners, lock_error_ps | at most 50 ps | 13.5 | 18.5 | 6.85 | CI run of 906f48f | extracted pump and bias | met |
+| static_phase_error, spe_ps | at most 30 ps | 13.47 | 18.48 | 6.74 | CI run of 906f48f | extracted pump and bias | met |
+| static_phase_error_stretch, spe_ps | at most 15 ps (stretch) | 13.47 | 18.48 | 6.74 | CI run of 906f48f | extracted pump and bias | printed, missed at ss |
+| reference_spur, spur_dbc | at most -35 dBc | -88.3 | -88.4 | -96.5 | CI run of 906f48f | extracted pump and bias | met |
+| reference_spur_stretch, spur_dbc | at most -40 dBc (stretch) | -88.3 | -88.4 | -96.5 | CI run of 906f48f | extracted pump and bias | met |
+| power, power_mw | at most 10 mW | 7.91 | | | CI run of 906f48f | extracted pump and bias | met |
+| model_agreement, agreement_pct | at most 20% | 5.14 | 7.00 | 6.32 | CI run of 906f48f | model against extracted pump and bias | met |
+| bandwidth_low, bw_min_mhz | at least 3 MHz | 3.53 | 3.89 | 3.82 | CI run of 906f48f | model | met |
+| bandwidth_high, bw_max_mhz | at most 6 MHz | 4.21 | 4.37 | 4.33 | CI run of 906f48f | model | met |
+| peaking, peaking_db | at most 1.5 dB | 0.82 | 0.63 | 0.96 | CI run of 906f48f | model | met |
+| jitter, jitter_ps (estimate) | at most 12 ps at ss | | 9.03 | | CI run of 906f48f | model | met |
 | logic_bench, failures | 0 | 0 | | | CI run | RTL | met |
 | logic_cases, cases | at least 6 | 14 | | | CI run | RTL | met |
 | logic_reset, reset_unknowns | 0 | 0 | | | CI run | RTL | met |
 | setup_slack, hold_slack, route_violations | | | | | | | pending, flow not built |
 
-The project's own rows hold the pump switching budget of the architecture (section Pump headroom and switching) on the charge bench, and the loop's settled charge against the bench's. The charge figures are from the charge runs of revision b16257a on the extracted pump and bias, in which fb comes through the divider's own output stage and wire load as in the loop (failure note "Charge bench fb sharper than the loop's").
+The project's own rows hold the pump switching budget of the architecture (section Pump headroom and switching) on the charge bench, and the loop's settled charge against the bench's. In the charge bench fb comes through the divider's own output stage and wire load as in the loop (failure note "Charge bench fb sharper than the loop's"). Its figures are those of the charge runs of revision b16257a to the digit.
 
 | Row | Limit | tt | ss | ff | Run | Source | Status |
 |---|---|---|---|---|---|---|---|
-| charge_final, final_fc | at most 0.3 fC | 0.698 | 1.128 | 0.537 | charge run of b16257a | extracted pump and bias | pending |
-| charge_over_vc, worst_fc | at most 0.3 fC | 1.10 | 4.07 | 2.30 | charge run of b16257a | extracted pump and bias | pending |
-| charge_slope, slope_err_pct | at most 10% | 106 | 298 | 68.2 | charge run of b16257a | extracted pump and bias | pending |
-| charge_settling, settle_fc | at most 0.05 fC | 0.0020 | 0.0028 | 0.0022 | charge run of b16257a | extracted pump and bias | met |
-| charge_startup, excess_fc | at most 2 fC | 0.331 | 0.531 | 0.605 | charge run of b16257a | extracted pump and bias | met |
-| switch_turn_on, turn_on_ps | at most 150 ps | 1079 | 1176 | 1054 | charge run of b16257a | extracted pump and bias | pending |
-| reset_pulse_length, reset_pulse_ps | at most 250 ps | 191.8 | 237.7 | 142.2 | charge run of b16257a | extracted pump and bias | met |
-| reset_pulse_margin, reset_margin_ps | at least 20 ps | -896 | -948 | -919 | charge run of b16257a | extracted pump and bias | pending |
-| reset_pulse_swing, reset_swing_pct | at least 90% | 100.6 | 100.3 | 100.1 | charge run of b16257a | extracted pump and bias | met |
-| charge_agreement, charge_agreement_pct | at most 20% | 15.0 | 3.72 | 1.57 | loop run of 1f028ad | extracted pump and bias | met |
+| charge_final, final_fc | at most 0.3 fC | 0.698 | 1.128 | 0.537 | CI run of 906f48f | extracted pump and bias | pending |
+| charge_over_vc, worst_fc | at most 0.3 fC | 1.10 | 4.07 | 2.30 | CI run of 906f48f | extracted pump and bias | pending |
+| charge_slope, slope_err_pct | at most 10% | 106 | 298 | 68.2 | CI run of 906f48f | extracted pump and bias | pending |
+| charge_settling, settle_fc | at most 0.05 fC | 0.0020 | 0.0028 | 0.0022 | CI run of 906f48f | extracted pump and bias | met |
+| charge_startup, excess_fc | at most 2 fC | 0.331 | 0.531 | 0.605 | CI run of 906f48f | extracted pump and bias | met |
+| switch_turn_on, turn_on_ps | at most 150 ps | 1079 | 1176 | 1054 | CI run of 906f48f | extracted pump and bias | pending |
+| reset_pulse_length, reset_pulse_ps | at most 250 ps | 191.8 | 237.7 | 142.2 | CI run of 906f48f | extracted pump and bias | met |
+| reset_pulse_margin, reset_margin_ps | at least 20 ps | -896 | -948 | -919 | CI run of 906f48f | extracted pump and bias | pending |
+| reset_pulse_swing, reset_swing_pct | at least 90% | 100.6 | 100.3 | 100.1 | CI run of 906f48f | extracted pump and bias | met |
+| charge_agreement, charge_agreement_pct | at most 20% | 15.0 | 3.72 | 1.57 | CI run of 906f48f | extracted pump and bias | met |
 
 The turn-on is read against each path's DC current. In the bench's 1 ns offset cycles the leading steered node follows vc's ramp on C2 and takes Cs_up / (1.0 pF + Cs_up) of the current, so the up current levels off at 82 to 86% of its DC current and crosses 90% only near the pulse's end, as the failure note "Pump charge gain short by the steered nodes' share of vc's step" explains. With the pump's pins driven through 50 ohm, each switch reached 90% of its DC current within 37 to 97 ps at its first pulse (failure note "Pump dummy follower trailed vc after a long pulse"). Before the redesign, on the same extraction at tt, the PFD's pulse was a runt whose lower peak reached 57.5% of vdd at the pump's pins, and the long case's charge gain near lock was 1.67 uA against 46 uA.
 
-The loop on the extracted pump and bias, with the schematic ring, divider, PFD, filter and buffers (loop runs of revision 1f028ad, `tclsh scripts/loop.tcl --corner C`). No corner took the split. Every window was accepted as settled.
+The loop on the extracted pump and bias, with the schematic ring, divider, PFD, filter and buffers (the loop bench in the CI run of revision 906f48f, whose every figure equals that of the loop runs of revision 1f028ad, time points included). No corner took the split. Every window was accepted as settled.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -95,28 +95,28 @@ The loop on the extracted pump and bias, with the schematic ring, divider, PFD, 
 | free-running offset before closing (ppm) | -344 | 716 | -135 |
 | run length chosen before running, run_us | 2.31 | 3.11 | 1.64 |
 | time points expected from the open run, and the budget | 196,758 of 252,808 | 261,633 of 271,493 | 152,216 of 234,680 |
-| ngspice CPU of the transistor loop (s), time points | 1628, 196,428 | 2081, 261,178 | 1370, 151,739 |
-| loop bench CPU (s) | 2275 | 2731 | 2141 |
+| ngspice CPU of the transistor loop (s), time points | 2116, 196,428 | 2568, 261,178 | 1752, 151,739 |
+| loop bench CPU (s) | 2805 | 3235 | 2526 |
 
 The model's phase step now carries the ring's lag behind vc and the whole capacitance at vc, both measured by the loop bench, and doc/loop_step_tt.png, doc/loop_step_ss.png and doc/loop_step_ff.png draw both steps (scripts/loop_step_png.py, from the loop runs of revision aba6fc3, whose transistor records are those of 1f028ad). The failure note "Model's phase step ahead of the transistor loop" gives the cause.
 
-Other figures of the CI run of revision 6cf8d89:
+Other figures of the CI run of revision 906f48f (the model's from its gain part at every corner and its noise part at ss, where the jitter row is judged):
 
 | Figure | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|
-| pump current at trim 24, icp_ua | 49.9 | 50.4 | 49.9 | CI run | schematic |
-| leakage into vc with UP and DN off, leak_na | 0.0074 | 0.26 | 0.0080 | CI run | schematic |
-| band, trim and lock-point vc of the loop and charge benches | 2, 22, 0.884 V | 0, 34, 1.088 V | 7, 16, 1.072 V | CI run | the logic's search on short ring runs |
-| pump's fitted time constant, tau_ns | 0.10 (every cycle after the first is final) | 99.2 | 32.9 | CI run | schematic |
-| trim at N = 5, 6, 7, 8 | 21, 20, 20, 22 | 30, 30, 32, 34 | 13, 15, 16, 14 | CI run | model |
-| band at N = 5, 6, 7, 8 | 8, 5, 3, 2 | 4, 2, 1, 0 | 15, 12, 9, 6 | CI run | model |
-| lock_time_us | 2.33 | 3.31 | 1.65 | CI run | model |
-| spur_dbc estimate | -80.1 | -71.9 | -74.0 | CI run | model |
-| slowest closed-loop time constant, tau_slow_us | 0.422 | 0.576 | 0.294 | CI run | model |
-| jitter of the ring's bias, ring, pump, resistor (ps, estimate) | 10.8, 1.22, 0.46, 0.44 | 8.93, 1.90, 0.48, 0.40 | 12.8, 1.15, 0.40, 0.43 | CI run | model |
+| pump current at trim 24, icp_ua | 49.9 | 50.5 | 49.7 | CI run of 906f48f | extracted pump |
+| leakage into vc with UP and DN off, leak_na | 0.0090 | 0.46 | 0.0097 | CI run of 906f48f | extracted pump |
+| band, trim and lock-point vc of the loop and charge benches | 2, 22, 0.830 V | 0, 35, 1.033 V | 7, 17, 1.029 V | CI run of 906f48f | the logic's search on short ring runs |
+| pump's fitted time constant, tau_ns | 4.78 | 18.2 | 3.43 | CI run of 906f48f | extracted pump and bias |
+| trim at N = 5, 6, 7, 8 | 21, 20, 24, 22 | 30, 30, 33, 35 | 14, 15, 16, 17 | CI run of 906f48f | model |
+| band at N = 5, 6, 7, 8 | 8, 5, 4, 2 | 4, 2, 1, 0 | 15, 12, 9, 7 | CI run of 906f48f | model |
+| lock_time_us | 2.35 | 3.12 | 1.65 | CI run of 906f48f | model |
+| spur_dbc estimate | | -71.1 | | CI run of 906f48f | model |
+| slowest closed-loop time constant, tau_slow_us | 0.423 | 0.583 | 0.290 | CI run of 906f48f | model |
+| jitter of the ring's bias, ring, pump, resistor (ps, estimate) | | 8.86, 1.60, 0.54, 0.41 | | CI run of 906f48f | model |
 | synthesised cells on sky130_fd_sc_hd | 1701 | | | make rtl | yosys |
 
-The pump bench runs at trim 24, with mismatch_pct and junction_ua taken over vc 0.3 to 1.5 V and icp_ua at vdd/2, and its 30 mismatch samples at tt. The charge bench runs at the band, trim and lock point that the loop bench finds, and its short cases over vc 0.3 to 1.5 V. At ff the logic's search on the short ring runs picks band 7 with trim 16, where the model's interpolated curves pick band 6 with trim 14. There bands 6 and 7 run at 829 and 777 MHz at half supply, 9 and 8 counts of 256 from the target, so the small difference between the two kinds of ring run decides the neighbour.
+The pump bench runs at trim 24, with mismatch_pct and junction_ua taken over vc 0.3 to 1.5 V and icp_ua at vdd/2, and its 30 mismatch samples at tt. The charge bench runs at the band, trim and lock point that the loop bench finds, and its short cases over vc 0.3 to 1.5 V. The model finds its lock points with short ring runs that follow the logic's band search and calibration, as the loop and charge benches do, so it picks the same band and trim at N = 8 as they do at every corner. The jitter estimates at tt and ff are no longer run in CI (`make noise CORNER=C` gives them). The CI run of revision 7ed1064 gave 11.4 and 10.5 ps there.
 
 The jitter is an estimate from the ring's impulse sensitivity function and from .noise of the devices at their bias points, with the reference taken as an ideal clock with real edges. ngspice's devices are silent in transient, so no figure here is measured random jitter. spur_dbc of the loop is the 100 MHz component of the phase of clk0's rising edges over the last 20 reference cycles. The ring's off bank plates are held through a resistor per bit, so the ring no longer creeps after start (failure note "Ring frequency creeping after start"), and the loop's windows are accepted as settled at every corner. The ring and its taps draw 4.4 mW at 802 MHz at tt (a development run of the clock generator in band 2 at vc = 0.9 V), over the 3 mW share of the power budget, although the loop's power row is met.
 
@@ -134,9 +134,9 @@ The pump's figures below are from `make layout` (signoff's drc, lvs and pex) and
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| pump_mismatch, mismatch_pct | at most 2% | 0.467 | 0.972 | 0.492 | extracted pump | met |
-| pump_mismatch_mc, mismatch_pct (worst of 30) | at most 2% | 1.065 | 1.400 | 1.280 | extracted pump | met |
-| pump_junction, junction_ua | at most 1 uA | 0.00082 | 0.080 | 0.00070 | extracted pump | met |
+| pump_mismatch, mismatch_pct | at most 2% | 0.467 | 0.972 | 0.492 | CI run of 906f48f | extracted pump | met |
+| pump_mismatch_mc, mismatch_pct | at most 2% | 1.065 worst of 30 | | | CI run of 906f48f | extracted pump | met |
+| pump_junction, junction_ua | at most 1 uA | 0.00082 | 0.080 | 0.00070 | CI run of 906f48f | extracted pump | met |
 | bias_current, iref_ua | 14 to 26 uA | 19.44 | 15.45 | 24.42 | extracted bias | met |
 
 The pump's dummy follower is a folded cascode with complementary low-threshold input pairs, which drives a class A output stage with a 1 pF Miller capacitor into 5 pF of hold capacitance, and its up switches' p halves are twice as wide as before. The mismatch at ss fell from 1.383% (worst of 30, 1.958%) on the first drawing to 0.972% (1.400%), because the wider switches leave the up cascode more headroom at 1.5 V, so the margin of pump_mismatch_mc at ss is 0.60 points. No mirror area was added. The pump draws 370 to 389 uA from vdd, against about 185 uA before, and the PFD 259 to 302 uW at 100 MHz (development runs of its deck on the extracted pump). On the redrawn pump the extracted capacitance of the up steered node is 144 to 217 fF over vc and the corners (472 fF at ss and 1.5 V, where the up cascode leaves saturation) and that of the dn node 71 to 134 fF, both read as the node's capacitance at 1 GHz in development runs of the pin harness, and each PFD input carries 29.0 to 35.5 fF. The failure notes "Pump inputs and switch gates loaded by their routes" and "Pump well diodes had nothing to match in the layout" describe the first drawing. `make layout` draws both blocks, judges them and writes doc/layout_pump.png and doc/layout_bias.png through KLayout (scripts/layout_png.py).
@@ -147,34 +147,30 @@ Every run of the project is bounded by what it simulates, and signoff's bench mi
 
 The estimate replays signoff's schedule with every run 2.2 times as long as it took here, the slowest that review machines have run the same decks, against CI's 7200 s. The spec stage's runs start in signoff's order on the configuration's -j workers, each on the first worker to fall free. Signoff starts the runs in the order of the rows, which the locked limits file sets ahead of the project's own rows, so the order of the [[bench]] entries does not change the schedule. The faults stage starts when the last spec run ends, and each fault reruns its row's bench at that row's corners on its own share of the workers, -j divided by the number of faults. The whole run is the layout stage's wall time and then the longer of that schedule and the side path, which is the CPU time of make test and the drawn blocks' configurations on their one core, all scaled by 2.2. The table names the stage and the run that end last. It fails when a run folder is not in signoff's order, when a run of the order has no folder or when a log has no readable time. The schedule leaves out signoff's drc, lvs and pex and a fault's patch and build, so the measured wall time at 2.2 times is printed beside the estimate.
 
-The CI run of revision 8463ce1, one `bash .ci/run` on a fresh clone with an empty HOME and CI=true on the same 8-core machine, took 3133 s of wall time and gave every figure of the tables above as the run of 6cf8d89 did. The table below gives its seconds of CPU a run.
+The CI run of revision 906f48f, one `bash .ci/run` on a fresh clone with an empty HOME and CI=true on this 8-core machine, exited 0 after 5053 s of wall time. The table below gives its seconds of CPU a run. This machine ran the transistor loop at 10.8, 9.8 and 11.5 ms of CPU a time point at tt, ss and ff, against 8.3, 8.0 and 9.0 ms in the loop runs of revision 1f028ad, whose decks and time points were the same. The bench minutes are still four times the largest CPU of the runs of revision 1f028ad, six at a time on that machine (the loop bench 2731 s at ss, the model bench 1527 s at ff, the charge bench 1120 s).
 
 | Bench | tt | ss | ff | Samples at tt | Source |
 |---|---|---|---|---|---|
-| pump | 1.1 | 1.1 | 3.8 | 30, 35 in all | ngspice elapsed |
-| vco | 173 | 163 | 183 | | ngspice elapsed |
-| phases | 72 | 75 | 82 | 20, 1393 in all, at most 75 | ngspice elapsed |
-| charge | 527 | 472 | 582 | | bench CPU |
-| loop | 1183 | 1374 | 1044 | | bench CPU |
-| model | 664 | 659 | 790 | | bench CPU |
-| rtl | 27 | | | | bench CPU |
-| fault ring_degeneration_shorted (model) | 687 | 656 | 743 | | bench CPU |
-| fault clockgen_tap_dropped (phases) | 59 | 56 | 83 | | ngspice elapsed |
-| fault calibration_counts_n_twice (rtl) | 27 | | | | bench CPU |
-| pump.toml, pump on the merged extraction | 1.7 | 1.3 | 4.9 | 30, 51 in all | ngspice elapsed |
-| bias.toml, bias | 0.3 | 0.3 | 0.4 | | ngspice elapsed |
+| loop | 2805 | 3235 | 2526 | | bench CPU |
+| charge | 1109 | 1077 | 1164 | | bench CPU |
+| model (gain part at every corner, noise part at ss) | 378 | 799 | 493 | | bench CPU |
+| vco | 332 | 315 | 388 | | ngspice elapsed |
+| phases | 161 | 169 | 169 | 20, at most 203 | ngspice elapsed |
+| pump | 25 | 21 | 29 | 30, at most 33 | ngspice elapsed |
+| rtl | 29 | | | | bench CPU |
+| fault ring_degeneration_shorted (model) | 440 | 777 | 419 | | bench CPU |
+| fault clockgen_tap_dropped (phases) | 135 | 115 | 153 | | ngspice elapsed |
+| fault calibration_counts_n_twice (rtl) | 35 | | | | bench CPU |
 
 | Stage | Wall (s) | CPU (s) |
 |---|---|---|
-| make layout | 51 | 85 |
-| make test, then signoff on bias.toml and pump.toml, on one core | 517 | 537 |
-| signoff run signoff/bowfin.toml -j 7 | 3079 | 12371 |
-| of which spec | 1676 | |
-| of which faults | 1402 | |
+| make layout | 54 | 88 |
+| make test, then signoff on bias.toml and pump.toml, on one core | 1502 | 1215 |
+| signoff run signoff/bowfin.toml -j 7 | 4995 | 21289 |
+| of which spec | 4117 | |
+| of which faults | 877 | |
 
-The critical path is make layout and then signoff/bowfin.toml. Its spec stage ends with the loop at ss, the longest run (1374 s of CPU), which starts after about 300 s of vco, pump and phases runs, since signoff starts runs in the order of the rows. Its faults stage waits for the ring fault's three model runs, which run two at a time because signoff gives each of the three faults 7 // 3 = 2 cores. At 3.5 times the CPU the run would take about 10,950 s (183 minutes) from its measured wall time, and 15,990 s from the table's list-scheduling bound, against CI's 7200 s, so it does not fit a machine 3.5 times slower than this one (see Pending). The other bench minutes are four times the larger CPU of the run of 6cf8d89 (3426 s of wall time). This machine ran the tt loop deck at 4.7 ms of CPU a time point in the run of 8463ce1 (915 s for 196,294 points), against 2.36 ms on the machine of the earlier loop runs, so it is itself about twice as slow as that one.
-
-With the extractions of the pump and bias in every bench, the runs of revision 1f028ad gave these seconds of CPU a run, with the loop and model runs six at a time on this machine: the charge bench 940 to 1120 s (charge runs of b16257a), the loop bench 2275, 2731 and 2141 s at tt, ss and ff, and the model bench 1305, 1285 and 1527 s. The bench minutes are four times the largest of these. The pump bench took 24.7 s a run at tt (revision bea0920).
+The critical path is make layout and then signoff/bowfin.toml. Its spec stage ends with the loop at ss (3235 s of CPU), which starts after the vco, pump and phases runs, since signoff starts runs in the order of the rows. The faults stage took 877 s, against 1402 s in the CI run of revision 8463ce1 and 2853 s in a review's run of revision 7ed1064, because the model bench no longer runs every band's tuning curve and runs its noise part at ss alone. The table's schedule gives 10,658 s at 2.2 times the CPU, and the measured wall time gives 11,107 s, both over CI's 7200 s (pending ci_time). The loop bench at ss alone would take 7117 s at 2.2 times, so no order of the runs fits it whole.
 
 The model bench runs in two parts, a gain part that simulates only the points the model reads and a noise part at N = 8, and every band's tuning curve is run by `make model` alone. At ff, one run at a time on this machine (`tclsh scripts/loop.tcl --stage model --corner ff` on the extracted pump and bias), the bench took 1810 s of CPU at revision 7ed1064 and 1018 s at revision 3ef363b, 510 s in the gain part and 508 s in the noise part. The Phase-domain model document (section Split of the bench) compares their figures.
 
