@@ -730,8 +730,9 @@ if {$stage ne ""} {
     }
     # the model bench runs its noise part only where a binding row reads the jitter, because
     # signoff reruns the whole bench at every corner for a fault in the gain rows
-    if {$stage eq "model" && $corner ni [spice::row_corners model.jitter_ps]} {
-        puts "# noise part not run at $corner: the jitter row is judged at [join [spice::row_corners model.jitter_ps] {, }] only"
+    set judged [spice::row_corners model.jitter_ps]
+    if {$stage eq "model" && $corner ni $judged} {
+        puts "# noise part not run at $corner: the jitter row is judged at [join $judged {, }] only"
     } elseif {$stage ne "gain"} {
         set noise_start [expr {$stage eq "noise" ? $cpu_start : $gain_end}]
         if {[catch {model::noise $place $includes $vdd $corner $locks} output]} {

@@ -16,17 +16,24 @@ proc spice::read_file {path} {
     return $text
 }
 
+# the [[table]] blocks of a TOML text named kind, each from its header to the next one
+proc spice::tables {text kind} {
+    set found {}
+    foreach block [lrange [split [string map {"\[\[" "\x01\[\["} $text] "\x01"] 1 end] {
+        if {[string match "\\\[\\\[$kind\\\]\\\]*" $block]} {
+            lappend found $block
+        }
+    }
+    return $found
+}
+
 # corners of the specification, read from the locked limits
 proc spice::corners {{limits ""}} {
     if {$limits eq ""} {
         set limits $spice::limits
     }
     set corners [dict create]
-    set text [read_file $limits]
-    foreach block [lrange [split [string map {"\[\[" "\x01\[\["} $text] "\x01"] 1 end] {
-        if {![string match {\[\[corner\]\]*} $block]} {
-            continue
-        }
+    foreach block [tables [read_file $limits] corner] {
         set entry [dict create res typical cap typical]
         foreach line [split $block "\n"] {
             if {[regexp {^\s*(\w+)\s*=\s*"?([^"]*)"?\s*$} $line -> key value]} {
@@ -53,9 +60,8 @@ proc spice::row_corners {figure {limits ""}} {
         set limits $spice::limits
     }
     set found {}
-    foreach block [lrange [split [string map {"\[\[" "\x01\[\["} [read_file $limits]] "\x01"] 1 end] {
-        if {![string match {\[\[spec\]\]*} $block]
-                || ![regexp {(?n)^\s*figure\s*=\s*"([^"]*)"\s*$} $block -> named] || $named ne $figure
+    foreach block [tables [read_file $limits] spec] {
+        if {![regexp {(?n)^\s*figure\s*=\s*"([^"]*)"\s*$} $block -> named] || $named ne $figure
                 || [regexp {(?n)^\s*stretch\s*=\s*true\s*$} $block]} {
             continue
         }
@@ -198,8 +204,8 @@ proc spice::cells {} {
 proc spice::drawn {} {
     variable config
     set drawn {}
-    foreach block [lrange [split [string map {"\[\[" "\x01\[\["} [read_file $config]] "\x01"] 1 end] {
-        if {[string match {\[\[cell\]\]*} $block] && [regexp {(?n)^name\s*=\s*"([^"]+)"} $block -> name]
+    foreach block [tables [read_file $config] cell] {
+        if {[regexp {(?n)^name\s*=\s*"([^"]+)"} $block -> name]
             && [regexp {(?n)^layout\s*=} $block]} {
             lappend drawn $name
         }
