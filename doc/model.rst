@@ -136,7 +136,7 @@ The loop and charge benches find N = 8 alone, with runs that settle for 20 ns an
 The model at the loop's lock point
 ----------------------------------
 
-The loop bench needs the model only at N = 8 and at its own lock point, so it runs none of the model's ring runs or noise benches. ``model::at_lock`` runs the pump bench of the table above as a dc sweep of vc from 0.3 to 1.5 V at trims 0, 8, 16, 24, 32, 48 and 63, with Icp interpolated in (16 + trim) and vc, and the filter bench, and ``python3 -m model loop`` prints icp_ua, tau_slow_us, bw_mhz, peaking_db and margin_deg of the loop at that band, trim, vc and slope, and writes the model.json that ``python3 -m model step`` reads. The step refuses a band or trim other than the one fitted.
+The loop bench needs the model only at N = 8 and at its own lock point, so it runs none of the model's ring runs or noise benches. ``model::at_lock`` runs the filter bench of the table above and the pump bench as a dc sweep of vc from 0.3 to 1.5 V at the two of trims 0, 8, 16, 24, 32, 48 and 63 on either side of the loop's trim, since Icp is interpolated in (16 + trim) and vc between those two alone, and ``python3 -m model loop`` prints icp_ua, tau_slow_us, bw_mhz, peaking_db and margin_deg of the loop at that band, trim, vc and slope, and writes the model.json that ``python3 -m model step`` reads. The step refuses a band or trim other than the one fitted.
 
 Two more figures of the lock point go to the step. ``ring_lag`` of scripts/loop.tcl runs the clock generator at the loop's band for 150 ns, with vc 20 mV below the lock point until 50 ns and 20 mV above it from 50 ps later, and ``python3 -m model lag`` fits a constant, a ramp and one exponential to the phase of clk0's rising edges after the step. It prints ring_tau_ns, the frequencies before, at and after the step, and the rms misfit of the edges. The fit is refused when the lag reaches the ends of its search range or when the 100 ns after the step hold fewer than five of it. The capacitance at vc is the cvc that the charge bench's long case measures at the lock point, printed by the loop as vc_capacitance_pf.
 

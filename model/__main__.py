@@ -142,7 +142,11 @@ def command_calibrate(args):
 def command_loop(args):
     """the loop at its own band, trim and lock point, from the pump and filter benches"""
     folder = Path(args.data)
-    pump = benches.Pump(benches.pump_currents(folder, TRIMS))
+    trims = sorted(set(args.pump_trims))
+    # Icp is interpolated between measured trims and would be held flat outside them
+    if not trims[0] <= args.trim <= trims[-1]:
+        raise ModelError(f"trim {args.trim} lies outside the pump's measured trims {trims[0]} to {trims[-1]}")
+    pump = benches.Pump(benches.pump_currents(folder, trims))
     parts = benches.filter_values(folder)
     r, c1, c2 = parts["r_ohm"], parts["c1_f"], parts["c2_f"]
     icp = pump.icp(args.trim, args.vc)
@@ -456,6 +460,8 @@ def parser():
     lock.add_argument("--trim", type=int, required=True, choices=range(calibration.CODE_MAX + 1))
     lock.add_argument("--vc", type=float, required=True)
     lock.add_argument("--kvco", type=float, required=True, help="local slope at vc, Hz/V")
+    lock.add_argument("--pump-trims", type=int, nargs="+", default=list(TRIMS),
+                      help="trims of the pump's sweeps, which must bracket --trim (default: %(default)s)")
     lock.add_argument("--out", required=True)
 
     points = commands.add_parser("points", help="node voltages at points of the ring's cycle")

@@ -205,8 +205,10 @@ proc model::trim_lines {trim} {
 }
 
 # Icp against vc with UP and DN alone, at a few trims
-proc model::pump {folder includes} {
-    variable trims
+proc model::pump {folder includes {trims ""}} {
+    if {$trims eq ""} {
+        set trims $::model::trims
+    }
     set body [deck_body pump]
     set control [control_head]
     foreach trim $trims {
@@ -369,14 +371,28 @@ proc model::charge {folder includes vdd vc trim} {
     write [file join $place charge.txt] "[join $lines \n]\n"
 }
 
+# the two swept trims around trim; Icp is interpolated between them alone, so the
+# other sweeps would not change it
+proc model::bracket {trim} {
+    variable trims
+    foreach low [lrange $trims 0 end-1] high [lrange $trims 1 end] {
+        if {$low <= $trim && $trim <= $high} {
+            return [list $low $high]
+        }
+    }
+    error "trim $trim lies outside the pump's swept trims [lindex $trims 0] to [lindex $trims end]"
+}
+
 # the loop at the loop bench's own band, trim and lock point: the pump's currents and the
 # filter, with no ring curves
 proc model::at_lock {folder includes vdd corner ratio lock} {
     set folder [file normalize $folder]
     file mkdir $folder
-    pump $folder $includes
+    set swept [bracket [dict get $lock trim]]
+    pump $folder $includes $swept
     filter $folder $includes [dict get $lock vc]
-    set arguments [list --data $folder --corner $corner --vdd $vdd --ratio $ratio --out [file join $folder model.json]]
+    set arguments [list --data $folder --corner $corner --vdd $vdd --ratio $ratio --out [file join $folder model.json] \
+        --pump-trims {*}$swept]
     foreach name {band trim vc kvco} {
         lappend arguments --$name [dict get $lock $name]
     }

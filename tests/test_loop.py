@@ -35,7 +35,7 @@ proc fake_ring {name points lowest cycles {settle {}}} {
 
 def tcl(body):
     script = f"set loop_procedures_only 1\nsource {{{SCRIPT}}}\n{body}\n"
-    return subprocess.run(["tclsh"], input=script, capture_output=True, text=True)
+    return subprocess.run(["tclsh"], input=script, capture_output=True, text=True, cwd=ROOT)
 
 
 def values(result):
@@ -489,3 +489,35 @@ def test_child_seconds_counts_a_finished_child():
                  "puts [expr {[spice::child_seconds] - $before}]")
     spent, = values(result)
     assert 0.55 <= spent <= 0.9
+
+
+# the model at the lock point sweeps the pump only at the two trims around the loop's
+@pytest.mark.parametrize("trim, swept", [(35, [32, 48]), (24, [16, 24]), (0, [0, 8]), (63, [48, 63]), (17, [16, 24])])
+def test_pump_sweeps_bracket_the_trim(trim, swept):
+    assert values(tcl(f"puts [model::bracket {trim}]")) == swept
+
+
+@pytest.mark.parametrize("trim", [64, -1])
+def test_pump_sweeps_outside_the_trims_fail(trim):
+    result = tcl(f"puts [catch {{model::bracket {trim}}} message]\nputs $message")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == ["1", f"trim {trim} lies outside the pump's swept trims 0 to 63"]
+
+
+def test_model_at_lock_sweeps_and_reads_the_bracketing_trims(tmp_path):
+    result = tcl("proc model::simulate {folder name includes title body} {\n"
+                 "    file mkdir [file join $folder $name]\n"
+                 "    set handle [open [file join $folder $name run.sp] w]\n"
+                 "    puts -nonewline $handle $body\n    close $handle\n}\n"
+                 "proc model::python {args} {\n    global seen\n    set seen $args\n    return {icp_ua = 61.2}\n}\n"
+                 f"set found [model::at_lock {{{tmp_path}}} {{}} 1.71 ss 8 {{band 0 trim 35 vc 1.03 kvco 118e6}}]\n"
+                 "puts [dict get $found icp_ua]\nputs $seen")
+    assert result.returncode == 0, result.stderr
+    icp, arguments = result.stdout.splitlines()
+    assert float(icp) == 61.2
+    words = arguments.split()
+    assert words[words.index("--pump-trims") + 1:words.index("--pump-trims") + 3] == ["32", "48"]
+    assert words[words.index("--trim") + 1] == "35"
+    deck = (tmp_path / "pump" / "run.sp").read_text()
+    assert "wrdata pump_up_t32.txt" in deck and "wrdata pump_dn_t48.txt" in deck
+    assert deck.count("wrdata pump_up_t") == 2

@@ -821,3 +821,21 @@ def test_pump_at_the_lock_points_is_the_mean_of_up_and_dn(tmp_path):
     path.write_text("".join(f"{row}\n" for row in path.read_text().splitlines() if not row.split()[0].endswith("_n5")))
     with pytest.raises(benches.MeasureError, match="no line 'vc_n5 = ...'"):
         benches.pump_points(tmp_path, locks)
+
+
+# trim 24 from the sweeps at 16 and 24 alone, and trim 35 between 32 and 48, as from all seven
+@pytest.mark.parametrize("trim, swept", [(24, ["16", "24"]), (35, ["32", "48"])])
+def test_loop_model_from_the_bracketing_sweeps(tmp_path, capsys, trim, swept):
+    bench_folder(tmp_path)
+    # a pump whose current bends with trim, so that the trims used are seen
+    for known in (0, 8, 16, 24, 32, 48, 63):
+        current = 20e-6 * (16 + known) / 16 * (1 + 0.002 * (known - 30) ** 2 / 30)
+        for side in ("up", "dn"):
+            rows = "\n".join(f" {0.3 + 0.1 * k:.1f} {current:.6e}" for k in range(13))
+            (tmp_path / "pump" / f"pump_{side}_t{known}.txt").write_text(f" v-sweep icp\n{rows}\n")
+    assert model_main(loop_arguments(tmp_path, trim)) == 0
+    every = figures_of(capsys.readouterr().out)["icp_ua"]
+    assert model_main([*loop_arguments(tmp_path, trim), "--pump-trims", *swept]) == 0
+    assert figures_of(capsys.readouterr().out)["icp_ua"] == every
+    assert model_main([*loop_arguments(tmp_path, trim), "--pump-trims", "0", "8"]) == 1
+    assert f"trim {trim} lies outside the pump's measured trims 0 to 8" in capsys.readouterr().err
