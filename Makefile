@@ -8,16 +8,20 @@ MERGED = build/merged/bowfin_pump.spice build/merged/bowfin_bias.spice
 # the drawings stay for signoff after the merged netlists are made from them
 .SECONDARY: $(LAYOUTS)
 
-.PHONY: loop model noise rtl crossings layout datasheet test signoff clean step_plot
+.PHONY: loop loop-whole model noise rtl crossings layout datasheet test signoff clean step_plot
 
 loop: $(MERGED)
 	tclsh scripts/loop.tcl --corner $(CORNER) --out build/loop/$(CORNER)
 
-# the loop's phase step beside the model's, from the records that make loop left
+# the whole loop on transistors, at a corner where the loop bench takes the split
+loop-whole: $(MERGED)
+	tclsh scripts/loop.tcl --whole --corner $(CORNER) --out build/loop-whole/$(CORNER)
+
+# the whole loop's phase step beside the model's, from the records that make loop-whole left
 step_plot:
-	$(PYTHON) scripts/loop_step_png.py build/loop/$(CORNER)/loop doc/loop_step_$(CORNER).png \
-		--model model build/loop/$(CORNER)/loop/model_step.txt \
-		--title "$(CORNER): make loop at $$(git rev-parse --short HEAD), extracted pump and bias, and its model"
+	$(PYTHON) scripts/loop_step_png.py build/loop-whole/$(CORNER)/loop doc/loop_step_$(CORNER).png \
+		--model model build/loop-whole/$(CORNER)/loop/model_step.txt \
+		--title "$(CORNER): make loop-whole at $$(git rev-parse --short HEAD), extracted pump and bias, and its model"
 
 test: $(MERGED)
 	$(PYTHON) -m pytest -q tests

@@ -1,4 +1,7 @@
 * bowfin-pll closed loop with behavioural models (B-sources), fitted ring and divider
+* scripts/loop.tcl takes the blocks' subcircuits from here into spice/bowfin_pll.spice's top and
+* includes the kit's models and the cells, which the ring's devices and fb's output stage below
+* need when the deck is run alone
 
 .param vdd=1.8
 .param fref=100e6
@@ -10,6 +13,7 @@
 .param kvco=74e6
 .param vstart=1.1435
 .param tdivider=300p
+.param phases=1
 
 * fb rises at 110.3 ns, so enable rises 5 ns ahead and ref crosses 0.5 ns after
 .param tenable=105.3n
@@ -87,23 +91,30 @@ rtap tap vset 10k
 * its voltage stays small and the error control stays tight over the run.
 .subckt bowfin_model_clockgen vc ibias band0 band1 band2 band3 nsel0 nsel1 rst_b
 + clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 fb vdd vss
-ribias ibias vss 20k
+* ibias into the ring's input device
+xibias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 isupply vdd vss 3m
+* the ring's tuning gates, so that vc carries the capacitance that the charge bench measures and
+* the model is given; their sources and drains are grounded, as in the charge bench
+xtune vss vc vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnative vss vc vss vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cphase phase vss 1n
 rphase phase vss 1g
 bphase vss phase i = 1n*max({kvco}*(v(vc,vss)-{vstart}), -0.9*{fring})
 bratio ratio vss v = 5 + high(v(nsel0,vss)-v(vdd,vss)/2) + 2*high(v(nsel1,vss)-v(vdd,vss)/2)
 * edges are linear ramps in phase (asin of sin), so an edge is linear in time
-* and the crossings read from the waveform are exact at any step.
+* and the crossings read from the waveform are exact at any step. With phases = 0
+* clk1 to clk7 stay low, since the step control spends most of a run's time points
+* on their edges and nothing in the loop reads them.
 .func ramp(x,width) {max(0,min(1,0.5+asin(sin(6.283185307*x))/(6.283185307*width)))}
 bclk0 raw0 vss v = v(vdd,vss)*ramp({fring}*time+v(phase,vss), 0.03)
-bclk1 raw1 vss v = v(vdd,vss)*ramp({fring}*time+v(phase,vss)-0.125, 0.03)
-bclk2 raw2 vss v = v(vdd,vss)*ramp({fring}*time+v(phase,vss)-0.25, 0.03)
-bclk3 raw3 vss v = v(vdd,vss)*ramp({fring}*time+v(phase,vss)-0.375, 0.03)
-bclk4 raw4 vss v = v(vdd,vss)*ramp({fring}*time+v(phase,vss)-0.5, 0.03)
-bclk5 raw5 vss v = v(vdd,vss)*ramp({fring}*time+v(phase,vss)-0.625, 0.03)
-bclk6 raw6 vss v = v(vdd,vss)*ramp({fring}*time+v(phase,vss)-0.75, 0.03)
-bclk7 raw7 vss v = v(vdd,vss)*ramp({fring}*time+v(phase,vss)-0.875, 0.03)
+bclk1 raw1 vss v = {phases}*v(vdd,vss)*ramp({fring}*time+v(phase,vss)-0.125, 0.03)
+bclk2 raw2 vss v = {phases}*v(vdd,vss)*ramp({fring}*time+v(phase,vss)-0.25, 0.03)
+bclk3 raw3 vss v = {phases}*v(vdd,vss)*ramp({fring}*time+v(phase,vss)-0.375, 0.03)
+bclk4 raw4 vss v = {phases}*v(vdd,vss)*ramp({fring}*time+v(phase,vss)-0.5, 0.03)
+bclk5 raw5 vss v = {phases}*v(vdd,vss)*ramp({fring}*time+v(phase,vss)-0.625, 0.03)
+bclk6 raw6 vss v = {phases}*v(vdd,vss)*ramp({fring}*time+v(phase,vss)-0.75, 0.03)
+bclk7 raw7 vss v = {phases}*v(vdd,vss)*ramp({fring}*time+v(phase,vss)-0.875, 0.03)
 rclk0 raw0 clk0 50
 rclk1 raw1 clk1 50
 rclk2 raw2 clk2 50
@@ -121,7 +132,10 @@ cclk5 clk5 vss 60f
 cclk6 clk6 vss 60f
 cclk7 clk7 vss 60f
 bfb rawfb vss v = v(vdd,vss)*ramp(({fring}*(time-{tdivider})+v(phase,vss))/v(ratio,vss), 0.005)
-rfb rawfb fb 50
+* fb leaves through the divider's own output stage, because the pfd's delay follows fb's edge
+* (failure note "Charge bench fb sharper than the loop's")
+rfb rawfb fbin 50
+xfbdriver fbin fb vdd vss bowfin_fb_driver
 .ends bowfin_model_clockgen
 
 .subckt bowfin_model_pll ref enable force force_b vsel0 vsel1 band0 band1 band2 band3

@@ -49,6 +49,8 @@ let kvco_guess = 170e6
 * band search at half supply
 * frequency falls as the code rises, so each bit is kept while the ring stays at or above 800 MHz
 alter vvc dc = $&half
+* each band's frequency as searched, kept in the constants plot, which destroy all spares
+let searched = vector(16) * 0
 set code = 0
 foreach weight 8 4 2 1
   let trial = $code + $weight
@@ -65,6 +67,7 @@ foreach weight 8 4 2 1
   meas tran last when v(clk0)=$&half rise=3 td=6n
   let frequency = 2 / (last - first)
   echo "search band $&trial frequency $&frequency"
+  let searched[$&trial] = frequency
   if frequency >= target
     set code = "$&trial"
   end
@@ -80,24 +83,29 @@ set code_above = "$&above"
 set band = $code
 set band_frequency = 0
 set band_error = 1e12
+* a band that the search ran is not run again, since the same run gives the same frequency
 foreach trial $code $code_above
-  let level0 = ($trial % 2) * vhigh
-  let level1 = (floor($trial / 2) % 2) * vhigh
-  let level2 = (floor($trial / 4) % 2) * vhigh
-  let level3 = (floor($trial / 8) % 2) * vhigh
-  alter vband0 dc = $&level0
-  alter vband1 dc = $&level1
-  alter vband2 dc = $&level2
-  alter vband3 dc = $&level3
-  tran 5p 24n 0 20p
-  meas tran first when v(clk0)=$&half rise=1 td=6n
-  meas tran last when v(clk0)=$&half rise=3 td=6n
-  let frequency = 2 / (last - first)
-  let error = abs(frequency - target)
-  echo "neighbour band $trial frequency $&frequency"
+  if searched[$trial] > 0
+    let found = searched[$trial]
+  else
+    let level0 = ($trial % 2) * vhigh
+    let level1 = (floor($trial / 2) % 2) * vhigh
+    let level2 = (floor($trial / 4) % 2) * vhigh
+    let level3 = (floor($trial / 8) % 2) * vhigh
+    alter vband0 dc = $&level0
+    alter vband1 dc = $&level1
+    alter vband2 dc = $&level2
+    alter vband3 dc = $&level3
+    tran 5p 24n 0 20p
+    meas tran first when v(clk0)=$&half rise=1 td=6n
+    meas tran last when v(clk0)=$&half rise=3 td=6n
+    let found = 2 / (last - first)
+  end
+  let error = abs(found - target)
+  echo "neighbour band $trial frequency $&found"
   if error < $band_error
     set band = $trial
-    set band_frequency = "$&frequency"
+    set band_frequency = "$&found"
     set band_error = "$&error"
   end
   destroy all

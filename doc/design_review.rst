@@ -61,7 +61,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The transistor loop could exceed 30 minutes a corner at 200 steps a cycle.
      - moderate
      - The loop runs at 50 steps a cycle, prints ngspice's CPU time and time points, and a corner over 30 minutes moves to the behavioural settling run plus ten transistor cycles.
-     - The CPU time and time points printed by every loop run (built). The split's behavioural settling run is not built, and the loop bench fails with a plain message where a corner would need it.
+     - The CPU time and time points printed by every loop run (built). The split (built): a corner whose whole loop would pass 30 minutes of CPU on a machine 2.2 times slower than the README's, or 4 us, takes the settling run with the behavioural ring and divider and the cycles on transistors, and ``make loop-whole`` runs the whole loop.
    * - R1
      - The spur figure was computed from the vc ripple alone. The ring is also driven by ibias from the bias that feeds the switching pump, and divider kickback on tap 0 repeats every N cycles. A -35 dBc spur at 100 MHz needs only 3.6 MHz of peak deviation, about 1 mV on a mirror gate, while the vc formula can read -45 dBc.
      - serious
@@ -101,7 +101,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Started in lock from rest, the pump's start-up charge over ten transistor cycles outweighs a small phase offset, so the split's short transistor run could not show the sign of the correction.
      - serious
      - The split's ten transistor cycles start from the node voltages at the end of the behavioural run, with the pump already switching.
-     - The split is not built. No corner needs it in the loop runs of revision 1f028ad, where the longest run is 3.11 us at ss, and the loop bench fails with a plain message where a corner would need it.
+     - The split's cycles on transistors start from the settling run's node voltages, with the ring, its bias and divider prepared at the settled vc and cut where fb's next edge falls as in the settling run, and run twice: as the settling run left the reference, and with every reference edge 0.5 ns later. The rows split_count and split_correction hold the count of output edges in each fb period and the share of the step removed in ten cycles (built).
    * - DR16
      - During band search at ss the done flag's round trip takes 8 to 11 reference cycles, so a short timeout would end every ss search with cal_fail.
      - moderate
@@ -136,7 +136,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The plan sent a loop over 1.5 times the schematic's CPU to the split, although the specification allows the split only past 30 minutes a corner.
      - moderate
      - 1.5 times is a reported target in CPU per simulated microsecond, and only a corner that would pass 30 minutes or 4 us takes the split, decided before running.
-     - The loop bench's printed CPU time, time points and run length at every corner, and the choice before running from the open run's time points a simulated microsecond against a budget of 30 minutes at the README's recorded CPU a point, with unit tests (built). The split itself is not built (pending loop_split).
+     - The loop bench's printed run length and point budget at every corner, and the choice before running, with unit tests (built): the whole loop takes at least one time point a 12.5 ps step over its run, and where that floor is within a budget of 30 minutes on a machine 2.2 times slower than the README's recorded CPU a point, the open run's time points a simulated microsecond give the expected points. Every corner takes the split at that budget, and the whole loop stays ``make loop-whole``.
    * - R4
      - The pump matched its DC currents within 0.35 to 0.66% but not its switching. With the PFD driving the pump at a held vc, the net charge after 300 ns was +2.2 fC at 0.3 V at ss and +0.79 to +0.90 fC at tt, and the zero-charge offset ran from -14 to +41 ps over vc at ss.
      - serious
@@ -191,7 +191,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - CI did not fit its 120 minutes. A fresh clone of revision 7ed1064 took 7191 s on a slower machine, with the loop bench at ss at 3467 s of CPU and the faults stage rerunning the whole model bench, about 60% of it every band's tuning curves, at three corners on two cores.
      - serious
      - The model's gain rows come from short ring runs at the points that the model reads, the noise part runs where a row reads it, the transistor loop runs as long as its settling needs, and the CPU table estimates the run at 2.2 times its CPU from signoff's own schedule.
-     - The CPU table of .ci/run and its estimate at 2.2 times against 7200 s (built). The CI run of revision 906f48f is still over, 10,658 s, with the loop bench at ss alone at 7117 s, so the finding stays open (pending ci_time and loop_split).
+     - The CPU table of .ci/run and its estimate at 2.2 times against 7200 s (built). The CI run of revision 906f48f was over, 10,658 s, with the loop bench at ss alone at 7117 s; the split now serves every corner (the loop bench at ss took 1668 s of CPU in its run at the revision that brought it), and the finding stays open until a CI run's estimate fits (pending ci_time).
    * - DR28
      - The ring's bias set both its lag and most of the jitter. The starving devices mirror the bias diodes fifteen to one in all eight stages, so 3 to 5 pF sits on each diode's gate (the 7 to 13 ns lag), and the diodes' noise gives 11.3, 8.8 and 10.4 ps of the 11.4, 9.0 and 10.5 ps estimate at tt, ss and ff.
      - moderate

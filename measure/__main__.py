@@ -9,8 +9,9 @@ import numpy as np
 from measure import MeasureError, naming
 from measure.charge import (charge_after, charge_case, charge_summary, offset_gains, pulse_swing, pump_current,
                             reset_pulses, settling_fit, slope_error_pct, turn_on)
-from measure.loop import (WINDOW_CYCLES, Unsettled, agreement_pct, charge_agreement_pct, closed_edges, last_cycles,
-                          lock_error, loop_charge_fc, phase_errors, read_model_step, settled_phase_error)
+from measure.loop import (WINDOW_CYCLES, Unsettled, agreement_pct, charge_agreement_pct, closed_edges, count_errors,
+                          divider_counts, last_cycles, lock_error, loop_charge_fc, phase_errors, read_model_step,
+                          settled_phase_error, step_correction)
 from measure.ring import (BANDS, PHASES, VC_HIGH, VC_LOW, band_overlap_pct, band_table, band_value, local_kvco,
                           phase_spacings, slope_deviation_pct, spacing_error)
 from measure.spur import edge_spur_dbc, supply_power_mw, vc_spur_dbc
@@ -147,6 +148,67 @@ def run_agreement(args):
     with naming(args.model):
         share, cycle = agreement_pct(simulated, modelled)
     return {"agreement_pct": share, "agreement_cycle": cycle, "step_ps": simulated[0] * 1e12}
+
+
+def cycles_record(path, args, level):
+    wave = read_wrdata(path)
+    with naming(wave.path):
+        ref = rising_edges(wave, args.ref, level)
+        fb = rising_edges(wave, args.fb, level)
+        clk = rising_edges(wave, args.clk, level)
+        errors = phase_errors(ref, fb, 0.0, wave.time[-1])
+        counts = divider_counts(fb, clk)
+        if len(errors) < args.cycles:
+            raise MeasureError(f"{len(errors)} reference cycles with a phase error, {args.cycles} needed")
+        if len(counts) < args.cycles - 1:
+            raise MeasureError(f"{len(counts)} whole fb periods, {args.cycles - 1} needed")
+    return wave, clk, errors, counts
+
+
+def run_cycles(args):
+    for option in ("fref", "fout", "kvco"):
+        if not getattr(args, option) > 0:
+            raise MeasureError(f"--{option} must be positive, not {getattr(args, option):g}")
+    ratio = round(args.fout / args.fref)
+    vdd = supply_voltage(args.vdd)
+    wave, clk, steady, counts = cycles_record(args.data, args, vdd / 2)
+    _, _, stepped, stepped_counts = cycles_record(args.stepped, args, vdd / 2)
+    step, left, share = step_correction(stepped, steady, args.cycles)
+    time, end = wave.time, wave.time[-1]
+    with naming(wave.path):
+        return {
+            "cycles_count_errors": count_errors(counts, ratio) + count_errors(stepped_counts, ratio),
+            "cycles_fb_periods": len(counts) + len(stepped_counts),
+            "cycles_lock_error_ps": float(np.max(np.abs(steady[: args.cycles]))) * 1e12,
+            "cycles_step_ps": step * 1e12,
+            "cycles_left_ps": left * 1e12,
+            "cycles_correction_pct": share,
+            "spur_dbc": edge_spur_dbc(clk, args.fref, args.fout, args.cycles),
+            "spur_vc_dbc": vc_spur_dbc(time, wave.column(args.vc), args.fref, args.kvco, args.cycles),
+            "power_mw": supply_power_mw(time, vdd, wave.column(args.supply), end - args.cycles / args.fref, end),
+        }
+
+
+CYCLES_HELP = """\
+Reads the wrdata records of two runs of the same reference cycles on transistors, started from the
+same state: the steady run (--data) with the reference where the settling run left it, and the
+stepped run (--stepped) with every reference edge moved by the same amount. Prints:
+  cycles_count_errors   whole fb periods, from one fb rising edge to the next, in either run whose
+                        count of --clk rising edges is not fout / fref
+  cycles_fb_periods     whole fb periods counted in the two runs
+  cycles_lock_error_ps  largest |phase error| of the steady run over its first --cycles edges
+  cycles_step_ps        stepped minus steady phase error at the first reference edge
+  cycles_left_ps        the same at reference edge --cycles - 1
+  cycles_correction_pct share of the step removed by then, 100 (1 - left / step); it is
+                        negative when the loop corrects with the wrong sign
+  spur_dbc              reference spur of --clk from its rising edges over the steady run's last
+                        --cycles reference cycles
+  spur_vc_dbc           the spur from the ripple of --vc at fref over those cycles (a diagnostic)
+  power_mw              mean of -vdd x i(supply) over those cycles
+The phase error is the nearest fb rising edge minus each ref rising edge, so a late fb reads
+positive. Edges are the crossings of vdd / 2. A missing column, a record with fewer than --cycles
+reference edges or --cycles - 1 whole fb periods, or no step between the runs exits with status 1
+and prints no figure."""
 
 
 LOOP_HELP = """\
@@ -375,6 +437,21 @@ def parser():
     agreement.add_argument("--ref", default="v(ref)", help="reference column (default: %(default)s)")
     agreement.add_argument("--fb", default="v(fb)", help="divider output column (default: %(default)s)")
 
+    cycles = commands.add_parser("cycles", help="the split's reference cycles on transistors",
+                                 description=CYCLES_HELP, formatter_class=argparse.RawDescriptionHelpFormatter)
+    cycles.add_argument("--data", required=True, help="wrdata file of the steady run")
+    cycles.add_argument("--stepped", required=True, help="wrdata file of the stepped run")
+    cycles.add_argument("--fref", type=float, required=True, help="reference frequency in Hz (100e6)")
+    cycles.add_argument("--fout", type=float, required=True, help="output frequency in Hz (800e6)")
+    cycles.add_argument("--kvco", type=float, required=True, help="local oscillator gain at lock in Hz/V")
+    cycles.add_argument("--cycles", type=int, default=10, help="reference cycles of each run (default: %(default)s)")
+    cycles.add_argument("--vdd", type=float, help="supply in V (default: $SIGNOFF_VDD)")
+    cycles.add_argument("--ref", default="v(ref)", help="reference column (default: %(default)s)")
+    cycles.add_argument("--fb", default="v(fb)", help="divider output column (default: %(default)s)")
+    cycles.add_argument("--vc", default="v(xpll.vc)", help="control voltage column (default: %(default)s)")
+    cycles.add_argument("--clk", default="v(clk0)", help="buffered phase column (default: %(default)s)")
+    cycles.add_argument("--supply", default="i(vsup)", help="supply source current column (default: %(default)s)")
+
     charge = commands.add_parser("charge", help="short cases of the charge bench",
                                  description=CHARGE_HELP, formatter_class=argparse.RawDescriptionHelpFormatter)
     charge.add_argument("--case", nargs=6, action="append", default=[],
@@ -396,7 +473,7 @@ def parser():
 def main(argv=None):
     args = parser().parse_args(argv)
     commands = {"vco": run_vco, "kvco": run_kvco, "phases": run_phases, "loop": run_loop,
-                "agreement": run_agreement, "charge": run_charge, "charge-long": run_charge_long}
+                "agreement": run_agreement, "cycles": run_cycles, "charge": run_charge, "charge-long": run_charge_long}
     try:
         figures = commands[args.command](args)
     except Unfitted as unfitted:

@@ -186,3 +186,31 @@ def agreement_pct(simulated, modelled):
     difference = np.abs(modelled[: len(simulated)] - simulated)
     worst = int(np.argmax(difference))
     return float(100 * difference[worst] / step), worst
+
+
+# the split's ten cycles on transistors
+
+def divider_counts(fb_edges, clk_edges):
+    """Rising edges of the output in each whole fb period, from one fb rising edge up to the next."""
+    fb_edges = np.asarray(fb_edges)
+    if len(fb_edges) < 2:
+        raise MeasureError(f"{len(fb_edges)} fb edges, too few for a whole divider period")
+    return np.diff(np.searchsorted(np.asarray(clk_edges), fb_edges))
+
+
+def count_errors(counts, ratio):
+    return int(np.sum(np.asarray(counts) != ratio))
+
+
+def step_correction(stepped, steady, cycles):
+    """The step of the stepped run over the steady one at the first reference edge, what is left of
+    it at edge cycles - 1, and the share of the step removed in %, negative when the error grew."""
+    stepped, steady = np.asarray(stepped), np.asarray(steady)
+    for name, errors in (("stepped", stepped), ("steady", steady)):
+        if len(errors) < cycles:
+            raise MeasureError(f"the {name} run has {len(errors)} reference cycles, {cycles} needed")
+    step = stepped[0] - steady[0]
+    left = stepped[cycles - 1] - steady[cycles - 1]
+    if abs(step) < 1e-12:
+        raise MeasureError(f"the two runs differ by {step * 1e12:.3g} ps at the first reference edge, so there is no step")
+    return step, left, 100 * (1 - left / step)

@@ -352,8 +352,9 @@ set includes ".include $header\n.include $netlist\n.include spice/bowfin_clockge
 cd $charge::root
 set cpu_start [spice::child_seconds]
 
-# the loop's band, trim and lock point at N = 8, found as the loop bench finds them
-set found [dict get [find_lock_points [file join $folder lock] $ratio] $ratio]
+# the loop's band, trim and lock point at N = 8, found as the loop bench finds them, without
+# the local slope, which no figure here reads
+set found [dict get [find_lock_points [file join $folder lock] $ratio ring_points 0] $ratio]
 set trim [dict get $found trim]
 set lock [dict get $found vc]
 figure band [dict get $found band]

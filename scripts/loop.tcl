@@ -17,9 +17,20 @@ set window 20
 set settling_count 5
 set run_cap 4e-6
 # ngspice CPU a time point of each corner's transistor loop on the extracted pump and bias, in the
-# loop runs of revision aba6fc3 on the machine of the README's runs; the point budget is 30 minutes at it
-set recorded_ms_per_point {tt 7.12 ss 6.63 ff 7.67}
+# CI run of revision 906f48f on the machine of the README's runs; the point budget is 30 minutes
+# at it on a machine slow_machine times slower, the slowest that has run these decks
+set recorded_ms_per_point {tt 10.77 ss 9.83 ff 11.55}
+set slow_machine 2.2
 set cpu_budget 1800
+# the split of the specification: the settling run ends split_cut after a reference edge, when
+# ref and fb are low and the pfd's reset is over; the cycles on transistors then start from its
+# node voltages, once as it left the reference and once with every reference edge split_step later
+set split_cycles 10
+set split_cut 6e-9
+set split_step 0.5e-9
+# the prepared ring runs at the settled vc for five of the bias's lags behind vc (near 12 ns)
+# before its state is taken
+set prep_settle 60e-9
 # a cycle of the output gets 100 steps, because at 50 trap's step control left a wobble of
 # about 1 ps near 12 MHz in the phase error, moved its settled value by 6 ps and ran the ring
 # 0.25% slow
@@ -41,7 +52,8 @@ set behavioural_deck [file join $root benches loop_behavioural.sp]
 set model_blocks {pfd pump filter bias clockgen}
 
 proc usage {} {
-    puts stderr "usage: tclsh scripts/loop.tcl --corner tt|ss|ff \[--out DIR\] \[--model BLOCKS\] \[--stage gain|noise|model|curves\]"
+    puts stderr "usage: tclsh scripts/loop.tcl --corner tt|ss|ff \[--out DIR\] \[--model BLOCKS\] \[--whole\] \[--stage gain|noise|model|curves\]"
+    puts stderr "  --whole: the whole loop on transistors, where the bench would take the split"
     puts stderr "  --model pfd,pump,filter,bias,clockgen or all: blocks taken from the behavioural deck, its ring fitted to this corner"
     puts stderr "  --stage gain: the model's loop over N = 5 to 8 from its own short ring runs, pump and filter, and stop"
     puts stderr "  --stage noise: the model's jitter estimate at its own lock point of N = 8, and stop"
@@ -115,7 +127,7 @@ proc band_pins {band} {
     return [join $lines "\n"]
 }
 
-proc control_pins {band} {
+proc control_pins {band {reset 1}} {
     global nsel trim
     set lines [list [band_pins $band]]
     foreach bit {0 1 2 3 4 5} {
@@ -125,13 +137,18 @@ proc control_pins {band} {
         lappend lines "rnsel$bit nsel$bit [expr {[lindex $nsel $bit] ? "high" : "0"}] 1k"
     }
     # the divider's counter is flushed by a reset at the start, as the logic does
-    lappend lines "vrst_b resetsource 0 pwl(0 0 10n 0 10.1n {vdd})"
-    lappend lines "rrst_b resetsource rst_b 1k"
+    if {$reset} {
+        lappend lines "vrst_b resetsource 0 pwl(0 0 10n 0 10.1n {vdd})"
+        lappend lines "rrst_b resetsource rst_b 1k"
+    } else {
+        lappend lines "rrst_b rst_b high 1k"
+    }
     return [join $lines "\n"]
 }
 
-# the ring, its bias and the pump's reference diode, with vc driven by control
-proc ring_circuit {control} {
+# the ring, its bias and the pump's reference diode, with vc driven by control; kick 0 leaves
+# out the kick, for a run that starts from given node voltages
+proc ring_circuit {control {saved {v(clk0)}} {kick 1}} {
     return "vsup vdd 0 {vdd}
 vhigh high 0 {vdd}
 $control
@@ -145,8 +162,8 @@ xbias vsel0 vsel1 iref vset ibias vdd 0 bowfin_bias
 xreference iref iref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xclockgen vc ibias band0 band1 band2 band3 nsel0 nsel1 rst_b
 + clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 fb vdd 0 bowfin_clockgen
-[ring_kick xclockgen]
-.save v(clk0)
+[expr {$kick ? [ring_kick xclockgen] : ""}]
+.save $saved
 .option method=trap
 "
 }
@@ -250,8 +267,9 @@ proc model_command {args} {
 # vdd for each N of ratios, from short ring runs, then vc for N x fref by secant and the
 # local slope; a run that several N need is made once, and the runs of one step for every
 # N share a deck. measure is called as ring_points is, and every run is listed in
-# place/points.txt. Returns band, vc, frequency, kvco, trim, cal_fail and difference by N.
-proc find_lock_points {place ratios {measure ring_points}} {
+# place/points.txt. Returns band, vc, frequency, kvco, trim, cal_fail and difference by N;
+# with slope 0 the local slope is not run and kvco is left out.
+proc find_lock_points {place ratios {measure ring_points} {slope 1}} {
     global vdd fref tolerance kvco_span ring_cycles chord_settle chord_cycles
     file mkdir $place
     set table [file join $place points.txt]
@@ -314,14 +332,16 @@ proc find_lock_points {place ratios {measure ring_points}} {
     }
 
     # calibration counts, 2048 reference cycles at each end of the chord; in the ring curves
-    # of every corner no band falls by more than 12% from half supply to 0.3 V, so the runs
-    # are sized for 0.8 of its frequency there
+    # of every corner no band falls by more than 12% from half supply to 0.3 V, so the low
+    # end's run is sized for 0.8 of its frequency there, and the high end's, which runs
+    # faster than half supply, for 0.95 of it
     set low [expr {0.35 * $vdd}]
     set high [expr {0.65 * $vdd}]
     set points {}
     foreach band [lsort -integer -unique [dict values $bands]] {
-        set floor [expr {0.8 * [dict get $survey $band]}]
-        lappend points [list low$band $band $low $floor] [list high$band $band $high $floor]
+        set middle_frequency [dict get $survey $band]
+        lappend points [list low$band $band $low [expr {0.8 * $middle_frequency}]] \
+            [list high$band $band $high [expr {0.95 * $middle_frequency}]]
     }
     set chord [{*}$measure [file join $place chord] $points [lowest_floor $points] $chord_cycles $chord_settle]
     foreach point $points {
@@ -400,12 +420,22 @@ proc find_lock_points {place ratios {measure ring_points}} {
         }
     }
 
-    # the local slope from a run either side of each lock point
+    foreach ratio $ratios {
+        dict set found $ratio vc [lindex [dict get $voltages $ratio] end]
+        dict set found $ratio frequency [lindex [dict get $frequencies $ratio] end]
+    }
+    if {!$slope} {
+        write_file $table "[join $rows \n]\n"
+        return $found
+    }
+
+    # the local slope from a run either side of each lock point, which a slope of even
+    # 1 GHz/V moves by 20 MHz at most, so the runs are sized for 0.95 of the target
     set points {}
     foreach ratio $ratios {
         set band [dict get $found $ratio band]
         set vc [lindex [dict get $voltages $ratio] end]
-        set floor [expr {0.8 * $ratio * $fref}]
+        set floor [expr {0.95 * $ratio * $fref}]
         lappend points [list below$ratio $band [expr {$vc - $kvco_span}] $floor] \
             [list above$ratio $band [expr {$vc + $kvco_span}] $floor]
     }
@@ -424,8 +454,6 @@ proc find_lock_points {place ratios {measure ring_points}} {
         if {$kvco <= 0} {
             fail "ring frequency does not rise with vc around $vc V in band [dict get $found $ratio band]"
         }
-        dict set found $ratio vc $vc
-        dict set found $ratio frequency [lindex [dict get $frequencies $ratio] end]
         dict set found $ratio kvco $kvco
     }
     return $found
@@ -436,16 +464,18 @@ proc lowest_floor {points} {
     return [tcl::mathfunc::min {*}[lmap point $points {lindex $point 3}]]
 }
 
-# the pll level, from transistors or with some blocks from the behavioural deck
-proc pll_level {models fring kvco vstart} {
-    global behavioural_deck
+# the pll level, from transistors or with some blocks from the behavioural deck; phases 0 holds
+# the behavioural ring's clk1 to clk7 low. The top is bowfin_pll itself, wire loads and all, with
+# those blocks' instances swapped, since the pfd's delay follows fb's edge and so its load.
+proc pll_level {models fring kvco vstart {phases 1}} {
+    global behavioural_deck root
     if {[llength $models] == 0} {
         return [list "" bowfin_pll]
     }
     set text [spice::read_file $behavioural_deck]
     set kept {}
     set inside 0
-    set parameters [dict create fring $fring kvco $kvco vstart $vstart]
+    set parameters [dict create fring $fring kvco $kvco vstart $vstart phases $phases]
     foreach line [split $text "\n"] {
         if {[regexp -nocase {^\s*\.param\s+(\w+)\s*=\s*(\S+)} $line -> name value]} {
             if {[string tolower $name] eq "tdivider"} {
@@ -453,17 +483,10 @@ proc pll_level {models fring kvco vstart} {
             }
             continue
         }
-        if {[regexp -nocase {^\s*\.subckt\s+bowfin_model_} $line]} {
-            set inside 1
+        if {[regexp -nocase {^\s*\.subckt\s+bowfin_model_(\w+)} $line -> block]} {
+            set inside [expr {$block in $models ? 1 : 2}]
         }
-        if {$inside || [regexp -nocase {^\s*\.func\s} $line]} {
-            if {$inside && [regexp {^\s*x\w+\s} $line] || [regexp {^\+} $line]} {
-                foreach block {pfd pump filter bias clockgen} {
-                    if {$block ni $models} {
-                        regsub "\\mbowfin_model_$block\\M" $line "bowfin_$block" line
-                    }
-                }
-            }
+        if {$inside == 1 || (!$inside && [regexp -nocase {^\s*\.func\s} $line])} {
             lappend kept $line
         }
         if {[regexp -nocase {^\s*\.ends} $line]} {
@@ -473,22 +496,40 @@ proc pll_level {models fring kvco vstart} {
     if {![dict exists $parameters tdivider]} {
         fail "$behavioural_deck: no .param tdivider"
     }
+    set top [spice::read_file [file join $root spice bowfin_pll.spice]]
+    foreach {pattern replacement} {{(?n)^(\s*\.subckt\s+)bowfin_pll\M} {\1bowfin_mixed_pll}
+                                   {(?n)^(\s*\.ends\s+)bowfin_pll\M} {\1bowfin_mixed_pll}} {
+        if {![regsub $pattern $top $replacement top]} {
+            fail "spice/bowfin_pll.spice: no bowfin_pll subcircuit to take the behavioural blocks"
+        }
+    }
+    foreach block $models {
+        if {![regsub -all "(?n)\\mbowfin_$block\\s*\$" $top "bowfin_model_$block" top]} {
+            fail "spice/bowfin_pll.spice: no instance of bowfin_$block"
+        }
+    }
     set lines {}
     dict for {name value} $parameters {
         lappend lines ".param $name=$value"
     }
-    return [list "[join $lines \n]\n[join $kept \n]\n" bowfin_model_pll]
+    return [list "[join $lines \n]\n[join $kept \n]\n$top\n" bowfin_mixed_pll]
 }
 
-# the loop testbench; enable rises at opening, or never when opening is empty
+# the loop testbench; enable rises at opening, or never when opening is empty; given start
+# (.ic lines of every node), enable is high and the divider out of reset from the first instant
 # quit ends the control block, because batch mode would otherwise run the .tran again
-proc loop_bench {level band vstart reference opening stop control} {
+proc loop_bench {level band vstart reference opening stop control {start ""}} {
     global vdd edge fref step
     lassign $level models top
     set kick [expr {$top eq "bowfin_pll" || [string match *bowfin_clockgen* $models] ? [ring_kick xpll.xclockgen] : ""}]
     set period [expr {1.0 / $fref}]
     set high [expr {$period / 2 - $edge}]
-    if {$opening eq ""} {
+    set initial ".ic v(xpll.vc)=[number $vstart] v(xpll.xfilter.zero)=[number $vstart]"
+    if {$start ne ""} {
+        set enable "venable enablesource 0 {vdd}"
+        set kick ""
+        set initial $start
+    } elseif {$opening eq ""} {
         set enable "venable enablesource 0 0"
     } else {
         set enable "venable enablesource 0 pwl(0 0 [number $opening] 0 [number [expr {$opening + 100e-12}]] {vdd})"
@@ -504,13 +545,13 @@ rforce force 0 1k
 rforce_b force_b high 1k
 rvsel0 vsel0 0 1k
 rvsel1 vsel1 0 1k
-[control_pins $band]
+[control_pins $band [expr {$start eq ""}]]
 
 xpll ref enable force force_b vsel0 vsel1 band0 band1 band2 band3
 + trim0 trim1 trim2 trim3 trim4 trim5 nsel0 nsel1 rst_b
 + clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 fb vdd 0 $top
 
-.ic v(xpll.vc)=[number $vstart] v(xpll.xfilter.zero)=[number $vstart]
+$initial
 $kick
 .save v(ref) v(fb) v(xpll.vc) v(clk0) i(vsup)
 .option method=trap
@@ -549,21 +590,30 @@ proc run_length {tau_model tau_pump} {
     return [expr {$settling_count * max($tau_model, $tau_pump) + $window / $fref}]
 }
 
-proc check_run_length {run tau_model tau_pump} {
+# reasons for the split, decided before the loop runs: a closed loop over run_cap, or more time
+# points than 30 minutes of CPU on the slowest machine (expected, or at least so many when
+# floor is 1); none means the whole loop
+proc split_reasons {run tau_model tau_pump expected budget {floor 0}} {
     global run_cap
+    set reasons {}
     if {$run > $run_cap} {
-        fail [format "the loop needs %.3f us of closed loop (model %.3f us, pump %.1f ns), more than %.0f us;\
-the split into a behavioural settling run and ten transistor cycles is not built, so this corner is not run" \
+        lappend reasons [format "the loop needs %.3f us of closed loop (model %.3f us, pump %.1f ns), more than %.0f us" \
             [expr {$run * 1e6}] [expr {$tau_model * 1e6}] [expr {$tau_pump * 1e9}] [expr {$run_cap * 1e6}]]
     }
+    if {$expected > $budget} {
+        lappend reasons [format "the loop would take %s%d time points, more than the %d that stand for 30 minutes of CPU\
+on a machine %g times slower than the one of the README's runs" [expr {$floor ? "at least " : ""}] $expected \
+            $budget $::slow_machine]
+    }
+    return $reasons
 }
 
 proc point_budget {corner} {
-    global recorded_ms_per_point cpu_budget
+    global recorded_ms_per_point cpu_budget slow_machine
     if {![dict exists $recorded_ms_per_point $corner]} {
         fail "no recorded CPU a time point for corner $corner, so its point budget is unknown"
     }
-    return [expr {int($cpu_budget / ([dict get $recorded_ms_per_point $corner] * 1e-3))}]
+    return [expr {int($cpu_budget / ($slow_machine * [dict get $recorded_ms_per_point $corner] * 1e-3))}]
 }
 
 # time points of the whole run, at the open-loop run's points a simulated second
@@ -574,12 +624,92 @@ proc expected_points {points simulated stop} {
     return [expr {int(ceil($points / $simulated * $stop))}]
 }
 
-proc check_point_budget {expected budget} {
-    if {$expected > $budget} {
-        fail [format "the loop would take %d time points, more than the %d that stand for 30 minutes of CPU;\
-the split into a behavioural settling run and ten transistor cycles is not built, so this corner is not run" \
-            $expected $budget]
+# the split's settling run ends split_cut after the first reference edge (the start of the
+# reference source's rise) at or after opening + run
+proc split_stop {reference opening run} {
+    global fref split_cut
+    set period [expr {1.0 / $fref}]
+    set cycles [expr {ceil(($opening + $run - $reference - $split_cut) / $period - 1e-6)}]
+    return [expr {$reference + $cycles * $period + $split_cut}]
+}
+
+# how long after the settling run's end the fb edge that would follow its last one comes
+proc fb_delay {last_fb stop} {
+    global fref
+    set delay [expr {$last_fb + 1.0 / $fref - $stop}]
+    if {$delay <= 0 || $delay >= 1.0 / $fref} {
+        fail [format "settling run: its last fb edge is %.3f ns before its end, not within one reference period" \
+            [expr {($stop - $last_fb) * 1e9}]]
     }
+    return $delay
+}
+
+# .ic lines of a wrnodev file as a dict of node and value; a file without them fails
+proc node_voltages {path} {
+    if {[catch {spice::read_file $path} text]} {
+        fail "no node voltages: $text"
+    }
+    set nodes [dict create]
+    foreach line [split $text "\n"] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {![regexp -nocase {^\s*\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$} $line -> node value]
+            || ![string is double -strict $value]} {
+            fail "$path: not a '.ic v(node) = value' line: $line"
+        }
+        dict set nodes [string tolower $node] $value
+    }
+    if {![dict size $nodes]} {
+        fail "$path: no node voltages"
+    }
+    return $nodes
+}
+
+# nodes that the prepared ring gives the cycles on transistors: the clock generator, the bias
+# that feeds it, ibias and the clock generator's outputs, named as in the loop bench
+proc prepared_node {node} {
+    if {[regexp {^(xclockgen|xbias)\.} $node] || $node eq "ibias"} {
+        return xpll.$node
+    }
+    if {[regexp {^(clk[0-7]|fb)$} $node]} {
+        return $node
+    }
+    return ""
+}
+
+# the .ic of the cycles on transistors: the prepared ring's nodes, and every other node of the
+# settling run's end, whose clock generator was behavioural
+proc split_start {settled prepared} {
+    set start [dict create]
+    dict for {node value} $prepared {
+        set name [prepared_node $node]
+        if {$name ne ""} {
+            dict set start $name $value
+        }
+    }
+    foreach needed {xpll.ibias fb clk0} {
+        if {![dict exists $start $needed]} {
+            fail "prepared ring: no node voltage of $needed"
+        }
+    }
+    dict for {node value} $settled {
+        if {[regexp {^xpll\.(xclockgen|xbias)\.} $node] || [dict exists $start $node]} {
+            continue
+        }
+        dict set start $node $value
+    }
+    foreach needed {xpll.vc xpll.xfilter.zero} {
+        if {![dict exists $start $needed]} {
+            fail "settling run: no node voltage of $needed"
+        }
+    }
+    set lines {}
+    dict for {node value} $start {
+        lappend lines ".ic v($node)=$value"
+    }
+    return [join $lines "\n"]
 }
 
 # the offset that would cancel the pump's final charge at Icp, signed as spe_icp_fc
@@ -638,6 +768,163 @@ proc model_report {text} {
     }
 }
 
+# an open-loop run: the first fb edge after open_cycles reference cycles, the run's time points
+# and its length
+proc open_run {name level title} {
+    global open_cycles fref half band vstart
+    set period [expr {1.0 / $fref}]
+    set earliest [expr {$open_cycles * $period + 5e-9}]
+    set stop [expr {$earliest + $period + 5e-9}]
+    set control "meas tran closing when v(fb)=$half rise=1 td=[number $earliest]\nprint closing\nrusage all"
+    set text [simulate $name $title [loop_bench $level $band $vstart 0 "" $stop $control]]
+    set closing [need [log_figures $text] closing "open-loop run $name"]
+    return [list $closing [rusage_figure $text {Transient timepoints} "Transient timepoints"] $stop]
+}
+
+# a closed-loop run from opening to stop, which records loop.txt; it fails when fb's closing edge
+# has moved from the open run's. Returns the log and the reference's lag behind that edge in ps.
+proc closed_run {name title level reference opening stop closing extra} {
+    global half band vstart
+    set control "meas tran closing_fb when v(fb)=$half rise=1 td=[number $opening]
+meas tran closing_ref when v(ref)=$half rise=1 td=[number $opening]
+print closing_fb closing_ref
+rusage all
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt v(ref) v(fb) v(xpll.vc) v(clk0) i(vsup)$extra"
+    set text [simulate $name $title [loop_bench $level $band $vstart $reference $opening $stop $control]]
+    set figures [log_figures $text]
+    set repeat [expr {[need $figures closing_fb "$name run"] - $closing}]
+    if {abs($repeat) > 5e-12} {
+        fail [format "fb's closing edge moved by %.2f ps from the open-loop run" [expr {$repeat * 1e12}]]
+    }
+    set lag_ps [expr {([need $figures closing_ref "$name run"] - [need $figures closing_fb "$name run"]) * 1e12}]
+    return [list $text $lag_ps]
+}
+
+# figures of the locked window, printed under the names of renamed (to "" for none)
+proc loop_measure {record opening renamed} {
+    global fref fout kvco vdd long
+    set command [list python3 -m measure loop --data $record \
+        --fref $fref --fout $fout --close [number $opening] --open [number [expr {3 / $fref}]] \
+        --kvco [number $kvco] --vdd $vdd]
+    if {[dict size $long]} {
+        # joined by =, since argparse takes a negative number in e notation for an option
+        lappend command --icp-ua=[number [dict get $long icp_ua]] --charge-fc=[number [dict get $long final_fc]]
+    }
+    # status 3: every figure but spe_ps was measured, and the unsettled window was refused
+    set status [catch {exec {*}$command 2>@1} output options]
+    set refused [expr {$status && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"
+        && [lindex [dict get $options -errorcode] 2] == 3}]
+    if {$status && !$refused} {
+        fail "python3 -m measure loop failed: $output"
+    }
+    set measured [log_figures $output]
+    foreach {name value} $measured {
+        if {[dict exists $renamed $name]} {
+            set name [dict get $renamed $name]
+        }
+        if {$name ne ""} {
+            figure $name [number $value]
+        }
+    }
+    if {$refused} {
+        note [lindex [lsearch -inline -all [split $output \n] "*refused*"] end]
+    }
+    return $measured
+}
+
+# the model on the same start as the run in folder name: phase and frequency offsets, band, trim
+# and the pump's charge; it is asked for two cycles more, because its last reference edge can end
+# the run before fb's
+proc model_agreement {name opening lag_ps ring_tau_ns measured} {
+    global folder ratio band trim long vc_capacitance_pf vdd
+    if {![dict size $long]} {
+        return
+    }
+    set steps [file join $folder $name model_step.txt]
+    set command [list python3 -m model step --params [file join $folder model model.json] --ratio $ratio \
+        --band $band --trim $trim --offset-ppm=[number [need $measured offset_ppm "loop measure"]] \
+        --lag-ps=[number $lag_ps] --charge-fc=[number [dict get $long final_fc]] \
+        --ring-tau-ns=[number $ring_tau_ns] --vc-capacitance-pf=[number $vc_capacitance_pf] \
+        --cycles [expr {int([need $measured closed_cycles "loop measure"]) + 2}] --out $steps]
+    if {[catch {exec {*}$command 2>@1} output]} {
+        fail "python3 -m model step failed: $output"
+    }
+    set command [list python3 -m measure agreement --data [file join $folder $name loop.txt] \
+        --model $steps --close [number $opening] --vdd $vdd]
+    if {[catch {exec {*}$command 2>@1} output]} {
+        fail "python3 -m measure agreement failed: $output"
+    }
+    foreach {figure_name value} [log_figures $output] {
+        figure $figure_name [number $value]
+    }
+}
+
+# the ring, its bias and divider at vc: started by the kick and run for prep_settle, then run on
+# from that state to the instant whose next fb edge is as far off as the one that would follow
+# the settling run's last fb edge, where its node voltages go to prepared.ic. Its next fb edge
+# is taken a period after its last, the period timed from the two edges before.
+proc prepare_ring {name band vc last_fb stop} {
+    global folder fref step half prep_settle
+    set delay [fb_delay $last_fb $stop]
+    set period [expr {1.0 / $fref}]
+    # fb's wire load in bowfin_pll
+    set pins "[band_pins $band]\ncfb fb 0 15f\n"
+    set body "[ring_circuit "vcontrol vc 0 [number $vc]" "v(clk0) v(fb)"]$pins"
+    set from [number [expr {$prep_settle - 2.5 * $period}]]
+    append body ".control
+tran [number $step] [number $prep_settle] 0 [number $step]
+meas tran fb_a when v(fb)=$half rise=1 td=$from
+meas tran fb_b when v(fb)=$half rise=2 td=$from
+meas tran last_fb when v(fb)=$half rise=last
+print fb_a fb_b last_fb
+wrnodev settled.ic
+quit
+.endc
+"
+    set text [simulate [file join $name settle] "bowfin-pll ring, bias and divider at the settled vc, band $band" $body]
+    set figures [log_figures $text]
+    set ring_period [expr {[need $figures fb_b "prepared ring"] - [need $figures fb_a "prepared ring"]}]
+    if {abs($ring_period * $fref - 1) > 0.01} {
+        fail [format "prepared ring: fb's period is %.4f ns at the settled vc, not within 1%% of the reference's" \
+            [expr {$ring_period * 1e9}]]
+    }
+    set next [expr {[need $figures last_fb "prepared ring"] + $ring_period - $prep_settle}]
+    set more [prep_more $next $delay $ring_period]
+    set start [join [lmap {node value} [node_voltages [file join $folder $name settle settled.ic]] {
+        string cat ".ic v($node)=$value"
+    }] "\n"]
+    set body "[ring_circuit "vcontrol vc 0 [number $vc]" "v(clk0) v(fb)" 0]$pins$start\n"
+    append body ".control
+tran [number $step] [number $more] 0 [number $step]
+wrnodev prepared.ic
+quit
+.endc
+"
+    return [simulate $name "bowfin-pll ring, bias and divider run on to the cut, band $band" $body]
+}
+
+# how much longer the prepared ring runs, when its next fb edge is next away, the cut wants
+# it delay away and fb's period is period; at least a nanosecond, so the restart from node
+# voltages settles
+proc prep_more {next delay period} {
+    set more [expr {$next - $delay}]
+    while {$more < 1e-9} {
+        set more [expr {$more + $period}]
+    }
+    return $more
+}
+
+# an .ic on a node of the loop that the cycles' deck lacks means the two decks name it apart
+proc missing_nodes {text name} {
+    foreach {- node} [regexp -all -inline -nocase {IC on non-existent node - (\S+),} $text] {
+        if {[string match -nocase xpll.* $node] || [prepared_node [string tolower $node]] ne ""} {
+            fail "$name run: the settled state names node $node, which its deck lacks"
+        }
+    }
+}
+
 proc note {message} {
     puts stderr "loop.tcl: $message"
 }
@@ -652,6 +939,7 @@ set corner ""
 set out ""
 set models {}
 set stage ""
+set whole 0
 for {set index 0} {$index < [llength $argv]} {incr index} {
     set word [lindex $argv $index]
     switch -- $word {
@@ -669,6 +957,7 @@ for {set index 0} {$index < [llength $argv]} {incr index} {
             }
         }
         --stage { set stage [lindex $argv [incr index]] }
+        --whole { set whole 1 }
         default { usage }
     }
 }
@@ -781,102 +1070,119 @@ if {"pump" in $models} {
     figure vc_capacitance_pf [number $vc_capacitance_pf]
 }
 
-# the ring's lag behind vc, for the model's step; the behavioural ring has none
-set ring_tau_ns 0
-if {[dict size $long] && "clockgen" ni $models} {
-    set ring_tau_ns [ring_lag [file join lock lag] $band $vstart]
-    figure ring_tau_ns [number $ring_tau_ns]
-}
-
 # closed-loop length, fixed before running
 set run [run_length $tau_model $tau_pump]
 figure run_us [number [expr {$run * 1e6}]]
-check_run_length $run $tau_model $tau_pump
 
-# open loop: where fb's edges fall while enable is low
+# the split is decided before running: the whole loop takes at least one time point a step over
+# its run, and where that floor is within the budget the open run on transistors (enable low)
+# gives the time points a simulated microsecond, which times the run gives the expected points
 set period [expr {1.0 / $fref}]
-set earliest [expr {$open_cycles * $period + 5e-9}]
 set half [expr {$vdd / 2}]
-set open_stop [expr {$earliest + $period + 5e-9}]
-set control "meas tran closing when v(fb)=$half rise=1 td=[number $earliest]\nprint closing\nrusage all"
-set text [simulate open "bowfin-pll loop with enable held low" \
-    [loop_bench $level $band $vstart 0 "" $open_stop $control]]
-set closing [need [log_figures $text] closing "open-loop run"]
-
-# the whole run's time points from the open run's, against the point budget, before running
-lassign [closing_times $closing] opening reference
-set stop [expr {$opening + $run}]
-set open_points [rusage_figure $text {Transient timepoints} "Transient timepoints"]
-set expected [expected_points $open_points $open_stop $stop]
-figure open_points_per_us [number [expr {$open_points / ($open_stop * 1e6)}]]
 set budget [point_budget $corner]
-figure expected_points $expected
 figure point_budget $budget
-check_point_budget $expected $budget
+set floor [expr {int(ceil($run / $step))}]
+figure floor_points $floor
+set reasons [split_reasons $run $tau_model $tau_pump $floor $budget 1]
+if {![llength $reasons] || $whole || [llength $models]} {
+    lassign [open_run open $level "bowfin-pll loop with enable held low"] closing open_points open_stop
+    lassign [closing_times $closing] opening reference
+    set expected [expected_points $open_points $open_stop [expr {$opening + $run}]]
+    figure open_points_per_us [number [expr {$open_points / ($open_stop * 1e6)}]]
+    figure expected_points $expected
+    set reasons [split_reasons $run $tau_model $tau_pump $expected $budget]
+}
+foreach reason $reasons {
+    puts "# $reason"
+}
+set split [expr {[llength $reasons] && !$whole && ![llength $models]}]
+if {[llength $reasons] && !$split} {
+    puts "# the whole loop runs all the same: [expr {$whole ? "--whole was given" : "blocks from the behavioural deck"}]"
+}
+figure split $split
 
-# closed loop: enable 5 ns ahead of that fb edge, the reference lag after it
-set control "meas tran closing_fb when v(fb)=$half rise=1 td=[number $opening]
-meas tran closing_ref when v(ref)=$half rise=1 td=[number $opening]
-print closing_fb closing_ref
-rusage all
-set wr_singlescale
-set wr_vecnames
-wrdata loop.txt v(ref) v(fb) v(xpll.vc) v(clk0) i(vsup)"
-set text [simulate loop "bowfin-pll closed loop, N = $ratio, band $band, trim $trim" \
-    [loop_bench $level $band $vstart $reference $opening $stop $control]]
-set figures [log_figures $text]
-set repeat [expr {[need $figures closing_fb "loop run"] - $closing}]
-set lag_ps [expr {([need $figures closing_ref "loop run"] - [need $figures closing_fb "loop run"]) * 1e12}]
+if {!$split} {
+    # the ring's lag behind vc, for the model's step; the behavioural ring has none
+    set ring_tau_ns 0
+    if {[dict size $long] && "clockgen" ni $models} {
+        set ring_tau_ns [ring_lag [file join lock lag] $band $vstart]
+        figure ring_tau_ns [number $ring_tau_ns]
+    }
+    # closed loop: enable 5 ns ahead of that fb edge, the reference lag after it
+    set stop [expr {$opening + $run}]
+    lassign [closed_run loop "bowfin-pll closed loop, N = $ratio, band $band, trim $trim" $level \
+        $reference $opening $stop $closing ""] text lag_ps
+    figure closing_lag_ps [number $lag_ps]
+    figure cpu_seconds [number [rusage_figure $text {Total analysis time \(seconds\)} "Total analysis time"]]
+    figure time_points [rusage_figure $text {Transient timepoints} "Transient timepoints"]
+    figure simulated_us [number [expr {$stop * 1e6}]]
+    set measured [loop_measure [file join $folder loop loop.txt] $opening {}]
+    model_agreement loop $opening $lag_ps $ring_tau_ns $measured
+    figure bench_cpu_seconds [format %.1f [expr {[spice::child_seconds] - $cpu_start}]]
+    exit 0
+}
+
+# the split of the specification: the settling run, on the ring and divider of the behavioural
+# deck fitted at this corner and every other block on transistors, then the cycles on transistors
+# alone from its end
+puts "# split: lock_error_ps, spe_ps, spe_icp_fc, charge_agreement_pct and agreement_pct come from the settling\
+run (folder settling), whose ring and divider are the behavioural deck's fitted at this corner (fring, kvco and\
+vc above); spur_dbc, spur_vc_dbc, power_mw and cycles_* come from the $split_cycles reference cycles on transistors\
+alone (folders cycles and stepped)"
+set settling_level [pll_level clockgen $fring $kvco $vstart 0]
+lassign [open_run settling_open $settling_level "bowfin-pll loop with the behavioural ring and divider, enable held low"] \
+    settling_closing
+lassign [closing_times $settling_closing] opening reference
+set stop [split_stop $reference $opening $run]
+lassign [closed_run settling "bowfin-pll closed loop with the behavioural ring and divider, N = $ratio, band $band,\
+trim $trim" $settling_level $reference $opening $stop $settling_closing \
+    "\nmeas tran last_fb when v(fb)=$half rise=last\nprint last_fb\nwrnodev settled.ic"] text lag_ps
+set last_fb [need [log_figures $text] last_fb "settling run"]
 figure closing_lag_ps [number $lag_ps]
-figure cpu_seconds [number [rusage_figure $text {Total analysis time \(seconds\)} "Total analysis time"]]
-figure time_points [rusage_figure $text {Transient timepoints} "Transient timepoints"]
-figure simulated_us [number [expr {$stop * 1e6}]]
-if {abs($repeat) > 5e-12} {
-    fail [format "fb's closing edge moved by %.2f ps from the open-loop run" [expr {$repeat * 1e12}]]
-}
+figure settling_cpu_seconds [number [rusage_figure $text {Total analysis time \(seconds\)} "Total analysis time"]]
+figure settling_time_points [rusage_figure $text {Transient timepoints} "Transient timepoints"]
+figure settling_simulated_us [number [expr {$stop * 1e6}]]
+# the behavioural ring's clk0 is exact only at its crossings, and its supply current is a fixed
+# stand-in, so only the spur from vc's ripple is kept, as a diagnostic
+set measured [loop_measure [file join $folder settling loop.txt] $opening \
+    {spur_dbc "" spur_vc_dbc settling_spur_vc_dbc power_mw ""}]
+model_agreement settling $opening $lag_ps 0 $measured
 
-# figures of the locked window
-set command [list python3 -m measure loop --data [file join $folder loop loop.txt] \
-    --fref $fref --fout $fout --close [number $opening] --open [number [expr {3 * $period}]] \
-    --kvco [number $kvco] --vdd $vdd]
-if {[dict size $long]} {
-    # joined by =, since argparse takes a negative number in e notation for an option
-    lappend command --icp-ua=[number [dict get $long icp_ua]] --charge-fc=[number [dict get $long final_fc]]
+# the ring, its bias and divider at the settled vc, cut where the next fb edge is as far off as
+# the settling run's would be
+set settled [node_voltages [file join $folder settling settled.ic]]
+if {![dict exists $settled xpll.vc]} {
+    fail "settling run: no node voltage of xpll.vc"
 }
-# status 3: every figure but spe_ps was measured, and the unsettled window was refused
-set status [catch {exec {*}$command 2>@1} output options]
-set refused [expr {$status && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"
-    && [lindex [dict get $options -errorcode] 2] == 3}]
-if {$status && !$refused} {
-    fail "python3 -m measure loop failed: $output"
+set vc_settled [dict get $settled xpll.vc]
+figure vc_settled [number $vc_settled]
+prepare_ring prep $band $vc_settled $last_fb $stop
+set prepared [node_voltages [file join $folder prep prepared.ic]]
+set start [split_start $settled $prepared]
+
+# the cycles on transistors: the reference where the settling run left it, and split_step later
+set first [expr {$period - $split_cut}]
+set cycles_stop [expr {$first + $split_cycles * $period}]
+set cpu 0
+set points 0
+foreach {name shift} [list cycles 0 stepped $split_step] {
+    set control "rusage all\nset wr_singlescale\nset wr_vecnames\nwrdata cycles.txt v(ref) v(fb) v(xpll.vc) v(clk0) i(vsup)"
+    set text [simulate $name "bowfin-pll on transistors from the settled state, reference [number [expr {$shift * 1e12}]] ps\
+later, N = $ratio, band $band, trim $trim" \
+        [loop_bench $level $band $vstart [expr {$first + $shift}] "" $cycles_stop $control $start]]
+    missing_nodes $text $name
+    set cpu [expr {$cpu + [rusage_figure $text {Total analysis time \(seconds\)} "Total analysis time"]}]
+    incr points [rusage_figure $text {Transient timepoints} "Transient timepoints"]
 }
-set measured [log_figures $output]
-foreach {name value} $measured {
+figure cycles_cpu_seconds [number $cpu]
+figure cycles_time_points $points
+set command [list python3 -m measure cycles --data [file join $folder cycles cycles.txt] \
+    --stepped [file join $folder stepped cycles.txt] --fref $fref --fout $fout --kvco [number $kvco] \
+    --cycles $split_cycles --vdd $vdd]
+if {[catch {exec {*}$command 2>@1} output]} {
+    fail "python3 -m measure cycles failed: $output"
+}
+foreach {name value} [log_figures $output] {
     figure $name [number $value]
-}
-if {$refused} {
-    note [lindex [lsearch -inline -all [split $output \n] "*refused*"] end]
-}
-
-# the model on the same start: phase and frequency offsets, band, trim and the pump's charge;
-# it is asked for two cycles more, because its last reference edge can end the run before fb's
-if {[dict size $long]} {
-    set steps [file join $folder loop model_step.txt]
-    set command [list python3 -m model step --params [file join $folder model model.json] --ratio $ratio \
-        --band $band --trim $trim --offset-ppm=[number [need $measured offset_ppm "loop measure"]] \
-        --lag-ps=[number $lag_ps] --charge-fc=[number [dict get $long final_fc]] \
-        --ring-tau-ns=[number $ring_tau_ns] --vc-capacitance-pf=[number $vc_capacitance_pf] \
-        --cycles [expr {int([need $measured closed_cycles "loop measure"]) + 2}] --out $steps]
-    if {[catch {exec {*}$command 2>@1} output]} {
-        fail "python3 -m model step failed: $output"
-    }
-    set command [list python3 -m measure agreement --data [file join $folder loop loop.txt] \
-        --model $steps --close [number $opening] --vdd $vdd]
-    if {[catch {exec {*}$command 2>@1} output]} {
-        fail "python3 -m measure agreement failed: $output"
-    }
-    foreach {name value} [log_figures $output] {
-        figure $name [number $value]
-    }
 }
 figure bench_cpu_seconds [format %.1f [expr {[spice::child_seconds] - $cpu_start}]]

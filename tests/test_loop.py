@@ -121,6 +121,19 @@ def test_lock_point_follows_the_logic_at_n8(tmp_path):
     assert rows[8][1] == pytest.approx(found["vc"] + 0.02)
 
 
+def test_lock_point_without_the_slope_runs_no_slope_decks(tmp_path):
+    result = tcl(FAKE_RING + f"set found [dict get [find_lock_points {{{tmp_path / 'lock'}}} 8 fake_ring 0] 8]\n"
+                 "puts $found\nputs $decks")
+    assert result.returncode == 0, result.stderr
+    found, decks = result.stdout.splitlines()
+    found = dict(zip(found.split()[::2], found.split()[1::2]))
+    assert "kvco" not in found and found["band"] == "4" and found["trim"] == "22"
+    assert "kvco" not in decks.split()
+    # the same lock point as with the slope runs
+    assert float(found["vc"]) == pytest.approx(lock_points(tmp_path, [8], folder="slope")[8]["vc"], rel=1e-9)
+    assert [row[0] for row in point_rows(tmp_path / "lock" / "points.txt")] == [8, 4, 6, 5, 4, 4, 4]
+
+
 # at N = 5 the count keeps band 11 (517.2 MHz) and then takes band 12 (491.8 MHz), whose
 # 256-cycle count of 251 is nearer 256 than band 11's 264
 def test_lock_point_takes_the_nearer_neighbour_at_n5(tmp_path):
@@ -239,18 +252,17 @@ def test_run_length_follows_a_slow_pump():
     assert values(tcl("puts [run_length 0.43e-6 0.74e-6]")) == [pytest.approx(3.9e-6, abs=1e-15)]
 
 
-def test_run_over_the_cap_fails_before_running():
-    assert tcl("check_run_length 3.9e-6 0.43e-6 0.74e-6").returncode == 0
-    result = tcl("check_run_length [run_length 0.43e-6 1.2e-6] 0.43e-6 1.2e-6")
-    assert result.returncode == 1
-    assert "needs 6.200 us of closed loop (model 0.430 us, pump 1200.0 ns), more than 4 us" in result.stderr
-    assert "split" in result.stderr and "not built" in result.stderr
+def test_run_over_the_cap_takes_the_split():
+    assert values(tcl("puts [llength [split_reasons 3.9e-6 0.43e-6 0.74e-6 1000 2000]]")) == [0]
+    result = tcl("puts [split_reasons [run_length 0.43e-6 1.2e-6] 0.43e-6 1.2e-6 1000 2000]")
+    assert result.returncode == 0, result.stderr
+    assert "needs 6.200 us of closed loop (model 0.430 us, pump 1200.0 ns), more than 4 us" in result.stdout
 
 
-def test_point_budget_is_30_minutes_at_the_recorded_speed():
-    # 1800 s at 6.63 ms a point at ss, 7.67 ms at ff
-    assert values(tcl("puts [point_budget ss]")) == [271493]
-    assert values(tcl("puts [point_budget ff]")) == [234680]
+def test_point_budget_is_30_minutes_on_the_slowest_machine():
+    # 1800 s at 2.2 times 9.83 ms a point at ss, and 11.55 ms at ff
+    assert values(tcl("puts [point_budget ss]")) == [83233]
+    assert values(tcl("puts [point_budget ff]")) == [70838]
 
 
 def test_point_budget_of_an_unknown_corner_fails():
@@ -272,13 +284,116 @@ def test_expected_points_without_an_open_run_fail(points, simulated):
     assert "no time points" in result.stderr
 
 
-@pytest.mark.parametrize("expected, budget, fails", [(256000, 271493, False), (271493, 256000, True)])
-def test_point_budget_decides_before_running(expected, budget, fails):
-    result = tcl(f"check_point_budget {expected} {budget}")
-    assert result.returncode == (1 if fails else 0)
-    if fails:
-        assert f"would take {expected} time points, more than the {budget}" in result.stderr
-        assert "split" in result.stderr and "not built" in result.stderr
+@pytest.mark.parametrize("expected, budget, split", [(83000, 83233, False), (83233, 83000, True)])
+def test_point_budget_decides_before_running(expected, budget, split):
+    result = tcl(f"puts [split_reasons 3e-6 0.5e-6 0.02e-6 {expected} {budget}]")
+    assert result.returncode == 0, result.stderr
+    assert (f"would take {expected} time points, more than the {budget}" in result.stdout) == split
+    assert ("2.2 times slower" in result.stdout) == split
+
+
+# the split
+
+def test_settling_run_ends_after_a_reference_edge():
+    # reference edges at 0.711 ns and every 10 ns; the run must reach 105.236 ns + 3.110005 us
+    assert values(tcl("puts [split_stop 0.711e-9 105.236e-9 3.110005e-6]")) == [pytest.approx(3216.711e-9, abs=1e-15)]
+    # an edge exactly at the end of the run is taken
+    assert values(tcl("puts [split_stop 0.711e-9 0 3210.711e-9]")) == [pytest.approx(3216.711e-9, abs=1e-15)]
+
+
+@pytest.mark.parametrize("last_fb, delay", [(3210.73e-9, 4.019e-9), (3208.0e-9, 1.289e-9)])
+def test_fb_delay_from_the_last_fb_edge(last_fb, delay):
+    assert values(tcl(f"puts [fb_delay {last_fb} 3216.711e-9]")) == [pytest.approx(delay, abs=1e-15)]
+
+
+@pytest.mark.parametrize("last_fb", [3206.0e-9, 3216.8e-9])
+def test_fb_delay_outside_a_period_fails(last_fb):
+    result = tcl(f"fb_delay {last_fb} 3216.711e-9")
+    assert result.returncode == 1
+    assert "not within one reference period" in result.stderr
+
+
+SETTLED = """* Intermediate Transient Solution
+* Circuit: settling
+* Recorded at simulation time: 3.216711e-06
+.ic v(ref) = 1.25e-05
+.ic v(xpll.vc) = 1.0279
+.ic v(xpll.xfilter.zero) = 1.0281
+.ic v(xpll.xpump.vgp) = 0.91
+.ic v(xpll.xbias.tap) = 0.7
+.ic v(xpll.ibias) = 0.4
+.ic v(xpll.xclockgen.phase) = 0.003
+.ic v(fb) = 0.0
+.ic v(clk0) = 1.62
+"""
+PREPARED = """* Intermediate Transient Solution
+* Circuit: prepared
+.ic v(vc) = 1.0279
+.ic v(xclockgen.xring.ph0) = 1.1
+.ic v(xbias.tap) = 0.69
+.ic v(ibias) = 0.62
+.ic v(fb) = 1.62
+.ic v(clk0) = 0.01
+.ic v(xreference) = 0.5
+"""
+
+
+def split_files(tmp_path, settled=SETTLED, prepared=PREPARED):
+    (tmp_path / "settled.ic").write_text(settled)
+    (tmp_path / "prepared.ic").write_text(prepared)
+    return (f"set start [split_start [node_voltages {{{tmp_path / 'settled.ic'}}}] "
+            f"[node_voltages {{{tmp_path / 'prepared.ic'}}}]]\nputs $start")
+
+
+def test_split_start_takes_the_ring_from_the_prepared_run(tmp_path):
+    result = tcl(split_files(tmp_path))
+    assert result.returncode == 0, result.stderr
+    found = dict(line[len(".ic v("):].split(")=") for line in result.stdout.splitlines())
+    assert found == {
+        # the clock generator, its bias, ibias and the outputs from the prepared ring
+        "xpll.xclockgen.xring.ph0": "1.1", "xpll.xbias.tap": "0.69", "xpll.ibias": "0.62", "fb": "1.62",
+        "clk0": "0.01",
+        # the rest from the settling run, without its behavioural clock generator
+        "ref": "1.25e-05", "xpll.vc": "1.0279", "xpll.xfilter.zero": "1.0281", "xpll.xpump.vgp": "0.91"}
+
+
+@pytest.mark.parametrize("settled, prepared, message", [
+    (SETTLED.replace(".ic v(xpll.vc) = 1.0279\n", ""), PREPARED, "settling run: no node voltage of xpll.vc"),
+    (SETTLED, PREPARED.replace(".ic v(ibias) = 0.62\n", ""), "prepared ring: no node voltage of xpll.ibias"),
+    (SETTLED, PREPARED.replace("1.62", "high"), "not a '.ic v(node) = value' line"),
+    (SETTLED, "* Intermediate Transient Solution\n", "no node voltages"),
+])
+def test_split_start_refuses_a_missing_or_garbled_node(tmp_path, settled, prepared, message):
+    result = tcl(split_files(tmp_path, settled, prepared))
+    assert result.returncode == 1
+    assert message in result.stderr
+
+
+def test_split_start_needs_both_files(tmp_path):
+    result = tcl(f"node_voltages {{{tmp_path / 'none.ic'}}}")
+    assert result.returncode == 1
+    assert "no node voltages" in result.stderr
+
+
+def test_missing_nodes_of_the_loop_fail():
+    log = "Warning : IC on non-existent node - resetsource, ignored\n"
+    assert tcl(f"missing_nodes {{{log}}} cycles").returncode == 0
+    result = tcl(f"missing_nodes {{{log}Warning : IC on non-existent node - xpll.xpump.vgp, ignored}} cycles")
+    assert result.returncode == 1
+    assert "names node xpll.xpump.vgp, which its deck lacks" in result.stderr
+
+
+def test_cycles_deck_starts_in_lock():
+    result = tcl("""set band 5
+set trim 24
+puts [loop_bench {"" bowfin_pll} 5 1.03 4.5e-9 "" 104e-9 "rusage all" ".ic v(xpll.vc)=1.0279"]""")
+    assert result.returncode == 0, result.stderr
+    deck = result.stdout
+    assert "venable enablesource 0 {vdd}" in deck
+    assert "rrst_b rst_b high 1k" in deck and "vrst_b" not in deck
+    assert "ikick" not in deck
+    assert ".ic v(xpll.vc)=1.0279" in deck and "xfilter.zero" not in deck
+    assert "pulse(0 {vdd} 4.5e-09 5e-11 5e-11" in deck
 
 
 @pytest.mark.parametrize("charge, icp, offset", [(0.653, 61.2, 10.67), (-0.653, 61.2, -10.67), (0.653, 30.6, 21.34)])
@@ -521,3 +636,31 @@ def test_model_at_lock_sweeps_and_reads_the_bracketing_trims(tmp_path):
     deck = (tmp_path / "pump" / "run.sp").read_text()
     assert "wrdata pump_up_t32.txt" in deck and "wrdata pump_dn_t48.txt" in deck
     assert deck.count("wrdata pump_up_t") == 2
+
+
+def test_floor_of_the_points_decides_without_an_open_run():
+    result = tcl("puts [split_reasons 3.11e-6 0.58e-6 0.02e-6 248800 83233 1]")
+    assert result.returncode == 0, result.stderr
+    assert "would take at least 248800 time points, more than the 83233" in result.stdout
+    assert values(tcl("puts [llength [split_reasons 3.11e-6 0.58e-6 0.02e-6 80000 83233 1]]")) == [0]
+
+
+@pytest.mark.parametrize("following, delay, more", [(7e-9, 4e-9, 3e-9), (4.5e-9, 4e-9, 10.501e-9), (2e-9, 4e-9, 8.001e-9)])
+def test_prepared_ring_runs_on_to_the_cut(following, delay, more):
+    # fb's period a thousandth longer than the reference's
+    assert values(tcl(f"puts [prep_more {following} {delay} 10.001e-9]")) == [pytest.approx(more, abs=1e-15)]
+
+
+def test_settling_level_keeps_the_loops_own_top_and_wire_loads():
+    result = tcl("""lassign [pll_level clockgen 800.6e6 118.6e6 1.033 0] text top
+puts $top
+puts $text""")
+    assert result.returncode == 0, result.stderr
+    top, text = result.stdout.split("\n", 1)
+    assert top == "bowfin_mixed_pll"
+    # the pfd's delay follows fb's edge, so fb keeps its 15 fF of wire
+    assert "cfb fb vss 15f" in text and ".subckt bowfin_mixed_pll" in text
+    assert "fb vdd vss bowfin_model_clockgen" in text and "vdd vss bowfin_pfd" in text
+    assert ".subckt bowfin_model_pll" not in text and ".subckt bowfin_model_pfd" not in text
+    assert ".param phases=0" in text and ".param fring=800.6e6" in text
+    assert "xfbdriver fbin fb vdd vss bowfin_fb_driver" in text

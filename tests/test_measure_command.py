@@ -63,10 +63,76 @@ def test_loop_command(loop_file, capsys):
     assert figures["offset_ppm"] == pytest.approx(150, abs=1)
 
 
+# the split's cycles: ten reference edges from 4 ns, a record of 104 ns, fb 12 ps late, and the
+# stepped run's reference 500 ps later, with the error's difference decaying by 0.9 a cycle
+CYCLES_END = 104 * NS
+CYCLES_ARGS = ["--fref", "100e6", "--fout", "800e6", "--kvco", "170e6", "--vdd", "1.8"]
+
+
+def cycles_record(path, shift=0.0, pole=0.9, drop=None):
+    ref = 4 * NS + np.arange(10) * 10 * NS
+    fb = ref + 12 * PS + shift * (1 - pole ** np.arange(10))
+    clk = modulated_edges(int(CYCLES_END * FOUT) - 1, FOUT, 0.02, FREF)
+    if drop is not None:
+        clk = np.delete(clk, drop)
+    columns = {
+        "v(ref)": clock(ref + shift, 10 * NS),
+        "v(fb)": clock(fb, 10 * NS),
+        "v(xpll.vc)": (None, lambda t: 0.9 + 1e-3 * np.sin(2 * np.pi * FREF * t)),
+        "v(clk0)": clock(clk, 1.25 * NS),
+        "i(vsup)": (None, lambda t: -2.5e-3 - 1e-3 * np.sin(2 * np.pi * FOUT * t)),
+    }
+    return write_wrdata(path, columns, np.arange(0, CYCLES_END + 0.05 * NS, 0.1 * NS))
+
+
+def test_cycles_command(tmp_path, capsys):
+    steady = cycles_record(tmp_path / "steady.txt")
+    stepped = cycles_record(tmp_path / "stepped.txt", shift=500 * PS)
+    assert main(["cycles", "--data", str(steady), "--stepped", str(stepped)] + CYCLES_ARGS) == 0
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["cycles_count_errors"] == 0
+    assert figures["cycles_fb_periods"] == 18
+    assert figures["cycles_lock_error_ps"] == pytest.approx(12.0, abs=0.5)
+    assert figures["cycles_step_ps"] == pytest.approx(-500.0, abs=0.5)
+    assert figures["cycles_left_ps"] == pytest.approx(-500.0 * 0.9 ** 9, abs=0.5)
+    assert figures["cycles_correction_pct"] == pytest.approx(100 * (1 - 0.9 ** 9), abs=0.2)
+    assert figures["spur_dbc"] == pytest.approx(-40.0, abs=0.5)
+    assert figures["spur_vc_dbc"] == pytest.approx(20 * math.log10(170e6 * 1e-3 / 2 / FREF), abs=0.2)
+    assert figures["power_mw"] == pytest.approx(4.5, rel=1e-3)
+    # the runs given the other way round see the opposite step and the same share
+    assert main(["cycles", "--data", str(stepped), "--stepped", str(steady)] + CYCLES_ARGS) == 0
+    swapped = figures_of(capsys.readouterr().out)
+    assert swapped["cycles_step_ps"] == pytest.approx(500.0, abs=0.5)
+    assert swapped["cycles_correction_pct"] == pytest.approx(figures["cycles_correction_pct"], abs=1e-6)
+
+
+def test_cycles_command_shows_a_wrong_count_and_a_wrong_sign(tmp_path, capsys):
+    steady = cycles_record(tmp_path / "steady.txt", drop=40)
+    stepped = cycles_record(tmp_path / "stepped.txt", shift=500 * PS, pole=1.02)
+    assert main(["cycles", "--data", str(steady), "--stepped", str(stepped)] + CYCLES_ARGS) == 0
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["cycles_count_errors"] == 1
+    assert figures["cycles_correction_pct"] == pytest.approx(100 * (1 - 1.02 ** 9), abs=0.2)
+    assert figures["cycles_correction_pct"] < 0
+
+
+def test_cycles_command_refuses_a_short_or_garbled_record(tmp_path, capsys):
+    steady = cycles_record(tmp_path / "steady.txt")
+    stepped = cycles_record(tmp_path / "stepped.txt", shift=500 * PS)
+    assert main(["cycles", "--data", str(steady), "--stepped", str(stepped), "--cycles", "11"] + CYCLES_ARGS) == 1
+    assert "10 reference cycles with a phase error, 11 needed" in capsys.readouterr().err
+    assert main(["cycles", "--data", str(steady), "--stepped", str(steady)] + CYCLES_ARGS) == 1
+    assert "so there is no step" in capsys.readouterr().err
+    assert main(["cycles", "--data", str(steady), "--stepped", str(stepped), "--clk", "v(clk9)"] + CYCLES_ARGS) == 1
+    assert "v(clk9)" in capsys.readouterr().err
+    assert main(["cycles", "--data", str(tmp_path / "none.txt"), "--stepped", str(stepped)] + CYCLES_ARGS) == 1
+    assert capsys.readouterr().out == ""
+
+
 def test_module_runs_every_command():
     result = run_module("--help")
     assert result.returncode == 0, result.stderr
-    assert "{vco,kvco,phases,loop,agreement,charge,charge-long}" in result.stdout
+    assert "{vco,kvco,phases,loop,agreement,cycles,charge,charge-long}" in result.stdout
     missing = run_module()
     assert missing.returncode == 2 and missing.stdout == ""
     assert "required: command" in missing.stderr

@@ -219,3 +219,48 @@ def test_model_step_file_refuses_garbled_text(tmp_path, text, message):
     path.write_text(text)
     with pytest.raises(MeasureError, match=f"step.txt: {message}"):
         loop.read_model_step(path)
+
+
+# the split's ten cycles on transistors
+
+def test_divider_counts_every_whole_fb_period():
+    clk = np.arange(100) * 1.25 * NS + 0.2 * NS
+    fb = np.arange(10) * 10 * NS + 0.5 * NS
+    assert list(loop.divider_counts(fb, clk)) == [8] * 9
+    assert loop.count_errors(loop.divider_counts(fb, clk), 8) == 0
+    # a missing output edge and an extra one are both wrong counts
+    assert loop.count_errors(loop.divider_counts(fb, np.delete(clk, 20)), 8) == 1
+    assert loop.count_errors(loop.divider_counts(fb, np.sort(np.append(clk, 33 * NS))), 8) == 1
+    assert loop.count_errors(loop.divider_counts(fb, clk), 9) == 9
+
+
+def test_divider_counts_need_two_fb_edges():
+    with pytest.raises(MeasureError, match="1 fb edges"):
+        loop.divider_counts([0.5 * NS], np.arange(10) * 1.25 * NS)
+
+
+@pytest.mark.parametrize("step", [-500 * PS, 500 * PS])
+def test_step_correction_of_a_known_decay_in_either_sign(step):
+    steady = np.full(10, 12 * PS)
+    stepped = steady + first_order_loop(10, step, 0.0)
+    found_step, left, share = loop.step_correction(stepped, steady, 10)
+    assert found_step == pytest.approx(step)
+    assert left == pytest.approx(step * 0.9 ** 9)
+    assert share == pytest.approx(100 * (1 - 0.9 ** 9))
+
+
+def test_step_correction_of_the_wrong_sign_is_negative():
+    steady = np.full(10, -7 * PS)
+    _, _, share = loop.step_correction(steady + first_order_loop(10, -500 * PS, 0.0, pole=1.1), steady, 10)
+    assert share == pytest.approx(100 * (1 - 1.1 ** 9))
+    assert share < 0
+
+
+def test_step_correction_needs_a_step_and_the_cycles():
+    steady = np.full(10, 12 * PS)
+    with pytest.raises(MeasureError, match="so there is no step"):
+        loop.step_correction(steady.copy(), steady, 10)
+    with pytest.raises(MeasureError, match="the stepped run has 9 reference cycles, 10 needed"):
+        loop.step_correction(steady[:9] + 1 * NS, steady, 10)
+    with pytest.raises(MeasureError, match="the steady run has 9 reference cycles, 10 needed"):
+        loop.step_correction(steady + 1 * NS, steady[:9], 10)
