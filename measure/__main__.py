@@ -376,6 +376,16 @@ sum of charge - final, magnitude and signed) and icp_ua. When five time constant
 than the zero-offset cycles, it prints cycles_needed and exits with status 4."""
 
 
+def loop_columns(command):
+    """The supply and the columns of a loop record, which the loop and cycles commands read."""
+    command.add_argument("--vdd", type=float, help="supply in V (default: $SIGNOFF_VDD)")
+    command.add_argument("--ref", default="v(ref)", help="reference column (default: %(default)s)")
+    command.add_argument("--fb", default="v(fb)", help="divider output column (default: %(default)s)")
+    command.add_argument("--vc", default="v(xpll.vc)", help="control voltage column (default: %(default)s)")
+    command.add_argument("--clk", default="v(clk0)", help="buffered phase column (default: %(default)s)")
+    command.add_argument("--supply", default="i(vsup)", help="supply source current column (default: %(default)s)")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="measure", description="Measurements of the bowfin-pll benches.")
     commands = top.add_subparsers(dest="command", required=True)
@@ -414,12 +424,7 @@ def parser():
     loop.add_argument("--open", type=float, default=0.0,
                       help="start in s of the free-running window for offset_ppm (default: 0)")
     loop.add_argument("--kvco", type=float, required=True, help="local oscillator gain at lock in Hz/V")
-    loop.add_argument("--vdd", type=float, help="supply in V (default: $SIGNOFF_VDD)")
-    loop.add_argument("--ref", default="v(ref)", help="reference column (default: %(default)s)")
-    loop.add_argument("--fb", default="v(fb)", help="divider output column (default: %(default)s)")
-    loop.add_argument("--vc", default="v(xpll.vc)", help="control voltage column (default: %(default)s)")
-    loop.add_argument("--clk", default="v(clk0)", help="buffered phase column (default: %(default)s)")
-    loop.add_argument("--supply", default="i(vsup)", help="supply source current column (default: %(default)s)")
+    loop_columns(loop)
     loop.add_argument("--icp-ua", type=float, help="pump current at lock in uA, for spe_icp_fc")
     loop.add_argument("--charge-fc", type=float,
                       help="net charge a cycle from the pump's long case in fC, for charge_agreement_pct")
@@ -445,12 +450,7 @@ def parser():
     cycles.add_argument("--fout", type=float, required=True, help="output frequency in Hz (800e6)")
     cycles.add_argument("--kvco", type=float, required=True, help="local oscillator gain at lock in Hz/V")
     cycles.add_argument("--cycles", type=int, default=10, help="reference cycles of each run (default: %(default)s)")
-    cycles.add_argument("--vdd", type=float, help="supply in V (default: $SIGNOFF_VDD)")
-    cycles.add_argument("--ref", default="v(ref)", help="reference column (default: %(default)s)")
-    cycles.add_argument("--fb", default="v(fb)", help="divider output column (default: %(default)s)")
-    cycles.add_argument("--vc", default="v(xpll.vc)", help="control voltage column (default: %(default)s)")
-    cycles.add_argument("--clk", default="v(clk0)", help="buffered phase column (default: %(default)s)")
-    cycles.add_argument("--supply", default="i(vsup)", help="supply source current column (default: %(default)s)")
+    loop_columns(cycles)
 
     charge = commands.add_parser("charge", help="short cases of the charge bench",
                                  description=CHARGE_HELP, formatter_class=argparse.RawDescriptionHelpFormatter)
