@@ -47,7 +47,9 @@ let half = vhigh / 2
 let kvco_guess = 170e6
 
 * band search at half supply
-* frequency falls as the code rises, so each bit is kept while the ring stays at or above 800 MHz
+* frequency falls as the code rises, so each bit is kept while the ring stays at or above 800 MHz;
+* a search run times two cycles of any band down to 500 MHz, and a slower band reads 0, below
+* the target, its measures listed in the bench's may_fail
 alter vvc dc = $&half
 * each band's frequency as searched, kept in the constants plot, which destroy all spares
 let searched = vector(16) * 0
@@ -62,10 +64,17 @@ foreach weight 8 4 2 1
   alter vband1 dc = $&level1
   alter vband2 dc = $&level2
   alter vband3 dc = $&level3
-  tran 5p 24n 0 20p
-  meas tran first when v(clk0)=$&half rise=1 td=6n
-  meas tran last when v(clk0)=$&half rise=3 td=6n
-  let frequency = 2 / (last - first)
+  tran 5p 13n 0 20p
+  let sfirst = -1
+  let slast = -1
+  meas tran sfirst when v(clk0)=$&half rise=1 td=6n
+  meas tran slast when v(clk0)=$&half rise=3 td=6n
+  let frequency = 0
+  if sfirst > 0
+    if slast > sfirst
+      let frequency = 2 / (slast - sfirst)
+    end
+  end
   echo "search band $&trial frequency $&frequency"
   let searched[$&trial] = frequency
   if frequency >= target
