@@ -28,6 +28,9 @@ set cpu_budget 1800
 set split_cycles 10
 set split_cut 6e-9
 set split_step 0.5e-9
+# the settling run's largest step: 50 a cycle of the output, which the behavioural ring's edges,
+# linear in its phase, do not need, while the pfd and pump keep their own steps at their edges
+set settling_tmax 25e-12
 # the prepared ring runs at the settled vc for five of the bias's lags behind vc (near 12 ns)
 # before its state is taken
 set prep_settle 60e-9
@@ -518,8 +521,11 @@ proc pll_level {models fring kvco vstart {phases 1}} {
 # the loop testbench; enable rises at opening, or never when opening is empty; given start
 # (.ic lines of every node), enable is high and the divider out of reset from the first instant
 # quit ends the control block, because batch mode would otherwise run the .tran again
-proc loop_bench {level band vstart reference opening stop control {start ""}} {
+proc loop_bench {level band vstart reference opening stop control {start ""} {tmax ""}} {
     global vdd edge fref step
+    if {$tmax eq ""} {
+        set tmax $step
+    }
     lassign $level models top
     set kick [expr {$top eq "bowfin_pll" || [string match *bowfin_clockgen* $models] ? [ring_kick xpll.xclockgen] : ""}]
     set period [expr {1.0 / $fref}]
@@ -555,7 +561,7 @@ $initial
 $kick
 .save v(ref) v(fb) v(xpll.vc) v(clk0) i(vsup)
 .option method=trap
-.tran [number $step] [number $stop] 0 [number $step]
+.tran [number $tmax] [number $stop] 0 [number $tmax]
 .control
 run
 $control
@@ -770,20 +776,20 @@ proc model_report {text} {
 
 # an open-loop run: the first fb edge after open_cycles reference cycles, the run's time points
 # and its length
-proc open_run {name level title} {
+proc open_run {name level title {tmax ""}} {
     global open_cycles fref half band vstart
     set period [expr {1.0 / $fref}]
     set earliest [expr {$open_cycles * $period + 5e-9}]
     set stop [expr {$earliest + $period + 5e-9}]
     set control "meas tran closing when v(fb)=$half rise=1 td=[number $earliest]\nprint closing\nrusage all"
-    set text [simulate $name $title [loop_bench $level $band $vstart 0 "" $stop $control]]
+    set text [simulate $name $title [loop_bench $level $band $vstart 0 "" $stop $control "" $tmax]]
     set closing [need [log_figures $text] closing "open-loop run $name"]
     return [list $closing [rusage_figure $text {Transient timepoints} "Transient timepoints"] $stop]
 }
 
 # a closed-loop run from opening to stop, which records loop.txt; it fails when fb's closing edge
 # has moved from the open run's. Returns the log and the reference's lag behind that edge in ps.
-proc closed_run {name title level reference opening stop closing extra} {
+proc closed_run {name title level reference opening stop closing extra {tmax ""}} {
     global half band vstart
     set control "meas tran closing_fb when v(fb)=$half rise=1 td=[number $opening]
 meas tran closing_ref when v(ref)=$half rise=1 td=[number $opening]
@@ -792,7 +798,7 @@ rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata loop.txt v(ref) v(fb) v(xpll.vc) v(clk0) i(vsup)$extra"
-    set text [simulate $name $title [loop_bench $level $band $vstart $reference $opening $stop $control]]
+    set text [simulate $name $title [loop_bench $level $band $vstart $reference $opening $stop $control "" $tmax]]
     set figures [log_figures $text]
     set repeat [expr {[need $figures closing_fb "$name run"] - $closing}]
     if {abs($repeat) > 5e-12} {
@@ -864,7 +870,8 @@ proc model_agreement {name opening lag_ps ring_tau_ns measured} {
 # the ring, its bias and divider at vc: started by the kick and run for prep_settle, then run on
 # from that state to the instant whose next fb edge is as far off as the one that would follow
 # the settling run's last fb edge, where its node voltages go to prepared.ic. Its next fb edge
-# is taken a period after its last, the period timed from the two edges before.
+# is taken a period after its last, the period timed from the two edges before. Returns the
+# two runs' CPU seconds.
 proc prepare_ring {name band vc last_fb stop} {
     global folder fref step half prep_settle
     set delay [fb_delay $last_fb $stop]
@@ -879,6 +886,7 @@ meas tran fb_a when v(fb)=$half rise=1 td=$from
 meas tran fb_b when v(fb)=$half rise=2 td=$from
 meas tran last_fb when v(fb)=$half rise=last
 print fb_a fb_b last_fb
+rusage all
 wrnodev settled.ic
 quit
 .endc
@@ -898,11 +906,14 @@ quit
     set body "[ring_circuit "vcontrol vc 0 [number $vc]" "v(clk0) v(fb)" 0]$pins$start\n"
     append body ".control
 tran [number $step] [number $more] 0 [number $step]
+rusage all
 wrnodev prepared.ic
 quit
 .endc
 "
-    return [simulate $name "bowfin-pll ring, bias and divider run on to the cut, band $band" $body]
+    set cpu [rusage_figure $text {Total analysis time \(seconds\)} "Total analysis time"]
+    set text [simulate $name "bowfin-pll ring, bias and divider run on to the cut, band $band" $body]
+    return [expr {$cpu + [rusage_figure $text {Total analysis time \(seconds\)} "Total analysis time"]}]
 }
 
 # how much longer the prepared ring runs, when its next fb edge is next away, the cut wants
@@ -1130,13 +1141,13 @@ run (folder settling), whose ring and divider are the behavioural deck's fitted 
 vc above); spur_dbc, spur_vc_dbc, power_mw and cycles_* come from the $split_cycles reference cycles on transistors\
 alone (folders cycles and stepped)"
 set settling_level [pll_level clockgen $fring $kvco $vstart 0]
-lassign [open_run settling_open $settling_level "bowfin-pll loop with the behavioural ring and divider, enable held low"] \
-    settling_closing
+lassign [open_run settling_open $settling_level "bowfin-pll loop with the behavioural ring and divider, enable held low" \
+    $settling_tmax] settling_closing
 lassign [closing_times $settling_closing] opening reference
 set stop [split_stop $reference $opening $run]
 lassign [closed_run settling "bowfin-pll closed loop with the behavioural ring and divider, N = $ratio, band $band,\
 trim $trim" $settling_level $reference $opening $stop $settling_closing \
-    "\nmeas tran last_fb when v(fb)=$half rise=last\nprint last_fb\nwrnodev settled.ic"] text lag_ps
+    "\nmeas tran last_fb when v(fb)=$half rise=last\nprint last_fb\nwrnodev settled.ic" $settling_tmax] text lag_ps
 set last_fb [need [log_figures $text] last_fb "settling run"]
 figure closing_lag_ps [number $lag_ps]
 figure settling_cpu_seconds [number [rusage_figure $text {Total analysis time \(seconds\)} "Total analysis time"]]
@@ -1156,7 +1167,7 @@ if {![dict exists $settled xpll.vc]} {
 }
 set vc_settled [dict get $settled xpll.vc]
 figure vc_settled [number $vc_settled]
-prepare_ring prep $band $vc_settled $last_fb $stop
+figure prep_cpu_seconds [number [prepare_ring prep $band $vc_settled $last_fb $stop]]
 set prepared [node_voltages [file join $folder prep prepared.ic]]
 set start [split_start $settled $prepared]
 
