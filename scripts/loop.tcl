@@ -28,9 +28,6 @@ set cpu_budget 1800
 set split_cycles 10
 set split_cut 6e-9
 set split_step 0.5e-9
-# the settling run's largest step: 50 a cycle of the output, which the behavioural ring's edges,
-# linear in its phase, do not need, while the pfd and pump keep their own steps at their edges
-set settling_tmax 25e-12
 # the prepared ring runs at the settled vc for five of the bias's lags behind vc (near 12 ns)
 # before its state is taken
 set prep_settle 60e-9
@@ -521,11 +518,8 @@ proc pll_level {models fring kvco vstart {phases 1}} {
 # the loop testbench; enable rises at opening, or never when opening is empty; given start
 # (.ic lines of every node), enable is high and the divider out of reset from the first instant
 # quit ends the control block, because batch mode would otherwise run the .tran again
-proc loop_bench {level band vstart reference opening stop control {start ""} {tmax ""}} {
+proc loop_bench {level band vstart reference opening stop control {start ""}} {
     global vdd edge fref step
-    if {$tmax eq ""} {
-        set tmax $step
-    }
     lassign $level models top
     set kick [expr {$top eq "bowfin_pll" || [string match *bowfin_clockgen* $models] ? [ring_kick xpll.xclockgen] : ""}]
     set period [expr {1.0 / $fref}]
@@ -561,7 +555,7 @@ $initial
 $kick
 .save v(ref) v(fb) v(xpll.vc) v(clk0) i(vsup)
 .option method=trap
-.tran [number $tmax] [number $stop] 0 [number $tmax]
+.tran [number $step] [number $stop] 0 [number $step]
 .control
 run
 $control
@@ -776,20 +770,20 @@ proc model_report {text} {
 
 # an open-loop run: the first fb edge after open_cycles reference cycles, the run's time points
 # and its length
-proc open_run {name level title {tmax ""}} {
+proc open_run {name level title} {
     global open_cycles fref half band vstart
     set period [expr {1.0 / $fref}]
     set earliest [expr {$open_cycles * $period + 5e-9}]
     set stop [expr {$earliest + $period + 5e-9}]
     set control "meas tran closing when v(fb)=$half rise=1 td=[number $earliest]\nprint closing\nrusage all"
-    set text [simulate $name $title [loop_bench $level $band $vstart 0 "" $stop $control "" $tmax]]
+    set text [simulate $name $title [loop_bench $level $band $vstart 0 "" $stop $control]]
     set closing [need [log_figures $text] closing "open-loop run $name"]
     return [list $closing [rusage_figure $text {Transient timepoints} "Transient timepoints"] $stop]
 }
 
 # a closed-loop run from opening to stop, which records loop.txt; it fails when fb's closing edge
 # has moved from the open run's. Returns the log and the reference's lag behind that edge in ps.
-proc closed_run {name title level reference opening stop closing extra {tmax ""}} {
+proc closed_run {name title level reference opening stop closing extra} {
     global half band vstart
     set control "meas tran closing_fb when v(fb)=$half rise=1 td=[number $opening]
 meas tran closing_ref when v(ref)=$half rise=1 td=[number $opening]
@@ -798,7 +792,7 @@ rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata loop.txt v(ref) v(fb) v(xpll.vc) v(clk0) i(vsup)$extra"
-    set text [simulate $name $title [loop_bench $level $band $vstart $reference $opening $stop $control "" $tmax]]
+    set text [simulate $name $title [loop_bench $level $band $vstart $reference $opening $stop $control]]
     set figures [log_figures $text]
     set repeat [expr {[need $figures closing_fb "$name run"] - $closing}]
     if {abs($repeat) > 5e-12} {
@@ -1141,13 +1135,13 @@ run (folder settling), whose ring and divider are the behavioural deck's fitted 
 vc above); spur_dbc, spur_vc_dbc, power_mw and cycles_* come from the $split_cycles reference cycles on transistors\
 alone (folders cycles and stepped)"
 set settling_level [pll_level clockgen $fring $kvco $vstart 0]
-lassign [open_run settling_open $settling_level "bowfin-pll loop with the behavioural ring and divider, enable held low" \
-    $settling_tmax] settling_closing
+lassign [open_run settling_open $settling_level "bowfin-pll loop with the behavioural ring and divider, enable held low"] \
+    settling_closing
 lassign [closing_times $settling_closing] opening reference
 set stop [split_stop $reference $opening $run]
 lassign [closed_run settling "bowfin-pll closed loop with the behavioural ring and divider, N = $ratio, band $band,\
 trim $trim" $settling_level $reference $opening $stop $settling_closing \
-    "\nmeas tran last_fb when v(fb)=$half rise=last\nprint last_fb\nwrnodev settled.ic" $settling_tmax] text lag_ps
+    "\nmeas tran last_fb when v(fb)=$half rise=last\nprint last_fb\nwrnodev settled.ic"] text lag_ps
 set last_fb [need [log_figures $text] last_fb "settling run"]
 figure closing_lag_ps [number $lag_ps]
 figure settling_cpu_seconds [number [rusage_figure $text {Total analysis time \(seconds\)} "Total analysis time"]]
