@@ -8,7 +8,7 @@ The charge bench measures the net charge that the PFD and pump deliver into vc e
 Trim and lock point
 -------------------
 
-The bench runs at the band, trim and lock point that the loop bench finds, by the same procedure (``find_lock_point`` of scripts/loop.tcl). Short runs of the clock generator with its bias, each a forced vc, follow the logic's band search at half supply, one band at a time as ``python3 -m model band`` asks for it. Two more runs at 0.35 vdd and 0.65 vdd give the calibration counts, and ``python3 -m model calibrate`` turns them into the trim with the logic's integer arithmetic. A secant on vc then finds 800 MHz within 0.1% in that band. The runs and their frequencies are listed in lock/points.txt. The bench prints band, trim, cal_fail, vc_lock and lock_cpu_seconds, the CPU time of these runs. They are why the charge bench holds the ring, buffer and divider cells.
+The bench runs at the band, trim and lock point that the loop bench finds, by the same procedure (``find_lock_point`` of scripts/loop.tcl). Short runs of the clock generator with its bias, each a forced vc, follow the logic's band search at half supply, one band at a time as ``python3 -m model band`` asks for it. Two more runs at 0.35 vdd and 0.65 vdd give the calibration counts, and ``python3 -m model calibrate`` turns them into the trim with the logic's integer arithmetic. A secant on vc then finds 800 MHz within 0.1% in that band. No figure of the bench reads the local slope, so its runs either side of the lock point are left out. The runs and their frequencies are listed in lock/points.txt. The bench prints band, trim, cal_fail, vc_lock and lock_cpu_seconds, the CPU time of these runs. They are why the charge bench holds the ring, buffer and divider cells.
 
 Cases
 -----

@@ -129,7 +129,7 @@ lock_time_us starts from the released preset: vc at 0.5 vdd in the band that the
 Lock points
 -----------
 
-``find_lock_points`` of scripts/loop.tcl follows the logic with short runs of the clock generator at a forced vc, for every N of a list. ``python3 -m model band`` runs the band search of each N on the runs made so far and names the band that it needs next at half supply, until it can name the band, and the bands that the open searches ask for in one round run in one deck, each once. Two runs at 0.35 vdd and 0.65 vdd of each chosen band give the counts of ``python3 -m model calibrate``, which prints the trim by the integer arithmetic above. A secant on vc then finds N x 100 MHz within 0.1%, with the runs of every N that is not yet there in one deck an iteration, and two runs 20 mV either side give the local slope. A secant step past 0.3 or 1.5 V is run at that end of the range, and the band is refused only when the next step leaves the range again from there. Each run is sized for the slowest frequency it can have: at half supply 300 MHz, or 0.95 of the nearest slower band already run, because frequency falls as the code rises (a band below that is out of order and fails the bench), 0.8 of the band's frequency at half supply at the ends of the chord (no band falls by more than 12% from half supply to 0.3 V in the tuning curves of any corner), and 0.8 of N x 100 MHz near the lock point. A run slower than that reads as stopped and fails the bench.
+``find_lock_points`` of scripts/loop.tcl follows the logic with short runs of the clock generator at a forced vc, for every N of a list. ``python3 -m model band`` runs the band search of each N on the runs made so far and names the band that it needs next at half supply, until it can name the band, and the bands that the open searches ask for in one round run in one deck, each once. Two runs at 0.35 vdd and 0.65 vdd of each chosen band give the counts of ``python3 -m model calibrate``, which prints the trim by the integer arithmetic above. A secant on vc then finds N x 100 MHz within 0.1%, with the runs of every N that is not yet there in one deck an iteration, and two runs 20 mV either side give the local slope. A secant step past 0.3 or 1.5 V is run at that end of the range, and the band is refused only when the next step leaves the range again from there. Each run is sized for the slowest frequency it can have: at half supply 300 MHz, or 0.95 of the nearest slower band already run, because frequency falls as the code rises (a band below that is out of order and fails the bench), 0.8 of the band's frequency at half supply at the chord's low end (no band falls by more than 12% from half supply to 0.3 V in the tuning curves of any corner) and 0.95 of it at its high end, which runs faster than half supply, 0.8 of N x 100 MHz for the secant, and 0.95 of it for the slope's runs, which a slope of even 1 GHz/V moves by 20 MHz at most. A run sized for a lower frequency only runs longer: two runs of ``ring_points`` at ss, band 0 at 1.1115 V, sized for 640 and 760 MHz, both read 809.59532378 MHz. A run slower than that reads as stopped and fails the bench.
 
 The loop and charge benches find N = 8 alone, with runs that settle for 20 ns and time eight cycles, one whole count of the divider. The model's survey, secant and slope runs settle for 2 ns and time four cycles, and take about a quarter of the CPU. From its operating point the ring runs within 0.07% of its settled frequency 2 ns after the kick at half supply (ss band 0, ff band 8), which moves a lock point by 5 mV at most, and the slope from two runs 40 mV apart keeps little of it. The two ends of the chord settle unlike, though: at ff band 7 read 0.13% fast at 0.65 vdd and 0.01% at 0.35 vdd after 2 ns, which raised the count difference at N = 8 from 261 to 264 and the trim by a code. The chord's runs therefore settle for 20 ns and time eight cycles in every stage, so the model's trims are those of the loop bench's runs, while its vc_n8 can differ from the loop bench's by a few mV.
 
@@ -138,7 +138,7 @@ The model at the loop's lock point
 
 The loop bench needs the model only at N = 8 and at its own lock point, so it runs none of the model's ring runs or noise benches. ``model::at_lock`` runs the filter bench of the table above and the pump bench as a dc sweep of vc from 0.3 to 1.5 V at the two of trims 0, 8, 16, 24, 32, 48 and 63 on either side of the loop's trim, since Icp is interpolated in (16 + trim) and vc between those two alone, and ``python3 -m model loop`` prints icp_ua, tau_slow_us, bw_mhz, peaking_db and margin_deg of the loop at that band, trim, vc and slope, and writes the model.json that ``python3 -m model step`` reads. The step refuses a band or trim other than the one fitted.
 
-Two more figures of the lock point go to the step. ``ring_lag`` of scripts/loop.tcl runs the clock generator at the loop's band for 150 ns, with vc 20 mV below the lock point until 50 ns and 20 mV above it from 50 ps later, and ``python3 -m model lag`` fits a constant, a ramp and one exponential to the phase of clk0's rising edges after the step. It prints ring_tau_ns, the frequencies before, at and after the step, and the rms misfit of the edges. The fit is refused when the lag reaches the ends of its search range or when the 100 ns after the step hold fewer than five of it. The capacitance at vc is the cvc that the charge bench's long case measures at the lock point, printed by the loop as vc_capacitance_pf.
+Two more figures of the lock point go to the step. ``ring_lag`` of scripts/loop.tcl runs the clock generator at the loop's band for 150 ns, with vc 20 mV below the lock point until 50 ns and 20 mV above it from 50 ps later, and ``python3 -m model lag`` fits a constant, a ramp and one exponential to the phase of clk0's rising edges after the step. It prints ring_tau_ns, the frequencies before, at and after the step, and the rms misfit of the edges. The fit is refused when the lag reaches the ends of its search range or when the 100 ns after the step hold fewer than five of it. The capacitance at vc is the cvc that the charge bench's long case measures at the lock point, printed by the loop as vc_capacitance_pf. The lag run belongs to the whole transistor loop; where the loop bench takes the split, its settling run's behavioural ring follows vc at once, so the lag is not run and the step is given none.
 
 .. list-table:: Ring lag and capacitance at vc at the loop's lock point (revision aba6fc3, extracted pump and bias)
    :header-rows: 1

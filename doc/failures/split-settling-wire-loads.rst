@@ -43,9 +43,16 @@ fb through the divider's own output stage, loads vc with the ring's two tuning
 gates, as the charge bench does, and sinks ibias into the ring's input device.
 Its clk1 to clk7 stay low in the settling run, since nothing in the loop reads
 them and the step control spent most of the run's time points on their edges.
-The settling run keeps the loop's largest step of 12.5 ps.
 
-The loop bench at ss (`tclsh scripts/loop.tcl --corner ss` at the revision
-that brought the split, on the merged extractions of the pump and bias) then
-settled at 18.28 ps, with charge_agreement 2.58% and agreement_pct 5.69%,
-against 18.48 ps, 3.72% and 7.00% for the whole transistor loop.
+The loop bench at ss (``tclsh scripts/loop.tcl --corner ss`` at revision
+fda9d2f, on the merged extractions of the pump and bias) then settled at
+18.28 ps, with charge_agreement 2.58% and agreement_pct 5.69%, against
+18.48 ps, 3.72% and 7.00% for the whole transistor loop of the CI run of
+revision 906f48f.
+
+The settling run at 50 steps a cycle of the output (a largest step of 25 ps,
+loop run of revision 5bb1f35) took 148,694 time points in place of 266,710
+(548 s of CPU, against 871 s for the run of revision fda9d2f, which shared
+the machine with make test), but settled at 19.56 ps, with charge_agreement
+9.77%: 1.3 ps from the run at 100 steps, more than the 1 ps to which the
+window is read. The settling run keeps the loop's 100 steps a cycle.

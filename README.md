@@ -37,7 +37,7 @@ Every block is a hand-written SPICE subcircuit on the sky130A kit, simulated in 
 
 ## Results
 
-Every bench of signoff/bowfin.toml simulates the merged extractions of the drawn pump and bias beside the schematics of the ring, divider, PFD, filter and buffers, which carry junction areas and estimated wire loads. Every row of the first two tables is from the CI run of revision 906f48f, one `bash .ci/run` on a fresh clone with an empty HOME and CI=true on this 8-core machine, in which signoff ran each bench at its corners (the loop bench is `tclsh scripts/loop.tcl --corner C`, the model bench `tclsh scripts/loop.tcl --stage model --corner C`). The rtl figures are from the same run, under Icarus 13 and Verilator 5.046.
+Every bench of signoff/bowfin.toml simulates the merged extractions of the drawn pump and bias beside the schematics of the ring, divider, PFD, filter and buffers, which carry junction areas and estimated wire loads. Every row of the first two tables but split_count and split_correction is from the CI run of revision 906f48f, one `bash .ci/run` on a fresh clone with an empty HOME and CI=true on this 8-core machine, in which signoff ran each bench at its corners (the loop bench is `tclsh scripts/loop.tcl --corner C`, the model bench `tclsh scripts/loop.tcl --stage model --corner C`). The rtl figures are from the same run, under Icarus 13 and Verilator 5.046. In that run the loop bench ran the whole transistor loop at every corner. It now takes the split of the specification at every corner, a settling run with the ring and divider from the behavioural deck and ten reference cycles on transistors; its figures at ss are in the table of the split below, and `make loop-whole CORNER=C` runs the whole loop, which gave the loop rows' figures here.
 
 | Row | Limit | tt | ss | ff | Run | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -49,14 +49,14 @@ Every bench of signoff/bowfin.toml simulates the merged extractions of the drawn
 | pump_junction, junction_ua | at most 1 uA | 0.00082 | 0.080 | 0.00070 | CI run of 906f48f | extracted pump | met |
 | phase_spacing, spacing_err_ps | at most 10 ps | 1.34 | 2.31 | 0.47 | CI run of 906f48f | schematic ring and buffers | met |
 | phase_spacing_mc, spacing_err_ps | at most 10 ps | 7.76 worst of 20 | | | CI run of 906f48f | schematic ring and buffers | met |
-| lock_typical, lock_error_ps | at most 50 ps | 13.5 | | | CI run of 906f48f | extracted pump and bias | met |
-| lock_corners, lock_error_ps | at most 50 ps | 13.5 | 18.5 | 6.85 | CI run of 906f48f | extracted pump and bias | met |
-| static_phase_error, spe_ps | at most 30 ps | 13.47 | 18.48 | 6.74 | CI run of 906f48f | extracted pump and bias | met |
-| static_phase_error_stretch, spe_ps | at most 15 ps (stretch) | 13.47 | 18.48 | 6.74 | CI run of 906f48f | extracted pump and bias | printed, missed at ss |
-| reference_spur, spur_dbc | at most -35 dBc | -88.3 | -88.4 | -96.5 | CI run of 906f48f | extracted pump and bias | met |
-| reference_spur_stretch, spur_dbc | at most -40 dBc (stretch) | -88.3 | -88.4 | -96.5 | CI run of 906f48f | extracted pump and bias | met |
-| power, power_mw | at most 10 mW | 7.91 | | | CI run of 906f48f | extracted pump and bias | met |
-| model_agreement, agreement_pct | at most 20% | 5.14 | 7.00 | 6.32 | CI run of 906f48f | model against extracted pump and bias | met |
+| lock_typical, lock_error_ps | at most 50 ps | 13.5 | | | CI run of 906f48f, whole loop | extracted pump and bias | met |
+| lock_corners, lock_error_ps | at most 50 ps | 13.5 | 18.5 | 6.85 | CI run of 906f48f, whole loop | extracted pump and bias | met |
+| static_phase_error, spe_ps | at most 30 ps | 13.47 | 18.48 | 6.74 | CI run of 906f48f, whole loop | extracted pump and bias | met |
+| static_phase_error_stretch, spe_ps | at most 15 ps (stretch) | 13.47 | 18.48 | 6.74 | CI run of 906f48f, whole loop | extracted pump and bias | printed, missed at ss |
+| reference_spur, spur_dbc | at most -35 dBc | -88.3 | -88.4 | -96.5 | CI run of 906f48f, whole loop | extracted pump and bias | met |
+| reference_spur_stretch, spur_dbc | at most -40 dBc (stretch) | -88.3 | -88.4 | -96.5 | CI run of 906f48f, whole loop | extracted pump and bias | met |
+| power, power_mw | at most 10 mW | 7.91 | | | CI run of 906f48f, whole loop | extracted pump and bias | met |
+| model_agreement, agreement_pct | at most 20% | 5.14 | 7.00 | 6.32 | CI run of 906f48f, whole loop | model against extracted pump and bias | met |
 | bandwidth_low, bw_min_mhz | at least 3 MHz | 3.53 | 3.89 | 3.82 | CI run of 906f48f | model | met |
 | bandwidth_high, bw_max_mhz | at most 6 MHz | 4.21 | 4.37 | 4.33 | CI run of 906f48f | model | met |
 | peaking, peaking_db | at most 1.5 dB | 0.82 | 0.63 | 0.96 | CI run of 906f48f | model | met |
@@ -79,11 +79,13 @@ The project's own rows hold the pump switching budget of the architecture (secti
 | reset_pulse_length, reset_pulse_ps | at most 250 ps | 191.8 | 237.7 | 142.2 | CI run of 906f48f | extracted pump and bias | met |
 | reset_pulse_margin, reset_margin_ps | at least 20 ps | -896 | -948 | -919 | CI run of 906f48f | extracted pump and bias | pending |
 | reset_pulse_swing, reset_swing_pct | at least 90% | 100.6 | 100.3 | 100.1 | CI run of 906f48f | extracted pump and bias | met |
-| charge_agreement, charge_agreement_pct | at most 20% | 15.0 | 3.72 | 1.57 | CI run of 906f48f | extracted pump and bias | met |
+| charge_agreement, charge_agreement_pct | at most 20% | 15.0 | 3.72 | 1.57 | CI run of 906f48f, whole loop | extracted pump and bias | met |
+| split_count, cycles_count_errors | 0 | | 0 | | loop run of fda9d2f at ss | extracted pump and bias, cycles on transistors | met at ss; tt and ff not run before CI |
+| split_correction, cycles_correction_pct | at least 10% | | 81.3 | | loop run of fda9d2f at ss | extracted pump and bias, cycles on transistors | met at ss; tt and ff not run before CI |
 
 The turn-on is read against each path's DC current. In the bench's 1 ns offset cycles the leading steered node follows vc's ramp on C2 and takes Cs_up / (1.0 pF + Cs_up) of the current, so the up current levels off at 82 to 86% of its DC current and crosses 90% only near the pulse's end, as the failure note "Pump charge gain short by the steered nodes' share of vc's step" explains. With the pump's pins driven through 50 ohm, each switch reached 90% of its DC current within 37 to 97 ps at its first pulse (failure note "Pump dummy follower trailed vc after a long pulse"). Before the redesign, on the same extraction at tt, the PFD's pulse was a runt whose lower peak reached 57.5% of vdd at the pump's pins, and the long case's charge gain near lock was 1.67 uA against 46 uA.
 
-The loop on the extracted pump and bias, with the schematic ring, divider, PFD, filter and buffers (the loop bench in the CI run of revision 906f48f, whose every figure equals that of the loop runs of revision 1f028ad, time points included). No corner took the split. Every window was accepted as settled.
+The whole transistor loop on the extracted pump and bias, with the schematic ring, divider, PFD, filter and buffers (the loop bench in the CI run of revision 906f48f, before the split was built, whose every figure equals that of the loop runs of revision 1f028ad, time points included; `make loop-whole` runs the same deck). Every window was accepted as settled.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -97,6 +99,24 @@ The loop on the extracted pump and bias, with the schematic ring, divider, PFD, 
 | time points expected from the open run, and the budget | 196,758 of 252,808 | 261,633 of 271,493 | 152,216 of 234,680 |
 | ngspice CPU of the transistor loop (s), time points | 2116, 196,428 | 2568, 261,178 | 1752, 151,739 |
 | loop bench CPU (s) | 2805 | 3235 | 2526 |
+
+The split at ss, from the loop run of revision fda9d2f (`tclsh scripts/loop.tcl --corner ss` outside signoff, on the merged extractions of the pump and bias), beside the whole loop above. The settling run's figures have the ring and divider from the behavioural deck, fitted at ss through the lock point's frequency and local slope, and every other block on transistors; the cycles' figures are on transistors alone. Each row names its run.
+
+| Figure | split at ss | run of the split | whole loop at ss |
+|---|---|---|---|
+| lock_error_ps | 18.28 | settling | 18.5 |
+| spe_ps | 18.28 | settling | 18.48 |
+| charge_agreement_pct | 2.58 | settling | 3.72 |
+| agreement_pct (model given no ring lag, as the behavioural ring has none) | 5.69 | settling | 7.00 |
+| spur_dbc | -88.7 | cycles, over ten reference cycles | -88.4 |
+| power_mw | 6.65 | cycles | |
+| cycles_count_errors, in cycles_fb_periods whole fb periods | 0, in 18 | cycles and stepped | |
+| cycles_correction_pct of cycles_step_ps | 81.3 of -499.9 ps | stepped against cycles | |
+| cycles_lock_error_ps, the cycles' largest error | 15.81 | cycles | |
+| ngspice CPU (s), time points | settling 871, 266,710; cycles and stepped 208, 16,896 | | 2568, 261,178 |
+| loop bench CPU (s) | 1760 | | 3235 |
+
+The cycles start from the settling run's node voltages, with the ring, its bias and divider prepared at the settled vc (1.02794 V) and cut where fb's next edge falls as in the settling run. The prepared ring ran 96 ppm slow there, so the steady cycles open 2.5 ps from the settled error and drift by a few picoseconds before the loop pulls them back; the stepped cycles' difference from the steady ones leaves that drift out of the correction. The settling run first settled 7 ps from the whole loop, because the behavioural deck's top had none of the loop's wire loads (failure note "Split's settling run without the loop's wire loads").
 
 The model's phase step now carries the ring's lag behind vc and the whole capacitance at vc, both measured by the loop bench, and doc/loop_step_tt.png, doc/loop_step_ss.png and doc/loop_step_ff.png draw both steps (scripts/loop_step_png.py, from the loop runs of revision aba6fc3, whose transistor records are those of 1f028ad). The failure note "Model's phase step ahead of the transistor loop" gives the cause.
 
@@ -176,7 +196,11 @@ The model bench runs in two parts, a gain part that simulates only the points th
 
 The extraction costs the loop nothing in time points and almost nothing in CPU. At tt, revision aba6fc3, the transistor loop took 1399 s for 196,428 time points on the extracted pump and bias, and 1405 s for 196,431 points with the same deck on their schematics, 1.00 times the CPU a simulated microsecond against the target of 1.5. In both, 97.5% of the steps are at the largest step of 12.5 ps (100 a cycle of the output), the smallest is 0.125 ps, and the shorter steps fall at the reference source's two breakpoints, 1.5 and 6.5 ns into each period.
 
-The loop bench decides the split before running. Its open run with enable low (120 ns) gives the time points a simulated microsecond, 81,350 at tt and ss and 87,058 at ff, which times the run length gives the expected points. The budget is 30 minutes at the CPU a time point of the loop runs of revision aba6fc3 on this machine, 7.12, 6.63 and 7.67 ms at tt, ss and ff, or 252,808, 271,493 and 234,680 points. A corner over its budget or over 4 us fails with a plain message, because the split is not built.
+The loop bench decides the split before running, from figures that do not depend on the machine. The budget is 30 minutes of CPU on a machine 2.2 times slower than this one, at the CPU a time point of the transistor loop in the CI run of revision 906f48f, 10.77, 9.83 and 11.55 ms at tt, ss and ff, or 75,970, 83,233 and 70,838 points. The whole loop takes at least one time point a 12.5 ps step over its run, 185,003, 248,801 and 131,394 points for the run lengths of that CI run, so every corner takes the split without an open run on transistors; where that floor is within the budget, the open run with enable low (120 ns) gives the time points a simulated microsecond, which times the run gives the expected points. A run over 4 us takes the split too, and `make loop-whole` runs the whole loop whatever its length.
+
+The split at ss took 1760 s of CPU in the loop run of revision fda9d2f, which shared this machine with make test, against 3235 s for the whole loop bench in the CI run of revision 906f48f: the settling run 871 s for 266,710 time points, the prepared ring's two runs about a minute of wall time (they printed no CPU time at that revision) and the two cycle runs 208 s for 16,896 points, the rest the lock point's ring runs, the model at the lock point and the pump's long case. A settling run at 50 steps a cycle of the output took 548 s for 148,694 points (loop run of revision 5bb1f35) but settled 1.3 ps further from the whole loop, so the split keeps the loop's 100 steps (failure note "Split's settling run without the loop's wire loads"). Three more cuts give the same figures from fewer time points. The phases bench takes its neighbour bands' frequencies from its band search, whose runs end at 13 ns, which time two cycles of any band down to 500 MHz: its signoff sim at tt took 15,087 time points against 20,445 in the CI run of revision 906f48f, with the same band, vc and spacing error. The charge bench no longer runs the local slope, which none of its figures reads. The calibration chord's high end and the slope's runs are sized for 0.95 of their frequency in place of 0.8.
+
+No CI run has measured these changes yet; the CI run of the revision that brings them prints the table from its own runs. An estimate that replays signoff's schedule on the CPU table of the CI run of revision 906f48f, with the loop bench at ss at the 1760 s above and at tt and ff at about 1385 and 1300 s from the same parts, each charge run 40 s shorter and each phases run 26% shorter (its time points at tt), ends the spec stage with the loop bench at ss after about 2374 s of CPU and the charge bench at ff 90 s before it, and the faults stage with the ring fault's model runs at tt and ff 859 s later: about 7230 s at 2.2 times against 7200 s. The loop bench at ss and the charge bench at ff now share the critical path, and the ring fault's model runs at tt and ff follow them.
 
 ## Commands
 
@@ -190,18 +214,19 @@ Sign-off of every bench at the typical, slow and fast corners, with the mismatch
 
 | Command | What it runs |
 |---|---|
-| `make loop CORNER=tt` | the band, trim and lock point from short ring runs, the model at that point, the pump's long case and the whole transistor loop in ngspice, outside signoff |
+| `make loop CORNER=tt` | signoff's loop bench outside signoff: the band, trim and lock point from short ring runs, the model at that point, the pump's long case, then the whole transistor loop, or the split where the loop would pass 30 minutes on a machine 2.2 times slower (the settling run with the behavioural ring and divider, the ring prepared at its vc, and ten reference cycles on transistors from its end, as the reference was and 0.5 ns later) |
+| `make loop-whole CORNER=tt` | the same with the whole transistor loop at any corner (`--whole`); `make step_plot` draws its phase step beside the model's |
 | `make model CORNER=ss` | the model's gain part over N = 5 to 8 and its noise part at N = 8 (`tclsh scripts/loop.tcl --stage model`, signoff's model bench; `--stage gain` and `--stage noise` run one part), then every band's tuning curve (`--stage curves`), written to tests/cases/ring_curves_ss.txt for the logic's testbench |
 | `make rtl` | the logic's testbench under Icarus and Verilator, the reset test in Icarus, and synthesis on sky130_fd_sc_hd with its cell count |
 | `make layout` | draws the pump and the bias with Magic into build/layout, extracts each with `signoff extract` and merges its alike fingers into build/merged (scripts/merge_fingers.tcl), runs signoff's drc, lvs and pex on each, and plots both layouts |
 | `make crossings` | each block's shortest bench at the four crossings, outside CI (36 minutes on two cores at revision bea0920) |
 
-The drivers and signoff read every bench's figures with `python3 -m measure COMMAND` from the project's root. Its commands are vco, kvco, phases, loop, agreement, charge and charge-long, and --help after each says what it reads and prints. The measures are kept in modules by what they measure:
+The drivers and signoff read every bench's figures with `python3 -m measure COMMAND` from the project's root. Its commands are vco, kvco, phases, loop, agreement, cycles, charge and charge-long, and --help after each says what it reads and prints. The measures are kept in modules by what they measure:
 
 | Module | Measures |
 |---|---|
 | `measure/waves.py` | wrdata records and log figures, crossings, periods and frequency |
-| `measure/loop.py` | phase error at the PFD, lock error, static phase error and its settling tail, charge and model agreement |
+| `measure/loop.py` | phase error at the PFD, lock error, static phase error and its settling tail, charge and model agreement, the split's count of each fb period and correction of a step |
 | `measure/spur.py` | reference spur from clk0's edges and from vc's ripple, supply power |
 | `measure/ring.py` | band table, band overlap, kvco and slope deviation, phase spacing |
 | `measure/charge.py` | cycle charges and offsets, charge gains, slope error, pump current, reset pulses, turn-on, pulse swing, settling fit |
@@ -230,8 +255,8 @@ signoff/pending lists every row that is measured and not met, and every part of 
 
 * The model stage's bandwidth, peaking and tau_slow leave out the ring's lag behind vc and vc's whole capacitance, which the model's phase step now has (model_ring_lag).
 * On the redrawn pump the net charge at zero offset (0.54 to 1.13 fC at the lock point, up to 4.1 fC over vc), the slope and the turn-on miss their rows, and with them the reset pulse's margin over the turn-on. The slope and the turn-on are held back by the charge that the steered nodes take from vc's step on C2, which the follower cannot undo. The reset pulse's length and swing are met.
-* CI is not yet shown to fit its 120 minutes on a machine 2.2 times slower than the one of these runs (section Verification time). The loop bench at ss is the longest run, the transistor loop at tt drifts late in a longer run so its run length cannot follow the model's settling (failure note "Loop run length from the model's settling refused at tt"), and the ring fault reruns the model bench at every corner, with its noise part at ss because the locked jitter row reads the model bench.
-* The logic's OpenROAD flow, the datasheet and the remaining plots (`make datasheet`) and the split run for a corner over 4 us are not built.
+* CI is not yet shown by a CI run to fit its 120 minutes on a machine 2.2 times slower than the one of these runs (section Verification time). The split now serves every corner; the critical path runs through the loop bench at ss or the charge bench at ff, then the ring fault's reruns of the model bench at tt and ff. The transistor loop at tt drifts late in a longer run, so its run length cannot follow the model's settling (failure note "Loop run length from the model's settling refused at tt"), and the ring fault reruns the model bench's noise part at ss, because the locked jitter row reads the model bench.
+* The logic's OpenROAD flow, the datasheet and the remaining plots (`make datasheet`) are not built.
 
 ## Documents
 
