@@ -37,7 +37,7 @@ Every block is a hand-written SPICE subcircuit on the sky130A kit, simulated in 
 
 ## Results
 
-Every bench of signoff/bowfin.toml simulates the merged extractions of the drawn pump and bias beside the schematics of the ring, divider, PFD, filter and buffers, which carry junction areas and estimated wire loads. Every row of the first two tables but split_count and split_correction is from the CI run of revision 906f48f, one `bash .ci/run` on a fresh clone with an empty HOME and CI=true on this 8-core machine, in which signoff ran each bench at its corners (the loop bench is `tclsh scripts/loop.tcl --corner C`, the model bench `tclsh scripts/loop.tcl --stage model --corner C`). The rtl figures are from the same run, under Icarus 13 and Verilator 5.046. In that run the loop bench ran the whole transistor loop at every corner. It now takes the split of the specification at every corner, a settling run with the ring and divider from the behavioural deck and ten reference cycles on transistors; its figures at ss are in the table of the split below, and `make loop-whole CORNER=C` runs the whole loop, which gave the loop rows' figures here.
+Every bench of signoff/bowfin.toml simulates the merged extractions of the drawn pump and bias beside the schematics of the ring, divider, PFD, filter and buffers, which carry junction areas and estimated wire loads. Every row of the first two tables but split_count and split_correction is from the CI run of revision 906f48f, one `bash .ci/run` on a fresh clone with an empty HOME and CI=true on this 8-core machine, in which signoff ran each bench at its corners (the loop bench is `tclsh scripts/loop.tcl --corner C`, the model bench `tclsh scripts/loop.tcl --stage model --corner C`). The rtl figures are from the same run, under Icarus 13 and Verilator 5.046. In that run the loop bench ran the whole transistor loop at every corner. It now takes the split of the specification at every corner, a settling run with the ring and divider from the behavioural deck and ten reference cycles on transistors; its figures at every corner, from the CI run of revision 1ad4e95, are in the table of the split below, and `make loop-whole CORNER=C` runs the whole loop, which gave the loop rows' figures here. That CI run gave every other row of these tables the same value, to the digits of signoff's values.csv (108 row values compared).
 
 | Row | Limit | tt | ss | ff | Run | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -80,8 +80,8 @@ The project's own rows hold the pump switching budget of the architecture (secti
 | reset_pulse_margin, reset_margin_ps | at least 20 ps | -896 | -948 | -919 | CI run of 906f48f | extracted pump and bias | pending |
 | reset_pulse_swing, reset_swing_pct | at least 90% | 100.6 | 100.3 | 100.1 | CI run of 906f48f | extracted pump and bias | met |
 | charge_agreement, charge_agreement_pct | at most 20% | 15.0 | 3.72 | 1.57 | CI run of 906f48f, whole loop | extracted pump and bias | met |
-| split_count, cycles_count_errors | 0 | | 0 | | loop run of fda9d2f at ss | extracted pump and bias, cycles on transistors | met at ss; tt and ff not run before CI |
-| split_correction, cycles_correction_pct | at least 10% | | 81.3 | | loop run of fda9d2f at ss | extracted pump and bias, cycles on transistors | met at ss; tt and ff not run before CI |
+| split_count, cycles_count_errors | 0 | 0 | 0 | 0 | CI run of 1ad4e95 | extracted pump and bias, cycles on transistors | met |
+| split_correction, cycles_correction_pct | at least 10% | 95.1 | 81.3 | 101.1 | CI run of 1ad4e95 | extracted pump and bias, cycles on transistors | met |
 
 The turn-on is read against each path's DC current. In the bench's 1 ns offset cycles the leading steered node follows vc's ramp on C2 and takes Cs_up / (1.0 pF + Cs_up) of the current, so the up current levels off at 82 to 86% of its DC current and crosses 90% only near the pulse's end, as the failure note "Pump charge gain short by the steered nodes' share of vc's step" explains. With the pump's pins driven through 50 ohm, each switch reached 90% of its DC current within 37 to 97 ps at its first pulse (failure note "Pump dummy follower trailed vc after a long pulse"). Before the redesign, on the same extraction at tt, the PFD's pulse was a runt whose lower peak reached 57.5% of vdd at the pump's pins, and the long case's charge gain near lock was 1.67 uA against 46 uA.
 
@@ -100,23 +100,24 @@ The whole transistor loop on the extracted pump and bias, with the schematic rin
 | ngspice CPU of the transistor loop (s), time points | 2116, 196,428 | 2568, 261,178 | 1752, 151,739 |
 | loop bench CPU (s) | 2805 | 3235 | 2526 |
 
-The split at ss, from the loop run of revision fda9d2f (`tclsh scripts/loop.tcl --corner ss` outside signoff, on the merged extractions of the pump and bias), beside the whole loop above. The settling run's figures have the ring and divider from the behavioural deck, fitted at ss through the lock point's frequency and local slope, and every other block on transistors; the cycles' figures are on transistors alone. Each row names its run.
+The split at every corner, from the CI run of revision 1ad4e95 (the loop bench `tclsh scripts/loop.tcl --corner C` under signoff, on the merged extractions of the pump and bias), beside the whole loop above. The settling run's figures have the ring and divider from the behavioural deck, fitted at the corner through the lock point's frequency and local slope, and every other block on transistors; the cycles' figures are on transistors alone. Each row names its run.
 
-| Figure | split at ss | run of the split | whole loop at ss |
-|---|---|---|---|
-| lock_error_ps | 18.28 | settling | 18.5 |
-| spe_ps | 18.28 | settling | 18.48 |
-| charge_agreement_pct | 2.58 | settling | 3.72 |
-| agreement_pct (model given no ring lag, as the behavioural ring has none) | 5.69 | settling | 7.00 |
-| spur_dbc | -88.7 | cycles, over ten reference cycles | -88.4 |
-| power_mw | 6.65 | cycles | |
-| cycles_count_errors, in cycles_fb_periods whole fb periods | 0, in 18 | cycles and stepped | |
-| cycles_correction_pct of cycles_step_ps | 81.3 of -499.9 ps | stepped against cycles | |
-| cycles_lock_error_ps, the cycles' largest error | 15.81 | cycles | |
-| ngspice CPU (s), time points | settling 871, 266,710; cycles and stepped 208, 16,896 | | 2568, 261,178 |
-| loop bench CPU (s) | 1760 | | 3235 |
+| Figure | tt | ss | ff | Run of the split | Whole loop, tt, ss, ff |
+|---|---|---|---|---|---|
+| lock_error_ps | 13.20 | 18.28 | 6.74 | settling | 13.5, 18.5, 6.85 |
+| spe_ps | 13.07 | 18.28 | 6.61 | settling | 13.47, 18.48, 6.74 |
+| charge_agreement_pct | 11.6 | 2.58 | 0.37 | settling | 15.0, 3.72, 1.57 |
+| agreement_pct (model given no ring lag, as the behavioural ring has none) | 4.01 | 5.69 | 5.22 | settling | 5.14, 7.00, 6.32 |
+| spur_dbc, over ten reference cycles | -76.7 | -88.7 | -93.9 | cycles | -88.3, -88.4, -96.5 |
+| power_mw | 7.91 | 6.65 | 10.16 | cycles | 7.91 at tt |
+| cycles_count_errors in 18 whole fb periods | 0 | 0 | 0 | cycles and stepped | |
+| cycles_correction_pct of a 500 ps step | 95.1 | 81.3 | 101.1 | stepped against cycles | |
+| cycles_lock_error_ps, the cycles' largest error | 20.67 | 15.81 | 7.54 | cycles | |
+| settling run CPU (s), time points | 655, 202,396 | 772, 266,710 | 502, 146,037 | | |
+| cycles CPU (s), time points | 219, 16,896 | 225, 16,896 | 270, 18,098 | | |
+| loop bench CPU (s) | 1549 | 1631 | 1536 | | 2805, 3235, 2526 |
 
-The cycles start from the settling run's node voltages, with the ring, its bias and divider prepared at the settled vc (1.02794 V) and cut where fb's next edge falls as in the settling run. The prepared ring ran 96 ppm slow there, so the steady cycles open 2.5 ps from the settled error and drift by a few picoseconds before the loop pulls them back; the stepped cycles' difference from the steady ones leaves that drift out of the correction. The settling run first settled 7 ps from the whole loop, because the behavioural deck's top had none of the loop's wire loads (failure note "Split's settling run without the loop's wire loads").
+The cycles start from the settling run's node voltages, with the ring, its bias and divider prepared at the settled vc and cut where fb's next edge falls as in the settling run. The prepared ring ran 244 ppm slow at tt and 96 ppm slow at ss there, since the behavioural ring is fitted to ring runs that settle for 20 ns, so the steady cycles open 2.5 ps from the settled error and drift by up to 7.6 ps at tt before the loop pulls them back. The stepped cycles' difference from the steady ones leaves that drift out of the correction, but the spur over the ten cycles keeps it, which is why the split's spur at tt reads -76.7 dBc against -88.3 dBc for the whole loop; both meet the row and its stretch goal. The settling run first settled 7 ps from the whole loop, because the behavioural deck's top had none of the loop's wire loads (failure note "Split's settling run without the loop's wire loads").
 
 The model's phase step now carries the ring's lag behind vc and the whole capacitance at vc, both measured by the loop bench, and doc/loop_step_tt.png, doc/loop_step_ss.png and doc/loop_step_ff.png draw both steps (scripts/loop_step_png.py, from the loop runs of revision aba6fc3, whose transistor records are those of 1f028ad). The failure note "Model's phase step ahead of the transistor loop" gives the cause.
 
@@ -200,7 +201,20 @@ The loop bench decides the split before running, from figures that do not depend
 
 The split at ss took 1760 s of CPU in the loop run of revision fda9d2f, which shared this machine with make test, against 3235 s for the whole loop bench in the CI run of revision 906f48f: the settling run 871 s for 266,710 time points, the prepared ring's two runs about a minute of wall time (they printed no CPU time at that revision) and the two cycle runs 208 s for 16,896 points, the rest the lock point's ring runs, the model at the lock point and the pump's long case. A settling run at 50 steps a cycle of the output took 548 s for 148,694 points (loop run of revision 5bb1f35) but settled 1.3 ps further from the whole loop, so the split keeps the loop's 100 steps (failure note "Split's settling run without the loop's wire loads"). Three more cuts give the same figures from fewer time points. The phases bench takes its neighbour bands' frequencies from its band search, whose runs end at 13 ns, which time two cycles of any band down to 500 MHz: its signoff sim at tt took 15,087 time points against 20,445 in the CI run of revision 906f48f, with the same band, vc and spacing error. The charge bench no longer runs the local slope, which none of its figures reads. The calibration chord's high end and the slope's runs are sized for 0.95 of their frequency in place of 0.8.
 
-No CI run has measured these changes yet; the CI run of the revision that brings them prints the table from its own runs. An estimate that replays signoff's schedule on the CPU table of the CI run of revision 906f48f, with the loop bench at ss at the 1760 s above and at tt and ff at about 1385 and 1300 s from the same parts, each charge run 40 s shorter and each phases run 26% shorter (its time points at tt), ends the spec stage with the loop bench at ss after about 2374 s of CPU and the charge bench at ff 90 s before it, and the faults stage with the ring fault's model runs at tt and ff 859 s later: about 7230 s at 2.2 times against 7200 s. The loop bench at ss and the charge bench at ff now share the critical path, and the ring fault's model runs at tt and ff follow them.
+The CI run of revision 1ad4e95, which brought the split and these cuts, one `bash .ci/run` on a fresh clone with an empty HOME and CI=true on this machine, exited 0 after 3854 s of wall time against 5053 s for revision 906f48f: the spec stage 2753 s against 4117 s and the faults stage 1022 s against 877 s. Its CPU table gives 8377 s at 2.2 times (8465 s from its wall time), still over CI's 7200 s (pending ci_time). The spec stage ends with the charge bench at ff (1307 s of CPU), and the faults stage with the ring fault's model runs at tt and ff on one pair of workers (520 and 482 s). The machine was slower in this run than in the CI run of revision 906f48f: the vco bench, whose decks and time points are the same in both, took 487.9, 381.3 and 502.6 s at tt, ss and ff against 331.8, 314.8 and 387.8 s, 1.33 times as much in all, and the pump and rtl runs, also unchanged, took 20 to 29% more.
+
+| Bench | tt | ss | ff | Samples at tt | Source |
+|---|---|---|---|---|---|
+| loop (the split) | 1549 | 1631 | 1536 | | bench CPU |
+| charge | 1324 | 1198 | 1307 | | bench CPU |
+| model (gain part at every corner, noise part at ss) | 576 | 1014 | 692 | | bench CPU |
+| vco | 488 | 381 | 503 | | ngspice elapsed |
+| phases | 132 | 165 | 131 | 20, at most 141 | ngspice elapsed |
+| pump | 30 | 27 | 38 | 30, at most 33 | ngspice elapsed |
+| rtl | 36 | | | | bench CPU |
+| fault ring_degeneration_shorted (model) | 520 | 889 | 482 | | bench CPU |
+| fault clockgen_tap_dropped (phases) | 109 | 83 | 98 | | ngspice elapsed |
+| fault calibration_counts_n_twice (rtl) | 36 | | | | bench CPU |
 
 ## Commands
 
@@ -255,7 +269,7 @@ signoff/pending lists every row that is measured and not met, and every part of 
 
 * The model stage's bandwidth, peaking and tau_slow leave out the ring's lag behind vc and vc's whole capacitance, which the model's phase step now has (model_ring_lag).
 * On the redrawn pump the net charge at zero offset (0.54 to 1.13 fC at the lock point, up to 4.1 fC over vc), the slope and the turn-on miss their rows, and with them the reset pulse's margin over the turn-on. The slope and the turn-on are held back by the charge that the steered nodes take from vc's step on C2, which the follower cannot undo. The reset pulse's length and swing are met.
-* CI is not yet shown by a CI run to fit its 120 minutes on a machine 2.2 times slower than the one of these runs (section Verification time). The split now serves every corner; the critical path runs through the loop bench at ss or the charge bench at ff, then the ring fault's reruns of the model bench at tt and ff. The transistor loop at tt drifts late in a longer run, so its run length cannot follow the model's settling (failure note "Loop run length from the model's settling refused at tt"), and the ring fault reruns the model bench's noise part at ss, because the locked jitter row reads the model bench.
+* CI is not yet shown to fit its 120 minutes on a machine 2.2 times slower than the one of these runs (section Verification time): the CI run of revision 1ad4e95, with the split at every corner, gives 8377 s at 2.2 times against 7200 s, its critical path through the charge bench at ff and then the ring fault's reruns of the model bench at tt and ff. The transistor loop at tt drifts late in a longer run, so its run length cannot follow the model's settling (failure note "Loop run length from the model's settling refused at tt"), and the ring fault reruns the model bench's noise part at ss, because the locked jitter row reads the model bench.
 * The logic's OpenROAD flow, the datasheet and the remaining plots (`make datasheet`) are not built.
 
 ## Documents
