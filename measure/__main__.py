@@ -84,10 +84,14 @@ def run_phases(args):
         return {"spacing_err_ps": spacing_error(phase_spacings(edges), args.period / PHASES) * 1e12}
 
 
-def run_loop(args):
-    for option in ("fref", "fout", "kvco"):
+def positive(args, *options):
+    for option in options:
         if not getattr(args, option) > 0:
             raise MeasureError(f"--{option} must be positive, not {getattr(args, option):g}")
+
+
+def run_loop(args):
+    positive(args, "fref", "fout", "kvco")
     if args.charge_fc is not None and args.icp_ua is None:
         raise MeasureError("--charge-fc needs --icp-ua")
     if args.icp_ua is not None and not args.icp_ua > 0:
@@ -166,9 +170,7 @@ def cycles_record(path, args, level):
 
 
 def run_cycles(args):
-    for option in ("fref", "fout", "kvco"):
-        if not getattr(args, option) > 0:
-            raise MeasureError(f"--{option} must be positive, not {getattr(args, option):g}")
+    positive(args, "fref", "fout", "kvco")
     ratio = round(args.fout / args.fref)
     vdd = supply_voltage(args.vdd)
     wave, clk, steady, counts = cycles_record(args.data, args, vdd / 2)

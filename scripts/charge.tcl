@@ -311,7 +311,7 @@ proc charge::long_case {folder includes vdd vc trim} {
     foreach name {tau_ns settle_fc excess_fc excess_signed_fc icp_ua amplitude_fc} {
         dict set result $name [dict get $figures $name]
     }
-    dict set result cpu_seconds [rusage_figure $text {Total analysis time \(seconds\)} "Total analysis time"]
+    dict set result cpu_seconds [analysis_seconds $text]
     return $result
 }
 
@@ -378,7 +378,7 @@ if {[catch {exec {*}$command 2>@1} output]} {
 foreach {name value} [log_figures $output] {
     figure $name [number $value]
 }
-figure short_cpu_seconds [number [rusage_figure $text {Total analysis time \(seconds\)} "Total analysis time"]]
+figure short_cpu_seconds [number [analysis_seconds $text]]
 
 # long case at the lock point
 if {[catch {charge::long_case $folder $includes $vdd $lock $trim} long]} {

@@ -69,7 +69,7 @@ proc bench_figures {bench folder header includes vdd} {
                 lappend command --case $vc $path $capacitance $icp $dc_up $dc_dn
             }
             set figures [measure {*}$command]
-            dict set figures short_cpu_seconds [rusage_figure $text {Total analysis time \(seconds\)} "Total analysis time"]
+            dict set figures short_cpu_seconds [analysis_seconds $text]
             return $figures
         }
     }

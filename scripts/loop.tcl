@@ -571,6 +571,11 @@ proc rusage_figure {text pattern what} {
     return $value
 }
 
+# ngspice's CPU seconds of the analyses in a log
+proc analysis_seconds {text} {
+    return [rusage_figure $text {Total analysis time \(seconds\)} "Total analysis time"]
+}
+
 # enable rises 5 ns ahead of fb's closing edge, and the reference source is
 # delayed so that its crossing at the pfd comes lag after that edge
 proc closing_times {closing} {
@@ -679,6 +684,15 @@ proc prepared_node {node} {
     return ""
 }
 
+# .ic lines of a dict of node and value
+proc ic_lines {nodes} {
+    set lines {}
+    dict for {node value} $nodes {
+        lappend lines ".ic v($node)=$value"
+    }
+    return [join $lines "\n"]
+}
+
 # the .ic of the cycles on transistors: the prepared ring's nodes, and every other node of the
 # settling run's end, whose clock generator was behavioural
 proc split_start {settled prepared} {
@@ -705,11 +719,7 @@ proc split_start {settled prepared} {
             fail "settling run: no node voltage of $needed"
         }
     }
-    set lines {}
-    dict for {node value} $start {
-        lappend lines ".ic v($node)=$value"
-    }
-    return [join $lines "\n"]
+    return [ic_lines $start]
 }
 
 # the offset that would cancel the pump's final charge at Icp, signed as spe_icp_fc
@@ -894,9 +904,7 @@ quit
     }
     set next [expr {[need $figures last_fb "prepared ring"] + $ring_period - $prep_settle}]
     set more [prep_more $next $delay $ring_period]
-    set start [join [lmap {node value} [node_voltages [file join $folder $name settle settled.ic]] {
-        string cat ".ic v($node)=$value"
-    }] "\n"]
+    set start [ic_lines [node_voltages [file join $folder $name settle settled.ic]]]
     set body "[ring_circuit "vcontrol vc 0 [number $vc]" "v(clk0) v(fb)" 0]$pins$start\n"
     append body ".control
 tran [number $step] [number $more] 0 [number $step]
@@ -905,9 +913,9 @@ wrnodev prepared.ic
 quit
 .endc
 "
-    set cpu [rusage_figure $text {Total analysis time \(seconds\)} "Total analysis time"]
+    set cpu [analysis_seconds $text]
     set text [simulate $name "bowfin-pll ring, bias and divider run on to the cut, band $band" $body]
-    return [expr {$cpu + [rusage_figure $text {Total analysis time \(seconds\)} "Total analysis time"]}]
+    return [expr {$cpu + [analysis_seconds $text]}]
 }
 
 # how much longer the prepared ring runs, when its next fb edge is next away, the cut wants
@@ -1118,7 +1126,7 @@ if {!$split} {
     lassign [closed_run loop "bowfin-pll closed loop, N = $ratio, band $band, trim $trim" $level \
         $reference $opening $stop $closing ""] text lag_ps
     figure closing_lag_ps [number $lag_ps]
-    figure cpu_seconds [number [rusage_figure $text {Total analysis time \(seconds\)} "Total analysis time"]]
+    figure cpu_seconds [number [analysis_seconds $text]]
     figure time_points [rusage_figure $text {Transient timepoints} "Transient timepoints"]
     figure simulated_us [number [expr {$stop * 1e6}]]
     set measured [loop_measure [file join $folder loop loop.txt] $opening {}]
@@ -1144,7 +1152,7 @@ trim $trim" $settling_level $reference $opening $stop $settling_closing \
     "\nmeas tran last_fb when v(fb)=$half rise=last\nprint last_fb\nwrnodev settled.ic"] text lag_ps
 set last_fb [need [log_figures $text] last_fb "settling run"]
 figure closing_lag_ps [number $lag_ps]
-figure settling_cpu_seconds [number [rusage_figure $text {Total analysis time \(seconds\)} "Total analysis time"]]
+figure settling_cpu_seconds [number [analysis_seconds $text]]
 figure settling_time_points [rusage_figure $text {Transient timepoints} "Transient timepoints"]
 figure settling_simulated_us [number [expr {$stop * 1e6}]]
 # the behavioural ring's clk0 is exact only at its crossings, and its supply current is a fixed
@@ -1176,7 +1184,7 @@ foreach {name shift} [list cycles 0 stepped $split_step] {
 later, N = $ratio, band $band, trim $trim" \
         [loop_bench $level $band $vstart [expr {$first + $shift}] "" $cycles_stop $control $start]]
     missing_nodes $text $name
-    set cpu [expr {$cpu + [rusage_figure $text {Total analysis time \(seconds\)} "Total analysis time"]}]
+    set cpu [expr {$cpu + [analysis_seconds $text]}]
     incr points [rusage_figure $text {Transient timepoints} "Transient timepoints"]
 }
 figure cycles_cpu_seconds [number $cpu]
