@@ -128,22 +128,25 @@ alter vband1 dc = $&level1
 alter vband2 dc = $&level2
 alter vband3 dc = $&level3
 
-* secant on vc until the ring is within 0.05% of 800 MHz
+* secant on vc until the ring is within 0.05% of 800 MHz; every secant run is the settled
+* record at 250 steps a cycle, so the run that ends the secant is kept as the record and the
+* ring is not run again at the same vc
 let first_guess = half + (target - $band_frequency) / kvco_guess
 let first_guess = max(0.1, min(vhigh - 0.1, first_guess))
 set vc_old = "$&half"
 set frequency_old = $band_frequency
 set vc_new = "$&first_guess"
 set step = 0
+set recorded = 0
 while $step < 10
   alter vvc dc = $vc_new
-  tran 5p 18n 0 5p
+  tran 1p 24n 9n 5p
   meas tran first when v(clk0)=$&half rise=1 td=9n
   meas tran last when v(clk0)=$&half rise=5 td=9n
   let frequency = 4 / (last - first)
   echo "secant vc $vc_new frequency $&frequency"
   if abs(frequency - target) < 5e-4 * target
-    destroy all
+    set recorded = 1
     break
   end
   let slope = kvco_guess
@@ -157,7 +160,7 @@ while $step < 10
   let next = max(0.1, min(vhigh - 0.1, next))
   if abs(next - $vc_new) < 1e-4
     echo "secant stopped at the end of the vc range"
-    destroy all
+    set recorded = 1
     break
   end
   set vc_old = $vc_new
@@ -168,9 +171,12 @@ while $step < 10
   set step = "$&step"
 end
 
-* settled record at 250 steps a cycle
-alter vvc dc = $vc_new
-tran 1p 24n 9n 5p
+* settled record at 250 steps a cycle: the secant's last run, or a run at its last vc when
+* the secant ran out of steps
+if $recorded = 0
+  alter vvc dc = $vc_new
+  tran 1p 24n 9n 5p
+end
 meas tran first when v(clk0)=$&half rise=1
 meas tran last when v(clk0)=$&half rise=8
 let frequency_mhz = 7 / (last - first) / 1e6
