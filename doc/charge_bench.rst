@@ -15,32 +15,39 @@ Cases
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 14 68
+   :widths: 14 22 64
 
    * - Case
-     - Held vc
+     - vc
      - fb offset, one value a reference cycle
-   * - Short
-     - 0.3, 0.6, 0.9, 1.2 and 1.5 V, one deck stepped by alter
-     - 10 cycles at zero, 2 at +1 ns, 3 at zero, 2 at -1 ns, 8 at zero, 5 each at +20, -20, +40 and -40 ps, 6 at zero (51 cycles)
-   * - Long
-     - lock point
+   * - Short, on the filter
+     - C1's node held at 0.3, 0.6, 0.9, 1.2 and 1.5 V, one deck stepped by alter
+     - 10 cycles at zero, 2 at +1 ns, 3 at zero, 2 at -1 ns, 8 at zero, 5 each at +20 and -20 ps, 6 at zero (41 cycles)
+   * - Held
+     - vc held at the pump's pin at 0.3, 0.6, 0.9, 1.2 and 1.5 V and the lock point, one deck stepped by alter
+     - 4 cycles at zero, 2 each at -100, -80, -60, -40, -20, 0, +20, +40, +60, +80 and +100 ps, 3 at +1 ns, 2 at zero, 3 at -1 ns, 2 at zero (36 cycles)
+   * - Long, on the filter
+     - C1's node held at the lock point
      - 60 cycles at zero from the pump's first switching, then 5 at +20 ps, 3 at zero, 5 at -20 ps and 3 at zero
 
 A positive offset means a late fb. Before each case an ac analysis at 1 GHz reads the capacitance of vc from the imaginary part of its admittance at the operating point, and the reference current from the drain current of the pump's reference diode. The same operating point gives the DC current of each path. enable is low there, so the PFD holds UP and DN off and both sources are steered into the dummy node, and the current of each path is read from the switches between the dummy node and upx or dnx. It differs from the pump bench's current at that vc only by the dummy node's standing error across the source's output resistance.
+
+On the filter, the pump drives R and C2 as in the loop, so vc steps during a one-sided pulse and the leading steered node follows that step and keeps Cs / (C_vc + Cs) of its charge (design review DR31). The short cases therefore give the charge at zero offset over vc and the UP and DN gains as the loop sees them, and the held case gives the switching alone. In the held case the filter is left out, and vc is held at the pump's pin by 100 pF of kit mim capacitance (50 units of 30 x 30 um, 1.6 ohm at 1 GHz), which moves by about 0.5 mV in a 1 ns pulse and keeps about 0.3% of the steered nodes' charge, and which is held at the case's vc in the mean through 20 kohm of res_high_po (a time constant of 2 us). A source through kit metal on vc itself, as C1's node is held on the filter, gave the same charges within 0.1 fC over the first ten cycles at ss and 0.9 V, but took five times the CPU, at about ten Newton iterations a time point against under three, whatever the metal's resistance (0.5 ohm to 1 kohm). The long offsets of the held case come after its sweep, since a 1 ns pulse pulls the dummy node by about 10 mV, and it recovers over several cycles.
 
 Definitions
 -----------
 
 A cycle runs from half a period before its ref edge to half a period before the next, where the pump has been off longest. The charge of a cycle is the integral of the held source's current over the cycle plus the capacitance of vc times the change of vc between its ends. Positive charge is net UP charge. The trapezoidal integral runs over the simulator's own time points. In a periodic steady state the capacitance term vanishes, and it is needed only while the charge changes from cycle to cycle.
 
-The gain of an offset is the charge of the last cycle at that offset less the zero-offset charge there, divided by the offset. The zero-offset charge is drawn straight between the last cycles of the zero-offset runs on either side, which removes a slow drift of the pump. The five cycles at each small offset let the pump's own nodes reach their new steady state, which a single cycle does not.
+On the filter, the gain of an offset is the charge of the last cycle at that offset less the zero-offset charge there, divided by the offset. The zero-offset charge is drawn straight between the last cycles of the zero-offset runs on either side, which removes a slow drift of the pump. The five cycles at each small offset let the pump's own nodes reach their new steady state, which a single cycle does not. The balance of the UP and DN gains is the largest difference of the gains at equal offsets either way (20 ps and 1 ns), in % of the smaller.
 
-Icp for the slope and the offset in ps is the nominal value, iref (16 + trim) / 16, with iref from the operating point. The current of each path over a 1 ns pulse (icp_up_ua and icp_dn_ua) and its DC current (dc_up_ua and dc_dn_ua) are printed too.
+In the held case each run of cycles at one offset is read at its last cycle. The sweep is the chain of adjacent runs from -100 to +100 ps, and the slope of each interval is the difference of the charges of its two runs over the 20 ps between them, against Icp. The up and dn widths are read at the pump's pins, at vdd/2, for the pulse that starts in each cycle, and how their difference follows the offset is printed as its least-squares slope against the offset (width_gain) and as the largest distance of the difference, less its value at zero offset, from the offset itself (width_err_ps).
 
-The turn-on of a switch runs from its gate (up_b for the UP switch, dn for the DN switch) crossing vdd/2 to the current of the switch to vc (the sum of both halves of its transmission gate) reaching 90% of its path's DC current. It is read in the cycles with a 1 ns offset, because a switch in the reset pulse alone is often turned off before it settles. The target is the DC current and not the mean current over the pulse, because a current that droops or recovers slowly through the pulse would otherwise move its own target and pass. A pulse whose current never reaches the target counts as its whole length, a lower bound that fails the row, and turn_on_unreached counts such switches over the cases. The drain currents are read from the devices, which the bench finds by their nets in the pump's netlist (every transistor between vc and upx, between vc and dnx, between the dummy node and upx or dnx, or between iref and vss). The flat extraction numbers its devices, splits multi-finger devices and may turn drain and source round, and ngspice's drain current of a MOSFET is its channel current in its own direction, so the same sums hold on the schematic and on the extraction.
+Icp for the slope and the offset in ps is the nominal value, iref (16 + trim) / 16, with iref from the operating point. The current of each path over a 1 ns pulse on the filter (icp_up_ua and icp_dn_ua) and its DC current (dc_up_ua and dc_dn_ua) are printed too.
 
-The reset pulse is the time with both up and dn above vdd/2, read on every cycle of the short cases. Its swing is the lower of the peaks of up and dn at the pump's pins, over the zero-offset cycles that end each short case, as a share of vdd. A pulse that the pump's input load cuts to a runt has a length at vdd/2 but may not switch the pump, so the swing is a row of its own.
+The turn-on of a switch runs from its gate (up_b for the UP switch, dn for the DN switch) crossing vdd/2 to the current of the switch to vc (the sum of both halves of its transmission gate) reaching 90% of its path's DC current. It is read in the held case's cycles with a 1 ns offset, because a switch in the reset pulse alone is often turned off before it settles, and because on the filter the leading steered node follows vc's ramp and keeps part of the current whatever the switch does (design review DR25). The target is the DC current and not the mean current over the pulse, because a current that droops or recovers slowly through the pulse would otherwise move its own target and pass. A pulse whose current never reaches the target counts as its whole length, a lower bound that fails the row, and turn_on_unreached counts such switches over the cases. The drain currents are read from the devices, which the bench finds by their nets in the pump's netlist (every transistor between vc and upx, between vc and dnx, between the dummy node and upx or dnx, or between iref and vss). The flat extraction numbers its devices, splits multi-finger devices and may turn drain and source round, and ngspice's drain current of a MOSFET is its channel current in its own direction, so the same sums hold on the schematic and on the extraction.
+
+The reset pulse is the time with both up and dn above vdd/2, read on every cycle of the held case. Its swing is the lower of the peaks of up and dn at the pump's pins, over the zero-offset cycles that end each held case, as a share of vdd. A pulse that the pump's input load cuts to a runt has a length at vdd/2 but may not switch the pump, so the swing is a row of its own.
 
 The long case fits charge = final + A exp(-t / tau) to its zero-offset cycles, with t from the first ref edge, by least squares over tau on a logarithmic grid and a golden-section refinement. When five time constants are longer than the zero-offset cycles, the case is run once more with the number of cycles that five of them need plus 10, at most 1000. A fit that is still too short fails the bench, as does a best tau at the long end of the grid. The grid starts at 0.1 ns, and a tau there means that every cycle after the first already carries the final charge, as at tt with the first pump (tau_ns = 0.103).
 
@@ -61,8 +68,11 @@ Figures
      - largest magnitude of the last cycle's charge over the short cases
      - charge_over_vc, at most 0.3 fC
    * - slope_err_pct
-     - largest abs(gain / Icp - 1) over +20, -20, +40 and -40 ps and every vc
+     - held case: largest abs(slope / Icp - 1) over the sweep's ten 20 ps intervals from -100 to +100 ps and every vc
      - charge_slope, at most 10%
+   * - gain_balance_pct
+     - short cases: largest difference of the UP and DN gains at equal offsets either way, % of the smaller, over every vc
+     - charge_gain_balance, at most 5%
    * - settle_fc
      - abs(charge - final) of the long case's cycle whose ref edge comes 200 ns after the first
      - charge_settling, at most 0.05 fC
@@ -70,16 +80,16 @@ Figures
      - magnitude of the sum over the long case's zero-offset cycles of charge - final (signed as excess_signed_fc)
      - charge_startup, at most 2 fC
    * - turn_on_ps
-     - slower switch, worst over vc
+     - held case: slower switch, worst over vc
      - switch_turn_on, at most 150 ps
    * - reset_pulse_ps
-     - longest reset pulse over vc
+     - held case: longest reset pulse over vc
      - reset_pulse_length, at most 250 ps
    * - reset_margin_ps
-     - least over vc of the shortest reset pulse less the slower turn-on at that vc
+     - held case: least over vc of the shortest reset pulse less the slower turn-on at that vc
      - reset_pulse_margin, at least 20 ps
    * - reset_swing_pct
-     - least over vc of the lower of the up and dn peaks in the closing zero-offset cycles, % of vdd
+     - held case: least over vc of the lower of the up and dn peaks in the closing zero-offset cycles, % of vdd
      - reset_pulse_swing, at least 90%
    * - turn_on_unreached
      - switches and vc whose current never reached 90% of its DC current
@@ -93,8 +103,17 @@ Figures
    * - charge_fc_vMMMM, offset_ps_vMMMM
      - last cycle's charge at each vc, and that charge over Icp
      - none
-   * - gain_lateNps_ua_vMMMM, gain_earlyNps_ua_vMMMM
-     - gain of each offset at each vc
+   * - gain_lateNps_ua_vMMMM, gain_earlyNps_ua_vMMMM, gain_balance_pct_vMMMM
+     - short cases: gain of each offset at each vc, and the balance of UP and DN there
+     - none
+   * - width_err_ps, held_zero_fc
+     - held case: largest distance of the up less dn width from the offset, and largest abs(charge) at zero offset, over vc
+     - none
+   * - held_charge_OFFSET_fc_vMMMM, held_width_OFFSET_ps_vMMMM
+     - held case: charge and up less dn width at the pins of each run, OFFSET as zero, lateNps or earlyNps
+     - none
+   * - held_slope_FROM_TO_ua_vMMMM, held_width_gain_vMMMM
+     - held case: slope of each interval of the sweep, and the width difference's slope against the offset
      - none
 
 Steps

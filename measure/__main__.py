@@ -7,8 +7,11 @@ from pathlib import Path
 import numpy as np
 
 from measure import MeasureError, naming
-from measure.charge import (charge_after, charge_case, charge_summary, offset_gains, pulse_swing, pump_current,
-                            reset_pulses, settling_fit, slope_error_pct, turn_on)
+from measure.charge import (charge_after, charge_case, cycle_boundaries, cycle_widths, filter_summary,
+                            gain_balance_pct, held_summary, interval_error_pct, interval_slopes, offset_gains,
+                            offset_runs,
+                            pulse_swing, pump_current, reset_pulses, settling_fit, sweep_runs, turn_on,
+                            width_tracking)
 from measure.loop import (WINDOW_CYCLES, Unsettled, agreement_pct, charge_agreement_pct, closed_edges, count_errors,
                           divider_counts, last_cycles, lock_error, loop_charge_fc, phase_errors, read_model_step,
                           settled_phase_error, step_correction)
@@ -245,11 +248,10 @@ without regard to case. A missing column or an unusable record exits with status
 prints no figure."""
 
 
-def run_charge(args):
+def charge_cases(args):
+    """Each --case checked and read: vc, its tag, Icp, the DC current of each path, and the record
+    with its ref edges, cycle charges and offsets."""
     vdd = supply_voltage(args.vdd)
-    level = vdd / 2
-    columns = vars(args)
-    figures, results = {}, []
     for vc, path, capacitance, nominal, direct_up, direct_down in args.case:
         given = (vc, capacitance, nominal, direct_up, direct_down)
         if not all(is_number(value) for value in given):
@@ -260,31 +262,75 @@ def run_charge(args):
         dc_up, dc_down = abs(float(direct_up)), abs(float(direct_down))
         if not (dc_up > 0 and dc_down > 0):
             raise MeasureError(f"DC current of {direct_up} A up and {direct_down} A down at {vc} V")
-        wave, ref, charges, offsets = charge_case(path, vdd, float(capacitance), columns)
-        time = wave.time
+        wave, ref, charges, offsets = charge_case(path, vdd, float(capacitance), vars(args))
+        if abs(offsets[-1]) > 0.5e-12:
+            raise MeasureError(f"{wave.path}: the last cycle has an offset of {offsets[-1] * 1e12:g} ps, not zero")
+        yield f"v{round(float(vc) * 1000):04d}", icp, dc_up, dc_down, wave, ref, charges, offsets
+
+
+def offset_label(offset):
+    return "zero" if abs(offset) < 0.5e-12 else f"{'late' if offset > 0 else 'early'}{abs(offset) * 1e12:.0f}ps"
+
+
+def case_figures(results, prefix, summary):
+    """Every case's figures, named prefix, figure and _vMMMM, then the summary over the cases."""
+    figures = {f"{prefix}{name}_{tag}": value for tag, result in results for name, value in result.items()}
+    return figures | summary([result for _, result in results])
+
+
+def run_charge(args):
+    results = []
+    for tag, icp, dc_up, dc_down, wave, ref, charges, offsets in charge_cases(args):
         with naming(wave.path):
-            if abs(offsets[-1]) > 0.5e-12:
-                raise MeasureError(f"the last cycle has an offset of {offsets[-1] * 1e12:g} ps, not zero")
             gains = offset_gains(charges, offsets)
             icp_up, icp_down = pump_current(gains)
-            up, down = wave.column(args.up), wave.column(args.dn)
-            pulses = reset_pulses(time, up, down, level)
-            swing = pulse_swing(time, up, down, ref, offsets, float(np.median(periods(ref))))
-            up_on, up_reached = turn_on(time, wave.column(args.up_b), wave.column(args.up_current), level, "fall",
-                                        0.9 * dc_up)
-            down_on, down_reached = turn_on(time, wave.column(args.dn), wave.column(args.dn_current), level, "rise",
-                                            0.9 * dc_down)
-        tag = f"v{round(float(vc) * 1000):04d}"
+            balance = gain_balance_pct(gains)
         final = charges[-1]
         result = {
             "charge_fc": final * 1e15,
             "offset_ps": final / icp * 1e12,
-            "slope_err_pct": slope_error_pct(gains, icp),
             "icp_ua": icp * 1e6,
             "icp_up_ua": icp_up * 1e6,
             "icp_dn_ua": icp_down * 1e6,
             "dc_up_ua": dc_up * 1e6,
             "dc_dn_ua": dc_down * 1e6,
+            "gain_balance_pct": balance,
+        }
+        for offset, gain in sorted(gains.items()):
+            result[f"gain_{offset_label(offset)}_ua"] = gain * 1e6
+        results.append((tag, result))
+    return case_figures(results, "", filter_summary)
+
+
+def run_charge_held(args):
+    vdd = supply_voltage(args.vdd)
+    level = vdd / 2
+    results = []
+    for tag, icp, dc_up, dc_down, wave, ref, charges, offsets in charge_cases(args):
+        time = wave.time
+        with naming(wave.path):
+            period = float(np.median(periods(ref)))
+            boundaries = cycle_boundaries(ref, period)
+            up, down = wave.column(args.up), wave.column(args.dn)
+            sweep = sweep_runs(offsets)
+            slopes = interval_slopes(charges, sweep)
+            differences = cycle_widths(time, up, level, boundaries) - cycle_widths(time, down, level, boundaries)
+            width_gain, width_err = width_tracking(differences, sweep)
+            pulses = reset_pulses(time, up, down, level)
+            swing = pulse_swing(time, up, down, ref, offsets, period)
+            up_on, up_reached = turn_on(time, wave.column(args.up_b), wave.column(args.up_current), level, "fall",
+                                        0.9 * dc_up)
+            down_on, down_reached = turn_on(time, wave.column(args.dn), wave.column(args.dn_current), level, "rise",
+                                            0.9 * dc_down)
+        zero = [last for offset, last in sweep if abs(offset) < 0.5e-12][0]
+        result = {
+            "zero_fc": charges[zero] * 1e15,
+            "icp_ua": icp * 1e6,
+            "dc_up_ua": dc_up * 1e6,
+            "dc_dn_ua": dc_down * 1e6,
+            "slope_err_pct": interval_error_pct(slopes, icp),
+            "width_gain": width_gain,
+            "width_err_ps": width_err * 1e12,
             "turn_on_up_ps": up_on * 1e12,
             "turn_on_dn_ps": down_on * 1e12,
             "turn_on_unreached": float(2 - up_reached - down_reached),
@@ -292,12 +338,14 @@ def run_charge(args):
             "reset_margin_ps": (pulses.min() - max(up_on, down_on)) * 1e12,
             "reset_swing_pct": swing / vdd * 100,
         }
-        for offset, gain in sorted(gains.items()):
-            sign = "late" if offset > 0 else "early"
-            result[f"gain_{sign}{abs(offset) * 1e12:.0f}ps_ua"] = gain * 1e6
-        figures |= {f"{name}_{tag}": value for name, value in result.items()}
-        results.append(result)
-    return figures | charge_summary(results)
+        runs = {offset: last for offset, _, last in offset_runs(offsets) if abs(offset) >= 500e-12}
+        for offset, last in sorted(list(runs.items()) + sweep):
+            result[f"charge_{offset_label(offset)}_fc"] = charges[last] * 1e15
+            result[f"width_{offset_label(offset)}_ps"] = differences[last] * 1e12
+        for first, second, slope in slopes:
+            result[f"slope_{offset_label(first)}_{offset_label(second)}_ua"] = slope * 1e6
+        results.append((tag, result))
+    return case_figures(results, "held_", held_summary)
 
 
 def run_charge_long(args):
@@ -335,7 +383,12 @@ def run_charge_long(args):
     return figures
 
 
-def charge_columns(command):
+def charge_columns(command, cases=False):
+    if cases:
+        command.add_argument("--case", nargs=6, action="append", default=[],
+                             metavar=("VC", "FILE", "CAPACITANCE", "ICP", "DC_UP", "DC_DN"),
+                             help="held vc in V, wrdata file of that case, capacitance of the vc node in F, "
+                                  "nominal Icp in A, and the DC current of the up and dn paths at that vc in A")
     command.add_argument("--vdd", type=float, help="supply in V, edges at vdd / 2 (default: $SIGNOFF_VDD)")
     for name, default in (("ref", "v(ref)"), ("fb", "v(fb)"), ("vc", "v(vc)"), ("current", "ihold"),
                           ("up", "v(up)"), ("up_b", "v(up_b)"), ("dn", "v(dn)"),
@@ -345,19 +398,33 @@ def charge_columns(command):
 
 
 CHARGE_HELP = """\
-Reads one wrdata record for each held vc. Each record is a train of ref cycles with fb at a
-planned offset, ending with cycles at zero offset, and has the columns named below. The charge
-of a cycle, from half a period before its ref edge to half a period before the next, is the
-integral of the held node's current plus the capacitance times the change of vc; UP charge is
-positive. The gain of an offset is the charge of the last cycle at that offset less the
-zero-offset charge there, over the offset. Prints for every vc (suffix _vMMMM, vc in mV) the
-charge of the last cycle and that charge over the nominal Icp in ps, the gain of every offset,
-the current of each path from the offsets of 500 ps or more (icp_up_ua, icp_dn_ua), the DC
-current of each path given with the case (dc_up_ua, dc_dn_ua), both turn-ons, the reset pulse
-and its swing, then:
-  worst_fc         largest |charge| of the last cycle over vc
-  slope_err_pct    largest |gain / Icp - 1| over the offsets up to 50 ps and every vc, with
-                   the nominal Icp given for that case
+Reads one wrdata record for each vc of the short cases on the filter. Each record is a train of
+ref cycles with fb at a planned offset, ending with cycles at zero offset, and has the columns
+named below. The charge of a cycle, from half a period before its ref edge to half a period
+before the next, is the integral of the held node's current plus the capacitance times the
+change of vc; UP charge is positive. The gain of an offset is the charge of the last cycle at
+that offset less the zero-offset charge there, over the offset. Prints for every vc (suffix
+_vMMMM, vc in mV) the charge of the last cycle and that charge over the nominal Icp in ps, the
+gain of every offset, the current of each path from the offsets of 500 ps or more (icp_up_ua,
+icp_dn_ua), the DC current of each path given with the case (dc_up_ua, dc_dn_ua), and the
+balance of its UP and DN gains, then:
+  worst_fc          largest |charge| of the last cycle over vc
+  gain_balance_pct  largest |UP gain - DN gain| at equal offsets either way, in % of the
+                    smaller, over every such pair of offsets and every vc"""
+
+CHARGE_HELD_HELP = """\
+Reads one wrdata record for each vc of the held case, vc held at the pump's pin: cycles at
+zero offset, then runs of cycles at planned offsets, among them a sweep of adjacent runs from
+-100 to +100 ps in steps of at most 20 ps, then cycles at zero offset. The charge of a cycle is
+read as for the short cases, and each run is read at its last cycle. Prints for every vc (prefix
+held_, suffix _vMMMM) the charge and the up less dn width at the pins of every run of the sweep
+and of every offset of 500 ps or more, the slope of every interval of the sweep, the DC current
+of each path, both turn-ons, the reset pulse and its swing, then:
+  slope_err_pct    largest |slope / Icp - 1| over the sweep's intervals and every vc, with the
+                   nominal Icp given for that case
+  width_err_ps     largest distance over the sweep and every vc of the up less dn width, less
+                   its value at zero offset, from the offset (width_gain_vMMMM is its slope)
+  held_zero_fc     largest |charge| at the sweep's zero offset over vc
   turn_on_ps       slower switch, worst over vc: from its gate crossing vdd / 2 to its current
                    reaching 90% of its path's DC current, in a pulse of 500 ps or more; a pulse
                    that never reaches it counts as its whole length, a lower bound
@@ -456,11 +523,11 @@ def parser():
 
     charge = commands.add_parser("charge", help="short cases of the charge bench",
                                  description=CHARGE_HELP, formatter_class=argparse.RawDescriptionHelpFormatter)
-    charge.add_argument("--case", nargs=6, action="append", default=[],
-                        metavar=("VC", "FILE", "CAPACITANCE", "ICP", "DC_UP", "DC_DN"),
-                        help="held vc in V, wrdata file of that case, capacitance of the vc node in F, "
-                             "nominal Icp in A, and the DC current of the up and dn paths at that vc in A")
-    charge_columns(charge)
+    charge_columns(charge, cases=True)
+
+    held = commands.add_parser("charge-held", help="held case of the charge bench",
+                               description=CHARGE_HELD_HELP, formatter_class=argparse.RawDescriptionHelpFormatter)
+    charge_columns(held, cases=True)
 
     charge_long = commands.add_parser("charge-long", help="long case of the charge bench",
                                       description=CHARGE_LONG_HELP, formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -475,7 +542,8 @@ def parser():
 def main(argv=None):
     args = parser().parse_args(argv)
     commands = {"vco": run_vco, "kvco": run_kvco, "phases": run_phases, "loop": run_loop,
-                "agreement": run_agreement, "cycles": run_cycles, "charge": run_charge, "charge-long": run_charge_long}
+                "agreement": run_agreement, "cycles": run_cycles, "charge": run_charge, "charge-held": run_charge_held,
+                "charge-long": run_charge_long}
     try:
         figures = commands[args.command](args)
     except Unfitted as unfitted:

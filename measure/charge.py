@@ -59,12 +59,21 @@ def offset_gains(charges, offsets, tolerance=0.5e-12):
     return gains
 
 
-def slope_error_pct(gains, icp, largest=50e-12):
-    """Largest distance of the charge slope from icp, in %, over offsets up to largest."""
-    small = [gain for offset, gain in gains.items() if abs(offset) <= largest]
-    if not small:
-        raise MeasureError(f"no phase offset within {largest * 1e12:g} ps")
-    return max(abs(gain / icp - 1) for gain in small) * 100
+def gain_balance_pct(gains, tolerance=0.5e-12):
+    """Largest distance of the UP and DN gains at equal offsets either way, in % of the smaller
+    magnitude, over every offset present on both sides; a gain of the wrong sign counts in full."""
+    pairs = []
+    for offset, late in gains.items():
+        if offset > 0:
+            early = [gain for other, gain in gains.items() if abs(other + offset) < tolerance]
+            if early:
+                pairs.append((late, early[0]))
+    if not pairs:
+        raise MeasureError("no offset on both sides of zero, so the UP and DN gains can't be compared")
+    for late, early in pairs:
+        if late == 0 or early == 0:
+            raise MeasureError(f"a gain of zero ({late:g} and {early:g} A) has no balance")
+    return max(abs(late - early) / min(abs(late), abs(early)) for late, early in pairs) * 100
 
 
 def pump_current(gains, smallest=500e-12):
@@ -77,6 +86,74 @@ def pump_current(gains, smallest=500e-12):
     if icp_up <= 0 or icp_down <= 0:
         raise MeasureError(f"pump current from the large offsets is {icp_up:g} A up and {icp_down:g} A down")
     return icp_up, icp_down
+
+
+# held case: one run of cycles at each offset, read at its last cycle
+
+def offset_runs(offsets, tolerance=0.5e-12):
+    """(offset, first cycle, last cycle) of each run of cycles at one offset, in record order."""
+    offsets = np.round(np.asarray(offsets, float) / tolerance) * tolerance
+    if len(offsets) == 0:
+        raise MeasureError("no cycle")
+    starts = np.flatnonzero(np.append(True, np.diff(offsets) != 0))
+    ends = np.append(starts[1:] - 1, len(offsets) - 1)
+    return [(float(offsets[start]), int(start), int(end)) for start, end in zip(starts, ends)]
+
+
+def sweep_runs(offsets, largest=100e-12, widest=20e-12, tolerance=0.5e-12):
+    """The longest chain of adjacent runs whose offsets lie within largest of zero and step by
+    at most widest; it must reach from -largest to +largest. Returns (offset, last cycle) pairs."""
+    runs = offset_runs(offsets, tolerance)
+    best, chain = [], []
+    for offset, start, end in runs:
+        small = abs(offset) <= largest + tolerance
+        joined = small and chain and 0 < abs(offset - chain[-1][0]) <= widest + tolerance
+        chain = chain + [(offset, end)] if joined else ([(offset, end)] if small else [])
+        if len(chain) > len(best):
+            best = chain
+    found = [offset for offset, _ in best]
+    if not found or min(found) > -largest + tolerance or max(found) < largest - tolerance:
+        raise MeasureError(f"no run of offsets in steps of at most {widest * 1e12:g} ps from {-largest * 1e12:g} "
+                           f"to {largest * 1e12:g} ps")
+    return best
+
+
+def interval_slopes(charges, sweep):
+    """Charge per second of offset between adjacent runs of the sweep: (from, to, slope)."""
+    return [(first, second, float((charges[last] - charges[before]) / (second - first)))
+            for (first, before), (second, last) in zip(sweep[:-1], sweep[1:])]
+
+
+def interval_error_pct(slopes, icp):
+    """Largest distance of an interval's slope from icp, in %."""
+    if not slopes:
+        raise MeasureError("no interval of offsets, so the slope can't be read")
+    return max(abs(slope / icp - 1) for _, _, slope in slopes) * 100
+
+
+def cycle_widths(time, signal, level, boundaries):
+    """Width of the one pulse above level that starts in each cycle."""
+    rises, falls = high_intervals(time, signal, level)
+    widths = []
+    for start, end in zip(boundaries[:-1], boundaries[1:]):
+        inside = np.flatnonzero((rises >= start) & (rises < end))
+        if len(inside) != 1:
+            raise MeasureError(f"{len(inside)} pulses start in the cycle from {start:.4g} to {end:.4g} s, not one")
+        widths.append(float(falls[inside[0]] - rises[inside[0]]))
+    return np.array(widths)
+
+
+def width_tracking(differences, sweep):
+    """How the up less dn width at the pins follows the offset over the sweep: the least-squares
+    slope of the width difference against the offset, and the largest distance of the
+    difference less its value at zero offset from the offset itself."""
+    offsets = np.array([offset for offset, _ in sweep])
+    widths = np.array([differences[last] for _, last in sweep])
+    zero = np.flatnonzero(np.abs(offsets) < 0.5e-12)
+    if len(zero) != 1:
+        raise MeasureError("the sweep has no run at zero offset, so the width difference has no origin")
+    gain = float(np.polyfit(offsets, widths, 1)[0])
+    return gain, float(np.max(np.abs(widths - widths[zero[0]] - offsets)))
 
 
 # pulses and switches
@@ -202,16 +279,28 @@ def charge_case(path, vdd, capacitance, columns):
 
 # summary over vc
 
-def charge_summary(results):
-    """Worst of the short cases: the largest charge, slope error, turn-on and reset pulse, and the least margin."""
+def filter_summary(results):
+    """Worst of the short cases on the filter: the largest charge at zero offset and the largest
+    imbalance of the UP and DN gains."""
     if not results:
         raise MeasureError("no short case to summarise")
     return {
         "worst_fc": max(abs(result["charge_fc"]) for result in results),
+        "gain_balance_pct": max(result["gain_balance_pct"] for result in results),
+    }
+
+
+def held_summary(results):
+    """Worst of the held cases: slope, turn-on, reset pulse and width tracking, and the least margin."""
+    if not results:
+        raise MeasureError("no held case to summarise")
+    return {
         "slope_err_pct": max(result["slope_err_pct"] for result in results),
         "turn_on_ps": max(max(result["turn_on_up_ps"], result["turn_on_dn_ps"]) for result in results),
         "reset_pulse_ps": max(result["reset_pulse_ps"] for result in results),
         "reset_margin_ps": min(result["reset_margin_ps"] for result in results),
         "reset_swing_pct": min(result["reset_swing_pct"] for result in results),
         "turn_on_unreached": sum(result["turn_on_unreached"] for result in results),
+        "width_err_ps": max(result["width_err_ps"] for result in results),
+        "held_zero_fc": max(abs(result["zero_fc"]) for result in results),
     }

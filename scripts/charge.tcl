@@ -12,6 +12,8 @@ namespace eval charge {
     variable long_cycles 60
     variable long_limit 1000
     variable fb_delays {}
+    variable held_small {-100e-12 -80e-12 -60e-12 -40e-12 -20e-12 0 20e-12 40e-12 60e-12 80e-12 100e-12}
+    variable held_cycles 2
 }
 
 # procedures shared with the loop bench, unless it is the one sourcing this file
@@ -21,13 +23,15 @@ if {[info commands ::log_figures] eq ""} {
     unset ::loop_procedures_only
 }
 
-# fb offsets of the short cases, one a cycle: a warm-up at zero, the large offsets for Icp,
-# a run at zero to recover, five cycles at each small offset, and zero at the end
+# fb offsets of the short cases on the filter, one a cycle: a warm-up at zero, the large offsets
+# for Icp, a run at zero to recover, five cycles at 20 ps each way, and zero at the end; the
+# slope against offset is read in the held case, so the filter keeps only the gains that the
+# balance of UP and DN reads
 proc charge::short_offsets {} {
     variable large
     set offsets [lrepeat 10 0]
     lappend offsets $large $large 0 0 0 -$large -$large {*}[lrepeat 8 0]
-    foreach offset {20e-12 -20e-12 40e-12 -40e-12} {
+    foreach offset {20e-12 -20e-12} {
         lappend offsets {*}[lrepeat 5 $offset]
     }
     lappend offsets {*}[lrepeat 6 0]
@@ -37,6 +41,22 @@ proc charge::short_offsets {} {
 # the long case runs at zero offset, then reads the charge gain near lock at 20 ps each way
 proc charge::long_offsets {cycles} {
     return [list {*}[lrepeat $cycles 0] {*}[lrepeat 5 20e-12] 0 0 0 {*}[lrepeat 5 -20e-12] 0 0 0]
+}
+
+# fb offsets of the held case, one a cycle: a warm-up at zero, every small offset from -100 to
+# +100 ps in 20 ps steps, held_cycles cycles each, of which the measure reads the last, then 1 ns
+# late and 1 ns early, each followed by zero; the long offsets come last, since they pull the
+# dummy node by about 10 mV and it recovers over several cycles
+proc charge::held_offsets {} {
+    variable large
+    variable held_small
+    variable held_cycles
+    set offsets [lrepeat 4 0]
+    foreach offset $held_small {
+        lappend offsets {*}[lrepeat $held_cycles $offset]
+    }
+    lappend offsets {*}[lrepeat 3 $large] 0 0 {*}[lrepeat 3 -$large] 0 0
+    return $offsets
 }
 
 # ref and fb from pwl sources, so that coincident edges share exactly the same breakpoints
@@ -118,9 +138,29 @@ proc charge::trim_pins {trim} {
     return [join $lines \n]
 }
 
-# the pfd, pump, bias and filter as the loop has them, with the filter's C1 node held
-proc charge::circuit {trim vc} {
+# the pfd, pump, bias and filter as the loop has them, with the filter's C1 node held; with
+# load held, the filter is left out and vc itself is held at the pump's pin
+proc charge::circuit {trim vc {load filter}} {
     variable opening
+    if {$load eq "filter"} {
+        set hold "* filter with force low; its C1 node is held through about 2.5 ohm of metal 1, so
+* C1's own charge moves by far less than 0.01 fC between cycle boundaries
+rforce force 0 1k
+rforce_b force_b vdd 1k
+xfilter vc vset force force_b vdd 0 bowfin_filter
+vhold hold 0 [number $vc]
+rhold hold xfilter.zero sky130_fd_pr__res_generic_m1 w=0.5 l=10"
+    } elseif {$load eq "held"} {
+        set hold "* vc held at the pump's pin by 100 pF of mim capacitance, 1.6 ohm at 1 GHz, which moves by
+* 0.5 mV in a 1 ns pulse and keeps 0.3% of the steered nodes' charge, and held at the case's vc
+* in the mean through 20 kohm of res_high_po (2 us); a source through metal on vc itself took
+* five times the CPU, at about ten Newton iterations a time point
+vhold hold 0 [number $vc]
+xrhold hold vc 0 sky130_fd_pr__res_high_po w=1.41 l=82
+xhold vc 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=50"
+    } else {
+        error "unknown load $load: filter or held"
+    }
     return "vsup vdd 0 {vdd}
 venable enablesource 0 pwl(0 0 [number $opening] 0 [number [expr {$opening + 100e-12}]] {vdd})
 renable enablesource enable 1k
@@ -135,13 +175,7 @@ xring ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 xpfd ref fb enable up up_b dn dn_b vdd 0 bowfin_pfd
 xpump up up_b dn dn_b iref trim0 trim1 trim2 trim3 trim4 trim5 vc nwell nwell pwell pwell vdd 0 bowfin_pump
 
-* filter with force low; its C1 node is held through about 2.5 ohm of metal 1, so
-* C1's own charge moves by far less than 0.01 fC between cycle boundaries
-rforce force 0 1k
-rforce_b force_b vdd 1k
-xfilter vc vset force force_b vdd 0 bowfin_filter
-vhold hold 0 [number $vc]
-rhold hold xfilter.zero sky130_fd_pr__res_generic_m1 w=0.5 l=10
+$hold
 
 * the ring's tuning gates on vc, and the wire loads of bowfin_pll
 xtune 0 vc 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -233,32 +267,60 @@ proc charge::save_line {probes} {
     return "save v(ref) v(fb) v(vc) v(up) v(up_b) v(dn) v(dn_b) vhold#branch [join $saved]"
 }
 
-# short cases: every vc in one deck, stepped by alter
-proc charge::short_cases {folder includes vdd trim} {
-    variable voltages
+# cases at every vc in one deck, stepped by alter: name short on the filter, name held with vc
+# held at the pump's pin; returns, for each vc, its record, capacitance at vc, Icp and the DC
+# current of each path, and the log
+proc charge::vc_cases {folder includes vdd trim voltages name offsets load} {
     variable step
     set lead [calibrate $folder $includes $vdd $trim [lindex $voltages 0]]
-    set offsets [short_offsets]
     set stop [stop $offsets]
     set probes [pump_probes $includes]
     set control ".control\nset wr_singlescale\nset wr_vecnames\n[save_line $probes]\n"
     foreach vc $voltages {
-        set tag [tag $vc]
-        append control [case_control $vc $stop $step short_$tag.txt "v(ref) v(fb) v(vc) ihold v(up) v(up_b) v(dn) iup idn" $probes]
+        append control [case_control $vc $stop $step ${name}_[tag $vc].txt \
+            "v(ref) v(fb) v(vc) ihold v(up) v(up_b) v(dn) v(dn_b) iup idn" $probes]
     }
     append control "rusage all\nquit\n.endc\n"
-    set place [file join $folder short]
-    set text [run $place "bowfin-pll charge bench, short cases, trim $trim" \
-        "$includes\n[sources $offsets $lead]\n[circuit $trim [lindex $voltages 0]]\n$control"]
+    set place [file join $folder $name]
+    set text [run $place "bowfin-pll charge bench, $name cases, trim $trim" \
+        "$includes\n[sources $offsets $lead]\n[circuit $trim [lindex $voltages 0] $load]\n$control"]
     set figures [log_figures $text]
     set cases {}
     foreach vc $voltages {
         set tag [tag $vc]
-        set icp [expr {[need $figures iref_$tag "short cases"] * (16 + $trim) / 16.0}]
-        lappend cases $vc [file join $place short_$tag.txt] [need $figures cvc_$tag "short cases"] $icp \
-            [need $figures dcup_$tag "short cases"] [need $figures dcdn_$tag "short cases"]
+        set icp [expr {[need $figures iref_$tag "$name cases"] * (16 + $trim) / 16.0}]
+        lappend cases $vc [file join $place ${name}_$tag.txt] [need $figures cvc_$tag "$name cases"] $icp \
+            [need $figures dcup_$tag "$name cases"] [need $figures dcdn_$tag "$name cases"]
     }
     return [list $cases $text]
+}
+
+# short cases on the filter at the five vc
+proc charge::short_cases {folder includes vdd trim} {
+    variable voltages
+    return [vc_cases $folder $includes $vdd $trim $voltages short [short_offsets] filter]
+}
+
+# held cases at the five vc and the lock point
+proc charge::held_cases {folder includes vdd trim lock} {
+    variable voltages
+    set chosen $voltages
+    if {[tag $lock] ni [lmap vc $voltages {tag $vc}]} {
+        lappend chosen $lock
+    }
+    return [vc_cases $folder $includes $vdd $trim $chosen held [held_offsets] held]
+}
+
+# figures of python3 -m measure charge or charge-held over the cases of vc_cases
+proc charge::measure_cases {command vdd cases} {
+    set words [list python3 -m measure $command --vdd $vdd]
+    foreach {vc path capacitance icp dc_up dc_dn} $cases {
+        lappend words --case $vc $path $capacitance $icp $dc_up $dc_dn
+    }
+    if {[catch {exec {*}$words 2>@1} output]} {
+        error "python3 -m measure $command failed: $output"
+    }
+    return [log_figures $output]
 }
 
 # one long case at vc; returns the figures of python3 -m measure charge-long and the log,
@@ -363,22 +425,24 @@ figure cal_fail [dict get $found cal_fail]
 figure vc_lock [number $lock]
 figure lock_cpu_seconds [format %.1f [expr {[spice::child_seconds] - $cpu_start}]]
 
-# short cases
-if {[catch {charge::short_cases $folder $includes $vdd $trim} result]} {
-    fail $result
+# short cases on the filter, then the held cases, each read by its measure
+foreach {kind cases_proc measure_command} {short short_cases charge held held_cases charge-held} {
+    set arguments [list $folder $includes $vdd $trim]
+    if {$kind eq "held"} {
+        lappend arguments $lock
+    }
+    if {[catch {charge::$cases_proc {*}$arguments} result]} {
+        fail $result
+    }
+    lassign $result cases text
+    if {[catch {charge::measure_cases $measure_command $vdd $cases} figures]} {
+        fail $figures
+    }
+    foreach {name value} $figures {
+        figure $name [number $value]
+    }
+    figure ${kind}_cpu_seconds [number [analysis_seconds $text]]
 }
-lassign $result cases text
-set command [list python3 -m measure charge --vdd $vdd]
-foreach {vc path capacitance icp dc_up dc_dn} $cases {
-    lappend command --case $vc $path $capacitance $icp $dc_up $dc_dn
-}
-if {[catch {exec {*}$command 2>@1} output]} {
-    fail "python3 -m measure charge failed: $output"
-}
-foreach {name value} [log_figures $output] {
-    figure $name [number $value]
-}
-figure short_cpu_seconds [number [analysis_seconds $text]]
 
 # long case at the lock point
 if {[catch {charge::long_case $folder $includes $vdd $lock $trim} long]} {

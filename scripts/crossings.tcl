@@ -63,13 +63,14 @@ proc bench_figures {bench folder header includes vdd} {
             return [measure phases --data [file join $place phases.txt] --vdd $vdd]
         }
         charge {
-            lassign [charge::short_cases [file join $folder charge] $includes $vdd $reset_trim] cases text
-            set command [list charge --vdd $vdd]
-            foreach {vc path capacitance icp dc_up dc_dn} $cases {
-                lappend command --case $vc $path $capacitance $icp $dc_up $dc_dn
-            }
-            set figures [measure {*}$command]
+            # the held case at the short cases' five vc, since no lock point is found here
+            set place [file join $folder charge]
+            lassign [charge::short_cases $place $includes $vdd $reset_trim] cases text
+            set figures [charge::measure_cases charge $vdd $cases]
             dict set figures short_cpu_seconds [analysis_seconds $text]
+            lassign [charge::held_cases $place $includes $vdd $reset_trim 0.9] cases text
+            set figures [dict merge $figures [charge::measure_cases charge-held $vdd $cases]]
+            dict set figures held_cpu_seconds [analysis_seconds $text]
             return $figures
         }
     }

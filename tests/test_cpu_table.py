@@ -214,7 +214,8 @@ def test_the_real_configuration():
     assert spec[:6] == ["vco/tt", "vco/ss", "vco/ff", "pump/tt", "pump/ss", "pump/ff"]
     assert spec.count("pump/tt_sample_30") == 1 and "pump/tt_sample_31" not in spec
     assert spec.index("phases/tt_sample_20") < spec.index("loop/tt") < spec.index("model/tt") < spec.index("rtl/tt")
-    assert spec[-3:] == ["charge/tt", "charge/ss", "charge/ff"]
+    # charge_final lists its corners longest first
+    assert spec[-3:] == ["charge/ff", "charge/tt", "charge/ss"]
     assert len(spec) == 3 + 33 + 23 + 3 + 3 + 1 + 3
     assert {fault: ["/".join(run) for run in runs] for fault, runs in plan.faults.items()} == {
         "ring_degeneration_shorted": ["model/tt", "model/ss", "model/ff"],

@@ -116,14 +116,99 @@ def test_offset_gains_need_zero_on_both_sides():
         charge.offset_gains(np.zeros(4), np.array([0, 0, 20, 20]) * PS)
 
 
-def test_slope_error_picks_the_worst_in_both_orders():
+def test_gain_balance_known_answer_in_both_orders():
     icp = 50e-6
-    one = {20 * PS: 1.08 * icp, -20 * PS: 0.85 * icp, 1000 * PS: 2 * icp}
-    other = {-20 * PS: 0.85 * icp, 20 * PS: 1.08 * icp}
-    assert charge.slope_error_pct(one, icp) == pytest.approx(15)
-    assert charge.slope_error_pct(other, icp) == pytest.approx(15)
+    up_larger = {20 * PS: 1.06 * icp, -20 * PS: icp, 1 * NS: icp, -1 * NS: icp}
+    down_larger = {20 * PS: icp, -20 * PS: 1.06 * icp, 1 * NS: icp, -1 * NS: icp}
+    assert charge.gain_balance_pct(up_larger) == pytest.approx(6)
+    assert charge.gain_balance_pct(down_larger) == pytest.approx(6)
+    assert charge.gain_balance_pct({20 * PS: icp, -20 * PS: icp}) == pytest.approx(0)
+
+
+def test_gain_balance_needs_both_sides_and_counts_a_wrong_sign():
+    with pytest.raises(MeasureError, match="both sides"):
+        charge.gain_balance_pct({20 * PS: 40e-6, -40 * PS: 40e-6})
+    with pytest.raises(MeasureError, match="zero"):
+        charge.gain_balance_pct({20 * PS: 40e-6, -20 * PS: 0.0})
+    assert charge.gain_balance_pct({20 * PS: 40e-6, -20 * PS: -40e-6}) == pytest.approx(200)
+    assert charge.gain_balance_pct({20 * PS: -80e-6, -20 * PS: 40e-6}) == pytest.approx(300)
+
+
+# held case
+
+SWEEP = np.arange(-100, 101, 20) * PS
+
+
+def held_plan(cycles=2):
+    return np.array([0] * 4 + [offset for offset in SWEEP / PS for _ in range(cycles)]
+                    + [1000] * 3 + [0, 0] + [-1000] * 3 + [0, 0]) * PS
+
+
+def s_curve(offsets, icp=48e-6, excess=1.2 * FC, width=40 * PS):
+    """Icp times the offset plus an S-shaped excess of about 1.2 fC each side of zero."""
+    return icp * offsets + excess * np.tanh(offsets / width)
+
+
+def test_sweep_runs_follow_the_plan():
+    offsets = held_plan()
+    sweep = charge.sweep_runs(offsets)
+    assert [offset for offset, _ in sweep] == pytest.approx(list(SWEEP))
+    # each run is read at its last cycle, after 4 cycles of warm-up
+    assert [last for _, last in sweep] == list(range(5, 5 + 2 * len(SWEEP), 2))
+
+
+def test_sweep_with_a_gap_or_short_reach_fails():
+    offsets = held_plan()
+    gapped = offsets[np.abs(offsets - 40 * PS) > 0.5 * PS]
+    with pytest.raises(MeasureError, match="steps of at most 20 ps"):
+        charge.sweep_runs(gapped)
+    with pytest.raises(MeasureError, match="steps of at most 20 ps"):
+        charge.sweep_runs(offsets[offsets < 90 * PS])
+
+
+def test_interval_slopes_straight_passes_and_s_curve_fails():
+    icp = 48e-6
+    offsets = held_plan()
+    sweep = charge.sweep_runs(offsets)
+    straight = 0.3 * FC + icp * offsets
+    slopes = charge.interval_slopes(straight, sweep)
+    assert len(slopes) == 10
+    assert [slope for _, _, slope in slopes] == pytest.approx([icp] * 10)
+    assert charge.interval_error_pct(slopes, icp) == pytest.approx(0, abs=1e-6)
+    curved = charge.interval_slopes(s_curve(offsets, icp), sweep)
+    # the steepest interval, across zero, is icp + 2 x 1.2 fC x tanh(0.5) / 40 ps
+    expected = (2 * 1.2 * FC * math.tanh(0.5) / (40 * PS) / icp) * 100
+    assert charge.interval_error_pct(curved, icp) == pytest.approx(expected, rel=1e-6)
+    assert charge.interval_error_pct(curved, icp) > 50
+    # a slope of half icp reads 50%, one of twice icp 100%
+    assert charge.interval_error_pct(charge.interval_slopes(straight / 2, sweep), icp) == pytest.approx(50, rel=1e-3)
+    assert charge.interval_error_pct(charge.interval_slopes(2 * straight, sweep), icp) == pytest.approx(100, rel=1e-3)
     with pytest.raises(MeasureError):
-        charge.slope_error_pct({1000 * PS: icp}, icp)
+        charge.interval_error_pct([], icp)
+
+
+def test_width_tracking_reads_a_fast_difference():
+    offsets = held_plan()
+    sweep = charge.sweep_runs(offsets)
+    skew = 3 * PS
+    gain, worst = charge.width_tracking(skew + offsets, sweep)
+    assert gain == pytest.approx(1) and worst == pytest.approx(0, abs=1e-15)
+    for sign in (1, -1):
+        gain, worst = charge.width_tracking(skew + sign * 0.1 * offsets + offsets, sweep)
+        assert gain == pytest.approx(1 + sign * 0.1) and worst == pytest.approx(10 * PS)
+    with pytest.raises(MeasureError, match="zero offset"):
+        charge.width_tracking(offsets, [(offset, last) for offset, last in sweep if offset != 0])
+
+
+def test_cycle_widths_known_answer_and_missing_pulse():
+    rises = FIRST + np.arange(3) * PERIOD
+    time = np.arange(0, FIRST + 3 * PERIOD, 1 * PS)
+    up, _ = reset_waves(time, rises, VDD, VDD, width=300 * PS)
+    boundaries = charge.cycle_boundaries(rises, PERIOD)
+    assert charge.cycle_widths(time, up, VDD / 2, boundaries) == pytest.approx([250 * PS] * 3, abs=1 * PS)
+    up[(time > rises[1] - 1 * NS) & (time < rises[1] + 1 * NS)] = 0
+    with pytest.raises(MeasureError, match="0 pulses"):
+        charge.cycle_widths(time, up, VDD / 2, boundaries)
 
 
 def test_pump_current_needs_both_sides():
@@ -255,17 +340,22 @@ def test_charge_after_reads_the_right_cycle():
         charge.charge_after(times, charges, 0, 400 * NS)
 
 
-def test_summary_in_both_orders():
-    low = {"charge_fc": -0.4, "slope_err_pct": 3, "turn_on_up_ps": 90, "turn_on_dn_ps": 120,
-           "reset_pulse_ps": 190, "reset_margin_ps": 70, "reset_swing_pct": 97, "turn_on_unreached": 0}
-    high = {"charge_fc": 0.25, "slope_err_pct": 12, "turn_on_up_ps": 130, "turn_on_dn_ps": 60,
-            "reset_pulse_ps": 170, "reset_margin_ps": 40, "reset_swing_pct": 88, "turn_on_unreached": 1}
-    expected = {"worst_fc": 0.4, "slope_err_pct": 12, "turn_on_ps": 130, "reset_pulse_ps": 190, "reset_margin_ps": 40,
-                "reset_swing_pct": 88, "turn_on_unreached": 1}
-    assert charge.charge_summary([low, high]) == pytest.approx(expected)
-    assert charge.charge_summary([high, low]) == pytest.approx(expected)
-    with pytest.raises(MeasureError):
-        charge.charge_summary([])
+def test_summaries_in_both_orders():
+    low = {"charge_fc": -0.4, "gain_balance_pct": 7, "slope_err_pct": 3, "turn_on_up_ps": 90, "turn_on_dn_ps": 120,
+           "reset_pulse_ps": 190, "reset_margin_ps": 70, "reset_swing_pct": 97, "turn_on_unreached": 0,
+           "width_err_ps": 1.5, "zero_fc": 0.2}
+    high = {"charge_fc": 0.25, "gain_balance_pct": 2, "slope_err_pct": 12, "turn_on_up_ps": 130, "turn_on_dn_ps": 60,
+            "reset_pulse_ps": 170, "reset_margin_ps": 40, "reset_swing_pct": 88, "turn_on_unreached": 1,
+            "width_err_ps": 4, "zero_fc": -0.3}
+    filtered = {"worst_fc": 0.4, "gain_balance_pct": 7}
+    held = {"slope_err_pct": 12, "turn_on_ps": 130, "reset_pulse_ps": 190, "reset_margin_ps": 40,
+            "reset_swing_pct": 88, "turn_on_unreached": 1, "width_err_ps": 4, "held_zero_fc": 0.3}
+    for order in ([low, high], [high, low]):
+        assert charge.filter_summary(order) == pytest.approx(filtered)
+        assert charge.held_summary(order) == pytest.approx(held)
+    for summary in (charge.filter_summary, charge.held_summary):
+        with pytest.raises(MeasureError):
+            summary([])
 
 
 # long case from the command line
@@ -316,28 +406,42 @@ def test_long_case_missing_or_garbled_record_fails(tmp_path):
     assert wrong.returncode == 1 and "no column" in wrong.stderr
 
 
-# short cases from the command line
+# short and held cases from the command line
 
-def short_record(path, dc_up=50e-6, dc_down=48e-6, swing=1.75):
-    """Offsets as the bench plans them, cycle charges of Icp times the offset, switch currents
-    that reach their DC current 100 ps after the gate edge, and reset pulses of 200 ps."""
-    icp = 40e-6
-    offsets = np.array([0, 0, 0, 1000, 1000, 0, 0, 0, -1000, -1000, 0, 0, 0, 20, 20, 0, 0, -20, -20, 0, 0, 0]) * PS
-    charges = 0.1 * FC + icp * offsets
+def pulse(time, start, end, peak=VDD, ramp=25 * PS):
+    """A pulse crossing peak / 2 at start and end, with ramps of ramp."""
+    return peak * np.clip(np.minimum(time - start, end - time) / ramp + 0.5, 0, 1)
+
+
+def switch_record(path, offsets, charges, dc_up=50e-6, dc_down=48e-6, swing=VDD, reset=200 * PS, width_gain=1.0):
+    """ref and fb at the planned offsets with the given cycle charges; up rising at ref and dn at
+    ref plus width_gain times the offset, both reset together reset after the later; switch
+    currents that reach their DC current 100 ps after the edge of their pin."""
     time, rises, ref, fb, current, vc = charge_record(charges, offsets, step=5 * PS)
-    up, down = reset_waves(time, rises + np.maximum(offsets, 0), swing, swing)
-    up_gate, up_current = np.zeros_like(time), np.zeros_like(time)
-    down_gate, down_current = np.zeros_like(time), np.zeros_like(time)
+    up, down = np.zeros_like(time), np.zeros_like(time)
+    up_current, down_current = np.zeros_like(time), np.zeros_like(time)
     for rise, offset in zip(rises, offsets):
-        lead = np.clip(np.minimum(time - rise, rise + abs(offset) - time) / (25 * PS) + 0.5, 0, 1)
-        ramp = np.clip((time - rise) / (100 * PS), 0, 1) * (time < rise + abs(offset))
-        if offset > 0:
-            up_gate, up_current = np.maximum(up_gate, VDD * lead), up_current + dc_up * ramp
-        elif offset < 0:
-            down_gate, down_current = np.maximum(down_gate, VDD * lead), down_current + dc_down * ramp
+        up_start, down_start = rise, rise + width_gain * offset
+        end = max(up_start, down_start) + reset
+        up = np.maximum(up, pulse(time, up_start, end, swing))
+        down = np.maximum(down, pulse(time, down_start, end, swing))
+        up_current += dc_up * np.clip((time - up_start) / (100 * PS), 0, 1) * (time < end)
+        down_current += dc_down * np.clip((time - down_start) / (100 * PS), 0, 1) * (time < end)
     return write_record(path, {"time": time, "v(ref)": ref, "v(fb)": fb, "v(vc)": vc, "ihold": current,
-                               "v(up)": np.maximum(up, up_gate), "v(up_b)": VDD - np.maximum(up, up_gate),
-                               "v(dn)": np.maximum(down, down_gate), "iup": up_current, "idn": down_current})
+                               "v(up)": up, "v(up_b)": VDD - up, "v(dn)": down, "iup": up_current,
+                               "idn": down_current})
+
+
+def short_record(path, up_gain=40e-6, down_gain=40e-6):
+    """Offsets as the bench plans them, and cycle charges of a gain times the offset."""
+    offsets = np.array([0, 0, 0, 1000, 1000, 0, 0, 0, -1000, -1000, 0, 0, 0, 20, 20, 0, 0, -20, -20, 0, 0, 0]) * PS
+    charges = 0.1 * FC + np.where(offsets > 0, up_gain, down_gain) * offsets
+    return switch_record(path, offsets, charges)
+
+
+def held_record(path, charges=None, **options):
+    offsets = held_plan()
+    return switch_record(path, offsets, 0.1 * FC + 48e-6 * offsets if charges is None else charges(offsets), **options)
 
 
 def test_short_case_known_answer(tmp_path):
@@ -345,23 +449,20 @@ def test_short_case_known_answer(tmp_path):
     result = run_module("charge", "--vdd", VDD, "--case", 0.9, path, 1e-12, 40e-6, 50e-6, 48e-6)
     assert result.returncode == 0, result.stderr
     figures = figures_of(result.stdout)
-    assert figures["turn_on_ps"] == pytest.approx(90, abs=3)
-    assert figures["turn_on_unreached"] == 0
     assert figures["dc_up_ua_v0900"] == pytest.approx(50) and figures["dc_dn_ua_v0900"] == pytest.approx(48)
-    assert figures["reset_swing_pct"] == pytest.approx(1.75 / VDD * 100, abs=0.1)
     assert figures["worst_fc"] == pytest.approx(0.1, abs=0.005)
-    # against a DC current a third higher the same switches never reach 90%
-    high = run_module("charge", "--vdd", VDD, "--case", 0.9, path, 1e-12, 40e-6, 75e-6, 64e-6)
-    assert high.returncode == 0, high.stderr
-    assert figures_of(high.stdout)["turn_on_unreached"] == 2
-    assert figures_of(high.stdout)["turn_on_ps"] >= 900
+    assert figures["gain_late20ps_ua_v0900"] == pytest.approx(40, rel=0.01)
+    assert figures["icp_up_ua_v0900"] == pytest.approx(40, rel=0.01)
+    assert figures["gain_balance_pct"] == pytest.approx(0, abs=0.5)
+    assert "turn_on_ps" not in figures and "slope_err_pct" not in figures
 
 
-def test_short_case_runt_pulse_reads_its_swing(tmp_path):
-    path = short_record(tmp_path / "short.txt", swing=1.2)
-    result = run_module("charge", "--vdd", VDD, "--case", 0.9, path, 1e-12, 40e-6, 50e-6, 48e-6)
-    assert result.returncode == 0, result.stderr
-    assert figures_of(result.stdout)["reset_swing_pct"] == pytest.approx(1.2 / VDD * 100, abs=0.1)
+def test_short_case_gains_six_percent_apart(tmp_path):
+    for up_gain, down_gain in ((42.4e-6, 40e-6), (40e-6, 42.4e-6)):
+        path = short_record(tmp_path / "short.txt", up_gain, down_gain)
+        result = run_module("charge", "--vdd", VDD, "--case", 0.9, path, 1e-12, 40e-6, 50e-6, 48e-6)
+        assert result.returncode == 0, result.stderr
+        assert figures_of(result.stdout)["gain_balance_pct"] == pytest.approx(6, abs=0.3)
 
 
 def test_short_case_garbled_or_missing_input_fails(tmp_path):
@@ -372,3 +473,50 @@ def test_short_case_garbled_or_missing_input_fails(tmp_path):
         assert result.returncode == 1 and result.stdout == "", result.stdout
     short = run_module("charge", "--vdd", VDD, "--case", 0.9, path, 1e-12, 40e-6, 50e-6)
     assert short.returncode != 0
+    none = run_module("charge", "--vdd", VDD)
+    assert none.returncode == 1 and none.stdout == ""
+
+
+def held(path, *case):
+    result = run_module("charge-held", "--vdd", VDD, "--case", 0.9, path, 1e-12, 48e-6, *(case or (50e-6, 48e-6)))
+    assert result.returncode == 0, result.stderr
+    return figures_of(result.stdout)
+
+
+def test_held_case_known_answer(tmp_path):
+    figures = held(held_record(tmp_path / "held.txt"))
+    assert figures["slope_err_pct"] == pytest.approx(0, abs=1)
+    assert figures["held_slope_early20ps_zero_ua_v0900"] == pytest.approx(48, rel=0.01)
+    assert figures["held_charge_late1000ps_fc_v0900"] == pytest.approx(0.1 + 48, rel=0.01)
+    assert figures["held_zero_fc"] == pytest.approx(0.1, abs=0.005)
+    assert figures["width_err_ps"] == pytest.approx(0, abs=1)
+    assert figures["held_width_late60ps_ps_v0900"] == pytest.approx(60, abs=1)
+    assert figures["turn_on_ps"] == pytest.approx(90, abs=3)
+    assert figures["turn_on_unreached"] == 0
+    assert figures["reset_pulse_ps"] == pytest.approx(200, abs=2)
+    assert figures["reset_margin_ps"] == pytest.approx(110, abs=4)
+    assert figures["reset_swing_pct"] == pytest.approx(100, abs=0.1)
+    # against a DC current a third higher the same switches never reach 90%
+    high = held(held_record(tmp_path / "held.txt"), 75e-6, 64e-6)
+    assert high["turn_on_unreached"] == 2 and high["turn_on_ps"] >= 900
+
+
+def test_held_case_s_curve_and_fast_widths(tmp_path):
+    curved = held(held_record(tmp_path / "held.txt", charges=lambda offsets: s_curve(offsets)))
+    assert curved["slope_err_pct"] > 50
+    fast = held(held_record(tmp_path / "fast.txt", width_gain=1.1))
+    assert fast["width_err_ps"] == pytest.approx(10, abs=1)
+    assert fast["held_width_gain_v0900"] == pytest.approx(1.1, abs=0.01)
+    runt = held(held_record(tmp_path / "runt.txt", swing=1.2))
+    assert runt["reset_swing_pct"] == pytest.approx(1.2 / VDD * 100, abs=0.1)
+
+
+def test_held_case_garbled_or_missing_input_fails(tmp_path):
+    path = held_record(tmp_path / "held.txt")
+    for values in ((0.9, path, 1e-12, 48e-6, "none", 48e-6), (0.9, tmp_path / "absent.txt", 1e-12, 48e-6, 50e-6, 48e-6)):
+        result = run_module("charge-held", "--vdd", VDD, "--case", *values)
+        assert result.returncode == 1 and result.stdout == "", result.stdout
+    # a short-case record has no sweep from -100 to +100 ps
+    short = short_record(tmp_path / "short.txt")
+    result = run_module("charge-held", "--vdd", VDD, "--case", 0.9, short, 1e-12, 48e-6, 50e-6, 48e-6)
+    assert result.returncode == 1 and "steps of at most 20 ps" in result.stderr

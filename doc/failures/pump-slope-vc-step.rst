@@ -67,3 +67,16 @@ against C2 (54 fF of the drawn upx is wiring, and a narrower p cascode raised
 the mismatch at ss, failure note "Pump up cascode could not shrink for a smaller upx"), or with a larger C2,
 which is the filter's and the loop's choice. charge_slope and switch_turn_on
 stay open with these figures.
+
+Correction
+----------
+
+The share of vc's step lowers the gain of every one-sided pulse on the filter,
+short or long, by 14 to 18%, but it cannot raise the gain near zero offset above
+Icp, which the filter's short cases showed (up to 95.1 uA at tt and +20 ps against
+46.2 uA). With vc held at the pump's pin, where the share is gone, the slope near
+zero is still up to 1.5 times Icp on the drawn pump, from the steered node's
+recovery through its switch and the coupling of the UP and DN nets in the drawing
+(failure note "Pump charge slope steep near zero offset on the drawn pump").
+charge_slope is therefore judged on the held case, and the filter's gains are
+printed and held only to their balance (charge_gain_balance).
