@@ -171,7 +171,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The charge per ps of offset near lock was 1.3 to 1.6 times Icp. At a held vc at ss and 0.9 V the slope was 48.2 uA from -1000 to -100 ps and 49.0 to 49.5 uA beyond +40 ps (Icp 48.6 uA), but 61 to 72 uA from -100 to +40 ps, and the long case's gains at plus and minus 20 ps were 59.6, 63.3 and 80.9 uA against Icp of 45.9, 49.6 and 49.7 uA at tt, ss and ff.
      - serious
      - The PFD's width difference follows the offset within 2 ps from -100 to +100 ps, and the pump's UP and DN paths are alike, with dummies sized and timed to their switches and complements made locally.
-     - The charge bench's held case (charge_slope over every 20 ps interval from -100 to +100 ps) at every vc and corner. Not built yet (pending review_held_case). charge_slope is judged on the short cases on the filter today (pending).
+     - The charge bench's held case (charge_slope over every 20 ps interval from -100 to +100 ps, and width_err_ps for the PFD's widths at the pins) at the short cases' five vc and the lock point, every corner (built). The slope misses, 53.6 to 94.8% over the corners, and the widths follow the offset within 9.0 to 10.3 ps, not 2 ps; the cause is traced to the steered node's recovery through its switch and the drawing's couplings between signal nets, and the mend is open (pending charge_slope, failure note "Pump charge slope steep near zero offset on the drawn pump").
    * - DR24
      - The model's bandwidth and peaking left out the loop as built. With the ring's measured lag (9.6, 12.7 and 6.9 ns) and the capacitance at vc (1.01, 1.10 and 0.93 pF) the model's loop gain in closed form gives peaking of 1.08, 1.28 and 1.20 dB at N = 8 against rows reading 0.82, 0.64 and 0.97 dB, and 1.56, 2.10 and 1.26 dB with DR23's gain.
      - serious
@@ -181,7 +181,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The turn-on was read where the steered node keeps part of the current. In the filter's 1 ns cycles the UP current levelled at 82 to 86% of its DC value and the turn-on read 1054 to 1176 ps, while with the pins driven through 50 ohm each switch reached 90% of DC within 37 to 97 ps.
      - moderate
      - switch_turn_on and reset_pulse_margin are read in the held case, against the path's DC current.
-     - Those rows on the held case at every corner. Not built yet (pending review_held_case). Both rows are read on the filter today (pending).
+     - Those rows on the held case at every corner (built). Read there, the slower switch reaches 90% of its DC current within 113 to 131 ps and the reset pulse's margin is at least 22.4 ps, both met, in development runs of the held case at each corner.
    * - DR26
      - The net charge at zero offset changed sign over vc. At a held vc at ss it was +2.09 fC at 0.3 V, -1.04 fC at 0.9 V and +1.04 fC at 1.5 V, and on the filter up to 1.10, 4.07 and 2.30 fC over vc at tt, ss and ff.
      - serious
@@ -211,7 +211,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The slope row on the filter failed a perfect switch. The steered node keeps Cs / (C_vc + Cs) of every one-sided pulse, 14 to 18% with the drawn pump, and the share differs between UP and DN (Cs_up 144 to 217 fF, Cs_dn 71 to 134 fF).
      - serious
      - The switching slope is judged at a held vc, the filter's share is carried once by the model and the calibration, and the UP and DN gains on the filter are held within 5% of each other.
-     - charge_slope on the held case and a project row for the balance of the filter's gains. Not built yet (pending review_held_case).
+     - charge_slope on the held case and the project row charge_gain_balance on the short cases (built). The balance misses, since the filter's gains near zero scatter with the slope's excess (pending charge_gain_balance).
 
 Findings on the drawn pump and bias
 -----------------------------------

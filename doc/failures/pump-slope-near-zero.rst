@@ -22,6 +22,10 @@ unless named otherwise:
      - 37.8 to 67.9
      - 38.0
      - 3.9
+   * - merged extraction, all 328 capacitances between two nets other than vdd and vss moved to vss on both sides
+     - 52.2 to 60.7
+     - 23.4
+     - 3.8
    * - schematic
      - 48.8 to 55.8
      - 13.3
@@ -40,7 +44,7 @@ unless named otherwise:
      - 3.8
 
 Icp is 49.2 uA and the DC current of each path 49.6 uA. The capacitances in the
-second and the last three rows are scratch edits of the netlists for these runs,
+second, third and last three rows are scratch edits of the netlists for these runs,
 not design changes.
 
 Cause
@@ -60,9 +64,15 @@ Three things add, and the drawing carries most of them.
   together then move each other, and the PFD's width difference at the pins
   follows the offset 10 ps off over the sweep, 3.9 ps once those capacitances
   are moved to vss.
-* The rest of the extraction's excess, 38% against the schematic's 13%, is not
-  yet traced to a net. The lumped wiring of the steered nodes, the gate nets and
-  the pins each moved the schematic's slope by at most 6 points.
+* The drawing's other couplings between signal nets (within a path, such as dn
+  to dn_b and dn_gn to dn_gnb, and from the gate nets to the steered nodes and
+  vc) make the rest of the S shape: with every capacitance between two signal
+  nets moved to vss the slopes lie between 52.2 and 60.7 uA with no S, a steady
+  excess of about 17% from the steered node's tail above. The lumped wiring of
+  the steered nodes, the gate nets and the pins each moved the schematic's slope
+  by at most 6 points, so the loads do not make the S; they raise the steady
+  excess from about 10% on the schematic to about 17%, and the coupling makes the
+  S.
 
 The PFD also leaves up 10.8 ps wider than dn at zero offset on the drawn pump's
 load (8.5 ps on the schematic), a static offset rather than a slope.
@@ -82,6 +92,8 @@ Both on the schematic pump in the same held case:
 Fix
 ---
 
-Not found yet. The drawing must keep the UP and DN nets apart (or shield them with
-vss), and the steered node's dip must be removed at its source or recover within
-the shortest pulse. charge_slope stays open with the held case's figures.
+Not found yet. The drawing must keep the switch gate nets and the pins apart from
+each other and from the steered nodes (or shield them with vss), above all the UP
+nets from the DN nets, and the steered node's dip must be removed at its source or
+recover within the shortest pulse. charge_slope stays open with the held case's
+figures.
