@@ -106,8 +106,8 @@ Figures
    * - gain_lateNps_ua_vMMMM, gain_earlyNps_ua_vMMMM, gain_balance_pct_vMMMM
      - short cases: gain of each offset at each vc, and the balance of UP and DN there
      - none
-   * - width_err_ps, held_zero_fc
-     - held case: largest distance of the up less dn width from the offset, and largest abs(charge) at zero offset, over vc
+   * - width_err_ps, held_zero_fc, held_settle_fc
+     - held case: largest distance of the up less dn width from the offset, largest abs(charge) at zero offset, and largest change of the charge between the last two cycles of a run of the sweep, over vc
      - none
    * - held_charge_OFFSET_fc_vMMMM, held_width_OFFSET_ps_vMMMM
      - held case: charge and up less dn width at the pins of each run, OFFSET as zero, lateNps or earlyNps
@@ -115,6 +115,11 @@ Figures
    * - held_slope_FROM_TO_ua_vMMMM, held_width_gain_vMMMM
      - held case: slope of each interval of the sweep, and the width difference's slope against the offset
      - none
+
+Settling of the held case
+-------------------------
+
+Each small offset of the held case runs two cycles, and the second is read; held_settle_fc prints the largest change between them. In the held records of the CI run of revision cf6c4fa, read by a development script before that figure was built, the two cycles differed by at most 0.125 fC (median 0.007 to 0.022 fC over the vc and corners), against about 1 fC for a 20 ps interval, so a slope within a few percent of Icp will need a third cycle before it is judged to 1%. The held case's time step was not checked at 5 ps.
 
 Steps
 -----

@@ -191,7 +191,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - CI did not fit its 120 minutes. A fresh clone of revision 7ed1064 took 7191 s on a slower machine, with the loop bench at ss at 3467 s of CPU and the faults stage rerunning the whole model bench, about 60% of it every band's tuning curves, at three corners on two cores.
      - serious
      - The model's gain rows come from short ring runs at the points that the model reads, the noise part runs where a row reads it, the transistor loop runs as long as its settling needs, and the CPU table estimates the run at 2.2 times its CPU from signoff's own schedule.
-     - The CPU table of .ci/run and its estimate at 2.2 times against 7200 s (built). The CI run of revision 906f48f was over, 10,658 s, with the loop bench at ss alone at 7117 s; the split now serves every corner, and the CI run of revision 1ad4e95 took 3854 s with an estimate of 8377 s at 2.2 times, on a day when the machine ran the same vco decks at 1.33 times the CPU, so the finding stays open (pending ci_time).
+     - The CPU table of .ci/run and its estimate at 2.2 times against 7200 s (built). The CI run of revision 906f48f was over, 10,658 s, with the loop bench at ss alone at 7117 s; the split now serves every corner, and the CI run of revision 1ad4e95 took 3854 s with an estimate of 8377 s at 2.2 times. The CI run of revision cf6c4fa, with the charge bench's held case, took 3388 s with an estimate of 7372 s, and the same decks move the estimate by several hundred seconds from day to day with the machine's speed, so the finding stays open (pending ci_time).
    * - DR28
      - The ring's bias set both its lag and most of the jitter. The starving devices mirror the bias diodes fifteen to one in all eight stages, so 3 to 5 pF sits on each diode's gate (the 7 to 13 ns lag), and the diodes' noise gives 11.3, 8.8 and 10.4 ps of the 11.4, 9.0 and 10.5 ps estimate at tt, ss and ff.
      - moderate

@@ -10,8 +10,8 @@ from measure import MeasureError, naming
 from measure.charge import (charge_after, charge_case, cycle_boundaries, cycle_widths, filter_summary,
                             gain_balance_pct, held_summary, interval_error_pct, interval_slopes, offset_gains,
                             offset_runs,
-                            pulse_swing, pump_current, reset_pulses, settling_fit, sweep_runs, turn_on,
-                            width_tracking)
+                            pulse_swing, pump_current, reset_pulses, settling_fit, sweep_runs, sweep_settling,
+                            turn_on, width_tracking)
 from measure.loop import (WINDOW_CYCLES, Unsettled, agreement_pct, charge_agreement_pct, closed_edges, count_errors,
                           divider_counts, last_cycles, lock_error, loop_charge_fc, phase_errors, read_model_step,
                           settled_phase_error, step_correction)
@@ -329,6 +329,7 @@ def run_charge_held(args):
             "dc_up_ua": dc_up * 1e6,
             "dc_dn_ua": dc_down * 1e6,
             "slope_err_pct": interval_error_pct(slopes, icp),
+            "settle_fc": sweep_settling(charges, sweep) * 1e15,
             "width_gain": width_gain,
             "width_err_ps": width_err * 1e12,
             "turn_on_up_ps": up_on * 1e12,
@@ -425,6 +426,8 @@ of each path, both turn-ons, the reset pulse and its swing, then:
   width_err_ps     largest distance over the sweep and every vc of the up less dn width, less
                    its value at zero offset, from the offset (width_gain_vMMMM is its slope)
   held_zero_fc     largest |charge| at the sweep's zero offset over vc
+  held_settle_fc   largest change of the charge between the last two cycles of a run of the
+                   sweep, over vc: how far the runs are from settled
   turn_on_ps       slower switch, worst over vc: from its gate crossing vdd / 2 to its current
                    reaching 90% of its path's DC current, in a pulse of 500 ps or more; a pulse
                    that never reaches it counts as its whole length, a lower bound

@@ -124,6 +124,13 @@ def interval_slopes(charges, sweep):
             for (first, before), (second, last) in zip(sweep[:-1], sweep[1:])]
 
 
+def sweep_settling(charges, sweep):
+    """Largest change of the charge between the last two cycles of any run of the sweep."""
+    if any(last < 1 for _, last in sweep):
+        raise MeasureError("a run of the sweep starts the record, so its settling can't be read")
+    return float(max(abs(charges[last] - charges[last - 1]) for _, last in sweep))
+
+
 def interval_error_pct(slopes, icp):
     """Largest distance of an interval's slope from icp, in %."""
     if not slopes:
@@ -303,4 +310,5 @@ def held_summary(results):
         "turn_on_unreached": sum(result["turn_on_unreached"] for result in results),
         "width_err_ps": max(result["width_err_ps"] for result in results),
         "held_zero_fc": max(abs(result["zero_fc"]) for result in results),
+        "held_settle_fc": max(result["settle_fc"] for result in results),
     }

@@ -187,6 +187,21 @@ def test_interval_slopes_straight_passes_and_s_curve_fails():
         charge.interval_error_pct([], icp)
 
 
+def test_sweep_settling_reads_the_last_two_cycles():
+    offsets = held_plan()
+    sweep = charge.sweep_runs(offsets)
+    charges = 48e-6 * offsets
+    assert charge.sweep_settling(charges, sweep) == pytest.approx(0, abs=1e-21)
+    # a run whose first cycle is 0.1 fC off, and one whose last is 0.3 fC off, in both orders
+    for first, second in ((0, 1), (1, 0)):
+        moved = charges.copy()
+        moved[sweep[3 + first][1] - 1] += 0.1 * FC
+        moved[sweep[3 + second][1]] -= 0.3 * FC
+        assert charge.sweep_settling(moved, sweep) == pytest.approx(0.3 * FC)
+    with pytest.raises(MeasureError, match="starts the record"):
+        charge.sweep_settling(charges, [(0.0, 0)] + sweep)
+
+
 def test_width_tracking_reads_a_fast_difference():
     offsets = held_plan()
     sweep = charge.sweep_runs(offsets)
@@ -347,9 +362,11 @@ def test_summaries_in_both_orders():
     high = {"charge_fc": 0.25, "gain_balance_pct": 2, "slope_err_pct": 12, "turn_on_up_ps": 130, "turn_on_dn_ps": 60,
             "reset_pulse_ps": 170, "reset_margin_ps": 40, "reset_swing_pct": 88, "turn_on_unreached": 1,
             "width_err_ps": 4, "zero_fc": -0.3}
+    low["settle_fc"], high["settle_fc"] = 0.02, 0.01
     filtered = {"worst_fc": 0.4, "gain_balance_pct": 7}
     held = {"slope_err_pct": 12, "turn_on_ps": 130, "reset_pulse_ps": 190, "reset_margin_ps": 40,
-            "reset_swing_pct": 88, "turn_on_unreached": 1, "width_err_ps": 4, "held_zero_fc": 0.3}
+            "reset_swing_pct": 88, "turn_on_unreached": 1, "width_err_ps": 4, "held_zero_fc": 0.3,
+            "held_settle_fc": 0.02}
     for order in ([low, high], [high, low]):
         assert charge.filter_summary(order) == pytest.approx(filtered)
         assert charge.held_summary(order) == pytest.approx(held)
@@ -489,6 +506,7 @@ def test_held_case_known_answer(tmp_path):
     assert figures["held_slope_early20ps_zero_ua_v0900"] == pytest.approx(48, rel=0.01)
     assert figures["held_charge_late1000ps_fc_v0900"] == pytest.approx(0.1 + 48, rel=0.01)
     assert figures["held_zero_fc"] == pytest.approx(0.1, abs=0.005)
+    assert figures["held_settle_fc"] == pytest.approx(0, abs=0.005)
     assert figures["width_err_ps"] == pytest.approx(0, abs=1)
     assert figures["held_width_late60ps_ps_v0900"] == pytest.approx(60, abs=1)
     assert figures["turn_on_ps"] == pytest.approx(90, abs=3)

@@ -66,24 +66,43 @@ Every bench of signoff/bowfin.toml simulates the merged extractions of the drawn
 | logic_reset, reset_unknowns | 0 | 0 | | | CI run | RTL | met |
 | setup_slack, hold_slack, route_violations | | | | | | | pending, flow not built |
 
-The project's own rows hold the pump switching budget of the architecture (section Pump headroom and switching) on the charge bench, and the loop's settled charge against the bench's. In the charge bench fb comes through the divider's own output stage and wire load as in the loop (failure note "Charge bench fb sharper than the loop's"). Its figures are those of the charge runs of revision b16257a to the digit.
+The project's own rows hold the pump switching budget of the architecture (section Pump headroom and switching) on the charge bench, and the loop's settled charge against the bench's. In the charge bench fb comes through the divider's own output stage and wire load as in the loop (failure note "Charge bench fb sharper than the loop's"). The charge bench's figures are from the CI run of revision cf6c4fa, in which the bench gained its held case, vc held at the pump's pin by 100 pF, where the slope, the turn-on and the reset pulse are now read (the Charge bench document). The long case's figures are those of the CI run of revision 906f48f to the digit.
 
 | Row | Limit | tt | ss | ff | Run | Source | Status |
 |---|---|---|---|---|---|---|---|
-| charge_final, final_fc | at most 0.3 fC | 0.698 | 1.128 | 0.537 | CI run of 906f48f | extracted pump and bias | pending |
-| charge_over_vc, worst_fc | at most 0.3 fC | 1.10 | 4.07 | 2.30 | CI run of 906f48f | extracted pump and bias | pending |
-| charge_slope, slope_err_pct | at most 10% | 106 | 298 | 68.2 | CI run of 906f48f | extracted pump and bias | pending |
-| charge_settling, settle_fc | at most 0.05 fC | 0.0020 | 0.0028 | 0.0022 | CI run of 906f48f | extracted pump and bias | met |
-| charge_startup, excess_fc | at most 2 fC | 0.331 | 0.531 | 0.605 | CI run of 906f48f | extracted pump and bias | met |
-| switch_turn_on, turn_on_ps | at most 150 ps | 1079 | 1176 | 1054 | CI run of 906f48f | extracted pump and bias | pending |
-| reset_pulse_length, reset_pulse_ps | at most 250 ps | 191.8 | 237.7 | 142.2 | CI run of 906f48f | extracted pump and bias | met |
-| reset_pulse_margin, reset_margin_ps | at least 20 ps | -896 | -948 | -919 | CI run of 906f48f | extracted pump and bias | pending |
-| reset_pulse_swing, reset_swing_pct | at least 90% | 100.6 | 100.3 | 100.1 | CI run of 906f48f | extracted pump and bias | met |
+| charge_final, final_fc | at most 0.3 fC | 0.698 | 1.128 | 0.537 | CI run of cf6c4fa | extracted pump and bias | pending |
+| charge_over_vc, worst_fc | at most 0.3 fC | 1.09 | 4.12 | 2.30 | CI run of cf6c4fa | extracted pump and bias | pending |
+| charge_slope, slope_err_pct (held case) | at most 10% | 74.9 | 53.6 | 94.8 | CI run of cf6c4fa | extracted pump and bias | pending |
+| charge_gain_balance, gain_balance_pct (short cases) | at most 5% | 82.2 | 289.5 | 62.4 | CI run of cf6c4fa | extracted pump and bias | pending |
+| charge_settling, settle_fc | at most 0.05 fC | 0.0021 | 0.0028 | 0.0022 | CI run of cf6c4fa | extracted pump and bias | met |
+| charge_startup, excess_fc | at most 2 fC | 0.331 | 0.531 | 0.605 | CI run of cf6c4fa | extracted pump and bias | met |
+| switch_turn_on, turn_on_ps (held case) | at most 150 ps | 121.4 | 131.3 | 113.2 | CI run of cf6c4fa | extracted pump and bias | met |
+| reset_pulse_length, reset_pulse_ps (held case) | at most 250 ps | 191.8 | 237.7 | 142.2 | CI run of cf6c4fa | extracted pump and bias | met |
+| reset_pulse_margin, reset_margin_ps (held case) | at least 20 ps | 61.4 | 95.9 | 22.4 | CI run of cf6c4fa | extracted pump and bias | met |
+| reset_pulse_swing, reset_swing_pct (held case) | at least 90% | 100.6 | 100.3 | 100.1 | CI run of cf6c4fa | extracted pump and bias | met |
 | charge_agreement, charge_agreement_pct | at most 20% | 15.0 | 3.72 | 1.57 | CI run of 906f48f, whole loop | extracted pump and bias | met |
 | split_count, cycles_count_errors | 0 | 0 | 0 | 0 | CI run of 1ad4e95 | extracted pump and bias, cycles on transistors | met |
 | split_correction, cycles_correction_pct | at least 10% | 95.1 | 81.3 | 101.1 | CI run of 1ad4e95 | extracted pump and bias, cycles on transistors | met |
 
-The turn-on is read against each path's DC current. In the bench's 1 ns offset cycles the leading steered node follows vc's ramp on C2 and takes Cs_up / (1.0 pF + Cs_up) of the current, so the up current levels off at 82 to 86% of its DC current and crosses 90% only near the pulse's end, as the failure note "Pump charge gain short by the steered nodes' share of vc's step" explains. With the pump's pins driven through 50 ohm, each switch reached 90% of its DC current within 37 to 97 ps at its first pulse (failure note "Pump dummy follower trailed vc after a long pulse"). Before the redesign, on the same extraction at tt, the PFD's pulse was a runt whose lower peak reached 57.5% of vdd at the pump's pins, and the long case's charge gain near lock was 1.67 uA against 46 uA.
+The held case at the lock point (band 2, trim 22, 0.830 V at tt; band 0, trim 35, 1.033 V at ss; band 7, trim 17, 1.029 V at ff), from the same CI run: the charge of the last cycle at each offset, and the up less dn width at the pump's pins. Icp is 46.2, 49.2 and 50.4 uA, so 20 ps is 0.92 to 1.01 fC.
+
+| fb offset (ps) | Charge tt (fC) | Charge ss (fC) | Charge ff (fC) | Width difference tt (ps) | ss (ps) | ff (ps) |
+|---|---|---|---|---|---|---|
+| -1000 | -47.4 | -49.3 | -51.1 | -1000 | -999 | -1010 |
+| -100 | -6.09 | -4.79 | -6.63 | -105 | -99.4 | -110 |
+| -80 | -5.33 | -3.84 | -5.55 | -84.0 | -78.8 | -91.3 |
+| -60 | -4.40 | -2.77 | -4.60 | -63.5 | -57.5 | -71.2 |
+| -40 | -3.33 | -1.65 | -3.30 | -41.1 | -35.6 | -49.4 |
+| -20 | -2.07 | -0.489 | -1.33 | -18.4 | -12.1 | -25.0 |
+| 0 | -0.856 | 0.728 | 0.400 | 4.69 | 10.8 | -2.37 |
+| +20 | 0.238 | 2.13 | 1.85 | 26.2 | 32.9 | 18.0 |
+| +40 | 1.19 | 3.49 | 2.72 | 45.2 | 53.3 | 36.2 |
+| +60 | 2.03 | 4.74 | 3.39 | 64.1 | 72.5 | 55.6 |
+| +80 | 2.87 | 5.92 | 4.19 | 83.0 | 91.5 | 75.0 |
+| +100 | 3.79 | 7.03 | 5.19 | 103 | 111 | 95.5 |
+| +1000 | 46.0 | 51.4 | 50.7 | 1000 | 1010 | 995 |
+
+The slopes of the ten intervals from -100 to +100 ps at the lock point run from 38.2 to 62.7 uA at tt, 47.7 to 70.3 uA at ss and 33.2 to 98.1 uA at ff. With vc held, the charge at zero offset over vc 0.3, 0.6, 0.9, 1.2 and 1.5 V is 0.155, -0.303, -0.251, -0.264 and -0.464 fC at tt, 2.39, 1.05, -0.569, 1.12 and 1.57 fC at ss, and -2.55, -2.29, -1.75, -0.544 and -2.17 fC at ff, so it still changes sign over vc at ss and ff. The width difference follows the offset within 9.0 to 10.3 ps over the sweep (width_err_ps), not the 2 ps that the architecture asks for. The failure note "Pump charge slope steep near zero offset on the drawn pump" traces the excess to the steered node's recovery through its switch and to the drawing's couplings between signal nets, from development runs at ss and 0.9 V: with every such capacitance moved to vss the slope error there fell from 53.6% to 23.4% and the width error from 10.1 to 3.8 ps, and the schematic pump gives 13.3% and 3.7 ps. The turn-on, read in the held case's 1 ns cycles against each path's DC current, is 43 to 131 ps over vc and corners; on the filter it had read 1054 to 1176 ps, because the leading steered node follows vc's ramp on C2 and keeps part of the current (design review DR25).
 
 The whole transistor loop on the extracted pump and bias, with the schematic ring, divider, PFD, filter and buffers (the loop bench in the CI run of revision 906f48f, before the split was built, whose every figure equals that of the loop runs of revision 1f028ad, time points included; `make loop-whole` runs the same deck). Every window was accepted as settled.
 
@@ -201,20 +220,30 @@ The loop bench decides the split before running, from figures that do not depend
 
 The split at ss took 1760 s of CPU in the loop run of revision fda9d2f, which shared this machine with make test, against 3235 s for the whole loop bench in the CI run of revision 906f48f: the settling run 871 s for 266,710 time points, the prepared ring's two runs about a minute of wall time (they printed no CPU time at that revision) and the two cycle runs 208 s for 16,896 points, the rest the lock point's ring runs, the model at the lock point and the pump's long case. A settling run at 50 steps a cycle of the output took 548 s for 148,694 points (loop run of revision 5bb1f35) but settled 1.3 ps further from the whole loop, so the split keeps the loop's 100 steps (failure note "Split's settling run without the loop's wire loads"). Three more cuts give the same figures from fewer time points. The phases bench takes its neighbour bands' frequencies from its band search, whose runs end at 13 ns, which time two cycles of any band down to 500 MHz: its signoff sim at tt took 15,087 time points against 20,445 in the CI run of revision 906f48f, with the same band, vc and spacing error. The charge bench no longer runs the local slope, which none of its figures reads. The calibration chord's high end and the slope's runs are sized for 0.95 of their frequency in place of 0.8.
 
-The CI run of revision 1ad4e95, which brought the split and these cuts, one `bash .ci/run` on a fresh clone with an empty HOME and CI=true on this machine, exited 0 after 3854 s of wall time against 5053 s for revision 906f48f: the spec stage 2753 s against 4117 s and the faults stage 1022 s against 877 s. Its CPU table gives 8377 s at 2.2 times (8465 s from its wall time), still over CI's 7200 s (pending ci_time). The spec stage ends with the charge bench at ff (1307 s of CPU), and the faults stage with the ring fault's model runs at tt and ff on one pair of workers (520 and 482 s). The machine was slower in this run than in the CI run of revision 906f48f: the vco bench, whose decks and time points are the same in both, took 487.9, 381.3 and 502.6 s at tt, ss and ff against 331.8, 314.8 and 387.8 s, 1.33 times as much in all, and the pump and rtl runs, also unchanged, took 20 to 29% more.
+The CI run of revision 1ad4e95, which brought the split and these cuts, exited 0 after 3854 s of wall time against 5053 s for revision 906f48f, and its CPU table gave 8377 s at 2.2 times. Two more cuts followed. The phases bench makes each secant run of the lock point its settled record (24 ns, the last 15 ns saved at 5 ps) and keeps the run that ends the secant, so it no longer reruns the ring at the vc it found: `signoff sim` of the phases bench at tt took 12,675 time points against 15,087, with the same band, a vc 0.01 mV apart and spacing_err_ps 1.34286 against 1.34254. charge_final lists its corners longest first (ff, tt, ss), so that signoff starts the charge bench's longest run first. The CI run of revision 388f40c, with both, gave 7860 s at 2.2 times; it failed its test stage only on the CPU table's test of the run order, which the next revision mends, and the machine ran the unchanged vco decks at 457, 394 and 569 s of CPU at tt, ss and ff against 321, 327 and 377 s in the run below, so the estimate moves by several hundred seconds with the machine's speed from day to day.
+
+The charge bench then gained its held case (six vc a corner, 531 to 627 s of CPU) and its short cases lost the plus and minus 40 ps cycles (41 cycles against 51). The CI run of revision cf6c4fa, one `bash .ci/run` on a fresh clone with an empty HOME and CI=true on this machine, exited 0 after 3388 s of wall time. Its CPU table gives 7372 s at 2.2 times (7442 s from its wall time), 172 s over CI's 7200 s (pending ci_time). The spec stage ends with the charge bench at ss (1424 s of CPU), and the faults stage with the ring fault's model runs at tt and ff on one pair of workers (458 and 450 s).
 
 | Bench | tt | ss | ff | Samples at tt | Source |
 |---|---|---|---|---|---|
-| loop (the split) | 1549 | 1631 | 1536 | | bench CPU |
-| charge | 1324 | 1198 | 1307 | | bench CPU |
-| model (gain part at every corner, noise part at ss) | 576 | 1014 | 692 | | bench CPU |
-| vco | 488 | 381 | 503 | | ngspice elapsed |
-| phases | 132 | 165 | 131 | 20, at most 141 | ngspice elapsed |
-| pump | 30 | 27 | 38 | 30, at most 33 | ngspice elapsed |
-| rtl | 36 | | | | bench CPU |
-| fault ring_degeneration_shorted (model) | 520 | 889 | 482 | | bench CPU |
-| fault clockgen_tap_dropped (phases) | 109 | 83 | 98 | | ngspice elapsed |
-| fault calibration_counts_n_twice (rtl) | 36 | | | | bench CPU |
+| loop (the split) | 1260 | 1331 | 1197 | | bench CPU |
+| charge (lock point, short, held, long) | 1534 (149, 581, 577, 208) | 1424 (160, 525, 531, 191) | 1610 (178, 570, 627, 215) | | bench CPU |
+| model (gain part at every corner, noise part at ss) | 362 | 752 | 461 | | bench CPU |
+| vco | 321 | 327 | 377 | | ngspice elapsed |
+| phases | 81 | 116 | 82 | 20, at most 100 | ngspice elapsed |
+| pump | 23 | 20 | 34 | 30, at most 24 | ngspice elapsed |
+| rtl | 32 | | | | bench CPU |
+| fault ring_degeneration_shorted (model) | 458 | 855 | 450 | | bench CPU |
+| fault clockgen_tap_dropped (phases) | 78 | 74 | 100 | | ngspice elapsed |
+| fault calibration_counts_n_twice (rtl) | 38 | | | | bench CPU |
+
+| Stage | Wall (s) | CPU (s) |
+|---|---|---|
+| make layout | 50 | 86 |
+| make test, then signoff on bias.toml and pump.toml, on one core | 1253 | 1307 |
+| signoff run signoff/bowfin.toml -j 7 | 3333 | 16,670 |
+
+Attempts that did not fit and were not kept: the charge bench at a 12.5 ps step (162 s less CPU at ff, but the short cases' charges moved by up to 0.067 fC and the gains by up to 2.6 uA); its lock point from the model's 2 ns, four-cycle runs (87 s less at ff, but vc_lock 5.4 mV lower and final_fc 15% lower); the calibration chord settled for less than 20 ns (the chord 54 to 286 ppm above its settled value at 20 ns, and an exponential fitted to earlier windows missed by 200 to 500 ppm); ngspice's ngbehavior=a in place of hsa (the same ring run within 8 fs, its analysis about 15% faster but its set-up longer); and the short cases' warm-up cut from 10 to 5 cycles (at ss and 1.5 V the charge still rose at the ninth cycle). Splitting the charge bench in two, or listing its rows first, made the replayed schedule longer. The critical path is the charge bench, which comes last because the locked rows come first, and then the ring fault's reruns of the model bench on two workers; cutting it further needs the jitter row to read a noise bench of its own (pending noise_bench) or a ring bias with a shorter lag (pending review_ring_bias), which would shorten the chord's 20 ns settle.
 
 ## Commands
 
@@ -235,7 +264,7 @@ Sign-off of every bench at the typical, slow and fast corners, with the mismatch
 | `make layout` | draws the pump and the bias with Magic into build/layout, extracts each with `signoff extract` and merges its alike fingers into build/merged (scripts/merge_fingers.tcl), runs signoff's drc, lvs and pex on each, and plots both layouts |
 | `make crossings` | each block's shortest bench at the four crossings, outside CI (36 minutes on two cores at revision bea0920) |
 
-The drivers and signoff read every bench's figures with `python3 -m measure COMMAND` from the project's root. Its commands are vco, kvco, phases, loop, agreement, cycles, charge and charge-long, and --help after each says what it reads and prints. The measures are kept in modules by what they measure:
+The drivers and signoff read every bench's figures with `python3 -m measure COMMAND` from the project's root. Its commands are vco, kvco, phases, loop, agreement, cycles, charge, charge-held and charge-long, and --help after each says what it reads and prints. The measures are kept in modules by what they measure:
 
 | Module | Measures |
 |---|---|
@@ -243,7 +272,7 @@ The drivers and signoff read every bench's figures with `python3 -m measure COMM
 | `measure/loop.py` | phase error at the PFD, lock error, static phase error and its settling tail, charge and model agreement, the split's count of each fb period and correction of a step |
 | `measure/spur.py` | reference spur from clk0's edges and from vc's ripple, supply power |
 | `measure/ring.py` | band table, band overlap, kvco and slope deviation, phase spacing |
-| `measure/charge.py` | cycle charges and offsets, charge gains, slope error, pump current, reset pulses, turn-on, pulse swing, settling fit |
+| `measure/charge.py` | cycle charges and offsets, charge gains and the balance of UP and DN, the held case's sweep, interval slopes and widths at the pins, pump current, reset pulses, turn-on, pulse swing, settling fit |
 | `measure/__main__.py` | the command line |
 
 A deck run outside signoff (`make loop`, `make model`, `make crossings` and the start-up benches of `make test`) takes each cell as signoff/bowfin.toml does, the merged extraction in build/merged for a cell listed there with a layout and the schematic otherwise. The pump and the bias are listed with their layouts there, so these targets simulate their merged extractions. Only the last line `SIGNOFF PASS` of signoff counts as signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
@@ -268,8 +297,8 @@ A deck run outside signoff (`make loop`, `make model`, `make crossings` and the 
 signoff/pending lists every row that is measured and not met, and every part of the specification that is not built yet. In short:
 
 * The model stage's bandwidth, peaking and tau_slow leave out the ring's lag behind vc and vc's whole capacitance, which the model's phase step now has (model_ring_lag).
-* On the redrawn pump the net charge at zero offset (0.54 to 1.13 fC at the lock point, up to 4.1 fC over vc), the slope and the turn-on miss their rows, and with them the reset pulse's margin over the turn-on. The slope and the turn-on are held back by the charge that the steered nodes take from vc's step on C2, which the follower cannot undo. The reset pulse's length and swing are met.
-* CI is not yet shown to fit its 120 minutes on a machine 2.2 times slower than the one of these runs (section Verification time): the CI run of revision 1ad4e95, with the split at every corner, gives 8377 s at 2.2 times against 7200 s, its critical path through the charge bench at ff and then the ring fault's reruns of the model bench at tt and ff. The transistor loop at tt drifts late in a longer run, so its run length cannot follow the model's settling (failure note "Loop run length from the model's settling refused at tt"), and the ring fault reruns the model bench's noise part at ss, because the locked jitter row reads the model bench.
+* On the redrawn pump the net charge at zero offset (0.54 to 1.13 fC at the lock point, up to 4.1 fC over vc on the filter), the slope against offset with vc held at the pump's pin and the balance of the filter's UP and DN gains miss their rows. The slope's excess near zero comes from the steered node's recovery through its switch and from the drawing's couplings between signal nets (failure note "Pump charge slope steep near zero offset on the drawn pump"), and it is not mended yet. Read with vc held, the turn-on and the reset pulse's length, margin and swing are met.
+* CI is not yet shown to fit its 120 minutes on a machine 2.2 times slower than the one of these runs (section Verification time): the CI run of revision cf6c4fa gives 7372 s at 2.2 times against 7200 s, its critical path through the charge bench, which now runs the held case, and then the ring fault's reruns of the model bench at tt and ff, and the same decks move the estimate by several hundred seconds from day to day with the machine's speed. The ring fault reruns the model bench's noise part at ss, because the locked jitter row reads the model bench.
 * The logic's OpenROAD flow, the datasheet and the remaining plots (`make datasheet`) are not built.
 
 ## Documents
