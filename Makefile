@@ -8,7 +8,7 @@ MERGED = build/merged/bowfin_pump.spice build/merged/bowfin_bias.spice
 # the drawings stay for signoff after the merged netlists are made from them
 .SECONDARY: $(LAYOUTS)
 
-.PHONY: loop loop-whole model noise rtl crossings layout datasheet test signoff clean step_plot
+.PHONY: loop loop-whole model noise rtl flow crossings layout datasheet test signoff clean step_plot
 
 loop: $(MERGED)
 	tclsh scripts/loop.tcl --corner $(CORNER) --out build/loop/$(CORNER)
@@ -43,6 +43,13 @@ noise: $(MERGED)
 rtl:
 	tclsh scripts/rtl.tcl --out build/rtl/bench --strict 1
 	TMPDIR=/tmp tclsh scripts/rtl.tcl synth --out build/rtl/synth
+
+# the logic through the stock OpenROAD flow, timed at its slow and fast corners, and its plot
+flow:
+	tclsh flow/run.tcl --out build/flow
+	$(PYTHON_EXE) scripts/layout_png.py build/flow/results/sky130hd/bowfin_ctrl/base/6_final.gds \
+		doc/layout_logic.png --width 600 --levels 1 \
+		--title "make flow at $$(git rev-parse --short HEAD): bowfin_ctrl routed on sky130_fd_sc_hd"
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 crossings: $(MERGED)

@@ -123,7 +123,7 @@ The calibration counts fb over 2048 reference cycles with vset at 0.35 vdd (coun
    difference = count_high - count_low
    code       = (CAL_NUMERATOR + difference / 2) / difference - 16
 
-in integer arithmetic, which rounds the quotient to the nearest integer. A code below 0 is clamped to 0 and a code above 63 to 63, and either sets cal_fail. A difference of zero or less sets cal_fail with code 63. N does not enter the formula, because the counts are of fb and already carry 1/N. CAL_NUMERATOR is the one line of rtl/bowfin_ctrl_pkg.sv, which the model reads with a regular expression. It must stay below 57344 so that the rounded dividend fits in 16 bits. The division is a restoring divider that takes 16 cycles.
+in integer arithmetic, which rounds the quotient to the nearest integer. A code below 0 is clamped to 0 and a code above 63 to 63, and either sets cal_fail. A difference of zero or less sets cal_fail with code 63. N does not enter the formula, because the counts are of fb and already carry 1/N. CAL_NUMERATOR is the one line of rtl/bowfin_ctrl_pkg.sv, which the model reads with a regular expression. It must stay below 57344 so that the rounded dividend fits in 16 bits. The division is a restoring divider whose compare is registered, and it takes 32 cycles. Each quotient bit takes two, one to register the difference and its borrow and one to select the remainder and shift in the bit.
 
 Lock detection
 --------------

@@ -32,6 +32,8 @@ module bowfin_ctrl_count #(
   logic [ELAPSED_BITS-1:0] elapsed;
   logic [ELAPSED_BITS-1:0] last_cycle;
   logic [WIDTH-1:0]        previous;
+  logic [WIDTH-1:0]        captured;
+  logic                    arrived;
   logic                    sample;
 
   bowfin_sync done_sync (
@@ -59,6 +61,8 @@ module bowfin_ctrl_count #(
       timer      <= '0;
       elapsed    <= '0;
       previous   <= '0;
+      captured   <= '0;
+      arrived    <= 1'b0;
       count      <= '0;
       valid      <= 1'b0;
       timeout    <= 1'b0;
@@ -66,6 +70,7 @@ module bowfin_ctrl_count #(
     end else begin
       valid   <= 1'b0;
       timeout <= 1'b0;
+      arrived <= 1'b0;
 
       if (stop) begin
         busy    <= 1'b0;
@@ -87,22 +92,28 @@ module bowfin_ctrl_count #(
       end else if (busy) begin
         elapsed <= elapsed + 1'b1;
 
-        // snapshot return
+        // The snapshot bus is taken straight into a flop, so the crossing
+        // holds no logic, and the count is formed a cycle later.
         if (waiting) begin
           timer <= timer + 1'b1;
           if (returned) begin
-            waiting    <= 1'b0;
-            previous   <= snapshot;
-            have_start <= 1'b1;
-            if (have_start) begin
-              count <= snapshot - previous;
-              valid <= 1'b1;
-              if (!continuous) busy <= 1'b0;
-            end
+            waiting  <= 1'b0;
+            captured <= snapshot;
+            arrived  <= 1'b1;
           end else if (timer == TIMER_BITS'(TIMEOUT_CYCLES - 1)) begin
             waiting <= 1'b0;
             busy    <= 1'b0;
             timeout <= 1'b1;
+          end
+        end
+
+        if (arrived) begin
+          previous   <= captured;
+          have_start <= 1'b1;
+          if (have_start) begin
+            count <= captured - previous;
+            valid <= 1'b1;
+            if (!continuous) busy <= 1'b0;
           end
         end
 

@@ -1,6 +1,6 @@
 module bowfin_ctrl_fb_counter #(
-  parameter int WIDTH = 14,
-  parameter int LOW   = 7
+  parameter int WIDTH   = 14,
+  parameter int SEGMENT = 4
 ) (
   input  logic             fb_clock,
   input  logic             reset_b,
@@ -9,14 +9,15 @@ module bowfin_ctrl_fb_counter #(
   output logic             done
 );
 
-  localparam logic [LOW-1:0] LOW_LAST = {LOW{1'b1}};
+  localparam int SEGMENTS = (WIDTH + SEGMENT - 1) / SEGMENT;
 
-  logic                 window_fb;
-  logic                 window_late;
-  logic                 take;
-  logic [LOW-1:0]       low;
-  logic [WIDTH-LOW-1:0] high;
-  logic                 carry;
+  logic                window_fb;
+  logic                window_late;
+  logic                take;
+  logic [WIDTH-1:0]    value;
+  logic [WIDTH-1:0]    value_next;
+  logic [SEGMENTS-1:0] carry;
+  logic [SEGMENTS-1:0] carry_next;
 
   bowfin_sync window_sync (
     .clock  (fb_clock),
@@ -25,28 +26,47 @@ module bowfin_ctrl_fb_counter #(
     .synced (window_fb)
   );
 
-  // The carry into the high half is registered one count ahead, and the
-  // snapshot enable comes straight from a flop, so no path is longer than a
-  // 7-bit increment at the fastest fb.
+  // The count is cut into 4-bit segments. The carry into each segment is
+  // registered one count ahead, and the snapshot enable comes straight from a
+  // flop, so no path is longer than a 4-bit increment at the fastest fb.
+  always_comb begin
+    logic enable;
+    logic ones;
+
+    value_next = value;
+    enable     = 1'b1;
+    for (int index = 0; index < WIDTH; index++) begin
+      if (index % SEGMENT == 0) enable = (index == 0) || carry[index / SEGMENT];
+      value_next[index] = value[index] ^ enable;
+      enable            = enable & value[index];
+    end
+
+    // the bits below are all ones but for bit 0, which is about to set
+    carry_next = '0;
+    ones       = !value[0];
+    for (int index = 1; index < WIDTH; index++) begin
+      if (index % SEGMENT == 0) carry_next[index / SEGMENT] = ones;
+      ones = ones & value[index];
+    end
+  end
+
   // Reset is released without regard to fb. Only the free-running count can
   // be disturbed by that, and every figure taken from it is a difference.
   always_ff @(posedge fb_clock or negedge reset_b)
     if (!reset_b) begin
-      low         <= '0;
-      high        <= '0;
-      carry       <= 1'b0;
+      value       <= '0;
+      carry       <= '0;
       window_late <= 1'b0;
       take        <= 1'b0;
       snapshot    <= '0;
       done        <= 1'b0;
     end else begin
-      low         <= low + 1'b1;
-      carry       <= (low == LOW_LAST - 1'b1);
+      value       <= value_next;
+      carry       <= carry_next;
       window_late <= window_fb;
       take        <= window_fb ^ window_late;
-      if (carry) high <= high + 1'b1;
       if (take) begin
-        snapshot <= {high, low};
+        snapshot <= value;
         done     <= window_late;
       end
     end

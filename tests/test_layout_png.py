@@ -58,3 +58,14 @@ layout.write({str(gds)!r})
     result = plot(gds, tmp_path / "empty.png")
     assert result.returncode != 0
     assert "empty" in result.stderr
+
+
+def test_a_caption_adds_its_band_above_the_block(tmp_path):
+    gds = tmp_path / "block.gds"
+    write_gds(gds, 40, 10)
+    result = plot(gds, tmp_path / "block.png", "--width", "200", "--title", "run of test", "--levels", "1")
+    assert result.returncode == 0, result.stderr
+    assert "40.0 x 10.0 um" in result.stdout
+    header = (tmp_path / "block.png").read_bytes()[:24]
+    assert int.from_bytes(header[16:20], "big") == 200
+    assert int.from_bytes(header[20:24], "big") == 50 + 30
