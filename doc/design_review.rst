@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The band bank had no margin at the corners. A typical span of 385 to 1040 MHz moved by 30% misses 800 MHz at ss and 500 MHz at ff.
      - serious
      - A typical span of about 340 to 1200 MHz with MIM and bias spread budgeted, and a divider that counts up to 1.1 times its corner's top band.
-     - The vco bench rows range_low, range_high and band_overlap at tt, ss and ff, and the crossing runs of make crossings, recorded in the Crossings document (built).
+     - The vco bench rows range_low, range_high and band_overlap at tt, ss and ff, and the crossing runs of make crossings, recorded in the Crossings document (built). The logic's fb counter is timed at 1.1 times the top band at ff over N = 5 (2.96 ns) at the flow's slow and fast corners, by the flow bench's rows setup_slack and hold_slack (built, flow run of revision b2764bf).
    * - DR3
      - The bandwidth sat off the window's centre, and a square-law starving gate made the local Kvco 0.38 to 1.63 of the calibration's chord, which a model fed only the chord would hide.
      - serious
@@ -76,7 +76,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - In lock, fb and ref edges coincide, so a count window launched by ref reaches the fb-domain synchroniser at a fixed offset that can fall in its setup or hold window. The running difference then alternates between D and D + 1 and lock is never declared.
      - moderate
      - The count window is launched from the falling edge of ref, half a period from the fb edge in lock.
-     - The count window launched on the falling edge of ref, and the logic bench's case aligned_edges with randomised synchroniser capture (built). A copy with the window launched on the rising edge fails that case.
+     - The count window launched on the falling edge of ref, and the logic bench's case aligned_edges with randomised synchroniser capture (built). A copy with the window launched on the rising edge fails that case. In the flow's SDC every path between ref and fb keeps a bound of one fb period rather than being cut, and the snapshot bus crosses from flip-flop to flip-flop, held by the flow bench's rows setup_slack and flow_constraints (built, flow run of revision b2764bf).
    * - DR11
      - The charge bench did not measure what the loop sees. With vc held by a source the net charge was still creeping after 300 ns, read +0.41 fC at tt and 0.9 V while the loop settled near 1.17 fC, ignored the charge shared with the loop's small C2, and ran at a trim the loop does not use.
      - serious

@@ -197,18 +197,18 @@ An override reaches the outputs one reference cycle after the edge that takes th
 Clock-domain crossings
 ----------------------
 
-The fb domain holds only a free-running 14-bit counter, a two-flop synchroniser for the count window, and a snapshot register. The counter is split into two 7-bit halves with the carry registered one count ahead, so no path is longer than a 7-bit increment. The highest fb that the logic must count is seen during band search, when the ring runs open loop at up to 1.1 times the top band at ff (1533.5 MHz at 1.5 V in the vco bench's ff run on the schematic at revision 4fcfd74) divided by N = 5. That is 337 MHz, a period of 2.96 ns.
+The fb domain holds only a free-running 14-bit counter, a two-flop synchroniser for the count window, and a snapshot register. The counter is cut into 4-bit segments, and the carry into each segment is registered one count ahead, so no path is longer than a 4-bit increment. The highest fb that the logic must count is seen during band search, when the ring runs open loop at up to 1.1 times the top band at ff (1533.8 MHz at 1.5 V, range_high at ff in the CI run of revision 906f48f) divided by N = 5. That is 337 MHz, a period of 2.96 ns.
 
 A count works as follows.
 
 #. The reference side toggles its request on a rising edge, and a flip-flop on the falling edge of ref passes it on as the window signal.
 #. The fb domain synchronises the window with two flip-flops. On the first fb edge after the synchronised window has changed, it copies the counter into the snapshot register and sets its done flag equal to the window.
-#. The reference side synchronises done with two flip-flops. When done equals the request, the snapshot has been stable for at least two reference cycles, and it is read.
+#. The reference side synchronises done with two flip-flops. When done equals the request, the snapshot has been stable for at least two reference cycles, and it is taken into a reference flip-flop. The count is formed from that register one cycle later.
 #. A count over a window is the difference of two snapshots, modulo 2^14.
 
 The window is launched from the falling edge of ref because fb and ref rising edges coincide within a few tens of picoseconds in lock. A window launched on the rising edge would reach the fb synchroniser beside an fb edge at every corner where it happened to line up, and its capture would then fall on either side at random. Launched on the falling edge, it arrives half a reference period from every fb edge in lock, so each window counts exactly 256 and the running difference holds still. The done flag changes beside a reference edge in lock, but that only moves the moment the snapshot is read, never its value.
 
-The snapshot bus crosses into the reference domain without a synchroniser. It is read only after done has passed two reference flip-flops, so its paths into the reference domain are false paths for timing. Reset is released without regard to fb. Only the counter's value can be disturbed by that, and every figure taken from it is a difference.
+The snapshot bus crosses into the reference domain without a synchroniser. It is taken only after done has passed two reference flip-flops, and it goes straight into flip-flops, so the crossing holds no logic. The SDC bounds every path between the domains instead of cutting it (see Timing). Reset is released without regard to fb. Only the counter's value can be disturbed by that, and every figure taken from it is a difference.
 
 Timeouts
 --------
@@ -220,7 +220,96 @@ When a done flag does not return in time, fb is taken to have stopped, and the t
 Timing
 ------
 
-``make rtl`` synthesises the logic with yosys onto sky130_fd_sc_hd at tt (1.8 V, 25 C), without the lpflow and probe cells, and checks setup with OpenSTA on the unplaced netlist. That check uses ideal clocks of 10 ns on ref and 3.0 ns on fb, no wires and no sizing, so it is a first look and not a sign-off. The OpenROAD flow of the logic is not built yet.
+``make flow`` runs flow/run.tcl, which takes rtl/ through the stock OpenROAD flow in $FLOW_HOME for the platform sky130hd, with flow/config.mk and flow/bowfin_ctrl.sdc, and leaves every output in build/flow. It then runs KLayout's DRC of the final GDS with the platform's deck and times the routed logic at each corner in an OpenROAD session of its own. The flow's make lvs is left out, because the platform's deck can't read a resistor of the cells' CDL. The same script is the flow bench of signoff/bowfin.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Setting
+     - Value
+   * - SYNTH_HDL_FRONTEND
+     - slang
+   * - CORNERS
+     - slow (sky130_fd_sc_hd__ss_100C_1v60) and fast (sky130_fd_sc_hd__ff_n40C_1v95), so that the flow repairs both
+   * - HOLD_SLACK_MARGIN
+     - 0.1 ns
+   * - SKIP_CTS_REPAIR_TIMING
+     - 1. POST_CTS_TCL (flow/post_cts.tcl) reads the SDC again with propagated clocks, then repairs timing and legalises.
+   * - CORE_UTILIZATION
+     - 40%
+   * - NUM_CORES
+     - 1, so the flow takes one core beside the other benches
+
+Each corner is timed on the final database with its parasitics extracted afresh from the kit's OpenRCX rules, the max rules at slow and the min rules at fast, and with the committed SDC read with propagated clocks. The flow's own final report uses the platform's nominal rules for both. check_setup must find no unclocked register, unconstrained endpoint or port without a delay.
+
+The SDC has two clocks. ref is 10 ns. fb is 2.96 ns, the highest fb that band search can reach, which is 1.1 times the top band at ff (1533.8 MHz at 1.5 V, range_high of the CI run of revision 906f48f) over N = 5. Both corners use that fb, although the ring runs that fast only at ff. Every cell and net delay is derated by 5%, early and late. Inputs other than the clocks have 30% of the ref period as their largest delay and none as their least, outputs have 30% of the ref period, inputs are driven by sky130_fd_sc_hd__buf_2 and outputs load 30 fF.
+
+No path between the clocks is cut. Each crossing keeps a bound on its datapath, set_max_delay -ignore_clock_latency, with its hold check removed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 47 25
+
+   * - From, to
+     - Paths
+     - Bound
+   * - ref to fb
+     - the count window into its two-flop synchroniser, the reset into the fb domain's clears
+     - one fb period (2.96 ns)
+   * - reset_b to fb
+     - the reset from its port into the fb domain's clears
+     - one fb period after the port's 3 ns budget
+   * - fb to ref
+     - done into its two-flop synchroniser, the snapshot bus into the flip-flops that take it
+     - one fb period (2.96 ns)
+
+The snapshot is taken only after done has crossed, at least two reference cycles after it settled, so the bound on the bus holds its skew against done far inside that margin.
+
+The flow run of revision b2764bf (``make flow``) gave the figures below. The flow bench gave the same figures to the digit in ``signoff sim signoff/bowfin.toml flow`` at that revision, in 652 s of CPU on one core. In the make flow run, 640 s of CPU in all, detailed routing took 353 s and global routing 170 s, of which 157 s went to pin access.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 28 16 16 16
+
+   * - Corner
+     - Liberty, extraction rules
+     - Setup slack (ns)
+     - Hold slack (ns)
+     - check_setup problems
+   * - slow
+     - ss_100C_1v60, max
+     - 0.427
+     - 0.152
+     - 0
+   * - fast
+     - ff_n40C_1v95, min
+     - 1.933
+     - 0.127
+     - 0
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - Value
+   * - Detailed routing DRC violations
+     - 0
+   * - Nets with antenna violations after repair
+     - 0
+   * - KLayout DRC items on the final GDS
+     - 0
+   * - Standard cells, without tap and fill cells
+     - 2099
+   * - Area of those cells
+     - 24137 um2
+   * - Die
+     - 230.7 x 230.7 um (53209 um2)
+
+The worst setup path at slow runs through the calibration divider's registered subtraction (0.45 ns) and the reset's paths into the fb domain (0.43 ns). The ss_100C_1v60 Liberty is at 1.6 V, below the specification's 1.71 V, and at 100 C, below its 125 C. The kit has no sky130_fd_sc_hd Liberty at 125 C. ss_n40C_1v60 was not timed. The hold repair put a chain of buffers on reset_b, because its least input delay of zero is counted against the ref tree's latency at the fast corner. doc/layout_logic.png shows the routed block.
+
+``make rtl`` gives a first look before the flow. It synthesises the logic with yosys onto sky130_fd_sc_hd at tt (1.8 V, 25 C), without the lpflow and probe cells, and checks setup with OpenSTA on the unplaced netlist, with ideal clocks of 10 ns on ref and 2.96 ns on fb, no wires and no sizing. At revision b2764bf it gave 1833 cells and the slacks below. The constant CAL_NUMERATOR (8500) is folded into the logic, so the count moves a little with it.
 
 .. list-table::
    :header-rows: 1
@@ -230,16 +319,16 @@ Timing
      - Worst setup slack, ref (ns)
      - Worst setup slack, fb (ns)
    * - tt_025C_1v80
-     - 4.45
+     - 4.42
      - 1.86
    * - ss_100C_1v60
-     - -0.58
-     - 0.67
+     - 1.44
+     - 0.71
    * - ff_n40C_1v95
-     - 4.66
-     - 2.28
+     - 4.65
+     - 2.27
 
-With CAL_NUMERATOR at 8500 the netlist has 1701 cells. The constant is folded into the logic, so the count moves a little with it (1735 cells at 9300). The miss at ss_100C_1v60, whose 1.6 V lies below the specification's 1.71 V, is in the divider. Its compare drives 22 flip-flop inputs from one small gate, which alone takes 2.9 ns there, because the netlist has no buffers yet. The flow's buffering and sizing must close it.
+The failure notes "Divider's compare too slow at the slow library", "fb counter too slow on the routed logic at the slow corner" and "Count formed across the fb-to-ref crossing" give the mends that the flow needed.
 
 Verification
 ------------

@@ -17,46 +17,11 @@ proc flow::fail {message} {
     return -code error -errorcode FLOW $message
 }
 
-proc flow::read_file {path} {
-    if {![file readable $path]} {
-        fail "$path: no such file"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc flow::write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-proc flow::number {text where} {
-    if {![string is double -strict $text] || [string match -nocase *nan* $text]
-        || [string match -nocase *inf* $text]} {
-        fail "$where: '$text' is not a number"
-    }
-    return $text
-}
-
 proc flow::count {text where} {
     if {![string is integer -strict $text] || $text < 0} {
         fail "$where: '$text' is not a count"
     }
     return $text
-}
-
-proc flow::run {log args} {
-    if {[catch {exec {*}$args >& $log} message]} {
-        set tail $message
-        if {[file readable $log]} {
-            set tail [join [lrange [split [read_file $log] \n] end-20 end] \n]
-        }
-        fail "[lindex $args 0] failed, see $log\n$tail"
-    }
-    return [read_file $log]
 }
 
 # make's print-NAME lines
@@ -88,7 +53,7 @@ proc flow::slacks {text corner where} {
             if {[dict exists $found $name]} {
                 fail "$where: $name slack at $corner is given twice"
             }
-            dict set found $name [number $value "$where: $name slack at $corner"]
+            dict set found $name [spice::number $value "$where: $name slack at $corner"]
         } elseif {[regexp {^Warning: There (?:is|are) (\S+) (.*)\.$} $line -> value problem]} {
             dict lappend found problems "[count $value "$where: $problem"] $problem"
         } elseif {$line eq "timing checked"} {
@@ -111,7 +76,7 @@ proc flow::slacks {text corner where} {
 
 proc flow::timing {out results sdc corner liberty rules} {
     set script [file join $out timing_$corner.tcl]
-    write_file $script [string map [list @DB@ [file join $results 6_final.odb] @LIB@ $liberty \
+    spice::write_file $script [string map [list @DB@ [file join $results 6_final.odb] @LIB@ $liberty \
         @RULES@ $rules @SPEF@ [file join $out $corner.spef] @SDC@ $sdc \
         @PATHS@ [file join $out paths_$corner.txt]] {
 read_db @DB@
@@ -133,7 +98,7 @@ report_checks -path_delay min -group_path_count 3 -fields {slew cap fanout} -for
 puts "timing checked"
 }]
     set log [file join $out timing_$corner.log]
-    return [slacks [run $log openroad -no_init -no_splash -threads 1 -exit $script] $corner $log]
+    return [slacks [spice::logged $log openroad -no_init -no_splash -threads 1 -exit $script] $corner $log]
 }
 
 # least slack of each kind over the corners, and every corner's constraint problems
@@ -196,8 +161,8 @@ proc flow::design {text where} {
     set taps [count [metric $metrics finish__design__instance__count__class:tap_cell $where] $where]
     dict create \
         cells [expr {$cells - $taps}] \
-        cell_area_um2 [number [metric $metrics finish__design__instance__area__stdcell $where] $where] \
-        die_area_um2 [number [metric $metrics finish__design__die__area $where] $where]
+        cell_area_um2 [spice::number [metric $metrics finish__design__instance__area__stdcell $where] $where] \
+        die_area_um2 [spice::number [metric $metrics finish__design__die__area $where] $where]
 }
 
 proc flow::main {argv} {
@@ -223,14 +188,14 @@ proc flow::main {argv} {
     set make [list make -C $out -f [file join $::env(FLOW_HOME) Makefile] \
         DESIGN_CONFIG=[file join $root flow/config.mk] BOWFIN_ROOT=$root WORK_HOME=$out NUM_CORES=1]
     set names {RESULTS_DIR LOG_DIR REPORTS_DIR SDC_FILE SLOW_LIB_FILES FAST_LIB_FILES}
-    set paths [variables [run [file join $out variables.log] {*}$make {*}[lmap name $names {list print-$name}]] \
+    set paths [variables [spice::logged [file join $out variables.log] {*}$make {*}[lmap name $names {list print-$name}]] \
         $names "make print"]
     foreach name {RESULTS_DIR LOG_DIR REPORTS_DIR} {
         file delete -force [dict get $paths $name]
     }
 
     # the stock flow, then DRC of its GDS
-    run [file join $out flow.log] {*}$make finish drc
+    spice::logged [file join $out flow.log] {*}$make finish drc
     set results [dict get $paths RESULTS_DIR]
     set logs [dict get $paths LOG_DIR]
     set reports [dict get $paths REPORTS_DIR]
@@ -263,24 +228,21 @@ proc flow::main {argv} {
     puts "hold_slack_ns = [format %.4f [dict get $worst hold]]"
     puts "constraint_problems = [dict get $worst problems]"
 
-    set route [route_counts [read_file [file join $logs 5_2_route.json]] 5_2_route.json]
-    set drc [drc_items [read_file [file join $reports 6_drc.lyrdb]] 6_drc.lyrdb]
+    set route [route_counts [spice::read_file [file join $logs 5_2_route.json]] 5_2_route.json]
+    set drc [drc_items [spice::read_file [file join $reports 6_drc.lyrdb]] 6_drc.lyrdb]
     puts "route_drc = [dict get $route route_drc]"
     puts "antenna_nets = [dict get $route antenna_nets]"
     puts "gds_drc = $drc"
     puts "violations = [expr {[dict get $route route_drc] + [dict get $route antenna_nets] + $drc}]"
 
-    dict for {name value} [design [read_file [file join $logs 6_report.json]] 6_report.json] {
+    dict for {name value} [design [spice::read_file [file join $logs 6_report.json]] 6_report.json] {
         puts "$name = $value"
     }
-    puts "flow_cpu_seconds = [format %.1f [spice::child_seconds]]"
+    puts "bench_cpu_seconds = [format %.1f [spice::child_seconds]]"
 }
-
-if {[info exists ::flow_procedures_only]} return
 
 source [file join $flow::root scripts spice.tcl]
 
-if {[catch {flow::main $argv} message]} {
-    puts stderr "flow: $message"
-    exit 1
-}
+if {[info exists ::flow_procedures_only]} return
+
+spice::command flow flow::main $argv

@@ -11,9 +11,7 @@ module bowfin_ctrl_fb_counter #(
 
   localparam int SEGMENTS = (WIDTH + SEGMENT - 1) / SEGMENT;
 
-  logic                window_fb;
-  logic                window_late;
-  logic                take;
+  logic                window_fb, window_late, take;
   logic [WIDTH-1:0]    value;
   logic [WIDTH-1:0]    value_next;
   logic [SEGMENTS-1:0] carry;

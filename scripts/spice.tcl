@@ -16,6 +16,40 @@ proc spice::read_file {path} {
     return $text
 }
 
+proc spice::write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# a figure read from a tool's output, never nan or inf
+proc spice::number {text where} {
+    if {![string is double -strict $text] || [string match -nocase *nan* $text]
+        || [string match -nocase *inf* $text]} {
+        error "$where: '$text' is not a number"
+    }
+    return $text
+}
+
+# a tool's run with its output in log, and the log's tail when it fails
+proc spice::logged {log args} {
+    if {[catch {exec {*}$args >& $log} message]} {
+        if {[file readable $log]} {
+            set message [join [lrange [split [read_file $log] \n] end-20 end] \n]
+        }
+        error "[lindex $args 0] failed, see $log\n$message"
+    }
+    return [read_file $log]
+}
+
+# a driver's command line, its errors printed under its name
+proc spice::command {name main argv} {
+    if {[catch {$main $argv} message]} {
+        puts stderr "$name: $message"
+        exit 1
+    }
+}
+
 # the [[table]] blocks of a TOML text named kind, each from its header to the next one
 proc spice::tables {text kind} {
     set found {}

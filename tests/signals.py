@@ -15,6 +15,15 @@ FREF = 100e6
 FOUT = 800e6
 
 
+# tcl procedures of a driver, sourced without running it
+
+def tcl_procedures(script, flag, body):
+    # tclsh reading its standard input goes on after an error, so every error exits 1 here
+    text = (f"set {flag} 1\nsource {{{script}}}\n"
+            f"if {{[catch {{\n{body}\n}} message]}} {{\n    puts stderr $message\n    exit 1\n}}\n")
+    return subprocess.run(["tclsh"], input=text, capture_output=True, text=True)
+
+
 # command line
 
 def run_module(*arguments):

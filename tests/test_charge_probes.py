@@ -1,8 +1,9 @@
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from signals import tcl_procedures
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "charge.tcl"
@@ -37,10 +38,7 @@ C0 vc vss 1f
 
 
 def tcl(body):
-    # tclsh reading its standard input goes on after an error, so every error exits 1 here
-    script = (f"set charge_procedures_only 1\nsource {{{SCRIPT}}}\n"
-              f"if {{[catch {{\n{body}\n}} message]}} {{\n    puts stderr $message\n    exit 1\n}}\n")
-    return subprocess.run(["tclsh"], input=script, capture_output=True, text=True)
+    return tcl_procedures(SCRIPT, "charge_procedures_only", body)
 
 
 def probes(tmp_path, text):

@@ -216,7 +216,9 @@ def test_the_real_configuration():
     assert spec.index("phases/tt_sample_20") < spec.index("loop/tt") < spec.index("model/tt") < spec.index("rtl/tt")
     # charge_final lists its corners longest first
     assert spec[-3:] == ["charge/ff", "charge/tt", "charge/ss"]
-    assert len(spec) == 3 + 33 + 23 + 3 + 3 + 1 + 3
+    # the flow bench has no corners and runs once, after the logic's bench
+    assert spec.index("rtl/tt") < spec.index("flow/tt") < spec.index("charge/ff")
+    assert len(spec) == 3 + 33 + 23 + 3 + 3 + 1 + 1 + 3
     assert {fault: ["/".join(run) for run in runs] for fault, runs in plan.faults.items()} == {
         "ring_degeneration_shorted": ["model/tt", "model/ss", "model/ff"],
         "clockgen_tap_dropped": ["phases/tt", "phases/ss", "phases/ff"],

@@ -1,19 +1,14 @@
 import json
-import subprocess
-import tempfile
 from pathlib import Path
+
+from signals import tcl_procedures
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "flow" / "run.tcl"
 
 
 def tcl(body):
-    script = (f"set flow_procedures_only 1\nsource {{{SCRIPT}}}\n"
-              f"if {{[catch {{\n{body}\n}} message]}} {{ puts stderr $message; exit 1 }}\n")
-    with tempfile.NamedTemporaryFile("w", suffix=".tcl") as file:
-        file.write(script)
-        file.flush()
-        return subprocess.run(["tclsh", file.name], capture_output=True, text=True)
+    return tcl_procedures(SCRIPT, "flow_procedures_only", body)
 
 
 def braced(text):

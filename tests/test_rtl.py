@@ -1,6 +1,6 @@
-import subprocess
-import tempfile
 from pathlib import Path
+
+from signals import tcl_procedures
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "rtl.tcl"
@@ -8,12 +8,7 @@ POINTS = [0.3 + 0.1 * index for index in range(13)]
 
 
 def tcl(body):
-    script = (f"set rtl_procedures_only 1\nsource {{{SCRIPT}}}\n"
-              f"if {{[catch {{\n{body}\n}} message]}} {{ puts stderr $message; exit 1 }}\n")
-    with tempfile.NamedTemporaryFile("w", suffix=".tcl") as file:
-        file.write(script)
-        file.flush()
-        return subprocess.run(["tclsh", file.name], capture_output=True, text=True)
+    return tcl_procedures(SCRIPT, "rtl_procedures_only", body)
 
 
 def curves_text(skip=None, extra=""):
@@ -159,7 +154,7 @@ def test_misses_by_name():
 def cell_count(tmp_path, report):
     path = tmp_path / "stat.json"
     path.write_text(report)
-    return tcl(f"puts [rtl::cell_count [rtl::read_file {{{path}}}] stat.json]")
+    return tcl(f"puts [rtl::cell_count [spice::read_file {{{path}}}] stat.json]")
 
 
 def test_cell_count_from_statistics(tmp_path):

@@ -37,7 +37,7 @@ Every block is a hand-written SPICE subcircuit on the sky130A kit, simulated in 
 
 ## Results
 
-Every bench of signoff/bowfin.toml simulates the merged extractions of the drawn pump and bias beside the schematics of the ring, divider, PFD, filter and buffers, which carry junction areas and estimated wire loads. Every row of the first two tables but split_count and split_correction is from the CI run of revision 906f48f, one `bash .ci/run` on a fresh clone with an empty HOME and CI=true on this 8-core machine, in which signoff ran each bench at its corners (the loop bench is `tclsh scripts/loop.tcl --corner C`, the model bench `tclsh scripts/loop.tcl --stage model --corner C`). The rtl figures are from the same run, under Icarus 13 and Verilator 5.046. In that run the loop bench ran the whole transistor loop at every corner. It now takes the split of the specification at every corner, a settling run with the ring and divider from the behavioural deck and ten reference cycles on transistors; its figures at every corner, from the CI run of revision 1ad4e95, are in the table of the split below, and `make loop-whole CORNER=C` runs the whole loop, which gave the loop rows' figures here. That CI run gave every other row of these tables the same value, to the digits of signoff's values.csv (108 row values compared).
+Every bench of signoff/bowfin.toml simulates the merged extractions of the drawn pump and bias beside the schematics of the ring, divider, PFD, filter and buffers, which carry junction areas and estimated wire loads. Every row of the first two tables but split_count and split_correction is from the CI run of revision 906f48f, one `bash .ci/run` on a fresh clone with an empty HOME and CI=true on this 8-core machine, in which signoff ran each bench at its corners (the loop bench is `tclsh scripts/loop.tcl --corner C`, the model bench `tclsh scripts/loop.tcl --stage model --corner C`). The rtl figures are from the same run, under Icarus 13 and Verilator 5.046. The flow rows setup_slack, hold_slack and route_violations, and the project's row flow_constraints, are from `make flow` and `signoff sim signoff/bowfin.toml flow` at revision b2764bf, which gave the same figures. The routed logic is timed at ss_100C_1v60 with the kit's max extraction rules and at ff_n40C_1v95 with its min rules, with a 5% derate (the Control logic document, section Timing). In that run the loop bench ran the whole transistor loop at every corner. It now takes the split of the specification at every corner, a settling run with the ring and divider from the behavioural deck and ten reference cycles on transistors; its figures at every corner, from the CI run of revision 1ad4e95, are in the table of the split below, and `make loop-whole CORNER=C` runs the whole loop, which gave the loop rows' figures here. That CI run gave every other row of these tables the same value, to the digits of signoff's values.csv (108 row values compared).
 
 | Row | Limit | tt | ss | ff | Run | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -64,7 +64,9 @@ Every bench of signoff/bowfin.toml simulates the merged extractions of the drawn
 | logic_bench, failures | 0 | 0 | | | CI run | RTL | met |
 | logic_cases, cases | at least 6 | 14 | | | CI run | RTL | met |
 | logic_reset, reset_unknowns | 0 | 0 | | | CI run | RTL | met |
-| setup_slack, hold_slack, route_violations | | | | | | | pending, flow not built |
+| setup_slack, setup_slack_ns | at least 0 ns | 0.427 (slow and fast, worst) | | | make flow and signoff sim of the flow bench at b2764bf | routed logic, extracted | met |
+| hold_slack, hold_slack_ns | at least 0 ns | 0.127 (slow and fast, worst) | | | make flow and signoff sim of the flow bench at b2764bf | routed logic, extracted | met |
+| route_violations, violations | 0 | 0 | | | make flow and signoff sim of the flow bench at b2764bf | routed logic | met |
 
 The project's own rows hold the pump switching budget of the architecture (section Pump headroom and switching) on the charge bench, and the loop's settled charge against the bench's. In the charge bench fb comes through the divider's own output stage and wire load as in the loop (failure note "Charge bench fb sharper than the loop's"). The charge bench's figures are from the CI run of revision cf6c4fa, in which the bench gained its held case, vc held at the pump's pin by 100 pF, where the slope, the turn-on and the reset pulse are now read (the Charge bench document). The long case's figures are those of the CI run of revision 906f48f to the digit.
 
@@ -83,6 +85,7 @@ The project's own rows hold the pump switching budget of the architecture (secti
 | charge_agreement, charge_agreement_pct | at most 20% | 15.0 | 3.72 | 1.57 | CI run of 906f48f, whole loop | extracted pump and bias | met |
 | split_count, cycles_count_errors | 0 | 0 | 0 | 0 | CI run of 1ad4e95 | extracted pump and bias, cycles on transistors | met |
 | split_correction, cycles_correction_pct | at least 10% | 95.1 | 81.3 | 101.1 | CI run of 1ad4e95 | extracted pump and bias, cycles on transistors | met |
+| flow_constraints, constraint_problems (check_setup on the routed logic, slow and fast) | 0 | 0 | | | make flow and signoff sim of the flow bench at b2764bf | routed logic | met |
 
 The held case at the lock point (band 2, trim 22, 0.830 V at tt; band 0, trim 35, 1.033 V at ss; band 7, trim 17, 1.029 V at ff), from the same CI run: the charge of the last cycle at each offset, and the up less dn width at the pump's pins. Icp is 46.2, 49.2 and 50.4 uA, so 20 ps is 0.92 to 1.01 fC.
 
@@ -154,7 +157,8 @@ Other figures of the CI run of revision 906f48f (the model's from its gain part 
 | spur_dbc estimate | | -71.1 | | CI run of 906f48f | model |
 | slowest closed-loop time constant, tau_slow_us | 0.423 | 0.583 | 0.290 | CI run of 906f48f | model |
 | jitter of the ring's bias, ring, pump, resistor (ps, estimate) | | 8.86, 1.60, 0.54, 0.41 | | CI run of 906f48f | model |
-| synthesised cells on sky130_fd_sc_hd | 1701 | | | make rtl | yosys |
+| synthesised cells on sky130_fd_sc_hd, unplaced | 1833 | | | make rtl at b2764bf | yosys |
+| routed logic: cells without taps and fill, their area, die | 2099, 24137 um2, 230.7 x 230.7 um | | | make flow at b2764bf | OpenROAD flow |
 
 The pump bench runs at trim 24, with mismatch_pct and junction_ua taken over vc 0.3 to 1.5 V and icp_ua at vdd/2, and its 30 mismatch samples at tt. The charge bench runs at the band, trim and lock point that the loop bench finds, and its short cases over vc 0.3 to 1.5 V. The model finds its lock points with short ring runs that follow the logic's band search and calibration, as the loop and charge benches do, so it picks the same band and trim at N = 8 as they do at every corner. The jitter estimates at tt and ff are no longer run in CI (`make noise CORNER=C` gives them). The CI run of revision 7ed1064 gave 11.4 and 10.5 ps there.
 
@@ -164,6 +168,8 @@ The crossings of the specification's ranges were run once with `make crossings` 
 ## Layout
 
 The pump and the bias are drawn by layout/bowfin_pump.tcl and layout/bowfin_bias.tcl, and judged by signoff in their own configurations, signoff/pump.toml and signoff/bias.toml, which hold the pump alone with a 20 uA reference from the bench, and the bias into a diode equal to the pump's reference. The benches of those configurations simulate the extraction with wiring capacitance (parasitics "c"), in which the alike fingers of each device are merged into one device with m and mult (scripts/merge_fingers.tcl), so that the kit's mismatch draws the spread of all its fingers. The merged netlist is what signoff's lvs matches and its spec benches simulate. A short case of the charge bench at tt took 108 s on it against about 600 s on the 967 transistors of the flat extraction, and the pump bench gives the same nominal figures on both (mismatch 1.3833% at ss).
+
+The logic is placed and routed by the stock OpenROAD flow (`make flow`), and doc/layout_logic.png shows the routed block of revision b2764bf.
 
 The pump's figures below are from `make layout` (signoff's drc, lvs and pex) and `signoff sim signoff/pump.toml pump --corner C -j 1` (with 30 samples at each corner) at revision bea0920, whose drawing is that of the two-stage follower (d8ad8d8), and the bias's from `signoff sim signoff/bias.toml bias -j 3` at revision 9f99a19, whose drawing is unchanged.
 
@@ -261,6 +267,7 @@ Sign-off of every bench at the typical, slow and fast corners, with the mismatch
 | `make loop-whole CORNER=tt` | the same with the whole transistor loop at any corner (`--whole`); `make step_plot` draws its phase step beside the model's |
 | `make model CORNER=ss` | the model's gain part over N = 5 to 8 and its noise part at N = 8 (`tclsh scripts/loop.tcl --stage model`, signoff's model bench; `--stage gain` and `--stage noise` run one part), then every band's tuning curve (`--stage curves`), written to tests/cases/ring_curves_ss.txt for the logic's testbench |
 | `make rtl` | the logic's testbench under Icarus and Verilator, the reset test in Icarus, and synthesis on sky130_fd_sc_hd with its cell count |
+| `make flow` | the logic through the stock OpenROAD flow on sky130hd (flow/run.tcl, signoff's flow bench), KLayout's DRC of its GDS, its timing at the slow and fast corners, and its plot doc/layout_logic.png |
 | `make layout` | draws the pump and the bias with Magic into build/layout, extracts each with `signoff extract` and merges its alike fingers into build/merged (scripts/merge_fingers.tcl), runs signoff's drc, lvs and pex on each, and plots both layouts |
 | `make crossings` | each block's shortest bench at the four crossings, outside CI (36 minutes on two cores at revision bea0920) |
 
@@ -287,7 +294,8 @@ A deck run outside signoff (`make loop`, `make model`, `make crossings` and the 
 | Magic 8.3, netgen 1.5, KLayout 0.30 | drawing (sky130A's Magic set-up and device generators), LVS and extraction under signoff, and the layout plots through KLayout's Python module in $PYTHON_EXE |
 | Icarus Verilog 13, Verilator 5.046 | the logic's testbench and reset test |
 | Yosys with read_slang | synthesis of the logic |
-| Tcl 8.6 with tcllib | drivers (scripts/loop.tcl, scripts/model.tcl, scripts/charge.tcl, scripts/rtl.tcl, scripts/crossings.tcl) |
+| OpenROAD and OpenROAD-flow-scripts in $FLOW_HOME | the logic's placement, clock tree, routing and timing (flow/) |
+| Tcl 8.6 with tcllib | drivers (scripts/loop.tcl, scripts/model.tcl, scripts/charge.tcl, scripts/rtl.tcl, scripts/crossings.tcl, flow/run.tcl) |
 | Python 3.11 with NumPy, SciPy, pytest | measurements (measure/), the model (model/) and tests |
 
 .ci/run installs the Debian and PyPI packages and draws and judges the layouts (`make layout`). It then runs `make test` and `signoff run` on the drawn blocks' configurations (pump and bias) one after another on one core, beside `signoff run signoff/bowfin.toml` on the other cores, so that no more simulations run at once than there are cores. It prints signoff/pending, the CPU table of the run (scripts/cpu_table.py) and the test log, and fails on SIGNOFF FAIL of any configuration, a failed test or a CPU table that cannot be made.
@@ -299,7 +307,7 @@ signoff/pending lists every row that is measured and not met, and every part of 
 * The model stage's bandwidth, peaking and tau_slow leave out the ring's lag behind vc and vc's whole capacitance, which the model's phase step now has (model_ring_lag).
 * On the redrawn pump the net charge at zero offset (0.54 to 1.13 fC at the lock point, up to 4.1 fC over vc on the filter), the slope against offset with vc held at the pump's pin and the balance of the filter's UP and DN gains miss their rows. The slope's excess near zero comes from the steered node's recovery through its switch and from the drawing's couplings between signal nets (failure note "Pump charge slope steep near zero offset on the drawn pump"), and it is not mended yet. Read with vc held, the turn-on and the reset pulse's length, margin and swing are met.
 * CI is not yet shown to fit its 120 minutes on a machine 2.2 times slower than the one of these runs (section Verification time): the CI run of revision cf6c4fa gives 7372 s at 2.2 times against 7200 s, its critical path through the charge bench, which now runs the held case, and then the ring fault's reruns of the model bench at tt and ff, and the same decks move the estimate by several hundred seconds from day to day with the machine's speed. The ring fault reruns the model bench's noise part at ss, because the locked jitter row reads the model bench.
-* The logic's OpenROAD flow, the datasheet and the remaining plots (`make datasheet`) are not built.
+* The datasheet and the remaining plots (`make datasheet`) are not built.
 
 ## Documents
 
