@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below was shown with a concrete failing case, and the plan was fixed as the table says. A second reading of the plan against the specification added R1 to R3. After the first transistor loop, its waveforms and short runs of the PFD and pump were read (R4 to R6), and the revised plan was reviewed again with the measured figures (DR11 to DR17). A review of the drawn pump and the CI runs added DR18 to DR22, a run of CI on a slower machine added R7, and runs of the drawn pump driven by the PFD added R8 and R9. A review of the loop on the drawn pump, of the pump at a held vc and of CI's time added DR23 to DR31. The last column names the test or run that covers each finding, and says plainly where that test is not built yet.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below was shown with a concrete failing case, and the plan was fixed as the table says. A second reading of the plan against the specification added R1 to R3. After the first transistor loop, its waveforms and short runs of the PFD and pump were read (R4 to R6), and the revised plan was reviewed again with the measured figures (DR11 to DR17). A review of the drawn pump and the CI runs added DR18 to DR22, a run of CI on a slower machine added R7, and runs of the drawn pump driven by the PFD added R8 and R9. A review of the loop on the drawn pump, of the pump at a held vc and of CI's time added DR23 to DR31, and a review after the held charge case added DR32 to DR40. The last column names the test or run that covers each finding, and says plainly where that test is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -212,6 +212,51 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - serious
      - The switching slope is judged at a held vc, the filter's share is carried once by the model and the calibration, and the UP and DN gains on the filter are held within 5% of each other.
      - charge_slope on the held case and the project row charge_gain_balance on the short cases (built). The balance misses, since the filter's gains near zero scatter with the slope's excess (pending charge_gain_balance).
+   * - DR32
+     - The loop as built missed bandwidth and peaking in closed form. With the lag (9.65, 12.69 and 6.93 ns), the capacitance at vc (1.01, 1.10 and 0.93 pF) and the gain near lock (59.6, 63.3 and 80.9 uA against Icp of 45.9, 49.6 and 49.7 uA), the model's own loop gain at N = 8 gives 6.35, 5.44 and 7.57 MHz and 1.56, 2.10 and 1.26 dB at tt, ss and ff, and over N = 5 to 8 up to 8.38 MHz and 2.67 dB (ss, N = 6), while CI prints 3.53 to 4.37 MHz and 0.63 to 0.96 dB as met.
+     - serious
+     - The model carries the three measured terms, and the filter is re-sized around them with the measured total at vc as its C2 and the lag as a fourth pole.
+     - The model's rows at every corner and N, and make loop-whole at tt, ss and ff after the change. Not built yet (pending model_ring_lag and review_filter_resize).
+   * - DR33
+     - Under the split no bench measured the ring's lag. The settling run's behavioural ring has none, and the loop bench's lag run runs only when the loop runs whole, so the split's model agreement passes a lag of zero.
+     - serious
+     - The loop bench's lag run runs under the split too, and the model bench measures its own.
+     - ring_tau_ns printed by both benches at every corner. Not built yet (pending review_split_lag).
+   * - DR34
+     - The drawn pump coupled its UP and DN paths: dn to up_b 12.0 fF, dn_gn to up_gnb 4.3 fF, dn_gnb to up 4.0 fF, dnx to upx 4.1 fF, and vc to the dummy node 34.3 fF. Moving the signal couplings to vss in the extraction cut the held slope error at ss and 0.9 V from 53.6 to 23.4%.
+     - serious
+     - UP and DN signal nets routed apart with a grounded shield or gap, vc kept away from the dummy and follower nodes, and the couplings printed by the pump bench.
+     - charge_slope on the held case at every corner (built, pending) and the pump bench's printed couplings. The redrawn pump and the printed couplings are not built yet (pending review_pump_couplings).
+   * - DR35
+     - The schematic pump's slope missed without any coupling, 13.3% at ss, because each steered node dips at its switch's turn-on and recovers through the mid-rail transmission gate in about 200 ps.
+     - serious
+     - The steered node's dip is held within a tenth of the cascode's saturation margin for 100 ps after turn-on.
+     - charge_slope on the schematic pump and on the extraction. Not met yet (pending charge_slope).
+   * - DR36
+     - The README's test command could not run on a fresh machine. make test installs nothing, and with the Debian system Python first on PATH .ci/run stopped at pip, which that externally managed Python refuses.
+     - serious
+     - The test command installs the Debian packages, makes a virtual environment under build/ with requirements.txt and runs every Python command from it, and .ci/run calls it.
+     - A fresh-clone run with an empty HOME, once with the system Python first on PATH. Not built yet (pending test_setup).
+   * - DR37
+     - The first wording of the filter's mend gave a negative capacitor, because the measured capacitance at vc is a total that holds C2. Shrinking C2 instead raises the steered nodes' share from 12 to 19% to 18 to 27%, unbalances the UP and DN gains on the filter by 6.7 to 7.4% and grows the static phase error budget to about 30.5 ps.
+     - serious
+     - The filter is re-sized with the measured total at vc as its C2, by choosing R, C1 and the calibration's constant, and C2's own capacitor is not shrunk.
+     - The model's rows, charge_gain_balance and the loop's static phase error at every corner. Not built yet (pending review_filter_resize).
+   * - DR38
+     - Two of three remedies for the steered node's dip could not work. Its recovery resistance was already far below the cascode's output resistance, and a clamp that stays on shares Icp with the switch, so a 4% difference of on-resistance becomes 2% current mismatch.
+     - serious
+     - The on-resistance times the steered node's capacitance is held under 50 ps at every vc and corner, and a clamp is allowed only if it is off while its switch is on.
+     - charge_slope on the held case and the pump's mismatch rows. Not met yet (pending charge_slope).
+   * - DR39
+     - The first coupling budget was too loose. A coupling C onto the other path's steered node gives a slope error of C x vdd / tau, 8.6 uA for 1 fF at ss and 200 ps, 18% of Icp.
+     - serious
+     - The couplings onto each steered node sum to at most 0.2 fF, and each coupling between the paths' signal nets is at most 0.5 fF, printed by the pump bench from the extraction.
+     - The pump bench's printed couplings and charge_slope on the extraction. Not built yet (pending review_pump_couplings).
+   * - DR40
+     - CI's time depended on the machine more than on the design. Fresh-clone runs of the same design took 3215 to 3402 s on one machine and 2405 s on another, with estimates of 7372 and 5188 s at 2.2 times.
+     - moderate
+     - ci_time stays listed as not met with its estimate, and the benches stay bounded by what they simulate.
+     - The CPU table that .ci/run prints (built), and the pending row ci_time.
 
 Findings on the drawn pump and bias
 -----------------------------------

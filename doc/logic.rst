@@ -266,7 +266,7 @@ No path between the clocks is cut. Each crossing keeps a bound on its datapath, 
 
 The snapshot is taken only after done has crossed, at least two reference cycles after it settled, so the bound on the bus holds its skew against done far inside that margin.
 
-The flow run of revision b2764bf (``make flow``) gave the figures below. The flow bench gave the same figures to the digit in ``signoff sim signoff/bowfin.toml flow`` at that revision, in 652 s of CPU on one core. In the make flow run, 640 s of CPU in all, detailed routing took 353 s and global routing 170 s, of which 157 s went to pin access.
+The flow run of revision b2764bf (``make flow``) gave the figures below. The flow bench gave the same figures to the digit in ``signoff sim signoff/bowfin.toml flow`` at that revision, in 652 s of CPU on one core, and in the CI run of revision c2a8aff, whose logic and flow are those of b2764bf, in 643 s. In the make flow run, 640 s of CPU in all, detailed routing took 353 s and global routing 170 s, of which 157 s went to pin access.
 
 .. list-table::
    :header-rows: 1
@@ -307,7 +307,7 @@ The flow run of revision b2764bf (``make flow``) gave the figures below. The flo
    * - Die
      - 230.7 x 230.7 um (53209 um2)
 
-The worst setup path at slow runs through the calibration divider's registered subtraction (0.45 ns) and the reset's paths into the fb domain (0.43 ns). The ss_100C_1v60 Liberty is at 1.6 V, below the specification's 1.71 V, and at 100 C, below its 125 C. The kit has no sky130_fd_sc_hd Liberty at 125 C. ss_n40C_1v60 was not timed. The hold repair put a chain of buffers on reset_b, because its least input delay of zero is counted against the ref tree's latency at the fast corner. doc/layout_logic.png shows the routed block.
+The flow's own final report of the same run, with both corners in one session and the platform's nominal extraction, gave 0.467 ns of setup slack and 0.133 ns of hold slack, within 0.05 ns of the figures above, and its global and detailed routing each found no antenna violation. The worst setup path at slow runs through the calibration divider's registered subtraction (0.45 ns) and the reset's paths into the fb domain (0.43 ns). The ss_100C_1v60 Liberty is at 1.6 V, below the specification's 1.71 V, and at 100 C, below its 125 C. The kit has no sky130_fd_sc_hd Liberty at 125 C. ss_n40C_1v60 was not timed. The hold repair put a chain of buffers on reset_b, because its least input delay of zero is counted against the ref tree's latency at the fast corner. doc/layout_logic.png shows the routed block.
 
 ``make rtl`` gives a first look before the flow. It synthesises the logic with yosys onto sky130_fd_sc_hd at tt (1.8 V, 25 C), without the lpflow and probe cells, and checks setup with OpenSTA on the unplaced netlist, with ideal clocks of 10 ns on ref and 2.96 ns on fb, no wires and no sizing. At revision b2764bf it gave 1833 cells and the slacks below. The constant CAL_NUMERATOR (8500) is folded into the logic, so the count moves a little with it.
 

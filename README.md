@@ -37,7 +37,7 @@ Every block is a hand-written SPICE subcircuit on the sky130A kit, simulated in 
 
 ## Results
 
-Every bench of signoff/bowfin.toml simulates the merged extractions of the drawn pump and bias beside the schematics of the ring, divider, PFD, filter and buffers, which carry junction areas and estimated wire loads. Every row of the first two tables but split_count and split_correction is from the CI run of revision 906f48f, one `bash .ci/run` on a fresh clone with an empty HOME and CI=true on this 8-core machine, in which signoff ran each bench at its corners (the loop bench is `tclsh scripts/loop.tcl --corner C`, the model bench `tclsh scripts/loop.tcl --stage model --corner C`). The rtl figures are from the same run, under Icarus 13 and Verilator 5.046. The flow rows setup_slack, hold_slack and route_violations, and the project's row flow_constraints, are from `make flow` and `signoff sim signoff/bowfin.toml flow` at revision b2764bf, which gave the same figures. The routed logic is timed at ss_100C_1v60 with the kit's max extraction rules and at ff_n40C_1v95 with its min rules, with a 5% derate (the Control logic document, section Timing). In that run the loop bench ran the whole transistor loop at every corner. It now takes the split of the specification at every corner, a settling run with the ring and divider from the behavioural deck and ten reference cycles on transistors; its figures at every corner, from the CI run of revision 1ad4e95, are in the table of the split below, and `make loop-whole CORNER=C` runs the whole loop, which gave the loop rows' figures here. That CI run gave every other row of these tables the same value, to the digits of signoff's values.csv (108 row values compared).
+Every bench of signoff/bowfin.toml simulates the merged extractions of the drawn pump and bias beside the schematics of the ring, divider, PFD, filter and buffers, which carry junction areas and estimated wire loads. Every row of the first two tables but split_count and split_correction is from the CI run of revision 906f48f, one `bash .ci/run` on a fresh clone with an empty HOME and CI=true on this 8-core machine, in which signoff ran each bench at its corners (the loop bench is `tclsh scripts/loop.tcl --corner C`, the model bench `tclsh scripts/loop.tcl --stage model --corner C`). The rtl figures are from the same run, under Icarus 13 and Verilator 5.046. The logic's rows, the flow rows setup_slack, hold_slack and route_violations, and the project's row flow_constraints are from the CI run of revision c2a8aff, whose logic is that of revision b2764bf. `make flow` and `signoff sim signoff/bowfin.toml flow` at revision b2764bf gave the same flow figures. The routed logic is timed at ss_100C_1v60 with the kit's max extraction rules and at ff_n40C_1v95 with its min rules, with a 5% derate (the Control logic document, section Timing). In that run the loop bench ran the whole transistor loop at every corner. It now takes the split of the specification at every corner, a settling run with the ring and divider from the behavioural deck and ten reference cycles on transistors; its figures at every corner, from the CI run of revision 1ad4e95, are in the table of the split below, and `make loop-whole CORNER=C` runs the whole loop, which gave the loop rows' figures here. That CI run gave every other row of these tables the same value, to the digits of signoff's values.csv (108 row values compared).
 
 | Row | Limit | tt | ss | ff | Run | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -61,12 +61,12 @@ Every bench of signoff/bowfin.toml simulates the merged extractions of the drawn
 | bandwidth_high, bw_max_mhz | at most 6 MHz | 4.21 | 4.37 | 4.33 | CI run of 906f48f | model | met |
 | peaking, peaking_db | at most 1.5 dB | 0.82 | 0.63 | 0.96 | CI run of 906f48f | model | met |
 | jitter, jitter_ps (estimate) | at most 12 ps at ss | | 9.03 | | CI run of 906f48f | model | met |
-| logic_bench, failures | 0 | 0 | | | CI run | RTL | met |
-| logic_cases, cases | at least 6 | 14 | | | CI run | RTL | met |
-| logic_reset, reset_unknowns | 0 | 0 | | | CI run | RTL | met |
-| setup_slack, setup_slack_ns | at least 0 ns | 0.427 (slow and fast, worst) | | | make flow and signoff sim of the flow bench at b2764bf | routed logic, extracted | met |
-| hold_slack, hold_slack_ns | at least 0 ns | 0.127 (slow and fast, worst) | | | make flow and signoff sim of the flow bench at b2764bf | routed logic, extracted | met |
-| route_violations, violations | 0 | 0 | | | make flow and signoff sim of the flow bench at b2764bf | routed logic | met |
+| logic_bench, failures | 0 | 0 | | | CI run of c2a8aff | RTL | met |
+| logic_cases, cases | at least 6 | 14 | | | CI run of c2a8aff | RTL | met |
+| logic_reset, reset_unknowns | 0 | 0 | | | CI run of c2a8aff | RTL | met |
+| setup_slack, setup_slack_ns | at least 0 ns | 0.427 (slow and fast, worst) | | | CI run of c2a8aff | routed logic, extracted | met |
+| hold_slack, hold_slack_ns | at least 0 ns | 0.127 (slow and fast, worst) | | | CI run of c2a8aff | routed logic, extracted | met |
+| route_violations, violations | 0 | 0 | | | CI run of c2a8aff | routed logic | met |
 
 The project's own rows hold the pump switching budget of the architecture (section Pump headroom and switching) on the charge bench, and the loop's settled charge against the bench's. In the charge bench fb comes through the divider's own output stage and wire load as in the loop (failure note "Charge bench fb sharper than the loop's"). The charge bench's figures are from the CI run of revision cf6c4fa, in which the bench gained its held case, vc held at the pump's pin by 100 pF, where the slope, the turn-on and the reset pulse are now read (the Charge bench document). The long case's figures are those of the CI run of revision 906f48f to the digit.
 
@@ -85,7 +85,7 @@ The project's own rows hold the pump switching budget of the architecture (secti
 | charge_agreement, charge_agreement_pct | at most 20% | 15.0 | 3.72 | 1.57 | CI run of 906f48f, whole loop | extracted pump and bias | met |
 | split_count, cycles_count_errors | 0 | 0 | 0 | 0 | CI run of 1ad4e95 | extracted pump and bias, cycles on transistors | met |
 | split_correction, cycles_correction_pct | at least 10% | 95.1 | 81.3 | 101.1 | CI run of 1ad4e95 | extracted pump and bias, cycles on transistors | met |
-| flow_constraints, constraint_problems (check_setup on the routed logic, slow and fast) | 0 | 0 | | | make flow and signoff sim of the flow bench at b2764bf | routed logic | met |
+| flow_constraints, constraint_problems (check_setup on the routed logic, slow and fast) | 0 | 0 | | | CI run of c2a8aff | routed logic | met |
 
 The held case at the lock point (band 2, trim 22, 0.830 V at tt; band 0, trim 35, 1.033 V at ss; band 7, trim 17, 1.029 V at ff), from the same CI run: the charge of the last cycle at each offset, and the up less dn width at the pump's pins. Icp is 46.2, 49.2 and 50.4 uA, so 20 ps is 0.92 to 1.01 fC.
 
@@ -249,6 +249,8 @@ The charge bench then gained its held case (six vc a corner, 531 to 627 s of CPU
 | make test, then signoff on bias.toml and pump.toml, on one core | 1253 | 1307 |
 | signoff run signoff/bowfin.toml -j 7 | 3333 | 16,670 |
 
+The logic's flow bench came next (the Control logic document, section Timing). The CI run of revision c2a8aff, one `bash .ci/run` on a fresh clone with an empty HOME and CI=true on this machine, exited 0 after 3824 s of wall time, and its CPU table gives 8250 s at 2.2 times against 7200 s. The flow bench took 643 s of CPU on one worker, and signoff starts it after the rtl bench and before the charge runs. In the table's schedule the spec stage ends at 6310 s (at 2.2 times) with the charge bench at ss, and the faults stage ends at 8101 s with the ring fault's model run at ff. The charge bench took 1634, 1499 and 1649 s of CPU at tt, ss and ff, against 1534, 1424 and 1610 s in the CI run of revision cf6c4fa on the same decks, and the loop bench 1455, 1453 and 1322 s against 1260, 1331 and 1197 s. signoff run signoff/bowfin.toml took 3736 s of wall and 19,312 s of CPU, and make test with the drawn blocks' configurations 1503 s of wall on one core.
+
 Attempts that did not fit and were not kept: the charge bench at a 12.5 ps step (162 s less CPU at ff, but the short cases' charges moved by up to 0.067 fC and the gains by up to 2.6 uA); its lock point from the model's 2 ns, four-cycle runs (87 s less at ff, but vc_lock 5.4 mV lower and final_fc 15% lower); the calibration chord settled for less than 20 ns (the chord 54 to 286 ppm above its settled value at 20 ns, and an exponential fitted to earlier windows missed by 200 to 500 ppm); ngspice's ngbehavior=a in place of hsa (the same ring run within 8 fs, its analysis about 15% faster but its set-up longer); and the short cases' warm-up cut from 10 to 5 cycles (at ss and 1.5 V the charge still rose at the ninth cycle). Splitting the charge bench in two, or listing its rows first, made the replayed schedule longer. The critical path is the charge bench, which comes last because the locked rows come first, and then the ring fault's reruns of the model bench on two workers; cutting it further needs the jitter row to read a noise bench of its own (pending noise_bench) or a ring bias with a shorter lag (pending review_ring_bias), which would shorten the chord's 20 ns settle.
 
 ## Commands
@@ -306,7 +308,7 @@ signoff/pending lists every row that is measured and not met, and every part of 
 
 * The model stage's bandwidth, peaking and tau_slow leave out the ring's lag behind vc and vc's whole capacitance, which the model's phase step now has (model_ring_lag).
 * On the redrawn pump the net charge at zero offset (0.54 to 1.13 fC at the lock point, up to 4.1 fC over vc on the filter), the slope against offset with vc held at the pump's pin and the balance of the filter's UP and DN gains miss their rows. The slope's excess near zero comes from the steered node's recovery through its switch and from the drawing's couplings between signal nets (failure note "Pump charge slope steep near zero offset on the drawn pump"), and it is not mended yet. Read with vc held, the turn-on and the reset pulse's length, margin and swing are met.
-* CI is not yet shown to fit its 120 minutes on a machine 2.2 times slower than the one of these runs (section Verification time): the CI run of revision cf6c4fa gives 7372 s at 2.2 times against 7200 s, its critical path through the charge bench, which now runs the held case, and then the ring fault's reruns of the model bench at tt and ff, and the same decks move the estimate by several hundred seconds from day to day with the machine's speed. The ring fault reruns the model bench's noise part at ss, because the locked jitter row reads the model bench.
+* CI is not yet shown to fit its 120 minutes on a machine 2.2 times slower than the one of these runs (section Verification time): the CI run of revision c2a8aff gives 8250 s at 2.2 times against 7200 s, with the flow bench's 643 s of CPU now in its spec stage, and the CI run of revision cf6c4fa gave 7372 s, its critical path through the charge bench, which now runs the held case, and then the ring fault's reruns of the model bench at tt and ff, and the same decks move the estimate by several hundred seconds from day to day with the machine's speed. The ring fault reruns the model bench's noise part at ss, because the locked jitter row reads the model bench.
 * The datasheet and the remaining plots (`make datasheet`) are not built.
 
 ## Documents
