@@ -15,6 +15,7 @@ from measure.charge import (charge_after, charge_case, cycle_boundaries, cycle_w
 from measure.loop import (WINDOW_CYCLES, Unsettled, agreement_pct, charge_agreement_pct, closed_edges, count_errors,
                           divider_counts, last_cycles, lock_error, loop_charge_fc, phase_errors, read_model_step,
                           settled_phase_error, step_correction)
+from measure.power import block_power_mw, supply_difference_pct, window_lock
 from measure.ring import (BANDS, PHASES, VC_HIGH, VC_LOW, band_overlap_pct, band_table, band_value, local_kvco,
                           phase_spacings, slope_deviation_pct, spacing_error)
 from measure.spur import edge_spur_dbc, supply_power_mw, vc_spur_dbc
@@ -192,6 +193,79 @@ def run_cycles(args):
             "spur_vc_dbc": vc_spur_dbc(time, wave.column(args.vc), args.fref, args.kvco, args.cycles),
             "power_mw": supply_power_mw(time, vdd, wave.column(args.supply), end - args.cycles / args.fref, end),
         }
+
+
+def block_columns(given):
+    blocks = {}
+    for text in given:
+        name, _, column = text.partition("=")
+        if not name.isidentifier() or not column:
+            raise MeasureError(f"--block {text!r} is not NAME=COLUMN")
+        if name in blocks:
+            raise MeasureError(f"--block {name} is given twice")
+        blocks[name] = column
+    if not blocks:
+        raise MeasureError("no --block given")
+    return blocks
+
+
+def run_power(args):
+    positive(args, "fref", "fout", "tolerance", "agreement")
+    if args.cycles < 1 or args.compare_cycles < 1:
+        raise MeasureError("--cycles and --compare-cycles must be at least 1")
+    if (args.one_supply is None) != (args.before is None):
+        raise MeasureError("--one-supply and --before go together")
+    blocks = block_columns(args.block)
+    vdd = supply_voltage(args.vdd)
+    wave = read_wrdata(args.data)
+    time, end = wave.time, wave.time[-1]
+    with naming(wave.path):
+        currents = {name: wave.column(column) for name, column in blocks.items()}
+        powers, total = block_power_mw(time, vdd, currents, end - args.cycles / args.fref, end)
+        lock = window_lock(rising_edges(wave, args.ref, vdd / 2), rising_edges(wave, args.fb, vdd / 2),
+                           rising_edges(wave, args.clk, vdd / 2), end - args.cycles / args.fref, end, args.fref,
+                           args.fout, args.tolerance)
+    figures = {f"power_{name}_mw": value for name, value in powers.items()}
+    figures["power_mw"] = total
+    figures |= {f"power_{name}": value for name, value in lock.items()}
+    if args.one_supply is None:
+        return figures
+
+    start = args.before - args.compare_cycles / args.fref
+    with naming(wave.path):
+        _, split = block_power_mw(time, vdd, currents, start, args.before)
+    one_wave = read_wrdata(args.one_supply)
+    with naming(one_wave.path):
+        one = supply_power_mw(one_wave.time, vdd, one_wave.column(args.supply), start, args.before)
+    difference = supply_difference_pct(one, split)
+    if difference > args.agreement:
+        raise MeasureError(f"before {args.before:g} s the blocks' supplies deliver {split:.6g} mW and the one supply "
+                           f"of {one_wave.path} {one:.6g} mW, {difference:.3g}% apart (at most {args.agreement:g}%)")
+    return figures | {"power_one_supply_mw": one, "power_blocks_before_mw": split,
+                      "power_supply_difference_pct": difference}
+
+
+POWER_HELP = """\
+Reads the wrdata record of a closed loop whose blocks each have a supply source of their own, and
+prints, over its last --cycles reference cycles:
+  power_NAME_mw     mean of -vdd x i(supply) of each --block NAME=COLUMN
+  power_mw          the same of the blocks' summed current
+  power_fb_periods  whole fb periods in the window, each of which must hold fout / fref rising
+                    edges of --clk
+  power_offset_ppm  mean frequency of --clk's rising edges in the window against fout, at most
+                    --tolerance
+  power_lock_error_ps
+                    largest |phase error| at the window's reference edges (nearest fb rising
+                    edge minus the ref rising edge)
+With --one-supply, a record of the same deck with one supply source (--supply) over the same
+time, both records are read over the --compare-cycles reference cycles that end at --before:
+  power_one_supply_mw, power_blocks_before_mw
+                    mean power of that supply and of the blocks' supplies there
+  power_supply_difference_pct
+                    their difference in % of the one supply's, at most --agreement
+A supply that takes back more than a thousandth of the total, a total that is not positive, a
+missing column, a window outside the record or a loop out of lock exits with status 1 and prints
+no figure."""
 
 
 CYCLES_HELP = """\
@@ -524,6 +598,24 @@ def parser():
     cycles.add_argument("--cycles", type=int, default=10, help="reference cycles of each run (default: %(default)s)")
     loop_columns(cycles)
 
+    power = commands.add_parser("power", help="supply power by block of the closed loop",
+                                description=POWER_HELP, formatter_class=argparse.RawDescriptionHelpFormatter)
+    power.add_argument("--data", required=True, help="wrdata file of the loop run with a supply for each block")
+    power.add_argument("--block", action="append", default=[], metavar="NAME=COLUMN",
+                       help="a block and its supply source's current column, once for each block")
+    power.add_argument("--fref", type=float, required=True, help="reference frequency in Hz (100e6)")
+    power.add_argument("--fout", type=float, required=True, help="output frequency in Hz (800e6)")
+    power.add_argument("--cycles", type=int, default=10, help="reference cycles of the window (default: %(default)s)")
+    power.add_argument("--tolerance", type=float, default=1e-3,
+                       help="largest relative offset of the output frequency in the window (default: %(default)g)")
+    power.add_argument("--one-supply", help="wrdata file of the same deck with one supply source")
+    power.add_argument("--before", type=float, help="end in s of the window that both records cover")
+    power.add_argument("--compare-cycles", type=int, default=5,
+                       help="reference cycles of that window (default: %(default)s)")
+    power.add_argument("--agreement", type=float, default=0.5,
+                       help="largest difference of the two records' power there, in %% (default: %(default)g)")
+    loop_columns(power)
+
     charge = commands.add_parser("charge", help="short cases of the charge bench",
                                  description=CHARGE_HELP, formatter_class=argparse.RawDescriptionHelpFormatter)
     charge_columns(charge, cases=True)
@@ -545,8 +637,8 @@ def parser():
 def main(argv=None):
     args = parser().parse_args(argv)
     commands = {"vco": run_vco, "kvco": run_kvco, "phases": run_phases, "loop": run_loop,
-                "agreement": run_agreement, "cycles": run_cycles, "charge": run_charge, "charge-held": run_charge_held,
-                "charge-long": run_charge_long}
+                "agreement": run_agreement, "cycles": run_cycles, "power": run_power, "charge": run_charge,
+                "charge-held": run_charge_held, "charge-long": run_charge_long}
     try:
         figures = commands[args.command](args)
     except Unfitted as unfitted:

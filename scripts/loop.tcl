@@ -50,15 +50,25 @@ set lag_settle 50e-9
 set lag_window 100e-9
 set behavioural_deck [file join $root benches loop_behavioural.sp]
 set model_blocks {pfd pump filter bias clockgen}
+# the power stage closes the loop with the reference on fb's closing edge, and reads each block's
+# supply over the last power_cycles of power_settle + power_cycles reference cycles; the deck on
+# one supply is held to the blocks' supplies over the power_compare cycles before closing
+set power_settle 20
+set power_cycles 10
+set power_compare 5
+# the supply net of each block, by the subcircuit of its instances
+set power_blocks {bowfin_pfd pfd bowfin_pump pump bowfin_filter filter bowfin_bias bias bowfin_ring ring
+    bowfin_buffer buffers bowfin_buffer_tap taps bowfin_divider divider bowfin_clockgen_load loads}
 
 proc usage {} {
-    puts stderr "usage: tclsh scripts/loop.tcl --corner tt|ss|ff \[--out DIR\] \[--model BLOCKS\] \[--whole\] \[--stage gain|noise|model|curves\]"
+    puts stderr "usage: tclsh scripts/loop.tcl --corner tt|ss|ff \[--out DIR\] \[--model BLOCKS\] \[--whole\] \[--stage gain|noise|model|curves|power\]"
     puts stderr "  --whole: the whole loop on transistors, where the bench would take the split"
     puts stderr "  --model pfd,pump,filter,bias,clockgen or all: blocks taken from the behavioural deck, its ring fitted to this corner"
     puts stderr "  --stage gain: the model's loop over N = 5 to 8 from its own short ring runs, pump and filter, and stop"
     puts stderr "  --stage noise: the model's jitter estimate at its own lock point of N = 8, and stop"
     puts stderr "  --stage model: the gain stage, then the noise stage at the gain stage's lock point of N = 8"
     puts stderr "  --stage curves: every band's tuning curve, written to DIR/ring_curves.txt for the logic's testbench"
+    puts stderr "  --stage power: each block's supply power in the whole loop on transistors at N = 8, written to DIR/power.txt"
     exit 2
 }
 
@@ -516,9 +526,10 @@ proc pll_level {models fring kvco vstart {phases 1}} {
 }
 
 # the loop testbench; enable rises at opening, or never when opening is empty; given start
-# (.ic lines of every node), enable is high and the divider out of reset from the first instant
+# (.ic lines of every node), enable is high and the divider out of reset from the first instant;
+# supplies gives the supply sources and the nets of the top's supply pins, as source net pairs
 # quit ends the control block, because batch mode would otherwise run the .tran again
-proc loop_bench {level band vstart reference opening stop control {start ""}} {
+proc loop_bench {level band vstart reference opening stop control {start ""} {supplies {vsup vdd}}} {
     global vdd edge fref step
     lassign $level models top
     set kick [expr {$top eq "bowfin_pll" || [string match *bowfin_clockgen* $models] ? [ring_kick xpll.xclockgen] : ""}]
@@ -534,8 +545,10 @@ proc loop_bench {level band vstart reference opening stop control {start ""}} {
     } else {
         set enable "venable enablesource 0 pwl(0 0 [number $opening] 0 [number [expr {$opening + 100e-12}]] {vdd})"
     }
+    set sources [join [lmap {source net} $supplies {string cat "$source $net 0 {vdd}"}] "\n"]
+    set currents [join [lmap {source net} $supplies {string cat "i($source)"}]]
     return "$models
-vsup vdd 0 {vdd}
+$sources
 vhigh high 0 {vdd}
 vref refsource 0 pulse(0 {vdd} [number $reference] [number $edge] [number $edge] [number $high] [number $period])
 rref refsource ref 50
@@ -549,11 +562,11 @@ rvsel1 vsel1 0 1k
 
 xpll ref enable force force_b vsel0 vsel1 band0 band1 band2 band3
 + trim0 trim1 trim2 trim3 trim4 trim5 nsel0 nsel1 rst_b
-+ clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 fb vdd 0 $top
++ clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 fb [join [dict values $supplies]] 0 $top
 
 $initial
 $kick
-.save v(ref) v(fb) v(xpll.vc) v(clk0) i(vsup)
+.save v(ref) v(fb) v(xpll.vc) v(clk0) $currents
 .option method=trap
 .tran [number $step] [number $stop] 0 [number $step]
 .control
@@ -779,13 +792,13 @@ proc model_report {text} {
 }
 
 # an open-loop run: the first fb edge after open_cycles reference cycles, the run's time points
-# and its length
-proc open_run {name level title} {
+# and its length; extra is added to its control lines
+proc open_run {name level title {extra ""}} {
     global open_cycles fref half band vstart
     set period [expr {1.0 / $fref}]
     set earliest [expr {$open_cycles * $period + 5e-9}]
     set stop [expr {$earliest + $period + 5e-9}]
-    set control "meas tran closing when v(fb)=$half rise=1 td=[number $earliest]\nprint closing\nrusage all"
+    set control "meas tran closing when v(fb)=$half rise=1 td=[number $earliest]\nprint closing\nrusage all$extra"
     set text [simulate $name $title [loop_bench $level $band $vstart 0 "" $stop $control]]
     set closing [need [log_figures $text] closing "open-loop run $name"]
     return [list $closing [rusage_figure $text {Transient timepoints} "Transient timepoints"] $stop]
@@ -942,6 +955,163 @@ proc note {message} {
     puts stderr "loop.tcl: $message"
 }
 
+# ports of every subcircuit of a netlist text, in lower case and without parameters
+proc subckt_ports {text} {
+    set found [dict create]
+    foreach card [spice::cards $text] {
+        set words [regexp -all -inline {\S+} $card]
+        if {[lindex $words 0] eq ".subckt"} {
+            dict set found [lindex $words 1] [lmap word [lrange $words 2 end] {
+                expr {[string first = $word] < 0 ? $word : [continue]}
+            }]
+        }
+    }
+    return $found
+}
+
+# the cards of subcircuit cell among lines, each as the numbers of its lines, its .subckt first
+proc subckt_cards {lines cell path} {
+    set cards {}
+    set inside 0
+    set index -1
+    foreach line $lines {
+        incr index
+        regsub {\s\$.*} [string tolower $line] "" code
+        set first [lindex [regexp -all -inline {\S+} $code] 0]
+        if {$first eq "" || [string match {\**} $first]} {
+            continue
+        }
+        if {[string match +* $first]} {
+            if {$inside == 1} {
+                lset cards end [linsert [lindex $cards end] end $index]
+            }
+            continue
+        }
+        if {!$inside && $first eq ".subckt" && [lindex [regexp -all -inline {\S+} $code] 1] eq $cell} {
+            set inside 1
+        }
+        if {$inside != 1} {
+            continue
+        }
+        if {$first eq ".ends"} {
+            return $cards
+        }
+        lappend cards [list $index]
+    }
+    fail "$path: no subcircuit $cell ended by .ends"
+}
+
+# the words of a card, in lower case and without its comments or continuation marks
+proc card_words {lines card} {
+    set words {}
+    foreach index $card {
+        regsub {\s\$.*} [string tolower [lindex $lines $index]] "" code
+        lappend words {*}[regexp -all -inline {[^\s+]\S*} $code]
+    }
+    return $words
+}
+
+# lines with the one vdd among the code of a card's lines replaced by nets
+proc replace_vdd {lines card nets what} {
+    set count 0
+    foreach index $card {
+        set line [lindex $lines $index]
+        set comment ""
+        if {[regexp -indices {\s\$} $line where]} {
+            set comment [string range $line [lindex $where 0] end]
+            set line [string range $line 0 [expr {[lindex $where 0] - 1}]]
+        }
+        incr count [regsub -all -nocase {\mvdd\M} $line [join $nets] line]
+        lset lines $index $line$comment
+    }
+    if {$count != 1} {
+        fail "$what: vdd appears $count times, so its supply can't be told"
+    }
+    return $lines
+}
+
+# the text of path with subcircuit cell changed so that the vdd pin of every instance goes to
+# the nets that supplies gives for the instance's subcircuit, and those nets, in the order of
+# their instances, take the place of vdd among the cell's ports; ports gives the ports of every
+# subcircuit that cell takes. Returns the text and the nets.
+proc supply_copy {path cell ports supplies} {
+    set lines [split [spice::read_file $path] "\n"]
+    set cards [subckt_cards $lines $cell $path]
+    set nets {}
+    foreach card [lrange $cards 1 end] {
+        set words [card_words $lines $card]
+        set name [lindex $words 0]
+        set what "$path: $name in $cell"
+        if {![string match x* $name]} {
+            if {"vdd" in $words} {
+                fail "$what stays on the common vdd"
+            }
+            continue
+        }
+        set plain [lmap word $words {expr {[string first = $word] < 0 ? $word : [continue]}}]
+        set model [lindex $plain end]
+        set nodes [lrange $plain 1 end-1]
+        if {![dict exists $supplies $model]} {
+            fail "$what: $model belongs to no block, so it would stay on the common vdd"
+        }
+        if {![dict exists $ports $model] || [set pin [lsearch -exact [dict get $ports $model] vdd]] < 0} {
+            fail "$what: $model has no vdd port, so the supply of $name can't be found"
+        }
+        if {[llength $nodes] != [llength [dict get $ports $model]]} {
+            fail "$what: [llength $nodes] nodes for the [llength [dict get $ports $model]] ports of $model"
+        }
+        if {[lindex $nodes $pin] ne "vdd"} {
+            fail "$what: the vdd pin of $model is on [lindex $nodes $pin], not on vdd"
+        }
+        set lines [replace_vdd $lines $card [dict get $supplies $model] $what]
+        foreach net [dict get $supplies $model] {
+            if {$net ni $nets} {
+                lappend nets $net
+            }
+        }
+    }
+    if {![llength $nets]} {
+        fail "$path: no instance in $cell has a supply"
+    }
+    set lines [replace_vdd $lines [lindex $cards 0] $nets "$path: the ports of $cell"]
+    foreach card [subckt_cards $lines $cell $path] {
+        if {"vdd" in [card_words $lines $card]} {
+            fail "$path: [lindex [card_words $lines $card] 0] in $cell is left on the common vdd"
+        }
+    }
+    return [list [join $lines "\n"] $nets]
+}
+
+# copies of bowfin_clockgen and bowfin_pll in folder, each block on a supply net of its own;
+# returns the nets in the order of bowfin_pll's ports
+proc power_copies {folder netlist} {
+    global root power_blocks
+    set sources {}
+    foreach cell {bowfin_clockgen bowfin_pll} {
+        lappend sources $cell [file join $root spice $cell.spice]
+    }
+    set ports [subckt_ports [join [lmap path [concat $netlist [dict values $sources]] {spice::read_file $path}] "\n"]]
+    set supplies [dict create]
+    dict for {cell block} $power_blocks {
+        dict set supplies $cell [list vdd_$block]
+    }
+    dict for {cell path} $sources {
+        lassign [supply_copy $path $cell $ports $supplies] text nets
+        dict set supplies $cell $nets
+        write_file [file join $folder [file tail $path]] "* generated by scripts/loop.tcl --stage power from\
+spice/[file tail $path], every block's vdd on a net of its own\n$text"
+    }
+    return [dict get $supplies bowfin_pll]
+}
+
+# half a unit in the last of the six significant digits that python3 -m measure prints
+proc rounding {value} {
+    if {$value == 0} {
+        return 0
+    }
+    return [expr {0.5 * 10 ** (floor(log10(abs($value))) - 5)}]
+}
+
 # the tests source this file for its procedures alone
 if {[info exists ::loop_procedures_only]} {
     return
@@ -974,7 +1144,7 @@ for {set index 0} {$index < [llength $argv]} {incr index} {
         default { usage }
     }
 }
-if {$stage ni {"" gain noise model curves}} {
+if {$stage ni {"" gain noise model curves power}} {
     usage
 }
 
@@ -1001,6 +1171,101 @@ if {$stage eq "curves"} {
     } message]} {
         fail "curves stage: $message (logs in [file join $folder curves])"
     }
+    figure bench_cpu_seconds [format %.1f [expr {[spice::child_seconds] - $cpu_start}]]
+    exit 0
+}
+
+# each block's supply power in the whole loop on transistors, closed in lock at N = 8
+if {$stage eq "power"} {
+    if {[llength $models] || $whole} {
+        fail "the power stage runs the whole loop on transistors, so --model and --whole do not apply"
+    }
+    set lock [dict get [find_lock_points [file join $folder lock] $ratio ring_points 0] $ratio]
+    dict with lock {
+        set vstart $vc
+    }
+    figure band $band
+    figure trim $trim
+    figure cal_fail $cal_fail
+    figure calibration_difference $difference
+    figure vc_start [number $vstart]
+
+    # supply sources, one a block
+    set nets [power_copies $folder $netlist]
+    set supplies {}
+    set blocks {}
+    foreach net $nets {
+        set block [string range $net 4 end]
+        lappend supplies vsup_$block $net
+        lappend blocks $block
+    }
+
+    # the deck on one supply with enable low, for fb's closing edge
+    set period [expr {1.0 / $fref}]
+    set half [expr {$vdd / 2}]
+    set level [list "" bowfin_pll]
+    lassign [open_run open $level "bowfin-pll loop on one supply with enable held low, band $band, trim $trim" \
+        "\nset wr_singlescale\nset wr_vecnames\nwrdata open.txt v(fb) i(vsup)"] closing open_points open_stop
+    set open_text [spice::read_file [file join $folder open run.log]]
+    figure open_cpu_seconds [number [analysis_seconds $open_text]]
+    figure open_time_points $open_points
+
+    # the closed loop on the copies, the reference's crossing on fb's closing edge
+    set lag 0
+    lassign [closing_times $closing] opening reference
+    set stop [expr {$closing + ($power_settle + $power_cycles - 0.25) * $period}]
+    set includes ".include $header\n.include $netlist\n.include [file join $folder bowfin_clockgen.spice]\n.include\
+[file join $folder bowfin_pll.spice]"
+    set control "meas tran closing_fb when v(fb)=$half rise=1 td=[number $opening]
+print closing_fb
+rusage all
+set wr_singlescale
+set wr_vecnames
+wrdata supplies.txt v(ref) v(fb) v(xpll.vc) v(clk0) [join [lmap {source net} $supplies {string cat "i($source)"}]]"
+    set title "bowfin-pll closed loop with a supply for each block, N = $ratio, band $band, trim $trim"
+    set text [simulate closed $title [loop_bench $level $band $vstart $reference $opening $stop $control "" $supplies]]
+    set repeat [expr {[need [log_figures $text] closing_fb "closed run"] - $closing}]
+    if {abs($repeat) > 5e-12} {
+        fail [format "fb's closing edge moved by %.2f ps from the run on one supply" [expr {$repeat * 1e12}]]
+    }
+    figure power_cpu_seconds [number [analysis_seconds $text]]
+    figure power_time_points [rusage_figure $text {Transient timepoints} "Transient timepoints"]
+    figure power_simulated_us [number [expr {$stop * 1e6}]]
+
+    # each block's power over the last cycles, and the deck on one supply before closing
+    set command [list python3 -m measure power --data [file join $folder closed supplies.txt] --fref $fref \
+        --fout $fout --cycles $power_cycles --vdd $vdd --one-supply [file join $folder open open.txt] \
+        --before [number $opening] --compare-cycles $power_compare]
+    foreach {source net} $supplies block $blocks {
+        lappend command --block $block=i($source)
+    }
+    if {[catch {exec {*}$command 2>@1} output]} {
+        fail "python3 -m measure power failed: $output"
+    }
+    set measured [log_figures $output]
+    foreach {name value} $measured {
+        figure $name [number $value]
+    }
+
+    # the blocks add up to the total within the printed digits
+    set total [need $measured power_mw "measure power"]
+    set sum 0
+    set slack [rounding $total]
+    set lines [list "# generated by tclsh scripts/loop.tcl [join $argv]: the supply power of each block in the\
+closed loop on transistors at N = $ratio, cells from $netlist, averaged over the last $power_cycles of\
+[expr {$power_settle + $power_cycles}] reference cycles after closing" \
+        "# lock point: band $band, trim $trim, vc [number $vstart] V"]
+    foreach block $blocks {
+        set value [need $measured power_${block}_mw "measure power"]
+        set sum [expr {$sum + $value}]
+        set slack [expr {$slack + [rounding $value]}]
+        lappend lines "power_${block}_mw = [number $value]"
+    }
+    if {abs($sum - $total) > $slack} {
+        fail [format "the blocks add up to %.6g mW and their summed current to %.6g mW" $sum $total]
+    }
+    lappend lines "power_mw = [number $total]"
+    write_file [file join $folder power.txt] "[join $lines \n]\n"
     figure bench_cpu_seconds [format %.1f [expr {[spice::child_seconds] - $cpu_start}]]
     exit 0
 }
