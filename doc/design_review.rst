@@ -236,7 +236,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The README's test command could not run on a fresh machine. make test installs nothing, and with the Debian system Python first on PATH .ci/run stopped at pip, which that externally managed Python refuses.
      - serious
      - The test command installs the Debian packages, makes a virtual environment under build/ with requirements.txt and runs every Python command from it, and .ci/run calls it.
-     - scripts/setup.sh, which make test, every other make target and .ci/run call, and tests/test_setup.py. Fresh clones with an empty HOME ran make test (484 passed) and make loop CORNER=tt with Debian's Python 3.13 first on PATH, and again with a Python 3.12 that had none of requirements.txt (built).
+     - scripts/setup.sh, which make test, every other make target and .ci/run call, and tests/test_setup.py. Fresh clones of revision 141736d with an empty HOME ran the test command (588 passed) and make loop CORNER=tt with Debian's Python 3.13 first on PATH, and again with a Python 3.12 that had none of requirements.txt (built).
    * - DR37
      - The first wording of the filter's mend gave a negative capacitor, because the measured capacitance at vc is a total that holds C2. Shrinking C2 instead raises the steered nodes' share from 12 to 19% to 18 to 27%, unbalances the UP and DN gains on the filter by 6.7 to 7.4% and grows the static phase error budget to about 30.5 ps.
      - serious

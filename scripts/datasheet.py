@@ -801,18 +801,14 @@ def module_ports(path, name):
 
 
 def register_map(path):
-    if not path.is_file():
-        raise DatasheetError(f"{path}: file not found")
-    found = re.findall(r"localparam\s+logic\s*\[3:0\]\s+(\w+)\s*=\s*4'd(\d+)\s*;", path.read_text())
+    found = re.findall(r"localparam\s+logic\s*\[3:0\]\s+(\w+)\s*=\s*4'd(\d+)\s*;", read_parsed(path, str, ()))
     if not found:
         raise DatasheetError(f"{path}: no register addresses (localparam logic [3:0] NAME = 4'dN)")
     return [(name, int(address)) for name, address in found]
 
 
 def cal_numerator(path):
-    if not path.is_file():
-        raise DatasheetError(f"{path}: file not found")
-    match = re.search(r"CAL_NUMERATOR\s*=\s*(\d+)", path.read_text())
+    match = re.search(r"CAL_NUMERATOR\s*=\s*(\d+)", read_parsed(path, str, ()))
     if not match:
         raise DatasheetError(f"{path}: no CAL_NUMERATOR")
     return int(match.group(1))

@@ -90,7 +90,7 @@ The whole transistor loop, which `make loop-whole CORNER=C` runs at any corner, 
 | capacitance at vc, vc_capacitance_pf | 1.007 | 1.098 | 0.931 |
 | ngspice CPU of the transistor loop (s), time points | 2116, 196,428 | 2568, 261,178 | 1752, 151,739 |
 
-The supply power by block at tt and 800 MHz, from `make power CORNER=tt` at revision POWERREV, which runs the whole loop on transistors with the extracted pump and bias and every block on a supply of its own, closed at the lock point (band 2, trim 22, vc 0.830 V) and averaged over its last ten reference cycles:
+The supply power by block at tt and 800 MHz, from `make power CORNER=tt` at revision 141736d, which runs the whole loop on transistors with the extracted pump and bias and every block on a supply of its own, closed at the lock point (band 2, trim 22, vc 0.830 V) and averaged over its last ten reference cycles:
 
 | Block | PFD | pump | bias | filter | ring | tap inverters | divider | buffers into 60 fF | total |
 |---|---|---|---|---|---|---|---|---|---|
@@ -112,7 +112,7 @@ The test command does all of its own set-up on a fresh Debian machine and then r
 
 scripts/setup.sh installs the Debian packages that the project's commands use where they are missing (make, tcl, tcllib, python3 and python3-venv, as root or through sudo -n), then makes a virtual environment in build/venv with the first python3 on PATH (3.11 or later) and requirements.txt. A stamp in build/venv records what was installed, so a second run does nothing. Where make is installed, `make test` alone does the same, since every make target runs the set-up first and puts build/venv/bin first on PATH, so that the drivers' `python3` is the environment's. The layout plots use $PYTHON_EXE, which has KLayout's Python module, and so does the stock OpenROAD flow.
 
-In fresh clones of the tree of this revision with an empty HOME, the test command printed 484 passed, and `make loop CORNER=tt` printed spe_ps = 13.0721, spur_dbc = -76.6535 and power_mw = 7.91217 after 1435 to 1515 s of wall time, both with Debian's Python 3.13 first on PATH and with a Python 3.12 that had none of requirements.txt. A Python 3.10 first on PATH stops the set-up with a message that names the version it needs.
+In fresh clones of revision 141736d with an empty HOME, the test command printed 588 passed after 667 and 675 s of wall time, and `make loop CORNER=tt` printed lock_error_ps = 13.2048, spe_ps = 13.0721, spur_dbc = -76.6535 and power_mw = 7.91217 after 1282 and 1275 s, once with Debian's Python 3.13 first on PATH and once with a Python 3.12 that had none of requirements.txt. A Python 3.10 first on PATH stops the set-up with a message that names the version it needs.
 
 signoff is a required tool: it is the project's sign-off, and only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list. Each configuration in signoff/ is run whole:
 
@@ -129,8 +129,8 @@ signoff is a required tool: it is the project's sign-off, and only its last line
 | `make model CORNER=ss` | the model bench, its gain part over N = 5 to 8 and its noise part at N = 8, then every band's tuning curve, written to tests/cases/ring_curves_ss.txt for the logic's testbench |
 | `make noise CORNER=tt` | the jitter estimate by source at any corner |
 | `make power CORNER=tt` | the supply power of every block at 800 MHz, on the whole transistor loop in lock |
-| `make datasheet` | every row at every corner with its figure, limit, margin, source and status, from the outputs of a whole signoff run and `make power`, written to doc/datasheet.rst |
-| `make plots` | the tuning curves of every band and the phase noise by source at ss |
+| `make datasheet RUN=... POWER_RUN=...` | every row at every corner with its figure, limit, margin, source and status, from the outputs of a whole signoff run in BUILD (build by default) and of `make power` in POWER, written to doc/datasheet.rst; RUN and POWER_RUN name those runs, which their outputs do not record, and the datasheet fails when an input is missing or when a file that signoff hashed differs from this tree's |
+| `make plots MODEL_RUN=... MODEL_RUN_NAME=...` | the tuning curves of every band from the committed curves, and the phase noise by source from a model run's folder at ss |
 | `make rtl` | the logic's testbench under Icarus and Verilator, the reset test in Icarus, and synthesis on sky130_fd_sc_hd |
 | `make flow` | the logic through the stock OpenROAD flow on sky130hd, KLayout's DRC of its GDS, its timing at the slow and fast corners, and doc/layout_logic.png |
 | `make layout` | the pump and the bias drawn with Magic, extracted and merged into build/merged, signoff's drc, lvs and pex on each, and doc/layout_pump.png and doc/layout_bias.png |
