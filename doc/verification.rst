@@ -704,3 +704,6 @@ The CI run of revision 2e5ba02, one ``bash .ci/run`` on a fresh clone with an em
    * - signoff run signoff/bowfin.toml -j 7
      - 3725
      - 18,619
+
+The CI run of revision de51c05, one ``bash .ci/run`` on a fresh clone with an empty HOME and CI=true on this machine, ran the same decks with the same figures to the digits of signoff's values.csv, and exited 0 after 3311 s of wall time. Its CPU table gives 7137 s at 2.2 times, within CI's 7200 s, and the measured wall time of the layout and the longest path beside it, 3288 s, gives 7233 s. In the table's schedule the spec stage ends at 5412 s with the charge bench at ss, and the faults stage at 7019 s with the ring fault's model run at ff. The loop, charge, model and flow benches took 6 to 20% less CPU than in the CI run of revision 2e5ba02 on the same decks (the loop bench 1201, 1280 and 1156 s, the charge bench 1501, 1365 and 1538 s, the model bench 370, 741 and 447 s at tt, ss and ff, the flow bench 570 s), so the 1093 s between the two estimates comes from the machine and not from the design.
+

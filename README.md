@@ -37,7 +37,7 @@ Every analog block is a hand-written SPICE subcircuit on the sky130A kit, simula
 
 ## Results
 
-Every row of the specification and every row of the project's own, at each corner, from the CI run of revision 2e5ba02: one `bash .ci/run` on a fresh clone with an empty HOME and CI=true on this 8-core machine, in which signoff ran each bench at tt (1.8 V, 27 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and C). Every loop bench simulates the merged extractions of the drawn pump and bias beside the schematics of the PFD, filter, ring, divider and buffers, which carry junction areas and estimated wire loads. The loop bench took the split of the specification at every corner: a settling run with the ring and divider from the behavioural deck fitted at the corner, for lock error, static phase error and the model's agreement, and ten reference cycles on transistors alone, started in lock, for spur and power. The whole transistor loop is in the next table.
+Every row of the specification and every row of the project's own, at each corner, from the CI run of revision 2e5ba02: one `bash .ci/run` on a fresh clone with an empty HOME and CI=true on this 8-core machine, in which signoff ran each bench at tt (1.8 V, 27 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and C). The CI run of revision de51c05 gave every value the same, to the digits of signoff's values.csv of all three configurations. Every loop bench simulates the merged extractions of the drawn pump and bias beside the schematics of the PFD, filter, ring, divider and buffers, which carry junction areas and estimated wire loads. The loop bench took the split of the specification at every corner: a settling run with the ring and divider from the behavioural deck fitted at the corner, for lock error, static phase error and the model's agreement, and ten reference cycles on transistors alone, started in lock, for spur and power. The whole transistor loop is in the next table.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -166,7 +166,7 @@ The drivers and signoff read every bench's figures with `python3 -m measure COMM
 
 ## Verification
 
-.ci/run does the set-up (scripts/setup.sh), draws and judges the layouts (`make layout`), and then runs the test command and the drawn blocks' configurations one after another on one core, beside `signoff run signoff/bowfin.toml` on the other cores. It prints signoff/pending, the CPU table of the run (scripts/cpu_table.py) and the test log, and fails on SIGNOFF FAIL of any configuration, a failed test or a CPU table that can't be made. The CI run of revision 2e5ba02 exited 0 after 3794 s on this 8-core machine, and its CPU table gives 8230 s on a machine 2.2 times slower, over CI's 7200 s (pending ci_time). The Verification document (section Verification time) gives the CPU of every bench, the cuts that brought CI down from 5053 s and the attempts that were not kept.
+.ci/run does the set-up (scripts/setup.sh), draws and judges the layouts (`make layout`), and then runs the test command and the drawn blocks' configurations one after another on one core, beside `signoff run signoff/bowfin.toml` on the other cores. It prints signoff/pending, the CPU table of the run (scripts/cpu_table.py) and the test log, and fails on SIGNOFF FAIL of any configuration, a failed test or a CPU table that can't be made. The CI run of revision de51c05 exited 0 after 3311 s on this 8-core machine. Its CPU table gives 7137 s on a machine 2.2 times slower, within CI's 7200 s, but its measured wall time gives 7233 s, and the CI run of revision 2e5ba02 gave 8230 s on the same decks, so CI is not yet shown to fit with margin (pending ci_time). The Verification document (section Verification time) gives the CPU of every bench, the cuts that brought CI down from 5053 s and the attempts that were not kept.
 
 ## Pending
 
@@ -174,7 +174,7 @@ signoff/pending lists every row that is measured and not met, and every part of 
 
 * The pump's net charge at zero offset, its slope against the phase offset and the balance of its UP and DN gains on the filter miss the pump switching budget at every corner. The cause is traced to the steered node's recovery through its switch and to the drawing's couplings between UP and DN nets (failure note "Pump charge slope steep near zero offset on the drawn pump").
 * The model's bandwidth and peaking leave out the ring's lag, the capacitance at vc and the pump's gain near lock (model_ring_lag), and with them the model's loop gain passes both rows at N = 8.
-* CI is not yet shown to fit its 120 minutes on a machine 2.2 times slower than this one (ci_time).
+* CI is not yet shown to fit its 120 minutes with margin on a machine 2.2 times slower than this one, because the estimate moves by more than its margin with the machine's speed from day to day (ci_time).
 * The ring's quiet, fast bias of the design review's DR28, the noise bench of its own, and the other findings listed with their keys.
 
 ## Documents
