@@ -8,10 +8,11 @@
 .param tmax=25p
 
 * ring and divider fitted at one band and corner, with the tuning taken as
-* linear through (vstart, fring) at slope kvco
+* linear through (vstart, fring) at slope kvco, and the ring's lag behind vc
 .param fring=800e6
 .param kvco=74e6
 .param vstart=1.1435
+.param ring_tau=10n
 .param tdivider=300p
 .param phases=1
 
@@ -73,8 +74,8 @@ rpwelltie pwell vss 1meg
 .ends bowfin_model_pump
 
 .subckt bowfin_model_filter vc vset force force_b vdd vss
-rzero vc zero 20k
-czero zero vss 24p
+rzero vc zero 10k
+czero zero vss 48p
 cpole vc vss 0.6p
 bforce vc vset i = 1m*v(vc,vset)*high(v(force,vss)-v(vdd,vss)/2)
 .ends bowfin_model_filter
@@ -98,9 +99,13 @@ isupply vdd vss 3m
 * the model is given; their sources and drains are grounded, as in the charge bench
 xtune vss vc vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnative vss vc vss vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the frequency follows vc through the first-order lag of the starving bias; for a ring_tau
+* of 0, scripts/loop.tcl leaves out blag and clag and the phase reads vc itself
+blag vss tuned i = 1n*(v(vc,vss)-v(tuned,vss))/{ring_tau}
+clag tuned vss 1n
 cphase phase vss 1n
 rphase phase vss 1g
-bphase vss phase i = 1n*max({kvco}*(v(vc,vss)-{vstart}), -0.9*{fring})
+bphase vss phase i = 1n*max({kvco}*(v(tuned,vss)-{vstart}), -0.9*{fring})
 bratio ratio vss v = 5 + high(v(nsel0,vss)-v(vdd,vss)/2) + 2*high(v(nsel1,vss)-v(vdd,vss)/2)
 * edges are linear ramps in phase (asin of sin), so an edge is linear in time
 * and the crossings read from the waveform are exact at any step. With phases = 0

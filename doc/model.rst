@@ -3,24 +3,26 @@ Phase-domain model
 
 The model is a phase-domain description of bowfin-pll, written in NumPy and SciPy (model/), whose every parameter comes from short transistor benches run at the same corner (scripts/model.tcl). It gives the closed-loop bandwidth and peaking at every N after the modelled band search and gain calibration, the slowest closed-loop time constant, the lock time, the reference spur and an estimate of the integrated jitter at 800 MHz. It also simulates the closed loop on the transistor loop's own start, so that the loop bench can compare the two.
 
-The model bench of signoff/bowfin.toml is ``tclsh scripts/loop.tcl --stage model``, which runs in two parts. The gain part finds the lock point of every N from its own short ring runs and prints the loop's bandwidth, peaking, phase margin, slowest time constant and lock time (``python3 -m model gain``). The noise part then prints the jitter estimate and the spur at the gain part's lock point of N = 8 (``python3 -m model noise``). ``--stage gain`` runs the gain part alone, and ``--stage noise`` runs the noise part alone from a lock point of N = 8 that it finds itself. No part reads another bench's results. The model stage runs its noise part only at the corners where the locked jitter row is judged (ss), read from the limits by ``spice::row_corners``, because signoff runs the bench at every corner of the gain rows and reruns it there for the ring fault. ``make noise CORNER=C`` gives the jitter estimate at any other corner.
+The model bench of signoff/bowfin.toml is ``tclsh scripts/loop.tcl --stage model``, which runs in two parts. The gain part finds the lock point of every N from its own short ring runs, measures the ring's lag, the capacitance at vc and the pump's gain near lock at each of them, and prints the bandwidth, peaking, phase margin, slowest time constant and lock time of the loop as built (``python3 -m model gain``). The noise part then prints the jitter estimate and the spur at the gain part's lock point of N = 8 (``python3 -m model noise``). ``--stage gain`` runs the gain part alone, and ``--stage noise`` runs the noise part alone from a lock point of N = 8 that it finds itself. No part reads another bench's results. The model stage runs its noise part only at the corners where the locked jitter row is judged (ss), read from the limits by ``spice::row_corners``, because signoff runs the bench at every corner of the gain rows and reruns it there for the ring fault. ``make noise CORNER=C`` gives the jitter estimate at any other corner.
 
 ``make model CORNER=ss`` runs the model stage in build/model/ss/model/ and then ``--stage curves``, which runs every band's tuning curve and writes build/model/ss/ring_curves.txt, and copies that file to tests/cases/ring_curves_ss.txt for the logic's testbench. The model itself reads no tuning curve, and signoff never runs the curves.
 
 Loop
 ----
 
-The loop is a third-order type-II charge-pump loop. With the filter's resistor R in series with C1, and C2 from vc to ground,
+The loop is a type-II charge-pump loop whose ring follows vc through a first-order lag. With the filter's resistor R in series with C1, and C2 from vc to ground,
 
 .. math::
 
    Z(s) = \frac{1 + s R C_1}{s (C_1 + C_2)(1 + s R C_s)}, \qquad C_s = \frac{C_1 C_2}{C_1 + C_2}
 
-   G(s) = \frac{I_{cp}}{2\pi} \, Z(s) \, \frac{2\pi K_{vco}}{s} \, \frac{1}{N} = \frac{I_{cp} K_{vco} Z(s)}{N s}
+   G(s) = \frac{I_{cp}}{2\pi} \, Z(s) \, \frac{2\pi K_{vco}}{s (1 + s \tau)} \, \frac{1}{N} = \frac{I_{cp} K_{vco} Z(s)}{N s (1 + s \tau)}
 
    H(s) = \frac{G(s)}{1 + G(s)}
 
-with Kvco in Hz/V. The loop gain constant is K = Icp R Kvco / (2 pi N). The bandwidth is the -3 dB frequency of the jitter transfer H above its peak, and the peaking is the largest value of abs(H) in dB. The closed-loop poles are the roots of N (C1 + C2) s^2 (1 + s R Cs) + Icp Kvco (1 + s R C1), and tau_slow_us is the inverse of the smallest magnitude of their real parts at N = 8.
+with Kvco in Hz/V. The loop gain constant is K = Icp R Kvco / (2 pi N). The bandwidth is the -3 dB frequency of the jitter transfer H above its peak, and the peaking is the largest value of abs(H) in dB. The closed-loop poles are the roots of N (C1 + C2) s^2 (1 + s R Cs)(1 + s tau) + Icp Kvco (1 + s R C1), and tau_slow_us is the inverse of the smallest magnitude of their real parts at N = 8.
+
+The loop as built takes three measured terms into these equations at every N. Icp becomes the pump's gain near lock g, the charge per second of phase offset over 20 ps either side of the offset where the net charge per cycle is zero, read on the filter, so that it carries the steered nodes' share of each pulse as the loop does. C2 becomes the whole capacitance at vc, the filter's C2 with the pump's output, the ring's tuning gates and the wiring. tau is the ring's lag. The loop of Icp, the filter's C2 and tau = 0 is printed beside it with the prefix nominal\_, and the rows read the loop as built. The terms are measured at each lock point, because the lock points of N = 5 to 8 lie in other bands and at other vc, where the ring lags and the pump's charge bends differently.
 
 At each N from 5 to 8 the model runs the logic's band search and calibration on short ring runs, and then judges the loop at the local slope of the chosen band at its lock point, where f(vc) = N x 100 MHz.
 
@@ -71,6 +73,15 @@ Every input is measured at the corner by a bench of its own. The short ring runs
    * - Filter resistor
      - analytic, 4kTR at the corner's temperature with the fitted R
      -
+   * - Ring's lag
+     - ``ring_lag`` of scripts/loop.tcl at each lock point's band: the clock generator with vc 20 mV below the lock point for 25 ns and 20 mV above it for 75 ns after, ``python3 -m model lag`` on clk0's edges
+     - ring_tau_nN_ns
+   * - Capacitance at vc
+     - a copy of bowfin_pll made at run time with vc as a port, at each lock point's band, trim and N with enable and force low, vc held through 1 Gohm and driven by an ac current, ac from 100 kHz to 1 GHz; ``python3 -m model admittance`` takes away the filter's R-C1 branch with the fitted R and C1 and reads the rest at 10 MHz
+     - cvc_nN_pf, and the same at 1 MHz, 100 MHz and 1 GHz in the log
+   * - Gain near lock
+     - the charge bench's circuit on the filter (``charge::gain_near_lock``) at each lock point's trim and vc: four cycles at zero offset, then -80 to +80 ps in 20 ps steps for three cycles each, then zero; ``python3 -m measure charge-gain`` reads the last cycle of each offset, the zero-charge offset between them and the slope over 20 ps either side of it, all piecewise linear
+     - gain_nN_ua and zero_offset_nN_ps
 
 Every .noise run uses ngspice's sparse solver, because KLU breaks .noise.
 
@@ -136,9 +147,11 @@ The loop and charge benches find N = 8 alone, with runs that settle for 20 ns an
 The model at the loop's lock point
 ----------------------------------
 
-The loop bench needs the model only at N = 8 and at its own lock point, so it runs none of the model's ring runs or noise benches. ``model::at_lock`` runs the filter bench of the table above and the pump bench as a dc sweep of vc from 0.3 to 1.5 V at the two of trims 0, 8, 16, 24, 32, 48 and 63 on either side of the loop's trim, since Icp is interpolated in (16 + trim) and vc between those two alone, and ``python3 -m model loop`` prints icp_ua, tau_slow_us, bw_mhz, peaking_db and margin_deg of the loop at that band, trim, vc and slope, and writes the model.json that ``python3 -m model step`` reads. The step refuses a band or trim other than the one fitted.
+The loop bench needs the model only at N = 8 and at its own lock point, so it runs none of the model's ring runs or noise benches, and it measures its own terms of the loop as built. ``model::at_lock`` runs the filter bench of the table above and the pump bench as a dc sweep of vc from 0.3 to 1.5 V at the two of trims 0, 8, 16, 24, 32, 48 and 63 on either side of the loop's trim, since Icp is interpolated in (16 + trim) and vc between those two alone, and ``python3 -m model loop`` prints icp_ua, tau_slow_us, bw_mhz, peaking_db and margin_deg of the loop at that band, trim, vc and slope, and writes the model.json that ``python3 -m model step`` reads. The step refuses a band or trim other than the one fitted.
 
-Two more figures of the lock point go to the step. ``ring_lag`` of scripts/loop.tcl runs the clock generator at the loop's band for 150 ns, with vc 20 mV below the lock point until 50 ns and 20 mV above it from 50 ps later, and ``python3 -m model lag`` fits a constant, a ramp and one exponential to the phase of clk0's rising edges after the step. It prints ring_tau_ns, the frequencies before, at and after the step, and the rms misfit of the edges. The fit is refused when the lag reaches the ends of its search range or when the 100 ns after the step hold fewer than five of it. The capacitance at vc is the cvc that the charge bench's long case measures at the lock point, printed by the loop as vc_capacitance_pf. The lag run belongs to the whole transistor loop; where the loop bench takes the split, its settling run's behavioural ring follows vc at once, so the lag is not run and the step is given none.
+Three more figures of the lock point go to the model there and to the step, each measured by the loop bench. ``ring_lag`` of scripts/loop.tcl runs the clock generator at the loop's band for 150 ns, with vc 20 mV below the lock point until 50 ns and 20 mV above it from 50 ps later, and ``python3 -m model lag`` fits a constant, a ramp and one exponential to the phase of clk0's rising edges after the step. It prints ring_tau_ns, the frequencies before, at and after the step, and the rms misfit of the edges. The fit is refused when the lag reaches the ends of its search range or when the 100 ns after the step hold fewer than five of it. The lag run runs whether the loop runs whole or takes the split, and the split's settling run gives its behavioural ring the same lag (the cards blag and clag of benches/loop_behavioural.sp, left out when the lag is zero). The capacitance at vc is the cvc that the charge bench's long case measures at the lock point at 1 GHz, printed as vc_capacitance_pf, and the gain near lock is the long case's mean gain at 20 ps either way of zero offset, printed as gain_near_lock_ua. ``python3 -m model loop`` then gives tau_slow_us, and so the run length, on the loop as built, and ``python3 -m model step`` takes the same three values from model.json. The step's pump delivers its DC current times each pulse's width, and within 20 ps of zero the gain near lock instead, continuous at the ends.
+
+The two benches read the capacitance at vc at different frequencies. The model bench's ac admittance is read at 10 MHz, near the loop's crossover and third pole, where it sets the loop's gain and phase. The same admittance at tt reads 0.81 pF at 1 MHz and 10 MHz but 0.99 pF at 100 MHz and 1.00 pF at 1 GHz (the gain-stage runs of section Figures), so the long case's probe at 1 GHz is about 0.2 pF higher. The step keeps the long case's figure, with which its agreement was measured (failure note "Model's phase step ahead of the transistor loop").
 
 .. list-table:: Ring lag and capacitance at vc at the loop's lock point (revision aba6fc3, extracted pump and bias)
    :header-rows: 1
@@ -190,9 +203,17 @@ Outputs
    * - Figure
      - Meaning
    * - bw_min_mhz, bw_max_mhz
-     - least and greatest -3 dB bandwidth of the jitter transfer over N = 5 to 8, after the modelled calibration
-   * - peaking_db
-     - greatest peaking of the jitter transfer over N = 5 to 8
+     - least and greatest -3 dB bandwidth of the jitter transfer of the loop as built over N = 5 to 8, after the modelled calibration
+   * - peaking_db, margin_min_deg
+     - greatest peaking of the jitter transfer and least phase margin of the loop as built over N = 5 to 8
+   * - bandwidth_low_margin_mhz, bandwidth_high_margin_mhz, peaking_margin_db
+     - distance of each row's figure from its limit in signoff/bowfin.limits.toml, negative when missed
+   * - ring_tau_nN_ns, cvc_nN_pf, gain_nN_ua, zero_offset_nN_ps, gain_ratio_nN
+     - the measured terms at each N, and the gain near lock over Icp
+   * - nominal_bw_nN_mhz, nominal_peaking_nN_db, nominal_margin_nN_deg
+     - the same loop with Icp, the filter's C2 and no lag
+   * - bw_error_nN_pct, bw_spread_pct, budget_trim_step_pct, budget_local_kvco_pct, budget_pump_gain_pct
+     - the bandwidth error budget's terms against the spread: each N's bandwidth against 4.24 MHz and its largest magnitude, the largest half trim step, the largest distance of the local slope from the calibration's chord, and the largest distance of the gain near lock from Icp, over N
    * - jitter_ps
      - integrated jitter estimate, 10 kHz to 50 MHz at 800 MHz (N = 8), with jitter_ring_ps, jitter_ring_bias_ps, jitter_pump_ps, jitter_resistor_ps, jitter_divider_ps and jitter_buffers_ps by source
    * - lock_time_us
@@ -205,15 +226,15 @@ Outputs
      - calibrated trim and band at each N, with cal_fail_nN, difference_nN, vc_nN, kvco_nN_mhz_per_v, icp_nN_ua, bw_nN_mhz, peaking_nN_db and margin_nN_deg (the noise stage prints the band, trim, cal_fail, difference, vc and slope of N = 8 alone)
    * - reset_pulse_ps, charge_final_fc, pump_noise_duty
      - the PFD's reset pulse, the long case's final net charge and the share of the reference period that weights the pump's noise
-   * - gain_cpu_seconds, noise_cpu_seconds
-     - CPU time of each part's simulations and Python, the noise stage's own lock point included in its part, beside bench_cpu_seconds for the whole command
+   * - gain_cpu_seconds, noise_cpu_seconds, terms_cpu_seconds
+     - CPU time of each part's simulations and Python, the noise stage's own lock point included in its part, beside bench_cpu_seconds for the whole command, and of the three terms' runs within the gain part
 
 Limitations
 -----------
 
 The model's survey, secant and slope runs are timed 2 ns after the operating point, while the ring's starving bias is still settling, and read up to 0.07% fast at half supply (section Lock points). The local slope comes from two runs of the same length, so the error largely cancels there, and the loop measures its own free-running offset for the step.
 
-The frequency-domain figures (bw, peaking, margin and tau_slow_us, at the lock point and over N) still use the filter's C2 alone and a ring without lag, because the gain part measures neither the ring's lag nor the capacitance at vc. At the loop's lock points of revision aba6fc3 the two together take the phase margin at N = 8 from 71.1 to 54.8 degrees at tt, 69.7 to 51.8 at ss and 72.2 to 59.6 at ff, and the peaking from 0.73 to 1.08 dB, 0.64 to 1.28 dB and 0.96 to 1.20 dB. tau_slow_us moves by less than 0.1%.
+The gain near lock is read from one sweep whose offsets hold for three cycles each. The charge per cycle settles within about 0.13 fC by the third cycle within 20 ps of zero, where the reading is made, but at -60 and -40 ps it still moved by up to 0.5 fC a cycle at tt, so a zero-charge offset beyond about -20 ps reads its lower side from a point that has not settled. The capacitance at vc is read at 10 MHz and the admittance of the pump and ring is taken at the operating point with enable low, so a capacitance that changes over the cycle is left out. Each N's terms are used at that N alone.
 
 The bias noise is referred to vc at one point of the cycle, and the larger of the vbp and vbn figures stands for both.
 
@@ -267,7 +288,7 @@ The counts now come from runs at exactly 0.35 vdd and 0.65 vdd. The curve of ban
 Calibration constant
 --------------------
 
-CAL_NUMERATOR in rtl/bowfin_ctrl_pkg.sv is 8500. It puts the modelled bandwidth at N = 8 and tt at 4.19 MHz, the nearest that whole trim codes allow to the nominal 4.24 MHz of the architecture (section Loop dynamics), where 8600 gives 4.31 MHz. It was chosen by refitting the tt model with other values of the constant, and then every corner was run again with 8500.
+CAL_NUMERATOR in rtl/bowfin_ctrl_pkg.sv is 12200. The architecture asks for the constant to centre the loop as built on 4.24 MHz at tt and N = 8 (section Loop dynamics), but the pump's gain near lock ranges from 0.98 to 1.71 times Icp over the corners and N, against the budget's 10%, and a constant that puts tt at N = 8 on 4.24 MHz puts tt at N = 5 past 6 MHz. The constant therefore centres the spread of the loop as built over every corner and N inside the window of 3 to 6 MHz, and the figure at tt and N = 8 is printed against 4.24 MHz as bw_error_n8_pct. It was chosen from the gain-stage runs with the constant at 11360 (failure note "Bandwidth and peaking missed on the loop as built"), scaling each lock point's Icp and gain near lock with the trim that another constant gives, and then every corner was run again with 12200.
 
 Circuit fault
 -------------

@@ -8,10 +8,9 @@ import numpy as np
 
 from measure import MeasureError, naming
 from measure.charge import (charge_after, charge_case, cycle_boundaries, cycle_widths, filter_summary,
-                            gain_balance_pct, held_summary, interval_error_pct, interval_slopes, offset_gains,
-                            offset_runs,
-                            pulse_swing, pump_current, reset_pulses, settling_fit, sweep_runs, sweep_settling,
-                            turn_on, width_tracking)
+                            gain_balance_pct, gain_near_lock, held_summary, interval_error_pct, interval_slopes,
+                            offset_gains, offset_runs, pulse_swing, pump_current, reset_pulses, settling_fit,
+                            sweep_runs, sweep_settling, turn_on, width_tracking)
 from measure.loop import (WINDOW_CYCLES, Unsettled, agreement_pct, charge_agreement_pct, closed_edges, count_errors,
                           divider_counts, last_cycles, lock_error, loop_charge_fc, phase_errors, read_model_step,
                           settled_phase_error, step_correction)
@@ -458,6 +457,15 @@ def run_charge_long(args):
     return figures
 
 
+def run_charge_gain(args):
+    vdd = supply_voltage(args.vdd)
+    wave, _, charges, offsets = charge_case(args.data, vdd, args.capacitance, vars(args))
+    with naming(wave.path):
+        crossing, gain, zero, swept = gain_near_lock(charges, offsets)
+    figures = {"zero_offset_ps": crossing * 1e12, "gain_ua": gain * 1e6, "zero_fc": zero * 1e15}
+    return figures | {f"charge_{offset_label(offset)}_fc": value * 1e15 for offset, value in swept.items()}
+
+
 def charge_columns(command, cases=False):
     if cases:
         command.add_argument("--case", nargs=6, action="append", default=[],
@@ -520,6 +528,19 @@ the zero-offset cycles (t from the first ref edge) and prints final_fc (magnitud
 final_signed_fc), tau_ns, settle_fc (|charge - final| of the cycle at --settle), excess_fc (the
 sum of charge - final, magnitude and signed) and icp_ua. When five time constants are longer
 than the zero-offset cycles, it prints cycles_needed and exits with status 4."""
+
+
+CHARGE_GAIN_HELP = """\
+Reads the wrdata record of the gain case on the filter: cycles at zero offset, then runs of
+cycles with fb from -80 to +80 ps in steps of 20 ps, then cycles at zero offset. The charge of a
+cycle is read as for the short cases, and each run of the sweep at its last cycle. Prints:
+  zero_offset_ps   offset where the charge crosses zero, piecewise linear between the runs
+                   (late fb positive); the charge must cross zero once inside the sweep
+  gain_ua          (Q(zero + 20 ps) - Q(zero - 20 ps)) / 40 ps, both read piecewise linearly
+                   and inside the sweep; it must be positive
+  zero_fc          charge of the sweep's run at zero offset
+  charge_early60ps_fc .. charge_late60ps_fc
+                   charge of every run of the sweep"""
 
 
 def loop_columns(command):
@@ -631,6 +652,13 @@ def parser():
     charge_long.add_argument("--settle", type=float, default=200e-9,
                              help="time after the first ref edge at which settle_fc is read, in s (default: %(default)g)")
     charge_columns(charge_long)
+
+    charge_gain = commands.add_parser("charge-gain", help="gain case of the charge bench, the charge per ps near lock",
+                                      description=CHARGE_GAIN_HELP,
+                                      formatter_class=argparse.RawDescriptionHelpFormatter)
+    charge_gain.add_argument("--data", required=True, help="wrdata file of the gain case")
+    charge_gain.add_argument("--capacitance", type=float, required=True, help="capacitance of the vc node in F")
+    charge_columns(charge_gain)
     return top
 
 
@@ -638,7 +666,8 @@ def main(argv=None):
     args = parser().parse_args(argv)
     commands = {"vco": run_vco, "kvco": run_kvco, "phases": run_phases, "loop": run_loop,
                 "agreement": run_agreement, "cycles": run_cycles, "power": run_power, "charge": run_charge,
-                "charge-held": run_charge_held, "charge-long": run_charge_long}
+                "charge-held": run_charge_held, "charge-long": run_charge_long,
+                "charge-gain": run_charge_gain}
     try:
         figures = commands[args.command](args)
     except Unfitted as unfitted:

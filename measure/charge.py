@@ -118,6 +118,36 @@ def sweep_runs(offsets, largest=100e-12, widest=20e-12, tolerance=0.5e-12):
     return best
 
 
+def gain_near_lock(charges, offsets, span=20e-12, largest=80e-12, tolerance=0.5e-12):
+    """Where the charge of the sweep's runs crosses zero, read piecewise linearly, and the slope
+    over span either side of it. Returns the offset, the slope, the charge at zero offset and
+    the charge of every run of the sweep by its offset."""
+    sweep = sorted(sweep_runs(offsets, largest, tolerance=tolerance))
+    points = np.array([offset for offset, _ in sweep])
+    values = np.array([charges[last] for _, last in sweep])
+    zero = [last for offset, last in sweep if abs(offset) < tolerance]
+    if not zero:
+        raise MeasureError("the sweep has no run at zero offset")
+    rising = (values[:-1] < 0) & (values[1:] >= 0)
+    falling = (values[:-1] > 0) & (values[1:] <= 0)
+    crossings = np.flatnonzero(rising | falling)
+    if len(crossings) != 1:
+        raise MeasureError(f"the charge crosses zero {len(crossings)} times from {points[0] * 1e12:g} to "
+                           f"{points[-1] * 1e12:g} ps, not once")
+    index = crossings[0]
+    crossing = float(points[index] - values[index] * (points[index + 1] - points[index])
+                     / (values[index + 1] - values[index]))
+    if crossing - span < points[0] - tolerance or crossing + span > points[-1] + tolerance:
+        raise MeasureError(f"the charge crosses zero at {crossing * 1e12:.4g} ps, and {span * 1e12:g} ps either "
+                           f"side of it leaves the sweep from {points[0] * 1e12:g} to {points[-1] * 1e12:g} ps")
+    late, early = np.interp([crossing + span, crossing - span], points, values)
+    slope = float((late - early) / (2 * span))
+    if not slope > 0:
+        raise MeasureError(f"the charge's slope across its zero at {crossing * 1e12:.4g} ps is {slope * 1e6:.4g} uA, "
+                           "not positive, so the pump does not restore the loop there")
+    return crossing, slope, float(charges[zero[0]]), dict(zip(points.tolist(), values.tolist()))
+
+
 def interval_slopes(charges, sweep):
     """Charge per second of offset between adjacent runs of the sweep: (from, to, slope)."""
     return [(first, second, float((charges[last] - charges[before]) / (second - first)))

@@ -2,6 +2,7 @@ import argparse
 import json
 import math
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -25,6 +26,9 @@ LOCK_TOLERANCE = 10e-12
 LOCK_CYCLES = 4000
 LAG = 0.5e-9
 CORNER_TEMPERATURE = {"tt": 27.0, "ss": 125.0, "ff": -40.0}
+LIMITS = calibration.ROOT / "signoff" / "bowfin.limits.toml"
+LIMIT_BOUNDS = {"bandwidth_low": "min", "bandwidth_high": "max", "peaking": "max"}
+BANDWIDTH_CENTRE = 4.24e6
 
 
 class ModelError(Exception):
@@ -71,32 +75,93 @@ def need_points(table, band, voltages, path):
 
 
 LOCK_COLUMNS = ("ratio", "band", "trim", "cal_fail", "difference", "vc", "frequency", "kvco")
+TERM_COLUMNS = ("ratio", "band", "vc_v", "ring_tau_ns", "cvc_pf", "gain_ua", "zero_offset_ps")
+
+
+def ratio_rows(path, columns, whole, valid, ratios, what):
+    """{N: row} from rows of columns, the first whole of them integers, led by N and band, with every N of ratios"""
+    rows = {}
+    for number, line, words in table_rows(path):
+        problem = ModelError(f"{path}:{number}: not a '{' '.join(columns)}' row: {line!r}")
+        if len(words) != len(columns):
+            raise problem
+        try:
+            entry = {name: int(word) for name, word in zip(columns[:whole], words[:whole])}
+            entry |= {name: float(word) for name, word in zip(columns[whole:], words[whole:])}
+        except ValueError:
+            raise problem from None
+        if entry["ratio"] not in RATIOS or not 0 <= entry["band"] < benches.BANDS \
+                or not all(math.isfinite(entry[name]) for name in columns[whole:]) or not valid(entry):
+            raise problem
+        if entry["ratio"] in rows:
+            raise ModelError(f"{path}:{number}: N = {entry['ratio']} has a second row")
+        rows[entry["ratio"]] = entry
+    missing = [str(ratio) for ratio in ratios if ratio not in rows]
+    if missing:
+        raise ModelError(f"{path}: no {what} at N = {', '.join(missing)}")
+    return rows
 
 
 def lock_table(path, ratios):
     """{N: lock point} from "ratio band trim cal_fail difference vc frequency kvco" rows, with every N of ratios."""
-    locks = {}
-    for number, line, words in table_rows(path):
-        problem = ModelError(f"{path}:{number}: not a '{' '.join(LOCK_COLUMNS)}' row: {line!r}")
-        if len(words) != len(LOCK_COLUMNS):
-            raise problem
-        try:
-            entry = {name: int(word) for name, word in zip(LOCK_COLUMNS[:5], words[:5])}
-            entry |= {name: float(word) for name, word in zip(LOCK_COLUMNS[5:], words[5:])}
-        except ValueError:
-            raise problem from None
-        if entry["ratio"] not in RATIOS or not 0 <= entry["band"] < benches.BANDS \
-                or not 0 <= entry["trim"] <= calibration.CODE_MAX or entry["cal_fail"] not in (0, 1) \
-                or not all(math.isfinite(entry[name]) for name in LOCK_COLUMNS[5:]) \
-                or entry["frequency"] <= 0 or entry["kvco"] <= 0:
-            raise problem
-        if entry["ratio"] in locks:
-            raise ModelError(f"{path}:{number}: N = {entry['ratio']} has a second row")
-        locks[entry["ratio"]] = entry
-    missing = [str(ratio) for ratio in ratios if ratio not in locks]
-    if missing:
-        raise ModelError(f"{path}: no lock point at N = {', '.join(missing)}")
-    return locks
+    def valid(entry):
+        return 0 <= entry["trim"] <= calibration.CODE_MAX and entry["cal_fail"] in (0, 1) \
+            and entry["frequency"] > 0 and entry["kvco"] > 0
+    return ratio_rows(path, LOCK_COLUMNS, 5, valid, ratios, "lock point")
+
+
+def terms_table(path, locks, ratios):
+    """{N: ring_tau, cvc, gain and zero_offset in s, F and A} of the loop as built, each row at its lock point"""
+    def valid(entry):
+        return entry["ring_tau_ns"] >= 0 and entry["cvc_pf"] > 0 and entry["gain_ua"] > 0
+    rows = ratio_rows(path, TERM_COLUMNS, 2, valid, ratios, "terms of the loop as built")
+    terms = {}
+    for ratio, row in rows.items():
+        lock = locks.get(ratio)
+        if lock is None or row["band"] != lock["band"] or abs(row["vc_v"] - lock["vc"]) > 1e-6:
+            where = "no lock point" if lock is None else f"its lock point at band {lock['band']}, {lock['vc']:.10g} V"
+            raise ModelError(f"{path}: N = {ratio} was measured at band {row['band']}, {row['vc_v']:.10g} V, "
+                             f"and locks.txt gives {where}")
+        terms[ratio] = {"ring_tau": row["ring_tau_ns"] * 1e-9, "cvc": row["cvc_pf"] * 1e-12,
+                        "gain": row["gain_ua"] * 1e-6, "zero_offset": row["zero_offset_ps"] * 1e-12}
+    return terms
+
+
+def row_limits(path, bounds):
+    """{row: limit} of the named rows' bounds in the sign-off limits"""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: file not found")
+    try:
+        rows = tomllib.loads(path.read_text()).get("spec", [])
+    except tomllib.TOMLDecodeError as problem:
+        raise ModelError(f"{path}: {problem}") from None
+    limits = {}
+    for name, bound in bounds.items():
+        found = [row for row in rows if isinstance(row, dict) and row.get("name") == name]
+        value = found[0].get(bound) if len(found) == 1 else None
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise ModelError(f"{path}: no single row {name} with a numeric {bound}")
+        limits[name] = float(value)
+    return limits
+
+
+# name, scale and unit of each term of the loop as built on the command line
+TERMS = {"ring_tau": ("the ring's lag", 1e-9, "ns"), "cvc": ("the capacitance at vc", 1e-12, "pF"),
+         "gain": ("the pump's gain near lock", 1e-6, "uA")}
+
+
+def loop_terms(ring_tau_ns, cvc_pf, gain_ua):
+    """the terms given, in s, F and A, each None when not given"""
+    terms = {name: None if value is None else value * TERMS[name][1]
+             for name, value in zip(TERMS, (ring_tau_ns, cvc_pf, gain_ua))}
+    if terms["ring_tau"] is not None and terms["ring_tau"] < 0:
+        raise ModelError(f"the ring's lag must not be negative, not {ring_tau_ns:g} ns")
+    for name in ("cvc", "gain"):
+        label, scale, unit = TERMS[name]
+        if terms[name] is not None and not terms[name] > 0:
+            raise ModelError(f"{label} must be positive, not {terms[name] / scale:g} {unit}")
+    return terms
 
 
 def lock_curve(runs, lock, spacing=0.01):
@@ -146,12 +211,22 @@ def command_loop(args):
     # Icp is interpolated between measured trims and would be held flat outside them
     if not trims[0] <= args.trim <= trims[-1]:
         raise ModelError(f"trim {args.trim} lies outside the pump's measured trims {trims[0]} to {trims[-1]}")
+    terms = loop_terms(args.ring_tau_ns, args.vc_capacitance_pf, args.gain_ua)
+    given = [name for name, value in terms.items() if value is not None]
+    if given and len(given) < len(terms):
+        raise ModelError("--ring-tau-ns, --vc-capacitance-pf and --gain-ua go together, so that the loop as built "
+                         "has all three terms")
     pump = benches.Pump(benches.pump_currents(folder, trims))
     parts = benches.filter_values(folder)
     r, c1, c2 = parts["r_ohm"], parts["c1_f"], parts["c2_f"]
     icp = pump.icp(args.trim, args.vc)
-    loop = Loop(icp, r, c1, c2, args.kvco, args.ratio)
-    print("# model at the loop bench's lock point")
+    if given:
+        loop = Loop(terms["gain"], r, c1, terms["cvc"], args.kvco, args.ratio, terms["ring_tau"])
+        print("# model at the loop bench's lock point, the loop as built: "
+              "the ring's lag, the capacitance at vc and the pump's gain near lock")
+    else:
+        loop = Loop(icp, r, c1, c2, args.kvco, args.ratio)
+        print("# model at the loop bench's lock point")
     say("r_kohm", r / 1e3)
     say("c1_pf", c1 * 1e12)
     say("c2_pf", c2 * 1e12)
@@ -165,6 +240,8 @@ def command_loop(args):
         "pump": {str(trim): [list(map(float, column)) for column in pump.currents[trim]] for trim in pump.currents},
         "lock": {"ratio": args.ratio, "band": args.band, "trim": args.trim, "vc": args.vc, "kvco": args.kvco},
     }
+    if given:
+        parameters["terms"] = terms
     Path(args.out).write_text(json.dumps(parameters, indent=1))
     return 0
 
@@ -236,23 +313,28 @@ def command_gain(args):
     figures = {}
     show = shower(figures)
     numerator = calibration.cal_numerator(args.package)
+    limits = row_limits(args.limits, LIMIT_BOUNDS)
     locks = lock_table(folder / "locks.txt", RATIOS)
+    terms = terms_table(folder / "terms.txt", locks, RATIOS)
     runs = points_table(folder / "lock" / "points.txt")
     currents, r, c1, c2 = loop_parts(folder, locks)
 
-    # loop per N after the modelled calibration
-    print("# model gain, from short ring runs, the pump and the filter at this corner")
+    # loop as built per N after the modelled calibration, and the loop of Icp and C2 alone
+    print("# model gain, from short ring runs, the pump, the filter and the measured terms of the loop as built "
+          "at this corner")
     show("cal_numerator", numerator)
     show("r_kohm", r / 1e3)
     show("c1_pf", c1 * 1e12)
     show("c2_pf", c2 * 1e12)
     loops = {}
     for ratio in RATIOS:
-        entry = locks[ratio]
+        entry, term = locks[ratio], terms[ratio]
         icp = currents[ratio]
-        loop = Loop(icp, r, c1, c2, entry["kvco"], ratio)
+        loop = Loop(term["gain"], r, c1, term["cvc"], entry["kvco"], ratio, term["ring_tau"])
+        nominal = Loop(icp, r, c1, c2, entry["kvco"], ratio)
         loops[ratio] = loop
-        entry |= {"icp": icp, "bandwidth": bandwidth(loop), "peaking": peaking_db(loop)}
+        entry |= {"icp": icp, "bandwidth": bandwidth(loop), "peaking": peaking_db(loop),
+                  "margin": loop.phase_margin_deg()}
         show(f"band_n{ratio}", entry["band"])
         show(f"trim_n{ratio}", entry["trim"])
         show(f"cal_fail_n{ratio}", entry["cal_fail"])
@@ -260,24 +342,55 @@ def command_gain(args):
         show(f"vc_n{ratio}", entry["vc"])
         show(f"kvco_n{ratio}_mhz_per_v", entry["kvco"] / 1e6)
         show(f"icp_n{ratio}_ua", icp * 1e6)
+        show(f"ring_tau_n{ratio}_ns", term["ring_tau"] * 1e9)
+        show(f"cvc_n{ratio}_pf", term["cvc"] * 1e12)
+        show(f"gain_n{ratio}_ua", term["gain"] * 1e6)
+        show(f"zero_offset_n{ratio}_ps", term["zero_offset"] * 1e12)
+        show(f"gain_ratio_n{ratio}", term["gain"] / icp)
         show(f"bw_n{ratio}_mhz", entry["bandwidth"] / 1e6)
         show(f"peaking_n{ratio}_db", entry["peaking"])
-        show(f"margin_n{ratio}_deg", loop.phase_margin_deg())
+        show(f"margin_n{ratio}_deg", entry["margin"])
+        show(f"nominal_bw_n{ratio}_mhz", bandwidth(nominal) / 1e6)
+        show(f"nominal_peaking_n{ratio}_db", peaking_db(nominal))
+        show(f"nominal_margin_n{ratio}_deg", nominal.phase_margin_deg())
     show("bw_min_mhz", min(entry["bandwidth"] for entry in locks.values()) / 1e6)
     show("bw_max_mhz", max(entry["bandwidth"] for entry in locks.values()) / 1e6)
     show("peaking_db", max(entry["peaking"] for entry in locks.values()))
+    show("margin_min_deg", min(entry["margin"] for entry in locks.values()))
     show("tau_slow_us", loops[DESIGN_RATIO].slowest_time_constant() * 1e6)
     if any(entry["cal_fail"] for entry in locks.values()):
         print("# cal_fail is set at some N: the trim there is clamped", file=sys.stderr)
+
+    # distance of each row from its limit, negative when missed
+    show("bandwidth_low_margin_mhz", figures["bw_min_mhz"] - limits["bandwidth_low"])
+    show("bandwidth_high_margin_mhz", limits["bandwidth_high"] - figures["bw_max_mhz"])
+    show("peaking_margin_db", limits["peaking"] - figures["peaking_db"])
+
+    # bandwidth error budget against the spread over N
+    print(f"# bandwidth error against the centre of {BANDWIDTH_CENTRE / 1e6:.2f} MHz, and the budget's measured "
+          "terms, figures to read and not gates")
+    for ratio, entry in locks.items():
+        show(f"bw_error_n{ratio}_pct", 100 * (entry["bandwidth"] / BANDWIDTH_CENTRE - 1))
+    show("bw_spread_pct", max(abs(figures[f"bw_error_n{ratio}_pct"]) for ratio in locks))
+    show("budget_trim_step_pct", max(100 / (2 * (calibration.CODE_OFFSET + entry["trim"])) for entry in locks.values()))
+    chords = {ratio: entry["difference"] * ratio * FREF / (calibration.CAL_CYCLES * 0.3 * vdd)
+              for ratio, entry in locks.items()}
+    show("budget_local_kvco_pct", max(100 * abs(entry["kvco"] / chords[ratio] - 1) for ratio, entry in locks.items()))
+    show("budget_pump_gain_pct", max(100 * abs(terms[ratio]["gain"] / entry["icp"] - 1)
+                                     for ratio, entry in locks.items()))
+    print("# the architecture's budget sums to plus or minus 37%, inside the plus or minus 41% of the window "
+          "of 3 to 6 MHz about 4.24 MHz")
 
     # lock time from the released preset, worst over N
     print("# lock_time_us leaves out the pump's net charge per cycle, "
           "which only shifts the final phase error that it is measured against")
     worst = 0.0
     for ratio, entry in locks.items():
+        term = terms[ratio]
         voltages, frequencies = lock_curve(runs, entry)
-        errors = step.simulate(step.Filter(r, c1, c2), step.Oscillator(voltages, frequencies),
-                               entry["icp"], ratio, FREF, 0.5 * vdd, LAG, 0.0, LOCK_CYCLES)
+        errors = step.simulate(step.Filter(r, c1, term["cvc"]), step.Oscillator(voltages, frequencies),
+                               entry["icp"], ratio, FREF, 0.5 * vdd, LAG, 0.0, LOCK_CYCLES,
+                               ring_tau=term["ring_tau"], gain=term["gain"])
         time = step.lock_time(errors, 1 / FREF, LOCK_TOLERANCE)
         show(f"lock_time_n{ratio}_us", time * 1e6)
         worst = max(worst, time)
@@ -287,6 +400,7 @@ def command_gain(args):
         "corner": args.corner, "vdd": vdd, "r": r, "c1": c1, "c2": c2, "fref": FREF,
         "locks": {str(ratio): {key: (value.item() if hasattr(value, "item") else value)
                                for key, value in entry.items()} for ratio, entry in locks.items()},
+        "terms": {str(ratio): term for ratio, term in terms.items()},
         "figures": figures,
     }
     Path(args.out).write_text(json.dumps(parameters, indent=1))
@@ -298,10 +412,14 @@ def command_noise(args):
     vdd = args.vdd
     figures = {}
     show = shower(figures)
-    lock = lock_table(folder / "locks.txt", (DESIGN_RATIO,))[DESIGN_RATIO]
+    locks = lock_table(folder / "locks.txt", (DESIGN_RATIO,))
+    lock = locks[DESIGN_RATIO]
+    term = terms_table(folder / "terms.txt", locks, (DESIGN_RATIO,))[DESIGN_RATIO]
     currents, r, c1, c2 = loop_parts(folder, {DESIGN_RATIO: lock})
     icp = currents[DESIGN_RATIO]
-    design = Loop(icp, r, c1, c2, lock["kvco"], DESIGN_RATIO)
+    design = Loop(term["gain"], r, c1, term["cvc"], lock["kvco"], DESIGN_RATIO, term["ring_tau"])
+    print(f"# noise of the loop as built at N = {DESIGN_RATIO}: ring lag {term['ring_tau'] * 1e9:.4g} ns, "
+          f"{term['cvc'] * 1e12:.4g} pF at vc and a gain near lock of {term['gain'] * 1e6:.4g} uA")
 
     # reset pulse and the pump's final charge
     pulse = benches.reset_pulse(folder, vdd, 1 / FREF)
@@ -320,8 +438,7 @@ def command_noise(args):
     error = np.abs(design.error_transfer(frequency)) ** 2
     kvco = lock["kvco"]
     temperature = CORNER_TEMPERATURE[args.corner]
-    s = 2j * math.pi * frequency
-    resistor_share = np.abs(c1 / (c1 + c2 + s * r * c1 * c2)) ** 2
+    resistor_share = np.abs(design.resistor_share(frequency)) ** 2
     frequency_pump, density_pump = benches.spectrum(benches.need_file(folder / "pump_noise", "pump_noise.txt"),
                                                     "onoise_spectrum")
     pump_current = np.interp(frequency, frequency_pump, (density_pump / noise.SENSE_PUMP) ** 2)
@@ -354,7 +471,7 @@ def command_noise(args):
 
     parameters = {
         "corner": args.corner, "vdd": vdd, "r": r, "c1": c1, "c2": c2, "fref": FREF, "icp": icp,
-        "charge": charge, "reset_pulse": pulse, "lock": lock, "figures": figures,
+        "terms": term, "charge": charge, "reset_pulse": pulse, "lock": lock, "figures": figures,
     }
     Path(args.out).write_text(json.dumps(parameters, indent=1))
     return 0
@@ -382,20 +499,43 @@ def command_step(args):
     icp = pump.icp(args.trim, vc)
     target = args.ratio * parameters["fref"]
     start = target * (1 + args.offset_ppm * 1e-6)
+
+    # the loop's own terms as built, which the step's arguments may repeat but never change
+    terms = loop_terms(args.ring_tau_ns, args.vc_capacitance_pf, args.gain_ua)
+    for name, value in parameters.get("terms", {}).items():
+        if terms[name] is not None and not math.isclose(terms[name], value, rel_tol=1e-6):
+            label, scale, unit = TERMS[name]
+            raise ModelError(f"{args.params}: the loop was modelled with {label} at {value / scale:.6g} {unit}, "
+                             f"and the step asks for {terms[name] / scale:.6g} {unit}")
+        terms[name] = value
+    ring_tau = terms["ring_tau"] or 0.0
     # the pump's output and the wiring load vc beside the filter's own C2
-    c2 = parameters["c2"] if args.vc_capacitance_pf is None else args.vc_capacitance_pf * 1e-12
-    if not c2 > 0:
-        raise ModelError(f"the capacitance at vc must be positive, not {c2:g} F")
-    if args.ring_tau_ns < 0:
-        raise ModelError(f"the ring's lag must not be negative, not {args.ring_tau_ns:g} ns")
+    c2 = parameters["c2"] if terms["cvc"] is None else terms["cvc"]
     errors = step.simulate(step.Filter(parameters["r"], parameters["c1"], c2),
                            step.Oscillator.line(start, kvco, vc), icp, args.ratio, parameters["fref"],
-                           vc, args.lag_ps * 1e-12, args.charge_fc * 1e-15, args.cycles, ring_tau=args.ring_tau_ns * 1e-9)
+                           vc, args.lag_ps * 1e-12, args.charge_fc * 1e-15, args.cycles, ring_tau=ring_tau,
+                           gain=terms["gain"])
     lines = [f"# model phase error (ps), fb minus ref at each reference edge; band {args.band}, trim {args.trim}, "
              f"Icp {icp * 1e6:.2f} uA, Kvco {kvco / 1e6:.1f} MHz/V, C at vc {c2 * 1e12:.3f} pF, "
-             f"ring lag {args.ring_tau_ns:.2f} ns"]
+             f"ring lag {ring_tau * 1e9:.2f} ns"
+             + ("" if terms["gain"] is None else f", gain near lock {terms['gain'] * 1e6:.2f} uA")]
     lines += [f"{index} {value * 1e12:.4f}" for index, value in enumerate(errors)]
     Path(args.out).write_text("\n".join(lines) + "\n")
+    return 0
+
+
+def command_admittance(args):
+    wave = read_wrdata(args.data)
+    parts = benches.filter_values(args.filter_data)
+    with naming(wave.path):
+        admittance = wave.column("yr") + 1j * wave.column("yi")
+        found = benches.vc_capacitance(wave.time, admittance, parts["r_ohm"], parts["c1_f"])
+    print(f"# capacitance at vc less the filter's R-C1 branch of {parts['r_ohm'] / 1e3:.4g} kOhm "
+          f"and {parts['c1_f'] * 1e12:.4g} pF")
+    say("cvc_pf", found[10e6] * 1e12)
+    say("cvc_1mhz_pf", found[1e6] * 1e12)
+    say("cvc_100mhz_pf", found[100e6] * 1e12)
+    say("cvc_1ghz_pf", found[1e9] * 1e12)
     return 0
 
 
@@ -415,16 +555,28 @@ def command_lag(args):
     return 0
 
 
+def loop_term_arguments(command):
+    command.add_argument("--ring-tau-ns", type=float,
+                         help="time constant of the ring's frequency after a step of vc (python3 -m model lag)")
+    command.add_argument("--vc-capacitance-pf", type=float,
+                         help="whole capacitance at vc, in place of the filter's C2 (the charge bench's cvc)")
+    command.add_argument("--gain-ua", type=float,
+                         help="the pump's charge per second of phase offset near lock, in place of Icp there")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="python3 -m model", description="Phase-domain model of bowfin-pll.")
     commands = top.add_subparsers(dest="command", required=True)
 
     gain = commands.add_parser("gain", help="the loop at every N's lock point, from short ring runs, pump and filter")
-    gain.add_argument("--data", required=True, help="folder with locks.txt, lock/points.txt, pump/ and filter/")
+    gain.add_argument("--data", required=True,
+                      help="folder with locks.txt, terms.txt, lock/points.txt, pump/ and filter/")
     gain.add_argument("--corner", required=True, choices=sorted(CORNER_TEMPERATURE))
     gain.add_argument("--vdd", type=float, required=True)
     gain.add_argument("--out", required=True)
     gain.add_argument("--package", default=str(calibration.PACKAGE), help="file holding CAL_NUMERATOR")
+    gain.add_argument("--limits", default=str(LIMITS),
+                      help="sign-off limits holding the bandwidth_low, bandwidth_high and peaking rows")
 
     jitter = commands.add_parser("noise", help="jitter and spur estimates at the lock point of N = 8")
     jitter.add_argument("--data", required=True)
@@ -462,6 +614,7 @@ def parser():
     lock.add_argument("--kvco", type=float, required=True, help="local slope at vc, Hz/V")
     lock.add_argument("--pump-trims", type=int, nargs="+", default=list(TRIMS),
                       help="trims of the pump's sweeps, which must bracket --trim (default: %(default)s)")
+    loop_term_arguments(lock)
     lock.add_argument("--out", required=True)
 
     points = commands.add_parser("points", help="node voltages at points of the ring's cycle")
@@ -478,11 +631,12 @@ def parser():
     run.add_argument("--lag-ps", type=float, default=500.0)
     run.add_argument("--charge-fc", type=float, required=True)
     run.add_argument("--cycles", type=int, required=True)
-    run.add_argument("--ring-tau-ns", type=float, default=0.0,
-                     help="time constant of the ring's frequency after a step of vc (python3 -m model lag)")
-    run.add_argument("--vc-capacitance-pf", type=float,
-                     help="whole capacitance at vc, in place of the filter's C2 (the charge bench's cvc)")
+    loop_term_arguments(run)
     run.add_argument("--out", required=True)
+
+    admittance = commands.add_parser("admittance", help="the whole capacitance at vc from its ac admittance")
+    admittance.add_argument("--data", required=True, help="wrdata record of the admittance: frequency, yr and yi")
+    admittance.add_argument("--filter-data", required=True, help="folder with filter/filter.txt, for R and C1")
 
     lag = commands.add_parser("lag", help="time constant of the ring's frequency after a step of vc")
     lag.add_argument("--data", required=True, help="wrdata record of the ring through the step")
@@ -496,7 +650,7 @@ def main(argv=None):
     args = parser().parse_args(argv)
     commands = {"gain": command_gain, "noise": command_noise, "curves": command_curves, "band": command_band,
                 "calibrate": command_calibrate, "loop": command_loop, "points": command_points,
-                "step": command_step, "lag": command_lag}
+                "step": command_step, "lag": command_lag, "admittance": command_admittance}
     try:
         return commands[args.command](args)
     except (BenchError, CalibrationError, ModelError, benches.MeasureError, ValueError) as problem:

@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import numpy as np
@@ -136,6 +137,26 @@ def filter_values(folder):
     if not fit.success or worst > 0.05:
         raise BenchError(f"filter fit is off by {worst * 100:.1f}% of the admittance somewhere, so R, C1, C2 are not trusted")
     return {"r_ohm": float(r), "c1_f": float(c1), "c2_f": float(c2), "fit_error_pct": worst * 100}
+
+
+def vc_capacitance(frequency, admittance, r, c1, points=(1e6, 10e6, 100e6, 1e9)):
+    """{f: C} of the whole vc node less the filter's R-C1 branch, Im(Y - Y_branch) / omega, at each of
+    points, interpolated in log f"""
+    frequency = np.asarray(frequency, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(admittance)):
+        raise BenchError("the admittance needs at least two finite points at rising frequencies")
+    # ngspice's decade steps land within rounding of the decades
+    if frequency[0] > min(points) * (1 + 1e-6) or frequency[-1] < max(points) * (1 - 1e-6):
+        raise BenchError(f"the admittance reaches from {frequency[0]:g} to {frequency[-1]:g} Hz, "
+                         f"not from {min(points):g} to {max(points):g} Hz")
+    s = 2j * np.pi * frequency
+    rest = (admittance - s * c1 / (1 + s * r * c1)).imag / (2 * np.pi * frequency)
+    found = {point: float(np.interp(math.log(point), np.log(frequency), rest)) for point in points}
+    for point, value in found.items():
+        if not value > 0:
+            raise BenchError(f"the capacitance at vc is {value * 1e12:.4g} pF at {point:g} Hz, not positive")
+    return found
 
 
 # pfd reset pulse

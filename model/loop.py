@@ -4,11 +4,16 @@ import numpy as np
 
 
 class Loop:
-    """Third-order type-II charge-pump loop; phase in radians, Kvco in Hz/V."""
+    """Third-order type-II charge-pump loop; phase in radians, Kvco in Hz/V.
 
-    def __init__(self, icp, r, c1, c2, kvco, ratio):
+    The ring's frequency may follow vc through a first-order lag (s), a fourth pole.
+    """
+
+    def __init__(self, icp, r, c1, c2, kvco, ratio, lag=0.0):
+        if lag < 0:
+            raise ValueError(f"the ring's lag must not be negative, not {lag:g} s")
         self.icp, self.r, self.c1, self.c2 = icp, r, c1, c2
-        self.kvco, self.ratio = kvco, ratio
+        self.kvco, self.ratio, self.lag = kvco, ratio, lag
 
     def impedance(self, s):
         total = self.c1 + self.c2
@@ -16,7 +21,7 @@ class Loop:
         return (1 + s * self.r * self.c1) / (s * total * (1 + s * self.r * series))
 
     def open_gain(self, s):
-        return self.icp * self.kvco * self.impedance(s) / (self.ratio * s)
+        return self.icp * self.kvco * self.impedance(s) / (self.ratio * s * (1 + s * self.lag))
 
     def transfer(self, frequency):
         """jitter transfer, fb phase over ref phase"""
@@ -29,13 +34,18 @@ class Loop:
     def gain_constant(self):
         return self.icp * self.r * self.kvco / (2 * math.pi * self.ratio)
 
+    def resistor_share(self, frequency):
+        """from a voltage in series with R to the ring's control: vc, then the lag"""
+        s = 2j * np.pi * np.asarray(frequency, dtype=float)
+        return self.c1 / (self.c1 + self.c2 + s * self.r * self.c1 * self.c2) / (1 + s * self.lag)
+
     def poles(self):
-        # N s^2 Ct (1 + s R Cs) + Icp Kvco (1 + s R C1) = 0
+        # N s^2 Ct (1 + s R Cs) (1 + s lag) + Icp Kvco (1 + s R C1) = 0
         total = self.c1 + self.c2
         series = self.c1 * self.c2 / total
         k = self.icp * self.kvco
-        coefficients = [self.ratio * total * self.r * series, self.ratio * total, k * self.r * self.c1, k]
-        return np.roots(coefficients)
+        loop_filter = np.polymul([self.ratio * total * self.r * series, self.ratio * total, 0, 0], [self.lag, 1])
+        return np.roots(np.polyadd(loop_filter, [k * self.r * self.c1, k]))
 
     def slowest_time_constant(self):
         return float(1 / np.min(np.abs(self.poles().real)))

@@ -2,6 +2,9 @@ import math
 
 import numpy as np
 
+# the offsets either side of zero over which the gain near lock is read
+NEAR_LOCK = 20e-12
+
 
 class Filter:
     """Exact response of R + C1 in parallel with C2 to a constant pump current."""
@@ -89,7 +92,8 @@ def ring_frequency(loop_filter, vc, v1, current, f0, k0, ring, ring_tau, span):
     return frequency, phase
 
 
-def simulate(loop_filter, oscillator, icp, ratio, fref, vc, lag, charge, cycles, tick_fraction=0.125, ring_tau=0.0):
+def simulate(loop_filter, oscillator, icp, ratio, fref, vc, lag, charge, cycles, tick_fraction=0.125, ring_tau=0.0,
+             gain=None):
     """Event-driven tristate PFD and pump.
 
     The loop closes on an fb edge at t = 0 with the reference lag seconds
@@ -97,10 +101,14 @@ def simulate(loop_filter, oscillator, icp, ratio, fref, vc, lag, charge, cycles,
     linear in vc across each interval, and intervals are at most a tick long.
     Its frequency follows vc through a first-order lag of ring_tau (s), the
     starving bias's settling, and starts settled at vc.
+    With a gain (A), the pump's charge against the phase error has that slope
+    within NEAR_LOCK of zero and icp beyond it.
     Returns the phase error fb minus ref (s) paired at each PFD reset.
     """
     if ring_tau < 0:
         raise ValueError(f"the ring's lag must not be negative, not {ring_tau:g} s")
+    if gain is not None and not gain > 0:
+        raise ValueError(f"the pump's gain near lock must be positive, not {gain:g} A")
     period = 1 / fref
     tick = tick_fraction * period
     v1 = vc
@@ -153,8 +161,11 @@ def simulate(loop_filter, oscillator, icp, ratio, fref, vc, lag, charge, cycles,
             references += 1
         if up and dn:
             up = dn = False
+            error = fb_time - ref_time
             vc += charge / loop_filter.c2
-            errors.append(fb_time - ref_time)
+            if gain is not None:
+                vc += (gain - icp) * min(max(error, -NEAR_LOCK), NEAR_LOCK) / loop_filter.c2
+            errors.append(error)
     return np.array(errors)
 
 

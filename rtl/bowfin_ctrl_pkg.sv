@@ -1,3 +1,3 @@
 package bowfin_ctrl_pkg;
-  localparam int unsigned CAL_NUMERATOR = 8500;
+  localparam int unsigned CAL_NUMERATOR = 12200;
 endpackage

@@ -14,6 +14,11 @@ namespace eval charge {
     variable fb_delays {}
     variable held_small {-100e-12 -80e-12 -60e-12 -40e-12 -20e-12 0 20e-12 40e-12 60e-12 80e-12 100e-12}
     variable held_cycles 2
+    # the zero-charge offset reached 28 ps at ff and N = 5 (band 15, vc near 0.32 V), and 43 ps there
+    # with the ring's tuning degeneration shorted, so the sweep reaches 80 ps either way
+    variable gain_small {-80e-12 -60e-12 -40e-12 -20e-12 0 20e-12 40e-12 60e-12 80e-12}
+    # at two cycles an offset the run at -20 ps still moved by 0.3 fC in its second cycle at tt
+    variable gain_cycles 3
 }
 
 # procedures shared with the loop bench, unless it is the one sourcing this file
@@ -31,11 +36,18 @@ proc charge::short_offsets {} {
     variable large
     set offsets [lrepeat 10 0]
     lappend offsets $large $large 0 0 0 -$large -$large {*}[lrepeat 8 0]
-    foreach offset {20e-12 -20e-12} {
-        lappend offsets {*}[lrepeat 5 $offset]
-    }
+    lappend offsets {*}[repeated {20e-12 -20e-12} 5]
     lappend offsets {*}[lrepeat 6 0]
     return $offsets
+}
+
+# each offset for cycles cycles
+proc charge::repeated {offsets cycles} {
+    set result {}
+    foreach offset $offsets {
+        lappend result {*}[lrepeat $cycles $offset]
+    }
+    return $result
 }
 
 # the long case runs at zero offset, then reads the charge gain near lock at 20 ps each way
@@ -52,11 +64,17 @@ proc charge::held_offsets {} {
     variable held_small
     variable held_cycles
     set offsets [lrepeat 4 0]
-    foreach offset $held_small {
-        lappend offsets {*}[lrepeat $held_cycles $offset]
-    }
+    lappend offsets {*}[repeated $held_small $held_cycles]
     lappend offsets {*}[lrepeat 3 $large] 0 0 {*}[lrepeat 3 -$large] 0 0
     return $offsets
+}
+
+# fb offsets of the gain run on the filter, one a cycle: a warm-up at zero, every offset from -80 to
+# +80 ps in 20 ps steps, gain_cycles cycles each, of which the measure reads the last, and zero to end
+proc charge::gain_offsets {} {
+    variable gain_small
+    variable gain_cycles
+    return [list {*}[lrepeat 4 0] {*}[repeated $gain_small $gain_cycles] 0 0]
 }
 
 # ref and fb from pwl sources, so that coincident edges share exactly the same breakpoints
@@ -185,7 +203,7 @@ cup up 0 3f
 cup_b up_b 0 3f
 cdn dn 0 3f
 cdn_b dn_b 0 3f
-cvc vc 0 25f
+cvc vc 0 30f
 ciref iref 0 10f
 cvset vset 0 10f
 
@@ -323,23 +341,27 @@ proc charge::measure_cases {command vdd cases} {
     return [log_figures $output]
 }
 
+# one case on the filter at vc and trim with fb's offsets, in folder/name and recorded there as
+# name.txt; returns the log, the capacitance at vc and the record
+proc charge::filter_case {folder includes vdd vc trim offsets name title} {
+    variable step
+    set lead [calibrate $folder $includes $vdd $trim $vc]
+    set probes [pump_probes $includes]
+    set control ".control\nset wr_singlescale\nset wr_vecnames\n[save_line $probes]\n"
+    append control [case_control $vc [stop $offsets] $step $name.txt "v(ref) v(fb) v(vc) ihold" $probes]
+    append control "rusage all\nquit\n.endc\n"
+    set place [file join $folder $name]
+    set text [run $place $title "$includes\n[sources $offsets $lead]\n[circuit $trim $vc]\n$control"]
+    set capacitance [need [log_figures $text] cvc_[tag $vc] "$name case"]
+    return [list $text $capacitance [file join $place $name.txt]]
+}
+
 # one long case at vc; returns the figures of python3 -m measure charge-long and the log,
 # and status 4 when the record is shorter than five fitted time constants
 proc charge::long_run {folder includes vdd vc trim cycles} {
-    variable step
-    set lead [calibrate $folder $includes $vdd $trim $vc]
-    set offsets [long_offsets $cycles]
-    set tag [tag $vc]
-    set probes [pump_probes $includes]
-    set control ".control\nset wr_singlescale\nset wr_vecnames\n[save_line $probes]\n"
-    append control [case_control $vc [stop $offsets] $step long.txt "v(ref) v(fb) v(vc) ihold" $probes]
-    append control "rusage all\nquit\n.endc\n"
-    set place [file join $folder long]
-    set text [run $place "bowfin-pll charge bench, long case at vc = $vc V, $cycles cycles, trim $trim" \
-        "$includes\n[sources $offsets $lead]\n[circuit $trim $vc]\n$control"]
-    set capacitance [need [log_figures $text] cvc_$tag "long case"]
-    set command [list python3 -m measure charge-long \
-        --data [file join $place long.txt] --capacitance $capacitance --vdd $vdd]
+    lassign [filter_case $folder $includes $vdd $vc $trim [long_offsets $cycles] long \
+        "bowfin-pll charge bench, long case at vc = $vc V, $cycles cycles, trim $trim"] text capacitance record
+    set command [list python3 -m measure charge-long --data $record --capacitance $capacitance --vdd $vdd]
     set status [catch {exec {*}$command 2>@1} output options]
     set code 0
     if {$status} {
@@ -373,6 +395,22 @@ proc charge::long_case {folder includes vdd vc trim} {
     foreach name {tau_ns settle_fc excess_fc excess_signed_fc icp_ua amplitude_fc} {
         dict set result $name [dict get $figures $name]
     }
+    dict set result cpu_seconds [analysis_seconds $text]
+    return $result
+}
+
+# the pump's charge against fb's offset near lock on the filter at vc, in folder/name: the offset of
+# zero net charge and the gain over 20 ps either side of it, as python3 -m measure charge-gain reads
+# them, with the capacitance at vc as cvc_f and the run's CPU as cpu_seconds
+proc charge::gain_near_lock {folder includes vdd vc trim name} {
+    lassign [filter_case $folder $includes $vdd $vc $trim [gain_offsets] $name \
+        "bowfin-pll charge bench, gain near lock at vc = $vc V, trim $trim"] text capacitance record
+    set command [list python3 -m measure charge-gain --data $record --capacitance $capacitance --vdd $vdd]
+    if {[catch {exec {*}$command 2>@1} output]} {
+        error "python3 -m measure charge-gain failed: $output"
+    }
+    set result [log_figures $output]
+    dict set result cvc_f $capacitance
     dict set result cpu_seconds [analysis_seconds $text]
     return $result
 }

@@ -66,11 +66,43 @@ SUMMARY = (
     ("bowfin", "power", "Power at 800 MHz, buffers included (mW)"),
     ("bowfin", "model_agreement", "Model against transistors on a phase step (%)"),
 )
-# the rows that model_ring_lag's note stands beside while that item is pending
-LAG_ROWS = ("bandwidth_low", "bandwidth_high", "peaking")
-LAG_ITEM = "model_ring_lag"
-LAG_NOTE = ("The model leaves out the ring's lag behind vc, the capacitance at vc and the pump's gain near lock "
-            "(the architecture's section The loop as built, pending model_ring_lag).")
+
+# the model bench's part that prints each figure of a row, and its kind of source
+MODEL_PARTS = {"bw_min_mhz": "gain", "bw_max_mhz": "gain", "peaking_db": "gain", "jitter_ps": "noise"}
+MODEL_KINDS = {
+    "gain": "model, with the ring's lag, the capacitance at vc and the pump's gain near lock measured at the corner",
+    "noise": "model, with the jitter transfer of the loop as built at N = 8",
+}
+
+# figures of the gain part at each lock point, then at its corner
+POINT_FIGURES = {
+    "band": "band_n{}", "trim": "trim_n{}", "cal_fail": "cal_fail_n{}", "vc": "vc_n{}", "kvco": "kvco_n{}_mhz_per_v",
+    "icp": "icp_n{}_ua", "lag": "ring_tau_n{}_ns", "cvc": "cvc_n{}_pf", "gain": "gain_n{}_ua",
+    "gain_ratio": "gain_ratio_n{}", "zero_offset": "zero_offset_n{}_ps", "bandwidth": "bw_n{}_mhz",
+    "peaking": "peaking_n{}_db", "margin": "margin_n{}_deg", "nominal_bandwidth": "nominal_bw_n{}_mhz",
+    "nominal_peaking": "nominal_peaking_n{}_db", "nominal_margin": "nominal_margin_n{}_deg",
+    "bandwidth_error": "bw_error_n{}_pct", "lock_time": "lock_time_n{}_us",
+}
+CORNER_FIGURES = ("margin_min_deg", "bandwidth_low_margin_mhz", "bandwidth_high_margin_mhz", "peaking_margin_db",
+                  "bw_spread_pct", "budget_trim_step_pct", "budget_local_kvco_pct", "budget_pump_gain_pct")
+ROW_MARGINS = {"bandwidth_low": "bandwidth_low_margin_mhz", "bandwidth_high": "bandwidth_high_margin_mhz",
+               "peaking": "peaking_margin_db"}
+
+# the bandwidth error budget of the architecture's section Loop dynamics, in percent, with the
+# gain part's figure for each term it measures
+CENTRE_MHZ = 4.24
+BUDGET = (
+    ("Trim quantisation (2.7% step near the landing code)", 1.4, "budget_trim_step_pct"),
+    ("Local Kvco at the lock point against the calibration's chord", 15, "budget_local_kvco_pct"),
+    ("Pump current against vc, mirror errors", 3, None),
+    ("Count resolution (about 190 counts of difference)", 1, None),
+    ("Filter resistor against bias resistor", 1, None),
+    ("Pump's charge per ps near lock at a held vc against Icp (the switching slope)", 10, "budget_pump_gain_pct"),
+    ("Spread over vc and corners of the ring's lag, the capacitance at vc and the steered nodes' share, which one "
+     "constant of the logic cannot follow", 6, None),
+)
+BUDGET_SUM = 37
+WINDOW = 41
 
 PLL_PORTS = (
     (("ref",), "in", "Reference clock, 100 MHz."),
@@ -521,7 +553,13 @@ def source_of(configuration, row, corner, loops):
         raise DatasheetError(f"{configuration.path}: bench {bench} names no cell, so its netlist is unknown")
     netlist = netlist_of(cells, configuration.drawn)
     if bench == "model":
-        return Source(bench, "", "model", f"fitted to block runs of the same corner on the {netlist}")
+        figure = row.figure.partition(".")[2]
+        if figure not in MODEL_PARTS:
+            raise DatasheetError(f"{configuration.path}: row {row.name} reads {row.figure}, which no part of the "
+                                 f"model bench is known to print")
+        part = MODEL_PARTS[figure]
+        return Source(bench, f"{part} part", MODEL_KINDS[part], f"fitted to block runs of the same corner on the "
+                                                                 f"{netlist}")
     if bench != "loop":
         return Source(bench, "", "transistors", netlist)
 
@@ -614,27 +652,39 @@ def check_logs(results, spec):
                                      f"{result.value:g} at {result.corner}")
 
 
+def gain_figure(figures, name, where):
+    if name not in figures:
+        raise DatasheetError(f"{where}: no figure {name}")
+    return number_of(figures[name], f"{where}: {name}")
+
+
+def agree(where, name, value, expected, tolerance):
+    if abs(value - expected) > tolerance:
+        raise DatasheetError(f"{where}: {name} = {value:g}, and the lock points give {expected:g}")
+
+
 def read_gain(folder, corner):
-    gain = read_json(folder / "gain.json")
+    where = folder / "gain.json"
+    gain = read_json(where)
     figures = gain.get("figures")
     locks = gain.get("locks")
     if not isinstance(figures, dict) or not isinstance(locks, dict) or not locks:
-        raise DatasheetError(f"{folder / 'gain.json'}: no figures or locks")
+        raise DatasheetError(f"{where}: no figures or locks")
     if gain.get("corner") != corner:
-        raise DatasheetError(f"{folder / 'gain.json'}: corner {gain.get('corner')!r}, not {corner}")
-    where = folder / "gain.json"
+        raise DatasheetError(f"{where}: corner {gain.get('corner')!r}, not {corner}")
     points = {}
     for ratio in sorted(locks, key=int):
-        names = {"band": f"band_n{ratio}", "trim": f"trim_n{ratio}", "cal_fail": f"cal_fail_n{ratio}",
-                 "vc": f"vc_n{ratio}", "kvco": f"kvco_n{ratio}_mhz_per_v", "icp": f"icp_n{ratio}_ua",
-                 "bandwidth": f"bw_n{ratio}_mhz", "peaking": f"peaking_n{ratio}_db",
-                 "margin": f"margin_n{ratio}_deg", "lock_time": f"lock_time_n{ratio}_us"}
-        point = {}
-        for key, name in names.items():
-            if name not in figures:
-                raise DatasheetError(f"{where}: no figure {name}")
-            point[key] = number_of(figures[name], f"{where}: {name}")
-        points[int(ratio)] = point
+        points[int(ratio)] = {key: gain_figure(figures, name.format(ratio), where)
+                              for key, name in POINT_FIGURES.items()}
+    totals = {name: gain_figure(figures, name, where) for name in CORNER_FIGURES}
+
+    # the corner's figures against its lock points, so that a gain.json of mixed runs fails
+    for ratio, point in points.items():
+        agree(where, f"bw_error_n{ratio}_pct", point["bandwidth_error"],
+              100 * (point["bandwidth"] / CENTRE_MHZ - 1), 0.01)
+    agree(where, "bw_spread_pct", totals["bw_spread_pct"],
+          max(abs(point["bandwidth_error"]) for point in points.values()), 0.01)
+    agree(where, "margin_min_deg", totals["margin_min_deg"], min(point["margin"] for point in points.values()), 0.01)
 
     # locks.txt is the same search and calibration in columns
     path = folder / "locks.txt"
@@ -655,7 +705,21 @@ def read_gain(folder, corner):
         seen.add(ratio)
     if seen != set(points):
         raise DatasheetError(f"{path}: ratios {sorted(seen)}, gain.json has {sorted(points)}")
-    return points
+    return {"path": where, "points": points, "figures": totals}
+
+
+def check_gain_margins(results, locks):
+    """the gain part's margin to each row's limit against the datasheet's own, so that limits that
+    differ between the model's tree and this one fail"""
+    for result in results:
+        name = ROW_MARGINS.get(result.row.name)
+        if name is None or result.corner not in locks:
+            continue
+        lock = locks[result.corner]
+        printed = lock["figures"][name]
+        if abs(printed - result.margin) > 1e-5 * max(abs(result.value), 1.0):
+            raise DatasheetError(f"{lock['path']}: {name} = {printed:g}, and row {result.row.name} has a margin of "
+                                 f"{result.margin:g} at {result.corner}")
 
 
 def read_noise(folder):
@@ -928,6 +992,7 @@ def collect(build, root, power_path):
             raise DatasheetError(f"no report.json of the run gives {name}")
         areas[cell] = number_of(found[0], name)
     data["areas"] = areas
+    check_gain_margins(results["bowfin"], data["locks"])
     for name, report in data["reports"].items():
         if not isinstance(report.get("verdict"), str):
             raise DatasheetError(f"{build / 'signoff' / name / 'report.json'}: no verdict")
@@ -939,10 +1004,6 @@ def result_at(data, configuration, row, corner):
         if result.row.name == row and result.corner == corner:
             return result
     return None
-
-
-def lag_pending(data):
-    return any(key == LAG_ITEM for key, _ in data["pending"])
 
 
 def corners_table(configuration):
@@ -999,7 +1060,6 @@ def registers_table(registers, numerator):
 
 def summary_table(data):
     order = data["configurations"]["bowfin"].corner_names
-    note = lag_pending(data)
     rows = []
     for configuration, name, label in SUMMARY:
         row = data["configurations"][configuration].row(name)
@@ -1018,8 +1078,6 @@ def summary_table(data):
             cells.append(text)
             if result.source.key not in sources:
                 sources.append(result.source.key)
-        if name in LAG_ROWS and note:
-            label += " [#lag]_"
         rows.append([label, *cells, limit_text(row), "; ".join(sources)])
     return list_table(["Parameter", *order, "Limit", "Source"], rows, [32] + [11] * len(order) + [12, 13])
 
@@ -1032,16 +1090,58 @@ def bands_table(data):
     return list_table(header, rows)
 
 
-def locks_table(data):
-    rows = []
-    for corner, points in data["locks"].items():
-        for ratio, point in points.items():
-            rows.append([corner, str(ratio), str(int(point["band"])), str(int(point["trim"])),
-                         "yes" if point["cal_fail"] else "no", f"{point['vc']:.3f}", number(point["kvco"]),
-                         number(point["icp"], 3), number(point["bandwidth"], 3), number(point["peaking"], 2),
-                         number(point["margin"], 3), number(point["lock_time"], 3)])
+def lock_rows(locks, cells):
+    return [[corner, str(ratio), *cells(point)] for corner, lock in locks.items()
+            for ratio, point in lock["points"].items()]
+
+
+def lock_points_table(locks):
+    rows = lock_rows(locks, lambda point: [
+        str(int(point["band"])), str(int(point["trim"])), "yes" if point["cal_fail"] else "no", f"{point['vc']:.3f}",
+        number(point["kvco"]), number(point["icp"], 3), number(point["lag"], 3), number(point["cvc"], 3),
+        number(point["gain"], 3), f"{point['gain_ratio']:.2f}", signed(point["zero_offset"], 3)])
     return list_table(["Corner", "N", "Band", "Trim", "cal_fail", "vc (V)", "Kvco (MHz/V)", "Icp (uA)",
-                       "Bandwidth (MHz)", "Peaking (dB)", "Phase margin (deg)", "Lock time (us)"], rows)
+                       "Ring's lag (ns)", "Capacitance at vc (pF)", "Gain near lock (uA)", "Gain / Icp",
+                       "Zero-charge offset (ps)"], rows, [7, 4, 5, 5, 7, 7, 9, 7, 8, 10, 9, 8, 14])
+
+
+def dynamics_table(locks):
+    rows = lock_rows(locks, lambda point: [
+        number(point["bandwidth"], 3), number(point["nominal_bandwidth"], 3), signed(point["bandwidth_error"], 3),
+        number(point["peaking"], 2), number(point["nominal_peaking"], 2), number(point["margin"], 3),
+        number(point["nominal_margin"], 3), number(point["lock_time"], 3)])
+    return list_table(["Corner", "N", "Bandwidth (MHz)", "Nominal bandwidth (MHz)",
+                       f"Bandwidth against {CENTRE_MHZ:g} MHz (%)", "Peaking (dB)", "Nominal peaking (dB)",
+                       "Phase margin (deg)", "Nominal phase margin (deg)", "Lock time (us)"], rows,
+                      [8, 4, 11, 12, 12, 10, 11, 10, 12, 10])
+
+
+def lock_extreme(locks, key, pick=max, magnitude=False):
+    """value, corner and N of the lock point whose figure is picked, the first in the table on a tie"""
+    candidates = [(point[key], corner, ratio) for corner, lock in locks.items()
+                  for ratio, point in lock["points"].items()]
+    return pick(candidates, key=lambda candidate: abs(candidate[0]) if magnitude else candidate[0])
+
+
+def at_lock(extreme, unit):
+    value, corner, ratio = extreme
+    return f"{number(value, 3)} {unit} ({corner}, N = {ratio})"
+
+
+def budget_table(locks):
+    rows = []
+    for label, budget, name in BUDGET:
+        measured = where = ""
+        if name:
+            value, where = max(((lock["figures"][name], corner) for corner, lock in locks.items()),
+                               key=lambda pair: pair[0])
+            measured = number(value, 3)
+        rows.append([label, f"±{budget:g}", measured, where])
+    rows.append(["Sum", f"±{BUDGET_SUM}", "", ""])
+    value, corner, ratio = lock_extreme(locks, "bandwidth_error", magnitude=True)
+    rows.append([f"Window of the bandwidth rows around {CENTRE_MHZ:g} MHz, against the model's bandwidth as built",
+                 f"±{WINDOW}", signed(value, 3), f"{corner}, N = {ratio}"])
+    return list_table(["Term", "Budget (%)", "Largest measured (%)", "Where"], rows, [56, 12, 16, 16])
 
 
 def noise_table(data):
@@ -1103,11 +1203,10 @@ def sources_table(data):
         for result in results:
             seen.setdefault(result.source.key, result.source)
     rows = [[key, source.kind, source.netlist] for key, source in seen.items()]
-    return list_table(["Source", "Kind", "Netlist"], rows, [26, 18, 56])
+    return list_table(["Source", "Kind", "Netlist"], rows, [22, 34, 44])
 
 
 def results_tables(data):
-    note = lag_pending(data)
     parts = []
     for name, configuration in data["configurations"].items():
         report = data["reports"][name]
@@ -1123,8 +1222,6 @@ def results_tables(data):
                 label = ""
                 if result.row.name != previous:
                     label = f"``{result.row.name}``"
-                    if result.row.name in LAG_ROWS and note and name == "bowfin":
-                        label += " [#lag]_"
                     if result.row.about:
                         label += f", {result.row.about}"
                 previous = result.row.name
@@ -1190,6 +1287,7 @@ def render(data, run, power_run):
     else:
         loop_text = "The whole loop ran on transistors at every corner."
 
+    locks = data["locks"]
     noise = data["noise"]
     jitter_corner = list(noise)[0]
     vco_source = source_of(bowfin, bowfin.row("range_low"), order[0], loops)
@@ -1208,12 +1306,17 @@ def render(data, run, power_run):
         "ctrl_ports": ctrl_ports_table(data["ctrl_ports"]),
         "registers": registers_table(data["registers"], data["numerator"]),
         "summary": summary_table(data),
-        "lag_footnote": f".. [#lag] {LAG_NOTE}" if lag_pending(data) else "",
         "vco_netlist": vco_source.netlist,
         "least_overlap": words(f"{number(result.value, 3)}% at {result.corner}" for result in overlaps if result),
         "bands": bands_table(data),
-        "locks": locks_table(data),
-        "lag_note": LAG_NOTE if lag_pending(data) else "",
+        "lock_points": lock_points_table(locks),
+        "dynamics": dynamics_table(locks),
+        "margin_least": at_lock(lock_extreme(locks, "margin", min), "degrees"),
+        "budget": budget_table(locks),
+        "bandwidth_lowest": at_lock(lock_extreme(locks, "bandwidth", min), "MHz"),
+        "bandwidth_highest": at_lock(lock_extreme(locks, "bandwidth", max), "MHz"),
+        "centre": f"{CENTRE_MHZ:g}",
+        "window": f"{bowfin.row('bandwidth_low').minimum:g} to {bowfin.row('bandwidth_high').maximum:g} MHz",
         "loop_text": loop_text,
         "jitter_corner": jitter_corner,
         "jitter_total": number(noise[jitter_corner]["jitter"], 3),

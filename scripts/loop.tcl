@@ -64,8 +64,9 @@ proc usage {} {
     puts stderr "usage: tclsh scripts/loop.tcl --corner tt|ss|ff \[--out DIR\] \[--model BLOCKS\] \[--whole\] \[--stage gain|noise|model|curves|power\]"
     puts stderr "  --whole: the whole loop on transistors, where the bench would take the split"
     puts stderr "  --model pfd,pump,filter,bias,clockgen or all: blocks taken from the behavioural deck, its ring fitted to this corner"
-    puts stderr "  --stage gain: the model's loop over N = 5 to 8 from its own short ring runs, pump and filter, and stop"
-    puts stderr "  --stage noise: the model's jitter estimate at its own lock point of N = 8, and stop"
+    puts stderr "  --stage gain: the model's loop over N = 5 to 8 from its own short ring runs, pump and filter, on the loop"
+    puts stderr "    as built at each lock point (the ring's lag, the capacitance at vc, the pump's gain near lock), and stop"
+    puts stderr "  --stage noise: the model's jitter estimate at its own lock point of N = 8, on the loop as built there, and stop"
     puts stderr "  --stage model: the gain stage, then the noise stage at the gain stage's lock point of N = 8"
     puts stderr "  --stage curves: every band's tuning curve, written to DIR/ring_curves.txt for the logic's testbench"
     puts stderr "  --stage power: each block's supply power in the whole loop on transistors at N = 8, written to DIR/power.txt"
@@ -137,14 +138,21 @@ proc band_pins {band} {
     return [join $lines "\n"]
 }
 
-proc control_pins {band {reset 1}} {
+# the loop's trim and nsel unless code and select are given
+proc control_pins {band {reset 1} {code ""} {select ""}} {
     global nsel trim
+    if {$code eq ""} {
+        set code $trim
+    }
+    if {$select eq ""} {
+        set select $nsel
+    }
     set lines [list [band_pins $band]]
     foreach bit {0 1 2 3 4 5} {
-        lappend lines "rtrim$bit trim$bit [expr {($trim >> $bit) & 1 ? "high" : "0"}] 1k"
+        lappend lines "rtrim$bit trim$bit [expr {($code >> $bit) & 1 ? "high" : "0"}] 1k"
     }
     foreach bit {0 1} {
-        lappend lines "rnsel$bit nsel$bit [expr {[lindex $nsel $bit] ? "high" : "0"}] 1k"
+        lappend lines "rnsel$bit nsel$bit [expr {[lindex $select $bit] ? "high" : "0"}] 1k"
     }
     # the divider's counter is flushed by a reset at the start, as the logic does
     if {$reset} {
@@ -236,15 +244,22 @@ proc ring_frequency {figures index cycles what} {
     return [expr {$cycles / ($last - $first)}]
 }
 
-# the ring at the loop's band while vc steps from kvco_span below vc to kvco_span above it;
-# the model fits the time constant with which the ring's frequency follows from clk0's edges
-proc ring_lag {name band vc} {
+# the ring at the loop's band while vc steps from kvco_span below vc to kvco_span above it, settle
+# after the kick, and records window after the step (lag_settle and lag_window when empty); the
+# model fits the time constant with which the ring's frequency follows from clk0's edges
+proc ring_lag {name band vc {settle ""} {window ""}} {
     global folder vdd step kvco_span lag_settle lag_window
+    if {$settle eq ""} {
+        set settle $lag_settle
+    }
+    if {$window eq ""} {
+        set window $lag_window
+    }
     set low [number [expr {$vc - $kvco_span}]]
     set high [number [expr {$vc + $kvco_span}]]
-    set body [ring_circuit "vcontrol vc 0 pwl(0 $low [number $lag_settle] $low [number [expr {$lag_settle + 50e-12}]] $high)"]
+    set body [ring_circuit "vcontrol vc 0 pwl(0 $low [number $settle] $low [number [expr {$settle + 50e-12}]] $high)"]
     append body "[band_pins $band]\n"
-    append body ".tran [number $step] [number [expr {$lag_settle + $lag_window}]] 0 [number $step]
+    append body ".tran [number $step] [number [expr {$settle + $window}]] 0 [number $step]
 .control
 run
 set wr_singlescale
@@ -254,7 +269,7 @@ quit
 .endc
 "
     simulate $name "bowfin-pll ring after a step of vc, band $band" $body
-    set found [model_command lag --data [file join $folder $name step.txt] --step [number $lag_settle] --vdd $vdd]
+    set found [model_command lag --data [file join $folder $name step.txt] --step [number $settle] --vdd $vdd]
     return [need $found ring_tau_ns "ring lag"]
 }
 
@@ -469,15 +484,25 @@ proc find_lock_points {place ratios {measure ring_points} {slope 1}} {
     return $found
 }
 
+# nsel of divider ratio N, which is 5 + nsel
+proc ratio_select {ratio} {
+    if {![string is integer -strict $ratio] || $ratio < 5 || $ratio > 8} {
+        fail "no nsel divides by $ratio"
+    }
+    set code [expr {$ratio - 5}]
+    return [list [expr {$code & 1}] [expr {$code >> 1}]]
+}
+
 # the lowest floor of points given as {label band vc floor}
 proc lowest_floor {points} {
     return [tcl::mathfunc::min {*}[lmap point $points {lindex $point 3}]]
 }
 
-# the pll level, from transistors or with some blocks from the behavioural deck; phases 0 holds
-# the behavioural ring's clk1 to clk7 low. The top is bowfin_pll itself, wire loads and all, with
-# those blocks' instances swapped, since the pfd's delay follows fb's edge and so its load.
-proc pll_level {models fring kvco vstart {phases 1}} {
+# the pll level, from transistors or with some blocks from the behavioural deck, whose ring follows
+# vc through a lag of ring_tau seconds; phases 0 holds the behavioural ring's clk1 to clk7 low. The
+# top is bowfin_pll itself, wire loads and all, with those blocks' instances swapped, since the
+# pfd's delay follows fb's edge and so its load.
+proc pll_level {models fring kvco vstart ring_tau {phases 1}} {
     global behavioural_deck root
     if {[llength $models] == 0} {
         return [list "" bowfin_pll]
@@ -485,7 +510,7 @@ proc pll_level {models fring kvco vstart {phases 1}} {
     set text [spice::read_file $behavioural_deck]
     set kept {}
     set inside 0
-    set parameters [dict create fring $fring kvco $kvco vstart $vstart phases $phases]
+    set parameters [dict create fring $fring kvco $kvco vstart $vstart ring_tau $ring_tau phases $phases]
     foreach line [split $text "\n"] {
         if {[regexp -nocase {^\s*\.param\s+(\w+)\s*=\s*(\S+)} $line -> name value]} {
             if {[string tolower $name] eq "tdivider"} {
@@ -506,6 +531,9 @@ proc pll_level {models fring kvco vstart {phases 1}} {
     if {![dict exists $parameters tdivider]} {
         fail "$behavioural_deck: no .param tdivider"
     }
+    if {"clockgen" in $models} {
+        set kept [ring_follow $kept $ring_tau]
+    }
     set top [spice::read_file [file join $root spice bowfin_pll.spice]]
     foreach {pattern replacement} {{(?n)^(\s*\.subckt\s+)bowfin_pll\M} {\1bowfin_mixed_pll}
                                    {(?n)^(\s*\.ends\s+)bowfin_pll\M} {\1bowfin_mixed_pll}} {
@@ -523,6 +551,36 @@ proc pll_level {models fring kvco vstart {phases 1}} {
         lappend lines ".param $name=$value"
     }
     return [list "[join $lines \n]\n[join $kept \n]\n$top\n" bowfin_mixed_pll]
+}
+
+# the behavioural ring's lines for a lag of ring_tau: with none, its two lag cards are left out and
+# its phase reads vc itself, so that the run has no node the lag would add to the step control
+proc ring_follow {lines ring_tau} {
+    global behavioural_deck
+    if {![string is double -strict $ring_tau] || $ring_tau < 0} {
+        fail "the ring's lag must be a number of seconds, not negative: $ring_tau"
+    }
+    set kept {}
+    set cards 0
+    set readers 0
+    foreach line $lines {
+        if {[regexp -nocase {^\s*[bc]lag\s} $line]} {
+            incr cards
+            if {$ring_tau == 0} {
+                continue
+            }
+        } elseif {[string first "v(tuned,vss)" $line] >= 0} {
+            incr readers
+            if {$ring_tau == 0} {
+                set line [string map {v(tuned,vss) v(vc,vss)} $line]
+            }
+        }
+        lappend kept $line
+    }
+    if {$cards != 2 || $readers != 1} {
+        fail "$behavioural_deck: the ring's lag is not the cards blag and clag with one reader of v(tuned,vss)"
+    }
+    return $kept
 }
 
 # the loop testbench; enable rises at opening, or never when opening is empty; given start
@@ -560,9 +618,7 @@ rvsel0 vsel0 0 1k
 rvsel1 vsel1 0 1k
 [control_pins $band [expr {$start eq ""}]]
 
-xpll ref enable force force_b vsel0 vsel1 band0 band1 band2 band3
-+ trim0 trim1 trim2 trim3 trim4 trim5 nsel0 nsel1 rst_b
-+ clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 fb [join [dict values $supplies]] 0 $top
+[pll_instance $top [dict values $supplies]]
 
 $initial
 $kick
@@ -575,6 +631,13 @@ $control
 quit
 .endc
 "
+}
+
+# the instance of the loop's top, its supply pins on nets, with any added ports last
+proc pll_instance {top nets {added {}}} {
+    return "xpll ref enable force force_b vsel0 vsel1 band0 band1 band2 band3
++ trim0 trim1 trim2 trim3 trim4 trim5 nsel0 nsel1 rst_b
++ clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 fb [join [concat $nets 0 $added]] $top"
 }
 
 proc rusage_figure {text pattern what} {
@@ -751,10 +814,12 @@ proc numeric {figures names what} {
     }
 }
 
-# the model at the loop's band, trim and lock point, from the pump and filter benches
-proc model_figures {lock} {
+# the model at the loop's band, trim and lock point, from the pump and filter benches, on the
+# loop as built when terms gives python3 -m model loop's options for it
+proc model_figures {lock {terms {}}} {
     global folder includes vdd corner ratio
-    if {[catch {model::at_lock [file join $folder model] $includes $vdd $corner $ratio $lock} figures]} {
+    if {[catch {model::at_lock [file join $folder model] $includes $vdd $corner $ratio $lock \
+            [term_options $terms]} figures]} {
         fail "model stage: $figures (logs in [file join $folder model])"
     }
     numeric $figures {tau_slow_us icp_ua} "model stage"
@@ -769,6 +834,38 @@ proc pump_long_case {vc trim} {
     }
     numeric $long {final_fc tau_ns icp_ua cvc_f} "charge long case"
     return $long
+}
+
+# the loop as built at each lock point of a model stage, written to terms.txt beside locks.txt: the
+# ring's lag after a short step of vc, the capacitance at vc from the loop's own admittance there,
+# and the pump's gain near lock on the filter. Their figures reach the stage through terms.txt
+# alone, since the gain part prints them.
+proc model_terms {stage locks} {
+    global folder includes vdd
+    set place [file join $folder $stage]
+    set runs [file join $place terms]
+    set terms [dict create]
+    dict for {ratio lock} $locks {
+        set vc [dict get $lock vc]
+        set start [spice::child_seconds]
+        set ring_tau_ns [ring_lag [file join $stage terms lag_n$ratio] [dict get $lock band] $vc \
+            $model::lag_settle $model::lag_window]
+        set lagged [spice::child_seconds]
+        if {[catch {model::admittance $runs admittance_n$ratio $includes $vdd $lock $ratio $place} admittance]} {
+            fail "model stage: admittance of vc at N = $ratio: $admittance (logs in [file join $runs admittance_n$ratio])"
+        }
+        set probed [spice::child_seconds]
+        if {[catch {charge::gain_near_lock $runs $includes $vdd $vc [dict get $lock trim] gain_n$ratio} gain]} {
+            fail "model stage: gain near lock at N = $ratio: $gain (logs in [file join $runs gain_n$ratio])"
+        }
+        dict set terms $ratio [dict merge $admittance $gain [dict create ring_tau_ns $ring_tau_ns]]
+        # no = in the line, which would read as a figure
+        puts [format "# CPU seconds of the terms for N %d: lag %.1f, admittance %.1f, gain near lock %.1f" $ratio \
+            [expr {$lagged - $start}] [expr {$probed - $lagged}] [expr {[spice::child_seconds] - $probed}]]
+    }
+    if {[catch {model::write_terms $place $locks $terms} message]} {
+        fail "model stage: $message"
+    }
 }
 
 # comment lines and figures of a model part; a figure printed by two parts fails
@@ -857,19 +954,23 @@ proc loop_measure {record opening renamed} {
     return $measured
 }
 
-# the model on the same start as the run in folder name: phase and frequency offsets, band, trim
-# and the pump's charge; it is asked for two cycles more, because its last reference edge can end
-# the run before fb's
-proc model_agreement {name opening lag_ps ring_tau_ns measured} {
-    global folder ratio band trim long vc_capacitance_pf vdd
+# options of python3 -m model for the loop as built, joined by = as for loop_measure
+proc term_options {terms} {
+    return [lmap {name value} $terms {string cat --$name= $value}]
+}
+
+# the model on the same start as the run in folder name: phase and frequency offsets, band, trim,
+# the pump's charge and the terms of the loop as built that the model at the lock point took; it is
+# asked for two cycles more, because its last reference edge can end the run before fb's
+proc model_agreement {name opening lag_ps measured} {
+    global folder ratio band trim long as_built vdd
     if {![dict size $long]} {
         return
     }
     set steps [file join $folder $name model_step.txt]
     set command [list python3 -m model step --params [file join $folder model model.json] --ratio $ratio \
         --band $band --trim $trim --offset-ppm=[number [need $measured offset_ppm "loop measure"]] \
-        --lag-ps=[number $lag_ps] --charge-fc=[number [dict get $long final_fc]] \
-        --ring-tau-ns=[number $ring_tau_ns] --vc-capacitance-pf=[number $vc_capacitance_pf] \
+        --lag-ps=[number $lag_ps] --charge-fc=[number [dict get $long final_fc]] {*}[term_options $as_built] \
         --cycles [expr {int([need $measured closed_cycles "loop measure"]) + 2}] --out $steps]
     if {[catch {exec {*}$command 2>@1} output]} {
         fail "python3 -m model step failed: $output"
@@ -1011,16 +1112,19 @@ proc card_words {lines card} {
     return $words
 }
 
+# a netlist line as its code and its trailing $ comment
+proc code_and_comment {line} {
+    if {[regexp -indices {\s\$} $line where]} {
+        return [list [string range $line 0 [expr {[lindex $where 0] - 1}]] [string range $line [lindex $where 0] end]]
+    }
+    return [list $line ""]
+}
+
 # lines with the one vdd among the code of a card's lines replaced by nets
 proc replace_vdd {lines card nets what} {
     set count 0
     foreach index $card {
-        set line [lindex $lines $index]
-        set comment ""
-        if {[regexp -indices {\s\$} $line where]} {
-            set comment [string range $line [lindex $where 0] end]
-            set line [string range $line 0 [expr {[lindex $where 0] - 1}]]
-        }
+        lassign [code_and_comment [lindex $lines $index]] line comment
         incr count [regsub -all -nocase {\mvdd\M} $line [join $nets] line]
         lset lines $index $line$comment
     }
@@ -1102,6 +1206,29 @@ proc power_copies {folder netlist} {
 spice/[file tail $path], every block's vdd on a net of its own\n$text"
     }
     return [dict get $supplies bowfin_pll]
+}
+
+# the text of path with net, a node inside subcircuit cell, added as the cell's last port
+proc port_copy {path cell net} {
+    set lines [split [spice::read_file $path] "\n"]
+    set cards [subckt_cards $lines $cell $path]
+    if {$net in [dict get [subckt_ports [join $lines "\n"]] $cell]} {
+        fail "$path: $net is a port of $cell already"
+    }
+    set used 0
+    foreach card [lrange $cards 1 end] {
+        if {$net in [lrange [card_words $lines $card] 1 end]} {
+            set used 1
+            break
+        }
+    }
+    if {!$used} {
+        fail "$path: no instance or device of $cell is on $net"
+    }
+    set index [lindex $cards 0 end]
+    lassign [code_and_comment [lindex $lines $index]] code comment
+    lset lines $index "[string trimright $code] $net$comment"
+    return [join $lines "\n"]
 }
 
 # half a unit in the last of the six significant digits that python3 -m measure prints
@@ -1280,6 +1407,9 @@ if {$stage ne ""} {
     if {[catch {model::write_locks $place $locks; model::loop_parts $place $includes $locks} message]} {
         fail "model stage: $message (logs in $place)"
     }
+    set terms_start [spice::child_seconds]
+    model_terms $stage $locks
+    figure terms_cpu_seconds [format %.1f [expr {[spice::child_seconds] - $terms_start}]]
     if {$stage eq "noise"} {
         set lock [dict get $locks $ratio]
         foreach name {band trim cal_fail difference} {
@@ -1324,29 +1454,38 @@ figure cal_fail $cal_fail
 figure calibration_difference $difference
 figure vc_start [number $vstart]
 figure kvco_mhz_per_v [number [expr {$kvco / 1e6}]]
-set level [pll_level $models $fring $kvco $vstart]
 
-# the model at that point, for the run length and the step
-set model [model_figures $lock]
-set tau_model [expr {[dict get $model tau_slow_us] * 1e-6}]
-figure model_icp_ua [number [dict get $model icp_ua]]
-figure tau_model_us [number [dict get $model tau_slow_us]]
+# the ring's lag behind vc on transistors at the lock band, whether the loop runs whole or takes
+# the split, for the model and for the behavioural ring
+set ring_tau_ns [ring_lag [file join lock lag] $band $vstart]
+figure ring_tau_ns [number $ring_tau_ns]
+set level [pll_level $models $fring $kvco $vstart [expr {$ring_tau_ns * 1e-9}]]
 
-# the pump's settling and final charge at the lock point and trim
+# the pump's settling, final charge, capacitance at vc and gain near lock at the lock point and trim
 set long {}
+set as_built {}
 if {"pump" in $models} {
-    note "behavioural pump, so no long case of the transistor pump, no spe_icp_fc and no agreement_pct"
+    note "behavioural pump, so no long case of the transistor pump, no spe_icp_fc and no agreement_pct, and the\
+model at the lock point takes Icp, the filter's C2 and no lag of the ring"
     set tau_pump 0
 } else {
     set long [pump_long_case $vstart $trim]
     set tau_pump [expr {[dict get $long tau_ns] * 1e-9}]
     figure tau_pump_ns [number [dict get $long tau_ns]]
     figure charge_final_fc [number [dict get $long final_fc]]
-    figure charge_icp_ua [number [dict get $long icp_ua]]
+    figure gain_near_lock_ua [number [dict get $long icp_ua]]
     figure charge_offset_ps [number [charge_offset_ps [dict get $long final_fc] [dict get $long icp_ua]]]
     set vc_capacitance_pf [expr {[dict get $long cvc_f] * 1e12}]
     figure vc_capacitance_pf [number $vc_capacitance_pf]
+    set as_built [dict create ring-tau-ns [number $ring_tau_ns] vc-capacitance-pf [number $vc_capacitance_pf] \
+        gain-ua [number [dict get $long icp_ua]]]
 }
+
+# the model at that point, on the loop as built, for the run length and the step
+set model [model_figures $lock $as_built]
+set tau_model [expr {[dict get $model tau_slow_us] * 1e-6}]
+figure model_icp_ua [number [dict get $model icp_ua]]
+figure tau_model_us [number [dict get $model tau_slow_us]]
 
 # closed-loop length, fixed before running
 set run [run_length $tau_model $tau_pump]
@@ -1380,12 +1519,6 @@ if {[llength $reasons] && !$split} {
 figure split $split
 
 if {!$split} {
-    # the ring's lag behind vc, for the model's step; the behavioural ring has none
-    set ring_tau_ns 0
-    if {[dict size $long] && "clockgen" ni $models} {
-        set ring_tau_ns [ring_lag [file join lock lag] $band $vstart]
-        figure ring_tau_ns [number $ring_tau_ns]
-    }
     # closed loop: enable 5 ns ahead of that fb edge, the reference lag after it
     set stop [expr {$opening + $run}]
     lassign [closed_run loop "bowfin-pll closed loop, N = $ratio, band $band, trim $trim" $level \
@@ -1395,7 +1528,7 @@ if {!$split} {
     figure time_points [rusage_figure $text {Transient timepoints} "Transient timepoints"]
     figure simulated_us [number [expr {$stop * 1e6}]]
     set measured [loop_measure [file join $folder loop loop.txt] $opening {}]
-    model_agreement loop $opening $lag_ps $ring_tau_ns $measured
+    model_agreement loop $opening $lag_ps $measured
     figure bench_cpu_seconds [format %.1f [expr {[spice::child_seconds] - $cpu_start}]]
     exit 0
 }
@@ -1404,10 +1537,10 @@ if {!$split} {
 # deck fitted at this corner and every other block on transistors, then the cycles on transistors
 # alone from its end
 puts "# split: lock_error_ps, spe_ps, spe_icp_fc, charge_agreement_pct and agreement_pct come from the settling\
-run (folder settling), whose ring and divider are the behavioural deck's fitted at this corner (fring, kvco and\
-vc above); spur_dbc, spur_vc_dbc, power_mw and cycles_* come from the $split_cycles reference cycles on transistors\
-alone (folders cycles and stepped)"
-set settling_level [pll_level clockgen $fring $kvco $vstart 0]
+run (folder settling), whose ring and divider are the behavioural deck's fitted at this corner (fring, kvco, vc\
+and ring_tau_ns above); spur_dbc, spur_vc_dbc, power_mw and cycles_* come from the $split_cycles reference cycles\
+on transistors alone (folders cycles and stepped)"
+set settling_level [pll_level clockgen $fring $kvco $vstart [expr {$ring_tau_ns * 1e-9}] 0]
 lassign [open_run settling_open $settling_level "bowfin-pll loop with the behavioural ring and divider, enable held low"] \
     settling_closing
 lassign [closing_times $settling_closing] opening reference
@@ -1424,7 +1557,7 @@ figure settling_simulated_us [number [expr {$stop * 1e6}]]
 # stand-in, so only the spur from vc's ripple is kept, as a diagnostic
 set measured [loop_measure [file join $folder settling loop.txt] $opening \
     {spur_dbc "" spur_vc_dbc settling_spur_vc_dbc power_mw ""}]
-model_agreement settling $opening $lag_ps 0 $measured
+model_agreement settling $opening $lag_ps $measured
 
 # the ring, its bias and divider at the settled vc, cut where the next fb edge is as far off as
 # the settling run's would be

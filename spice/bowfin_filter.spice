@@ -1,15 +1,15 @@
 .subckt bowfin_filter vc vset force force_b vdd vss
 
-* zero resistor, 4 units of 5 kohm
+* zero resistor, 2 units of 5 kohm
+* half the first cut's 20 kohm, so the third pole of the measured capacitance at vc sits twice as high
 * 325 ohm/sq body, +14% at ss and -14% at ff, 514 ppm/K on top
 xr1 vc r1 vss sky130_fd_pr__res_high_po w=1.41 l=20.5 $ 5 kohm unit, shared with the bias sense resistor
-xr2 r1 r2 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
-xr3 r2 r3 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
-xr4 r3 zero vss sky130_fd_pr__res_high_po w=1.41 l=20.5
+xr2 r1 zero vss sky130_fd_pr__res_high_po w=1.41 l=20.5
 
-* c1, 16 units of 1.5 pf
+* c1, 32 units of 1.5 pf
+* twice the first cut, so the zero stays at R C1 with half the resistor
 * 2 fF/um2 with 0.15 um of edge growth, +12% at ss and -12% at ff
-xc1_1 zero vss sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25 $ 1.50 pF unit, 16 make 24 pF
+xc1_1 zero vss sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25 $ 1.50 pF unit, 32 make 48 pF
 xc1_2 zero vss sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25
 xc1_3 zero vss sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25
 xc1_4 zero vss sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25
@@ -25,9 +25,27 @@ xc1_13 zero vss sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25
 xc1_14 zero vss sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25
 xc1_15 zero vss sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25
 xc1_16 zero vss sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25
+xc1_17 zero vss sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25
+xc1_18 zero vss sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25
+xc1_19 zero vss sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25
+xc1_20 zero vss sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25
+xc1_21 zero vss sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25
+xc1_22 zero vss sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25
+xc1_23 zero vss sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25
+xc1_24 zero vss sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25
+xc1_25 zero vss sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25
+xc1_26 zero vss sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25
+xc1_27 zero vss sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25
+xc1_28 zero vss sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25
+xc1_29 zero vss sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25
+xc1_30 zero vss sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25
+xc1_31 zero vss sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25
+xc1_32 zero vss sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25
 
 * c2, 2 units of 0.3 pf
-xc2_1 vc vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ 0.30 pF unit, c1 / 40 in two
+* not shrunk for the pump and ring at vc, which bring the total near 1 pF, because a smaller
+* total raises the steered nodes' share of each pulse
+xc2_1 vc vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ 0.30 pF unit
 xc2_2 vc vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 
 * preset switch

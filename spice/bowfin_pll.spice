@@ -19,7 +19,7 @@ xclockgen vc ibias band0 band1 band2 band3 nsel0 nsel1 rst_b
 
 * wire loads
 * every route is taken as met2 at 0.1 fF/um (area and fringe), with lengths
-* from a floorplan of the pump and filter (C1 alone is 110 um square) beside
+* from a floorplan of the pump and filter (C1 alone is 160 um square) beside
 * the ring, the bias above the pump, and the PFD between divider and pump.
 cref ref vss 10f $ 100 um from the logic
 cenable enable vss 5f $ 50 um from the logic
@@ -28,7 +28,7 @@ cup up vss 3f $ 30 um, pfd to pump
 cup_b up_b vss 3f $ 30 um, pfd to pump
 cdn dn vss 3f $ 30 um, pfd to pump
 cdn_b dn_b vss 3f $ 30 um, pfd to pump
-cvc vc vss 25f $ 250 um, pump to filter to ring
+cvc vc vss 30f $ 300 um, pump to filter to ring
 ciref iref vss 10f $ 100 um, bias to pump
 cvset vset vss 10f $ 100 um, bias to filter
 cibias ibias vss 20f $ 200 um, bias to ring

@@ -1,4 +1,5 @@
 import hashlib
+import json
 import re
 import subprocess
 import sys
@@ -527,3 +528,202 @@ def test_number_text():
     assert datasheet.signed(-3.281) == "-3.281"
     assert datasheet.signed(2.0) == "+2"
     assert datasheet.signed(0.0) == "0"
+
+
+# the model bench's gain part
+
+LOCK_POINTS = {
+    "tt": {7: dict(band=4, trim=24, vc=1.129034461, kvco=121.17, icp=48.28, lag=9.71, cvc=1.012, gain=62.4, zero=-11.7,
+                   bw=4.93, nominal_bw=3.53, peaking=1.21, nominal_peaking=0.82, margin=57.3, nominal_margin=71.8,
+                   lock=2.35),
+           8: dict(band=2, trim=22, vc=0.821628302, kvco=171.44, icp=45.92, lag=9.65, cvc=1.007, gain=59.6, zero=4.3,
+                   bw=5.04, nominal_bw=4.21, peaking=1.08, nominal_peaking=0.73, margin=55.4, nominal_margin=71.1,
+                   lock=1.98)},
+    "ss": {7: dict(band=1, trim=33, vc=0.986, kvco=113.8, icp=47.7, lag=12.9, cvc=1.103, gain=66.1, zero=-8.2, bw=3.21,
+                   nominal_bw=4.06, peaking=2.31, nominal_peaking=0.61, margin=49.8, nominal_margin=69.3, lock=2.92),
+           8: dict(band=0, trim=35, vc=1.021, kvco=120.3, icp=49.6, lag=12.7, cvc=1.098, gain=63.3, zero=2.6, bw=4.47,
+                   nominal_bw=3.89, peaking=2.10, nominal_peaking=0.63, margin=51.2, nominal_margin=69.6, lock=3.02)},
+}
+# trim half step, local Kvco and pump gain terms of each corner
+BUDGET_TERMS = {"tt": (1.35, 9.2, 35.7), "ss": (1.07, 14.1, 27.6)}
+
+
+def gain_figures(points, terms):
+    figures = {}
+    for ratio, point in points.items():
+        error = 100 * (point["bw"] / 4.24 - 1)
+        figures.update({
+            f"band_n{ratio}": point["band"], f"trim_n{ratio}": point["trim"], f"cal_fail_n{ratio}": 0,
+            f"difference_n{ratio}": 220, f"vc_n{ratio}": point["vc"], f"kvco_n{ratio}_mhz_per_v": point["kvco"],
+            f"icp_n{ratio}_ua": point["icp"], f"ring_tau_n{ratio}_ns": point["lag"], f"cvc_n{ratio}_pf": point["cvc"],
+            f"gain_n{ratio}_ua": point["gain"], f"gain_ratio_n{ratio}": point["gain"] / point["icp"],
+            f"zero_offset_n{ratio}_ps": point["zero"], f"bw_n{ratio}_mhz": point["bw"],
+            f"peaking_n{ratio}_db": point["peaking"], f"margin_n{ratio}_deg": point["margin"],
+            f"nominal_bw_n{ratio}_mhz": point["nominal_bw"], f"nominal_peaking_n{ratio}_db": point["nominal_peaking"],
+            f"nominal_margin_n{ratio}_deg": point["nominal_margin"], f"bw_error_n{ratio}_pct": error,
+            f"lock_time_n{ratio}_us": point["lock"]})
+    bandwidths = [point["bw"] for point in points.values()]
+    figures.update({
+        "bw_min_mhz": min(bandwidths), "bw_max_mhz": max(bandwidths),
+        "peaking_db": max(point["peaking"] for point in points.values()),
+        "margin_min_deg": min(point["margin"] for point in points.values()),
+        "bandwidth_low_margin_mhz": min(bandwidths) - 3, "bandwidth_high_margin_mhz": 6 - max(bandwidths),
+        "peaking_margin_db": 1.5 - max(point["peaking"] for point in points.values()),
+        "bw_spread_pct": max(abs(100 * (bandwidth / 4.24 - 1)) for bandwidth in bandwidths),
+        "budget_trim_step_pct": terms[0], "budget_local_kvco_pct": terms[1], "budget_pump_gain_pct": terms[2]})
+    return figures
+
+
+def gain_folder(tmp_path, corner, data=None, change=None):
+    data = data or corner
+    points = LOCK_POINTS[data]
+    figures = gain_figures(points, BUDGET_TERMS[data])
+    figures.update(change or {})
+    folder = tmp_path / corner
+    folder.mkdir(exist_ok=True)
+    locks = {str(ratio): {"ratio": ratio, "band": point["band"]} for ratio, point in points.items()}
+    (folder / "gain.json").write_text(json.dumps({"corner": corner, "locks": locks,
+                                                  "figures": {name: value for name, value in figures.items()
+                                                              if value is not None}}))
+    (folder / "locks.txt").write_text("# ratio band trim cal_fail difference vc frequency_hz kvco_hz_per_v\n" + "".join(
+        f"{ratio} {point['band']} {point['trim']} 0 220 {point['vc']:.10g} 8e8 1.7e8\n"
+        for ratio, point in points.items()))
+    return folder
+
+
+def gain_locks(tmp_path, swap=False):
+    order = {"tt": "ss", "ss": "tt"} if swap else {"tt": "tt", "ss": "ss"}
+    return {corner: datasheet.read_gain(gain_folder(tmp_path, corner, data), corner) for corner, data in order.items()}
+
+
+def table_cells(text):
+    rows = []
+    for line in text.splitlines():
+        if line.startswith("   * -"):
+            rows.append([line[7:]])
+        elif line.startswith("     -"):
+            rows[-1].append(line[7:])
+    return rows
+
+
+def test_gain_figures_of_each_lock_point(tmp_path):
+    lock = datasheet.read_gain(gain_folder(tmp_path, "ss"), "ss")
+    point = lock["points"][7]
+    assert (point["lag"], point["cvc"], point["gain"], point["zero_offset"]) == (12.9, 1.103, 66.1, -8.2)
+    assert (point["bandwidth"], point["nominal_bandwidth"]) == (3.21, 4.06)
+    assert (point["margin"], point["nominal_margin"]) == (49.8, 69.3)
+    assert point["bandwidth_error"] == pytest.approx(-24.29, abs=0.01)
+    assert lock["points"][8]["gain_ratio"] == pytest.approx(63.3 / 49.6)
+    assert lock["figures"]["budget_local_kvco_pct"] == 14.1
+    assert lock["figures"]["bw_spread_pct"] == pytest.approx(24.29, abs=0.01)
+
+
+def test_lock_point_and_dynamics_tables(tmp_path):
+    locks = gain_locks(tmp_path)
+    points = table_cells(datasheet.lock_points_table(locks))
+    assert points[0][-5:] == ["Ring's lag (ns)", "Capacitance at vc (pF)", "Gain near lock (uA)", "Gain / Icp",
+                              "Zero-charge offset (ps)"]
+    assert points[2] == ["tt", "8", "2", "22", "no", "0.822", "171.4", "45.9", "9.65", "1.01", "59.6", "1.30",
+                         "+4.30"]
+    assert points[3] == ["ss", "7", "1", "33", "no", "0.986", "113.8", "47.7", "12.9", "1.10", "66.1", "1.39",
+                         "-8.20"]
+
+    dynamics = table_cells(datasheet.dynamics_table(locks))
+    assert dynamics[0][2:5] == ["Bandwidth (MHz)", "Nominal bandwidth (MHz)", "Bandwidth against 4.24 MHz (%)"]
+    assert dynamics[1] == ["tt", "7", "4.93", "3.53", "+16.3", "1.2", "0.82", "57.3", "71.8", "2.35"]
+    assert dynamics[3] == ["ss", "7", "3.21", "4.06", "-24.3", "2.3", "0.61", "49.8", "69.3", "2.92"]
+    assert len(dynamics) == 5
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_budget_picks_the_largest_terms_and_spread(tmp_path, swap):
+    locks = gain_locks(tmp_path, swap)
+    worst, other = ("tt", "ss") if swap else ("ss", "tt")
+    rows = {row[0]: row[1:] for row in table_cells(datasheet.budget_table(locks))}
+    assert rows["Trim quantisation (2.7% step near the landing code)"] == ["±1.4", "1.35", other]
+    assert rows["Local Kvco at the lock point against the calibration's chord"] == ["±15", "14.1", worst]
+    assert rows["Pump's charge per ps near lock at a held vc against Icp (the switching slope)"] == \
+        ["±10", "35.7", other]
+    assert rows["Pump current against vc, mirror errors"] == ["±3", "", ""]
+    assert rows["Sum"] == ["±37", "", ""]
+    window = [cells for label, cells in rows.items() if label.startswith("Window")]
+    assert window == [["±41", "-24.3", f"{worst}, N = 7"]]
+
+    assert datasheet.at_lock(datasheet.lock_extreme(locks, "bandwidth", min), "MHz") == f"3.21 MHz ({worst}, N = 7)"
+    assert datasheet.at_lock(datasheet.lock_extreme(locks, "bandwidth", max), "MHz") == f"5.04 MHz ({other}, N = 8)"
+    assert datasheet.lock_extreme(locks, "margin", min) == (49.8, worst, 7)
+
+
+def test_lock_extreme_in_either_order_of_n(tmp_path):
+    locks = gain_locks(tmp_path)
+    for lock in locks.values():
+        lock["points"] = dict(reversed(lock["points"].items()))
+    assert datasheet.lock_extreme(locks, "bandwidth_error", magnitude=True)[1:] == ("ss", 7)
+    assert datasheet.lock_extreme(locks, "bandwidth_error")[1:] == ("tt", 8)
+    assert datasheet.lock_extreme(locks, "lag")[1:] == ("ss", 7)
+
+
+def test_budget_terms_sum_as_the_architecture_gives():
+    assert round(sum(budget for _, budget, _ in datasheet.BUDGET)) == datasheet.BUDGET_SUM
+    assert datasheet.CENTRE_MHZ * (1 + datasheet.WINDOW / 100) == pytest.approx(6, abs=0.05)
+    assert datasheet.CENTRE_MHZ / (1 + datasheet.WINDOW / 100) == pytest.approx(3, abs=0.05)
+
+
+NEW_GAIN_FIGURES = ["ring_tau_n8_ns", "cvc_n7_pf", "gain_n8_ua", "zero_offset_n7_ps", "gain_ratio_n8",
+                    "nominal_bw_n7_mhz", "nominal_peaking_n8_db", "nominal_margin_n7_deg", "bw_error_n8_pct",
+                    "margin_min_deg", "bandwidth_low_margin_mhz", "bandwidth_high_margin_mhz", "peaking_margin_db",
+                    "bw_spread_pct", "budget_trim_step_pct", "budget_local_kvco_pct", "budget_pump_gain_pct"]
+
+
+@pytest.mark.parametrize("name", NEW_GAIN_FIGURES)
+def test_missing_gain_figure_fails(tmp_path, name):
+    folder = gain_folder(tmp_path, "tt", change={name: None})
+    with pytest.raises(DatasheetError, match=rf"tt/gain\.json: no figure {name}$"):
+        datasheet.read_gain(folder, "tt")
+
+
+def test_garbled_gain_figure_fails(tmp_path):
+    folder = gain_folder(tmp_path, "tt", change={"cvc_n8_pf": "1.0o7"})
+    with pytest.raises(DatasheetError, match="cvc_n8_pf: '1.0o7' is not a number"):
+        datasheet.read_gain(folder, "tt")
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"bw_spread_pct": 100 * (4.93 / 4.24 - 1)}, "bw_spread_pct = 16.27"),
+    ({"margin_min_deg": 57.3}, "margin_min_deg = 57.3"),
+    ({"bw_error_n7_pct": 100 * (4.93 / 4.0 - 1)}, "bw_error_n7_pct = 23.25"),
+])
+def test_gain_figures_that_disagree_with_their_lock_points_fail(tmp_path, change, message):
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.read_gain(gain_folder(tmp_path, "tt", change=change), "tt")
+
+
+def test_gain_margins_against_the_rows(tmp_path):
+    locks = gain_locks(tmp_path)
+    low = datasheet.Row("bowfin", "bandwidth_low", "model.bw_min_mhz", "model", 3.0, None, "MHz", "", ["tt", "ss"],
+                        0, False, True)
+    peaking = datasheet.Row("bowfin", "peaking", "model.peaking_db", "model", None, 1.5, "dB", "", ["tt", "ss"], 0,
+                            False, True)
+    results = [datasheet.Result(low, "tt", 4.93, 1.93, 0, "met"), datasheet.Result(low, "ss", 3.21, 0.21, 0, "met"),
+               datasheet.Result(peaking, "ss", 2.31, -0.81, 0, "missed")]
+    datasheet.check_gain_margins(results, locks)
+    results[1] = datasheet.Result(low, "ss", 3.21, 0.71, 0, "met")
+    with pytest.raises(DatasheetError, match="bandwidth_low_margin_mhz = 0.21, and row bandwidth_low has a margin of "
+                                             "0.71 at ss"):
+        datasheet.check_gain_margins(results, locks)
+
+
+def test_model_sources_of_the_gain_and_noise_rows():
+    bowfin = datasheet.load_configuration(ROOT, "bowfin")
+    gain = datasheet.source_of(bowfin, bowfin.row("bandwidth_low"), "tt", {})
+    noise = datasheet.source_of(bowfin, bowfin.row("jitter"), "ss", {})
+    assert gain.key == "model, gain part"
+    assert gain.kind == "model, with the ring's lag, the capacitance at vc and the pump's gain near lock measured at " \
+                        "the corner"
+    assert gain.netlist.startswith("fitted to block runs of the same corner on the extracted pump")
+    assert noise.key == "model, noise part"
+    assert "jitter transfer of the loop as built" in noise.kind
+    stray = datasheet.Row("bowfin", "settling", "model.tau_slow_us", "model", None, 1.0, "us", "", ["tt"], 0, False,
+                          True)
+    with pytest.raises(DatasheetError, match="no part of the model bench"):
+        datasheet.source_of(bowfin, stray, "tt", {})

@@ -1,9 +1,12 @@
 import math
 import os
+import re
 import subprocess
 from pathlib import Path
 
 import pytest
+
+from model.calibration import cal_numerator
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "loop.tcl"
@@ -102,12 +105,16 @@ def point_rows(path):
 
 
 # band 4 runs at 810.8 MHz at 0.9 V; the chord from 767.0 to 854.6 MHz counts 1963 and
-# 2187 in 2048 cycles, so the trim is (8500 + 112) // 224 - 16
+# 2187 in 2048 cycles, so the trim is (CAL_NUMERATOR + 112) // 224 - 16
+FAKE_TRIM = (cal_numerator() + 112) // 224 - 16
+
+
 def test_lock_point_follows_the_logic_at_n8(tmp_path):
+    assert 0 < FAKE_TRIM < 63
     found = lock_points(tmp_path, [8])[8]
     assert found["band"] == 4
     assert found["difference"] == 224
-    assert found["trim"] == 22
+    assert found["trim"] == FAKE_TRIM
     assert found["cal_fail"] == 0
     assert abs(found["frequency"] / 800e6 - 1) < 1e-3
     assert found["vc"] == pytest.approx(0.9 + (800 / 810.8108 - 1) / 0.2, abs=0.005)
@@ -127,7 +134,7 @@ def test_lock_point_without_the_slope_runs_no_slope_decks(tmp_path):
     assert result.returncode == 0, result.stderr
     found, decks = result.stdout.splitlines()
     found = dict(zip(found.split()[::2], found.split()[1::2]))
-    assert "kvco" not in found and found["band"] == "4" and found["trim"] == "22"
+    assert "kvco" not in found and found["band"] == "4" and found["trim"] == str(FAKE_TRIM)
     assert "kvco" not in decks.split()
     # the same lock point as with the slope runs
     assert float(found["vc"]) == pytest.approx(lock_points(tmp_path, [8], folder="slope")[8]["vc"], rel=1e-9)
@@ -410,7 +417,7 @@ def test_charge_offset_without_current_fails():
 def test_model_figures_give_the_constant_and_current(tmp_path):
     result = tcl(f"set folder {{{tmp_path}}}\nset includes {{}}\nset corner tt\nset vdd 1.8\n"
                  "namespace eval model {}\n"
-                 "proc model::at_lock {folder includes vdd corner ratio lock} {\n"
+                 "proc model::at_lock {folder includes vdd corner ratio lock options} {\n"
                  "    return [dict create tau_slow_us 0.43 icp_ua [expr {2 * [dict get $lock trim]}]]\n}\n"
                  "set found [model_figures {trim 24 vc 0.9}]\n"
                  "puts \"[dict get $found tau_slow_us] [dict get $found icp_ua]\"")
@@ -424,7 +431,7 @@ def test_model_figures_give_the_constant_and_current(tmp_path):
 def test_failed_model_stage_fails_the_loop(tmp_path, body, message):
     result = tcl(f"set folder {{{tmp_path}}}\nset includes {{}}\nset corner tt\nset vdd 1.8\n"
                  "namespace eval model {}\n"
-                 f"proc model::at_lock {{folder includes vdd corner ratio lock}} {{\n    {body}\n}}\n"
+                 f"proc model::at_lock {{folder includes vdd corner ratio lock options}} {{\n    {body}\n}}\n"
                  "model_figures {trim 24 vc 0.9}\nputs carried_on")
     assert result.returncode == 1
     assert "carried_on" not in result.stdout
@@ -433,7 +440,7 @@ def test_failed_model_stage_fails_the_loop(tmp_path, body, message):
 
 def test_failed_model_stage_names_its_logs(tmp_path):
     result = tcl(f"set folder {{{tmp_path}}}\nset includes {{}}\nset corner tt\nset vdd 1.8\n"
-                 "proc model::at_lock {folder includes vdd corner ratio lock} {\n    error {no filter}\n}\n"
+                 "proc model::at_lock {folder includes vdd corner ratio lock options} {\n    error {no filter}\n}\n"
                  "model_figures {trim 24 vc 0.9}")
     assert result.returncode == 1
     assert f"logs in {tmp_path / 'model'}" in result.stderr
@@ -472,22 +479,27 @@ proc simulate {name title body {allowed {}}} {
 """
 
 
-def test_ring_lag_steps_vc_across_the_lock_point(tmp_path):
+# 20 mV below vc until the step, 20 mV above it from 50 ps later: the loop bench's 50 ns before the
+# step and 100 ns after it, or the model bench's 25 and 75 ns
+@pytest.mark.parametrize("timing, settle, stepped, stop", [
+    ("", "5e-08", "5.005e-08", "1.5e-07"),
+    (" $model::lag_settle $model::lag_window", "2.5e-08", "2.505e-08", "1e-07"),
+])
+def test_ring_lag_steps_vc_across_the_lock_point(tmp_path, timing, settle, stepped, stop):
     result = tcl(f"set folder {{{tmp_path}}}\n" + LAG_STUBS +
                  "proc model_command {args} {\n"
                  "    global seen\n    set seen $args\n    return [dict create ring_tau_ns 9.5]\n}\n"
-                 "puts [ring_lag lag 6 0.9]\nputs $seen")
+                 f"puts [ring_lag lag 6 0.9{timing}]\nputs $seen")
     assert result.returncode == 0, result.stderr
     tau, arguments = result.stdout.splitlines()
     assert float(tau) == 9.5
-    assert arguments.split() == ["lag", "--data", str(tmp_path / "lag" / "step.txt"), "--step", "5e-08", "--vdd", "1.8"]
+    assert arguments.split() == ["lag", "--data", str(tmp_path / "lag" / "step.txt"), "--step", settle, "--vdd", "1.8"]
     deck = (tmp_path / "lag" / "run.sp").read_text()
-    # 20 mV below vc until 50 ns, 20 mV above it from 50 ps later
-    assert "vcontrol vc 0 pwl(0 0.88 5e-08 0.88 5.005e-08 0.92)" in deck
+    assert f"vcontrol vc 0 pwl(0 0.88 {settle} 0.88 {stepped} 0.92)" in deck
     # band 6: bits 1 and 2 high
     assert "rband0 band0 0 1k" in deck and "rband1 band1 high 1k" in deck
     assert "rband2 band2 high 1k" in deck and "rband3 band3 0 1k" in deck
-    assert ".tran 1.25e-11 1.5e-07 0 1.25e-11" in deck
+    assert f".tran 1.25e-11 {stop} 0 1.25e-11" in deck
     assert "wrdata step.txt v(clk0)" in deck
 
 
@@ -652,7 +664,7 @@ def test_prepared_ring_runs_on_to_the_cut(following, delay, more):
 
 
 def test_settling_level_keeps_the_loops_own_top_and_wire_loads():
-    result = tcl("""lassign [pll_level clockgen 800.6e6 118.6e6 1.033 0] text top
+    result = tcl("""lassign [pll_level clockgen 800.6e6 118.6e6 1.033 9.65e-9 0] text top
 puts $top
 puts $text""")
     assert result.returncode == 0, result.stderr
@@ -664,3 +676,258 @@ puts $text""")
     assert ".subckt bowfin_model_pll" not in text and ".subckt bowfin_model_pfd" not in text
     assert ".param phases=0" in text and ".param fring=800.6e6" in text
     assert "xfbdriver fbin fb vdd vss bowfin_fb_driver" in text
+
+
+# the behavioural ring's lag
+
+ZERO_LAG_PHASE = "bphase vss phase i = 1n*max({kvco}*(v(vc,vss)-{vstart}), -0.9*{fring})"
+
+
+def behavioural_ring(ring_tau, deck=None):
+    chosen = "" if deck is None else f"set behavioural_deck {{{deck}}}\n"
+    result = tcl(f"{chosen}puts [lindex [pll_level clockgen 800.6e6 118.6e6 1.033 {ring_tau} 0] 0]")
+    text = result.stdout
+    body = text[text.find(".subckt bowfin_model_clockgen"):text.find(".ends bowfin_model_clockgen")]
+    return result, text, body.splitlines()
+
+
+def test_ring_without_a_lag_follows_vc_at_once():
+    result, text, body = behavioural_ring(0)
+    assert result.returncode == 0, result.stderr
+    assert ".param ring_tau=0" in text
+    assert ZERO_LAG_PHASE in body
+    assert not [line for line in body if re.match(r"\s*[bc]lag\s", line)]
+    assert "tuned" not in "\n".join(line for line in body if not line.startswith("*"))
+
+
+def test_ring_with_a_lag_follows_vc_through_it():
+    result, text, body = behavioural_ring("9.65e-9")
+    assert result.returncode == 0, result.stderr
+    assert ".param ring_tau=9.65e-9" in text
+    assert "blag vss tuned i = 1n*(v(vc,vss)-v(tuned,vss))/{ring_tau}" in body
+    assert "clag tuned vss 1n" in body
+    assert ZERO_LAG_PHASE.replace("v(vc,vss)", "v(tuned,vss)") in body
+    assert ZERO_LAG_PHASE not in body
+
+
+def test_ring_lag_of_the_wrong_sign_fails():
+    result, _, _ = behavioural_ring("-1e-9")
+    assert result.returncode == 1
+    assert "the ring's lag must be a number of seconds, not negative: -1e-9" in result.stderr
+
+
+@pytest.mark.parametrize("card", ["blag vss tuned", "clag tuned vss"])
+def test_deck_without_the_rings_lag_fails(tmp_path, card):
+    deck = tmp_path / "behavioural.sp"
+    text = (ROOT / "benches" / "loop_behavioural.sp").read_text()
+    deck.write_text("\n".join(line for line in text.splitlines() if not line.startswith(card)))
+    for ring_tau in ("0", "9.65e-9"):
+        result, _, _ = behavioural_ring(ring_tau, deck)
+        assert result.returncode == 1
+        assert "the ring's lag is not the cards blag and clag" in result.stderr
+
+
+# the model bench's terms of the loop as built
+
+def test_copy_of_bowfin_pll_has_vc_as_its_last_port():
+    source = ROOT / "spice" / "bowfin_pll.spice"
+    result = tcl(f"set copy [port_copy {{{source}}} bowfin_pll vc]\nputs [dict get [subckt_ports $copy] bowfin_pll]\n"
+                 "puts $copy")
+    assert result.returncode == 0, result.stderr
+    ports, copy = result.stdout.split("\n", 1)
+    assert ports.split()[-4:] == ["fb", "vdd", "vss", "vc"]
+    assert len(ports.split()) == 31
+    assert "+ clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 fb vdd vss vc\n" in copy
+    # without the added port the copy is its source, line for line
+    assert copy.replace(" fb vdd vss vc\n", " fb vdd vss\n", 1) == source.read_text() + "\n"
+
+
+@pytest.mark.parametrize("text, message", [
+    ("* no loop\n.subckt other a vc\nr1 a vc 1k\n.ends other\n", "no subcircuit bowfin_pll ended by .ends"),
+    (".subckt bowfin_pll ref vc vss\nr1 ref vc 1k\n.ends bowfin_pll\n", "vc is a port of bowfin_pll already"),
+    (".subckt bowfin_pll ref vss\nr1 ref vss 1k\n.ends bowfin_pll\n", "no instance or device of bowfin_pll is on vc"),
+])
+def test_copy_of_a_wrong_bowfin_pll_fails(tmp_path, text, message):
+    path = tmp_path / "bowfin_pll.spice"
+    path.write_text(text)
+    result = tcl(f"port_copy {{{path}}} bowfin_pll vc")
+    assert result.returncode == 1
+    assert message in result.stderr
+
+
+@pytest.mark.parametrize("ratio, select", [(5, "0 0"), (6, "1 0"), (7, "0 1"), (8, "1 1")])
+def test_nsel_divides_by_the_ratio(ratio, select):
+    result = tcl(f"puts [ratio_select {ratio}]")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == select
+
+
+def test_nsel_of_an_unknown_ratio_fails():
+    result = tcl("ratio_select 9")
+    assert result.returncode == 1
+    assert "no nsel divides by 9" in result.stderr
+
+
+ADMITTANCE_STUBS = """
+proc model::simulate {folder name includes title body} {
+    file mkdir [file join $folder $name]
+    model::write [file join $folder $name run.sp] "$includes\n$body"
+}
+proc model::python {args} {
+    global seen
+    set seen $args
+    return "cvc_pf = 1.007\ncvc_1mhz_pf = 1.2"
+}
+"""
+INCLUDES = ".include header.spice\n.include cells.spice\n.include spice/bowfin_clockgen.spice\n.include spice/bowfin_pll.spice"
+
+
+def test_admittance_runs_on_the_loops_own_vc(tmp_path):
+    result = tcl(ADMITTANCE_STUBS +
+                 f"set found [model::admittance {{{tmp_path / 'terms'}}} admittance_n6 {{{INCLUDES}}} 1.8 "
+                 f"{{band 5 trim 35 vc 0.8216 kvco 1.4e8}} 6 {{{tmp_path}}}]\nputs [dict get $found cvc_pf]\nputs $seen")
+    assert result.returncode == 0, result.stderr
+    capacitance, arguments = result.stdout.splitlines()
+    place = tmp_path / "terms" / "admittance_n6"
+    assert float(capacitance) == 1.007
+    assert arguments.split() == ["admittance", "--data", str(place / "admittance.txt"), "--filter-data", str(tmp_path)]
+    copy = (place / "bowfin_pll.spice").read_text()
+    assert copy.startswith("* generated by scripts/loop.tcl from spice/bowfin_pll.spice")
+    assert "fb vdd vss vc\n" in copy
+    deck = (place / "run.sp").read_text()
+    assert f".include {place / 'bowfin_pll.spice'}\n" in deck and "spice/bowfin_pll.spice" not in deck
+    assert "+ clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 fb vdd 0 vc bowfin_pll" in deck
+    # ref low through 50 ohm, enable and force low, and no kick
+    assert "vref refsource 0 0\nrref refsource ref 50" in deck
+    assert "renable enable 0 1k" in deck and "rforce force 0 1k" in deck and "ikick" not in deck
+    # band 5 is 0101, trim 35 is 100011 and N = 6 has nsel 01
+    for pin, level in [("band0", "high"), ("band1", "0"), ("band2", "high"), ("band3", "0"), ("trim0", "high"),
+                       ("trim1", "high"), ("trim2", "0"), ("trim5", "high"), ("nsel0", "high"), ("nsel1", "0")]:
+        assert f"r{pin} {pin} {level} 1k" in deck
+    assert "vvc vcsource 0 0.8216\nrvc vcsource vc 1g\niprobe 0 vc dc 0 ac 1" in deck
+    assert "ac dec 20 100k 1g\nlet yr = real(1 / v(vc))\nlet yi = imag(1 / v(vc))\nwrdata admittance.txt yr yi" in deck
+
+
+def test_admittance_without_the_loops_include_fails(tmp_path):
+    result = tcl(ADMITTANCE_STUBS +
+                 f"puts [catch {{model::admittance {{{tmp_path}}} admittance_n8 {{.include cells.spice}} 1.8 "
+                 f"{{band 2 trim 35 vc 0.83}} 8 {{{tmp_path}}}}} message]\nputs $message")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[0] == "1"
+    assert "the includes name bowfin_pll.spice 0 times" in result.stdout
+
+
+TERMS = {8: {"ring_tau_ns": "9.65", "cvc_pf": "1.007", "gain_ua": "59.6", "zero_offset_ps": "-11.7", "zero_fc": "0.1"},
+         5: {"ring_tau_ns": "7.5", "cvc_pf": "1.02", "gain_ua": "61", "zero_offset_ps": "4.25"}}
+
+
+def terms_dict(terms):
+    return " ".join(f"{ratio} {{{' '.join(f'{name} {value}' for name, value in figures.items())}}}"
+                    for ratio, figures in terms.items())
+
+
+def test_terms_rows_follow_the_lock_points(tmp_path):
+    result = tcl(f"model::write_terms {{{tmp_path}}} {{{MODEL_LOCKS}}} {{{terms_dict(TERMS | {6: TERMS[5]})}}}")
+    assert result.returncode == 0, result.stderr
+    rows = (tmp_path / "terms.txt").read_text().splitlines()
+    assert rows == ["# ratio band vc_v ring_tau_ns cvc_pf gain_ua zero_offset_ps", "5 15 0.81 7.5 1.02 61 4.25",
+                    "8 7 1.031 9.65 1.007 59.6 -11.7", "6 12 1.01 7.5 1.02 61 4.25"]
+
+
+@pytest.mark.parametrize("terms, message", [
+    ({**TERMS, 6: {key: value for key, value in TERMS[5].items() if key != "gain_ua"}},
+     "terms at N = 6: no 'gain_ua = number'"),
+    ({**TERMS, 6: TERMS[5] | {"cvc_pf": "garbled"}}, "terms at N = 6: no 'cvc_pf = number'"),
+    (TERMS, "no terms of the loop as built at N = 6"),
+])
+def test_terms_without_a_figure_fail(tmp_path, terms, message):
+    result = tcl(f"puts [catch {{model::write_terms {{{tmp_path}}} {{{MODEL_LOCKS}}} {{{terms_dict(terms)}}}}} message]\n"
+                 "puts $message")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == ["1", message]
+    assert not (tmp_path / "terms.txt").exists()
+
+
+def test_model_terms_reach_the_stage_through_terms_txt_alone(tmp_path):
+    (tmp_path / "gain").mkdir()
+    result = tcl(f"set folder {{{tmp_path}}}\nset includes {{}}\nset vdd 1.8\n"
+                 "namespace eval charge {}\n"
+                 "proc ring_lag {name band vc settle window} {\n"
+                 "    global runs\n    lappend runs \"lag $name $band $vc $settle $window\"\n"
+                 "    return [expr {$band == 7 ? 9.65 : 7.5}]\n}\n"
+                 "proc model::admittance {folder name includes vdd lock ratio filter_folder} {\n"
+                 "    global runs\n    lappend runs \"admittance $folder $name $filter_folder\"\n"
+                 "    return [dict create cvc_pf [expr {$ratio == 8 ? 1.007 : 1.02}] cvc_1ghz_pf 1.0]\n}\n"
+                 "proc charge::gain_near_lock {folder includes vdd vc trim name} {\n"
+                 "    global runs\n    lappend runs \"gain $folder $name $vc $trim\"\n"
+                 "    return [dict create gain_ua [expr {$trim == 17 ? 59.6 : 61}] zero_offset_ps -11.7 zero_fc 0.02]\n}\n"
+                 "model_terms gain {5 {band 15 vc 0.81 trim 13} 8 {band 7 vc 1.031 trim 17}}\n"
+                 "puts stderr [join $runs \\n]")
+    assert result.returncode == 0, result.stderr
+    runs = tmp_path / "gain" / "terms"
+    assert result.stderr.splitlines() == [
+        "lag gain/terms/lag_n5 15 0.81 25e-9 75e-9", f"admittance {runs} admittance_n5 {tmp_path / 'gain'}",
+        f"gain {runs} gain_n5 0.81 13",
+        "lag gain/terms/lag_n8 7 1.031 25e-9 75e-9", f"admittance {runs} admittance_n8 {tmp_path / 'gain'}",
+        f"gain {runs} gain_n8 1.031 17"]
+    # one comment line an N, and nothing that reads as a figure
+    assert [line.split(":")[0] for line in result.stdout.splitlines()] == [
+        "# CPU seconds of the terms for N 5", "# CPU seconds of the terms for N 8"]
+    assert "=" not in result.stdout
+    assert (tmp_path / "gain" / "terms.txt").read_text().splitlines()[1:] == [
+        "5 15 0.81 7.5 1.02 61 -11.7", "8 7 1.031 9.65 1.007 59.6 -11.7"]
+
+
+# the loop bench's model on the loop as built
+
+AGREEMENT_STUBS = """
+set ratio 8
+set band 2
+set trim 35
+set corner tt
+set long {final_fc 0.12 icp_ua 59.6 tau_ns 150 cvc_f 1.007e-12}
+set as_built {ring-tau-ns 9.65 vc-capacitance-pf 1.007 gain-ua 59.6}
+rename exec real_exec
+proc exec {args} {
+    global commands
+    lappend commands $args
+    return "agreement_pct = 2.5"
+}
+proc model::python {args} {
+    global commands
+    lappend commands $args
+    return "icp_ua = 45.9\ntau_slow_us = 0.41"
+}
+proc model::pump {folder includes trims} {}
+proc model::filter {folder includes vc} {}
+"""
+
+
+def options_of(command):
+    return [word for word in command.split() if word.split("=")[0] in
+            ("--ring-tau-ns", "--vc-capacitance-pf", "--gain-ua")]
+
+
+def model_then_step(tmp_path, setup=""):
+    """the commands of the model at the lock point and of the step, with python stubbed"""
+    result = tcl(f"set folder {{{tmp_path}}}\nset includes {{}}\nset vdd 1.8\n" + AGREEMENT_STUBS + setup +
+                 "set model [model_figures {band 2 trim 35 vc 0.83 kvco 1.7e8} $as_built]\n"
+                 "model_agreement loop 105e-9 512.5 {offset_ppm -120 closed_cycles 200}\n"
+                 "puts [join $commands \\n]")
+    assert result.returncode == 0, result.stderr
+    return result.stdout.splitlines()
+
+
+def test_model_and_step_take_the_same_terms_of_the_loop_as_built(tmp_path):
+    lines = model_then_step(tmp_path)
+    loop = next(line for line in lines if line.startswith("loop "))
+    step = next(line for line in lines if " -m model step " in line)
+    expected = ["--ring-tau-ns=9.65", "--vc-capacitance-pf=1.007", "--gain-ua=59.6"]
+    assert options_of(loop) == expected
+    assert options_of(step) == expected
+    assert "agreement_pct = 2.5" in lines
+
+
+def test_model_without_a_long_case_takes_no_terms(tmp_path):
+    lines = model_then_step(tmp_path, "set long {}\nset as_built {}\n")
+    assert len(lines) == 1 and lines[0].startswith("loop ") and not options_of(lines[0])

@@ -538,3 +538,98 @@ def test_held_case_garbled_or_missing_input_fails(tmp_path):
     short = short_record(tmp_path / "short.txt")
     result = run_module("charge-held", "--vdd", VDD, "--case", 0.9, short, 1e-12, 48e-6, 50e-6, 48e-6)
     assert result.returncode == 1 and "steps of at most 20 ps" in result.stderr
+
+
+# gain case on the filter: the charge per ps around the offset where the charge is zero
+
+GAIN_PLAN = np.array([0] * 4 + [offset for offset in range(-80, 81, 20) for _ in range(3)] + [0, 0]) * PS
+
+
+def gain_curve(gain, zero, other=None):
+    """Q(o) = gain (o - zero), with a slope of other above zero when given."""
+    return lambda offsets: np.where(offsets < zero, gain, gain if other is None else other) * (offsets - zero)
+
+
+def gain_record(path, curve, plan=GAIN_PLAN):
+    time, _, ref, fb, current, vc = charge_record(curve(plan), plan, capacitance=1.0e-12)
+    return write_record(path, {"time": time, "v(ref)": ref, "v(fb)": fb, "v(vc)": vc, "ihold": current})
+
+
+@pytest.mark.parametrize("gain, zero", [(59.6e-6, -11.7 * PS), (80.9e-6, 7.3 * PS), (45.9e-6, 0.0)])
+def test_gain_near_lock_of_a_straight_charge(gain, zero):
+    found, slope, at_zero, swept = charge.gain_near_lock(gain_curve(gain, zero)(GAIN_PLAN), GAIN_PLAN)
+    assert found == pytest.approx(zero, rel=1e-3, abs=1e-3 * PS)
+    assert slope == pytest.approx(gain, rel=1e-3)
+    assert at_zero == pytest.approx(-gain * zero, abs=1e-6 * FC)
+    assert list(swept) == pytest.approx(list(np.arange(-80, 81, 20) * PS))
+    assert swept[-60 * PS] == pytest.approx(gain * (-60 * PS - zero))
+
+
+# either side of a zero on a run, 40 ps straddle it by 20 ps each way
+@pytest.mark.parametrize("zero", [0.0, -20 * PS, 20 * PS])
+def test_gain_near_lock_with_a_slope_either_side(zero):
+    for below, above in ((50e-6, 70e-6), (70e-6, 50e-6)):
+        found, slope, _, _ = charge.gain_near_lock(gain_curve(below, zero, above)(GAIN_PLAN), GAIN_PLAN)
+        assert found == pytest.approx(zero, rel=1e-3, abs=1e-3 * PS)
+        assert slope == pytest.approx(60e-6, rel=1e-3)
+
+
+@pytest.mark.parametrize("curve, message", [
+    (lambda offsets: 1 * FC + 10e-6 * offsets, "crosses zero 0 times"),
+    (lambda offsets: 60e-6 * (np.abs(offsets) - 30 * PS), "crosses zero 2 times"),
+    (gain_curve(60e-6, 70 * PS), "leaves the sweep"),
+    (gain_curve(60e-6, -65 * PS), "leaves the sweep"),
+    (gain_curve(-60e-6, 5 * PS), "not positive"),
+])
+def test_gain_near_lock_that_cannot_be_read_fails(curve, message):
+    with pytest.raises(MeasureError, match=message):
+        charge.gain_near_lock(curve(GAIN_PLAN), GAIN_PLAN)
+
+
+def test_gain_near_lock_needs_the_whole_sweep():
+    short = GAIN_PLAN[np.abs(GAIN_PLAN) < 70 * PS]
+    with pytest.raises(MeasureError, match="from -80 to 80 ps"):
+        charge.gain_near_lock(gain_curve(60e-6, 5 * PS)(short), short)
+    # a sweep of -80 to -20 and +20 to +80 ps steps 40 ps over zero
+    gapped = GAIN_PLAN[(GAIN_PLAN != 0) | (np.arange(len(GAIN_PLAN)) < 4)]
+    with pytest.raises(MeasureError, match="steps of at most 20 ps"):
+        charge.gain_near_lock(gain_curve(60e-6, 5 * PS)(gapped), gapped)
+    offsets = np.array([0] * 4 + [offset for offset in (-80, -70, -50, -30, -10, 10, 30, 50, 70, 80) for _ in range(3)]) * PS
+    with pytest.raises(MeasureError, match="no run at zero offset"):
+        charge.gain_near_lock(gain_curve(60e-6, 5 * PS)(offsets), offsets)
+
+
+def test_gain_case_command_prints_its_figures(tmp_path):
+    path = gain_record(tmp_path / "gain.txt", gain_curve(59.6e-6, -11.7 * PS))
+    result = run_module("charge-gain", "--data", path, "--capacitance", 1.0e-12, "--vdd", VDD)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    names = ["zero_offset_ps", "gain_ua", "zero_fc"] + [f"charge_early{offset}ps_fc" for offset in (80, 60, 40, 20)] \
+        + ["charge_zero_fc"] + [f"charge_late{offset}ps_fc" for offset in (20, 40, 60, 80)]
+    assert list(figures) == names
+    assert figures["zero_offset_ps"] == pytest.approx(-11.7, rel=1e-3)
+    assert figures["gain_ua"] == pytest.approx(59.6, rel=1e-3)
+    assert figures["zero_fc"] == pytest.approx(59.6e-6 * 11.7e-12 / FC, rel=1e-3)
+    assert figures["charge_late60ps_fc"] == pytest.approx(59.6e-6 * 71.7e-12 / FC, rel=1e-3)
+    assert figures["charge_early60ps_fc"] == pytest.approx(-59.6e-6 * 48.3e-12 / FC, rel=1e-3)
+
+
+def test_gain_case_command_fails_on_a_curve_it_cannot_read(tmp_path):
+    path = gain_record(tmp_path / "gain.txt", gain_curve(-59.6e-6, 5 * PS))
+    result = run_module("charge-gain", "--data", path, "--capacitance", 1.0e-12, "--vdd", VDD)
+    assert result.returncode == 1 and result.stdout == ""
+    assert f"{path}: the charge's slope" in result.stderr
+
+
+def test_gain_case_missing_or_garbled_record_fails(tmp_path):
+    missing = run_module("charge-gain", "--data", tmp_path / "none.txt", "--capacitance", 1e-12, "--vdd", VDD)
+    assert missing.returncode == 1 and missing.stdout == "" and "not found" in missing.stderr
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(ref) v(fb) v(vc) ihold\n0 0 0 0.9 0\n1e-9 0 0 zero 0\n")
+    result = run_module("charge-gain", "--data", garbled, "--capacitance", 1e-12, "--vdd", VDD)
+    assert result.returncode == 1 and result.stdout == ""
+    path = gain_record(tmp_path / "gain.txt", gain_curve(59.6e-6, 5 * PS))
+    wrong = run_module("charge-gain", "--data", path, "--capacitance", 1e-12, "--vdd", VDD, "--current", "i(vhold)")
+    assert wrong.returncode == 1 and "no column" in wrong.stderr
+    zero = run_module("charge-gain", "--data", path, "--capacitance", 0, "--vdd", VDD)
+    assert zero.returncode == 1 and "not positive" in zero.stderr

@@ -1,5 +1,8 @@
+import json
 import math
 import sys
+from contextlib import redirect_stdout
+from io import StringIO
 from pathlib import Path
 
 import numpy as np
@@ -9,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import benches, calibration, noise, step  # noqa: E402
+from model import __main__ as model_command  # noqa: E402
 from model.__main__ import ModelError, lock_curve, main as model_main  # noqa: E402
 from model.loop import Loop, bandwidth, integrated_jitter, peaking_db, spur_dbc  # noqa: E402
 from signals import ramp_wave  # noqa: E402
@@ -45,6 +49,76 @@ def test_slowest_pole_of_overdamped_loop():
     zeta = 2.0
     slow = wn * (zeta - math.sqrt(zeta ** 2 - 1))
     assert loop.slowest_time_constant() == pytest.approx(1 / slow, rel=1e-3)
+
+
+# G(s) = K (1 + s T) / (s^2 (1 + s lag)), C2 = 0 exactly, so |H(jw)|^2 is a ratio of polynomials in x = w^2:
+# K^2 (1 + T^2 x) / (lag^2 x^3 + (1 - 2 K T lag) x^2 + (K^2 T^2 - 2 K) x + K^2)
+def test_bandwidth_and_peaking_of_a_loop_with_a_lag_pole():
+    icp, r, c1, kvco, ratio, lag = 50e-6, 14e3, 24e-12, 170e6, 8, 12.7e-9
+    k, t = icp * kvco / (ratio * c1), r * c1
+
+    def squared(x):
+        return k ** 2 * (1 + t ** 2 * x) / (lag ** 2 * x ** 3 + (1 - 2 * k * t * lag) * x ** 2
+                                            + (k ** 2 * t ** 2 - 2 * k) * x + k ** 2)
+
+    def positive(roots):
+        return [root.real for root in roots if abs(root.imag) < 1e-9 * abs(root) and root.real > 0]
+
+    # 2 |num|^2 = |den|^2, and the derivative's numerator
+    half = max(positive(np.roots([lag ** 2, 1 - 2 * k * t * lag, -(k ** 2 * t ** 2 + 2 * k), -k ** 2])))
+    peaks = positive(np.roots([2 * t ** 2 * lag ** 2, t ** 2 - 2 * k * t ** 3 * lag + 3 * lag ** 2,
+                               2 * (1 - 2 * k * t * lag), -2 * k]))
+    expected_bandwidth = math.sqrt(half) / (2 * math.pi)
+    expected_peaking = 10 * math.log10(max(squared(x) for x in peaks))
+    assert squared(half) == pytest.approx(0.5, rel=1e-9)
+    assert expected_peaking > 1.0
+
+    loop = Loop(icp, r, c1, 0.0, kvco, ratio, lag)
+    assert bandwidth(loop) == pytest.approx(expected_bandwidth, rel=1e-2)
+    assert peaking_db(loop) == pytest.approx(expected_peaking, rel=1e-2)
+    # the same loop without its lag misses both by far more than that
+    plain = Loop(icp, r, c1, 0.0, kvco, ratio)
+    assert abs(bandwidth(plain) / expected_bandwidth - 1) > 0.1
+    assert abs(peaking_db(plain) / expected_peaking - 1) > 0.1
+    assert plain.phase_margin_deg() - loop.phase_margin_deg() > 8
+
+
+def test_poles_of_a_lagged_loop_close_it():
+    loop = Loop(59.6e-6, 20e3, 24e-12, 1.01e-12, 170e6, 8, 9.65e-9)
+    poles = loop.poles()
+    assert len(poles) == 4
+    for pole in poles:
+        assert abs(1 + loop.open_gain(pole)) < 1e-6 * abs(loop.open_gain(pole))
+    # with C2 = 0, lag s^3 + s^2 + K T s + K = 0 in the case above's terms
+    k, t = 59.6e-6 * 170e6 / (8 * 24e-12), 20e3 * 24e-12
+    bare = Loop(59.6e-6, 20e3, 24e-12, 0.0, 170e6, 8, 9.65e-9)
+    expected = np.roots([9.65e-9, 1, k * t, k])
+    assert np.sort_complex(bare.poles()) == pytest.approx(np.sort_complex(expected), rel=1e-9)
+    assert bare.slowest_time_constant() == pytest.approx(1 / np.min(np.abs(expected.real)), rel=1e-9)
+    assert bare.slowest_time_constant() != pytest.approx(Loop(59.6e-6, 20e3, 24e-12, 0.0, 170e6, 8)
+                                                         .slowest_time_constant(), rel=1e-3)
+
+
+def test_loop_without_a_lag_is_the_loop_of_before():
+    loop = Loop(47e-6, 20e3, 24e-12, 0.6e-12, 170e6, 8)
+    total, series, k = 24.6e-12, 24e-12 * 0.6e-12 / 24.6e-12, 47e-6 * 170e6
+    assert np.array_equal(loop.poles(), np.roots([8 * total * 20e3 * series, 8 * total, k * 20e3 * 24e-12, k]))
+    s = 2j * math.pi * np.array([1e5, 3e6, 1e8])
+    assert np.array_equal(loop.open_gain(s), 47e-6 * 170e6 * loop.impedance(s) / (8 * s))
+    with pytest.raises(ValueError, match="must not be negative"):
+        Loop(47e-6, 20e3, 24e-12, 0.6e-12, 170e6, 8, -1e-9)
+
+
+def test_resistor_share_through_the_lag():
+    loop = Loop(47e-6, 20e3, 24e-12, 0.6e-12, 170e6, 8, 10e-9)
+    assert abs(loop.resistor_share(1e3)) == pytest.approx(24 / 24.6, rel=1e-4)
+    # at the lag's own corner the lag alone takes off 3 dB
+    corner = 1 / (2 * math.pi * 10e-9)
+    plain = Loop(47e-6, 20e3, 24e-12, 0.6e-12, 170e6, 8)
+    assert abs(loop.resistor_share(corner)) == pytest.approx(abs(plain.resistor_share(corner)) / math.sqrt(2),
+                                                             rel=1e-9)
+    s = 2j * math.pi * 5e6
+    assert plain.resistor_share(5e6) == pytest.approx(24e-12 / (24.6e-12 + s * 20e3 * 24e-12 * 0.6e-12), rel=1e-12)
 
 
 def test_jitter_of_flat_profile():
@@ -281,6 +355,75 @@ def test_missing_filter_fails(tmp_path):
         benches.filter_values(tmp_path)
 
 
+# the whole capacitance at vc from the loop's own admittance
+
+def vc_admittance(frequency, cvc=1.01e-12, r=21e3, c1=25e-12, conductance=1e-9):
+    s = 2j * np.pi * frequency
+    return conductance + s * cvc + s * c1 / (1 + s * r * c1)
+
+
+def test_vc_capacitance_takes_out_the_filter_branch():
+    frequency = np.logspace(5, 9, 81)
+    found = benches.vc_capacitance(frequency, vc_admittance(frequency), 21e3, 25e-12)
+    assert found[10e6] == pytest.approx(1.01e-12, rel=1e-3)
+    assert found == pytest.approx({point: 1.01e-12 for point in (1e6, 10e6, 100e6, 1e9)}, rel=1e-3)
+    # at 10 MHz the branch still looks like 25 pF / (1 + (omega R C1)^2) = 23 fF
+    whole = vc_admittance(10e6).imag / (2 * np.pi * 10e6)
+    assert abs(whole / 1.01e-12 - 1) > 0.01
+
+
+def test_vc_capacitance_of_a_short_or_negative_record_fails():
+    frequency = np.logspace(5, 8.5, 71)
+    with pytest.raises(benches.BenchError, match="not from 1e\\+06 to 1e\\+09 Hz"):
+        benches.vc_capacitance(frequency, vc_admittance(frequency), 21e3, 25e-12)
+    frequency = np.logspace(6.5, 9, 51)
+    with pytest.raises(benches.BenchError, match="reaches from"):
+        benches.vc_capacitance(frequency, vc_admittance(frequency), 21e3, 25e-12)
+    frequency = np.logspace(5, 9, 81)
+    # a branch taken with a quarter of its R leaves less than nothing at 1 MHz
+    with pytest.raises(benches.BenchError, match="at 1e\\+06 Hz, not positive"):
+        benches.vc_capacitance(frequency, vc_admittance(frequency), 5e3, 25e-12)
+    with pytest.raises(benches.BenchError, match="finite"):
+        benches.vc_capacitance(frequency, vc_admittance(frequency) * np.nan, 21e3, 25e-12)
+
+
+def write_admittance(path, frequency, admittance):
+    rows = "\n".join(f"{f:.10e} {y.real:.10e} {y.imag:.10e}" for f, y in zip(frequency, admittance))
+    path.write_text(f" frequency yr yi\n{rows}\n")
+    return path
+
+
+def test_admittance_command_prints_the_capacitance_at_vc(tmp_path, capsys):
+    filter_folder(tmp_path)
+    frequency = np.logspace(5, 9, 81)
+    path = write_admittance(tmp_path / "admittance.txt", frequency, vc_admittance(frequency, cvc=1.07e-12))
+    assert model_main(["admittance", "--data", str(path), "--filter-data", str(tmp_path)]) == 0
+    found = figures_of(capsys.readouterr().out)
+    assert found["cvc_pf"] == pytest.approx(1.07, rel=1e-3)
+    for name in ("cvc_1mhz_pf", "cvc_100mhz_pf", "cvc_1ghz_pf"):
+        assert found[name] == pytest.approx(1.07, rel=1e-3)
+
+
+def test_admittance_command_without_its_records_fails(tmp_path, capsys):
+    frequency = np.logspace(5, 9, 81)
+    path = write_admittance(tmp_path / "admittance.txt", frequency, vc_admittance(frequency))
+    assert model_main(["admittance", "--data", str(path), "--filter-data", str(tmp_path)]) == 1
+    assert "filter.txt: file not found" in capsys.readouterr().err
+    filter_folder(tmp_path)
+    arguments = ["admittance", "--data", str(tmp_path / "absent.txt"), "--filter-data", str(tmp_path)]
+    assert model_main(arguments) == 1
+    assert "absent.txt: file not found" in capsys.readouterr().err
+    short = write_admittance(tmp_path / "short.txt", frequency[:60], vc_admittance(frequency[:60]))
+    assert model_main(["admittance", "--data", str(short), "--filter-data", str(tmp_path)]) == 1
+    assert "short.txt: the admittance reaches from" in capsys.readouterr().err
+    (tmp_path / "garbled.txt").write_text(" frequency yr yi\n 1e5 1e-9 6e-7\n 2e5 oops 1e-6\n")
+    assert model_main(["admittance", "--data", str(tmp_path / "garbled.txt"), "--filter-data", str(tmp_path)]) == 1
+    assert "garbled.txt" in capsys.readouterr().err
+    (tmp_path / "columns.txt").write_text(" frequency yr\n 1e5 1e-9\n 2e5 1e-9\n")
+    assert model_main(["admittance", "--data", str(tmp_path / "columns.txt"), "--filter-data", str(tmp_path)]) == 1
+    assert "no column 'yi'" in capsys.readouterr().err
+
+
 # event-driven loop
 
 def test_step_settles_to_charge_offset():
@@ -395,6 +538,49 @@ def test_negative_lag_is_refused():
                       0.9, 0.5e-9, 0.0, 4, ring_tau=-1e-9)
 
 
+# the pump's gain near lock in the step
+
+def test_step_with_the_gain_at_icp_is_the_step_without_it():
+    arguments = (step.Filter(20e3, 24e-12, 1.0e-12), step.Oscillator.line(800e6, 170e6, 0.9), 47e-6, 8, 100e6, 0.9,
+                 0.5e-9, 0.3e-15, 60)
+    plain = step.simulate(*arguments, ring_tau=10e-9)
+    assert np.array_equal(step.simulate(*arguments, ring_tau=10e-9, gain=None), plain)
+    assert np.array_equal(step.simulate(*arguments, ring_tau=10e-9, gain=47e-6), plain)
+    assert not np.array_equal(step.simulate(*arguments, ring_tau=10e-9, gain=60e-6), plain)
+    for gain in (0.0, -47e-6):
+        with pytest.raises(ValueError, match="must be positive"):
+            step.simulate(*arguments, gain=gain)
+
+
+def test_step_settles_to_the_charge_over_the_gain_near_lock():
+    loop_filter = step.Filter(20e3, 24e-12, 0.6e-12)
+    oscillator = step.Oscillator.line(800e6, 170e6, 0.9)
+    icp, charge = 47e-6, 0.3e-15
+    for gain in (None, 2 * icp, 0.5 * icp):
+        errors = step.simulate(loop_filter, oscillator, icp, 8, 100e6, 0.9, 10e-12, charge, 600, gain=gain)
+        assert np.mean(errors[-20:]) == pytest.approx(-charge / (gain or icp), rel=0.02)
+
+
+def zero_crossings(values):
+    index = np.flatnonzero(np.sign(values[:-1]) != np.sign(values[1:]))
+    return index + values[index] / (values[index] - values[index + 1])
+
+
+# R of 5 kOhm rings: the phase step of 10 ps stays inside the 20 ps over which the gain holds
+def test_step_rings_at_the_loop_of_its_gain_near_lock():
+    r, c1, c2, icp, kvco = 5e3, 24e-12, 0.6e-12, 47e-6, 170e6
+    errors = step.simulate(step.Filter(r, c1, c2), step.Oscillator.line(800e6, kvco, 0.9), icp, 8, 100e6, 0.9,
+                           10e-12, 0.0, 300, gain=2 * icp)
+    assert np.max(np.abs(errors)) <= 10e-12
+    half_period = float(np.mean(np.diff(zero_crossings(errors)[:4]))) * 10e-9
+
+    def ringing(gain):
+        return math.pi / np.max(np.abs(Loop(gain, r, c1, c2, kvco, 8).poles().imag))
+
+    assert half_period == pytest.approx(ringing(2 * icp), rel=0.02)
+    assert abs(half_period / ringing(icp) - 1) > 0.15
+
+
 # the lag's fit from a ring's edges through a step of vc
 
 def lagged_edges(tau, before=800e6, after=806.8e6, start=50e-9, stop=150e-9, settling=0.0):
@@ -503,7 +689,10 @@ def test_calibration_from_runs_known_answer(tmp_path, capsys):
     rows = survey_rows(table, 1.8) + [(3, 0.63, calibration.frequency(table, 3, 0.63)),
                                       (3, 1.17, calibration.frequency(table, 3, 1.17))]
     path = write_points(tmp_path / "points.txt", rows)
-    assert model_main(["calibrate", "--points", str(path), "--vdd", "1.8", "--band", "3"]) == 0
+    package = tmp_path / "pkg.sv"
+    package.write_text("localparam int unsigned CAL_NUMERATOR = 8500;\n")
+    assert model_main(["calibrate", "--points", str(path), "--vdd", "1.8", "--band", "3",
+                       "--package", str(package)]) == 0
     found = figures_of(capsys.readouterr().out)
     assert (found["count_low"], found["count_high"]) == (2235, 2490)
     assert found["difference"] == 255
@@ -603,16 +792,22 @@ def test_step_runs_at_the_fitted_lock_point_only(tmp_path, capsys):
     assert "fitted at trim 24, asked for 25" in capsys.readouterr().err
 
 
-def test_step_takes_the_ring_lag_and_the_capacitance_at_vc(tmp_path, capsys):
+def step_after_loop(tmp_path, charge, *terms):
+    """the step's arguments after the loop at its lock point, with the terms given to the loop"""
     bench_folder(tmp_path)
-    assert model_main(loop_arguments(tmp_path)) == 0
+    assert model_main([*loop_arguments(tmp_path), *terms]) == 0
     arguments = ["step", "--params", str(tmp_path / "model.json"), "--band", "2", "--trim", "24", "--offset-ppm", "0",
-                 "--charge-fc", "0", "--cycles", "12"]
+                 "--charge-fc", charge, "--cycles", "12"]
 
     def run(name, *extra):
         assert model_main([*arguments, "--out", str(tmp_path / name), *extra]) == 0
         return np.loadtxt(tmp_path / name)[:, 1] * 1e-12
 
+    return arguments, run
+
+
+def test_step_takes_the_ring_lag_and_the_capacitance_at_vc(tmp_path, capsys):
+    arguments, run = step_after_loop(tmp_path, "0")
     plain = run("plain.txt")
     assert np.array_equal(run("same.txt", "--vc-capacitance-pf", "0.62"), plain)
     lagged = run("lagged.txt", "--ring-tau-ns", "10", "--vc-capacitance-pf", "1.0")
@@ -623,6 +818,64 @@ def test_step_takes_the_ring_lag_and_the_capacitance_at_vc(tmp_path, capsys):
     assert model_main([*arguments, "--out", str(tmp_path / "bad.txt"), "--ring-tau-ns", "-1"]) == 1
     assert "must not be negative" in capsys.readouterr().err
     assert model_main([*arguments, "--out", str(tmp_path / "bad.txt"), "--vc-capacitance-pf", "0"]) == 1
+    assert "must be positive" in capsys.readouterr().err
+
+
+AS_BUILT = ["--ring-tau-ns", "9.65", "--vc-capacitance-pf", "1.01", "--gain-ua", "59.6"]
+
+
+def test_loop_model_as_built(tmp_path, capsys):
+    bench_folder(tmp_path)
+    assert model_main([*loop_arguments(tmp_path), *AS_BUILT]) == 0
+    found = figures_of(capsys.readouterr().out)
+    loop = Loop(59.6e-6, 21e3, 25e-12, 1.01e-12, 170e6, 8, 9.65e-9)
+    assert found["icp_ua"] == pytest.approx(50.0, rel=1e-6)
+    assert found["bw_mhz"] == pytest.approx(bandwidth(loop) / 1e6, rel=2e-3)
+    assert found["peaking_db"] == pytest.approx(peaking_db(loop), abs=2e-3)
+    assert found["margin_deg"] == pytest.approx(loop.phase_margin_deg(), abs=0.05)
+    assert found["tau_slow_us"] == pytest.approx(loop.slowest_time_constant() * 1e6, rel=1e-3)
+    plain = Loop(50e-6, 21e3, 25e-12, 0.62e-12, 170e6, 8)
+    assert found["margin_deg"] < plain.phase_margin_deg() - 5
+    stored = json.loads((tmp_path / "model.json").read_text())
+    assert stored["terms"] == pytest.approx({"ring_tau": 9.65e-9, "cvc": 1.01e-12, "gain": 59.6e-6})
+    assert model_main(loop_arguments(tmp_path)) == 0
+    assert "terms" not in json.loads((tmp_path / "model.json").read_text())
+
+
+@pytest.mark.parametrize("extra, message", [
+    (AS_BUILT[:4], "go together"),
+    (AS_BUILT[2:], "go together"),
+    (["--ring-tau-ns", "-1", *AS_BUILT[2:]], "the ring's lag must not be negative"),
+    ([*AS_BUILT[:2], "--vc-capacitance-pf", "0", *AS_BUILT[4:]], "the capacitance at vc must be positive"),
+    ([*AS_BUILT[:4], "--gain-ua", "-59.6"], "the pump's gain near lock must be positive"),
+])
+def test_loop_model_with_wrong_terms_fails(tmp_path, capsys, extra, message):
+    bench_folder(tmp_path)
+    assert model_main([*loop_arguments(tmp_path), *extra]) == 1
+    output = capsys.readouterr()
+    assert message in output.err and output.out == ""
+
+
+def test_step_takes_the_terms_of_its_loop(tmp_path, capsys):
+    arguments, run = step_after_loop(tmp_path, "0.2", *AS_BUILT)
+    expected = step.simulate(step.Filter(21e3, 25e-12, 1.01e-12), step.Oscillator.line(800e6, 170e6, 0.88), 50e-6, 8,
+                             100e6, 0.88, 0.5e-9, 0.2e-15, 12, ring_tau=9.65e-9, gain=59.6e-6)
+    assert run("own.txt") == pytest.approx(expected, abs=0.1e-12)
+    assert np.array_equal(run("repeated.txt", *AS_BUILT), run("own.txt"))
+    assert "ring lag 9.65 ns, gain near lock 59.60 uA" in (tmp_path / "own.txt").read_text().splitlines()[0]
+    for index, value in ((1, "3"), (3, "0.62"), (5, "47")):
+        changed = list(AS_BUILT)
+        changed[index] = value
+        assert model_main([*arguments, "--out", str(tmp_path / "mixed.txt"), *changed[index - 1:index + 1]]) == 1
+        assert "the loop was modelled with" in capsys.readouterr().err
+
+
+def test_step_with_a_gain_near_lock(tmp_path, capsys):
+    arguments, run = step_after_loop(tmp_path, "0.2")
+    expected = step.simulate(step.Filter(21e3, 25e-12, 0.62e-12), step.Oscillator.line(800e6, 170e6, 0.88), 50e-6, 8,
+                             100e6, 0.88, 0.5e-9, 0.2e-15, 12, gain=100e-6)
+    assert run("gain.txt", "--gain-ua", "100") == pytest.approx(expected, abs=0.1e-12)
+    assert model_main([*arguments, "--out", str(tmp_path / "bad.txt"), "--gain-ua", "0"]) == 1
     assert "must be positive" in capsys.readouterr().err
 
 
@@ -650,12 +903,33 @@ def pump_log(tmp_path, locks):
     (tmp_path / "pump" / "run.log").write_text("\n".join(lines) + "\n")
 
 
-def gain_folder(tmp_path, locks=GAIN_LOCKS):
+# the ring's lag (ns), the capacitance at vc (pF), the gain near lock (uA) and its zero-charge offset (ps) at each
+# lock point, against Icp of 45, 50, 55 and 47.5 uA
+GAIN_TERMS = {5: (7.0, 0.95, 58.0, -6.5), 6: (9.65, 1.01, 64.0, 12.0), 7: (12.7, 1.10, 61.0, -11.7),
+              8: (9.0, 1.05, 59.6, 8.0)}
+
+
+def limits_file(path, low=3, high=6, peaking=1.5):
+    rows = [("bandwidth_low", "min", low), ("bandwidth_high", "max", high), ("peaking", "max", peaking)]
+    path.write_text("".join(f'[[spec]]\nname = "{name}"\nfigure = "model.x"\n{bound} = {value}\n\n'
+                            for name, bound, value in rows))
+    return path
+
+
+def terms_rows(locks, terms):
+    rows = ["# ratio band vc_v ring_tau_ns cvc_pf gain_ua zero_offset_ps"]
+    return rows + [f"{ratio} {locks[ratio][0]} {locks[ratio][2]:.10g} {tau} {cvc} {gain} {zero}"
+                   for ratio, (tau, cvc, gain, zero) in terms.items()]
+
+
+def gain_folder(tmp_path, locks=GAIN_LOCKS, terms=GAIN_TERMS):
     filter_folder(tmp_path)
     pump_log(tmp_path, locks)
     rows = ["# ratio band trim cal_fail difference vc frequency_hz kvco_hz_per_v"]
     rows += [f"{ratio} {band} {trim} 0 200 {vc} {frequency} {kvco}" for ratio, (band, trim, vc, frequency, kvco) in locks.items()]
     (tmp_path / "locks.txt").write_text("\n".join(rows) + "\n")
+    (tmp_path / "terms.txt").write_text("\n".join(terms_rows(locks, terms)) + "\n")
+    limits_file(tmp_path / "limits.toml")
     table = linear_table(GAIN_TOP)
     runs = []
     for band, trim, vc, frequency, kvco in locks.values():
@@ -665,46 +939,190 @@ def gain_folder(tmp_path, locks=GAIN_LOCKS):
 
 
 def gain_arguments(tmp_path):
-    return ["gain", "--data", str(tmp_path), "--corner", "tt", "--vdd", "1.8", "--out", str(tmp_path / "gain.json")]
+    return ["gain", "--data", str(tmp_path), "--corner", "tt", "--vdd", "1.8", "--out", str(tmp_path / "gain.json"),
+            "--limits", str(tmp_path / "limits.toml")]
 
 
-def test_gain_gives_the_loop_at_every_lock_point(tmp_path, capsys):
-    gain_folder(tmp_path)
-    assert model_main(gain_arguments(tmp_path)) == 0
-    out = capsys.readouterr().out
+def built_loop(ratio):
+    band, trim, vc, frequency, kvco = GAIN_LOCKS[ratio]
+    tau, cvc, gain, _ = GAIN_TERMS[ratio]
+    return Loop(gain * 1e-6, 21e3, 25e-12, cvc * 1e-12, kvco, ratio, tau * 1e-9)
+
+
+@pytest.fixture(scope="module")
+def gain_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("gain")
+    gain_folder(folder)
+    out = StringIO()
+    with redirect_stdout(out):
+        assert model_main(gain_arguments(folder)) == 0
+    return folder, out.getvalue()
+
+
+def test_gain_gives_the_loop_as_built_at_every_lock_point(gain_run):
+    _, out = gain_run
     found = figures_of(out)
-    bandwidths = {}
+    bandwidths, peakings, margins = {}, {}, {}
     for ratio, (band, trim, vc, frequency, kvco) in GAIN_LOCKS.items():
+        tau, cvc, gain, zero = GAIN_TERMS[ratio]
         # 20 uA (16 + trim) / 16 from the pump bench at the calibrated trim alone
         icp = 20e-6 * (16 + trim) / 16
-        loop = Loop(icp, 21e3, 25e-12, 0.62e-12, kvco, ratio)
+        loop = built_loop(ratio)
+        nominal = Loop(icp, 21e3, 25e-12, 0.62e-12, kvco, ratio)
         bandwidths[ratio] = bandwidth(loop) / 1e6
+        peakings[ratio] = peaking_db(loop)
+        margins[ratio] = loop.phase_margin_deg()
         assert found[f"band_n{ratio}"] == band and found[f"trim_n{ratio}"] == trim
         assert found[f"icp_n{ratio}_ua"] == pytest.approx(icp * 1e6, rel=1e-5)
         assert found[f"kvco_n{ratio}_mhz_per_v"] == pytest.approx(kvco / 1e6, rel=1e-5)
+        assert found[f"ring_tau_n{ratio}_ns"] == pytest.approx(tau, rel=1e-6)
+        assert found[f"cvc_n{ratio}_pf"] == pytest.approx(cvc, rel=1e-6)
+        assert found[f"gain_n{ratio}_ua"] == pytest.approx(gain, rel=1e-6)
+        assert found[f"zero_offset_n{ratio}_ps"] == pytest.approx(zero, rel=1e-6)
+        assert found[f"gain_ratio_n{ratio}"] == pytest.approx(gain * 1e-6 / icp, rel=1e-5)
         assert found[f"bw_n{ratio}_mhz"] == pytest.approx(bandwidths[ratio], rel=2e-3)
-        assert found[f"peaking_n{ratio}_db"] == pytest.approx(peaking_db(loop), abs=2e-3)
-        assert found[f"margin_n{ratio}_deg"] == pytest.approx(loop.phase_margin_deg(), abs=0.05)
+        assert found[f"peaking_n{ratio}_db"] == pytest.approx(peakings[ratio], abs=2e-3)
+        assert found[f"margin_n{ratio}_deg"] == pytest.approx(margins[ratio], abs=0.05)
+        assert found[f"nominal_bw_n{ratio}_mhz"] == pytest.approx(bandwidth(nominal) / 1e6, rel=2e-3)
+        assert found[f"nominal_peaking_n{ratio}_db"] == pytest.approx(peaking_db(nominal), abs=2e-3)
+        assert found[f"nominal_margin_n{ratio}_deg"] == pytest.approx(nominal.phase_margin_deg(), abs=0.05)
+        # the terms move the loop well past the rounding of the checks above
+        assert found[f"bw_n{ratio}_mhz"] > 1.1 * found[f"nominal_bw_n{ratio}_mhz"]
+        assert found[f"margin_n{ratio}_deg"] < found[f"nominal_margin_n{ratio}_deg"] - 5
         assert 0 < found[f"lock_time_n{ratio}_us"] <= found["lock_time_us"]
-    # unequal bandwidths, so a swapped min and max shows
+    # unequal figures over N, so a swapped min and max shows
     assert found["bw_min_mhz"] == pytest.approx(min(bandwidths.values()), rel=2e-3)
     assert found["bw_max_mhz"] == pytest.approx(max(bandwidths.values()), rel=2e-3)
     assert found["bw_max_mhz"] > 1.05 * found["bw_min_mhz"]
-    expected = Loop(20e-6 * 38 / 16, 21e3, 25e-12, 0.62e-12, 164.0e6, 8).slowest_time_constant()
-    assert found["tau_slow_us"] == pytest.approx(expected * 1e6, rel=1e-3)
+    assert found["peaking_db"] == pytest.approx(max(peakings.values()), abs=2e-3)
+    assert found["margin_min_deg"] == pytest.approx(min(margins.values()), abs=0.05)
+    assert max(margins.values()) > min(margins.values()) + 1
+    assert found["tau_slow_us"] == pytest.approx(built_loop(8).slowest_time_constant() * 1e6, rel=1e-3)
     assert "leaves out the pump's net charge" in out
 
 
-def test_gain_lock_time_follows_the_band_runs(tmp_path, capsys):
-    # N = 8 from half supply to its lock point in band 5, against the loop on the band's
-    # whole straight curve
+def test_gain_gives_each_row_against_its_limit(gain_run, tmp_path, capsys):
+    _, out = gain_run
+    found = figures_of(out)
+    assert found["bandwidth_low_margin_mhz"] == pytest.approx(found["bw_min_mhz"] - 3, abs=1e-5)
+    assert found["bandwidth_high_margin_mhz"] == pytest.approx(6 - found["bw_max_mhz"], abs=1e-5)
+    assert found["peaking_margin_db"] == pytest.approx(1.5 - found["peaking_db"], abs=1e-5)
+    # limits that the loop misses give negative margins
     gain_folder(tmp_path)
+    limits_file(tmp_path / "limits.toml", low=found["bw_min_mhz"] + 0.5, high=found["bw_max_mhz"] - 0.25,
+                peaking=found["peaking_db"] - 0.125)
     assert model_main(gain_arguments(tmp_path)) == 0
-    found = figures_of(capsys.readouterr().out)
+    missed = figures_of(capsys.readouterr().out)
+    assert missed["bandwidth_low_margin_mhz"] == pytest.approx(-0.5, abs=1e-5)
+    assert missed["bandwidth_high_margin_mhz"] == pytest.approx(-0.25, abs=1e-5)
+    assert missed["peaking_margin_db"] == pytest.approx(-0.125, abs=1e-5)
+
+
+def test_gain_reads_the_projects_own_limits(tmp_path, capsys):
+    gain_folder(tmp_path)
+    assert model_main(gain_arguments(tmp_path)[:-2]) == 0
+    assert "bandwidth_low_margin_mhz" in figures_of(capsys.readouterr().out)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "limits.toml: file not found"),
+    ('[[spec]\nname = "peaking"\n', "limits.toml: "),
+    ('[[spec]]\nname = "bandwidth_low"\nmin = 3\n[[spec]]\nname = "bandwidth_high"\nmax = 6\n',
+     "no single row peaking with a numeric max"),
+    ('[[spec]]\nname = "bandwidth_low"\nmax = 3\n[[spec]]\nname = "bandwidth_high"\nmax = 6\n'
+     '[[spec]]\nname = "peaking"\nmax = 1.5\n', "no single row bandwidth_low with a numeric min"),
+    ('[[spec]]\nname = "bandwidth_low"\nmin = "3"\n[[spec]]\nname = "bandwidth_high"\nmax = 6\n'
+     '[[spec]]\nname = "peaking"\nmax = 1.5\n', "no single row bandwidth_low with a numeric min"),
+])
+def test_gain_without_its_limits_fails(tmp_path, capsys, text, message):
+    gain_folder(tmp_path)
+    path = tmp_path / "limits.toml"
+    if text is None:
+        path.unlink()
+    else:
+        path.write_text(text)
+    assert model_main(gain_arguments(tmp_path)) == 1
+    output = capsys.readouterr()
+    assert message in output.err and "bw_min_mhz" not in output.out
+
+
+def test_gain_gives_the_bandwidth_budget_against_its_spread(gain_run):
+    _, out = gain_run
+    found = figures_of(out)
+    errors = {ratio: 100 * (bandwidth(built_loop(ratio)) / 4.24e6 - 1) for ratio in GAIN_LOCKS}
+    for ratio, error in errors.items():
+        assert found[f"bw_error_n{ratio}_pct"] == pytest.approx(error, abs=0.25)
+    assert found["bw_spread_pct"] == pytest.approx(max(abs(error) for error in errors.values()), abs=0.25)
+    # the lowest trim, 20 at N = 5, has the largest step: 100 / (2 x 36)
+    assert found["budget_trim_step_pct"] == pytest.approx(100 / 72, rel=1e-6)
+    # a difference of 200 counts over 0.3 x 1.8 V and 2048 cycles: a chord of 200 N 100 MHz / 1105.92 V
+    slopes = {ratio: kvco / (200 * ratio * 100e6 / (2048 * 0.54)) for ratio, (_, _, _, _, kvco) in GAIN_LOCKS.items()}
+    assert found["budget_local_kvco_pct"] == pytest.approx(100 * max(abs(slope - 1) for slope in slopes.values()),
+                                                           rel=1e-5)
+    # 58 uA against 45 uA at N = 5 is the farthest gain from Icp
+    assert found["budget_pump_gain_pct"] == pytest.approx(100 * (58 / 45 - 1), rel=1e-5)
+    assert "plus or minus 37%, inside the plus or minus 41%" in out
+
+
+def test_gain_keeps_every_figure_and_the_terms(gain_run):
+    folder, out = gain_run
+    stored = json.loads((folder / "gain.json").read_text())
+    assert stored["figures"] == pytest.approx(figures_of(out), rel=1e-5)
+    assert stored["terms"]["7"] == pytest.approx({"ring_tau": 12.7e-9, "cvc": 1.10e-12, "gain": 61e-6,
+                                                  "zero_offset": -11.7e-12})
+
+
+def test_gain_lock_time_follows_the_band_runs(gain_run):
+    # N = 8 from half supply to its lock point in band 5, against the loop as built on the band's
+    # whole straight curve
+    _, out = gain_run
+    found = figures_of(out)
     voltages, frequencies = linear_table(GAIN_TOP)[5]
-    errors = step.simulate(step.Filter(21e3, 25e-12, 0.62e-12), step.Oscillator(voltages, frequencies),
-                           20e-6 * 38 / 16, 8, 100e6, 0.9, 0.5e-9, 0.0, 4000)
+    errors = step.simulate(step.Filter(21e3, 25e-12, 1.05e-12), step.Oscillator(voltages, frequencies),
+                           20e-6 * 38 / 16, 8, 100e6, 0.9, 0.5e-9, 0.0, 4000, ring_tau=9e-9, gain=59.6e-6)
     assert found["lock_time_n8_us"] == pytest.approx(step.lock_time(errors, 1e-8, 10e-12) * 1e6, abs=0.011)
+    plain = step.simulate(step.Filter(21e3, 25e-12, 0.62e-12), step.Oscillator(voltages, frequencies),
+                          20e-6 * 38 / 16, 8, 100e6, 0.9, 0.5e-9, 0.0, 4000)
+    assert abs(found["lock_time_n8_us"] - step.lock_time(plain, 1e-8, 10e-12) * 1e6) > 0.05
+
+
+def replace_last_row(path, row):
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-1] + [row]) + "\n")
+
+
+@pytest.mark.parametrize("row, message", [
+    ("8 5 0.778 9.0 1.05 59.6", "not a 'ratio band vc_v ring_tau_ns"),
+    ("8 5 0.778 9.0 1.05 59.6 8.0 1", "not a 'ratio band vc_v ring_tau_ns"),
+    ("8 5 0.778 9.0 1.05 oops 8.0", "not a 'ratio band vc_v ring_tau_ns"),
+    ("8 5 0.778 -1 1.05 59.6 8.0", "not a 'ratio band vc_v ring_tau_ns"),
+    ("8 5 0.778 9.0 0 59.6 8.0", "not a 'ratio band vc_v ring_tau_ns"),
+    ("8 5 0.778 9.0 1.05 -59.6 8.0", "not a 'ratio band vc_v ring_tau_ns"),
+    ("8 5 0.778 9.0 1.05 59.6 nan", "not a 'ratio band vc_v ring_tau_ns"),
+    ("4 5 0.778 9.0 1.05 59.6 8.0", "not a 'ratio band vc_v ring_tau_ns"),
+    ("7 8 1.022 12.7 1.10 61.0 -11.7", "N = 7 has a second row"),
+    ("8 6 0.778 9.0 1.05 59.6 8.0", "N = 8 was measured at band 6, 0.778 V, and locks.txt gives its lock point at "
+                                    "band 5, 0.778 V"),
+    ("8 5 0.7780011 9.0 1.05 59.6 8.0", "N = 8 was measured at band 5, 0.7780011 V"),
+])
+def test_garbled_terms_fail(tmp_path, capsys, row, message):
+    gain_folder(tmp_path)
+    replace_last_row(tmp_path / "terms.txt", row)
+    assert model_main(gain_arguments(tmp_path)) == 1
+    output = capsys.readouterr()
+    assert message in output.err and "bw_min_mhz" not in output.out
+
+
+def test_terms_within_a_microvolt_of_the_lock_point_pass(tmp_path, capsys):
+    gain_folder(tmp_path)
+    replace_last_row(tmp_path / "terms.txt", "8 5 0.7780009 9.0 1.05 59.6 8.0")
+    assert model_main(gain_arguments(tmp_path)) == 0
+
+
+def test_gain_without_the_terms_of_every_n_fails(tmp_path, capsys):
+    gain_folder(tmp_path, terms={ratio: term for ratio, term in GAIN_TERMS.items() if ratio != 6})
+    assert model_main(gain_arguments(tmp_path)) == 1
+    assert "no terms of the loop as built at N = 6" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("row, message", [
@@ -719,19 +1137,19 @@ def test_gain_lock_time_follows_the_band_runs(tmp_path, capsys):
 ])
 def test_garbled_lock_table_fails(tmp_path, capsys, row, message):
     gain_folder(tmp_path)
-    lines = (tmp_path / "locks.txt").read_text().splitlines()
-    (tmp_path / "locks.txt").write_text("\n".join(lines[:-1] + [row]) + "\n")
+    replace_last_row(tmp_path / "locks.txt", row)
     assert model_main(gain_arguments(tmp_path)) == 1
     assert message in capsys.readouterr().err
 
 
 def test_gain_without_every_n_fails(tmp_path, capsys):
-    gain_folder(tmp_path, {ratio: lock for ratio, lock in GAIN_LOCKS.items() if ratio != 6})
+    gain_folder(tmp_path, {ratio: lock for ratio, lock in GAIN_LOCKS.items() if ratio != 6},
+                {ratio: term for ratio, term in GAIN_TERMS.items() if ratio != 6})
     assert model_main(gain_arguments(tmp_path)) == 1
     assert "no lock point at N = 6" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("missing", ["locks.txt", "lock/points.txt", "pump/run.log", "filter/filter.txt"])
+@pytest.mark.parametrize("missing", ["locks.txt", "terms.txt", "lock/points.txt", "pump/run.log", "filter/filter.txt"])
 def test_gain_without_an_input_fails(tmp_path, capsys, missing):
     gain_folder(tmp_path)
     (tmp_path / missing).unlink()
@@ -769,6 +1187,67 @@ def test_noise_without_its_benches_fails(tmp_path, capsys):
     (tmp_path / "locks.txt").write_text("5 15 20 0 200 0.9813 499.99992e6 98.4e6\n")
     assert model_main(arguments) == 1
     assert "no lock point at N = 8" in capsys.readouterr().err
+
+
+NOISE_ARGUMENTS = ["--corner", "tt", "--vdd", "1.8"]
+
+
+def test_noise_without_the_terms_at_n8_fails(tmp_path, capsys):
+    gain_folder(tmp_path, terms={ratio: term for ratio, term in GAIN_TERMS.items() if ratio != 8})
+    arguments = ["noise", "--data", str(tmp_path), *NOISE_ARGUMENTS, "--out", str(tmp_path / "noise.json")]
+    assert model_main(arguments) == 1
+    assert "no terms of the loop as built at N = 8" in capsys.readouterr().err
+    (tmp_path / "terms.txt").unlink()
+    assert model_main(arguments) == 1
+    assert "terms.txt: file not found" in capsys.readouterr().err
+
+
+def noise_folder(tmp_path, monkeypatch):
+    """the gain folder, a 200 ps reset pulse, a flat pump noise of 1e-22 A^2/Hz and a ring without noise of its own"""
+    gain_folder(tmp_path)
+    (tmp_path / "pfd").mkdir()
+    time = np.arange(0, 30e-9, 5e-12)
+    pulses = sum(pulse_shape(time, start, start + 200e-12) for start in (5e-9, 15e-9, 25e-9))
+    rows = "\n".join(f"{t:.6e} {v:.6e} {v:.6e}" for t, v in zip(time, 1.8 * pulses))
+    (tmp_path / "pfd" / "pfd.txt").write_text(f" time v(up) v(dn)\n{rows}\n")
+    (tmp_path / "charge").mkdir()
+    (tmp_path / "charge" / "charge.txt").write_text("final_fc = 0.3\n")
+    (tmp_path / "pump_noise").mkdir()
+    rows = "\n".join(f"{f:.6e} {1e-11 * noise.SENSE_PUMP:.6e}" for f in np.logspace(2, 10, 81))
+    (tmp_path / "pump_noise" / "pump_noise.txt").write_text(f" frequency onoise_spectrum\n{rows}\n")
+    quiet = {"a": 1e-40, "b": 0.0, "sensitivity": np.ones(4), "bias_frequency": np.logspace(2, 10, 9),
+             "bias_vc_density": np.full(9, 1e-30)}
+    monkeypatch.setattr(model_command, "ring_noise", lambda folder, vdd: quiet)
+
+
+def pulse_shape(time, start, end, ramp=20e-12):
+    return np.clip(np.minimum(time - start, end - time) / ramp + 0.5, 0, 1)
+
+
+def test_noise_follows_the_loop_as_built(tmp_path, monkeypatch, capsys, gain_run):
+    noise_folder(tmp_path, monkeypatch)
+    arguments = ["noise", "--data", str(tmp_path), *NOISE_ARGUMENTS, "--out", str(tmp_path / "noise.json")]
+    assert model_main(arguments) == 0
+    found = figures_of(capsys.readouterr().out)
+    assert found["reset_pulse_ps"] == pytest.approx(200, abs=1)
+    design, nominal = built_loop(8), Loop(47.5e-6, 21e3, 25e-12, 0.62e-12, 164e6, 8)
+    frequency = np.logspace(3, 9, 601)
+
+    def jitter(loop):
+        pump = noise.pump_phase_noise(loop, frequency, np.full(601, 1e-22), found["pump_noise_duty"])
+        resistor = 164e6 ** 2 * benches.thermal_noise(21e3, 27.0) * np.abs(loop.resistor_share(frequency)) ** 2 \
+            / frequency ** 2 / 2 * np.abs(loop.error_transfer(frequency)) ** 2
+        return [integrated_jitter(frequency, 10 * np.log10(share), 800e6, 10e3, 50e6) * 1e12
+                for share in (pump, resistor)]
+
+    pump, resistor = jitter(design)
+    assert found["jitter_pump_ps"] == pytest.approx(pump, rel=1e-3)
+    assert found["jitter_resistor_ps"] == pytest.approx(resistor, rel=1e-3)
+    nominal_pump, nominal_resistor = jitter(nominal)
+    assert found["jitter_pump_ps"] != pytest.approx(nominal_pump, rel=1e-2)
+    assert found["jitter_resistor_ps"] != pytest.approx(nominal_resistor, rel=1e-2)
+    # a figure printed by both parts fails the bench
+    assert not set(found) & set(figures_of(gain_run[1]))
 
 
 # the tuning curves for the logic's testbench
