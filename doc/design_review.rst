@@ -176,7 +176,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The model's bandwidth and peaking left out the loop as built. With the ring's measured lag (9.6, 12.7 and 6.9 ns) and the capacitance at vc (1.01, 1.10 and 0.93 pF) the model's loop gain in closed form gives peaking of 1.08, 1.28 and 1.20 dB at N = 8 against rows reading 0.82, 0.64 and 0.97 dB, and 1.56, 2.10 and 1.26 dB with DR23's gain.
      - serious
      - The model bench measures the lag, the capacitance at vc and the gain near lock at each corner and each N's lock point, and the rows are judged on them.
-     - The model's rows and a unit case against a hand-worked closed form with a lag pole. Not built yet (pending model_ring_lag). The model's phase step already carries the lag and the capacitance, taken from the loop bench.
+     - The model's rows bandwidth_low, bandwidth_high and peaking on the loop as built at every corner and N (CI run of revision c808c42), and the unit case test_bandwidth_and_peaking_of_a_loop_with_a_lag_pole of tests/test_model.py, whose -3 dB frequency and peaking are worked from the closed-loop polynomials in the test (built). The model's phase step carries the same terms, taken from the loop bench.
    * - DR25
      - The turn-on was read where the steered node keeps part of the current. In the filter's 1 ns cycles the UP current levelled at 82 to 86% of its DC value and the turn-on read 1054 to 1176 ps, while with the pins driven through 50 ohm each switch reached 90% of DC within 37 to 97 ps.
      - moderate
@@ -201,12 +201,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The bandwidth budget did not fit the loop as built. With the lag and capacitance alone the loop sits at 4.47 to 5.04 MHz at N = 8, and the budget left out the pump's gain near lock and the spread over corners of the lag, the capacitance and the steered nodes' share, which bring the worst-case sum to 37% against the window's 41%.
      - serious
      - The budget holds both terms, and the calibration's constant centres the loop as built on 4.24 MHz at tt.
-     - The model's rows over N = 5 to 8 at every corner with the budget printed against the model's spread. Not built yet (pending review_bandwidth_budget).
+     - The model's rows over N = 5 to 8 at every corner with the budget's measured terms printed against the spread (bw_error_nN_pct, bw_spread_pct and budget_*_pct, CI run of revision c808c42, built). The constant centres the spread over the corners and N, because the pump's gain near lock is outside its 10%, and tt at N = 8 sits below 4.24 MHz (pending review_bandwidth_budget).
    * - DR30
      - The gain near lock was read at zero offset and at N = 8 alone, although the loop settles where the net charge is zero (6.7 to 18.5 ps from zero) and the lock points of N = 5 to 7 lie at other bands and vc.
      - moderate
      - The gain near lock is the slope over plus and minus 20 ps around the zero-charge offset, on the filter, at each N's lock point.
-     - The model bench's printed gains at every N and corner. Not built yet (pending model_ring_lag).
+     - The model bench's gain_nN_ua and zero_offset_nN_ps at every N and corner, from a sweep of fb offsets on the filter at each lock point (CI run of revision c808c42, built). The gains lie at 0.98 to 1.71 times Icp, so the scatter itself is open with the pump's slope (pending charge_slope and review_bandwidth_budget).
    * - DR31
      - The slope row on the filter failed a perfect switch. The steered node keeps Cs / (C_vc + Cs) of every one-sided pulse, 14 to 18% with the drawn pump, and the share differs between UP and DN (Cs_up 144 to 217 fF, Cs_dn 71 to 134 fF).
      - serious
@@ -216,12 +216,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The loop as built missed bandwidth and peaking in closed form. With the lag (9.65, 12.69 and 6.93 ns), the capacitance at vc (1.01, 1.10 and 0.93 pF) and the gain near lock (59.6, 63.3 and 80.9 uA against Icp of 45.9, 49.6 and 49.7 uA), the model's own loop gain at N = 8 gives 6.35, 5.44 and 7.57 MHz and 1.56, 2.10 and 1.26 dB at tt, ss and ff, and over N = 5 to 8 up to 8.38 MHz and 2.67 dB (ss, N = 6), while CI prints 3.53 to 4.37 MHz and 0.63 to 0.96 dB as met.
      - serious
      - The model carries the three measured terms, and the filter is re-sized around them with the measured total at vc as its C2 and the lag as a fourth pole.
-     - The model's rows at every corner and N, and make loop-whole at tt, ss and ff after the change. Not built yet (pending model_ring_lag and review_filter_resize).
+     - The model's rows at every corner and N on the loop as built (CI run of revision c808c42), with the filter re-sized to 10 kohm and 48 pF and CAL_NUMERATOR at 12200 (failure note "Bandwidth and peaking missed on the loop as built"), and make loop-whole at tt, ss and ff at revision c808c42 (built).
    * - DR33
      - Under the split no bench measured the ring's lag. The settling run's behavioural ring has none, and the loop bench's lag run runs only when the loop runs whole, so the split's model agreement passes a lag of zero.
      - serious
      - The loop bench's lag run runs under the split too, and the model bench measures its own.
-     - ring_tau_ns printed by both benches at every corner. Not built yet (pending review_split_lag).
+     - ring_tau_ns printed by the loop bench at every corner under the split, whose settling run's behavioural ring follows that lag, and ring_tau_nN_ns printed by the model bench at every N (CI run of revision c808c42, built).
    * - DR34
      - The drawn pump coupled its UP and DN paths: dn to up_b 12.0 fF, dn_gn to up_gnb 4.3 fF, dn_gnb to up 4.0 fF, dnx to upx 4.1 fF, and vc to the dummy node 34.3 fF. Moving the signal couplings to vss in the extraction cut the held slope error at ss and 0.9 V from 53.6 to 23.4%.
      - serious
@@ -241,7 +241,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The first wording of the filter's mend gave a negative capacitor, because the measured capacitance at vc is a total that holds C2. Shrinking C2 instead raises the steered nodes' share from 12 to 19% to 18 to 27%, unbalances the UP and DN gains on the filter by 6.7 to 7.4% and grows the static phase error budget to about 30.5 ps.
      - serious
      - The filter is re-sized with the measured total at vc as its C2, by choosing R, C1 and the calibration's constant, and C2's own capacitor is not shrunk.
-     - The model's rows, charge_gain_balance and the loop's static phase error at every corner. Not built yet (pending review_filter_resize).
+     - The model's rows, charge_gain_balance and the loop's static phase error at every corner (CI run of revision c808c42). The filter keeps C2's 0.6 pF, and R and C1 were chosen around the measured capacitance at vc and lag (built).
    * - DR38
      - Two of three remedies for the steered node's dip could not work. Its recovery resistance was already far below the cascode's output resistance, and a clamp that stays on shares Icp with the switch, so a 4% difference of on-resistance becomes 2% current mismatch.
      - serious

@@ -333,7 +333,7 @@ The failure notes "Divider's compare too slow at the slow library", "fb counter 
 Verification
 ------------
 
-The self-checking testbench (tb/bowfin_ctrl_tb.sv) closes the logic's loops around a behavioural loop. The ring's frequency f(band, vc) is interpolated in vc from the curve file tests/cases/ring_curves_ss.txt, which scripts/rtl.tcl turns into an include. The divider divides by 5 + nsel. The phase detector and pump set Icp from trim as the pump does, and the filter (R = 20 kOhm, C1 = 24 pF, C2 = 0.6 pF) is solved exactly between edges. While force is high, vc is pulled to vset through 36 kOhm, as the bias ladder does. Some cases use a synthetic ring in place of the curves, with bands a factor of 1.6^(1/6) apart and a gain proportional to frequency. The testbench replaces rtl/bowfin_sync.sv by a model of the same two flip-flops, whose first stage captures a random level when its input moved within 50 ps before the clock edge. Every random choice is seeded from the name of its case.
+The self-checking testbench (tb/bowfin_ctrl_tb.sv) closes the logic's loops around a behavioural loop. The ring's frequency f(band, vc) is interpolated in vc from the curve file tests/cases/ring_curves_ss.txt, which scripts/rtl.tcl turns into an include. The divider divides by 5 + nsel. The phase detector and pump set Icp from trim as the pump does, and the filter (R = 10 kOhm, C1 = 48 pF, C2 = 0.6 pF) is solved exactly between edges. While force is high, vc is pulled to vset through 36 kOhm, as the bias ladder does. Some cases use a synthetic ring in place of the curves, with bands a factor of 1.6^(1/6) apart and a gain proportional to frequency. The testbench replaces rtl/bowfin_sync.sv by a model of the same two flip-flops, whose first stage captures a random level when its input moved within 50 ps before the clock edge. Every random choice is seeded from the name of its case.
 
 Every case also checks the sequence rules throughout: force_b is the complement of force, vsel is never 3, enable and force are never high together, lock is only shown with enable high, and each state drives the outputs of the table above. The testbench prints a line for each case, lists every case that failed by name, and ends with the lines ``cases = N`` and ``failures = N``, where failures counts failed checks.
 
@@ -354,11 +354,11 @@ Every case also checks the sequence rules throughout: force_b is the complement 
      - 10
      - 0
    * - trim_over
-     - The ring's gain is set so that the count difference is the largest that computes a trim of 64 (106 at a CAL_NUMERATOR of 8500). The trim is clamped to 63 with cal_fail.
+     - The ring's gain is set so that the count difference is the largest that computes a trim of 64 (153 at a CAL_NUMERATOR of 12200). The trim is clamped to 63 with cal_fail.
      - 5
      - 0
    * - trim_under
-     - The count difference is the largest that computes a trim of -1 (586 at 8500). The trim is clamped to 0 with cal_fail.
+     - The count difference is the largest that computes a trim of -1 (841 at 12200). The trim is clamped to 0 with cal_fail.
      - 5
      - 0
    * - flat_ring

@@ -293,12 +293,12 @@ CAL_NUMERATOR in rtl/bowfin_ctrl_pkg.sv is 12200. The architecture asks for the 
 Circuit fault
 -------------
 
-tests/faults/ring_degeneration_shorted.patch ties the source of the ring's native tuning device to vss, which shorts its 78 kohm degeneration. That branch then follows a square law from vc = 0, and at ff and N = 5 the lock point falls in band 15 at vc = 0.32 V, where the local gain is 218 MHz/V, 1.6 times the 138 MHz/V chord that the calibration measures. On a patched copy of revision 3ef363b, ``tclsh scripts/loop.tcl --stage gain --corner ff`` gives bw_max_mhz = 6.25 at N = 5 (band 15, trim 10, vc = 0.321 V, 220 MHz/V from the runs 20 mV either side, 400 s of CPU), so the fault fails bandwidth_high, which the clean design meets at every corner. There the secant's first step from the chord lands at 0.22 V, below the range, and the run at 0.3 V brackets the target. Shorting the main branch's 10 kohm degeneration instead moved no row, because the calibration followed the steeper gain (bw_min_mhz 4.89 and bw_max_mhz 5.10 at ss, 4.74 and 4.95 at ff, with CAL_NUMERATOR at 9300).
+tests/faults/ring_degeneration_shorted.patch ties the source of the ring's native tuning device to vss, which shorts its 78 kohm degeneration. That branch then follows a square law from vc = 0, and at ff and N = 5 the lock point falls in band 15 at vc = 0.32 V, where the local gain is 218 MHz/V, 1.6 times the 138 MHz/V chord that the calibration measures. On a patched copy of the sources of revision c808c42, ``tclsh scripts/loop.tcl --stage gain --corner ff`` gives bw_max_mhz = 6.62 at N = 5 (band 15, trim 22, vc = 0.321 V, 220 MHz/V from the runs 20 mV either side, a gain near lock of 1.25 times Icp at a zero-charge offset of 42.8 ps, 1139 s of CPU), so the fault fails bandwidth_high, which the clean design meets at every corner (5.43 MHz at ff). There the secant's first step from the chord lands at 0.22 V, below the range, and the run at 0.3 V brackets the target. Shorting the main branch's 10 kohm degeneration instead moved no row, because the calibration followed the steeper gain (bw_min_mhz 4.89 and bw_max_mhz 5.10 at ss, 4.74 and 4.95 at ff, with CAL_NUMERATOR at 9300).
 
 Figures
 -------
 
-Every figure below is from the model, fitted to schematic block benches with junction areas and estimated wire loads, with CAL_NUMERATOR = 8500. Jitter and spur are estimates. Each column is from ``make model CORNER=C`` at that corner, and model_cpu_seconds was taken with two such runs sharing the machine with other simulations. The pump's final net charge comes from the charge bench's long case, so the spur follows it. No trim is clamped and cal_fail is clear at every N and corner. The specification holds the jitter at ss alone, and the ring's bias noise, taken as the larger of its vbp and vbn figures, is most of it.
+Every figure below is from the model bench in the CI run of revision c808c42 (``tclsh scripts/loop.tcl --stage model`` under signoff, the gain part at every corner and the noise part at ss), on the merged extractions of the pump and bias and the schematics of the other blocks with junction areas and estimated wire loads, with CAL_NUMERATOR = 12200. Jitter and spur are estimates. No trim is clamped and cal_fail is clear at every N and corner. The ring's bias noise, taken as the larger of its vbp and vbn figures, is most of the jitter.
 
 .. list-table::
    :header-rows: 1
@@ -309,78 +309,86 @@ Every figure below is from the model, fitted to schematic block benches with jun
      - ss
      - ff
    * - bw_min_mhz
-     - 4.10
-     - 3.46
-     - 3.91
+     - 3.21
+     - 3.78
+     - 3.40
    * - bw_max_mhz
-     - 4.21
-     - 4.23
-     - 4.21
+     - 5.65
+     - 4.91
+     - 5.43
    * - peaking_db
-     - 0.74
-     - 0.68
-     - 0.95
+     - 1.00
+     - 0.81
+     - 1.18
+   * - margin_min_deg
+     - 63.6
+     - 59.7
+     - 66.5
+   * - bandwidth_low_margin_mhz, bandwidth_high_margin_mhz, peaking_margin_db
+     - 0.21, 0.35, 0.50
+     - 0.78, 1.09, 0.69
+     - 0.40, 0.57, 0.32
+   * - bw_spread_pct, budget_pump_gain_pct, budget_local_kvco_pct, budget_trim_step_pct
+     - 33.2, 63.6, 11.0, 0.96
+     - 15.8, 34.8, 5.2, 0.76
+     - 28.0, 71.3, 10.3, 1.16
    * - jitter_ps (estimate)
-     - 10.8
-     - 9.1
-     - 12.7
-   * - jitter_ring_bias_ps (estimate)
-     - 10.7
-     - 8.9
-     - 12.7
-   * - jitter_ring_ps (estimate)
-     - 1.2
-     - 1.9
-     - 1.1
-   * - jitter_pump_ps (estimate)
-     - 0.44
-     - 0.46
-     - 0.39
-   * - jitter_resistor_ps (estimate)
-     - 0.43
-     - 0.40
-     - 0.43
+     - 
+     - 10.63
+     - 
+   * - jitter_ring_bias_ps, jitter_ring_ps, jitter_pump_ps, jitter_resistor_ps (estimate)
+     - 
+     - 10.45, 1.86, 0.39, 0.33
+     - 
+   * - spur_dbc (estimate)
+     - 
+     - -78.0
+     - 
    * - lock_time_us
      - 2.32
-     - 3.31
-     - 1.65
-   * - spur_dbc (estimate)
-     - -70.6
-     - -69.8
-     - -53.4
+     - 3.12
+     - 1.63
    * - tau_slow_us
-     - 0.423
-     - 0.576
-     - 0.295
-   * - charge_final_fc (charge bench long case)
-     - -0.68
-     - 1.27
-     - -3.51
-   * - reset_pulse_ps
-     - 149
-     - 197
-     - 115
+     - 0.404
+     - 0.574
+     - 0.305
    * - r_kohm, c1_pf, c2_pf
-     - 20.0, 24.0, 0.608
-     - 23.9, 27.0, 0.688
-     - 16.7, 21.2, 0.532
-   * - model_cpu_seconds
-     - 431
-     - 421
-     - 440
-   * - N = 5: band, trim, bw_mhz, peaking_db
-     - 8, 21, 4.10, 0.74
-     - 4, 30, 3.74, 0.65
-     - 15, 13, 4.21, 0.90
-   * - N = 6: band, trim, bw_mhz, peaking_db
-     - 5, 20, 4.21, 0.73
-     - 2, 30, 4.23, 0.59
-     - 12, 15, 3.91, 0.95
-   * - N = 7: band, trim, bw_mhz, peaking_db
-     - 3, 20, 4.14, 0.73
-     - 1, 32, 3.46, 0.68
-     - 9, 16, 3.94, 0.94
-   * - N = 8: band, trim, bw_mhz, peaking_db
-     - 2, 22, 4.19, 0.73
-     - 0, 34, 3.50, 0.68
-     - 6, 14, 4.18, 0.90
+     - 10.00, 48.1, 0.606
+     - 11.95, 54.0, 0.686
+     - 8.36, 42.5, 0.531
+   * - terms_cpu_seconds, bench_cpu_seconds
+     - 655, 1112
+     - 598, 1437
+     - 655, 1215
+   * - N = 5: band, trim, lag (ns), C at vc (pF), gain over Icp, zero-charge offset (ps)
+     - 8, 37, 9.35, 0.810, 1.64, -4.0
+     - 4, 51, 12.72, 1.169, 1.15, -14.1
+     - 15, 27, 7.27, 0.721, 1.01, 27.2
+   * - N = 5: bw_mhz, peaking_db, margin_deg as built; the same nominal
+     - 5.65, 0.72, 63.6; 2.66, 0.90, 76.6
+     - 3.78, 0.81, 62.7; 2.52, 0.74, 77.2
+     - 3.40, 1.18, 68.1; 2.92, 1.07, 75.5
+   * - N = 6: band, trim, lag (ns), C at vc (pF), gain over Icp, zero-charge offset (ps)
+     - 5, 36, 9.89, 0.803, 0.98, 13.3
+     - 2, 50, 13.43, 1.037, 1.33, 14.4
+     - 12, 29, 6.96, 0.728, 1.65, -5.8
+   * - N = 6: bw_mhz, peaking_db, margin_deg as built; the same nominal
+     - 3.23, 1.00, 67.5; 2.76, 0.88, 76.8
+     - 4.91, 0.71, 59.7; 2.75, 0.70, 77.2
+     - 5.17, 0.90, 66.9; 2.64, 1.17, 74.7
+   * - N = 7: band, trim, lag (ns), C at vc (pF), gain over Icp, zero-charge offset (ps)
+     - 4, 41, 9.05, 0.809, 1.18, -11.6
+     - 1, 54, 12.99, 1.154, 1.35, -0.6
+     - 9, 30, 6.98, 0.726, 1.51, 0.2
+   * - N = 7: bw_mhz, peaking_db, margin_deg as built; the same nominal
+     - 3.21, 0.99, 68.1; 2.33, 1.01, 76.0
+     - 4.65, 0.74, 59.9; 2.56, 0.73, 77.2
+     - 4.84, 0.94, 67.2; 2.72, 1.14, 74.9
+   * - N = 8: band, trim, lag (ns), C at vc (pF), gain over Icp, zero-charge offset (ps)
+     - 2, 39, 9.82, 0.802, 1.08, 15.0
+     - 0, 57, 13.06, 1.167, 1.22, -8.8
+     - 7, 31, 6.98, 0.729, 1.71, -8.4
+   * - N = 8: bw_mhz, peaking_db, margin_deg as built; the same nominal
+     - 3.61, 0.94, 67.1; 2.76, 0.87, 76.8
+     - 3.99, 0.79, 61.8; 2.47, 0.76, 77.1
+     - 5.43, 0.88, 66.5; 2.65, 1.17, 74.7

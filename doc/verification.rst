@@ -117,7 +117,7 @@ The slopes of the ten intervals from -100 to +100 ps at the lock point run from 
 Loop runs
 ---------
 
-The whole transistor loop on the extracted pump and bias, with the schematic ring, divider, PFD, filter and buffers (the loop bench in the CI run of revision 906f48f, before the split was built, whose every figure equals that of the loop runs of revision 1f028ad, time points included; ``make loop-whole`` runs the same deck). Every window was accepted as settled.
+The whole transistor loop on the extracted pump and bias, with the schematic ring, divider, PFD, filter and buffers, from ``make loop-whole`` at revision c808c42 (``tclsh scripts/loop.tcl --whole``), with the filter of 10 kohm and 48 pF and CAL_NUMERATOR at 12200. The three runs shared the machine with a CI run and other simulations, so their CPU is higher than alone. The windows at tt and ff were accepted as settled. At ss a constant of -18.10 ps plus one exponential fitted to the last microsecond left 6.12 ps to go, so spe_ps and the figures read from it were refused there (pending loop_late_drift). The runs of revision 1f028ad, before the filter's change, gave lock_error_ps of 13.5, 18.5 and 6.85 and spe_ps of 13.47, 18.48 and 6.74.
 
 .. list-table::
    :header-rows: 1
@@ -127,48 +127,68 @@ The whole transistor loop on the extracted pump and bias, with the schematic rin
      - ss
      - ff
    * - band, trim, vc at the start
-     - 2, 22, 0.830 V
-     - 0, 35, 1.033 V
-     - 7, 17, 1.029 V
-   * - long case's final charge over Icp, charge_offset_ps (beside spe_ps)
-     - -11.7
-     - 17.8
-     - 6.64
+     - 2, 39, 0.830 V
+     - 0, 57, 1.033 V
+     - 7, 31, 1.029 V
+   * - lock_error_ps
+     - 13.94
+     - 12.44
+     - 7.39
+   * - spe_ps
+     - 13.92
+     - refused, not settled
+     - 7.32
+   * - long case's final charge over the gain near lock, charge_offset_ps (beside spe_ps)
+     - -13.7
+     - 10.8
+     - 7.48
    * - settled phase error times Icp, spe_icp_fc
-     - -0.802
-     - 1.169
-     - 0.545
+     - -1.187
+     - 
+     - 0.837
+   * - charge_agreement_pct
+     - 1.57
+     - 
+     - 2.04
+   * - agreement_pct
+     - 4.53
+     - 5.13
+     - 4.04
    * - the ring's lag behind vc, ring_tau_ns
      - 9.65
      - 12.69
      - 6.93
    * - capacitance at vc, vc_capacitance_pf
-     - 1.007
-     - 1.098
-     - 0.931
+     - 1.010
+     - 1.101
+     - 0.934
+   * - gain near lock, gain_near_lock_ua
+     - 85.3
+     - 94.9
+     - 114.3
    * - free-running offset before closing (ppm)
      - -344
-     - 716
+     - 715
      - -135
    * - run length chosen before running, run_us
-     - 2.31
-     - 3.11
-     - 1.64
+     - 2.29
+     - 3.10
+     - 1.70
    * - time points expected from the open run, and the budget
-     - 196,758 of 252,808
-     - 261,633 of 271,493
-     - 152,216 of 234,680
+     - 195,295 of 75,968
+     - 260,965 of 83,233
+     - 157,549 of 70,838
    * - ngspice CPU of the transistor loop (s), time points
-     - 2116, 196,428
-     - 2568, 261,178
-     - 1752, 151,739
+     - 2959, 194,966
+     - 3485, 260,515
+     - 2612, 157,079
    * - loop bench CPU (s)
-     - 2805
-     - 3235
-     - 2526
+     - 3066
+     - 3560
+     - 2835
 
 
-The split at every corner, from the CI run of revision 1ad4e95 (the loop bench ``tclsh scripts/loop.tcl --corner C`` under signoff, on the merged extractions of the pump and bias), beside the whole loop above. The settling run's figures have the ring and divider from the behavioural deck, fitted at the corner through the lock point's frequency and local slope, and every other block on transistors; the cycles' figures are on transistors alone. Each row names its run.
+The split at every corner, from the CI run of revision c808c42 (the loop bench ``tclsh scripts/loop.tcl --corner C`` under signoff, on the merged extractions of the pump and bias), beside the whole loop above. The settling run's figures have the ring and divider from the behavioural deck, fitted at the corner through the lock point's frequency and local slope and following vc through the ring's lag measured by the same bench, and every other block on transistors; the cycles' figures are on transistors alone. Each row names its run. At ss the settling run settled at 11.19 ps, within 3.8% of the long case's charge, while the whole loop was still drifting past 12 ps at its end. The drift of pending loop_late_drift is absent from the settling run, whose ring, ring bias and divider are behavioural.
 
 .. list-table::
    :header-rows: 1
@@ -180,41 +200,41 @@ The split at every corner, from the CI run of revision 1ad4e95 (the loop bench `
      - Run of the split
      - Whole loop, tt, ss, ff
    * - lock_error_ps
-     - 13.20
-     - 18.28
-     - 6.74
+     - 14.88
+     - 11.19
+     - 7.32
      - settling
-     - 13.5, 18.5, 6.85
+     - 13.94, 12.44, 7.39
    * - spe_ps
-     - 13.07
-     - 18.28
-     - 6.61
+     - 14.63
+     - 11.19
+     - 7.23
      - settling
-     - 13.47, 18.48, 6.74
+     - 13.92, refused at ss, 7.32
    * - charge_agreement_pct
-     - 11.6
-     - 2.58
-     - 0.37
+     - 6.75
+     - 3.76
+     - 3.31
      - settling
-     - 15.0, 3.72, 1.57
-   * - agreement_pct (model given no ring lag, as the behavioural ring has none)
-     - 4.01
-     - 5.69
-     - 5.22
+     - 1.57, refused at ss, 2.04
+   * - agreement_pct (the behavioural ring and the model both follow the measured lag)
+     - 3.99
+     - 4.25
+     - 3.95
      - settling
-     - 5.14, 7.00, 6.32
+     - 4.53, 5.13, 4.04
    * - spur_dbc, over ten reference cycles
-     - -76.7
-     - -88.7
-     - -93.9
+     - -78.8
+     - -84.3
+     - -100.2
      - cycles
-     - -88.3, -88.4, -96.5
+     - -88.9, -86.8, -92.0
    * - power_mw
-     - 7.91
-     - 6.65
-     - 10.16
+     - 8.03
+     - 6.77
+     - 10.29
      - cycles
-     - 7.91 at tt
+     - 8.03 at tt
    * - cycles_count_errors in 18 whole fb periods
      - 0
      - 0
@@ -222,42 +242,42 @@ The split at every corner, from the CI run of revision 1ad4e95 (the loop bench `
      - cycles and stepped
      -
    * - cycles_correction_pct of a 500 ps step
-     - 95.1
-     - 81.3
-     - 101.1
+     - 78.7
+     - 71.6
+     - 81.2
      - stepped against cycles
      -
    * - cycles_lock_error_ps, the cycles' largest error
-     - 20.67
-     - 15.81
-     - 7.54
+     - 21.96
+     - 8.99
+     - 8.58
      - cycles
      -
    * - settling run CPU (s), time points
-     - 655, 202,396
-     - 772, 266,710
-     - 502, 146,037
+     - 668, 200,078
+     - 786, 267,367
+     - 456, 150,966
      -
      -
    * - cycles CPU (s), time points
-     - 219, 16,896
-     - 225, 16,896
-     - 270, 18,098
+     - 173, 16,896
+     - 184, 16,896
+     - 202, 18,098
      -
      -
    * - loop bench CPU (s)
-     - 1549
-     - 1631
-     - 1536
+     - 1400
+     - 1493
+     - 1363
      -
-     - 2805, 3235, 2526
+     - 3066, 3560, 2835
 
 
 The cycles start from the settling run's node voltages, with the ring, its bias and divider prepared at the settled vc and cut where fb's next edge falls as in the settling run. The prepared ring ran 244 ppm slow at tt and 96 ppm slow at ss there, since the behavioural ring is fitted to ring runs that settle for 20 ns, so the steady cycles open 2.5 ps from the settled error and drift by up to 7.6 ps at tt before the loop pulls them back. The stepped cycles' difference from the steady ones leaves that drift out of the correction, but the spur over the ten cycles keeps it, which is why the split's spur at tt reads -76.7 dBc against -88.3 dBc for the whole loop; both meet the row and its stretch goal. The settling run first settled 7 ps from the whole loop, because the behavioural deck's top had none of the loop's wire loads (failure note "Split's settling run without the loop's wire loads").
 
-The model's phase step now carries the ring's lag behind vc and the whole capacitance at vc, both measured by the loop bench, and doc/loop_step_tt.png, doc/loop_step_ss.png and doc/loop_step_ff.png draw both steps (scripts/loop_step_png.py, from the loop runs of revision aba6fc3, whose transistor records are those of 1f028ad). The failure note "Model's phase step ahead of the transistor loop" gives the cause.
+The model's phase step carries the ring's lag behind vc, the whole capacitance at vc and the pump's gain near lock, each measured by the loop bench, and doc/loop_step_tt.png, doc/loop_step_ss.png and doc/loop_step_ff.png draw both steps (scripts/loop_step_png.py, from ``make loop-whole`` at revision c808c42). The failure note "Model's phase step ahead of the transistor loop" gives the cause of the first two terms.
 
-Other figures of the CI run of revision 906f48f (the model's from its gain part at every corner and its noise part at ss, where the jitter row is judged):
+The model's figures on the loop as built, from the CI run of revision c808c42, are in the Phase-domain model document (section Figures). Other figures of the CI run of revision 906f48f, before the filter's change (the model's from its gain part at every corner and its noise part at ss, where the jitter row is judged):
 
 .. list-table::
    :header-rows: 1

@@ -25,6 +25,7 @@ CONFIGURATIONS = ("bowfin", "pump", "bias")
 VALUE_COLUMNS = ("row", "where", "value", "unit", "netlist")
 SAMPLE = re.compile(r"^sample (\d+)$")
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+POWER_ZERO_MW = 1e-6
 POWER_BLOCK = re.compile(r"^power_([a-z0-9_]+)_mw$")
 JITTER_SOURCE = re.compile(r"^jitter_([a-z0-9_]+)_ps$")
 NOISE_OFFSET_HZ = 1e6
@@ -811,14 +812,16 @@ def read_power(path):
         if name in seen:
             raise DatasheetError(f"{path}:{line_number}: {name} is given twice")
         seen.add(name)
+        # a block with no path from its supply to ground reads a few pW either way of zero
+        if value < -POWER_ZERO_MW:
+            raise DatasheetError(f"{path}:{line_number}: {name} = {value:g} is negative")
+        value = max(value, 0.0)
         if name == "power_mw":
             total = value
         elif POWER_BLOCK.match(name):
             blocks[POWER_BLOCK.match(name).group(1)] = value
         else:
             raise DatasheetError(f"{path}:{line_number}: {name} is neither power_mw nor power_<block>_mw")
-        if value < 0:
-            raise DatasheetError(f"{path}:{line_number}: {name} = {value:g} is negative")
     if total is None:
         raise DatasheetError(f"{path}: no line 'power_mw = ...'")
     if not blocks:

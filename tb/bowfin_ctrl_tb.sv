@@ -8,8 +8,8 @@ module bowfin_ctrl_tb;
 
   // loop values
   localparam real REF_PERIOD = 10.0;
-  localparam real FILTER_R   = 20.0e3;
-  localparam real FILTER_C1  = 24.0e-12;
+  localparam real FILTER_R   = 10.0e3;
+  localparam real FILTER_C1  = 48.0e-12;
   localparam real FILTER_C2  = 0.6e-12;
   localparam real PUMP_UNIT  = 20.0e-6;
   localparam real FORCE_R    = 36.0e3;

@@ -480,7 +480,15 @@ def test_power_by_block(tmp_path):
     assert total == 6.2
 
 
+def test_power_of_a_block_without_a_path_to_ground_reads_zero(tmp_path):
+    path = tmp_path / "power.txt"
+    path.write_text(POWER.replace("power_mw = 6.20", "power_filter_mw = -4.8e-09\npower_mw = 6.20"))
+    blocks, total = datasheet.read_power(path)
+    assert blocks["filter"] == 0.0 and total == 6.2
+
+
 @pytest.mark.parametrize("text, message", [
+    (POWER.replace("power_mw = 6.20", "power_filter_mw = -0.01\npower_mw = 6.19"), "negative"),
     (POWER.replace("power_mw = 6.20", "power_mw = 12.40"), "sum"),
     (POWER.replace("4.40", "4.4o"), "not a figure line"),
     (POWER.replace("power_mw = 6.20\n", ""), "no line 'power_mw"),

@@ -26,7 +26,7 @@ Every analog block is a hand-written SPICE subcircuit on the sky130A kit, simula
 |---|---|---|
 | bowfin_pfd | spice/bowfin_pfd.spice | Tristate PFD of dynamic flip-flops whose reset is sensed at the pump's pins and delayed through res_high_po resistors, output drivers sized for the drawn pump's pins, reset pulse of about 193 ps at tt, enable low holds UP and DN off |
 | bowfin_pump | spice/bowfin_pump.spice | Bulk-driven cascode pump with adaptive gate bias, NMOS in deep n-well, current steered to vc or a dummy node held at vc through transmission gates with make-before-break gate drivers, 6-bit trim, Icp = iref (16 + trim) / 16 |
-| bowfin_filter | spice/bowfin_filter.spice | res_high_po R of 20 kohm in series with 24 pF, 0.6 pF shunt, both cap_mim_m3_1, transmission gate from vset |
+| bowfin_filter | spice/bowfin_filter.spice | res_high_po R of 10 kohm in series with 48 pF, 0.6 pF shunt, both cap_mim_m3_1, transmission gate from vset |
 | bowfin_bias | spice/bowfin_bias.spice | Beta multiplier with start-up and an amplifier that forces a share of vdd across res_high_po, iref and ibias proportional to vdd / R, vset ladder |
 | bowfin_ring | spice/bowfin_ring.spice | Four pseudo-differential starved stages with cross-coupling, degenerated tuning, 4-bit switched MIM bank |
 | bowfin_buffer | spice/bowfin_buffer.spice | Inverter chain into 60 fF, and the tap inverter that loads every ring node equally |
@@ -37,7 +37,7 @@ Every analog block is a hand-written SPICE subcircuit on the sky130A kit, simula
 
 ## Results
 
-Every row of the specification and every row of the project's own, at each corner, from the CI run of revision 2e5ba02: one `bash .ci/run` on a fresh clone with an empty HOME and CI=true on this 8-core machine, in which signoff ran each bench at tt (1.8 V, 27 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and C). The CI run of revision de51c05 gave every value the same, to the digits of signoff's values.csv of all three configurations. Every loop bench simulates the merged extractions of the drawn pump and bias beside the schematics of the PFD, filter, ring, divider and buffers, which carry junction areas and estimated wire loads. The loop bench took the split of the specification at every corner: a settling run with the ring and divider from the behavioural deck fitted at the corner, for lock error, static phase error and the model's agreement, and ten reference cycles on transistors alone, started in lock, for spur and power. The whole transistor loop is in the next table.
+Every row of the specification and every row of the project's own, at each corner, from the CI run of revision c808c42: one `bash .ci/run` on a fresh clone with an empty HOME and CI=true on this 8-core machine, in which signoff ran each bench at tt (1.8 V, 27 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and C). Every loop bench simulates the merged extractions of the drawn pump and bias beside the schematics of the PFD, filter, ring, divider and buffers, which carry junction areas and estimated wire loads. The loop bench took the split of the specification at every corner: a settling run with the ring and divider from the behavioural deck fitted at the corner, the ring following vc through its measured lag, for lock error, static phase error and the model's agreement, and ten reference cycles on transistors alone, started in lock, for spur and power. The whole transistor loop is in the next table.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -50,55 +50,56 @@ Every row of the specification and every row of the project's own, at each corne
 | bias_current (uA) | 14 to 26 | 19.44 | 15.45 | 24.42 | bias bench, extracted bias | met |
 | phase_spacing (ps) | at most 10 | 1.34 | 2.31 | 0.47 | phases bench, schematic ring and buffers | met |
 | phase_spacing_mc (ps) | at most 10 | 7.76, worst of 20 | | | phases bench, schematic ring and buffers | met |
-| lock_typical, lock_corners (ps) | at most 50 | 13.20 | 18.28 | 6.74 | loop bench, split, settling run | met |
-| static_phase_error (ps) | at most 30 | 13.07 | 18.28 | 6.61 | loop bench, split, settling run | met |
-| static_phase_error_stretch (ps) | at most 15 (stretch) | 13.07 | 18.28 | 6.61 | loop bench, split, settling run | printed, missed at ss |
-| reference_spur and its stretch (dBc) | at most -35 (-40 stretch) | -76.7 | -88.7 | -93.9 | loop bench, split, cycles on transistors | met |
-| power, at 800 MHz, buffers included (mW) | at most 10 at tt | 7.91 | | | loop bench, split, cycles on transistors | met |
-| model_agreement (%) | at most 20 | 4.01 | 5.69 | 5.22 | model against the settling run | met |
-| bandwidth_low, bandwidth_high, N = 5 to 8 (MHz) | 3 to 6 | 3.53 to 4.21 | 3.89 to 4.37 | 3.82 to 4.33 | model bench (model) | met as modelled, see below |
-| peaking, N = 5 to 8 (dB) | at most 1.5 | 0.82 | 0.63 | 0.96 | model bench (model) | met as modelled, see below |
-| jitter, 10 kHz to 50 MHz at 800 MHz (ps rms, estimate) | at most 12 at ss | | 9.03 | | model bench (model) | met |
+| lock_typical, lock_corners (ps) | at most 50 | 14.88 | 11.19 | 7.32 | loop bench, split, settling run | met |
+| static_phase_error (ps) | at most 30 | 14.63 | 11.19 | 7.23 | loop bench, split, settling run | met |
+| static_phase_error_stretch (ps) | at most 15 (stretch) | 14.63 | 11.19 | 7.23 | loop bench, split, settling run | printed, met |
+| reference_spur and its stretch (dBc) | at most -35 (-40 stretch) | -78.8 | -84.3 | -100.2 | loop bench, split, cycles on transistors | met |
+| power, at 800 MHz, buffers included (mW) | at most 10 at tt | 8.03 | | | loop bench, split, cycles on transistors | met |
+| model_agreement (%) | at most 20 | 3.99 | 4.25 | 3.95 | model against the settling run, both with the ring's lag | met |
+| bandwidth_low, bandwidth_high, N = 5 to 8 (MHz) | 3 to 6 | 3.21 to 5.65 | 3.78 to 4.91 | 3.40 to 5.43 | model bench (model, with the ring's lag, the capacitance at vc and the pump's gain near lock measured at the corner) | met |
+| peaking, N = 5 to 8 (dB) | at most 1.5 | 1.00 | 0.81 | 1.18 | model bench (model, with the ring's lag, the capacitance at vc and the pump's gain near lock measured at the corner) | met |
+| jitter, 10 kHz to 50 MHz at 800 MHz (ps rms, estimate) | at most 12 at ss | | 10.63 | | model bench (model, jitter transfer of the loop as built) | met |
 | logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 14, 0 | | | rtl bench, Icarus and Verilator | met |
-| setup_slack, hold_slack (ns) | at least 0 | 0.427, 0.152 at slow (ss_100C_1v60) | | 1.933, 0.127 at fast (ff_n40C_1v95) | flow bench, routed logic with its extraction | met |
+| setup_slack, hold_slack (ns) | at least 0 | 0.354, 0.186 at slow (ss_100C_1v60) | | 1.939, 0.125 at fast (ff_n40C_1v95) | flow bench, routed logic with its extraction | met |
 | route_violations, flow_constraints | 0 | 0, 0 | | | flow bench, routed logic | met |
-| charge_agreement (%) | at most 20 | 11.6 | 2.58 | 0.37 | loop bench, split, against the charge bench | met |
-| split_count, split_correction (%) | 0, at least 10 | 0, 95.1 | 0, 81.3 | 0, 101.1 | loop bench, cycles on transistors | met |
-| charge_final (fC) | at most 0.3 | 0.698 | 1.128 | 0.537 | charge bench, long case | pending |
-| charge_over_vc (fC) | at most 0.3 | 1.09 | 4.12 | 2.30 | charge bench, short cases | pending |
-| charge_slope (%) | at most 10 | 74.9 | 53.6 | 94.8 | charge bench, held case | pending |
-| charge_gain_balance (%) | at most 5 | 82.2 | 289.5 | 62.4 | charge bench, short cases | pending |
-| charge_settling (fC) | at most 0.05 | 0.0021 | 0.0028 | 0.0022 | charge bench, long case | met |
-| charge_startup (fC) | at most 2 | 0.331 | 0.531 | 0.605 | charge bench, long case | met |
-| switch_turn_on (ps) | at most 150 | 121.4 | 131.3 | 113.2 | charge bench, held case | met |
-| reset_pulse_length, reset_pulse_margin (ps) | at most 250, at least 20 | 191.8, 61.4 | 237.7, 95.9 | 142.2, 22.4 | charge bench, held case | met |
+| charge_agreement (%) | at most 20 | 6.75 | 3.76 | 3.31 | loop bench, split, against the charge bench | met |
+| split_count, split_correction (%) | 0, at least 10 | 0, 78.7 | 0, 71.6 | 0, 81.2 | loop bench, cycles on transistors | met |
+| charge_final (fC) | at most 0.3 | 1.169 | 1.023 | 0.855 | charge bench, long case | pending |
+| charge_over_vc (fC) | at most 0.3 | 1.01 | 4.07 | 2.49 | charge bench, short cases | pending |
+| charge_slope (%) | at most 10 | 78.6 | 55.5 | 98.2 | charge bench, held case | pending |
+| charge_gain_balance (%) | at most 5 | 92.0 | 298.3 | 35.4 | charge bench, short cases | pending |
+| charge_settling (fC) | at most 0.05 | 0.0016 | 0.0028 | 0.0026 | charge bench, long case | met |
+| charge_startup (fC) | at most 2 | 0.259 | 0.545 | 1.008 | charge bench, long case | met |
+| switch_turn_on (ps) | at most 150 | 122.0 | 126.7 | 110.7 | charge bench, held case | met |
+| reset_pulse_length, reset_pulse_margin (ps) | at most 250, at least 20 | 191.8, 60.8 | 237.7, 100.5 | 142.2, 24.9 | charge bench, held case | met |
 | reset_pulse_swing (%) | at least 90 | 100.6 | 100.3 | 100.1 | charge bench, held case | met |
 
-The pump's rows are judged a second time on the drawn pump alone by signoff/pump.toml, with the same figures, and bias_current by signoff/bias.toml on the drawn bias into a diode like the pump's reference, both in the same run. The charge rows hold the pump switching budget of the architecture (section Pump headroom and switching), and the four that miss are on the pending list with their cause. The model gives its bandwidth and peaking on the loop as designed: it leaves out the ring's lag behind vc, the whole capacitance at vc and the pump's gain near lock, with which its own loop gain in closed form gives 6.35, 5.44 and 7.57 MHz and 1.56, 2.10 and 1.26 dB at N = 8 at tt, ss and ff (pending model_ring_lag). The jitter is an estimate from the ring's impulse sensitivity function and the devices' noise, because ngspice's devices are silent in transient, and the reference is an ideal clock with real edges through 50 ohm.
+The pump's rows are judged a second time on the drawn pump alone by signoff/pump.toml, with the same figures, and bias_current by signoff/bias.toml on the drawn bias into a diode like the pump's reference, both in the same run. The charge rows hold the pump switching budget of the architecture (section Pump headroom and switching), and the four that miss are on the pending list with their cause. The model gives its bandwidth and peaking on the loop as built, with the ring's lag, the capacitance at vc and the pump's gain near lock measured at the corner by the model bench at each N's lock point (doc/model.rst, section Loop). The pump's gain near lock lies at 0.98 to 1.71 times Icp over the corners and N, so the calibration's constant centres the spread over every corner and N rather than tt at N = 8 on 4.24 MHz (pending review_bandwidth_budget). The jitter is an estimate from the ring's impulse sensitivity function and the devices' noise, because ngspice's devices are silent in transient, and the reference is an ideal clock with real edges through 50 ohm.
 
-The whole transistor loop, which `make loop-whole CORNER=C` runs at any corner, on the extracted pump and bias with the schematic ring, divider, PFD, filter and buffers. These figures are from the loop bench in the CI run of revision 906f48f, before the split was built, and equal those of `make loop-whole` at revision 1f028ad, time points included. No loop block has changed since revision aba6fc3 (the ring's bank), whose loop runs gave the same figures. Every window was accepted as settled.
+The whole transistor loop, which `make loop-whole CORNER=C` runs at any corner, on the extracted pump and bias with the schematic ring, divider, PFD, filter and buffers. These figures are from `make loop-whole` at tt, ss and ff at revision c808c42, with the filter of 10 kohm and 48 pF and CAL_NUMERATOR at 12200. The windows at tt and ff were accepted as settled. At ss the error was still drifting 3.1 us after closing, and a constant of -18.10 ps plus one exponential fitted to the last microsecond left 6.12 ps to go, so spe_ps was refused there (pending loop_late_drift).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band, trim, vc at the start | 2, 22, 0.830 V | 0, 35, 1.033 V | 7, 17, 1.029 V |
-| lock_error_ps | 13.5 | 18.5 | 6.85 |
-| spe_ps | 13.47 | 18.48 | 6.74 |
-| spur_dbc | -88.3 | -88.4 | -96.5 |
-| power_mw | 7.91 | | |
-| agreement_pct of the model, with the ring's lag and the capacitance at vc | 5.14 | 7.00 | 6.32 |
+| band, trim, vc at the start | 2, 39, 0.830 V | 0, 57, 1.033 V | 7, 31, 1.029 V |
+| lock_error_ps | 13.9 | 12.4 | 7.39 |
+| spe_ps | 13.92 | refused, not settled | 7.32 |
+| spur_dbc | -88.9 | -86.8 | -92.0 |
+| power_mw | 8.03 | | |
+| agreement_pct of the model, with the ring's lag, the capacitance at vc and the gain near lock | 4.53 | 5.13 | 4.04 |
 | the ring's lag behind vc, ring_tau_ns | 9.65 | 12.69 | 6.93 |
-| capacitance at vc, vc_capacitance_pf | 1.007 | 1.098 | 0.931 |
-| ngspice CPU of the transistor loop (s), time points | 2116, 196,428 | 2568, 261,178 | 1752, 151,739 |
+| capacitance at vc, vc_capacitance_pf (long case, 1 GHz) | 1.010 | 1.101 | 0.934 |
+| gain near lock, gain_near_lock_ua (long case) | 85.3 | 94.9 | 114.3 |
+| ngspice CPU of the transistor loop (s), time points | 2959, 194,966 | 3485, 260,515 | 2612, 157,079 |
 
-The supply power by block at tt and 800 MHz, from `make power CORNER=tt` at revision 141736d, which runs the whole loop on transistors with the extracted pump and bias and every block on a supply of its own, closed at the lock point (band 2, trim 22, vc 0.830 V) and averaged over its last ten reference cycles:
+The supply power by block at tt and 800 MHz, from `make power CORNER=tt` at revision c808c42, which runs the whole loop on transistors with the extracted pump and bias and every block on a supply of its own, closed at the lock point (band 2, trim 39, vc 0.830 V) and averaged over its last ten reference cycles:
 
 | Block | PFD | pump | bias | filter | ring | tap inverters | divider | buffers into 60 fF | total |
 |---|---|---|---|---|---|---|---|---|---|
-| Power (mW) | 0.297 | 0.753 | 0.160 | 0.000 | 3.797 | 0.641 | 0.111 | 2.152 | 7.913 |
+| Power (mW) | 0.297 | 0.870 | 0.160 | 0.000 | 3.797 | 0.641 | 0.111 | 2.152 | 8.029 |
 
-The total agrees with the loop bench's 7.912 mW at tt within 0.01%, and the same deck on one supply gave the sum of the blocks' powers within 0.0001% before the loop closed. Against the power budget of the architecture (section Static phase error, spur, jitter, power and phase spacing), the ring and its taps take 4.44 mW against 4.4 mW, the pump, PFD and bias 1.21 mW against 1.5 mW and the divider 0.11 mW against 1 mW, while the buffers take 2.15 mW against 1.3 mW, since that share counts only the 60 fF loads and not the chains' own nodes. The total stays within its 10 mW.
+The total agrees with the whole loop's 8.028 mW at tt within 0.01%, and the same deck on one supply gave the sum of the blocks' powers within 0.0001% before the loop closed. Against the power budget of the architecture (section Static phase error, spur, jitter, power and phase spacing), the ring and its taps take 4.44 mW against 4.4 mW, the pump, PFD and bias 1.33 mW against 1.5 mW and the divider 0.11 mW against 1 mW, while the buffers take 2.15 mW against 1.3 mW, since that share counts only the 60 fF loads and not the chains' own nodes. The total stays within its 10 mW.
 
-doc/loop_step_tt.png, doc/loop_step_ss.png and doc/loop_step_ff.png draw the whole loop's phase step beside the model's (loop runs of revision aba6fc3). doc/tuning_curves.png draws every band's tuning curve at each corner (`make model` at revision aba6fc3), and doc/phase_noise_ss.png the model's phase noise by source at ss (CI run of revision 2e5ba02), both made by `make plots`. The Verification document holds the split's and the charge bench's detailed figures, the layouts' figures and the CPU time of CI.
+doc/loop_step_tt.png, doc/loop_step_ss.png and doc/loop_step_ff.png draw the whole loop's phase step beside the model's (`make loop-whole` at revision c808c42, drawn by `make step_plot`). doc/tuning_curves.png draws every band's tuning curve at each corner (`make model` at revision aba6fc3), and doc/phase_noise_ss.png the model's phase noise by source at ss (CI run of revision c808c42), both made by `make plots`. The Verification document holds the split's and the charge bench's detailed figures, the layouts' figures and the CPU time of CI.
 
 ## Commands
 
@@ -124,9 +125,9 @@ signoff is a required tool: it is the project's sign-off, and only its last line
 
 | Command | What it runs |
 |---|---|
-| `make loop CORNER=tt` | signoff's loop bench outside signoff: the band, trim and lock point from short ring runs, the model at that point, the pump's long case, then the whole transistor loop, or the split where the loop would pass 30 minutes on a machine 2.2 times slower |
+| `make loop CORNER=tt` | signoff's loop bench outside signoff: the band, trim and lock point from short ring runs, the ring's lag there, the pump's long case, the model at that point, then the whole transistor loop, or the split where the loop would pass 30 minutes on a machine 2.2 times slower |
 | `make loop-whole CORNER=tt` | the same with the whole transistor loop at any corner; `make step_plot` draws its phase step beside the model's |
-| `make model CORNER=ss` | the model bench, its gain part over N = 5 to 8 and its noise part at N = 8, then every band's tuning curve, written to tests/cases/ring_curves_ss.txt for the logic's testbench |
+| `make model CORNER=ss` | the model bench, its gain part over N = 5 to 8 with the ring's lag, the capacitance at vc and the pump's gain near lock measured at each lock point, and its noise part at N = 8, then every band's tuning curve, written to tests/cases/ring_curves_ss.txt for the logic's testbench |
 | `make noise CORNER=tt` | the jitter estimate by source at any corner |
 | `make power CORNER=tt` | the supply power of every block at 800 MHz, on the whole transistor loop in lock |
 | `make datasheet RUN=... POWER_RUN=...` | every row at every corner with its figure, limit, margin, source and status, from the outputs of a whole signoff run in BUILD (build by default) and of `make power` in POWER, written to doc/datasheet.rst; RUN and POWER_RUN name those runs, which their outputs do not record, and the datasheet fails when an input is missing or when a file that signoff hashed differs from this tree's |
@@ -138,7 +139,7 @@ signoff is a required tool: it is the project's sign-off, and only its last line
 
 A deck run outside signoff takes each cell as signoff/bowfin.toml does, the merged extraction in build/merged for a cell listed there with a layout and the schematic otherwise, so every target simulates the extractions of the pump and bias.
 
-The drivers and signoff read every bench's figures with `python3 -m measure COMMAND` from the project's root. Its commands are vco, kvco, phases, loop, agreement, cycles, charge, charge-held and charge-long, and --help after each says what it reads and prints. The measures are kept in modules by what they measure:
+The drivers and signoff read every bench's figures with `python3 -m measure COMMAND` from the project's root. Its commands are vco, kvco, phases, loop, agreement, cycles, power, charge, charge-held, charge-long and charge-gain, and --help after each says what it reads and prints. The measures are kept in modules by what they measure:
 
 | Module | Measures |
 |---|---|
@@ -147,7 +148,7 @@ The drivers and signoff read every bench's figures with `python3 -m measure COMM
 | `measure/spur.py` | reference spur from clk0's edges and from vc's ripple, supply power |
 | `measure/power.py` | supply power of each block on its own supply, and the lock check over the window |
 | `measure/ring.py` | band table, band overlap, kvco and slope deviation, phase spacing |
-| `measure/charge.py` | cycle charges and offsets, charge gains and the balance of UP and DN, the held case's sweep, interval slopes and widths at the pins, pump current, reset pulses, turn-on, pulse swing, settling fit |
+| `measure/charge.py` | cycle charges and offsets, charge gains and the balance of UP and DN, the held case's sweep, interval slopes and widths at the pins, the gain near lock around the zero-charge offset, pump current, reset pulses, turn-on, pulse swing, settling fit |
 | `measure/__main__.py` | the command line |
 
 ## Tools
@@ -166,14 +167,15 @@ The drivers and signoff read every bench's figures with `python3 -m measure COMM
 
 ## Verification
 
-.ci/run does the set-up (scripts/setup.sh), draws and judges the layouts (`make layout`), and then runs the test command and the drawn blocks' configurations one after another on one core, beside `signoff run signoff/bowfin.toml` on the other cores. It prints signoff/pending, the CPU table of the run (scripts/cpu_table.py) and the test log, and fails on SIGNOFF FAIL of any configuration, a failed test or a CPU table that can't be made. The CI run of revision de51c05 exited 0 after 3311 s on this 8-core machine. Its CPU table gives 7137 s on a machine 2.2 times slower, within CI's 7200 s, but its measured wall time gives 7233 s, and the CI run of revision 2e5ba02 gave 8230 s on the same decks, so CI is not yet shown to fit with margin (pending ci_time). The Verification document (section Verification time) gives the CPU of every bench, the cuts that brought CI down from 5053 s and the attempts that were not kept.
+.ci/run does the set-up (scripts/setup.sh), draws and judges the layouts (`make layout`), and then runs the test command and the drawn blocks' configurations one after another on one core, beside `signoff run signoff/bowfin.toml` on the other cores. It prints signoff/pending, the CPU table of the run (scripts/cpu_table.py) and the test log, and fails on SIGNOFF FAIL of any configuration, a failed test or a CPU table that can't be made. The CI run of revision c808c42 exited 0 after 6377 s on this 8-core machine, with three other simulations on the machine for its first 50 minutes. Its CPU table gives 13165 s on a machine 2.2 times slower, over CI's 7200 s, because the model bench's measurements of the loop as built (598 to 655 s of CPU a corner) run again at every corner for the ring fault (pending ci_time). The Verification document (section Verification time) gives the CPU of every bench, the cuts that brought CI down from 5053 s and the attempts that were not kept.
 
 ## Pending
 
 signoff/pending lists every row that is measured and not met, and every part of the specification that is not built yet. In short:
 
 * The pump's net charge at zero offset, its slope against the phase offset and the balance of its UP and DN gains on the filter miss the pump switching budget at every corner. The cause is traced to the steered node's recovery through its switch and to the drawing's couplings between UP and DN nets (failure note "Pump charge slope steep near zero offset on the drawn pump").
-* The model's bandwidth and peaking leave out the ring's lag, the capacitance at vc and the pump's gain near lock (model_ring_lag), and with them the model's loop gain passes both rows at N = 8.
+* The pump's gain near lock scatters from 0.98 to 1.71 times Icp over the corners and N, so the bandwidth's spread over N is wider than the architecture's budget, and the calibration's constant cannot centre tt at N = 8 on 4.24 MHz with every bandwidth row met (review_bandwidth_budget).
+* The whole transistor loop at ss (`make loop-whole CORNER=ss`) was still drifting 3.1 us after closing, so its static phase error was refused, while the split's settling run settled (loop_late_drift).
 * CI is not yet shown to fit its 120 minutes with margin on a machine 2.2 times slower than this one, because the estimate moves by more than its margin with the machine's speed from day to day (ci_time).
 * The ring's quiet, fast bias of the design review's DR28, the noise bench of its own, and the other findings listed with their keys.
 
