@@ -118,7 +118,11 @@ def sweep_runs(offsets, largest=100e-12, widest=20e-12, tolerance=0.5e-12):
     return best
 
 
-def gain_near_lock(charges, offsets, span=20e-12, largest=80e-12, tolerance=0.5e-12):
+# the offsets either side of the zero-charge offset over which the gain near lock is read
+NEAR_LOCK = 20e-12
+
+
+def gain_near_lock(charges, offsets, span=NEAR_LOCK, largest=80e-12, tolerance=0.5e-12):
     """Where the charge of the sweep's runs crosses zero, read piecewise linearly, and the slope
     over span either side of it. Returns the offset, the slope, the charge at zero offset and
     the charge of every run of the sweep by its offset."""

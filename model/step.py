@@ -2,8 +2,7 @@ import math
 
 import numpy as np
 
-# the offsets either side of zero over which the gain near lock is read
-NEAR_LOCK = 20e-12
+from measure.charge import NEAR_LOCK
 
 
 class Filter:
