@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below was shown with a concrete failing case, and the plan was fixed as the table says. A second reading of the plan against the specification added R1 to R3. After the first transistor loop, its waveforms and short runs of the PFD and pump were read (R4 to R6), and the revised plan was reviewed again with the measured figures (DR11 to DR17). A review of the drawn pump and the CI runs added DR18 to DR22, a run of CI on a slower machine added R7, and runs of the drawn pump driven by the PFD added R8 and R9. A review of the loop on the drawn pump, of the pump at a held vc and of CI's time added DR23 to DR31, and a review after the held charge case added DR32 to DR40. The last column names the test or run that covers each finding, and says plainly where that test is not built yet.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below was shown with a concrete failing case, and the plan was fixed as the table says. A second reading of the plan against the specification added R1 to R3. After the first transistor loop, its waveforms and short runs of the PFD and pump were read (R4 to R6), and the revised plan was reviewed again with the measured figures (DR11 to DR17). A review of the drawn pump and the CI runs added DR18 to DR22, a run of CI on a slower machine added R7, and runs of the drawn pump driven by the PFD added R8 and R9. A review of the loop on the drawn pump, of the pump at a held vc and of CI's time added DR23 to DR31, a review after the held charge case added DR32 to DR40, and a review after the flow, the datasheet and the model on the loop as built added DR41 to DR46. The last column names the test or run that covers each finding, and says plainly where that test is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -257,6 +257,36 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - moderate
      - ci_time stays listed as not met with its estimate, and the benches stay bounded by what they simulate.
      - The CPU table that .ci/run prints (built), and the pending row ci_time.
+   * - DR41
+     - The gain near lock that sets the bandwidth rows did not repeat within their margin. At tt and N = 8 the model bench read 70.9 uA over 20 ps either side of the zero-charge offset, while the loop bench's long case printed 85.3 uA under the same name from 20 ps about zero offset, and the rows were met by 5 to 6% of that gain (tt, N = 5 reaches 6.33 MHz at 1.1 times).
+     - serious
+     - Until the pump's slope is within 10% of Icp, bandwidth and peaking are judged at both ends of the gain's local spread (the 20 ps intervals within 40 ps of the zero-charge offset, at the lock point and 20 mV either side), the loop bench reads its gain about the zero-charge offset as the model bench does, and the two agree within 10%.
+     - The model's rows at every corner and N and make loop-whole at tt, ss and ff. Not built yet (pending review_gain_spread).
+   * - DR42
+     - The pump was matched only at the current of its reset trim. On the merged extraction at ss its mismatch over vc rose from 0.69% at trim 24 to 1.63% at trim 57 and 1.86% at trim 63, every worst at 1.5 V, and 12 mismatch samples reached 2.30% at trim 57 and 2.53% at trim 63, while the loop runs at trims 39, 57 and 31 at N = 8.
+     - serious
+     - The pump bench judges mismatch at trims 24 and 63, nominal at every corner and under mismatch with a run at ss and trim 63, and the UP path's headroom is mended so that the mismatch stays within 1% nominal at every trim and corner.
+     - pump_mismatch and pump_mismatch_mc in signoff/pump.toml and signoff/bowfin.toml, and a project row for the mismatch run at ss and trim 63. The pump bench judges trim 24 alone so far (pending review_pump_top_trim).
+   * - DR43
+     - An N change with restart off never relocked. With the control register at its reset value, N = 7 written to a loop locked at N = 8 in band 0 at ss asks for 700 MHz, which band 0 (724.7 MHz at 0.3 V) cannot reach, and nothing restarts.
+     - moderate
+     - A write that changes N restarts the band search and calibration, whatever restart on loss of lock says.
+     - A logic-bench case with restart off that changes N from 8 to 7 in lock on the ss curves and relocks in band 1. Not built yet (pending review_n_change).
+   * - DR44
+     - A loop calibrated at one temperature lost lock as the die heated. With each corner's lock bands held, the ring at ff slowed by 18.6% in band 7 at 1.5 V from -40 to 125 C, no N kept its target at ff and 125 C, and band 4 at tt topped out at 683 MHz against 700 at 125 C.
+     - serious
+     - The ring's frequency at a fixed band and vc is held steady over temperature through its bias, and the band's range and the band choice leave room for what remains.
+     - A make target that reruns the vco bench on the lock bands at the other temperature ends, recorded with the crossings. Not built yet (pending review_ring_temperature).
+   * - DR45
+     - The stretch static phase error at ss was printed met from the split (11.19 ps) while the whole transistor loop at ss was still drifting toward 18.1 ps 3.1 us after closing. The ring and divider alone hold their frequency and delay at a held vc, so the cause is an interaction through the loop.
+     - moderate
+     - The drift is traced with the whole loop at ss run for 6 us beside the ring's free-running frequency at a held vc and the mean current into vc, and the whole loop's figure is printed beside the split's wherever they differ by more than 2 ps.
+     - make loop-whole at ss. Not traced yet (pending loop_late_drift).
+   * - DR46
+     - CI's faults stage reran the longest model bench at every corner, because the fault that moves a model row reruns the whole model bench at tt, ss and ff on two workers, which made it CI's critical path.
+     - moderate
+     - The jitter estimate becomes a bench of its own, and the fault that must move a model row is aimed at a row that a short bench gives at one corner.
+     - The CPU table that .ci/run prints. Not built yet (pending noise_bench and ci_time).
 
 Findings on the drawn pump and bias
 -----------------------------------
