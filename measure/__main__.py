@@ -11,6 +11,7 @@ from measure.charge import (charge_after, charge_case, cycle_boundaries, cycle_w
                             gain_balance_pct, gain_near_lock, held_summary, interval_error_pct, interval_slopes,
                             offset_gains, offset_runs, pulse_swing, pump_current, reset_pulses, settling_fit,
                             sweep_runs, sweep_settling, turn_on, width_tracking)
+from measure.couplings import CELL, couplings
 from measure.loop import (WINDOW_CYCLES, Unsettled, agreement_pct, charge_agreement_pct, closed_edges, count_errors,
                           divider_counts, last_cycles, lock_error, loop_charge_fc, phase_errors, read_model_step,
                           settled_phase_error, step_correction)
@@ -466,6 +467,19 @@ def run_charge_gain(args):
     return figures | {f"charge_{offset_label(offset)}_fc": value * 1e15 for offset, value in swept.items()}
 
 
+def run_couplings(args):
+    if args.netlist:
+        path = Path(args.netlist)
+    elif "SIGNOFF_NETLIST" in os.environ:
+        path = Path(os.environ["SIGNOFF_NETLIST"])
+    else:
+        raise MeasureError("no --netlist given and SIGNOFF_NETLIST is not set")
+    figures, notes = couplings(path, args.cell)
+    for note in notes:
+        print(f"# {note}")
+    return {f"{name}_af": value * 1e18 for name, value in figures.items()}
+
+
 def charge_columns(command, cases=False):
     if cases:
         command.add_argument("--case", nargs=6, action="append", default=[],
@@ -541,6 +555,25 @@ cycle is read as for the short cases, and each run of the sweep at its last cycl
   zero_fc          charge of the sweep's run at zero offset
   charge_early60ps_fc .. charge_late60ps_fc
                    charge of every run of the sweep"""
+
+
+COUPLINGS_HELP = """\
+Reads the capacitors inside one subcircuit of a netlist, the pump's as the bench simulates it,
+sums them over each unordered pair of nets and prints, in aF:
+  coupling_upx_from_dn_af  onto upx from the DN path's full-swing nets (dn, dn_b, dn_gn, dn_gnb,
+                           dn_gp, dn_gpb), at most 200 aF
+  coupling_dnx_from_up_af  onto dnx from the UP path's full-swing nets, at most 200 aF
+  coupling_up_dn_af        largest between a net of the UP path (its full-swing nets and upx) and
+                           one of the DN path (likewise with dnx), at most 500 aF
+  coupling_vc_dummy_af     vc to dummy
+  coupling_vc_follower_af  largest of vc to the follower's internal nodes (fold1, fold2, top1,
+                           top2, bot1, bot2, tailp, tailn, vcasp, vcasn, vbp, vbn)
+  capacitance_upx_af, capacitance_dnx_af
+                           every capacitor on the node, to any net
+Comment lines name the pair of each largest coupling. The devices' own capacitance is not among
+the capacitors. A schematic holds none, so there every figure is 0 once its nets are found. A
+missing file, subcircuit or net, or a capacitor value that can't be read, exits with status 1
+and prints no figure."""
 
 
 def loop_columns(command):
@@ -659,6 +692,12 @@ def parser():
     charge_gain.add_argument("--data", required=True, help="wrdata file of the gain case")
     charge_gain.add_argument("--capacitance", type=float, required=True, help="capacitance of the vc node in F")
     charge_columns(charge_gain)
+
+    couplings_command = commands.add_parser("couplings", help="the pump's couplings between its paths and at vc",
+                                            description=COUPLINGS_HELP,
+                                            formatter_class=argparse.RawDescriptionHelpFormatter)
+    couplings_command.add_argument("--netlist", help="SPICE netlist (default: $SIGNOFF_NETLIST)")
+    couplings_command.add_argument("--cell", default=CELL, help="subcircuit (default: %(default)s)")
     return top
 
 
@@ -667,7 +706,7 @@ def main(argv=None):
     commands = {"vco": run_vco, "kvco": run_kvco, "phases": run_phases, "loop": run_loop,
                 "agreement": run_agreement, "cycles": run_cycles, "power": run_power, "charge": run_charge,
                 "charge-held": run_charge_held, "charge-long": run_charge_long,
-                "charge-gain": run_charge_gain}
+                "charge-gain": run_charge_gain, "couplings": run_couplings}
     try:
         figures = commands[args.command](args)
     except Unfitted as unfitted:

@@ -132,7 +132,7 @@ def test_cycles_command_refuses_a_short_or_garbled_record(tmp_path, capsys):
 def test_module_runs_every_command():
     result = run_module("--help")
     assert result.returncode == 0, result.stderr
-    assert "{vco,kvco,phases,loop,agreement,cycles,power,charge,charge-held,charge-long,charge-gain}" in result.stdout
+    assert "{vco,kvco,phases,loop,agreement,cycles,power,charge,charge-held,charge-long,charge-gain,couplings}" in result.stdout
     missing = run_module()
     assert missing.returncode == 2 and missing.stdout == ""
     assert "required: command" in missing.stderr
