@@ -226,12 +226,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The drawn pump coupled its UP and DN paths: dn to up_b 12.0 fF, dn_gn to up_gnb 4.3 fF, dn_gnb to up 4.0 fF, dnx to upx 4.1 fF, and vc to the dummy node 34.3 fF. Moving the signal couplings to vss in the extraction cut the held slope error at ss and 0.9 V from 53.6 to 23.4%.
      - serious
      - UP and DN signal nets routed apart with a grounded shield or gap, vc kept away from the dummy and follower nodes, and the couplings printed by the pump bench.
-     - charge_slope on the held case at every corner (built, pending) and the pump bench's printed couplings. The redrawn pump and the printed couplings are not built yet (pending review_pump_couplings).
+     - charge_slope on the held case at every corner (built, pending) and the couplings that every pump bench prints from the extraction (built). The committed drawing still couples the paths by up to 11.98 fF. A redraw met every budget but missed switch_turn_on at ss in development runs of the charge bench, so it is not committed (failure note "Pump paths coupled through the drawing", pending review_pump_couplings).
    * - DR35
      - The schematic pump's slope missed without any coupling, 13.3% at ss, because each steered node dips at its switch's turn-on and recovers through the mid-rail transmission gate in about 200 ps.
      - serious
      - The steered node's dip is held within a tenth of the cascode's saturation margin for 100 ps after turn-on.
-     - charge_slope on the schematic pump and on the extraction. Not met yet (pending charge_slope).
+     - charge_slope on the schematic pump and on the extraction, and the held case's development runs of the failure notes "Pump mismatch rose at the top trim" and "Pump paths coupled through the drawing". Not met yet (pending charge_slope).
    * - DR36
      - The README's test command could not run on a fresh machine. make test installs nothing, and with the Debian system Python first on PATH .ci/run stopped at pip, which that externally managed Python refuses.
      - serious
@@ -246,12 +246,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Two of three remedies for the steered node's dip could not work. Its recovery resistance was already far below the cascode's output resistance, and a clamp that stays on shares Icp with the switch, so a 4% difference of on-resistance becomes 2% current mismatch.
      - serious
      - The on-resistance times the steered node's capacitance is held under 50 ps at every vc and corner, and a clamp is allowed only if it is off while its switch is on.
-     - charge_slope on the held case and the pump's mismatch rows. Not met yet (pending charge_slope).
+     - charge_slope on the held case and the pump's mismatch rows. Not met yet: on the schematic the on-resistance times the steered node's capacitance at ss and 0.9 V is 102 ps on UP and 62 ps on DN (failure note "Pump mismatch rose at the top trim", pending charge_slope).
    * - DR39
      - The first coupling budget was too loose. A coupling C onto the other path's steered node gives a slope error of C x vdd / tau, 8.6 uA for 1 fF at ss and 200 ps, 18% of Icp.
      - serious
      - The couplings onto each steered node sum to at most 0.2 fF, and each coupling between the paths' signal nets is at most 0.5 fF, printed by the pump bench from the extraction.
-     - The pump bench's printed couplings and charge_slope on the extraction. Not built yet (pending review_pump_couplings).
+     - The couplings that every pump bench prints (python3 -m measure couplings, built) and charge_slope on the extraction. The committed drawing misses the budgets, and the redraw that meets them is not committed (pending review_pump_couplings).
    * - DR40
      - CI's time depended on the machine more than on the design. Fresh-clone runs of the same design took 3215 to 3402 s on one machine and 2405 s on another, with estimates of 7372 and 5188 s at 2.2 times.
      - moderate

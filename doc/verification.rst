@@ -443,6 +443,38 @@ The pump's figures below are from ``make layout`` (signoff's drc, lvs and pex) a
 
 The pump's dummy follower is a folded cascode with complementary low-threshold input pairs, which drives a class A output stage with a 1 pF Miller capacitor into 5 pF of hold capacitance, and its up switches' p halves are twice as wide as before. The mismatch at ss fell from 1.383% (worst of 30, 1.958%) on the first drawing to 0.972% (1.400%), because the wider switches leave the up cascode more headroom at 1.5 V, so the margin of pump_mismatch_mc at ss is 0.60 points. No mirror area was added. The pump draws 370 to 389 uA from vdd, against about 185 uA before, and the PFD 259 to 302 uW at 100 MHz (development runs of its deck on the extracted pump). On the redrawn pump the extracted capacitance of the up steered node is 144 to 217 fF over vc and the corners (472 fF at ss and 1.5 V, where the up cascode leaves saturation) and that of the dn node 71 to 134 fF, both read as the node's capacitance at 1 GHz in development runs of the pin harness, and each PFD input carries 29.0 to 35.5 fF. The failure notes "Pump inputs and switch gates loaded by their routes" and "Pump well diodes had nothing to match in the layout" describe the first drawing. ``make layout`` draws both blocks, judges them and writes doc/layout_pump.png and doc/layout_bias.png through KLayout (scripts/layout_png.py).
 
+Every pump bench also prints the couplings of the pump netlist that it simulates, from ``python3 -m measure couplings``. It sums the netlist's capacitors inside bowfin_pump over each pair of nets and prints them in aF, with the pair of each largest one on a comment line. On the schematic, which holds no capacitor, every figure is 0 once the nets are found. The merged extraction of the committed drawing (``make layout`` at revision 0c17c9e) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Coupling
+     - Value (fF)
+     - Budget (fF)
+   * - coupling_up_dn_af
+     - largest between a net of the UP path and one of the DN path (up_b to dn)
+     - 11.98
+     - at most 0.5
+   * - coupling_upx_from_dn_af, coupling_dnx_from_up_af
+     - one path's full-swing nets onto the other's steered node
+     - 0.124, 0.101
+     - at most 0.2 each
+   * - coupling_vc_dummy_af
+     - vc to the dummy node
+     - 34.3
+     -
+   * - coupling_vc_follower_af
+     - largest of vc to the follower's internal nodes (fold2)
+     - 7.23
+     -
+   * - capacitance_upx_af, capacitance_dnx_af
+     - every capacitor on each steered node
+     - 61.6, 25.4
+     -
+
+The budgets are those of the architecture (section Pump headroom and switching), and no row judges them yet, because the drawing that meets them is not committed (failure note "Pump paths coupled through the drawing").
+
 Verification time
 -----------------
 

@@ -97,3 +97,10 @@ each other and from the steered nodes (or shield them with vss), above all the U
 nets from the DN nets, and the steered node's dip must be removed at its source or
 recover within the shortest pulse. charge_slope stays open with the held case's
 figures.
+
+Three steps of a redraw are recorded in the failure notes "Pump paths coupled
+through the drawing", "PFD widths grew faster than the offset" and "Pump
+mismatch rose at the top trim". Together the redrawn layout and the new PFD
+brought the held slope error on the extraction to 31.2, 26.8 and 59.3% at tt,
+ss and ff, with every coupling between the paths within its budget, but took
+DN's turn-on at ss and 1.5 V to 180.4 ps, so none of them is committed yet.

@@ -139,7 +139,7 @@ signoff is a required tool: it is the project's sign-off, and only its last line
 
 A deck run outside signoff takes each cell as signoff/bowfin.toml does, the merged extraction in build/merged for a cell listed there with a layout and the schematic otherwise, so every target simulates the extractions of the pump and bias.
 
-The drivers and signoff read every bench's figures with `python3 -m measure COMMAND` from the project's root. Its commands are vco, kvco, phases, loop, agreement, cycles, power, charge, charge-held, charge-long and charge-gain, and --help after each says what it reads and prints. The measures are kept in modules by what they measure:
+The drivers and signoff read every bench's figures with `python3 -m measure COMMAND` from the project's root. Its commands are vco, kvco, phases, loop, agreement, cycles, power, charge, charge-held, charge-long, charge-gain and couplings, and --help after each says what it reads and prints. The measures are kept in modules by what they measure:
 
 | Module | Measures |
 |---|---|
@@ -149,6 +149,7 @@ The drivers and signoff read every bench's figures with `python3 -m measure COMM
 | `measure/power.py` | supply power of each block on its own supply, and the lock check over the window |
 | `measure/ring.py` | band table, band overlap, kvco and slope deviation, phase spacing |
 | `measure/charge.py` | cycle charges and offsets, charge gains and the balance of UP and DN, the held case's sweep, interval slopes and widths at the pins, the gain near lock around the zero-charge offset, pump current, reset pulses, turn-on, pulse swing, settling fit |
+| `measure/couplings.py` | the pump netlist's couplings between its UP and DN paths, onto each steered node and from vc to the dummy follower, which every pump bench prints |
 | `measure/__main__.py` | the command line |
 
 ## Tools
@@ -173,7 +174,7 @@ The drivers and signoff read every bench's figures with `python3 -m measure COMM
 
 signoff/pending lists every row that is measured and not met, and every part of the specification that is not built yet. In short:
 
-* The pump's net charge at zero offset, its slope against the phase offset and the balance of its UP and DN gains on the filter miss the pump switching budget at every corner. The cause is traced to the steered node's recovery through its switch and to the drawing's couplings between UP and DN nets (failure note "Pump charge slope steep near zero offset on the drawn pump").
+* The pump's net charge at zero offset, its slope against the phase offset and the balance of its UP and DN gains on the filter miss the pump switching budget at every corner. The cause is traced to the steered node's recovery through its switch and to the drawing's couplings between UP and DN nets (failure note "Pump charge slope steep near zero offset on the drawn pump"). Every pump bench prints those couplings, and the committed drawing misses their budgets. A redraw that meets them, and a PFD whose widths follow the offset, brought the held slope error to 26.8 to 59.3% in development runs, but took DN's turn-on at ss past its 150 ps, so neither is committed yet (review_pump_couplings).
 * The pump's gain near lock scatters from 0.98 to 1.71 times Icp over the corners and N, so the bandwidth's spread over N is wider than the architecture's budget, and the calibration's constant cannot centre tt at N = 8 on 4.24 MHz with every bandwidth row met (review_bandwidth_budget).
 * The whole transistor loop at ss (`make loop-whole CORNER=ss`) was still drifting 3.1 us after closing, so its static phase error was refused, while the split's settling run settled (loop_late_drift).
 * CI is not yet shown to fit its 120 minutes with margin on a machine 2.2 times slower than this one, because the estimate moves by more than its margin with the machine's speed from day to day (ci_time).
