@@ -143,16 +143,38 @@ Cause
 
 The couplings were the layout's. What the redraw leaves is the pump's own
 switching at the ends of the range and a slower DN turn-on at 1.5 V. At ss
-and 1.5 V only the p half of DN's transmission gate conducts, and its current
-took 150.2 ps to reach 90% of the DC current on the redraw and 180.4 ps with
-the new PFD, against 126.7 ps on the first drawing, beyond the 150 ps row.
-Not traced yet.
+and 1.5 V only the p half of DN's transmission gate conducts (about 614 ohm),
+and its current took 150.2 ps to reach 90% of the DC current on the redraw
+and 180.4 ps with the new PFD, against 88.0 ps on the first drawing (the row's
+126.7 ps there is UP's).
+
+Development runs of the held case at ss, trim 57 and 1.5 V, with dnx, the
+dummy node, the DN gate nets and the DN mirror's nodes saved, put the time in
+the release of the p switch to the dummy node. When dn_gpb rises, that switch
+puts its channel charge onto dnx, and charge that lands after the vc switch
+has taken over drains only through the vc switch, about 91 fF at about 56 ps.
+A 90% reading leaves room for about 0.4 fC. On the redraw the pin and gate
+nets carry less wiring (dn from 34.3 to 15.6 fF, dn_b from 30.9 to 21.3 fF),
+so dn_gp falls sooner, and the kick on dnx peaked 14.2 mV above its final
+level 95 ps after turn-on, after the dummy switch had let go, against 6.6 to
+7.8 mV and 38 ps on the first drawing. The new PFD sets dn_b about 6 ps later
+against dn, which delays dn_gpb's rise by as much and adds the rest. The
+mirror, cascode and follower nodes (dnb, vcn, pwell, vgn) moved by under
+0.2 mV.
+
+A p gate driver whose pull-up is 12 um in place of 4 um (xdngpbp, and
+xupgpbp alike) takes DN's turn-on at ss and 1.5 V from 180.4 to 81.6 ps with
+the new PFD, with 74.8 to 104.1 ps over 0.3 to 1.2 V and a make-before-break
+overlap of about 17 ps left. It adds about 8 um of gate to up_b and dn_b, so
+the PFD's balance of the pins must be set again with it, and tt and ff were
+not run.
 
 Fix
 ---
 
 Not kept yet. The redraw is not committed, because it misses
-switch_turn_on at ss, and with the gain near lock at about Icp the filter's
-R must be re-sized with it (about 13 kohm) before the bandwidth rows hold.
+switch_turn_on at ss until the p gate drivers are widened, and with the gain
+near lock at about Icp the filter's R must be re-sized with it (about
+13 kohm) before the bandwidth rows hold.
 The couplings are printed by every pump bench, so the redraw's budgets are
 read wherever it is simulated.
