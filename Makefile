@@ -11,7 +11,7 @@ MERGED = build/merged/bowfin_pump.spice build/merged/bowfin_bias.spice
 # the drawings stay for signoff after the merged netlists are made from them
 .SECONDARY: $(LAYOUTS)
 
-.PHONY: setup loop loop-whole model noise power rtl flow crossings layout datasheet plots test signoff clean step_plot
+.PHONY: setup loop loop-whole model noise supply power rtl flow crossings layout datasheet plots test signoff clean step_plot
 
 # the Debian packages and build/venv with requirements.txt (scripts/setup.sh), which does nothing
 # once its stamp matches
@@ -21,9 +21,13 @@ setup:
 loop: $(MERGED) | setup
 	tclsh scripts/loop.tcl --corner $(CORNER) --out build/loop/$(CORNER)
 
-# the whole loop on transistors, at a corner where the loop bench takes the split
+# the whole loop on transistors, at a corner where the loop bench takes the split; its figures
+# are kept in build/loop-whole/CORNER/loop.log for make datasheet
 loop-whole: $(MERGED) | setup
-	tclsh scripts/loop.tcl --whole --corner $(CORNER) --out build/loop-whole/$(CORNER)
+	mkdir -p build/loop-whole/$(CORNER)
+	{ tclsh scripts/loop.tcl --whole --corner $(CORNER) --out build/loop-whole/$(CORNER); \
+		echo $$? > build/loop-whole/$(CORNER)/status; } 2>&1 | tee build/loop-whole/$(CORNER)/loop.log
+	exit $$(cat build/loop-whole/$(CORNER)/status)
 
 # the whole loop's phase step beside the model's, from the records that make loop-whole left
 step_plot: | setup
@@ -46,6 +50,10 @@ model: $(MERGED) | setup
 # the jitter estimate by source at any corner, which the model bench gives only where a row reads it
 noise: $(MERGED) | setup
 	tclsh scripts/loop.tcl --stage noise --corner $(CORNER) --out build/noise/$(CORNER)
+
+# the band that the logic's search finds at 1.71, 1.8 and 1.89 V, held at each of them
+supply: $(MERGED) | setup
+	tclsh scripts/loop.tcl --stage supply --corner $(CORNER) --out build/supply/$(CORNER)
 
 # each block's supply power in the whole transistor loop, closed in lock at 800 MHz
 power: $(MERGED) | setup
@@ -85,13 +93,16 @@ build/merged/%.spice: build/layout/%.gds scripts/merge_fingers.tcl | setup
 	signoff extract signoff/$(patsubst bowfin_%,%,$*).toml -D merged= --out build/signoff/extract-$* $*
 	tclsh scripts/merge_fingers.tcl build/extracted/$*.spice $@
 
-# the outputs of a whole signoff run in BUILD and of make power in POWER record no revision, so
-# RUN and POWER_RUN name their runs
+# the outputs of a whole signoff run in BUILD, of make power in POWER and of make loop-whole in
+# WHOLE (CORNER=LOG words, optional) record no revision, so RUN, POWER_RUN and WHOLE_RUN name them
 BUILD ?= build
 POWER ?= $(BUILD)/power/tt/power.txt
+WHOLE ?=
+WHOLE_RUN ?=
 datasheet: | setup
 	@test -n "$(RUN)" -a -n "$(POWER_RUN)" || { echo "make datasheet: give RUN and POWER_RUN, the runs that left BUILD and POWER" >&2; exit 1; }
-	$(PYTHON) scripts/datasheet.py --build $(BUILD) --power $(POWER) --run "$(RUN)" --power-run "$(POWER_RUN)"
+	$(PYTHON) scripts/datasheet.py --build $(BUILD) --power $(POWER) --run "$(RUN)" --power-run "$(POWER_RUN)" \
+		$(foreach log,$(WHOLE),--whole $(log)) $(if $(WHOLE_RUN),--whole-run "$(WHOLE_RUN)")
 
 # every band's tuning curve at each corner from the committed curves, and the phase noise of a model run at ss
 plots: | setup

@@ -30,6 +30,8 @@ Cases
      - C1's node held at the lock point
      - 60 cycles at zero from the pump's first switching, then 5 at +20 ps, 3 at zero, 5 at -20 ps and 3 at zero
 
+The held cases need only the lock point and fb's delay, so they run in a process of their own (``tclsh scripts/charge.tcl held-cases``, logged in held_runs.log) beside the short and long cases, and the bench prints bench_path_cpu_seconds, the CPU of the longer of the two chains with the lock point before them, beside bench_cpu_seconds. At ss the bench took 1386.6 s of CPU and 870.1 s on its longer chain, outside signoff at revision db284c4, with every figure equal to the CI run of revision 56134c4.
+
 A positive offset means a late fb. Before each case an ac analysis at 1 GHz reads the capacitance of vc from the imaginary part of its admittance at the operating point, and the reference current from the drain current of the pump's reference diode. The same operating point gives the DC current of each path. enable is low there, so the PFD holds UP and DN off and both sources are steered into the dummy node, and the current of each path is read from the switches between the dummy node and upx or dnx. It differs from the pump bench's current at that vc only by the dummy node's standing error across the source's output resistance.
 
 On the filter, the pump drives R and C2 as in the loop, so vc steps during a one-sided pulse and the leading steered node follows that step and keeps Cs / (C_vc + Cs) of its charge (design review DR31). The short cases therefore give the charge at zero offset over vc and the UP and DN gains as the loop sees them, and the held case gives the switching alone. In the held case the filter is left out, and vc is held at the pump's pin by 100 pF of kit mim capacitance (50 units of 30 x 30 um, 1.6 ohm at 1 GHz), which moves by about 0.5 mV in a 1 ns pulse and keeps about 0.3% of the steered nodes' charge, and which is held at the case's vc in the mean through 20 kohm of res_high_po (a time constant of 2 us). A source through kit metal on vc itself, as C1's node is held on the filter, gave the same charges within 0.1 fC over the first ten cycles at ss and 0.9 V, but took five times the CPU, at about ten Newton iterations a time point against under three, whatever the metal's resistance (0.5 ohm to 1 kohm). The long offsets of the held case come after its sweep, since a 1 ns pulse pulls the dummy node by about 10 mV, and it recovers over several cycles.

@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The bandwidth sat off the window's centre, and a square-law starving gate made the local Kvco 0.38 to 1.63 of the calibration's chord, which a model fed only the chord would hide.
      - serious
      - The calibration targets 4.24 MHz over 2048-cycle counts, and the ring's starving is degenerated so that the local slope stays within 15% of the chord. The model bench measures every band's f(vc) in 0.1 V steps.
-     - The model bench's ring curves, the model rows judged at the local slope of each lock point (built), and the circuit fault ring_degeneration_shorted. Shorting the main branch's degeneration moved no model row, because the calibration follows the steeper chord, so the fault shorts the native branch's degeneration, which curves the tuning near 0.3 V and moves bw_max_mhz at ff past 6 MHz rather than bw_min_mhz.
+     - The model bench's ring curves and the model rows judged at the local slope of each lock point (built). Shorting the native branch's degeneration moved bw_max_mhz at ff past 6 MHz on a patched copy, but as a CI fault it reran the model bench at every corner (DR46).
    * - DR4
      - The static phase error budget assumed 50 uA, but the calibration can set Icp near 33 uA at ss, which turns the charge and leakage terms into 34 to 41 ps.
      - serious
@@ -281,12 +281,17 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The stretch static phase error at ss was printed met from the split (11.19 ps) while the whole transistor loop at ss was still drifting toward 18.1 ps 3.1 us after closing. The ring and divider alone hold their frequency and delay at a held vc, so the cause is an interaction through the loop.
      - moderate
      - The drift is traced with the whole loop at ss run for 6 us beside the ring's free-running frequency at a held vc and the mean current into vc, and the whole loop's figure is printed beside the split's wherever they differ by more than 2 ps.
-     - make loop-whole at ss. Not traced yet (pending loop_late_drift).
+     - make loop-whole at ss, whose static phase error the README and the datasheet print beside the split's (built). The drift is not traced yet (pending loop_late_drift).
    * - DR46
      - CI's faults stage reran the longest model bench at every corner, because the fault that moves a model row reruns the whole model bench at tt, ss and ff on two workers, which made it CI's critical path.
      - moderate
      - The jitter estimate becomes a bench of its own, and the fault that must move a model row is aimed at a row that a short bench gives at one corner.
-     - The CPU table that .ci/run prints. Not built yet (pending noise_bench and ci_time).
+     - The circuit fault ring_reference_diode_short fails the jitter row, which reruns the model bench at ss alone, with its noise runs beside its gain part (built). The locked jitter row reads the model bench, so the noise bench of its own is not built (pending noise_bench and ci_time).
+   * - DR47
+     - At tt, band 4, found at 1.8 V for N = 7, reached only 688.7 of 700 MHz at 1.71 V.
+     - serious
+     - The ring's frequency at a fixed band and vc is held over the supply.
+     - supply_band_margin (pending).
 
 Findings on the drawn pump and bias
 -----------------------------------

@@ -104,7 +104,7 @@ After reset, and after every restart, the sequencer runs through the states belo
      - 0.50 vdd
      - until a restart
 
-vset comes from a ladder tap of about 34 kOhm through a transmission gate, and C1 charges through it and the filter resistor with a time constant near 1.3 us. Every change of vsel is therefore followed by 1024 cycles (about 7.6 time constants) before a count starts, and the loop closes only after vc has settled back to 0.5 vdd. Force is released and enable is raised on the same reference edge.
+vset comes from a ladder tap of about 34 kOhm through a transmission gate, and C1 charges through it and the filter resistor. The tap and the filter's 10 kOhm with C1's 48 pF alone give a time constant of 2.1 us, so every change of vsel is followed by 1024 cycles (10.24 us) before a count starts, and the loop closes only after vc has settled back to 0.5 vdd. Force is released and enable is raised on the same reference edge.
 
 A band override skips the band search, and a trim override skips the gain calibration. With both set, the sequence goes from the bias wait straight to vset settling.
 
@@ -154,7 +154,7 @@ Every register is 16 bits wide. Bits not listed read as 0, and writes to read-on
    * - 1
      - DIVIDER
      - rw
-     - [1:0] nsel, N = 5 + nsel. It reaches the divider at once, also in the closed loop.
+     - [1:0] nsel, N = 5 + nsel. It reaches the divider at once, also in the closed loop. With restart on loss of lock off, a loop whose band cannot reach the new N x 100 MHz stays unlocked. Write 1 to CONTROL[1] after changing N.
      - 0x0003 (N = 8)
    * - 2
      - BAND

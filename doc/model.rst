@@ -3,7 +3,7 @@ Phase-domain model
 
 The model is a phase-domain description of bowfin-pll, written in NumPy and SciPy (model/), whose every parameter comes from short transistor benches run at the same corner (scripts/model.tcl). It gives the closed-loop bandwidth and peaking at every N after the modelled band search and gain calibration, the slowest closed-loop time constant, the lock time, the reference spur and an estimate of the integrated jitter at 800 MHz. It also simulates the closed loop on the transistor loop's own start, so that the loop bench can compare the two.
 
-The model bench of signoff/bowfin.toml is ``tclsh scripts/loop.tcl --stage model``, which runs in two parts. The gain part finds the lock point of every N from its own short ring runs, measures the ring's lag, the capacitance at vc and the pump's gain near lock at each of them, and prints the bandwidth, peaking, phase margin, slowest time constant and lock time of the loop as built (``python3 -m model gain``). The noise part then prints the jitter estimate and the spur at the gain part's lock point of N = 8 (``python3 -m model noise``). ``--stage gain`` runs the gain part alone, and ``--stage noise`` runs the noise part alone from a lock point of N = 8 that it finds itself. No part reads another bench's results. The model stage runs its noise part only at the corners where the locked jitter row is judged (ss), read from the limits by ``spice::row_corners``, because signoff runs the bench at every corner of the gain rows and reruns it there for the ring fault. ``make noise CORNER=C`` gives the jitter estimate at any other corner.
+The model bench of signoff/bowfin.toml is ``tclsh scripts/loop.tcl --stage model``, which runs in two parts. The gain part finds the lock point of every N from its own short ring runs, measures the ring's lag, the capacitance at vc and the pump's gain near lock at each of them, and prints the bandwidth, peaking, phase margin, slowest time constant and lock time of the loop as built (``python3 -m model gain``). The noise part then prints the jitter estimate and the spur at the gain part's lock point of N = 8 (``python3 -m model noise``). ``--stage gain`` runs the gain part alone, and ``--stage noise`` runs the noise part alone from a lock point of N = 8 that it finds itself. No part reads another bench's results. The model stage runs its noise part only at the corners where the locked jitter row is judged (ss), read from the limits by ``spice::row_corners``, because signoff runs the bench at every corner of the gain rows. There the noise part's runs need only the lock point of N = 8, so they start in a process of their own (``tclsh scripts/noise_runs.tcl``, logged in noise_runs.log) as soon as the lock points are found, beside the gain part's terms, and the noise part's Python runs once both are done. At ss, outside signoff at revision fd31c94, the bench took 1625.0 s of CPU and 1143.0 s on its longer chain, with all 110 of its figures equal to the CI run of revision 56134c4. ``make noise CORNER=C`` gives the jitter estimate at any other corner.
 
 ``make model CORNER=ss`` runs the model stage in build/model/ss/model/ and then ``--stage curves``, which runs every band's tuning curve and writes build/model/ss/ring_curves.txt, and copies that file to tests/cases/ring_curves_ss.txt for the logic's testbench. The model itself reads no tuning curve, and signoff never runs the curves.
 
@@ -228,6 +228,8 @@ Outputs
      - the PFD's reset pulse, the long case's final net charge and the share of the reference period that weights the pump's noise
    * - gain_cpu_seconds, noise_cpu_seconds, terms_cpu_seconds
      - CPU time of each part's simulations and Python, the noise stage's own lock point included in its part, beside bench_cpu_seconds for the whole command, and of the three terms' runs within the gain part
+   * - bench_path_cpu_seconds
+     - where the noise runs go beside the gain part, the CPU of the longer of the two chains with the lock points before them and the noise part's Python after, which the CPU table of CI takes as the run's length
 
 Limitations
 -----------
@@ -238,7 +240,7 @@ The gain near lock is read from one sweep whose offsets hold for three cycles ea
 
 The bias noise is referred to vc at one point of the cycle, and the larger of the vbp and vbn figures stands for both.
 
-The bench prints gain_cpu_seconds and noise_cpu_seconds for its two parts and bench_cpu_seconds for the whole command. Its CPU is given in section Split of the bench.
+The bench prints gain_cpu_seconds and noise_cpu_seconds for its two parts, bench_cpu_seconds for the whole command and, at ss, bench_path_cpu_seconds for its longer chain. Its CPU is given in section Split of the bench.
 
 Split of the bench
 ------------------
@@ -293,7 +295,7 @@ CAL_NUMERATOR in rtl/bowfin_ctrl_pkg.sv is 12200. The architecture asks for the 
 Circuit fault
 -------------
 
-tests/faults/ring_degeneration_shorted.patch ties the source of the ring's native tuning device to vss, which shorts its 78 kohm degeneration. That branch then follows a square law from vc = 0, and at ff and N = 5 the lock point falls in band 15 at vc = 0.32 V, where the local gain is 218 MHz/V, 1.6 times the 138 MHz/V chord that the calibration measures. On a patched copy of the sources of revision c808c42, ``tclsh scripts/loop.tcl --stage gain --corner ff`` gives bw_max_mhz = 6.62 at N = 5 (band 15, trim 22, vc = 0.321 V, 220 MHz/V from the runs 20 mV either side, a gain near lock of 1.25 times Icp at a zero-charge offset of 42.8 ps, 1139 s of CPU), so the fault fails bandwidth_high, which the clean design meets at every corner (5.43 MHz at ff). There the secant's first step from the chord lands at 0.22 V, below the range, and the run at 0.3 V brackets the target. Shorting the main branch's 10 kohm degeneration instead moved no row, because the calibration followed the steeper gain (bw_min_mhz 4.89 and bw_max_mhz 5.10 at ss, 4.74 and 4.95 at ff, with CAL_NUMERATOR at 9300).
+tests/faults/ring_reference_diode_short.patch draws the ring's ibias reference diode xibias at 0.5 um, the length of the starving devices, instead of the 1 um of its two copies. For the same ibias the diode then sits at a lower gate voltage, so the copies carry less than twice ibias and the ring runs slower. On a patched copy of revision c80da62, ``tclsh scripts/loop.tcl --stage noise --corner ss`` locks N = 8 in band 0 at vc = 1.19 V, against 1.02 V on the clean design, and gives jitter_ps = 12.57 with jitter_ring_bias_ps = 12.36, against 10.63 and 10.45 ps, so the fault fails the jitter row. That row is judged at ss alone, so signoff reruns the model bench once for the fault, where a fault in a gain row reruns it at every corner.
 
 Figures
 -------

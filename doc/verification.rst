@@ -367,6 +367,96 @@ The pump bench runs at trim 24, with mismatch_pct and junction_ua taken over vc 
 The jitter is an estimate from the ring's impulse sensitivity function and from .noise of the devices at their bias points, with the reference taken as an ideal clock with real edges. ngspice's devices are silent in transient, so no figure here is measured random jitter. spur_dbc of the loop is the 100 MHz component of the phase of clk0's rising edges over the last 20 reference cycles. The ring's off bank plates are held through a resistor per bit, so the ring no longer creeps after start (failure note "Ring frequency creeping after start"), and the loop's windows are accepted as settled at every corner. The ring and its taps draw 4.4 mW at 802 MHz at tt (a development run of the clock generator in band 2 at vc = 0.9 V), over the 3 mW share of the power budget, although the loop's power row is met.
 
 The crossings of the specification's ranges were run once with ``make crossings`` at revision bea0920, on the extractions of the pump and bias. The pump, vco, phases, bias start-up and ring start-up benches meet their rows at all four crossings. The charge bench's short cases miss the net charge, slope, turn-on and reset margin at every crossing, as at the corners, and the reset pulse is full swing and at most 250 ps at all four, as the Crossings document records.
+
+Band held over the supply
+-------------------------
+
+The supply bench (``tclsh scripts/loop.tcl --stage supply``, or ``make supply CORNER=C``) runs the logic's band search for N = 5 to 8 on short ring runs at 1.71, 1.8 and 1.89 V, each at the corner's process, temperature and passives, and then runs every band found at each of the three supplies at vc = 0.3 and 1.5 V. Its circuit is the vco bench's, the clock generator with the extracted bias and a diode like the pump's reference on iref. The search's runs settle for 2 ns after the kick and time four cycles, as the model bench's do, while the ends of the held bands settle for 20 ns, since 2 ns left band 4 at 1.5 V on 1.71 V at tt 0.28% fast. A case's margin is the smaller of f(1.5 V) / (N x 100 MHz) - 1 and 1 - f(0.3 V) / (N x 100 MHz), and supply_band_margin is the least over N and every pair of search and held supplies, equal supplies included.
+
+The table gives the band found and the margin of each case, from ``make supply`` at tt, ss and ff at revision 57c2a9f, on the schematic ring, buffers and divider with the extracted bias (1561, 1264 and 2111 s of CPU). Every band holds its target at the supply where it was found, and every miss is a band held at another supply, the worst at the other end of the range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - N
+     - Band found at 1.71, 1.8 and 1.89 V
+     - Found at 1.71 V, held at 1.71, 1.8 and 1.89 V (%)
+     - Found at 1.8 V, held at the same (%)
+     - Found at 1.89 V, held at the same (%)
+   * - tt
+     - 5
+     - 7, 8, 9
+     - 8.57, 3.02, -1.87
+     - 2.14, 9.26, 5.71
+     - -3.58, 3.15, 9.16
+   * - tt
+     - 6
+     - 4, 5, 6
+     - 4.35, -1.43, -6.51
+     - 6.32, 6.21, 1.50
+     - -1.87, 4.92, 9.22
+   * - tt
+     - 7
+     - 3, 4, 4
+     - 8.78, 3.63, -1.18
+     - -1.61, 5.15, 8.70
+     - -1.61, 5.15, 8.70
+   * - tt
+     - 8
+     - 2, 2, 3
+     - 4.31, 7.34, 2.71
+     - 4.31, 7.34, 2.71
+     - -4.82, 1.69, 7.50
+   * - ss
+     - 5
+     - 4, 4, 5
+     - 6.11, 5.47, 1.00
+     - 6.11, 5.47, 1.00
+     - -2.41, 3.69, 9.10
+   * - ss
+     - 6
+     - 2, 3, 3
+     - 7.23, 2.04, -2.62
+     - -1.24, 4.92, 7.60
+     - -1.24, 4.92, 7.60
+   * - ss
+     - 7
+     - 1, 1, 2
+     - 6.44, 4.11, -0.44
+     - 6.44, 4.11, -0.44
+     - -6.31, -0.49, 4.78
+   * - ss
+     - 8
+     - 0, 0, 1
+     - 5.57, 4.26, -0.30
+     - 5.57, 4.26, -0.30
+     - -6.86, -1.09, 4.13
+   * - ff
+     - 5
+     - 13, 14, 15
+     - 10.13, 4.51, -0.34
+     - 5.29, 8.95, 4.31
+     - 1.17, 8.53, 8.09
+   * - ff
+     - 6
+     - 9, 10, 12
+     - 7.89, 2.16, -2.79
+     - 6.42, 7.68, 3.00
+     - -3.96, 2.98, 9.10
+   * - ff
+     - 7
+     - 7, 8, 9
+     - 9.26, 4.88, 0.08
+     - 1.87, 9.16, 6.97
+     - -3.43, 3.50, 9.59
+   * - ff
+     - 8
+     - 5, 6, 7
+     - 9.27, 4.57, -0.21
+     - 1.58, 8.79, 6.99
+     - -4.40, 2.42, 8.40
+
 Layout
 ------
 
@@ -758,4 +848,54 @@ The CI run of revision 2e5ba02, one ``bash .ci/run`` on a fresh clone with an em
      - 18,619
 
 The CI run of revision de51c05, one ``bash .ci/run`` on a fresh clone with an empty HOME and CI=true on this machine, ran the same decks with the same figures to the digits of signoff's values.csv, and exited 0 after 3311 s of wall time. Its CPU table gives 7137 s at 2.2 times, within CI's 7200 s, and the measured wall time of the layout and the longest path beside it, 3288 s, gives 7233 s. In the table's schedule the spec stage ends at 5412 s with the charge bench at ss, and the faults stage at 7019 s with the ring fault's model run at ff. The loop, charge, model and flow benches took 6 to 20% less CPU than in the CI run of revision 2e5ba02 on the same decks (the loop bench 1201, 1280 and 1156 s, the charge bench 1501, 1365 and 1538 s, the model bench 370, 741 and 447 s at tt, ss and ff, the flow bench 570 s), so the 1093 s between the two estimates comes from the machine and not from the design.
+
+The supply bench came next (row supply_band_margin, three runs of 1352 to 2258 s of CPU in the CI run of revision 56134c4). A review machine's CI of that revision did not finish within 7200 s: its spec stage took 5304 s, with the supply bench's runs near the end of the row order, and the faults stage then reran the whole model bench at tt, ss and ff on two workers for the ring's degeneration fault, which bandwidth_high catches at ff alone. Four changes followed, and none of them changes a deck or a figure. The supply row lists its corners ff, tt, ss, longest first. The model bench at ss starts its noise runs in a process of their own once the lock points are found, beside its gain part, and the charge bench starts its held cases beside its short and long cases. Both print bench_path_cpu_seconds, the CPU of their longer chain, which the CPU table takes as the run's length. The circuit fault that must move a model row is now the ring's reference diode drawn at the starving devices' length (tests/faults/ring_reference_diode_short.patch), which fails the jitter row at ss, so signoff reruns the model bench once for it. The degeneration short gave 6.69 ps at ss in the noise stage, below the clean design's 10.63 ps, so it could move no row judged at one corner.
+
+The CI run of revision fd31c94, one ``bash .ci/run`` on a fresh clone with an empty HOME and CI=true on this machine with nothing else running, exited 0 after 7309 s of wall time. Every figure of signoff's spec stage equals the CI run of revision 56134c4, but the machine ran the same decks 30 to 48% slower that day (the loop bench 2201, 2201 and 2190 s of CPU at tt, ss and ff against 1530, 1627 and 1552 s, the supply bench at ff 3348 s against 2258 s). The spec stage took 5247 s and ended with the supply bench at ff, which started 28 minutes into the stage, since the project's rows come after the locked ones. The faults stage took 1971 s and ended with the ring fault's model run at ss, 1948 s on its longer chain. The CPU table gives 15,556 s at 2.2 times, over CI's 7200 s (pending ci_time).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+     - Source
+   * - loop (the split)
+     - 2201
+     - 2201
+     - 2190
+     - bench CPU
+   * - charge, longer chain
+     - 1370
+     - 1303
+     - 1439
+     - bench path CPU
+   * - model (gain part at every corner, noise part beside it at ss)
+     - 1784
+     - 1541 (longer chain)
+     - 1936
+     - bench CPU, bench path CPU at ss
+   * - supply
+     - 2558
+     - 1947
+     - 3348
+     - bench CPU
+   * - vco
+     - 538
+     - 603
+     - 729
+     - ngspice elapsed
+   * - flow
+     - 746
+     -
+     -
+     - bench CPU, no corners
+   * - fault ring_reference_diode_short (model at ss, longer chain)
+     -
+     - 1948
+     -
+     - bench path CPU
+
+The supply bench at ff is now the spec stage's last run. Its three supplies' band searches and range runs are independent until the held bands are gathered, so they can run side by side as the model and charge benches' parts do, which is the next cut (pending ci_time).
 

@@ -10,7 +10,7 @@ import numpy as np
 from measure import naming
 from measure.waves import read_wrdata, rising_edges
 
-from . import benches, calibration, noise, step
+from . import benches, calibration, noise, step, supply
 from .benches import BenchError
 from .calibration import CalibrationError
 from .loop import Loop, bandwidth, integrated_jitter, peaking_db, spur_dbc
@@ -192,6 +192,38 @@ def command_band(args):
         say("next", missing.band)
         return 0
     say("band", band)
+    return 0
+
+
+def supply_points(texts):
+    """{supply: points table} from SUPPLY=PATH words"""
+    tables = {}
+    for text in texts:
+        supply, _, path = text.partition("=")
+        try:
+            value = float(supply)
+        except ValueError:
+            value = math.nan
+        if not path or not math.isfinite(value) or value <= 0:
+            raise ModelError(f"--points takes SUPPLY=PATH, not {text!r}")
+        if value in tables:
+            raise ModelError(f"--points gives {value:g} V twice")
+        tables[value] = points_table(path)
+    return tables
+
+
+def command_supply(args):
+    """the band that the search picks at each supply, and its margin at every supply"""
+    bands, margins = supply.margins(supply_points(args.points), RATIOS)
+    for (searched, ratio), band in sorted(bands.items()):
+        say(f"band_n{ratio}_s{round(searched * 1000)}", band)
+    for (ratio, searched, held), margin in sorted(margins.items()):
+        say(f"margin_n{ratio}_s{round(searched * 1000)}_h{round(held * 1000)}_pct", margin)
+    ratio, searched, held = min(margins, key=margins.get)
+    say("band_margin_ratio", ratio)
+    say("band_margin_search_mv", round(searched * 1000))
+    say("band_margin_held_mv", round(held * 1000))
+    say("band_margin_pct", margins[ratio, searched, held])
     return 0
 
 
@@ -603,6 +635,11 @@ def parser():
     calibrate.add_argument("--band", type=int, required=True, choices=range(benches.BANDS))
     calibrate.add_argument("--package", default=str(calibration.PACKAGE), help="file holding CAL_NUMERATOR")
 
+    held = commands.add_parser("supply", help="the band that the logic's search picks at each supply, and how far "
+                                              "N x fref lies inside its range at 0.3 to 1.5 V at every supply")
+    held.add_argument("--points", required=True, nargs="+", metavar="SUPPLY=PATH",
+                      help="rows of band, vc and frequency in Hz of short ring runs at that supply")
+
     lock = commands.add_parser("loop", help="the loop at a given band, trim and lock point, from the pump and filter benches")
     lock.add_argument("--data", required=True)
     lock.add_argument("--corner", required=True, choices=sorted(CORNER_TEMPERATURE))
@@ -649,7 +686,7 @@ def parser():
 def main(argv=None):
     args = parser().parse_args(argv)
     commands = {"gain": command_gain, "noise": command_noise, "curves": command_curves, "band": command_band,
-                "calibrate": command_calibrate, "loop": command_loop, "points": command_points,
+                "calibrate": command_calibrate, "supply": command_supply, "loop": command_loop, "points": command_points,
                 "step": command_step, "lag": command_lag, "admittance": command_admittance}
     try:
         return commands[args.command](args)

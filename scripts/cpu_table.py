@@ -11,6 +11,8 @@ from pathlib import Path
 
 ELAPSED = re.compile(r"^\s*Total elapsed time \(seconds\) = (.*?)\s*$", re.M)
 BENCH_CPU = re.compile(r"^\s*bench_cpu_seconds\s*=\s*(.*?)\s*$", re.M)
+# a bench that runs two parts side by side prints the CPU of its longer chain as well
+BENCH_PATH = re.compile(r"^\s*bench_path_cpu_seconds\s*=\s*(.*?)\s*$", re.M)
 SOURCES = {"run.log": (ELAPSED, "ngspice elapsed"), "command.log": (BENCH_CPU, "bench CPU")}
 NESTED_SIGNOFF = re.compile(r"&&\s*'?(?:[^\s']*/)?signoff'?\s+run\b")
 
@@ -93,11 +95,20 @@ def seconds_from(text, where):
 
 
 def read_seconds(log):
-    pattern, _ = SOURCES[log.name]
-    found = pattern.findall(log.read_text(errors="replace"))
+    """The run's seconds and their source."""
+    pattern, label = SOURCES[log.name]
+    text = log.read_text(errors="replace")
+    found = pattern.findall(text)
     if not found:
         raise InputError(f"{log}: has no line with the run's seconds")
-    return seconds_from(found[-1], log)
+    seconds = seconds_from(found[-1], log)
+    path = BENCH_PATH.findall(text) if log.name == "command.log" else []
+    if path:
+        chain = seconds_from(path[-1], log)
+        if chain > seconds:
+            raise InputError(f"{log}: its path CPU {path[-1]} is over its bench CPU {found[-1]}")
+        return chain, "bench path CPU"
+    return seconds, label
 
 
 def wraps_signoff(log):
@@ -137,7 +148,7 @@ def find_runs(folder):
             relative = log.parent.relative_to(folder)
             if not relative.parts:
                 continue
-            runs.append(Run(group_of(relative), relative.as_posix(), read_seconds(log), SOURCES[name][1]))
+            runs.append(Run(group_of(relative), relative.as_posix(), *read_seconds(log)))
     if not runs:
         raise InputError(f"{folder}: holds no run.log or command.log")
     return runs

@@ -37,6 +37,10 @@ BLOCKS = {"bowfin_pfd": "PFD", "bowfin_pump": "pump", "bowfin_filter": "filter",
 HELD = {"charge": ("bowfin_pfd", "bowfin_pump", "bowfin_filter", "bowfin_bias")}
 # the split's settling run takes these from the behavioural deck
 BEHAVIOURAL = ("bowfin_ring", "bowfin_divider", "bowfin_buffer")
+# where the whole transistor loop of make loop-whole and the split's settling run differ by more than this
+# static phase error, both are printed beside the row
+WHOLE_GAP_PS = 2.0
+TAIL_CONSTANT = re.compile(r"refused: phase error has not settled: a constant of (-?\d+(?:\.\d+)?) ps plus")
 SPLIT_LINE = re.compile(r"^# split: (.+?) come from the settling run\b.*?; (.+?) come from the (\d+) reference "
                         r"cycles on transistors alone", re.M)
 
@@ -150,8 +154,9 @@ CTRL_PORTS = {
 REGISTERS = {
     "CONTROL": ("rw", "[0] restart on loss of lock. Writing 1 to [1] restarts the sequence, and writing 1 to [2] "
                       "clears loss_of_lock. Both read as 0.", "0x0000"),
-    "DIVIDER": ("rw", "[1:0] nsel, N = 5 + nsel. It reaches the divider at once, also in the closed loop.",
-                "0x0003 (N = 8)"),
+    "DIVIDER": ("rw", "[1:0] nsel, N = 5 + nsel. It reaches the divider at once, also in the closed loop. With "
+                      "restart on loss of lock off, a loop whose band cannot reach the new N x 100 MHz stays unlocked. "
+                      "Write 1 to CONTROL[1] after changing N.", "0x0003 (N = 8)"),
     "BAND": ("rw", "[3:0] band override value, [8] override enable", "0x0008"),
     "TRIM": ("rw", "[5:0] trim override value, [8] override enable", "0x0018"),
     "NUMERATOR": ("ro", "the calibration's constant CAL_NUMERATOR", None),
@@ -258,6 +263,16 @@ class LoopLog:
         if any(fnmatch(name, pattern) for pattern in self.cycles):
             return f"{self.cycle_count} reference cycles of the split"
         raise DatasheetError(f"{self.path}: the split ran, and its comment gives {name} to neither of its runs")
+
+
+@dataclass
+class WholeLoop:
+    """static phase error of the whole transistor loop at a corner, in ps, and whether its window settled"""
+    value: float
+    settled: bool
+
+    def text(self):
+        return number(self.value) if self.settled else f"not settled, heading to {number(self.value)}"
 
 
 # reading
@@ -587,6 +602,49 @@ def read_loop(path):
         loop.cycles = re.split(r",\s*|\s+and\s+", match.group(2).strip())
         loop.cycle_count = int(match.group(3))
     return loop
+
+
+def read_whole(path):
+    """the static phase error of a make loop-whole log: spe_ps, or where its window was refused, the magnitude of
+    the constant that the fit of its tail heads to"""
+    figures = log_figures(path)
+    if "spe_ps" in figures.values:
+        return WholeLoop(log_number(figures, "spe_ps"), True)
+    found = TAIL_CONSTANT.findall(path.read_text(errors="replace"))
+    if "spe_unsettled_ps" not in figures.values or len(found) != 1:
+        raise DatasheetError(f"{path}: neither spe_ps nor one refused window with the constant that its tail heads to")
+    return WholeLoop(abs(float(found[0])), False)
+
+
+def whole_loops(texts):
+    """{corner: WholeLoop} from CORNER=PATH words"""
+    found = {}
+    for text in texts:
+        corner, _, path = text.partition("=")
+        if not corner or not path:
+            raise DatasheetError(f"--whole takes CORNER=PATH, not {text!r}")
+        if corner in found:
+            raise DatasheetError(f"--whole gives {corner} twice")
+        found[corner] = read_whole(Path(path))
+    return found
+
+
+def whole_beside(data, result):
+    """the whole loop's figure where it stands beside a split's static phase error, else None"""
+    whole = data.get("whole", {}).get(result.corner)
+    loop = data["loops"].get(result.corner)
+    if whole is None or result.row.figure != "loop.spe_ps" or loop is None or not loop.split:
+        return None
+    if whole.settled and abs(whole.value - result.value) <= WHOLE_GAP_PS:
+        return None
+    return whole
+
+
+def whole_status(result, whole):
+    met = margin_of(result.row, whole.value) >= 0
+    if result.status.startswith("pending") or met == (result.margin >= 0):
+        return result.status
+    return f"{result.status} on the split, {'met' if met else 'missed'} on the whole loop"
 
 
 # inputs of the run against the tree
@@ -927,7 +985,7 @@ def stdout_line(result, run):
 
 # the datasheet
 
-def collect(build, root, power_path):
+def collect(build, root, power_path, whole=()):
     configurations = {name: load_configuration(root, name) for name in CONFIGURATIONS}
     pending = read_pending(root / "signoff" / "pending")
     reports = {}
@@ -960,7 +1018,12 @@ def collect(build, root, power_path):
         raise DatasheetError(f"{bowfin.path}: no row reads model.jitter_ps")
     flow_corner = corners_of["flow"][0]
     rtl_corner = corners_of["rtl"][0]
+    whole = whole_loops(whole)
+    strays = sorted(corner for corner in whole if corner not in order)
+    if strays:
+        raise DatasheetError(f"--whole names corners {', '.join(strays)}, which are not corners of {bowfin.path}")
     data = {
+        "whole": whole,
         "configurations": configurations,
         "results": results,
         "reports": {name: reports[build / "signoff" / name / "report.json"] for name in CONFIGURATIONS},
@@ -1076,8 +1139,12 @@ def summary_table(data):
             text = number(result.value)
             if result.samples:
                 text += f" (worst of {result.samples} samples)"
-            if result.status != "met":
-                text += f" ({result.status})"
+            whole = whole_beside(data, result)
+            status = result.status if whole is None else whole_status(result, whole)
+            if whole is not None:
+                text += f" (split); whole loop {whole.text()}"
+            if status != "met":
+                text += f" ({status})"
             cells.append(text)
             if result.source.key not in sources:
                 sources.append(result.source.key)
@@ -1228,8 +1295,13 @@ def results_tables(data):
                     if result.row.about:
                         label += f", {result.row.about}"
                 previous = result.row.name
-                rows.append([label, result.where, number(result.value), limit_text(result.row),
-                             signed(result.margin), result.row.unit, result.source.key, result.status])
+                figure, status = number(result.value), result.status
+                whole = whole_beside(data, result)
+                if whole is not None:
+                    figure = f"{figure} (split); whole loop {whole.text()}"
+                    status = whole_status(result, whole)
+                rows.append([label, result.where, figure, limit_text(result.row),
+                             signed(result.margin), result.row.unit, result.source.key, status])
             parts.append(list_table(["Row", "Corner", "Figure", "Limit", "Margin", "Unit", "Source", "Status"], rows,
                                     [34, 10, 9, 10, 9, 6, 12, 10]))
     return "\n\n".join(parts)
@@ -1271,7 +1343,7 @@ def supply_text(configuration):
     return f"{nominal:g} V ±{spread * 100:.0f}%", f"{min(temps):g} to {max(temps):g} °C"
 
 
-def render(data, run, power_run):
+def render(data, run, power_run, whole_run=""):
     bowfin = data["configurations"]["bowfin"]
     supply, temperature = supply_text(bowfin)
     order = bowfin.corner_names
@@ -1295,13 +1367,17 @@ def render(data, run, power_run):
     jitter_corner = list(noise)[0]
     vco_source = source_of(bowfin, bowfin.row("range_low"), order[0], loops)
     overlaps = [result_at(data, "bowfin", "band_overlap", corner) for corner in order]
+    runs = [["every figure but the power by block" + (" and the whole loop's static phase error" if whole_run
+                                                        else ""), run], ["power by block", power_run]]
+    if whole_run:
+        runs.append([f"the whole transistor loop's static phase error at {words(data['whole'])}, beside the split's",
+                     whole_run])
     reports = data["reports"]
     verdicts = words(f"{reports[name]['verdict']} for {name}" for name in CONFIGURATIONS)
     values = {
         "generated": (f".. generated by make datasheet (scripts/datasheet.py with scripts/datasheet_template.rst) "
                       f"from {run} and {power_run}; do not edit"),
-        "runs": list_table(["Figures", "Run"], [["every figure but the power by block", run],
-                                                ["power by block", power_run]], [40, 60]),
+        "runs": list_table(["Figures", "Run"], runs, [40, 60]),
         "supply": supply,
         "temperature": temperature,
         "corners": corners_table(bowfin),
@@ -1360,14 +1436,21 @@ def main(argv=None):
     parser.add_argument("--power", type=Path, help="power by block (default: BUILD/power/tt/power.txt)")
     parser.add_argument("--power-run", required=True,
                         help='name of the power run, e.g. "make power CORNER=tt at revision abc1234"')
+    parser.add_argument("--whole", action="append", default=[], metavar="CORNER=PATH",
+                        help="a make loop-whole log at a corner where the loop bench took the split, whose static "
+                             "phase error is printed beside the split's where they differ by more than 2 ps")
+    parser.add_argument("--whole-run", default="", help='name of the make loop-whole runs, e.g. "make loop-whole at '
+                                                         'revision abc1234"')
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "datasheet.rst")
     args = parser.parse_args(argv)
 
     try:
         if not args.run.strip() or not args.power_run.strip():
             raise DatasheetError("--run and --power-run must name their runs")
-        data = collect(args.build, ROOT, args.power or args.build / "power" / "tt" / "power.txt")
-        text = render(data, args.run.strip(), args.power_run.strip())
+        if bool(args.whole) != bool(args.whole_run.strip()):
+            raise DatasheetError("--whole and --whole-run come together")
+        data = collect(args.build, ROOT, args.power or args.build / "power" / "tt" / "power.txt", args.whole)
+        text = render(data, args.run.strip(), args.power_run.strip(), args.whole_run.strip())
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

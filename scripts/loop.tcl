@@ -56,12 +56,18 @@ set model_blocks {pfd pump filter bias clockgen}
 set power_settle 20
 set power_cycles 10
 set power_compare 5
+# the supply range of the specification, 1.8 V and 5% either way; the band that the logic's search
+# finds at each is held at each. The search's runs settle as the model bench's do, and the ends of
+# the held bands settle for 20 ns, because band 4 at 1.5 V on 1.71 V at tt ran 0.28% faster 2 ns
+# after the kick than 60 ns after it, and 0.03% faster 20 ns after it
+set supply_range {1.71 1.8 1.89}
+set range_settle 20e-9
 # the supply net of each block, by the subcircuit of its instances
 set power_blocks {bowfin_pfd pfd bowfin_pump pump bowfin_filter filter bowfin_bias bias bowfin_ring ring
     bowfin_buffer buffers bowfin_buffer_tap taps bowfin_divider divider bowfin_clockgen_load loads}
 
 proc usage {} {
-    puts stderr "usage: tclsh scripts/loop.tcl --corner tt|ss|ff \[--out DIR\] \[--model BLOCKS\] \[--whole\] \[--stage gain|noise|model|curves|power\]"
+    puts stderr "usage: tclsh scripts/loop.tcl --corner tt|ss|ff \[--out DIR\] \[--model BLOCKS\] \[--whole\] \[--stage gain|noise|model|curves|power|supply\]"
     puts stderr "  --whole: the whole loop on transistors, where the bench would take the split"
     puts stderr "  --model pfd,pump,filter,bias,clockgen or all: blocks taken from the behavioural deck, its ring fitted to this corner"
     puts stderr "  --stage gain: the model's loop over N = 5 to 8 from its own short ring runs, pump and filter, on the loop"
@@ -70,11 +76,18 @@ proc usage {} {
     puts stderr "  --stage model: the gain stage, then the noise stage at the gain stage's lock point of N = 8"
     puts stderr "  --stage curves: every band's tuning curve, written to DIR/ring_curves.txt for the logic's testbench"
     puts stderr "  --stage power: each block's supply power in the whole loop on transistors at N = 8, written to DIR/power.txt"
+    puts stderr "  --stage supply: the band that the logic's search finds at 1.71, 1.8 and 1.89 V for N = 5 to 8, and how far"
+    puts stderr "    N x fref lies inside its range at vc 0.3 to 1.5 V at each of those supplies"
     exit 2
 }
 
 proc fail {message} {
+    global noise_runs
     puts stderr "loop.tcl: $message"
+    # a failed bench leaves no runs of its own behind
+    if {[info exists noise_runs] && $noise_runs ne ""} {
+        spice::stop $noise_runs
+    }
     exit 1
 }
 
@@ -288,14 +301,11 @@ proc model_command {args} {
     return [log_figures $output]
 }
 
-# the logic's band search at half supply and its calibration counts at 0.35 and 0.65 of
-# vdd for each N of ratios, from short ring runs, then vc for N x fref by secant and the
-# local slope; a run that several N need is made once, and the runs of one step for every
-# N share a deck. measure is called as ring_points is, and every run is listed in
-# place/points.txt. Returns band, vc, frequency, kvco, trim, cal_fail and difference by N;
-# with slope 0 the local slope is not run and kvco is left out.
-proc find_lock_points {place ratios {measure ring_points} {slope 1}} {
-    global vdd fref tolerance kvco_span ring_cycles chord_settle chord_cycles
+# the logic's band search at half supply for each N of ratios, one deck a round with the bands
+# that the open searches ask for next; every run is listed in place/points.txt. Returns the band
+# by N, the frequency by band surveyed and the rows of the runs.
+proc search_bands {place ratios measure} {
+    global vdd
     file mkdir $place
     set table [file join $place points.txt]
     set middle [expr {$vdd / 2}]
@@ -303,7 +313,6 @@ proc find_lock_points {place ratios {measure ring_points} {slope 1}} {
     set bands [dict create]
     set rows {}
 
-    # band search, one deck a round with the bands that the open searches ask for next
     for {set round 1} {[dict size $bands] < [llength $ratios]} {incr round} {
         write_file $table "[join $rows \n]\n"
         set wanted {}
@@ -355,6 +364,21 @@ proc find_lock_points {place ratios {measure ring_points} {slope 1}} {
             fail [format "no band oscillates above 300 MHz at vc = %.3f V" $middle]
         }
     }
+    return [list $bands $survey $rows]
+}
+
+# the logic's band search at half supply and its calibration counts at 0.35 and 0.65 of
+# vdd for each N of ratios, from short ring runs, then vc for N x fref by secant and the
+# local slope; a run that several N need is made once, and the runs of one step for every
+# N share a deck. measure is called as ring_points is, and every run is listed in
+# place/points.txt. Returns band, vc, frequency, kvco, trim, cal_fail and difference by N;
+# with slope 0 the local slope is not run and kvco is left out.
+proc find_lock_points {place ratios {measure ring_points} {slope 1}} {
+    global vdd fref tolerance kvco_span ring_cycles chord_settle chord_cycles
+    file mkdir $place
+    set table [file join $place points.txt]
+    set middle [expr {$vdd / 2}]
+    lassign [search_bands $place $ratios $measure] bands survey rows
 
     # calibration counts, 2048 reference cycles at each end of the chord; in the ring curves
     # of every corner no band falls by more than 12% from half supply to 0.3 V, so the low
@@ -482,6 +506,61 @@ proc find_lock_points {place ratios {measure ring_points} {slope 1}} {
         dict set found $ratio kvco $kvco
     }
     return $found
+}
+
+# the logic's band search for N = 5 to 8 at each of supplies, and every band that it finds run at
+# each supply at both ends of the control range; the runs of each supply are listed in
+# place/v<millivolts>/points.txt, and the tables by supply are returned. The corner's own supply
+# comes back afterwards.
+proc supply_points {place supplies measure} {
+    global vdd includes ring_cycles range_settle
+    set corner_vdd $vdd
+    set corner_includes $includes
+    set rows [dict create]
+    set survey [dict create]
+    set held {}
+    foreach supply $supplies {
+        set vdd $supply
+        set includes "$corner_includes\n.param vdd=[number $supply]"
+        set where [file join $place v[expr {round($supply * 1000)}]]
+        lassign [search_bands $where $model::ratios $measure] bands surveyed found
+        dict set rows $supply $found
+        dict for {band frequency} $surveyed {
+            dict lappend survey $band $frequency
+        }
+        lappend held {*}[dict values $bands]
+    }
+    set held [lsort -integer -unique $held]
+
+    # at 0.3 V a band runs at most 12% below half supply in the committed curves and a supply 10%
+    # away moves it by less than 15%, so the runs are sized for 0.7 of the band's slowest survey
+    # at 0.3 V and 0.85 of it at 1.5 V
+    set tables [dict create]
+    foreach supply $supplies {
+        set vdd $supply
+        set includes "$corner_includes\n.param vdd=[number $supply]"
+        set where [file join $place v[expr {round($supply * 1000)}]]
+        set points {}
+        foreach band $held {
+            set slowest [tcl::mathfunc::min {*}[dict get $survey $band]]
+            lappend points [list low$band $band 0.3 [expr {0.7 * $slowest}]] \
+                [list high$band $band 1.5 [expr {0.85 * $slowest}]]
+        }
+        set result [{*}$measure [file join $where range] $points [lowest_floor $points] $ring_cycles $range_settle]
+        set found [dict get $rows $supply]
+        foreach point $points {
+            lassign $point label band vc floor
+            if {[dict get $result $label] == 0} {
+                fail [format "band %d runs below %.0f MHz at vc = %.1f V on %.3f V" $band [expr {$floor / 1e6}] $vc $supply]
+            }
+            lappend found "$band [number $vc] [number [dict get $result $label]]"
+        }
+        write_file [file join $where points.txt] "[join $found \n]\n"
+        dict set tables $supply [file join $where points.txt]
+    }
+    set vdd $corner_vdd
+    set includes $corner_includes
+    return $tables
 }
 
 # nsel of divider ratio N, which is 5 + nsel
@@ -1271,7 +1350,7 @@ for {set index 0} {$index < [llength $argv]} {incr index} {
         default { usage }
     }
 }
-if {$stage ni {"" gain noise model curves power}} {
+if {$stage ni {"" gain noise model curves power supply}} {
     usage
 }
 
@@ -1297,6 +1376,25 @@ if {$stage eq "curves"} {
         model::python curves --data $folder --corner $corner --vdd $vdd --out [file join $folder ring_curves.txt]
     } message]} {
         fail "curves stage: $message (logs in [file join $folder curves])"
+    }
+    figure bench_cpu_seconds [format %.1f [expr {[spice::child_seconds] - $cpu_start}]]
+    exit 0
+}
+
+# the band found at each supply of the specification's range, held while the supply moves
+if {$stage eq "supply"} {
+    if {[llength $models] || $whole} {
+        fail "the supply stage runs the ring on transistors alone, so --model and --whole do not apply"
+    }
+    set ring_settle $model::ring_settle
+    set ring_cycles $model::ring_cycles
+    set tables [supply_points [file join $folder supply] $supply_range ring_points]
+    set arguments {}
+    dict for {supply path} $tables {
+        lappend arguments [number $supply]=$path
+    }
+    foreach {name value} [model_command supply --points {*}$arguments] {
+        figure $name $value
     }
     figure bench_cpu_seconds [format %.1f [expr {[spice::child_seconds] - $cpu_start}]]
     exit 0
@@ -1407,6 +1505,18 @@ if {$stage ne ""} {
     if {[catch {model::write_locks $place $locks; model::loop_parts $place $includes $locks} message]} {
         fail "model stage: $message (logs in $place)"
     }
+
+    # the model bench's noise runs need only the lock point, so they run beside the gain part
+    set judged [spice::row_corners model.jitter_ps]
+    set noise_runs ""
+    if {$stage eq "model" && $corner in $judged} {
+        set includes_file [file join $place includes.spice]
+        write_file $includes_file $includes
+        set command [list [info nameofexecutable] [file join $root scripts noise_runs.tcl] \
+            $place $includes_file $vdd [dict get $locks $ratio]]
+        set noise_runs [spice::start $command [file join $place noise_runs.log]]
+        set spawned [spice::child_seconds]
+    }
     set terms_start [spice::child_seconds]
     model_terms $stage $locks
     figure terms_cpu_seconds [format %.1f [expr {[spice::child_seconds] - $terms_start}]]
@@ -1427,16 +1537,29 @@ if {$stage ne ""} {
     }
     # the model bench runs its noise part only where a binding row reads the jitter, because
     # signoff reruns the whole bench at every corner for a fault in the gain rows
-    set judged [spice::row_corners model.jitter_ps]
     if {$stage eq "model" && $corner ni $judged} {
         puts "# noise part not run at $corner: the jitter row is judged at [join $judged {, }] only"
-    } elseif {$stage ne "gain"} {
-        set noise_start [expr {$stage eq "noise" ? $cpu_start : $gain_end}]
-        if {[catch {model::noise $place $includes $vdd $corner $locks} output]} {
+    } elseif {$noise_runs ne ""} {
+        # the runs' process is counted once it is waited for
+        set noise_start [spice::child_seconds]
+        set failed [catch {spice::finish $noise_runs [file join $place noise_runs.log]} beside]
+        set noise_runs ""
+        if {$failed} {
+            fail "noise stage at $corner: $beside"
+        }
+        if {[catch {model::noise_figures $place $vdd $corner} output]} {
             fail "noise stage at $corner: $output (logs in $place)"
         }
         model_report $output
         figure noise_cpu_seconds [format %.1f [expr {[spice::child_seconds] - $noise_start}]]
+        set chain [expr {[spice::child_seconds] - $cpu_start - min($noise_start - $spawned, $beside)}]
+        figure bench_path_cpu_seconds [format %.1f $chain]
+    } elseif {$stage ne "gain"} {
+        if {[catch {model::noise $place $includes $vdd $corner $locks} output]} {
+            fail "noise stage at $corner: $output (logs in $place)"
+        }
+        model_report $output
+        figure noise_cpu_seconds [format %.1f [expr {[spice::child_seconds] - $cpu_start}]]
     }
     figure bench_cpu_seconds [format %.1f [expr {[spice::child_seconds] - $cpu_start}]]
     exit 0

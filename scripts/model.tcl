@@ -506,11 +506,9 @@ proc model::gain {folder vdd corner} {
     return [python gain --data $folder --corner $corner --vdd $vdd --out [file join $folder gain.json]]
 }
 
-# the noise part at the lock point of N = 8: the ring's sensitivity and device noise at
+# the noise part's runs at the lock point of N = 8: the ring's sensitivity and device noise at
 # points of its cycle, the pump's noise, the pfd's reset pulse and the charge bench's long case
-proc model::noise {folder includes vdd corner locks} {
-    variable ratio
-    set lock [dict get $locks $ratio]
+proc model::noise_runs {folder includes vdd lock} {
     set vc [dict get $lock vc]
     set trim [dict get $lock trim]
 
@@ -525,5 +523,15 @@ proc model::noise {folder includes vdd corner locks} {
     if {[catch {charge $folder $includes $vdd $vc $trim} message]} {
         error "charge long case at vc = $vc V, trim $trim: $message"
     }
+}
+
+# the noise part's figures, from its runs and the terms of the loop as built
+proc model::noise_figures {folder vdd corner} {
     return [python noise --data $folder --corner $corner --vdd $vdd --out [file join $folder noise.json]]
+}
+
+proc model::noise {folder includes vdd corner locks} {
+    variable ratio
+    noise_runs $folder $includes $vdd [dict get $locks $ratio]
+    return [noise_figures $folder $vdd $corner]
 }

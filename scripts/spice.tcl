@@ -290,6 +290,29 @@ proc spice::errors {text} {
     return $found
 }
 
+# runs of a bench in a process of their own, its output in log; spice::finish waits for them
+# and returns the CPU seconds that they add, and spice::stop ends them and their children
+proc spice::start {command log} {
+    return [open |[concat $command [list >& $log]] w]
+}
+
+proc spice::finish {channel log} {
+    set before [child_seconds]
+    if {![catch {close $channel} message]} {
+        return [expr {[child_seconds] - $before}]
+    }
+    set tail ""
+    catch {set tail [join [lrange [split [string trim [read_file $log]] "\n"] end-9 end] "\n"]}
+    error "$message\n$tail\n(log in $log)"
+}
+
+proc spice::stop {channel} {
+    foreach child [pid $channel] {
+        catch {exec pkill -TERM -P $child}
+        catch {exec kill -TERM $child}
+    }
+}
+
 # run a whole deck in batch in its folder; returns the log text
 # a failed measure whose name is in allowed is left to the caller
 proc spice::run {deck log {allowed {}}} {

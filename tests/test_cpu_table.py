@@ -218,9 +218,12 @@ def test_the_real_configuration():
     assert spec[-3:] == ["charge/ff", "charge/tt", "charge/ss"]
     # the flow bench has no corners and runs once, after the logic's bench
     assert spec.index("rtl/tt") < spec.index("flow/tt") < spec.index("charge/ff")
-    assert len(spec) == 3 + 33 + 23 + 3 + 3 + 1 + 1 + 3
+    # the supply bench holds each band over the supply at every corner, after the flow bench,
+    # its longest corner first
+    assert spec[-6:-3] == ["supply/ff", "supply/tt", "supply/ss"]
+    assert len(spec) == 3 + 33 + 23 + 3 + 3 + 1 + 1 + 3 + 3
     assert {fault: ["/".join(run) for run in runs] for fault, runs in plan.faults.items()} == {
-        "ring_degeneration_shorted": ["model/tt", "model/ss", "model/ff"],
+        "ring_reference_diode_short": ["model/ss"],
         "clockgen_tap_dropped": ["phases/tt", "phases/ss", "phases/ff"],
         "calibration_counts_n_twice": ["rtl/tt"]}
 
@@ -262,6 +265,19 @@ def test_schedule_known_answer(project):
     assert steps[0].last.path == "spec/loop/ss"
     assert steps[1].last.path == "faults/tap_dropped/run/spec/phases/ff"
     assert cpu_table.last_step(steps) is steps[1]
+
+
+@pytest.mark.parametrize("path_seconds, end, last", [(None, 620.0, "spec/loop/ss"), (250, 570.0, "spec/charge/ss")])
+def test_a_bench_with_parts_side_by_side_counts_its_longer_chain(project, path_seconds, end, last):
+    text = "failures = 0\nbench_cpu_seconds = 500\n"
+    if path_seconds is not None:
+        text += f"bench_path_cpu_seconds = {path_seconds}\n"
+    (project / "build/signoff/bowfin/spec/loop/ss/command.log").write_text(text)
+    configuration = loaded(project)
+    loop, = [run for run in configuration.runs if run.path == "spec/loop/ss"]
+    assert (loop.seconds, loop.label) == ((500.0, "bench CPU") if path_seconds is None else (250.0, "bench path CPU"))
+    spec = cpu_table.schedule(configuration, 1.0)[0]
+    assert (spec.end, spec.last.path) == (end, last)
 
 
 def test_faults_beside_each_other_on_more_workers(project):
@@ -363,6 +379,8 @@ def test_a_folder_the_order_does_not_name(project, capsys, path):
     ("spec/vco/ss/run.log", "Note: Simulation executed from .control section\n"),
     ("spec/loop/tt/command.log", "bench_cpu_seconds = nan\n"),
     ("spec/loop/tt/command.log", "failures = 0\n"),
+    ("spec/loop/tt/command.log", "bench_cpu_seconds = 400\nbench_path_cpu_seconds = x\n"),
+    ("spec/loop/tt/command.log", "bench_cpu_seconds = 400\nbench_path_cpu_seconds = 401\n"),
     ("faults/tap_dropped/run/spec/phases/tt/run.log", "Total elapsed time (seconds) = -4 \n"),
 ])
 def test_garbled_log_names_the_file(project, capsys, path, text):

@@ -413,6 +413,101 @@ def test_whole_loop_and_missing_split_line(tmp_path):
         datasheet.read_loop(log)
 
 
+# the whole loop beside the split
+
+REFUSED_LOG = """lock_error_ps = 12.44
+spe_unsettled_ps = 16.2
+spe_drift_ps = 1.4
+# build/loop-whole/ss/loop/loop.txt: spe_ps refused: phase error has not settled: a constant of -18.10 ps plus an \
+exponential of 900 ns fitted to the last 1 us leaves 6.12 ps to go (at most 1 ps)
+"""
+
+
+def whole_data(tmp_path, whole, split=True):
+    configuration = project(tmp_path)
+    log = tmp_path / "command.log"
+    log.write_text(SPLIT_LOG if split else "split = 0\nspe_ps = 18.0\n")
+    results = judged(tmp_path)
+    return {"whole": whole, "loops": {"ss": datasheet.read_loop(log)}, "configurations": {"demo": configuration}}, \
+        results
+
+
+def test_whole_loop_figure_read_settled_or_heading(tmp_path):
+    log = tmp_path / "whole.log"
+    log.write_text("lock_error_ps = 13.9\nspe_ps = 13.92\n")
+    assert datasheet.read_whole(log) == datasheet.WholeLoop(13.92, True)
+    log.write_text(REFUSED_LOG)
+    whole = datasheet.read_whole(log)
+    assert whole == datasheet.WholeLoop(18.10, False)
+    assert whole.text() == "not settled, heading to 18.10"
+
+
+@pytest.mark.parametrize("text", ["lock_error_ps = 12.4\n", "spe_unsettled_ps = 16.2\n",
+                                  REFUSED_LOG.replace("a constant of -18.10 ps", "a constant of ps")])
+def test_whole_loop_without_its_figure_fails(tmp_path, text):
+    log = tmp_path / "whole.log"
+    log.write_text(text)
+    with pytest.raises(DatasheetError, match="neither spe_ps nor"):
+        datasheet.read_whole(log)
+
+
+def test_whole_loop_words(tmp_path):
+    log = tmp_path / "whole.log"
+    log.write_text(REFUSED_LOG)
+    assert datasheet.whole_loops([f"ss={log}"]) == {"ss": datasheet.WholeLoop(18.10, False)}
+    for words, message in (([f"ss{log}"], "CORNER=PATH"), ([f"ss={log}", f"ss={log}"], "twice"),
+                           ([f"ss={tmp_path / 'absent.log'}"], "file not found")):
+        with pytest.raises(DatasheetError, match=message):
+            datasheet.whole_loops(words)
+
+
+# the split's 18 ps at ss misses the 15 ps stretch row; a whole loop 2 ps away is not printed, one
+# further away is, and the stretch row then reads as it stands on each
+@pytest.mark.parametrize("value, settled, printed, status", [
+    (19.5, True, None, None),
+    (16.5, True, None, None),
+    (21.0, True, "21", "stretch, missed"),
+    (12.0, True, "12", "stretch, missed on the split, met on the whole loop"),
+    (18.1, False, "not settled, heading to 18.10", "stretch, missed"),
+])
+def test_whole_loop_beside_the_split(tmp_path, value, settled, printed, status):
+    data, results = whole_data(tmp_path, {"ss": datasheet.WholeLoop(value, settled)})
+    result = results["spe_stretch", "ss"]
+    whole = datasheet.whole_beside(data, result)
+    if printed is None:
+        assert whole is None
+    else:
+        assert whole.text() == printed
+        assert datasheet.whole_status(result, whole) == status
+
+
+def test_split_met_and_whole_loop_missed(tmp_path):
+    data, results = whole_data(tmp_path, {"tt": datasheet.WholeLoop(18.1, False)})
+    result = results["spe_stretch", "tt"]
+    data["loops"]["tt"] = data["loops"]["ss"]
+    whole = datasheet.whole_beside(data, result)
+    assert datasheet.whole_status(result, whole) == "stretch, met on the split, missed on the whole loop"
+
+
+def test_whole_loop_not_printed_beside_a_whole_loop_or_another_row(tmp_path):
+    data, results = whole_data(tmp_path, {"ss": datasheet.WholeLoop(30.0, True)}, split=False)
+    assert datasheet.whole_beside(data, results["spe_stretch", "ss"]) is None
+    data, results = whole_data(tmp_path, {"ss": datasheet.WholeLoop(30.0, True)})
+    assert datasheet.whole_beside(data, results["spur", "ss"]) is None
+    assert datasheet.whole_beside(data, results["spe_stretch", "tt"]) is None
+
+
+def test_results_table_prints_the_whole_loop_beside_the_split(tmp_path):
+    data, results = whole_data(tmp_path, {"ss": datasheet.WholeLoop(18.1, False)})
+    for result in results.values():
+        result.source = datasheet.Source("loop", "", "transistors", "schematic")
+    data |= {"results": {"demo": list(results.values())}, "reports": {"demo": {"verdict": "OPEN"}}}
+    text = datasheet.results_tables(data)
+    line = [row for row in text.splitlines() if "heading to" in row]
+    assert line == ["     - 18 (split); whole loop not settled, heading to 18.10"]
+    assert text.count("(split)") == 1
+
+
 def test_sources_of_other_benches(tmp_path):
     configuration = project(tmp_path)
     vco = datasheet.source_of(configuration, configuration.row("overlap"), "tt", {})

@@ -238,6 +238,79 @@ def test_lock_point_without_oscillation_fails(tmp_path):
     assert "no band oscillates" in result.stderr
 
 
+# the fake ring on a supply of its own: every frequency goes as vdd, and each deck records the
+# supply its includes end with
+SUPPLY_RING = FAKE_RING + """
+set includes {* corner}
+proc supply_ring {name points lowest cycles {settle {}}} {
+    global vdd includes supplies
+    set last [string map {{ } _} [lindex [split $includes \\n] end]]
+    lappend supplies "[file tail [file dirname $name]]/[file tail $name]|$last|$settle"
+    set result [dict create]
+    foreach point $points {
+        lassign $point label band vc floor
+        if {$floor eq ""} {
+            set floor $lowest
+        }
+        set frequency [expr {[fake_frequency $band $vc] * $vdd / 1.8}]
+        dict set result $label [expr {$frequency < $floor ? 0 : $frequency}]
+    }
+    return $result
+}
+"""
+
+
+def supply_run(tmp_path, ring="supply_ring", extra=""):
+    return tcl(SUPPLY_RING + extra + f"set tables [supply_points {{{tmp_path / 'supply'}}} {{1.71 1.8 1.89}} {ring}]\n"
+               "puts $tables\nputs \"$vdd $includes\"\nputs $supplies")
+
+
+def test_supply_points_search_and_hold_at_every_supply(tmp_path):
+    result = supply_run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    tables, restored, decks = result.stdout.splitlines()
+    tables = dict(zip(tables.split()[::2], tables.split()[1::2]))
+    assert sorted(tables) == ["1.71", "1.8", "1.89"]
+    # the corner's supply and includes come back
+    assert restored == "1.8 * corner"
+    runs = [word.split("|") for word in decks.split()]
+    bands = {}
+    for supply, path in tables.items():
+        rows = point_rows(Path(path))
+        assert Path(path) == tmp_path / "supply" / f"v{round(float(supply) * 1000)}" / "points.txt"
+        survey = [row for row in rows if row[1] == pytest.approx(0.5 * float(supply))]
+        # the survey's frequencies go as the supply
+        for band, vc, frequency in survey:
+            assert frequency == pytest.approx(1200e6 / (1 + 0.12 * band) * (1 + 0.2 * (vc - 0.9)) * float(supply) / 1.8)
+        bands[supply] = {row[0] for row in rows if row[1] in (0.3, 1.5)}
+    # every band held is run at both ends at every supply
+    assert bands["1.71"] == bands["1.8"] == bands["1.89"]
+    assert len(bands["1.8"]) >= 3
+    # each supply's decks carry its own supply, and only the held ends settle for 20 ns
+    for run, last, settle in runs:
+        folder, deck = run.split("/")
+        assert last == f".param_vdd={float(folder[1:]) / 1000:g}"
+        assert float(settle or 0) == (20e-9 if deck == "range" else 0)
+    assert sorted(run for run, last, settle in runs if run.endswith("/range")) == ["v1710/range", "v1800/range",
+                                                                                   "v1890/range"]
+
+
+def test_supply_points_fail_when_a_held_band_stops(tmp_path):
+    # band 4 stops at 0.3 V on 1.89 V
+    extra = ("proc stopping_ring {name points lowest cycles {settle {}}} {\n"
+             "    global vdd\n"
+             "    set result [supply_ring $name $points $lowest $cycles $settle]\n"
+             "    foreach point $points {\n"
+             "        lassign $point label band vc\n"
+             "        if {$band == 4 && $vc == 0.3 && $vdd == 1.89} { dict set result $label 0 }\n"
+             "    }\n"
+             "    return $result\n"
+             "}\n")
+    result = supply_run(tmp_path, "stopping_ring", extra)
+    assert result.returncode == 1
+    assert "band 4 runs below" in result.stderr and "at vc = 0.3 V on 1.890 V" in result.stderr
+
+
 @pytest.mark.parametrize("closing", [103.3e-9, 109.99e-9, 100.02e-9])
 def test_reference_crosses_half_a_nanosecond_after_fb(closing):
     result = tcl(f"puts [closing_times {closing}]")

@@ -44,6 +44,7 @@ Every row of the specification and every row of the project's own, at each corne
 | range_low, lowest band at 0.3 V (MHz) | at most 500 | 309.4 | 217.0 | 458.5 | vco bench, schematic ring, extracted bias | met |
 | range_high, highest band at 1.5 V (MHz) | at least 800 | 1118.5 | 844.0 | 1533.8 | vco bench, schematic ring, extracted bias | met |
 | band_overlap (%) | at least 10 | 36.7 | 18.1 | 50.3 | vco bench, schematic ring, extracted bias | met |
+| supply_band_margin, N = 5 to 8, the band found at 1.71, 1.8 or 1.89 V held at each (%) | at least 0 | -6.51 | -6.86 | -4.40 | supply bench, `make supply` at revision 57c2a9f, schematic ring, extracted bias | pending |
 | pump_mismatch, 0.3 to 1.5 V, before trim (%) | at most 2 | 0.467 | 0.972 | 0.492 | pump bench, extracted pump | met |
 | pump_mismatch_mc (%) | at most 2 | 1.065, worst of 30 | | | pump bench, extracted pump | met |
 | pump_junction (uA) | at most 1 | 0.00082 | 0.080 | 0.00070 | pump bench, extracted pump | met |
@@ -51,8 +52,8 @@ Every row of the specification and every row of the project's own, at each corne
 | phase_spacing (ps) | at most 10 | 1.34 | 2.31 | 0.47 | phases bench, schematic ring and buffers | met |
 | phase_spacing_mc (ps) | at most 10 | 7.76, worst of 20 | | | phases bench, schematic ring and buffers | met |
 | lock_typical, lock_corners (ps) | at most 50 | 14.88 | 11.19 | 7.32 | loop bench, split, settling run | met |
-| static_phase_error (ps) | at most 30 | 14.63 | 11.19 | 7.23 | loop bench, split, settling run | met |
-| static_phase_error_stretch (ps) | at most 15 (stretch) | 14.63 | 11.19 | 7.23 | loop bench, split, settling run | printed, met |
+| static_phase_error (ps) | at most 30 | 14.63 | 11.19 (split); whole loop not settled, heading to 18.10 | 7.23 | loop bench, split, settling run; at ss also the whole transistor loop of `make loop-whole` at revision c808c42 | met |
+| static_phase_error_stretch (ps) | at most 15 (stretch) | 14.63 | 11.19 (split); whole loop not settled, heading to 18.10 | 7.23 | loop bench, split, settling run; at ss also the whole transistor loop of `make loop-whole` at revision c808c42 | printed, met at tt and ff, not met at ss on the whole transistor loop |
 | reference_spur and its stretch (dBc) | at most -35 (-40 stretch) | -78.8 | -84.3 | -100.2 | loop bench, split, cycles on transistors | met |
 | power, at 800 MHz, buffers included (mW) | at most 10 at tt | 8.03 | | | loop bench, split, cycles on transistors | met |
 | model_agreement (%) | at most 20 | 3.99 | 4.25 | 3.95 | model against the settling run, both with the ring's lag | met |
@@ -129,6 +130,7 @@ signoff is a required tool: it is the project's sign-off, and only its last line
 | `make loop-whole CORNER=tt` | the same with the whole transistor loop at any corner; `make step_plot` draws its phase step beside the model's |
 | `make model CORNER=ss` | the model bench, its gain part over N = 5 to 8 with the ring's lag, the capacitance at vc and the pump's gain near lock measured at each lock point, and its noise part at N = 8, then every band's tuning curve, written to tests/cases/ring_curves_ss.txt for the logic's testbench |
 | `make noise CORNER=tt` | the jitter estimate by source at any corner |
+| `make supply CORNER=tt` | the logic's band search at 1.71, 1.8 and 1.89 V for N = 5 to 8, and how far N x 100 MHz lies inside each band found over vc 0.3 to 1.5 V at each of those supplies |
 | `make power CORNER=tt` | the supply power of every block at 800 MHz, on the whole transistor loop in lock |
 | `make datasheet RUN=... POWER_RUN=...` | every row at every corner with its figure, limit, margin, source and status, from the outputs of a whole signoff run in BUILD (build by default) and of `make power` in POWER, written to doc/datasheet.rst; RUN and POWER_RUN name those runs, which their outputs do not record, and the datasheet fails when an input is missing or when a file that signoff hashed differs from this tree's |
 | `make plots MODEL_RUN=... MODEL_RUN_NAME=...` | the tuning curves of every band from the committed curves, and the phase noise by source from a model run's folder at ss |
@@ -168,7 +170,7 @@ The drivers and signoff read every bench's figures with `python3 -m measure COMM
 
 ## Verification
 
-.ci/run does the set-up (scripts/setup.sh), draws and judges the layouts (`make layout`), and then runs the test command and the drawn blocks' configurations one after another on one core, beside `signoff run signoff/bowfin.toml` on the other cores. It prints signoff/pending, the CPU table of the run (scripts/cpu_table.py) and the test log, and fails on SIGNOFF FAIL of any configuration, a failed test or a CPU table that can't be made. The CI run of revision c808c42 exited 0 after 6377 s on this 8-core machine, with three other simulations on the machine for its first 50 minutes. Its CPU table gives 13165 s on a machine 2.2 times slower, over CI's 7200 s, because the model bench's measurements of the loop as built (598 to 655 s of CPU a corner) run again at every corner for the ring fault (pending ci_time). The Verification document (section Verification time) gives the CPU of every bench, the cuts that brought CI down from 5053 s and the attempts that were not kept.
+.ci/run does the set-up (scripts/setup.sh), draws and judges the layouts (`make layout`), and then runs the test command and the drawn blocks' configurations one after another on one core, beside `signoff run signoff/bowfin.toml` on the other cores. It prints signoff/pending, the CPU table of the run (scripts/cpu_table.py) and the test log, and fails on SIGNOFF FAIL of any configuration, a failed test or a CPU table that can't be made. The CI run of revision fd31c94 exited 0 after 7309 s on this 8-core machine with nothing else running, on a day when the machine ran the same decks 30 to 48% slower than in the CI run of revision 56134c4, with every figure of signoff's spec stage the same. Its CPU table gives 15,556 s on a machine 2.2 times slower, over CI's 7200 s (pending ci_time): the spec stage ends with the supply bench at ff, and the faults stage with the ring fault's one run of the model bench at ss. The Verification document (section Verification time) gives the CPU of every bench, the cuts that brought CI down from 5053 s and the attempts that were not kept.
 
 ## Pending
 
@@ -178,6 +180,7 @@ signoff/pending lists every row that is measured and not met, and every part of 
 * The pump's gain near lock scatters from 0.98 to 1.71 times Icp over the corners and N, so the bandwidth's spread over N is wider than the architecture's budget, and the calibration's constant cannot centre tt at N = 8 on 4.24 MHz with every bandwidth row met (review_bandwidth_budget).
 * The whole transistor loop at ss (`make loop-whole CORNER=ss`) was still drifting 3.1 us after closing, so its static phase error was refused, while the split's settling run settled (loop_late_drift).
 * CI is not yet shown to fit its 120 minutes with margin on a machine 2.2 times slower than this one, because the estimate moves by more than its margin with the machine's speed from day to day (ci_time).
+* The band that the logic's search finds at one supply does not hold its target when the supply moves to the other end of 1.71 to 1.89 V, because the ring's frequency at a fixed band and vc moves about 6% for a 5% supply step (supply_band_margin).
 * The ring's quiet, fast bias of the design review's DR28, the noise bench of its own, and the other findings listed with their keys.
 
 ## Documents
