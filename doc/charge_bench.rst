@@ -30,7 +30,7 @@ Cases
      - C1's node held at the lock point
      - 60 cycles at zero from the pump's first switching, then 5 at +20 ps, 3 at zero, 5 at -20 ps and 3 at zero
 
-The held cases need only the lock point and fb's delay, so they run in a process of their own (``tclsh scripts/charge.tcl held-cases``, logged in held_runs.log) beside the short and long cases, and the bench prints bench_path_cpu_seconds, the CPU of the longer of the two chains with the lock point before them, beside bench_cpu_seconds. At ss the bench took 1386.6 s of CPU and 870.1 s on its longer chain, outside signoff at revision db284c4, with every figure equal to the CI run of revision 56134c4.
+The held cases need only the lock point and fb's delay, so they run beside the short cases and the long case, each a chain of runs of its own (``spice::beside`` in scripts/spice.tcl), and the bench prints bench_path_cpu_seconds, its CPU less that of the runs that went on beside a longer chain, beside bench_cpu_seconds. Each point of the lock point's ring runs is a deck of its own, and the points of one step run side by side.
 
 A positive offset means a late fb. Before each case an ac analysis at 1 GHz reads the capacitance of vc from the imaginary part of its admittance at the operating point, and the reference current from the drain current of the pump's reference diode. The same operating point gives the DC current of each path. enable is low there, so the PFD holds UP and DN off and both sources are steered into the dummy node, and the current of each path is read from the switches between the dummy node and upx or dnx. It differs from the pump bench's current at that vc only by the dummy node's standing error across the source's output resistance.
 

@@ -3,7 +3,7 @@ Phase-domain model
 
 The model is a phase-domain description of bowfin-pll, written in NumPy and SciPy (model/), whose every parameter comes from short transistor benches run at the same corner (scripts/model.tcl). It gives the closed-loop bandwidth and peaking at every N after the modelled band search and gain calibration, the slowest closed-loop time constant, the lock time, the reference spur and an estimate of the integrated jitter at 800 MHz. It also simulates the closed loop on the transistor loop's own start, so that the loop bench can compare the two.
 
-The model bench of signoff/bowfin.toml is ``tclsh scripts/loop.tcl --stage model``, which runs in two parts. The gain part finds the lock point of every N from its own short ring runs, measures the ring's lag, the capacitance at vc and the pump's gain near lock at each of them, and prints the bandwidth, peaking, phase margin, slowest time constant and lock time of the loop as built (``python3 -m model gain``). The noise part then prints the jitter estimate and the spur at the gain part's lock point of N = 8 (``python3 -m model noise``). ``--stage gain`` runs the gain part alone, and ``--stage noise`` runs the noise part alone from a lock point of N = 8 that it finds itself. No part reads another bench's results. The model stage runs its noise part only at the corners where the locked jitter row is judged (ss), read from the limits by ``spice::row_corners``, because signoff runs the bench at every corner of the gain rows. There the noise part's runs need only the lock point of N = 8, so they start in a process of their own (``tclsh scripts/noise_runs.tcl``, logged in noise_runs.log) as soon as the lock points are found, beside the gain part's terms, and the noise part's Python runs once both are done. At ss, outside signoff at revision fd31c94, the bench took 1625.0 s of CPU and 1143.0 s on its longer chain, with all 110 of its figures equal to the CI run of revision 56134c4. ``make noise CORNER=C`` gives the jitter estimate at any other corner.
+The model bench of signoff/bowfin.toml is ``tclsh scripts/loop.tcl --stage model``, which runs in two parts. The gain part finds the lock point of every N from its own short ring runs, measures the ring's lag, the capacitance at vc and the pump's gain near lock at each of them, and prints the bandwidth, peaking, phase margin, slowest time constant and lock time of the loop as built (``python3 -m model gain``). The noise part then prints the jitter estimate and the spur at the gain part's lock point of N = 8 (``python3 -m model noise``). ``--stage gain`` runs the gain part alone, and ``--stage noise`` runs the noise part alone from a lock point of N = 8 that it finds itself. No part reads another bench's results. The model stage runs its noise part only at the corners where the locked jitter row is judged (ss), read from the limits by ``spice::row_corners``, because signoff runs the bench at every corner of the gain rows. Each N's terms are a chain of runs of its own, and the chains run side by side (``spice::beside`` in scripts/spice.tcl, which starts a chain's next ngspice run as soon as its last one ends). The noise part's runs need only the lock point of N = 8, so they are four more chains beside the terms (the ring's sensitivity and then its device noise, the pump's noise, the pfd's reset pulse and the long case), and the noise part's Python runs once all are done. At ss, outside signoff at revision fd31c94, the bench took 1625.0 s of CPU and 1143.0 s on its longer chain, with all 110 of its figures equal to the CI run of revision 56134c4. ``make noise CORNER=C`` gives the jitter estimate at any other corner.
 
 ``make model CORNER=ss`` runs the model stage in build/model/ss/model/ and then ``--stage curves``, which runs every band's tuning curve and writes build/model/ss/ring_curves.txt, and copies that file to tests/cases/ring_curves_ss.txt for the logic's testbench. The model itself reads no tuning curve, and signoff never runs the curves.
 
@@ -227,9 +227,9 @@ Outputs
    * - reset_pulse_ps, charge_final_fc, pump_noise_duty
      - the PFD's reset pulse, the long case's final net charge and the share of the reference period that weights the pump's noise
    * - gain_cpu_seconds, noise_cpu_seconds, terms_cpu_seconds
-     - CPU time of each part's simulations and Python, the noise stage's own lock point included in its part, beside bench_cpu_seconds for the whole command, and of the three terms' runs within the gain part
+     - CPU time of each part's simulations and Python, the noise stage's own lock point and terms included in its part, beside bench_cpu_seconds for the whole command, and of every N's terms' runs within the gain part
    * - bench_path_cpu_seconds
-     - where the noise runs go beside the gain part, the CPU of the longer of the two chains with the lock points before them and the noise part's Python after, which the CPU table of CI takes as the run's length
+     - bench_cpu_seconds less the CPU of the runs that went on beside a longer chain, which the CPU table of CI takes as the run's length
 
 Limitations
 -----------
@@ -240,7 +240,7 @@ The gain near lock is read from one sweep whose offsets hold for three cycles ea
 
 The bias noise is referred to vc at one point of the cycle, and the larger of the vbp and vbn figures stands for both.
 
-The bench prints gain_cpu_seconds and noise_cpu_seconds for its two parts, bench_cpu_seconds for the whole command and, at ss, bench_path_cpu_seconds for its longer chain. Its CPU is given in section Split of the bench.
+The bench prints gain_cpu_seconds and noise_cpu_seconds for its two parts, bench_cpu_seconds for the whole command and bench_path_cpu_seconds for its longest chain. Its CPU is given in section Split of the bench.
 
 Split of the bench
 ------------------

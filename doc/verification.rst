@@ -371,7 +371,7 @@ The crossings of the specification's ranges were run once with ``make crossings`
 Band held over the supply
 -------------------------
 
-The supply bench (``tclsh scripts/loop.tcl --stage supply``, or ``make supply CORNER=C``) runs the logic's band search for N = 5 to 8 on short ring runs at 1.71, 1.8 and 1.89 V, each at the corner's process, temperature and passives, and then runs every band found at each of the three supplies at vc = 0.3 and 1.5 V. Its circuit is the vco bench's, the clock generator with the extracted bias and a diode like the pump's reference on iref. The search's runs settle for 2 ns after the kick and time four cycles, as the model bench's do, while the ends of the held bands settle for 20 ns, since 2 ns left band 4 at 1.5 V on 1.71 V at tt 0.28% fast. A case's margin is the smaller of f(1.5 V) / (N x 100 MHz) - 1 and 1 - f(0.3 V) / (N x 100 MHz), and supply_band_margin is the least over N and every pair of search and held supplies, equal supplies included.
+The supply bench (``tclsh scripts/loop.tcl --stage supply``, or ``make supply CORNER=C``) runs the logic's band search for N = 5 to 8 on short ring runs at 1.71, 1.8 and 1.89 V, each at the corner's process, temperature and passives, and then runs every band found at each of the three supplies at vc = 0.3 and 1.5 V. Its circuit is the vco bench's, the clock generator with the extracted bias and a diode like the pump's reference on iref. The search's runs settle for 2 ns after the kick and time four cycles, as the model bench's do, while the ends of the held bands settle for 20 ns, since 2 ns left band 4 at 1.5 V on 1.71 V at tt 0.28% fast. A case's margin is the smaller of f(1.5 V) / (N x 100 MHz) - 1 and 1 - f(0.3 V) / (N x 100 MHz), and supply_band_margin is the least over N and every pair of search and held supplies, equal supplies included. The three supplies' searches run side by side, and then the held bands' runs at vc = 0.3 V and at 1.5 V at each supply, six decks side by side (``spice::beside``, section Verification time).
 
 The table gives the band found and the margin of each case, from ``make supply`` at tt, ss and ff at revision 57c2a9f, on the schematic ring, buffers and divider with the extracted bias (1561, 1264 and 2111 s of CPU). Every band holds its target at the supply where it was found, and every miss is a band held at another supply, the worst at the other end of the range.
 

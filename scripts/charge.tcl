@@ -420,32 +420,22 @@ if {[info exists ::charge_procedures_only]} {
 }
 
 proc fail {message} {
-    global held_runs
     puts stderr "charge.tcl: $message"
     # a failed bench leaves no runs of its own behind
-    if {[info exists held_runs] && $held_runs ne ""} {
-        spice::stop $held_runs
-    }
+    spice::stop_all
     exit 1
 }
 
-# the held cases in a process of their own, which the bench starts beside its other cases:
-# tclsh scripts/charge.tcl held-cases FOLDER INCLUDES_FILE VDD TRIM LOCK FB_DELAY RESULT_FILE
-if {[lindex $argv 0] eq "held-cases"} {
-    if {[llength $argv] != 8} {
-        puts stderr "usage: tclsh scripts/charge.tcl held-cases FOLDER INCLUDES_FILE VDD TRIM LOCK FB_DELAY RESULT_FILE"
-        exit 2
+# the figures of python3 -m measure command over cases, printed, and the CPU of their runs
+proc case_figures {command cases text kind} {
+    global vdd
+    if {[catch {charge::measure_cases $command $vdd $cases} figures]} {
+        fail $figures
     }
-    lassign $argv - folder includes_file vdd trim lock delay result_file
-    cd $charge::root
-    dict set charge::fb_delays $folder $delay
-    if {[catch {charge::held_cases $folder [spice::read_file $includes_file] $vdd $trim $lock} result]} {
-        puts stderr $result
-        exit 1
+    foreach {name value} $figures {
+        figure $name [number $value]
     }
-    lassign $result cases text
-    write_file $result_file [list $cases [analysis_seconds $text]]
-    exit 0
+    figure ${kind}_cpu_seconds [number [analysis_seconds $text]]
 }
 
 # options
@@ -487,54 +477,18 @@ figure cal_fail [dict get $found cal_fail]
 figure vc_lock [number $lock]
 figure lock_cpu_seconds [format %.1f [expr {[spice::child_seconds] - $cpu_start}]]
 
-# the held cases need only the lock point and fb's delay, so they run beside the short and long
-# cases
+# the held cases need only the lock point and fb's delay, so they run beside the short cases on
+# the filter and the long case
 if {[catch {charge::calibrate $folder $includes $vdd $trim [lindex $charge::voltages 0]} delay]} {
     fail $delay
 }
-set includes_file [file join $folder includes.spice]
-write_file $includes_file $includes
-set held_result [file join $folder held_cases.txt]
-set command [list [info nameofexecutable] [file join $charge::root scripts charge.tcl] held-cases \
-    $folder $includes_file $vdd $trim $lock $delay $held_result]
-set held_runs [spice::start $command [file join $folder held_runs.log]]
-set spawned [spice::child_seconds]
-
-# short cases on the filter
-if {[catch {charge::short_cases $folder $includes $vdd $trim} result]} {
-    fail $result
-}
-lassign $result cases text
-if {[catch {charge::measure_cases charge $vdd $cases} figures]} {
-    fail $figures
-}
-foreach {name value} $figures {
-    figure $name [number $value]
-}
-figure short_cpu_seconds [number [analysis_seconds $text]]
-
-# long case at the lock point
-if {[catch {charge::long_case $folder $includes $vdd $lock $trim} long]} {
-    fail $long
-}
-
-# held cases, counted once their process is waited for
-set waited [spice::child_seconds]
-set failed [catch {spice::finish $held_runs [file join $folder held_runs.log]} beside]
-set held_runs ""
-if {$failed} {
-    fail "held cases: $beside"
-}
-if {[catch {lassign [spice::read_file $held_result] cases held_seconds} message]} {
-    fail "held cases: $held_result can't be read ($message)"
-}
-if {[catch {charge::measure_cases charge-held $vdd $cases} figures]} {
-    fail $figures
-}
-foreach {name value} $figures {
-    figure $name [number $value]
-}
-figure held_cpu_seconds [number $held_seconds]
+set results [beside [list \
+    held {} [list charge::held_cases $folder $includes $vdd $trim $lock] \
+    short {} [list charge::short_cases $folder $includes $vdd $trim] \
+    long {} [list charge::long_case $folder $includes $vdd $lock $trim]]]
+case_figures charge {*}[dict get $results short] short
+case_figures charge-held {*}[dict get $results held] held
+set long [dict get $results long]
 figure final_fc [number [expr {abs([dict get $long final_fc])}]]
 figure final_signed_fc [number [dict get $long final_fc]]
 foreach name {tau_ns settle_fc excess_fc excess_signed_fc amplitude_fc icp_ua cycles cvc_f} {
@@ -542,5 +496,4 @@ foreach name {tau_ns settle_fc excess_fc excess_signed_fc amplitude_fc icp_ua cy
 }
 figure long_cpu_seconds [number [dict get $long cpu_seconds]]
 figure fb_delay_ps [number [expr {[dict get $charge::fb_delays $folder] * 1e12}]]
-figure bench_cpu_seconds [format %.1f [expr {[spice::child_seconds] - $cpu_start}]]
-figure bench_path_cpu_seconds [format %.1f [expr {[spice::child_seconds] - $cpu_start - min($waited - $spawned, $beside)}]]
+bench_seconds

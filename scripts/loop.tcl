@@ -82,12 +82,9 @@ proc usage {} {
 }
 
 proc fail {message} {
-    global noise_runs
     puts stderr "loop.tcl: $message"
     # a failed bench leaves no runs of its own behind
-    if {[info exists noise_runs] && $noise_runs ne ""} {
-        spice::stop $noise_runs
-    }
+    spice::stop_all
     exit 1
 }
 
@@ -201,7 +198,8 @@ xclockgen vc ibias band0 band1 band2 band3 nsel0 nsel1 rst_b
 
 # ring frequency at forced control voltages, timed from settle after the kick (ring_settle
 # when empty); points are {name band vc ?lowest?}, and a ring slower than its point's lowest
-# (Hz), or the deck's, gives 0
+# (Hz), or the deck's, gives 0. Each point is a deck of its own in name/<point's name>, and the
+# decks run side by side.
 proc ring_points {name points lowest cycles {settle ""}} {
     global vdd step ring_settle
     if {$settle eq ""} {
@@ -213,44 +211,40 @@ proc ring_points {name points lowest cycles {settle ""}} {
     }
 
     set half [expr {$vdd / 2}]
-    set control ".control\n"
-    set allowed {}
-    set index 0
+    set chains {}
     foreach point $points {
         lassign $point label band vc floor
         if {$floor eq ""} {
             set floor $lowest
         }
         set stop [expr {$settle + ($cycles + 2.5) / $floor}]
+        set control ".control\n"
         foreach bit {0 1 2 3} {
             append control "alter vband$bit dc = [expr {($band >> $bit) & 1 ? $vdd : 0}]\n"
         }
         append control "alter vcontrol dc = [number $vc]\n"
         append control "tran [number $step] [number $stop] 0 [number $step]\n"
         # a failed measure keeps the value set here
-        append control "let first$index = -1\nlet last$index = -1\n"
-        append control "meas tran first$index when v(clk0)=$half rise=2 td=[number $settle]\n"
-        append control "meas tran last$index when v(clk0)=$half rise=[expr {$cycles + 2}] td=[number $settle]\n"
-        append control "print first$index last$index\n"
-        append control "destroy all\n"
-        lappend allowed first$index last$index
-        incr index
+        append control "let first = -1\nlet last = -1\n"
+        append control "meas tran first when v(clk0)=$half rise=2 td=[number $settle]\n"
+        append control "meas tran last when v(clk0)=$half rise=[expr {$cycles + 2}] td=[number $settle]\n"
+        append control "print first last\n.endc\n"
+        lappend chains $label {} [list simulate [file join $name $label] \
+            "bowfin-pll ring frequency at forced vc, band $band" "$body$control" {first last}]
     }
-    append control ".endc\n"
-    set figures [log_figures [simulate $name "bowfin-pll ring frequency at forced vc" "$body$control" $allowed]]
+    set texts [side_by_side $chains]
     set result [dict create]
-    set index 0
     foreach point $points {
-        dict set result [lindex $point 0] [ring_frequency $figures $index $cycles "ring run $name"]
-        incr index
+        set label [lindex $point 0]
+        dict set result $label [ring_frequency [log_figures [dict get $texts $label]] $cycles "ring run $name/$label"]
     }
     return $result
 }
 
 # frequency from the edge times of one point, 0 when either measure failed
-proc ring_frequency {figures index cycles what} {
-    set first [need $figures first$index $what]
-    set last [need $figures last$index $what]
+proc ring_frequency {figures cycles what} {
+    set first [need $figures first $what]
+    set last [need $figures last $what]
     if {$first <= 0 || $last <= $first} {
         return 0
     }
@@ -509,22 +503,25 @@ proc find_lock_points {place ratios {measure ring_points} {slope 1}} {
 }
 
 # the logic's band search for N = 5 to 8 at each of supplies, and every band that it finds run at
-# each supply at both ends of the control range; the runs of each supply are listed in
+# each supply at both ends of the control range; the supplies' searches run side by side, then
+# the runs of every supply's low and high ends. The runs of each supply are listed in
 # place/v<millivolts>/points.txt, and the tables by supply are returned. The corner's own supply
 # comes back afterwards.
 proc supply_points {place supplies measure} {
     global vdd includes ring_cycles range_settle
     set corner_vdd $vdd
     set corner_includes $includes
-    set rows [dict create]
+    set chains {}
+    foreach supply $supplies {
+        set where [file join $place v[expr {round($supply * 1000)}]]
+        lappend chains $supply [supply_setup $supply $corner_includes] \
+            [list search_bands $where $model::ratios $measure]
+    }
+    set searches [beside $chains]
     set survey [dict create]
     set held {}
-    foreach supply $supplies {
-        set vdd $supply
-        set includes "$corner_includes\n.param vdd=[number $supply]"
-        set where [file join $place v[expr {round($supply * 1000)}]]
-        lassign [search_bands $where $model::ratios $measure] bands surveyed found
-        dict set rows $supply $found
+    dict for {supply search} $searches {
+        lassign $search bands surveyed
         dict for {band frequency} $surveyed {
             dict lappend survey $band $frequency
         }
@@ -535,25 +532,36 @@ proc supply_points {place supplies measure} {
     # at 0.3 V a band runs at most 12% below half supply in the committed curves and a supply 10%
     # away moves it by less than 15%, so the runs are sized for 0.7 of the band's slowest survey
     # at 0.3 V and 0.85 of it at 1.5 V
+    set ends {low {0.3 0.7} high {1.5 0.85}}
+    set chains {}
+    foreach supply $supplies {
+        set where [file join $place v[expr {round($supply * 1000)}]]
+        dict for {end values} $ends {
+            lassign $values vc share
+            set points {}
+            foreach band $held {
+                set slowest [tcl::mathfunc::min {*}[dict get $survey $band]]
+                lappend points [list $end$band $band $vc [expr {$share * $slowest}]]
+            }
+            lappend chains $supply/$end [supply_setup $supply $corner_includes] [list $measure \
+                [file join $where range_$end] $points [lowest_floor $points] $ring_cycles $range_settle]
+        }
+    }
+    set ranges [beside $chains]
     set tables [dict create]
     foreach supply $supplies {
-        set vdd $supply
-        set includes "$corner_includes\n.param vdd=[number $supply]"
         set where [file join $place v[expr {round($supply * 1000)}]]
-        set points {}
-        foreach band $held {
-            set slowest [tcl::mathfunc::min {*}[dict get $survey $band]]
-            lappend points [list low$band $band 0.3 [expr {0.7 * $slowest}]] \
-                [list high$band $band 1.5 [expr {0.85 * $slowest}]]
-        }
-        set result [{*}$measure [file join $where range] $points [lowest_floor $points] $ring_cycles $range_settle]
-        set found [dict get $rows $supply]
-        foreach point $points {
-            lassign $point label band vc floor
-            if {[dict get $result $label] == 0} {
-                fail [format "band %d runs below %.0f MHz at vc = %.1f V on %.3f V" $band [expr {$floor / 1e6}] $vc $supply]
+        set found [lindex [dict get $searches $supply] 2]
+        dict for {end values} $ends {
+            set result [dict get $ranges $supply/$end]
+            foreach band $held {
+                set vc [lindex $values 0]
+                if {[dict get $result $end$band] == 0} {
+                    set floor [expr {[lindex $values 1] * [tcl::mathfunc::min {*}[dict get $survey $band]]}]
+                    fail [format "band %d runs below %.0f MHz at vc = %.1f V on %.3f V" $band [expr {$floor / 1e6}] $vc $supply]
+                }
+                lappend found "$band [number $vc] [number [dict get $result $end$band]]"
             }
-            lappend found "$band [number $vc] [number [dict get $result $label]]"
         }
         write_file [file join $where points.txt] "[join $found \n]\n"
         dict set tables $supply [file join $where points.txt]
@@ -561,6 +569,40 @@ proc supply_points {place supplies measure} {
     set vdd $corner_vdd
     set includes $corner_includes
     return $tables
+}
+
+# the globals of a chain of runs at supply
+proc supply_setup {supply corner_includes} {
+    return [list set ::vdd $supply]\n[list set ::includes "$corner_includes\n.param vdd=[number $supply]"]
+}
+
+# the bench's CPU, and that of its longest chain of runs, which runs beside the others took off
+proc bench_seconds {} {
+    global cpu_start
+    set seconds [expr {[spice::child_seconds] - $cpu_start}]
+    figure bench_cpu_seconds [format %.1f $seconds]
+    figure bench_path_cpu_seconds [format %.1f [expr {$seconds - $spice::overlap}]]
+}
+
+# chains side by side, or one after another within a chain that runs beside others
+proc side_by_side {chains} {
+    if {[info coroutine] eq ""} {
+        return [beside $chains]
+    }
+    set results [dict create]
+    foreach {name setup command} $chains {
+        uplevel #0 $setup
+        dict set results $name [uplevel #0 $command]
+    }
+    return $results
+}
+
+# chains of runs side by side, failing the bench when one fails
+proc beside {chains} {
+    if {[catch {spice::beside $chains} results]} {
+        fail $results
+    }
+    return $results
 }
 
 # nsel of divider ratio N, which is 5 + nsel
@@ -918,33 +960,46 @@ proc pump_long_case {vc trim} {
 # the loop as built at each lock point of a model stage, written to terms.txt beside locks.txt: the
 # ring's lag after a short step of vc, the capacitance at vc from the loop's own admittance there,
 # and the pump's gain near lock on the filter. Their figures reach the stage through terms.txt
-# alone, since the gain part prints them.
-proc model_terms {stage locks} {
+# alone, since the gain part prints them. Each N's runs are a chain beside the others, and beside
+# the chains of others (name, set-up and command triples).
+proc model_terms {stage locks {others {}}} {
     global folder includes vdd
     set place [file join $folder $stage]
-    set runs [file join $place terms]
+    # fb's delay, which every N's gain run reads, once from the first N's lock point
+    set first [dict get $locks [lindex [dict keys $locks] 0]]
+    if {[catch {charge::calibrate [file join $place terms] $includes $vdd [dict get $first trim] [dict get $first vc]} message]} {
+        fail "model stage: fb's delay: $message"
+    }
+    set chains $others
+    dict for {ratio lock} $locks {
+        lappend chains n$ratio {} [list model_term $stage $ratio $lock]
+    }
+    set results [beside $chains]
     set terms [dict create]
     dict for {ratio lock} $locks {
-        set vc [dict get $lock vc]
-        set start [spice::child_seconds]
-        set ring_tau_ns [ring_lag [file join $stage terms lag_n$ratio] [dict get $lock band] $vc \
-            $model::lag_settle $model::lag_window]
-        set lagged [spice::child_seconds]
-        if {[catch {model::admittance $runs admittance_n$ratio $includes $vdd $lock $ratio $place} admittance]} {
-            fail "model stage: admittance of vc at N = $ratio: $admittance (logs in [file join $runs admittance_n$ratio])"
-        }
-        set probed [spice::child_seconds]
-        if {[catch {charge::gain_near_lock $runs $includes $vdd $vc [dict get $lock trim] gain_n$ratio} gain]} {
-            fail "model stage: gain near lock at N = $ratio: $gain (logs in [file join $runs gain_n$ratio])"
-        }
-        dict set terms $ratio [dict merge $admittance $gain [dict create ring_tau_ns $ring_tau_ns]]
-        # no = in the line, which would read as a figure
-        puts [format "# CPU seconds of the terms for N %d: lag %.1f, admittance %.1f, gain near lock %.1f" $ratio \
-            [expr {$lagged - $start}] [expr {$probed - $lagged}] [expr {[spice::child_seconds] - $probed}]]
+        dict set terms $ratio [dict get $results n$ratio]
     }
     if {[catch {model::write_terms $place $locks $terms} message]} {
         fail "model stage: $message"
     }
+}
+
+# the terms of the loop as built at one N's lock point: the ring's lag, the admittance of vc and
+# the pump's gain near lock
+proc model_term {stage ratio lock} {
+    global folder includes vdd
+    set place [file join $folder $stage]
+    set runs [file join $place terms]
+    set vc [dict get $lock vc]
+    set ring_tau_ns [ring_lag [file join $stage terms lag_n$ratio] [dict get $lock band] $vc \
+        $model::lag_settle $model::lag_window]
+    if {[catch {model::admittance $runs admittance_n$ratio $includes $vdd $lock $ratio $place} admittance]} {
+        fail "model stage: admittance of vc at N = $ratio: $admittance (logs in [file join $runs admittance_n$ratio])"
+    }
+    if {[catch {charge::gain_near_lock $runs $includes $vdd $vc [dict get $lock trim] gain_n$ratio} gain]} {
+        fail "model stage: gain near lock at N = $ratio: $gain (logs in [file join $runs gain_n$ratio])"
+    }
+    return [dict merge $admittance $gain [dict create ring_tau_ns $ring_tau_ns]]
 }
 
 # comment lines and figures of a model part; a figure printed by two parts fails
@@ -1377,7 +1432,7 @@ if {$stage eq "curves"} {
     } message]} {
         fail "curves stage: $message (logs in [file join $folder curves])"
     }
-    figure bench_cpu_seconds [format %.1f [expr {[spice::child_seconds] - $cpu_start}]]
+    bench_seconds
     exit 0
 }
 
@@ -1396,7 +1451,7 @@ if {$stage eq "supply"} {
     foreach {name value} [model_command supply --points {*}$arguments] {
         figure $name $value
     }
-    figure bench_cpu_seconds [format %.1f [expr {[spice::child_seconds] - $cpu_start}]]
+    bench_seconds
     exit 0
 }
 
@@ -1491,7 +1546,7 @@ closed loop on transistors at N = $ratio, cells from $netlist, averaged over the
     }
     lappend lines "power_mw = [number $total]"
     write_file [file join $folder power.txt] "[join $lines \n]\n"
-    figure bench_cpu_seconds [format %.1f [expr {[spice::child_seconds] - $cpu_start}]]
+    bench_seconds
     exit 0
 }
 
@@ -1506,20 +1561,27 @@ if {$stage ne ""} {
         fail "model stage: $message (logs in $place)"
     }
 
-    # the model bench's noise runs need only the lock point, so they run beside the gain part
+    # the model bench's noise runs need only the lock point, so they run beside each N's terms as
+    # chains of their own;
+    # the model bench runs its noise part only where a binding row reads the jitter, because
+    # signoff reruns the whole bench at every corner for a fault in the gain rows
     set judged [spice::row_corners model.jitter_ps]
-    set noise_runs ""
-    if {$stage eq "model" && $corner in $judged} {
-        set includes_file [file join $place includes.spice]
-        write_file $includes_file $includes
-        set command [list [info nameofexecutable] [file join $root scripts noise_runs.tcl] \
-            $place $includes_file $vdd [dict get $locks $ratio]]
-        set noise_runs [spice::start $command [file join $place noise_runs.log]]
-        set spawned [spice::child_seconds]
+    set noise [expr {$stage eq "noise" || ($stage eq "model" && $corner in $judged)}]
+    set others {}
+    if {$noise} {
+        set others [model::noise_chains $place $includes $vdd [dict get $locks $ratio]]
     }
-    set terms_start [spice::child_seconds]
-    model_terms $stage $locks
-    figure terms_cpu_seconds [format %.1f [expr {[spice::child_seconds] - $terms_start}]]
+    model_terms $stage $locks $others
+    set terms_seconds 0
+    set noise_seconds 0
+    dict for {name seconds} $spice::seconds {
+        if {[string match noise_* $name]} {
+            set noise_seconds [expr {$noise_seconds + $seconds}]
+        } else {
+            set terms_seconds [expr {$terms_seconds + $seconds}]
+        }
+    }
+    figure terms_cpu_seconds [format %.1f $terms_seconds]
     if {$stage eq "noise"} {
         set lock [dict get $locks $ratio]
         foreach name {band trim cal_fail difference} {
@@ -1532,36 +1594,21 @@ if {$stage ne ""} {
             fail "gain stage at $corner: $output"
         }
         model_report $output
-        set gain_end [spice::child_seconds]
-        figure gain_cpu_seconds [format %.1f [expr {$gain_end - $cpu_start}]]
+        figure gain_cpu_seconds [format %.1f [expr {[spice::child_seconds] - $cpu_start - $noise_seconds}]]
     }
-    # the model bench runs its noise part only where a binding row reads the jitter, because
-    # signoff reruns the whole bench at every corner for a fault in the gain rows
-    if {$stage eq "model" && $corner ni $judged} {
-        puts "# noise part not run at $corner: the jitter row is judged at [join $judged {, }] only"
-    } elseif {$noise_runs ne ""} {
-        # the runs' process is counted once it is waited for
+    if {$noise} {
         set noise_start [spice::child_seconds]
-        set failed [catch {spice::finish $noise_runs [file join $place noise_runs.log]} beside]
-        set noise_runs ""
-        if {$failed} {
-            fail "noise stage at $corner: $beside"
-        }
         if {[catch {model::noise_figures $place $vdd $corner} output]} {
             fail "noise stage at $corner: $output (logs in $place)"
         }
         model_report $output
-        figure noise_cpu_seconds [format %.1f [expr {[spice::child_seconds] - $noise_start}]]
-        set chain [expr {[spice::child_seconds] - $cpu_start - min($noise_start - $spawned, $beside)}]
-        figure bench_path_cpu_seconds [format %.1f $chain]
-    } elseif {$stage ne "gain"} {
-        if {[catch {model::noise $place $includes $vdd $corner $locks} output]} {
-            fail "noise stage at $corner: $output (logs in $place)"
-        }
-        model_report $output
-        figure noise_cpu_seconds [format %.1f [expr {[spice::child_seconds] - $cpu_start}]]
+        # the noise stage counts its own lock point and terms in its part
+        set noise_part [expr {[spice::child_seconds] - ($stage eq "noise" ? $cpu_start : $noise_start - $noise_seconds)}]
+        figure noise_cpu_seconds [format %.1f $noise_part]
+    } elseif {$stage eq "model"} {
+        puts "# noise part not run at $corner: the jitter row is judged at [join $judged {, }] only"
     }
-    figure bench_cpu_seconds [format %.1f [expr {[spice::child_seconds] - $cpu_start}]]
+    bench_seconds
     exit 0
 }
 
@@ -1652,7 +1699,7 @@ if {!$split} {
     figure simulated_us [number [expr {$stop * 1e6}]]
     set measured [loop_measure [file join $folder loop loop.txt] $opening {}]
     model_agreement loop $opening $lag_ps $measured
-    figure bench_cpu_seconds [format %.1f [expr {[spice::child_seconds] - $cpu_start}]]
+    bench_seconds
     exit 0
 }
 
@@ -1694,16 +1741,22 @@ figure prep_cpu_seconds [number [prepare_ring prep $band $vc_settled $last_fb $s
 set prepared [node_voltages [file join $folder prep prepared.ic]]
 set start [split_start $settled $prepared]
 
-# the cycles on transistors: the reference where the settling run left it, and split_step later
+# the cycles on transistors: the reference where the settling run left it, and split_step later,
+# the two runs side by side
 set first [expr {$period - $split_cut}]
 set cycles_stop [expr {$first + $split_cycles * $period}]
-set cpu 0
-set points 0
+set chains {}
 foreach {name shift} [list cycles 0 stepped $split_step] {
     set control "rusage all\nset wr_singlescale\nset wr_vecnames\nwrdata cycles.txt v(ref) v(fb) v(xpll.vc) v(clk0) i(vsup)"
-    set text [simulate $name "bowfin-pll on transistors from the settled state, reference [number [expr {$shift * 1e12}]] ps\
-later, N = $ratio, band $band, trim $trim" \
+    lappend chains $name {} [list simulate $name "bowfin-pll on transistors from the settled state, reference\
+[number [expr {$shift * 1e12}]] ps later, N = $ratio, band $band, trim $trim" \
         [loop_bench $level $band $vstart [expr {$first + $shift}] "" $cycles_stop $control $start]]
+}
+set texts [beside $chains]
+set cpu 0
+set points 0
+foreach name {cycles stepped} {
+    set text [dict get $texts $name]
     missing_nodes $text $name
     set cpu [expr {$cpu + [analysis_seconds $text]}]
     incr points [rusage_figure $text {Transient timepoints} "Transient timepoints"]
@@ -1719,4 +1772,4 @@ if {[catch {exec {*}$command 2>@1} output]} {
 foreach {name value} [log_figures $output] {
     figure $name [number $value]
 }
-figure bench_cpu_seconds [format %.1f [expr {[spice::child_seconds] - $cpu_start}]]
+bench_seconds

@@ -365,7 +365,9 @@ proc model::charge {folder includes vdd vc trim} {
     }
     set place [file join $folder charge]
     file mkdir $place
-    set result [charge::long_case $place $includes $vdd $vc $trim]
+    if {[catch {charge::long_case $place $includes $vdd $vc $trim} result]} {
+        error "charge long case at vc = $vc V, trim $trim: $result"
+    }
     set lines {}
     foreach name {final_fc tau_ns settle_fc excess_fc icp_ua} {
         if {![dict exists $result $name] || ![string is double -strict [dict get $result $name]]} {
@@ -506,32 +508,27 @@ proc model::gain {folder vdd corner} {
     return [python gain --data $folder --corner $corner --vdd $vdd --out [file join $folder gain.json]]
 }
 
-# the noise part's runs at the lock point of N = 8: the ring's sensitivity and device noise at
-# points of its cycle, the pump's noise, the pfd's reset pulse and the charge bench's long case
-proc model::noise_runs {folder includes vdd lock} {
+# the noise part's runs at the lock point of N = 8, as chains for spice::beside (name, set-up and
+# command triples): the ring's sensitivity and then its device noise at points of the cycle, the
+# pump's noise, the pfd's reset pulse and the charge bench's long case
+proc model::noise_chains {folder includes vdd lock} {
     set vc [dict get $lock vc]
     set trim [dict get $lock trim]
+    return [list \
+        noise_ring {} [list model::ring_runs $folder $includes $vdd $lock] \
+        noise_pump {} [list model::pump_noise $folder $includes $vdd $vc $trim] \
+        noise_pfd {} [list model::pfd $folder $includes $vdd $vc $trim] \
+        noise_charge {} [list model::charge $folder $includes $vdd $vc $trim]]
+}
 
-    # ring noise: sensitivity, then device noise at points of the cycle
+# ring noise: sensitivity, then device noise at points of the cycle
+proc model::ring_runs {folder includes vdd lock} {
     isf $folder $includes $vdd $lock
     python points --data $folder --vdd $vdd
     ring_noise $folder $includes $vdd $lock
-
-    # pump and pfd at the lock point, and the charge bench's long case
-    pump_noise $folder $includes $vdd $vc $trim
-    pfd $folder $includes $vdd $vc $trim
-    if {[catch {charge $folder $includes $vdd $vc $trim} message]} {
-        error "charge long case at vc = $vc V, trim $trim: $message"
-    }
 }
 
 # the noise part's figures, from its runs and the terms of the loop as built
 proc model::noise_figures {folder vdd corner} {
     return [python noise --data $folder --corner $corner --vdd $vdd --out [file join $folder noise.json]]
-}
-
-proc model::noise {folder includes vdd corner locks} {
-    variable ratio
-    noise_runs $folder $includes $vdd [dict get $locks $ratio]
-    return [noise_figures $folder $vdd $corner]
 }

@@ -290,46 +290,184 @@ proc spice::errors {text} {
     return $found
 }
 
-# runs of a bench in a process of their own, its output in log; spice::finish waits for them
-# and returns the CPU seconds that they add, and spice::stop ends them and their children
-proc spice::start {command log} {
-    return [open |[concat $command [list >& $log]] w]
+# chains of runs side by side. Each chain is a command run as a coroutine; within it spice::run
+# starts ngspice and yields until that run has ended, so the chains' runs go on at once and a
+# chain takes its next step as soon as its own run ends.
+namespace eval spice {
+    # the program that spice::run starts on a deck
+    variable simulator ngspice
+    # the chains' runs in flight, by channel: coroutine, log, and the run's output so far
+    variable flight [dict create]
+    # by coroutine: the chain's set-up, its runs' CPU seconds, its state (running, ok or error)
+    # and its result
+    variable chains [dict create]
+    variable wake 0
+    variable count 0
+    # CPU seconds of the runs that went on beside a longer chain, over every call of spice::beside
+    variable overlap 0
+    # CPU seconds of each chain's runs in the last call, by name
+    variable seconds [dict create]
 }
 
-proc spice::finish {channel log} {
+# chains is a list of name, set-up and command triples, each command evaluated at global level;
+# the set-up is evaluated at global level before each step of its chain, for the globals that
+# differ by chain. Returns each chain's result by name. The first chain that fails stops the
+# others' runs, and its error is raised with its name.
+proc spice::beside {list} {
+    variable chains
+    variable count
+    variable overlap
+    variable seconds
+    set names [dict create]
+    set chains [dict create]
+    foreach {name setup command} $list {
+        set coroutine ::spice::chain[incr count]
+        dict set names $coroutine $name
+        dict set chains $coroutine [dict create setup $setup seconds 0 state running result ""]
+        coroutine $coroutine ::spice::chain_body $command
+        step $coroutine ""
+    }
+    while {[states running] && ![states error]} {
+        vwait ::spice::wake
+    }
+    if {[states error]} {
+        stop_all
+        set message ""
+        dict for {coroutine chain} $chains {
+            if {[dict get $chain state] eq "error" && $message eq ""} {
+                set message "[dict get $names $coroutine]: [dict get $chain result]"
+            }
+            if {[llength [info commands $coroutine]]} {
+                rename $coroutine ""
+            }
+        }
+        error $message
+    }
+    set results [dict create]
+    set seconds [dict create]
+    set longest 0
+    set total 0
+    dict for {coroutine chain} $chains {
+        dict set results [dict get $names $coroutine] [dict get $chain result]
+        dict set seconds [dict get $names $coroutine] [dict get $chain seconds]
+        set longest [expr {max($longest, [dict get $chain seconds])}]
+        set total [expr {$total + [dict get $chain seconds]}]
+    }
+    set overlap [expr {$overlap + $total - $longest}]
+    return $results
+}
+
+proc spice::chain_body {command} {
+    yield
+    if {[catch {uplevel #0 $command} result]} {
+        return [list error $result]
+    }
+    return [list ok $result]
+}
+
+# whether any chain is in state
+proc spice::states {state} {
+    variable chains
+    dict for {coroutine chain} $chains {
+        if {[dict get $chain state] eq $state} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# a chain's next step, given the reply to the run it waited for; a chain that has ended
+# records its state and result
+proc spice::step {coroutine reply} {
+    variable chains
+    if {[catch {
+        uplevel #0 [dict get $chains $coroutine setup]
+        set value [$coroutine $reply]
+    } message]} {
+        set value [list error $message]
+        catch {rename $coroutine ""}
+    }
+    if {![llength [info commands $coroutine]]} {
+        lassign $value state result
+        dict set chains $coroutine state $state
+        dict set chains $coroutine result $result
+    }
+}
+
+# a chain's run has output or has ended; its CPU is counted once it is waited for, and the chain
+# goes on
+proc spice::heard {channel} {
+    variable flight
+    variable chains
+    variable wake
+    dict set flight $channel output "[dict get $flight $channel output][read $channel]"
+    if {![eof $channel]} {
+        return
+    }
+    set run [dict get $flight $channel]
+    dict unset flight $channel
+    fconfigure $channel -blocking 1
     set before [child_seconds]
-    if {![catch {close $channel} message]} {
-        return [expr {[child_seconds] - $before}]
+    set code [catch {close $channel} message]
+    set coroutine [dict get $run coroutine]
+    dict set chains $coroutine seconds [expr {[dict get $chains $coroutine seconds] + [child_seconds] - $before}]
+    if {[catch {write_file [dict get $run log] [dict get $run output]} problem]} {
+        set code 1
+        set message $problem
     }
-    set tail ""
-    catch {set tail [join [lrange [split [string trim [read_file $log]] "\n"] end-9 end] "\n"]}
-    error "$message\n$tail\n(log in $log)"
+    step $coroutine [list $code $message]
+    set wake 1
 }
 
-proc spice::stop {channel} {
-    foreach child [pid $channel] {
-        catch {exec pkill -TERM -P $child}
-        catch {exec kill -TERM $child}
+# ends every run in flight, as a failed bench leaves no runs of its own behind
+proc spice::stop_all {} {
+    variable flight
+    dict for {channel run} $flight {
+        foreach child [pid $channel] {
+            catch {exec kill -TERM $child}
+        }
+        catch {close $channel}
     }
+    set flight [dict create]
 }
 
-# run a whole deck in batch in its folder; returns the log text
+# run a whole deck in batch in its folder; returns the log text, and within a chain of
+# spice::beside waits for the run beside the other chains' runs
 # a failed measure whose name is in allowed is left to the caller
 proc spice::run {deck log {allowed {}}} {
     global env
+    variable simulator
+    variable flight
     set deck [file normalize $deck]
     set log [file normalize $log]
     set folder [file dirname $deck]
     init $folder
     set saved [array get env SPICE_USERINIT_DIR]
     set env(SPICE_USERINIT_DIR) $folder
-    set command [list ngspice -b [file tail $deck]]
+    set command [list $simulator -b [file tail $deck]]
     set here [pwd]
     cd $folder
-    set code [catch {exec {*}$command >& $log} message]
+    set coroutine [info coroutine]
+    set beside [string match ::spice::chain* $coroutine]
+    if {$beside} {
+        set code [catch {open |[concat $command [list 2>@1]] r} message]
+        if {!$code} {
+            fconfigure $message -blocking 0
+            dict set flight $message [dict create coroutine $coroutine log $log output ""]
+            fileevent $message readable [list ::spice::heard $message]
+        }
+    } else {
+        set code [catch {exec {*}$command >& $log} message]
+    }
     cd $here
     array unset env SPICE_USERINIT_DIR
     array set env $saved
+    if {$beside} {
+        if {$code} {
+            error "$simulator could not start on $deck: $message"
+        }
+        lassign [yield] code message
+    }
     set text [read_file $log]
     set problems {}
     foreach line [errors $text] {

@@ -61,17 +61,18 @@ puts [dict get $found f_band]
 
 def test_ring_frequency_from_edges():
     result = tcl(r"""
-set log "first0 = 3.0e-09\nlast0 = 1.3e-08\nfirst1 = 3.1e-09\nlast1 = -1\nfirst2 = -1\nlast2 = -1"
-set figures [log_figures $log]
-puts "[ring_frequency $figures 0 8 test] [ring_frequency $figures 1 8 test] [ring_frequency $figures 2 8 test]"
+puts "[ring_frequency [log_figures "first = 3.0e-09\nlast = 1.3e-08"] 8 test]\
+ [ring_frequency [log_figures "first = 3.1e-09\nlast = -1"] 8 test]\
+ [ring_frequency [log_figures "first = -1\nlast = -1"] 8 test]\
+ [ring_frequency [log_figures "first = 1.3e-08\nlast = 3.0e-09"] 8 test]"
 """)
-    assert values(result) == [pytest.approx(800e6), 0, 0]
+    assert values(result) == [pytest.approx(800e6), 0, 0, 0]
 
 
 def test_ring_frequency_without_its_lines_fails():
-    result = tcl("ring_frequency [log_figures {first0 = 3e-9}] 0 8 {ring run scan}")
+    result = tcl("ring_frequency [log_figures {first = 3e-9}] 8 {ring run scan}")
     assert result.returncode == 1
-    assert "ring run scan: no 'last0 = number'" in result.stderr
+    assert "ring run scan: no 'last = number'" in result.stderr
 
 
 def test_missing_figure_fails_with_its_name():
@@ -290,9 +291,9 @@ def test_supply_points_search_and_hold_at_every_supply(tmp_path):
     for run, last, settle in runs:
         folder, deck = run.split("/")
         assert last == f".param_vdd={float(folder[1:]) / 1000:g}"
-        assert float(settle or 0) == (20e-9 if deck == "range" else 0)
-    assert sorted(run for run, last, settle in runs if run.endswith("/range")) == ["v1710/range", "v1800/range",
-                                                                                   "v1890/range"]
+        assert float(settle or 0) == (20e-9 if deck.startswith("range") else 0)
+    assert sorted(run for run, last, settle in runs if "/range" in run) == [
+        f"v{millivolts}/range_{end}" for millivolts in (1710, 1800, 1890) for end in ("high", "low")]
 
 
 def test_supply_points_fail_when_a_held_band_stops(tmp_path):
@@ -587,20 +588,26 @@ def test_ring_lag_without_a_fit_fails(tmp_path):
 
 
 def test_ring_deck_keeps_the_forced_points(tmp_path):
-    # the frequency runs hold vc with a dc source that alter moves, and each point runs for its own floor
+    # the frequency runs hold vc with a dc source that alter moves, and each point is a deck of its
+    # own that runs for its own floor
     result = tcl(f"set folder {{{tmp_path}}}\n" + LAG_STUBS +
-                 "proc log_figures {text} {\n    return [dict create first0 1e-8 last0 2e-8 first1 1e-8 last1 2e-8]\n}\n"
+                 "proc log_figures {text} {\n    return [dict create first 1e-8 last 2e-8]\n}\n"
                  "set ring_settle 5e-9\nputs [ring_points scan {{f 3 0.9 400e6} {g 12 0.63}} 300e6 8]")
     assert result.returncode == 0, result.stderr
-    deck = (tmp_path / "scan" / "run.sp").read_text()
-    assert "vcontrol vc 0 0\n" in deck
-    assert "alter vcontrol dc = 0.9" in deck
-    assert "ikick xclockgen.ph0 xclockgen.ph4" in deck
+    assert result.stdout.split() == ["f", "800000000.0", "g", "800000000.0"]
+    first = (tmp_path / "scan" / "f" / "run.sp").read_text()
+    second = (tmp_path / "scan" / "g" / "run.sp").read_text()
+    for deck in (first, second):
+        assert "vcontrol vc 0 0\n" in deck
+        assert "ikick xclockgen.ph0 xclockgen.ph4" in deck
+        assert deck.count("tran 1.25e-11") == 1
+    assert "alter vcontrol dc = 0.9\n" in first and "alter vband0 dc = 1.8\nalter vband1 dc = 1.8\n" in first
+    assert "alter vcontrol dc = 0.63\n" in second and "alter vband2 dc = 1.8\nalter vband3 dc = 1.8\n" in second
     # 5 ns of settling, then ten and a half cycles at 400 MHz, and at the deck's 300 MHz
-    assert "tran 1.25e-11 3.125e-08 0 1.25e-11" in deck
-    assert "tran 1.25e-11 4e-08 0 1.25e-11" in deck
-    assert "meas tran first1 when v(clk0)=0.9 rise=2 td=5e-09" in deck
-    assert "meas tran last1 when v(clk0)=0.9 rise=10 td=5e-09" in deck
+    assert "tran 1.25e-11 3.125e-08 0 1.25e-11" in first
+    assert "tran 1.25e-11 4e-08 0 1.25e-11" in second
+    assert "meas tran first when v(clk0)=0.9 rise=2 td=5e-09" in second
+    assert "meas tran last when v(clk0)=0.9 rise=10 td=5e-09" in second
 
 
 # the model stages' lock table and pump trims, with the benches stubbed
@@ -666,10 +673,10 @@ def bench_environment(tmp_path):
 
 
 @pytest.mark.parametrize("arguments, stage, log", [
-    ([], "ngspice failed on", "lock/band8/run.log"),
-    (["--stage", "gain"], "ngspice failed on", "gain/lock/band8/run.log"),
-    (["--stage", "noise"], "ngspice failed on", "noise/lock/band8/run.log"),
-    (["--stage", "model"], "ngspice failed on", "model/lock/band8/run.log"),
+    ([], "ngspice failed on", "lock/band8/f8/run.log"),
+    (["--stage", "gain"], "ngspice failed on", "gain/lock/band8/f8/run.log"),
+    (["--stage", "noise"], "ngspice failed on", "noise/lock/band8/f8/run.log"),
+    (["--stage", "model"], "ngspice failed on", "model/lock/band8/f8/run.log"),
     (["--stage", "curves"], "curves stage: ngspice failed on", "curves/run.log"),
 ])
 def test_bench_stops_at_a_failed_stage(tmp_path, arguments, stage, log):
@@ -931,6 +938,8 @@ def test_model_terms_reach_the_stage_through_terms_txt_alone(tmp_path):
                  "proc model::admittance {folder name includes vdd lock ratio filter_folder} {\n"
                  "    global runs\n    lappend runs \"admittance $folder $name $filter_folder\"\n"
                  "    return [dict create cvc_pf [expr {$ratio == 8 ? 1.007 : 1.02}] cvc_1ghz_pf 1.0]\n}\n"
+                 "proc charge::calibrate {folder includes vdd trim vc} {\n"
+                 "    global runs\n    lappend runs \"delay $folder $trim $vc\"\n    return 1.1e-10\n}\n"
                  "proc charge::gain_near_lock {folder includes vdd vc trim name} {\n"
                  "    global runs\n    lappend runs \"gain $folder $name $vc $trim\"\n"
                  "    return [dict create gain_ua [expr {$trim == 17 ? 59.6 : 61}] zero_offset_ps -11.7 zero_fc 0.02]\n}\n"
@@ -938,14 +947,14 @@ def test_model_terms_reach_the_stage_through_terms_txt_alone(tmp_path):
                  "puts stderr [join $runs \\n]")
     assert result.returncode == 0, result.stderr
     runs = tmp_path / "gain" / "terms"
+    # fb's delay once, from the first N's trim and vc, before the runs of every N
     assert result.stderr.splitlines() == [
+        f"delay {runs} 13 0.81",
         "lag gain/terms/lag_n5 15 0.81 25e-9 75e-9", f"admittance {runs} admittance_n5 {tmp_path / 'gain'}",
         f"gain {runs} gain_n5 0.81 13",
         "lag gain/terms/lag_n8 7 1.031 25e-9 75e-9", f"admittance {runs} admittance_n8 {tmp_path / 'gain'}",
         f"gain {runs} gain_n8 1.031 17"]
-    # one comment line an N, and nothing that reads as a figure
-    assert [line.split(":")[0] for line in result.stdout.splitlines()] == [
-        "# CPU seconds of the terms for N 5", "# CPU seconds of the terms for N 8"]
+    # nothing that reads as a figure
     assert "=" not in result.stdout
     assert (tmp_path / "gain" / "terms.txt").read_text().splitlines()[1:] == [
         "5 15 0.81 7.5 1.02 61 -11.7", "8 7 1.031 9.65 1.007 59.6 -11.7"]

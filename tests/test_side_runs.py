@@ -1,89 +1,120 @@
+import os
 import subprocess
 from pathlib import Path
 
-import pytest
-
 ROOT = Path(__file__).resolve().parent.parent
-LOCK = "band 0 trim 57 cal_fail 0 difference 166 vc 1.021 frequency 8e8 kvco 1.2e8"
+
+# a stand-in for ngspice -b DECK: the deck holds shell lines, run in the deck's folder
+SIMULATOR = """#!/bin/sh
+. "./$2"
+"""
+
+# a chain of runs: each deck's shell lines in a folder of its own under the test's folder,
+# and the log text of each, with the chain's global word read after each run
+CHAIN = """
+proc chain {name args} {
+    global word base
+    set out {}
+    set index 0
+    foreach lines $args {
+        set deck [file join $base $name[incr index] deck.sp]
+        file mkdir [file dirname $deck]
+        spice::write_file $deck $lines
+        lappend out "[string trim [spice::run $deck [file join [file dirname $deck] run.log]]]/$word"
+    }
+    return $out
+}
+"""
 
 
-def tclsh(script, *words):
-    return subprocess.run(["tclsh", str(ROOT / "scripts" / script), *map(str, words)],
-                          capture_output=True, text=True, cwd=ROOT)
-
-
-@pytest.mark.parametrize("words", [[], ["a", "b", "1.8"], ["a", "b", "1.8", LOCK, "extra"]])
-def test_noise_runs_refuses_a_wrong_command_line(words):
-    result = tclsh("noise_runs.tcl", *words)
-    assert result.returncode == 2
-    assert "usage: tclsh scripts/noise_runs.tcl" in result.stderr
-
-
-def test_noise_runs_fails_without_its_includes(tmp_path):
-    result = tclsh("noise_runs.tcl", tmp_path / "model", tmp_path / "missing.spice", 1.8, LOCK)
-    assert result.returncode == 1
-    assert "missing.spice" in result.stderr
-    assert not (tmp_path / "model").exists()
-
-
-@pytest.mark.parametrize("count", [1, 7, 9])
-def test_held_cases_refuses_a_wrong_command_line(count):
-    result = tclsh("charge.tcl", "held-cases", *["x"] * (count - 1))
-    assert result.returncode == 2
-    assert "usage: tclsh scripts/charge.tcl held-cases" in result.stderr
-
-
-def test_held_cases_fails_without_its_includes(tmp_path):
-    result = tclsh("charge.tcl", "held-cases", tmp_path / "charge", tmp_path / "missing.spice", 1.8, 57, 1.021, 1.077e-10,
-                   tmp_path / "held_cases.txt")
-    assert result.returncode == 1
-    assert "missing.spice" in result.stderr
-    assert not (tmp_path / "held_cases.txt").exists()
-
-
-# a process of its own, waited for or stopped
-
-def spice_tcl(tmp_path, body):
+def run_tcl(tmp_path, body, ticks=False):
+    simulator = tmp_path / "simulator.sh"
+    simulator.write_text(SIMULATOR)
+    simulator.chmod(0o755)
     script = tmp_path / "run.tcl"
-    script.write_text(f"source {{{ROOT / 'scripts' / 'spice.tcl'}}}\n{body}\n")
-    return subprocess.run(["tclsh", str(script)], capture_output=True, text=True)
+    # with ticks, every reading of the CPU clock adds half a second, so each run counts 0.5 s
+    clock = "set ticks 0\nproc spice::child_seconds {} { global ticks; set ticks [expr {$ticks + 0.5}] }\n" if ticks else ""
+    script.write_text(f"source {{{ROOT / 'scripts' / 'spice.tcl'}}}\nset spice::simulator {{{simulator}}}\n"
+                      f"set base {{{tmp_path}}}\n{clock}{CHAIN}\n{body}\n")
+    return subprocess.run(["tclsh", str(script)], capture_output=True, text=True, timeout=120)
 
 
-def test_finish_waits_for_the_runs(tmp_path):
-    log = tmp_path / "runs.log"
-    result = spice_tcl(tmp_path, f"""set channel [spice::start {{sh -c "sleep 1; echo done > {tmp_path / 'mark'}; echo ran"}} {{{log}}}]
-set seconds [spice::finish $channel {{{log}}}]
-puts [string trim [spice::read_file {{{tmp_path / 'mark'}}}]]
-puts [expr {{$seconds >= 0}}]""")
+def wait_for(path, polls=400):
+    """shell lines that wait for path, at most polls times 50 ms, and fail after"""
+    return (f"n=0; while [ ! -e {path} ]; do n=$((n+1)); [ $n -gt {polls} ] && {{ echo timed out; exit 3; }};"
+            " sleep 0.05; done")
+
+
+def test_chains_run_at_once(tmp_path):
+    # each chain's first run waits for the others' marks, so runs one after another never end
+    marks = [tmp_path / f"mark{name}" for name in "abc"]
+    decks = {name: f"touch {mark}; " + "; ".join(wait_for(other) for other in marks) + f"; echo {name}"
+             for name, mark in zip("abc", marks)}
+    result = run_tcl(tmp_path, "puts [spice::beside [list "
+                     + " ".join(f"{name} {{set word {name.upper()}}} [list chain {name} {{{decks[name]}}} {{echo again}}]"
+                                for name in "abc")
+                     + "]]")
     assert result.returncode == 0, result.stderr
-    assert result.stdout.split() == ["done", "1"]
-    assert log.read_text().strip() == "ran"
+    found = result.stdout.split()
+    # each chain's results by name, with its own global after each run
+    assert found == ["a", "{a/A", "again/A}", "b", "{b/B", "again/B}", "c", "{c/C", "again/C}"]
+    assert (tmp_path / "b1" / "run.log").read_text().strip() == "b"
 
 
-def test_finish_fails_with_the_end_of_the_log(tmp_path):
-    log = tmp_path / "runs.log"
-    lines = "; ".join(f"echo line{index}" for index in range(12))
-    result = spice_tcl(tmp_path, f"""set channel [spice::start {{sh -c "{lines}; exit 3"}} {{{log}}}]
-if {{[catch {{spice::finish $channel {{{log}}}}} message]}} {{
-    puts $message
+def test_each_chain_counts_its_own_runs(tmp_path):
+    result = run_tcl(tmp_path, "set word x\nspice::beside {a {} {chain a {echo 1} {echo 2}} b {} {chain b {echo 1}} "
+                     "c {} {chain c {echo 1} {echo 2} {echo 3}} d {} {expr 1}}\n"
+                     "puts [dict get $spice::seconds a]/[dict get $spice::seconds b]/[dict get $spice::seconds c]"
+                     "/[dict get $spice::seconds d]\nputs $spice::overlap\n"
+                     "spice::beside {e {} {chain e {echo 1} {echo 2}} f {} {chain f {echo 1}}}\nputs $spice::overlap",
+                     ticks=True)
+    assert result.returncode == 0, result.stderr
+    # 3 s of runs beside the longest chain's 1.5 s, then 1.5 s beside 1 s
+    assert result.stdout.split() == ["1.0/0.5/1.5/0", "1.5", "2.0"]
+
+
+def test_a_failed_run_stops_the_other_chains(tmp_path):
+    sleeper = tmp_path / "sleeper"
+    result = run_tcl(tmp_path, f"""set word x
+if {{![catch {{spice::beside [list a {{}} [list chain a {{echo $$ > {sleeper}.part; mv {sleeper}.part {sleeper}; sleep 300}}] \\
+    b {{}} [list chain b {{{wait_for(sleeper)}; echo "Error: planted"}}]]}} message]}} {{
+    puts "no error"
     exit 1
-}}""")
-    assert result.returncode == 1
-    assert "child process exited abnormally" in result.stdout
-    assert "line11" in result.stdout and "line2" in result.stdout and "line1\n" not in result.stdout
-    assert str(log) in result.stdout
-
-
-def test_stop_ends_the_runs_and_their_children(tmp_path):
-    log = tmp_path / "runs.log"
-    mark = tmp_path / "sleeper"
-    result = spice_tcl(tmp_path, f"""set channel [spice::start {{sh -c "sleep 300 & echo \\$! > {mark}; wait"}} {{{log}}}]
-while {{![file exists {{{mark}}}] || [string trim [spice::read_file {{{mark}}}]] eq ""}} {{
+}}
+puts $message
+set pid [string trim [spice::read_file {{{sleeper}}}]]
+set gone 0
+for {{set poll 0}} {{$poll < 200 && !$gone}} {{incr poll}} {{
+    set gone [catch {{exec kill -0 $pid}}]
     after 50
 }}
-set sleeper [string trim [spice::read_file {{{mark}}}]]
-spice::stop $channel
-catch {{close $channel}}
-puts [catch {{exec kill -0 $sleeper}}]""")
+puts "gone $gone"
+puts [llength $spice::flight]""")
+    assert result.returncode == 0, result.stdout + result.stderr
+    lines = result.stdout.splitlines()
+    assert lines[0].startswith("b: ngspice failed on") and "Error: planted" in lines[0]
+    assert str(tmp_path / "b1" / "run.log") in lines[0]
+    assert lines[1:] == ["gone 1", "0"]
+
+
+def test_a_chain_that_errors_names_itself(tmp_path):
+    result = run_tcl(tmp_path, "set word x\nputs [catch {spice::beside {a {} {chain a {echo 1}} b {} {error broken}}} message]\n"
+                     "puts $message")
     assert result.returncode == 0, result.stderr
-    assert result.stdout.strip() == "1"
+    assert result.stdout.splitlines() == ["1", "b: broken"]
+
+
+def test_a_run_that_exits_badly_fails_its_chain(tmp_path):
+    result = run_tcl(tmp_path, "set word x\nputs [catch {spice::beside {a {} {chain a {echo partial; exit 3}}}} message]\n"
+                     "puts $message")
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert lines[0] == "1"
+    assert lines[1].startswith("a: ngspice failed on") and "ngspice exited with: child process exited abnormally" in lines[1]
+    assert (tmp_path / "a1" / "run.log").read_text().strip() == "partial"
+
+
+def test_a_run_outside_chains_waits_in_place(tmp_path):
+    result = run_tcl(tmp_path, "set word plain\nputs [chain a {echo 1} {echo 2}]")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split() == ["1/plain", "2/plain"]
