@@ -568,9 +568,9 @@ The budgets are those of the architecture (section Pump headroom and switching),
 Verification time
 -----------------
 
-Every run of the project is bounded by what it simulates, and signoff's bench minutes, four times the most CPU that a run of the bench took in the CI run, are the only wall clock. .ci/run prints scripts/cpu_table.py's tables of every run's time, each bench's from its own bench_cpu_seconds or from ngspice's elapsed time of a deck, of each group of runs and of the stages' wall and CPU time.
+Every run of the project is bounded by what it simulates, and signoff's bench minutes, four times the most CPU that a run of the bench took in the CI run, are the only wall clock. .ci/run prints scripts/cpu_table.py's tables of every run's time, each bench's from its own bench_cpu_seconds (bench_path_cpu_seconds, the CPU of its longest chain of runs, where its runs go side by side) or from ngspice's elapsed time of a deck, of each group of runs and of the stages' wall and CPU time.
 
-The estimate replays signoff's schedule with every run 2.2 times as long as it took here, the slowest that review machines have run the same decks, against CI's 7200 s. The spec stage's runs start in signoff's order on the configuration's -j workers, each on the first worker to fall free. Signoff starts the runs in the order of the rows, which the locked limits file sets ahead of the project's own rows, so the order of the [[bench]] entries does not change the schedule. The faults stage starts when the last spec run ends, and each fault reruns its row's bench at that row's corners on its own share of the workers, -j divided by the number of faults. The whole run is the layout stage's wall time and then the longer of that schedule and the side path, which is the CPU time of make test and the drawn blocks' configurations on their one core, all scaled by 2.2. The table names the stage and the run that end last. It fails when a run folder is not in signoff's order, when a run of the order has no folder or when a log has no readable time. The schedule leaves out signoff's drc, lvs and pex and a fault's patch and build, so the measured wall time at 2.2 times is printed beside the estimate.
+The estimate replays signoff's schedule with every run 2.2 times as long as it took here, the slowest that review machines have run the same decks, against CI's 7200 s. The spec stage's runs start in signoff's order on the configuration's -j workers, each on the first worker to fall free. Signoff starts the runs in the order of the rows, which the locked limits file sets ahead of the project's own rows, so the order of the [[bench]] entries does not change the schedule. The faults stage starts when the last spec run ends, and each fault reruns its row's bench at that row's corners on its own share of the workers, -j divided by the number of faults. The whole run is the layout stage's wall time and then the longer of that schedule and the side path, which is the CPU time of make test and the drawn blocks' configurations on their one core, all scaled by 2.2. The table names the stage and the run that end last. It fails when a run folder is not in signoff's order, when a run of the order has no folder or when a log has no readable time. The replay gives a bench whose runs go side by side one worker for the length of its longest chain, so it leaves out the other cores that its chains take meanwhile. The schedule leaves out signoff's drc, lvs and pex and a fault's patch and build, so the measured wall time at 2.2 times is printed beside the estimate.
 
 The CI run of revision 906f48f, one ``bash .ci/run`` on a fresh clone with an empty HOME and CI=true on this 8-core machine, exited 0 after 5053 s of wall time. The table below gives its seconds of CPU a run. This machine ran the transistor loop at 10.8, 9.8 and 11.5 ms of CPU a time point at tt, ss and ff, against 8.3, 8.0 and 9.0 ms in the loop runs of revision 1f028ad, whose decks and time points were the same. The bench minutes are still four times the largest CPU of the runs of revision 1f028ad, six at a time on that machine (the loop bench 2731 s at ss, the model bench 1527 s at ff, the charge bench 1120 s).
 
@@ -849,9 +849,9 @@ The CI run of revision 2e5ba02, one ``bash .ci/run`` on a fresh clone with an em
 
 The CI run of revision de51c05, one ``bash .ci/run`` on a fresh clone with an empty HOME and CI=true on this machine, ran the same decks with the same figures to the digits of signoff's values.csv, and exited 0 after 3311 s of wall time. Its CPU table gives 7137 s at 2.2 times, within CI's 7200 s, and the measured wall time of the layout and the longest path beside it, 3288 s, gives 7233 s. In the table's schedule the spec stage ends at 5412 s with the charge bench at ss, and the faults stage at 7019 s with the ring fault's model run at ff. The loop, charge, model and flow benches took 6 to 20% less CPU than in the CI run of revision 2e5ba02 on the same decks (the loop bench 1201, 1280 and 1156 s, the charge bench 1501, 1365 and 1538 s, the model bench 370, 741 and 447 s at tt, ss and ff, the flow bench 570 s), so the 1093 s between the two estimates comes from the machine and not from the design.
 
-The supply bench came next (row supply_band_margin, three runs of 1352 to 2258 s of CPU in the CI run of revision 56134c4). A review machine's CI of that revision did not finish within 7200 s: its spec stage took 5304 s, with the supply bench's runs near the end of the row order, and the faults stage then reran the whole model bench at tt, ss and ff on two workers for the ring's degeneration fault, which bandwidth_high catches at ff alone. Four changes followed, and none of them changes a deck or a figure. The supply row lists its corners ff, tt, ss, longest first. The model bench at ss starts its noise runs in a process of their own once the lock points are found, beside its gain part, and the charge bench starts its held cases beside its short and long cases. Both print bench_path_cpu_seconds, the CPU of their longer chain, which the CPU table takes as the run's length. The circuit fault that must move a model row is now the ring's reference diode drawn at the starving devices' length (tests/faults/ring_reference_diode_short.patch), which fails the jitter row at ss, so signoff reruns the model bench once for it. The degeneration short gave 6.69 ps at ss in the noise stage, below the clean design's 10.63 ps, so it could move no row judged at one corner.
+The supply bench came next (row supply_band_margin, three runs of 1352 to 2258 s of CPU in the first CI run with it, of a revision that did not land). A review machine's CI of that revision did not finish within 7200 s: its spec stage took 5304 s, with the supply bench's runs near the end of the row order, and the faults stage then reran the whole model bench at tt, ss and ff on two workers for the ring's degeneration fault, which bandwidth_high catches at ff alone. Four changes followed, and none of them changes a deck or a figure. The supply row lists its corners ff, tt, ss, longest first. The model bench at ss starts its noise runs in a process of their own once the lock points are found, beside its gain part, and the charge bench starts its held cases beside its short and long cases. Both print bench_path_cpu_seconds, the CPU of their longer chain, which the CPU table takes as the run's length. The circuit fault that must move a model row is now the ring's reference diode drawn at the starving devices' length (tests/faults/ring_reference_diode_short.patch), which fails the jitter row at ss, so signoff reruns the model bench once for it. The degeneration short gave 6.69 ps at ss in the noise stage, below the clean design's 10.63 ps, so it could move no row judged at one corner.
 
-The CI run of revision fd31c94, one ``bash .ci/run`` on a fresh clone with an empty HOME and CI=true on this machine with nothing else running, exited 0 after 7309 s of wall time. Every figure of signoff's spec stage equals the CI run of revision 56134c4, but the machine ran the same decks 30 to 48% slower that day (the loop bench 2201, 2201 and 2190 s of CPU at tt, ss and ff against 1530, 1627 and 1552 s, the supply bench at ff 3348 s against 2258 s). The spec stage took 5247 s and ended with the supply bench at ff, which started 28 minutes into the stage, since the project's rows come after the locked ones. The faults stage took 1971 s and ended with the ring fault's model run at ss, 1948 s on its longer chain. The CPU table gives 15,556 s at 2.2 times, over CI's 7200 s (pending ci_time).
+A CI run of the scripts and design of revision ede26d0, made before they were committed as that revision, one ``bash .ci/run`` on a fresh clone with an empty HOME and CI=true on this machine with nothing else running, exited 0 after 7309 s of wall time. Every figure of signoff's spec stage equals the first CI run with the supply bench, but the machine ran the same decks 30 to 48% slower that day (the loop bench 2201, 2201 and 2190 s of CPU at tt, ss and ff against 1530, 1627 and 1552 s, the supply bench at ff 3348 s against 2258 s). The spec stage took 5247 s and ended with the supply bench at ff, which started 28 minutes into the stage, since the project's rows come after the locked ones. The faults stage took 1971 s and ended with the ring fault's model run at ss, 1948 s on its longer chain. The CPU table gives 15,556 s at 2.2 times, over CI's 7200 s (pending ci_time).
 
 .. list-table::
    :header-rows: 1

@@ -11,7 +11,7 @@ from pathlib import Path
 
 ELAPSED = re.compile(r"^\s*Total elapsed time \(seconds\) = (.*?)\s*$", re.M)
 BENCH_CPU = re.compile(r"^\s*bench_cpu_seconds\s*=\s*(.*?)\s*$", re.M)
-# a bench that runs two parts side by side prints the CPU of its longer chain as well
+# a bench whose runs go side by side prints the CPU of its longest chain as well
 BENCH_PATH = re.compile(r"^\s*bench_path_cpu_seconds\s*=\s*(.*?)\s*$", re.M)
 SOURCES = {"run.log": (ELAPSED, "ngspice elapsed"), "command.log": (BENCH_CPU, "bench CPU")}
 NESTED_SIGNOFF = re.compile(r"&&\s*'?(?:[^\s']*/)?signoff'?\s+run\b")

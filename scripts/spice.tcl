@@ -298,6 +298,10 @@ namespace eval spice {
     variable simulator ngspice
     # the chains' runs in flight, by channel: coroutine, log, and the run's output so far
     variable flight [dict create]
+    # the one run in flight at the bench's own priority; every other run in flight goes at the
+    # lowest (nice 19), so that a bench takes more than its one core only where the other
+    # benches leave cores idle, and never slows a bench that runs alone on its core
+    variable own ""
     # by coroutine: the chain's set-up, its runs' CPU seconds, its state (running, ok or error)
     # and its result
     variable chains [dict create]
@@ -398,6 +402,7 @@ proc spice::step {coroutine reply} {
 # goes on
 proc spice::heard {channel} {
     variable flight
+    variable own
     variable chains
     variable wake
     dict set flight $channel output "[dict get $flight $channel output][read $channel]"
@@ -406,6 +411,9 @@ proc spice::heard {channel} {
     }
     set run [dict get $flight $channel]
     dict unset flight $channel
+    if {$channel eq $own} {
+        set own ""
+    }
     fconfigure $channel -blocking 1
     set before [child_seconds]
     set code [catch {close $channel} message]
@@ -422,6 +430,8 @@ proc spice::heard {channel} {
 # ends every run in flight, as a failed bench leaves no runs of its own behind
 proc spice::stop_all {} {
     variable flight
+    variable own
+    set own ""
     dict for {channel run} $flight {
         foreach child [pid $channel] {
             catch {exec kill -TERM $child}
@@ -450,8 +460,16 @@ proc spice::run {deck log {allowed {}}} {
     set coroutine [info coroutine]
     set beside [string match ::spice::chain* $coroutine]
     if {$beside} {
+        variable own
+        set first [expr {$own eq ""}]
+        if {!$first} {
+            set command [concat [list nice -n 19] $command]
+        }
         set code [catch {open |[concat $command [list 2>@1]] r} message]
         if {!$code} {
+            if {$first} {
+                set own $message
+            }
             fconfigure $message -blocking 0
             dict set flight $message [dict create coroutine $coroutine log $log output ""]
             fileevent $message readable [list ::spice::heard $message]

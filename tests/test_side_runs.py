@@ -118,3 +118,29 @@ def test_a_run_outside_chains_waits_in_place(tmp_path):
     result = run_tcl(tmp_path, "set word plain\nputs [chain a {echo 1} {echo 2}]")
     assert result.returncode == 0, result.stderr
     assert result.stdout.split() == ["1/plain", "2/plain"]
+
+
+def test_one_run_at_a_time_keeps_the_bench_priority(tmp_path):
+    # three runs in flight at once: the first at the bench's own priority, the others at nice 19
+    marks = [tmp_path / f"mark{name}" for name in "abc"]
+    decks = {name: f"touch {mark}; " + "; ".join(wait_for(other) for other in marks) + "; nice"
+             for name, mark in zip("abc", marks)}
+    result = run_tcl(tmp_path, "set word x\nputs [spice::beside [list "
+                     + " ".join(f"{name} {{}} [list chain {name} {{{decks[name]}}}]" for name in "abc")
+                     + "]]")
+    assert result.returncode == 0, result.stderr
+    base = os.nice(0)
+    levels = [int(word.strip("{}").split("/")[0]) for word in result.stdout.split()[1::2]]
+    assert levels == [base, min(base + 19, 19), min(base + 19, 19)]
+
+
+def test_a_run_started_after_the_first_ends_takes_its_priority(tmp_path):
+    # a's second run starts while b's niced run goes on, and takes the bench's priority
+    first, second = tmp_path / "marka", tmp_path / "markb"
+    result = run_tcl(tmp_path, "set word x\nputs [spice::beside [list "
+                     f"a {{}} [list chain a {{touch {first}; {wait_for(second)}; nice}} {{nice}}] "
+                     f"b {{}} [list chain b {{touch {second}; {wait_for(first)}; sleep 1; nice}}]]]")
+    assert result.returncode == 0, result.stderr
+    base = os.nice(0)
+    found = result.stdout.split()
+    assert found == ["a", f"{{{base}/x", f"{base}/x}}", "b", f"{min(base + 19, 19)}/x"]
