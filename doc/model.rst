@@ -3,7 +3,7 @@ Phase-domain model
 
 The model is a phase-domain description of bowfin-pll, written in NumPy and SciPy (model/), whose every parameter comes from short transistor benches run at the same corner (scripts/model.tcl). It gives the closed-loop bandwidth and peaking at every N after the modelled band search and gain calibration, the slowest closed-loop time constant, the lock time, the reference spur and an estimate of the integrated jitter at 800 MHz. It also simulates the closed loop on the transistor loop's own start, so that the loop bench can compare the two.
 
-The model bench of signoff/bowfin.toml is ``tclsh scripts/loop.tcl --stage model``, which runs in two parts. The gain part finds the lock point of every N from its own short ring runs, measures the ring's lag, the capacitance at vc and the pump's gain near lock at each of them, and prints the bandwidth, peaking, phase margin, slowest time constant and lock time of the loop as built (``python3 -m model gain``). The noise part then prints the jitter estimate and the spur at the gain part's lock point of N = 8 (``python3 -m model noise``). ``--stage gain`` runs the gain part alone, and ``--stage noise`` runs the noise part alone from a lock point of N = 8 that it finds itself. No part reads another bench's results. The model stage runs its noise part only at the corners where the locked jitter row is judged (ss), read from the limits by ``spice::row_corners``, because signoff runs the bench at every corner of the gain rows. Each N's terms are a chain of runs of its own, and the chains run side by side (``spice::beside`` in scripts/spice.tcl, which starts a chain's next ngspice run as soon as its last one ends). The noise part's runs need only the lock point of N = 8, so they are four more chains beside the terms (the ring's sensitivity and then its device noise, the pump's noise, the pfd's reset pulse and the long case), and the noise part's Python runs once all are done. At ss, outside signoff at revision fd31c94, the bench took 1625.0 s of CPU and 1143.0 s on its longer chain, with all 110 of its figures equal to the CI run of revision 56134c4. ``make noise CORNER=C`` gives the jitter estimate at any other corner.
+The model bench of signoff/bowfin.toml is ``tclsh scripts/loop.tcl --stage model``, which runs in two parts. The gain part finds the lock point of every N from its own short ring runs, measures the ring's lag, the capacitance at vc and the pump's gain near lock at each of them, and prints the bandwidth, peaking, phase margin, slowest time constant and lock time of the loop as built (``python3 -m model gain``). The noise part then prints the jitter estimate and the spur at the gain part's lock point of N = 8 (``python3 -m model noise``). ``--stage gain`` runs the gain part alone, and ``--stage noise`` runs the noise part alone from a lock point of N = 8 that it finds itself. No part reads another bench's results. The model stage runs its noise part only at the corners where the locked jitter row is judged (ss), read from the limits by ``spice::row_corners``, because signoff runs the bench at every corner of the gain rows. Each N's terms are a chain of runs of its own, and the chains run side by side (``spice::beside`` in scripts/spice.tcl, which starts a chain's next ngspice run as soon as its last one ends). The noise part's runs need only the lock point of N = 8, so they are four more chains beside the terms (the ring's sensitivity and then its device noise, the pump's noise, the pfd's reset pulse and the long case), and the noise part's Python runs once all are done. In a CI run of revision bcf88e3, which was stopped later (the Verification document, section Verification time), the bench at ss took 5047.8 s of CPU and 1225.3 s on its longest chain, with about 20 runs sharing 8 cores, and its 109 figures other than CPU equal those of the bench of revision ede26d0 run outside signoff. ``make noise CORNER=C`` gives the jitter estimate at any other corner.
 
 ``make model CORNER=ss`` runs the model stage in build/model/ss/model/ and then ``--stage curves``, which runs every band's tuning curve and writes build/model/ss/ring_curves.txt, and copies that file to tests/cases/ring_curves_ss.txt for the logic's testbench. The model itself reads no tuning curve, and signoff never runs the curves.
 
@@ -295,7 +295,7 @@ CAL_NUMERATOR in rtl/bowfin_ctrl_pkg.sv is 12200. The architecture asks for the 
 Circuit fault
 -------------
 
-tests/faults/ring_reference_diode_short.patch draws the ring's ibias reference diode xibias at 0.5 um, the length of the starving devices, instead of the 1 um of its two copies. For the same ibias the diode then sits at a lower gate voltage, so the copies carry less than twice ibias and the ring runs slower. On a patched copy of revision c80da62, ``tclsh scripts/loop.tcl --stage noise --corner ss`` locks N = 8 in band 0 at vc = 1.19 V, against 1.02 V on the clean design, and gives jitter_ps = 12.57 with jitter_ring_bias_ps = 12.36, against 10.63 and 10.45 ps, so the fault fails the jitter row. That row is judged at ss alone, so signoff reruns the model bench once for the fault, where a fault in a gain row reruns it at every corner.
+tests/faults/ring_reference_diode_short.patch draws the ring's ibias reference diode xibias at 0.5 um, the length of the starving devices, instead of the 1 um of its two copies. For the same ibias the diode then sits at a lower gate voltage, so the copies carry less than twice ibias and the ring runs slower. On a patched copy of a revision that did not land, whose circuits are those of revision ede26d0, ``tclsh scripts/loop.tcl --stage noise --corner ss`` locks N = 8 in band 0 at vc = 1.19 V, against 1.02 V on the clean design, and gives jitter_ps = 12.57 with jitter_ring_bias_ps = 12.36, against 10.63 and 10.45 ps, so the fault fails the jitter row. That row is judged at ss alone, so signoff reruns the model bench once for the fault, where a fault in a gain row reruns it at every corner.
 
 Figures
 -------

@@ -373,7 +373,7 @@ Band held over the supply
 
 The supply bench (``tclsh scripts/loop.tcl --stage supply``, or ``make supply CORNER=C``) runs the logic's band search for N = 5 to 8 on short ring runs at 1.71, 1.8 and 1.89 V, each at the corner's process, temperature and passives, and then runs every band found at each of the three supplies at vc = 0.3 and 1.5 V. Its circuit is the vco bench's, the clock generator with the extracted bias and a diode like the pump's reference on iref. The search's runs settle for 2 ns after the kick and time four cycles, as the model bench's do, while the ends of the held bands settle for 20 ns, since 2 ns left band 4 at 1.5 V on 1.71 V at tt 0.28% fast. A case's margin is the smaller of f(1.5 V) / (N x 100 MHz) - 1 and 1 - f(0.3 V) / (N x 100 MHz), and supply_band_margin is the least over N and every pair of search and held supplies, equal supplies included. The three supplies' searches run side by side, and then the held bands' runs at vc = 0.3 V and at 1.5 V at each supply, six decks side by side (``spice::beside``, section Verification time).
 
-The table gives the band found and the margin of each case, from ``make supply`` at tt, ss and ff at revision 57c2a9f, on the schematic ring, buffers and divider with the extracted bias (1561, 1264 and 2111 s of CPU). Every band holds its target at the supply where it was found, and every miss is a band held at another supply, the worst at the other end of the range.
+The table gives the band found and the margin of each case, from ``make supply`` at tt, ss and ff at a revision that did not land, whose supply stage and circuits are those of revision ede26d0, on the schematic ring, buffers and divider with the extracted bias (1561, 1264 and 2111 s of CPU); at ff the stage with its supplies side by side, outside signoff, gives the same bands and margins to two decimals. Every band holds its target at the supply where it was found, and every miss is a band held at another supply, the worst at the other end of the range.
 
 .. list-table::
    :header-rows: 1
@@ -897,5 +897,7 @@ A CI run of the scripts and design of revision ede26d0, made before they were co
      -
      - bench path CPU
 
-The supply bench at ff is now the spec stage's last run. Its three supplies' band searches and range runs are independent until the held bands are gathered, so they can run side by side as the model and charge benches' parts do, which is the next cut (pending ci_time).
+The supply bench at ff was then the spec stage's last run. Every bench now runs its independent runs side by side within its own process (``spice::beside`` in scripts/spice.tcl). Each chain of runs is a coroutine in which spice::run starts ngspice and waits for it without holding up the other chains, so a chain takes its next step as soon as its own run ends, and the first chain that fails stops the others' runs. The supply bench runs its three supplies' band searches side by side and then the six decks of the held bands' ends; the model bench runs each N's terms as a chain and, at ss, its noise runs as four more; the charge bench runs its held, short and long cases as three; every call of ring_points runs a deck a point; and the loop bench runs its two cycle runs side by side. One run of a bench in flight keeps the bench's priority and the others go at nice 19, so that a bench takes more than its one core only where the other benches leave cores idle. No deck's circuit, step or length changes.
+
+These checks ran on this machine. The model and charge benches at ss, with the chains but one deck for all the points of a step, ran outside signoff beside the same benches of revision ede26d0, and all 109 and 386 of their figures other than CPU were equal; the supply bench at ff, in the same form, gave the 36 margins of the table in section Band held over the supply to their two decimals. In a CI run of revision bcf88e3, with a deck a point, the model bench at ss gave the same 109 figures again, and the loop bench at ss the same band, trim, calibration difference and vc_start (1.033329723 V) as the charge bench's lock point of revision ede26d0. That run had no priorities yet: its chains kept about 20 runs going on 8 cores, the flow bench reached its 30-minute time-out in the router's pin access, and the run was stopped there. That day the unchanged vco deck took about 830 to 840 s at each corner, from its deck's writing to its log's last line, against 538, 603 and 729 s of ngspice's elapsed time at tt, ss and ff in the run above and 321 to 343 s at tt in the runs of revisions cf6c4fa to de51c05. A CI run of revision d990045, with the priorities, had not ended when this was last written, so no full CI run of the side-by-side benches is recorded here yet (pending ci_time).
 

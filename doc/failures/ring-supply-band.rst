@@ -16,7 +16,8 @@ vdd, and the lightly starved cell itself runs faster on a higher supply. The
 search leaves only 2 to 10% between the target and a band's end, less than a
 5% supply step takes away. No bench held a band found at one supply while the
 supply moved, until the supply bench (row supply_band_margin) did: -6.51,
--6.86 and -4.40% at tt, ss and ff (``make supply`` at revision 57c2a9f).
+-6.86 and -4.40% at tt, ss and ff (``make supply`` at a revision that did not land,
+whose supply stage and circuits are those of revision ede26d0).
 
 Four mends were tried and none is kept.
 

@@ -44,7 +44,7 @@ Every row of the specification and every row of the project's own, at each corne
 | range_low, lowest band at 0.3 V (MHz) | at most 500 | 309.4 | 217.0 | 458.5 | vco bench, schematic ring, extracted bias | met |
 | range_high, highest band at 1.5 V (MHz) | at least 800 | 1118.5 | 844.0 | 1533.8 | vco bench, schematic ring, extracted bias | met |
 | band_overlap (%) | at least 10 | 36.7 | 18.1 | 50.3 | vco bench, schematic ring, extracted bias | met |
-| supply_band_margin, N = 5 to 8, the band found at 1.71, 1.8 or 1.89 V held at each (%) | at least 0 | -6.51 | -6.86 | -4.40 | supply bench, `make supply` at revision 57c2a9f, schematic ring, extracted bias | pending |
+| supply_band_margin, N = 5 to 8, the band found at 1.71, 1.8 or 1.89 V held at each (%) | at least 0 | -6.51 | -6.86 | -4.40 | supply bench, `make supply` at a revision that did not land, whose supply stage and circuits are those of revision ede26d0 (at ff the same margins from the stage with its supplies side by side), schematic ring, extracted bias | pending |
 | pump_mismatch, 0.3 to 1.5 V, before trim (%) | at most 2 | 0.467 | 0.972 | 0.492 | pump bench, extracted pump | met |
 | pump_mismatch_mc (%) | at most 2 | 1.065, worst of 30 | | | pump bench, extracted pump | met |
 | pump_junction (uA) | at most 1 | 0.00082 | 0.080 | 0.00070 | pump bench, extracted pump | met |
@@ -170,7 +170,7 @@ The drivers and signoff read every bench's figures with `python3 -m measure COMM
 
 ## Verification
 
-.ci/run does the set-up (scripts/setup.sh), draws and judges the layouts (`make layout`), and then runs the test command and the drawn blocks' configurations one after another on one core, beside `signoff run signoff/bowfin.toml` on the other cores. It prints signoff/pending, the CPU table of the run (scripts/cpu_table.py) and the test log, and fails on SIGNOFF FAIL of any configuration, a failed test or a CPU table that can't be made. The CI run of revision fd31c94 exited 0 after 7309 s on this 8-core machine with nothing else running, on a day when the machine ran the same decks 30 to 48% slower than in the CI run of revision 56134c4, with every figure of signoff's spec stage the same. Its CPU table gives 15,556 s on a machine 2.2 times slower, over CI's 7200 s (pending ci_time): the spec stage ends with the supply bench at ff, and the faults stage with the ring fault's one run of the model bench at ss. The Verification document (section Verification time) gives the CPU of every bench, the cuts that brought CI down from 5053 s and the attempts that were not kept.
+.ci/run does the set-up (scripts/setup.sh), draws and judges the layouts (`make layout`), and then runs the test command and the drawn blocks' configurations one after another on one core, beside `signoff run signoff/bowfin.toml` on the other cores. It prints signoff/pending, the CPU table of the run (scripts/cpu_table.py) and the test log, and fails on SIGNOFF FAIL of any configuration, a failed test or a CPU table that can't be made. The last CI run to finish on this machine ran the scripts and design of revision ede26d0 before they were committed as that revision: it exited 0 after 7309 s with nothing else running, on a day when the machine ran the same decks 30 to 48% slower than in the first CI run with the supply bench, and its CPU table gives 15,556 s on a machine 2.2 times slower, over CI's 7200 s (pending ci_time); its spec stage ended with the supply bench at ff, and its faults stage with the ring fault's one run of the model bench at ss. Every bench now runs its independent runs side by side, every run beyond the first in flight at the lowest priority, with the same decks; no full CI run of that change has finished yet. The Verification document (section Verification time) gives the CPU of every bench, the cuts that brought CI down from 5053 s and the attempts that were not kept.
 
 ## Pending
 
