@@ -899,5 +899,5 @@ A CI run of the scripts and design of revision ede26d0, made before they were co
 
 The supply bench at ff was then the spec stage's last run. Every bench now runs its independent runs side by side within its own process (``spice::beside`` in scripts/spice.tcl). Each chain of runs is a coroutine in which spice::run starts ngspice and waits for it without holding up the other chains, so a chain takes its next step as soon as its own run ends, and the first chain that fails stops the others' runs. The supply bench runs its three supplies' band searches side by side and then the six decks of the held bands' ends; the model bench runs each N's terms as a chain and, at ss, its noise runs as four more; the charge bench runs its held, short and long cases as three; every call of ring_points runs a deck a point; and the loop bench runs its two cycle runs side by side. One run of a bench in flight keeps the bench's priority and the others go at nice 19, so that a bench takes more than its one core only where the other benches leave cores idle. No deck's circuit, step or length changes.
 
-These checks ran on this machine. The model and charge benches at ss, with the chains but one deck for all the points of a step, ran outside signoff beside the same benches of revision ede26d0, and all 109 and 386 of their figures other than CPU were equal; the supply bench at ff, in the same form, gave the 36 margins of the table in section Band held over the supply to their two decimals. In a CI run of revision bcf88e3, with a deck a point, the model bench at ss gave the same 109 figures again, and the loop bench at ss the same band, trim, calibration difference and vc_start (1.033329723 V) as the charge bench's lock point of revision ede26d0. That run had no priorities yet: its chains kept about 20 runs going on 8 cores, the flow bench reached its 30-minute time-out in the router's pin access, and the run was stopped there. That day the unchanged vco deck took about 830 to 840 s at each corner, from its deck's writing to its log's last line, against 538, 603 and 729 s of ngspice's elapsed time at tt, ss and ff in the run above and 321 to 343 s at tt in the runs of revisions cf6c4fa to de51c05. A CI run of revision d990045, with the priorities, had not ended when this was last written, so no full CI run of the side-by-side benches is recorded here yet (pending ci_time).
+These checks ran on this machine. The model and charge benches at ss, with the chains but one deck for all the points of a step, ran outside signoff beside the same benches of revision ede26d0, and all 109 and 386 of their figures other than CPU were equal; the supply bench at ff, in the same form, gave the 36 margins of the table in section Band held over the supply to their two decimals. In a CI run of revision bcf88e3, with a deck a point, the model bench at ss gave the same 109 figures again, and the loop bench at ss the same band, trim, calibration difference and vc_start (1.033329723 V) as the charge bench's lock point of revision ede26d0. That run had no priorities yet: its chains kept about 20 runs going on 8 cores, the flow bench reached its 30-minute time-out in the router's pin access, and the run was stopped there. That day the unchanged vco deck took about 830 to 840 s at each corner, from its deck's writing to its log's last line, against 538, 603 and 729 s of ngspice's elapsed time at tt, ss and ff in the run above and 321 to 343 s at tt in the runs of revisions cf6c4fa to de51c05. A CI run of revision d990045, with the priorities, had not ended when this was last written. 97 minutes in, make test had passed, the flow bench had ended 27 minutes after it started (1615 s of CPU, with the slacks and counts of the README), and the model bench at tt and ff had ended with the same 97 figures each as in the run of revision bcf88e3 (3625 and 4036 s of CPU, 1008 and 1112 s on the longest chain), while the loop bench, the model bench at ss, the supply bench and the charge bench were still running or not started. So no full CI run of the side-by-side benches is recorded here yet (pending ci_time).
 
