@@ -534,6 +534,7 @@ proc supply_points {place supplies measure} {
     # at 0.3 V and 0.85 of it at 1.5 V
     set ends {low {0.3 0.7} high {1.5 0.85}}
     set chains {}
+    set ranges [dict create]
     foreach supply $supplies {
         set where [file join $place v[expr {round($supply * 1000)}]]
         dict for {end values} $ends {
@@ -543,24 +544,24 @@ proc supply_points {place supplies measure} {
                 set slowest [tcl::mathfunc::min {*}[dict get $survey $band]]
                 lappend points [list $end$band $band $vc [expr {$share * $slowest}]]
             }
+            dict set ranges $supply/$end $points
             lappend chains $supply/$end [supply_setup $supply $corner_includes] [list $measure \
                 [file join $where range_$end] $points [lowest_floor $points] $ring_cycles $range_settle]
         }
     }
-    set ranges [beside $chains]
+    set results [beside $chains]
     set tables [dict create]
     foreach supply $supplies {
         set where [file join $place v[expr {round($supply * 1000)}]]
         set found [lindex [dict get $searches $supply] 2]
-        dict for {end values} $ends {
-            set result [dict get $ranges $supply/$end]
-            foreach band $held {
-                set vc [lindex $values 0]
-                if {[dict get $result $end$band] == 0} {
-                    set floor [expr {[lindex $values 1] * [tcl::mathfunc::min {*}[dict get $survey $band]]}]
+        foreach end [dict keys $ends] {
+            set result [dict get $results $supply/$end]
+            foreach point [dict get $ranges $supply/$end] {
+                lassign $point label band vc floor
+                if {[dict get $result $label] == 0} {
                     fail [format "band %d runs below %.0f MHz at vc = %.1f V on %.3f V" $band [expr {$floor / 1e6}] $vc $supply]
                 }
-                lappend found "$band [number $vc] [number [dict get $result $end$band]]"
+                lappend found "$band [number $vc] [number [dict get $result $label]]"
             }
         }
         write_file [file join $where points.txt] "[join $found \n]\n"
@@ -1562,9 +1563,8 @@ if {$stage ne ""} {
     }
 
     # the model bench's noise runs need only the lock point, so they run beside each N's terms as
-    # chains of their own;
-    # the model bench runs its noise part only where a binding row reads the jitter, because
-    # signoff reruns the whole bench at every corner for a fault in the gain rows
+    # chains of their own. The model bench runs its noise part only where a binding row reads the
+    # jitter, because signoff reruns the whole bench at every corner for a fault in the gain rows
     set judged [spice::row_corners model.jitter_ps]
     set noise [expr {$stage eq "noise" || ($stage eq "model" && $corner in $judged)}]
     set others {}

@@ -322,6 +322,10 @@ proc spice::beside {list} {
     variable count
     variable overlap
     variable seconds
+    # the chains' state is one set a process, so a chain runs its own runs one after another
+    if {[info coroutine] ne ""} {
+        error "spice::beside was called within a chain"
+    }
     set names [dict create]
     set chains [dict create]
     foreach {name setup command} $list {

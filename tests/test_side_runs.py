@@ -144,3 +144,10 @@ def test_a_run_started_after_the_first_ends_takes_its_priority(tmp_path):
     base = os.nice(0)
     found = result.stdout.split()
     assert found == ["a", f"{{{base}/x", f"{base}/x}}", "b", f"{min(base + 19, 19)}/x"]
+
+
+def test_chains_do_not_nest(tmp_path):
+    result = run_tcl(tmp_path, "set word x\nputs [catch {spice::beside {a {} {spice::beside {b {} {expr 1}}}}} message]\n"
+                     "puts $message")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == ["1", "a: spice::beside was called within a chain"]
