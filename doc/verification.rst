@@ -901,7 +901,7 @@ The supply bench at ff was then the spec stage's last run. Every bench now runs 
 
 These checks ran on this machine. The model and charge benches at ss, with the chains but one deck for all the points of a step, ran outside signoff beside the same benches of revision ede26d0, and all 109 and 386 of their figures other than CPU were equal; the supply bench at ff, in the same form, gave the 36 margins of the table in section Band held over the supply to their two decimals. In a CI run of revision bcf88e3, with a deck a point, the model bench at ss gave the same 109 figures again, and the loop bench at ss the same band, trim, calibration difference and vc_start (1.033329723 V) as the charge bench's lock point of revision ede26d0. That run had no priorities yet: its chains kept about 20 runs going on 8 cores, the flow bench reached its 30-minute time-out in the router's pin access, and the run was stopped there. That day the unchanged vco deck took about 830 to 840 s at each corner, from its deck's writing to its log's last line, against 538, 603 and 729 s of ngspice's elapsed time at tt, ss and ff in the run above and 321 to 343 s at tt in the runs of revisions cf6c4fa to de51c05. A CI run of revision d990045, with the priorities, had not ended when this was last written. 97 minutes in, make test had passed, the flow bench had ended 27 minutes after it started (1615 s of CPU, with the slacks and counts of the README), and the model bench at tt and ff had ended with the same 97 figures each as in the run of revision bcf88e3 (3625 and 4036 s of CPU, 1008 and 1112 s on the longest chain), while the loop bench, the model bench at ss, the supply bench and the charge bench were still running or not started. So no full CI run of the side-by-side benches is recorded here yet (pending ci_time).
 
-The CI run of revision bbfde11, one ``bash .ci/run`` on a fresh clone with an empty HOME and CI=true on this machine with nothing else running, ended after 9689 s of wall time with SIGNOFF FAIL on signoff/bowfin.toml, and on that alone: the vco deck had not finished at any corner after its bench's 14 minutes (its log's last line came 822 to 839 s after its deck was written), so range_low, range_high and band_overlap gave no value, which fails the spec stage. Every other figure equals the README's (its rows at every corner, the pump's 30 and the phases' 20 samples among them), the rows of signoff/pending failed as listed there, make test passed (787 tests) and the faults stage passed its three faults in 936 s, the ring fault's model run at ss giving 12.57 ps against the jitter row's 12 ps (3962 s of CPU, 908 s on its longest chain, 15 minutes of wall time). The spec stage took 8609 s. That day the machine ran the same decks about 2.5 times slower than on the days of the runs of revisions cf6c4fa to de51c05, and 8 runs side by side each took 1.6 times as long as one run alone on an idle machine (one ring deck of the supply bench, 44 s alone and 62 to 70 s with 4 or 8 copies beside it). The benches' minutes now follow the rule of this section from the runs of revisions d990045 and bbfde11: 56 for vco, 24 for phases, 5 for pump and 108 for flow; the others' runs took at most 65% of their minutes. With them, ``signoff sim signoff/bowfin.toml vco --corner tt`` on the same machine, with nothing else running, took 749 s of ngspice's elapsed time and gave range_low 309.4 MHz, range_high 1118.5 MHz and band_overlap 36.7% at tt, the README's figures. A CI run of revision f478f6a, with these minutes, on a fresh clone with an empty HOME and CI=true with nothing else running, had not ended when this was last written: 55 minutes in, the vco deck had ended at every corner after 1009, 945 and 1168 s of ngspice's elapsed time (so the 14 minutes would have failed again), the pump's runs after at most 66 s and the phases' after at most 361 s, make test had passed (787 tests), signoff/bias.toml had ended SIGNOFF PASS, and the flow bench had ended with the README's slacks and no violation (1388 s of CPU). No CI run with these minutes has finished (pending ci_time).
+The CI run of revision bbfde11, one ``bash .ci/run`` on a fresh clone with an empty HOME and CI=true on this machine with nothing else running, ended after 9689 s of wall time with SIGNOFF FAIL on signoff/bowfin.toml, and on that alone: the vco deck had not finished at any corner after its bench's 14 minutes (its log's last line came 822 to 839 s after its deck was written), so range_low, range_high and band_overlap gave no value, which fails the spec stage. Every other figure equals the README's (its rows at every corner, the pump's 30 and the phases' 20 samples among them), the rows of signoff/pending failed as listed there, make test passed (787 tests) and the faults stage passed its three faults in 936 s, the ring fault's model run at ss giving 12.57 ps against the jitter row's 12 ps (3962 s of CPU, 908 s on its longest chain, 15 minutes of wall time). The spec stage took 8609 s. That day the machine ran the same decks about 2.5 times slower than on the days of the runs of revisions cf6c4fa to de51c05, and 8 runs side by side each took 1.6 times as long as one run alone on an idle machine (one ring deck of the supply bench, 44 s alone and 62 to 70 s with 4 or 8 copies beside it). The benches' minutes now follow the rule of this section from the runs of revisions d990045 and bbfde11: 56 for vco, 24 for phases, 5 for pump and 108 for flow, and after the CI run of revision f478f6a below, 78 for vco and 25 for phases; the others' runs took at most 65% of their minutes. With them, ``signoff sim signoff/bowfin.toml vco --corner tt`` on the same machine, with nothing else running, took 749 s of ngspice's elapsed time and gave range_low 309.4 MHz, range_high 1118.5 MHz and band_overlap 36.7% at tt, the README's figures. A CI run of revision f478f6a, with these minutes, on a fresh clone with an empty HOME and CI=true with nothing else running, had not ended when this was last written: 55 minutes in, the vco deck had ended at every corner after 1009, 945 and 1168 s of ngspice's elapsed time (so the 14 minutes would have failed again), the pump's runs after at most 66 s and the phases' after at most 361 s, make test had passed (787 tests), signoff/bias.toml had ended SIGNOFF PASS, and the flow bench had ended with the README's slacks and no violation (1388 s of CPU). Its vco run at ff and its longest phases run set the vco and phases benches' minutes to 78 and 25. No CI run with these minutes has finished (pending ci_time).
 
 .. list-table::
    :header-rows: 1
