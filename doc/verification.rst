@@ -966,3 +966,5 @@ The CI run of revision bbfde11, one ``bash .ci/run`` on a fresh clone with an em
 
 Across the stages the run took about 73,700 s of CPU, against about 20,100 s in the CI run of revision 2e5ba02, whose benches had neither the supply bench nor the model's terms of the loop as built, and whose wall time was 3794 s. On a machine as slow as this one was that day, the spec stage's CPU alone over 8 cores is more than 7200 s, so no order of the runs fits CI's 120 minutes there; the side-by-side runs shorten the benches' chains but cannot take more than the machine's cores.
 
+
+Runs that two benches make alike are made once in a sign-off run (``spice::run`` in scripts/spice.tcl). A command bench under signoff runs in its sign-off folder's spec/<bench>/<corner> and shares its runs in that sign-off folder's shared folder, which signoff empties with the rest. A deck's key is a digest of the simulator's name and the deck's cards, with every included file's cards in place of its path, recursively, and its title line and comments left out. The first bench to start a deck claims it, and when the run ends it publishes the log and the files that the run wrote or changed in its folder. A bench that comes to a claimed or published deck waits for it, a chain of runs by yielding to the others, copies the log and files into its own folder and writes there a shared.txt that names the run they came from. A run that fails is made again by the next bench that needs it, and a claim whose process has ended is taken over. So the charge bench takes the loop bench's band search, calibration chord, secant runs and long case at N = 8, whose decks are the same since both include the same files, and the supply bench's band search at the corner's own supply is the model bench's, since the supply bench lists the model bench's cells and adds no supply parameter at the corner's own supply. A fault's rerun has a sign-off folder of its own, so its runs are shared only among its benches, and outside signoff no run is shared. A bench's CPU leaves out the runs that it copied. The tests of tests/test_shared_runs.py run a stand-in simulator that counts its runs.

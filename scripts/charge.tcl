@@ -462,7 +462,8 @@ if {[catch {spice::setup $corner $out} setup]} {
     fail $setup
 }
 dict with setup {}
-set includes ".include $header\n.include $netlist\n.include spice/bowfin_clockgen.spice"
+# the loop bench's includes, so that the decks that both make are the same and run once
+set includes ".include $header\n.include $netlist\n.include spice/bowfin_clockgen.spice\n.include spice/bowfin_pll.spice"
 cd $charge::root
 set cpu_start [spice::child_seconds]
 

@@ -514,7 +514,7 @@ proc supply_points {place supplies measure} {
     set chains {}
     foreach supply $supplies {
         set where [file join $place v[expr {round($supply * 1000)}]]
-        lappend chains $supply [supply_setup $supply $corner_includes] \
+        lappend chains $supply [supply_setup $supply $corner_vdd $corner_includes] \
             [list search_bands $where $model::ratios $measure]
     }
     set searches [beside $chains]
@@ -545,7 +545,7 @@ proc supply_points {place supplies measure} {
                 lappend points [list $end$band $band $vc [expr {$share * $slowest}]]
             }
             dict set ranges $supply/$end $points
-            lappend chains $supply/$end [supply_setup $supply $corner_includes] [list $measure \
+            lappend chains $supply/$end [supply_setup $supply $corner_vdd $corner_includes] [list $measure \
                 [file join $where range_$end] $points [lowest_floor $points] $ring_cycles $range_settle]
         }
     }
@@ -572,8 +572,12 @@ proc supply_points {place supplies measure} {
     return $tables
 }
 
-# the globals of a chain of runs at supply
-proc supply_setup {supply corner_includes} {
+# the globals of a chain of runs at supply; at the corner's own supply the decks are the model
+# bench's, whose band search they share
+proc supply_setup {supply corner_vdd corner_includes} {
+    if {$supply == $corner_vdd} {
+        return [list set ::vdd $corner_vdd]\n[list set ::includes $corner_includes]
+    }
     return [list set ::vdd $supply]\n[list set ::includes "$corner_includes\n.param vdd=[number $supply]"]
 }
 

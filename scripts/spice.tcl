@@ -222,6 +222,7 @@ proc spice::setup {corner out} {
     if {![string is double -strict [dict get $setup vdd]]} {
         error "supply '[dict get $setup vdd]' is not a number"
     }
+    share_under [dict get $setup folder]
     return $setup
 }
 
@@ -445,15 +446,211 @@ proc spice::stop_all {} {
     set flight [dict create]
 }
 
+# runs shared between the benches of one sign-off run. Two benches that simulate the same
+# deck (the loop and charge benches' lock point and long case, the model and supply benches'
+# band search at the corner's supply) run it once: the first to start it claims it, and the
+# other waits for its log and records and copies them. A deck is the same when its cards are,
+# with each included file's cards in place of its path, comments and the title line left out.
+namespace eval spice {
+    # the folder of the shared runs, empty where runs are not shared
+    variable shared ""
+    # cards of each included file read so far, by path
+    variable included [dict create]
+    # seconds between looks at a run that another bench is making
+    variable poll 1000
+}
+
+# a command bench under signoff runs in <sign-off folder>/spec/<bench>/<corner>, and shares its
+# runs in <sign-off folder>/shared, which signoff empties with the rest of its folder
+proc spice::share_under {folder} {
+    variable shared
+    set spec [file dirname [file dirname $folder]]
+    if {[file tail $spec] eq "spec"} {
+        set shared [file join [file dirname $spec] shared]
+        file mkdir $shared
+    } else {
+        set shared ""
+    }
+}
+
+# a deck's text with every included file's cards in place, recursively, its title line and
+# comments left out; a path that names no file stays as written
+proc spice::resolved {text folder {first 1}} {
+    variable root
+    variable included
+    set lines [split $text "\n"]
+    if {$first} {
+        set lines [lrange $lines 1 end]
+    }
+    set out {}
+    foreach line $lines {
+        set trimmed [string trim $line]
+        if {$trimmed eq "" || [string index $trimmed 0] eq "*"} {
+            continue
+        }
+        if {[regexp -nocase {^\.(include|inc|lib)\s+['"]?([^\s'"]+)['"]?(.*)$} $trimmed -> kind path rest]} {
+            set found ""
+            foreach candidate [list $path [file join $folder $path] [file join $root $path]] {
+                if {[file isfile $candidate]} {
+                    set found [file normalize $candidate]
+                    break
+                }
+            }
+            if {$found ne ""} {
+                if {![dict exists $included $found]} {
+                    # a file that includes itself is read once
+                    dict set included $found ""
+                    dict set included $found [resolved [read_file $found] [file dirname $found] 0]
+                }
+                lappend out ".$kind{" [dict get $included $found] "}[string trim $rest]"
+                continue
+            }
+        }
+        lappend out $trimmed
+    }
+    return [join $out "\n"]
+}
+
+# the key of a deck in the shared runs: a digest of the simulator and the deck's resolved text
+proc spice::share_key {deck} {
+    variable simulator
+    set text "$simulator\n[resolved [read_file $deck] [file dirname $deck]]"
+    return [lindex [exec sha256sum << $text] 0]
+}
+
+# whether the process that wrote a claim still runs
+proc spice::claim_alive {claim} {
+    if {[catch {read_file $claim} pid] || ![string is integer -strict [string trim $pid]]} {
+        # a claim not yet written is taken to be alive
+        return 1
+    }
+    return [file exists /proc/[string trim $pid]]
+}
+
+# waits poll milliseconds, within a chain by yielding to the others
+proc spice::pause {} {
+    variable poll
+    set coroutine [info coroutine]
+    if {[string match ::spice::chain* $coroutine]} {
+        after $poll [list ::spice::resume $coroutine]
+        # a chain is resumed with an empty reply by resume
+        yield
+    } else {
+        after $poll
+    }
+}
+
+proc spice::resume {coroutine} {
+    variable wake
+    if {[llength [info commands $coroutine]]} {
+        step $coroutine ""
+        set wake 1
+    }
+}
+
+# the records and log of a shared run copied into folder and log, and a note of where they are
+# from; returns the log's text
+proc spice::take_shared {entry folder log} {
+    foreach path [glob -nocomplain -directory $entry -type f *] {
+        set name [file tail $path]
+        if {$name ni {log.txt owner.txt .spiceinit}} {
+            file copy -force $path [file join $folder $name]
+        }
+    }
+    set text [read_file [file join $entry log.txt]]
+    write_file $log $text
+    write_file [file join $folder shared.txt] "this run's deck is the same as that of\
+        [string trim [read_file [file join $entry owner.txt]]] once comments and included\
+        files are resolved, so its log and records are copied from that run\n"
+    return $text
+}
+
+# the files of a folder, each with its time and size
+proc spice::listing {folder} {
+    set found [dict create]
+    foreach path [glob -nocomplain -directory $folder -type f *] {
+        dict set found [file tail $path] [list [file mtime $path] [file size $path]]
+    }
+    return $found
+}
+
+# a run's log and the records that it wrote in its folder, the files that are not in before as
+# they were, published under key
+proc spice::publish {key folder log before} {
+    variable shared
+    set staging [file join $shared $key.staging[pid]]
+    file mkdir $staging
+    dict for {name stamp} [listing $folder] {
+        if {$name in [list run.sp [file tail $log] shared.txt]
+                || ([dict exists $before $name] && [dict get $before $name] eq $stamp)} {
+            continue
+        }
+        file copy -force [file join $folder $name] [file join $staging $name]
+    }
+    file copy -force $log [file join $staging log.txt]
+    write_file [file join $staging owner.txt] "$folder\n"
+    if {[catch {file rename $staging [file join $shared $key]} message]} {
+        # a bench that took over a claim whose owner seemed gone may have published it first
+        file delete -force $staging
+        if {![file isdirectory [file join $shared $key]]} {
+            error "cannot publish the run of $folder: $message"
+        }
+    }
+}
+
 # run a whole deck in batch in its folder; returns the log text, and within a chain of
 # spice::beside waits for the run beside the other chains' runs
 # a failed measure whose name is in allowed is left to the caller
 proc spice::run {deck log {allowed {}}} {
+    variable shared
+    set deck [file normalize $deck]
+    set log [file normalize $log]
+    if {$shared eq ""} {
+        return [simulate $deck $log $allowed]
+    }
+    set key [share_key $deck]
+    set entry [file join $shared $key]
+    set claim $entry.claim
+    set refused 0
+    while 1 {
+        if {[file isdirectory $entry]} {
+            return [checked [take_shared $entry [file dirname $deck] $log] $deck $log 0 "" $allowed]
+        }
+        if {![catch {open $claim {WRONLY CREAT EXCL}} handle]} {
+            puts $handle [pid]
+            close $handle
+            break
+        }
+        if {![file exists $claim]} {
+            # a claim that is refused while no other holds it is an error in the folder
+            if {[incr refused] > 3} {
+                error "cannot claim $claim: $handle"
+            }
+            continue
+        }
+        if {![claim_alive $claim]} {
+            # its bench has ended without the run; the run is made here
+            file delete $claim
+            continue
+        }
+        pause
+    }
+    set before [listing [file dirname $deck]]
+    if {[catch {simulate $deck $log $allowed} text options]} {
+        # a waiting bench makes the run itself, and fails with it
+        file delete $claim
+        return -options $options $text
+    }
+    publish $key [file dirname $deck] $log $before
+    file delete $claim
+    return $text
+}
+
+# run a deck, unshared
+proc spice::simulate {deck log allowed} {
     global env
     variable simulator
     variable flight
-    set deck [file normalize $deck]
-    set log [file normalize $log]
     set folder [file dirname $deck]
     init $folder
     set saved [array get env SPICE_USERINIT_DIR]
@@ -490,7 +687,11 @@ proc spice::run {deck log {allowed {}}} {
         }
         lassign [yield] code message
     }
-    set text [read_file $log]
+    return [checked [read_file $log] $deck $log $code $message $allowed]
+}
+
+# a run's log text, or an error for a line that makes it worthless or a bad exit
+proc spice::checked {text deck log code message allowed} {
     set problems {}
     foreach line [errors $text] {
         if {[regexp -nocase {^error: measure\s+(\S+)\s} $line -> name] && [string tolower $name] in $allowed} {

@@ -287,10 +287,11 @@ def test_supply_points_search_and_hold_at_every_supply(tmp_path):
     # every band held is run at both ends at every supply
     assert bands["1.71"] == bands["1.8"] == bands["1.89"]
     assert len(bands["1.8"]) >= 3
-    # each supply's decks carry its own supply, and only the held ends settle for 20 ns
+    # each supply's decks carry its own supply, those at the corner's own supply the corner's
+    # includes alone, as the model bench's do, and only the held ends settle for 20 ns
     for run, last, settle in runs:
         folder, deck = run.split("/")
-        assert last == f".param_vdd={float(folder[1:]) / 1000:g}"
+        assert last == ("*_corner" if folder == "v1800" else f".param_vdd={float(folder[1:]) / 1000:g}")
         assert float(settle or 0) == (20e-9 if deck.startswith("range") else 0)
     assert sorted(run for run, last, settle in runs if "/range" in run) == [
         f"v{millivolts}/range_{end}" for millivolts in (1710, 1800, 1890) for end in ("high", "low")]
