@@ -21,16 +21,16 @@ Cases
      - vc
      - fb offset, one value a reference cycle
    * - Short, on the filter
-     - C1's node held at 0.3, 0.6, 0.9, 1.2 and 1.5 V, one deck stepped by alter
+     - C1's node held at 0.3, 0.6, 0.9, 1.2 and 1.5 V, a deck a vc
      - 10 cycles at zero, 2 at +1 ns, 3 at zero, 2 at -1 ns, 8 at zero, 5 each at +20 and -20 ps, 6 at zero (41 cycles)
    * - Held
-     - vc held at the pump's pin at 0.3, 0.6, 0.9, 1.2 and 1.5 V and the lock point, one deck stepped by alter
+     - vc held at the pump's pin at 0.3, 0.6, 0.9, 1.2 and 1.5 V and the lock point, a deck a vc
      - 4 cycles at zero, 2 each at -100, -80, -60, -40, -20, 0, +20, +40, +60, +80 and +100 ps, 3 at +1 ns, 2 at zero, 3 at -1 ns, 2 at zero (36 cycles)
    * - Long, on the filter
      - C1's node held at the lock point
      - 60 cycles at zero from the pump's first switching, then 5 at +20 ps, 3 at zero, 5 at -20 ps and 3 at zero
 
-The held cases need only the lock point and fb's delay, so they run beside the short cases and the long case, each a chain of runs of its own (``spice::beside`` in scripts/spice.tcl), and the bench prints bench_path_cpu_seconds, its CPU less that of the runs that went on beside a longer chain, beside bench_cpu_seconds. Each point of the lock point's ring runs is a deck of its own, and the points of one step run side by side.
+The held cases need only the lock point and fb's delay, so each vc's held and short case runs beside the others and the long case, each a chain of runs of its own (``spice::beside`` in scripts/spice.tcl), and the bench prints bench_path_cpu_seconds, its CPU less that of the runs that went on beside a longer chain, beside bench_cpu_seconds. Each point of the lock point's ring runs is a deck of its own, and the points of one step run side by side. Under signoff the lock point's runs and the long case are the loop bench's own runs, whose decks are the same, made once for both (the Verification document, section Verification time).
 
 A positive offset means a late fb. Before each case an ac analysis at 1 GHz reads the capacitance of vc from the imaginary part of its admittance at the operating point, and the reference current from the drain current of the pump's reference diode. The same operating point gives the DC current of each path. enable is low there, so the PFD holds UP and DN off and both sources are steered into the dummy node, and the current of each path is read from the switches between the dummy node and upx or dnx. It differs from the pump bench's current at that vc only by the dummy node's standing error across the source's output resistance.
 

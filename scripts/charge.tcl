@@ -285,48 +285,82 @@ proc charge::save_line {probes} {
     return "save v(ref) v(fb) v(vc) v(up) v(up_b) v(dn) v(dn_b) vhold#branch [join $saved]"
 }
 
-# cases at every vc in one deck, stepped by alter: name short on the filter, name held with vc
-# held at the pump's pin; returns, for each vc, its record, capacitance at vc, Icp and the DC
-# current of each path, and the log
-proc charge::vc_cases {folder includes vdd trim voltages name offsets load} {
+# one case at vc, a deck of its own in folder/name/<vc's tag>: name short on the filter, name held
+# with vc held at the pump's pin; returns its case (vc, record, capacitance at vc, Icp and the DC
+# current of each path) and the CPU seconds of its analyses
+proc charge::vc_case {folder includes vdd trim vc name offsets load} {
     variable step
-    set lead [calibrate $folder $includes $vdd $trim [lindex $voltages 0]]
-    set stop [stop $offsets]
+    variable fb_delays
+    set lead [dict get $fb_delays $folder]
     set probes [pump_probes $includes]
+    set tag [tag $vc]
     set control ".control\nset wr_singlescale\nset wr_vecnames\n[save_line $probes]\n"
-    foreach vc $voltages {
-        append control [case_control $vc $stop $step ${name}_[tag $vc].txt \
-            "v(ref) v(fb) v(vc) ihold v(up) v(up_b) v(dn) v(dn_b) iup idn" $probes]
-    }
+    append control [case_control $vc [stop $offsets] $step ${name}_$tag.txt \
+        "v(ref) v(fb) v(vc) ihold v(up) v(up_b) v(dn) v(dn_b) iup idn" $probes]
     append control "rusage all\nquit\n.endc\n"
-    set place [file join $folder $name]
-    set text [run $place "bowfin-pll charge bench, $name cases, trim $trim" \
-        "$includes\n[sources $offsets $lead]\n[circuit $trim [lindex $voltages 0] $load]\n$control"]
+    set place [file join $folder $name $tag]
+    set text [run $place "bowfin-pll charge bench, $name case at vc = $vc V, trim $trim" \
+        "$includes\n[sources $offsets $lead]\n[circuit $trim $vc $load]\n$control"]
     set figures [log_figures $text]
-    set cases {}
+    set icp [expr {[need $figures iref_$tag "$name case"] * (16 + $trim) / 16.0}]
+    set case [list $vc [file join $place ${name}_$tag.txt] [need $figures cvc_$tag "$name case"] $icp \
+        [need $figures dcup_$tag "$name case"] [need $figures dcdn_$tag "$name case"]]
+    return [list $case [analysis_seconds $text]]
+}
+
+# the chains of the cases at every vc, one a vc, named name_<vc's tag>; fb's delay is measured
+# first, at the first vc
+proc charge::vc_chains {folder includes vdd trim voltages name offsets load} {
+    calibrate $folder $includes $vdd $trim [lindex $voltages 0]
+    set chains {}
     foreach vc $voltages {
-        set tag [tag $vc]
-        set icp [expr {[need $figures iref_$tag "$name cases"] * (16 + $trim) / 16.0}]
-        lappend cases $vc [file join $place ${name}_$tag.txt] [need $figures cvc_$tag "$name cases"] $icp \
-            [need $figures dcup_$tag "$name cases"] [need $figures dcdn_$tag "$name cases"]
+        lappend chains ${name}_[tag $vc] {} [list charge::vc_case $folder $includes $vdd $trim $vc $name $offsets $load]
     }
-    return [list $cases $text]
+    return $chains
 }
 
-# short cases on the filter at the five vc
-proc charge::short_cases {folder includes vdd trim} {
+# the cases of vc_chains' results in the order of voltages, and the CPU seconds of their analyses
+proc charge::vc_results {results voltages name} {
+    set cases {}
+    set seconds 0
+    foreach vc $voltages {
+        lassign [dict get $results ${name}_[tag $vc]] case analysis
+        lappend cases {*}$case
+        set seconds [expr {$seconds + $analysis}]
+    }
+    return [list $cases $seconds]
+}
+
+# the cases at every vc, side by side; returns the cases and their analyses' CPU seconds
+proc charge::vc_cases {folder includes vdd trim voltages name offsets load} {
+    set results [side_by_side [vc_chains $folder $includes $vdd $trim $voltages $name $offsets $load]]
+    return [vc_results $results $voltages $name]
+}
+
+# the five vc of the short cases
+proc charge::short_voltages {} {
     variable voltages
-    return [vc_cases $folder $includes $vdd $trim $voltages short [short_offsets] filter]
+    return $voltages
 }
 
-# held cases at the five vc and the lock point
-proc charge::held_cases {folder includes vdd trim lock} {
+# the five vc and the lock point of the held cases
+proc charge::held_voltages {lock} {
     variable voltages
     set chosen $voltages
     if {[tag $lock] ni [lmap vc $voltages {tag $vc}]} {
         lappend chosen $lock
     }
-    return [vc_cases $folder $includes $vdd $trim $chosen held [held_offsets] held]
+    return $chosen
+}
+
+# short cases on the filter at the five vc
+proc charge::short_cases {folder includes vdd trim} {
+    return [vc_cases $folder $includes $vdd $trim [short_voltages] short [short_offsets] filter]
+}
+
+# held cases at the five vc and the lock point
+proc charge::held_cases {folder includes vdd trim lock} {
+    return [vc_cases $folder $includes $vdd $trim [held_voltages $lock] held [held_offsets] held]
 }
 
 # figures of python3 -m measure charge or charge-held over the cases of vc_cases
@@ -427,7 +461,7 @@ proc fail {message} {
 }
 
 # the figures of python3 -m measure command over cases, printed, and the CPU of their runs
-proc case_figures {command cases text kind} {
+proc case_figures {command cases seconds kind} {
     global vdd
     if {[catch {charge::measure_cases $command $vdd $cases} figures]} {
         fail $figures
@@ -435,7 +469,7 @@ proc case_figures {command cases text kind} {
     foreach {name value} $figures {
         figure $name [number $value]
     }
-    figure ${kind}_cpu_seconds [number [analysis_seconds $text]]
+    figure ${kind}_cpu_seconds [number $seconds]
 }
 
 # options
@@ -478,17 +512,20 @@ figure cal_fail [dict get $found cal_fail]
 figure vc_lock [number $lock]
 figure lock_cpu_seconds [format %.1f [expr {[spice::child_seconds] - $cpu_start}]]
 
-# the held cases need only the lock point and fb's delay, so they run beside the short cases on
-# the filter and the long case
-if {[catch {charge::calibrate $folder $includes $vdd $trim [lindex $charge::voltages 0]} delay]} {
-    fail $delay
+# the held cases need only the lock point and fb's delay, so each vc's held and short case runs
+# beside the others and the long case
+set held_voltages [charge::held_voltages $lock]
+if {[catch {
+    set chains [charge::vc_chains $folder $includes $vdd $trim $held_voltages held [charge::held_offsets] held]
+    lappend chains {*}[charge::vc_chains $folder $includes $vdd $trim [charge::short_voltages] short \
+        [charge::short_offsets] filter]
+} message]} {
+    fail $message
 }
-set results [beside [list \
-    held {} [list charge::held_cases $folder $includes $vdd $trim $lock] \
-    short {} [list charge::short_cases $folder $includes $vdd $trim] \
-    long {} [list charge::long_case $folder $includes $vdd $lock $trim]]]
-case_figures charge {*}[dict get $results short] short
-case_figures charge-held {*}[dict get $results held] held
+lappend chains long {} [list charge::long_case $folder $includes $vdd $lock $trim]
+set results [beside $chains]
+case_figures charge {*}[charge::vc_results $results [charge::short_voltages] short] short
+case_figures charge-held {*}[charge::vc_results $results $held_voltages held] held
 set long [dict get $results long]
 figure final_fc [number [expr {abs([dict get $long final_fc])}]]
 figure final_signed_fc [number [dict get $long final_fc]]

@@ -65,12 +65,12 @@ proc bench_figures {bench folder header includes vdd} {
         charge {
             # the held case at the short cases' five vc, since no lock point is found here
             set place [file join $folder charge]
-            lassign [charge::short_cases $place $includes $vdd $reset_trim] cases text
+            lassign [charge::short_cases $place $includes $vdd $reset_trim] cases seconds
             set figures [charge::measure_cases charge $vdd $cases]
-            dict set figures short_cpu_seconds [analysis_seconds $text]
-            lassign [charge::held_cases $place $includes $vdd $reset_trim 0.9] cases text
+            dict set figures short_cpu_seconds $seconds
+            lassign [charge::held_cases $place $includes $vdd $reset_trim 0.9] cases seconds
             set figures [dict merge $figures [charge::measure_cases charge-held $vdd $cases]]
-            dict set figures held_cpu_seconds [analysis_seconds $text]
+            dict set figures held_cpu_seconds $seconds
             return $figures
         }
     }
