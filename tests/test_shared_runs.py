@@ -47,10 +47,15 @@ def cells(tmp_path, name, text):
     return path
 
 
+def two_cells(tmp_path, first, second):
+    """two included files, one.spice and two.spice"""
+    return cells(tmp_path, "one.spice", first), cells(tmp_path, "two.spice", second)
+
+
 def test_the_same_deck_runs_once_and_its_records_are_copied(tmp_path):
     # two benches' cells that differ only in their comments, and two titles
-    one = cells(tmp_path, "one.spice", "* The cells of bench loop\n.subckt a x\n.ends\n")
-    two = cells(tmp_path, "two.spice", "* The cells of bench charge\n.subckt a x\n.ends\n")
+    one, two = two_cells(tmp_path, "* The cells of bench loop\n.subckt a x\n.ends\n",
+                         "* The cells of bench charge\n.subckt a x\n.ends\n")
     result = run_tcl(tmp_path, f"puts [deck a {{loop lock}} {one} {{echo made > out.txt; echo value = 3}}]\n"
                      f"puts [deck b {{charge lock}} {two} {{echo made > out.txt; echo value = 3}}]")
     assert result.returncode == 0, result.stderr
@@ -64,8 +69,7 @@ def test_the_same_deck_runs_once_and_its_records_are_copied(tmp_path):
 
 
 def test_a_deck_whose_included_cards_differ_runs_again(tmp_path):
-    one = cells(tmp_path, "one.spice", ".subckt a x\n.ends\n")
-    two = cells(tmp_path, "two.spice", ".subckt a x y\n.ends\n")
+    one, two = two_cells(tmp_path, ".subckt a x\n.ends\n", ".subckt a x y\n.ends\n")
     result = run_tcl(tmp_path, f"deck a t {one} {{echo value = 1}}\ndeck b t {two} {{echo value = 1}}\n"
                      f"deck c t {one} {{echo value = 2}}")
     assert result.returncode == 0, result.stderr
