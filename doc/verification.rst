@@ -968,3 +968,80 @@ Across the stages the run took about 73,700 s of CPU, against about 20,100 s in 
 
 
 Runs that two benches make alike are made once in a sign-off run (``spice::run`` in scripts/spice.tcl). A command bench under signoff runs in its sign-off folder's spec/<bench>/<corner> and shares its runs in that sign-off folder's shared folder, which signoff empties with the rest. A deck's key is a digest of the simulator's name and the deck's cards, with every included file's cards in place of its path, recursively, and its title line and comments left out. The first bench to start a deck claims it, and when the run ends it publishes the log and the files that the run wrote or changed in its folder. A bench that comes to a claimed or published deck waits for it, a chain of runs by yielding to the others, copies the log and files into its own folder and writes there a shared.txt that names the run they came from. A run that fails is made again by the next bench that needs it, and a claim whose process has ended is taken over. So the charge bench takes the loop bench's band search, calibration chord, secant runs and long case at N = 8, whose decks are the same since both include the same files, and the supply bench's band search at the corner's own supply is the model bench's, since the supply bench lists the model bench's cells and adds no supply parameter at the corner's own supply. A fault's rerun has a sign-off folder of its own, so its runs are shared only among its benches, and outside signoff no run is shared. A bench's CPU leaves out the runs that it copied. The tests of tests/test_shared_runs.py run a stand-in simulator that counts its runs.
+
+The charge bench runs each vc's held and short case as a deck of its own, eleven decks beside each other and the long case, so that its longest chain is its lock point and one case, where it had been one deck of five or six cases stepped by alter. Run at tt outside signoff (``tclsh scripts/charge.tcl --corner tt`` at revision be770bb, alone on this machine), its 392 figures other than CPU equal those of the CI run of revision bbfde11, and it took 3280 s of CPU, 580 s on its longest chain.
+
+The CI run of revision 0a958c7, which brought the shared runs and the charge bench's decks a vc, one ``bash .ci/run`` on a fresh clone with an empty HOME and CI=true on this machine with nothing else running, exited 0 after 5964 s of wall time. signoff/bowfin.toml ended SIGNOFF OPEN, with 34 of its 39 rows met and the five that fail on the pending list, its spec stage in 5293 s and its faults stage, which caught all three faults, in 577 s; signoff/pump.toml and signoff/bias.toml ended SIGNOFF PASS, and the test command printed 796 passed. Its values.csv equals that of the CI run of revision bbfde11 line for line, apart from the vco rows, which that run did not give. The charge bench copied 26 runs from the loop bench (its lock point's runs and the long case at each corner) and the supply bench 23 from the model bench (its band search at the corner's own supply). The unchanged vco deck took 726, 697 and 856 s, against 1009, 945 and 1168 s in the CI run of revision f478f6a, so the machine ran faster that day than on the days of the two CI runs before. Its CPU table gives 9178 s at 2.2 times against 7200 s (pending ci_time): the spec stage ends at 7797 s with the loop bench at ss, and the faults stage at 9026 s with the ring fault's model run at ss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+     - Source
+   * - loop (the split), longest chain
+     - 2758, 2498
+     - 2853, 2601
+     - 2694, 2400
+     - bench CPU, bench path CPU
+   * - charge, longest chain
+     - 2713, 289
+     - 2488, 271
+     - 2711, 299
+     - bench CPU, bench path CPU
+   * - model (gain part at every corner, noise part beside it at ss), longest chain
+     - 2189, 631
+     - 2970, 722
+     - 2479, 689
+     - bench CPU, bench path CPU
+   * - supply, longest chain
+     - 2672, 632
+     - 1991, 491
+     - 3486, 791
+     - bench CPU, bench path CPU
+   * - vco
+     - 726
+     - 697
+     - 856
+     - ngspice elapsed
+   * - phases, longest of the corner and, at tt, its samples
+     - 226
+     - 259
+     - 220
+     - ngspice elapsed
+   * - flow
+     - 894
+     -
+     -
+     - bench CPU, no corners
+   * - fault ring_reference_diode_short (model at ss), longest chain
+     -
+     - 2570, 559
+     -
+     - bench CPU, bench path CPU
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Wall (s)
+     - CPU (s)
+   * - make layout
+     - 69
+     - 114
+   * - make test
+     - 1154
+     - 1277
+   * - signoff run signoff/pump.toml -j 1
+     - 940
+     - 934
+   * - signoff run signoff/bias.toml -j 1
+     - 13
+     - 13
+   * - signoff run signoff/bowfin.toml -j 7
+     - 5871
+     - 45,124
+
+Across the stages the run took about 47,500 s of CPU. The shared runs and the decks a vc take work off the charge and supply benches and shorten the charge bench's chain, but the spec stage is still bound by the machine's cores: scaled by the vco deck's 1.36 to 1.39 times, the same work on the day of the CI run of revision f478f6a would take about 8100 s, over CI's 7200 s.

@@ -170,7 +170,7 @@ The drivers and signoff read every bench's figures with `python3 -m measure COMM
 
 ## Verification
 
-.ci/run does the set-up (scripts/setup.sh), draws and judges the layouts (`make layout`), and then runs the test command and the drawn blocks' configurations one after another on one core, beside `signoff run signoff/bowfin.toml` on the other cores. It prints signoff/pending, the CPU table of the run (scripts/cpu_table.py) and the test log, and fails on SIGNOFF FAIL of any configuration, a failed test or a CPU table that can't be made. The last CI run on this machine, of revision bbfde11 on a fresh clone with an empty HOME and CI=true with nothing else running, ended after 9689 s with SIGNOFF FAIL because the vco deck passed its bench's 14 minutes at every corner on a day when the machine ran the same decks about 2.5 times slower than in the runs of revisions cf6c4fa to de51c05; every other figure equals this README's, make test passed and the faults stage passed. The vco, phases, pump and flow benches' minutes have since been set to four times their longest run in the CI runs of revisions d990045 and bbfde11, and no CI run with them has finished; in the CI run of revision f478f6a the vco deck ended after 945 to 1168 s at the three corners (pending ci_time). Every bench runs its independent runs side by side, every run beyond the first in flight at the lowest priority, with the same decks. The Verification document (section Verification time) gives the CPU of every bench, the cuts that brought CI down from 5053 s and the attempts that were not kept.
+.ci/run does the set-up (scripts/setup.sh), draws and judges the layouts (`make layout`), and then runs the test command and the drawn blocks' configurations one after another on one core, beside `signoff run signoff/bowfin.toml` on the other cores. It prints signoff/pending, the CPU table of the run (scripts/cpu_table.py) and the test log, and fails on SIGNOFF FAIL of any configuration, a failed test or a CPU table that can't be made. The last CI run on this machine, of revision 0a958c7 on a fresh clone with an empty HOME and CI=true with nothing else running, exited 0 after 5964 s: signoff/bowfin.toml SIGNOFF OPEN (34 of 39 rows, the five that fail all on the pending list, and the three faults caught in 577 s), signoff/pump.toml and signoff/bias.toml SIGNOFF PASS, and the test command 796 passed. Its values.csv equals that of the CI run of revision bbfde11 line for line, apart from the vco rows, which that run did not give and which are this README's. Its CPU table gives 9178 s at 2.2 times against 7200 s (pending ci_time). Every bench runs its independent runs side by side, every run beyond the first in flight at the lowest priority, and a deck that two benches make alike runs once for both. The Verification document (section Verification time) gives the CPU of every bench, the cuts that brought CI down from 5053 s and the attempts that were not kept.
 
 ## Pending
 
