@@ -456,7 +456,7 @@ namespace eval spice {
     variable shared ""
     # cards of each included file read so far, by path
     variable included [dict create]
-    # seconds between looks at a run that another bench is making
+    # milliseconds between looks at a run that another bench is making
     variable poll 1000
 }
 
@@ -574,8 +574,8 @@ proc spice::listing {folder} {
     return $found
 }
 
-# a run's log and the records that it wrote in its folder, the files that are not in before as
-# they were, published under key
+# a run's log and the records that it wrote in its folder (the files not in before with the same
+# time and size), published under key
 proc spice::publish {key folder log before} {
     variable shared
     set staging [file join $shared $key.staging[pid]]
