@@ -33,8 +33,10 @@ NOISE_OFFSET_HZ = 1e6
 BLOCKS = {"bowfin_pfd": "PFD", "bowfin_pump": "pump", "bowfin_filter": "filter", "bowfin_bias": "bias",
           "bowfin_ring": "ring", "bowfin_divider": "divider", "bowfin_buffer": "buffers"}
 # the charge bench lists every block of the loop as its cells, and simulates only these, with fb
-# through the divider's output stage
-HELD = {"charge": ("bowfin_pfd", "bowfin_pump", "bowfin_filter", "bowfin_bias")}
+# through the divider's output stage; the supply bench lists the model bench's cells, so that the
+# two share their band search, and simulates only the clock generator and its bias
+HELD = {"charge": ("bowfin_pfd", "bowfin_pump", "bowfin_filter", "bowfin_bias"),
+        "supply": ("bowfin_bias", "bowfin_ring", "bowfin_buffer", "bowfin_divider")}
 # the split's settling run takes these from the behavioural deck
 BEHAVIOURAL = ("bowfin_ring", "bowfin_divider", "bowfin_buffer")
 # where the whole transistor loop of make loop-whole and the split's settling run differ by more than this

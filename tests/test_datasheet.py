@@ -830,3 +830,16 @@ def test_model_sources_of_the_gain_and_noise_rows():
                           True)
     with pytest.raises(DatasheetError, match="no part of the model bench"):
         datasheet.source_of(bowfin, stray, "tt", {})
+
+
+def test_a_bench_that_lists_more_cells_than_it_simulates_gives_its_own(tmp_path):
+    from types import SimpleNamespace
+    loop_cells = ["bowfin_pfd", "bowfin_pump", "bowfin_filter", "bowfin_bias", "bowfin_ring", "bowfin_buffer",
+                  "bowfin_divider"]
+    configuration = SimpleNamespace(path=tmp_path / "bowfin.toml", benches={"supply": {"cell": loop_cells}},
+                                    drawn={"bowfin_pump", "bowfin_bias"})
+    cells = datasheet.bench_cells(configuration, "supply")
+    assert datasheet.netlist_of(cells, configuration.drawn) == "extracted bias, schematic ring, divider and buffers"
+    configuration.benches["supply"]["cell"] = ["bowfin_bias", "bowfin_buffer", "bowfin_divider"]
+    with pytest.raises(DatasheetError, match="bench supply lists no cell bowfin_ring"):
+        datasheet.bench_cells(configuration, "supply")
