@@ -553,7 +553,7 @@ proc spice::resume {coroutine} {
 proc spice::take_shared {entry folder log} {
     foreach path [glob -nocomplain -directory $entry -type f *] {
         set name [file tail $path]
-        if {$name ni {log.txt owner.txt .spiceinit}} {
+        if {$name ni {log.txt owner.txt}} {
             file copy -force $path [file join $folder $name]
         }
     }
